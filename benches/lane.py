@@ -234,7 +234,10 @@ def measure_lane(w, vdd, nb, behavioural, codes):
 
     # Sampling instants: rising slicer clocks (transistors), or the ideal bench instants.
     if behavioural:
-        ph = M.eye_centre_phase(t, v_sum, float(np.median(v_sum)), UI, T0 + (N_HI + N_LO + 4) * UI, t_end)
+        t_a = T0 + (N_HI + N_LO + 4) * UI
+        sel = t > t_a
+        mid = 0.5 * (np.percentile(v_sum[sel], 5) + np.percentile(v_sum[sel], 95))
+        ph = M.eye_centre_phase(t, v_sum, mid, UI, t_a, t_end)
         ts = np.arange(ph, t_end - UI, UI)
         ts = ts[ts > 4e-9]
     else:
