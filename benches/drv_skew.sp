@@ -1,0 +1,310 @@
+drv_skew bench: pad-vs-rep skew at the summing node, driver edges, own-echo residue, supply power
+* Three copies of the near end's transmit and hybrid path, each with the real blocks:
+* stand-in MUX output inverters (Wp=4u/Wn=2u, the plan's stand-in; driven by bench PWL
+* sources with 35 ps edges) -> predrv/predrv_rep -> drv_sst/drv_rep -> pad_io, channel
+* (circuits/channel.sp) to the far pad (bench: 200 fF, 50 ohm to vss = far end parked
+* low, quiet), rep_line (with its generated rep_line_fit) at rep, hybrid to sum, sum loaded
+* by a stand-in of the four slicers' input gates.
+*   copy M: only the main path switches (outb held): sum's pad contribution;
+*   copy R: only the replica switches (out held): sum's rep contribution;
+*   copy B: both switch (the lane's case): own-echo residue at sum, then 24 PRBS7 bits
+*           at 2.4 Gb/s for the supply power of predrivers, driver and replica+rep_line.
+* Skew: each contribution at sum normalised between its value just before the edge and
+* 600 ps after the bench's input edge (before the far-end reflection returns, ~570 ps after the pad's edge), 50% crossing times;
+* skew_rise = pad rising minus rep falling (in rising), skew_fall = pad falling minus rep rising.
+* Codes: the nominal codes that benches/drv_sst.sp and benches/rep_line.sp find at the
+* corner, selected by the corner's supply: pu/pd/trim tt 21/22/16, ss 42/43/7, ff 8/10/22.
+.include header.spice
+.include cells.spice
+.param pucode = {vdd < 1.17 ? 42 : (vdd > 1.23 ? 8 : 21)}
+.param pdcode = {vdd < 1.17 ? 43 : (vdd > 1.23 ? 10 : 22)}
+.param tcode = {vdd < 1.17 ? 7 : (vdd > 1.23 ? 22 : 16)}
+vd vdd 0 {vdd}
+vs vss 0 0
+vpu0 pu0 0 {vdd*(floor(pucode/1+1e-3)-2*floor(pucode/2+1e-3))}
+vpd0 pd0 0 {vdd*(floor(pdcode/1+1e-3)-2*floor(pdcode/2+1e-3))}
+vpu1 pu1 0 {vdd*(floor(pucode/2+1e-3)-2*floor(pucode/4+1e-3))}
+vpd1 pd1 0 {vdd*(floor(pdcode/2+1e-3)-2*floor(pdcode/4+1e-3))}
+vpu2 pu2 0 {vdd*(floor(pucode/4+1e-3)-2*floor(pucode/8+1e-3))}
+vpd2 pd2 0 {vdd*(floor(pdcode/4+1e-3)-2*floor(pdcode/8+1e-3))}
+vpu3 pu3 0 {vdd*(floor(pucode/8+1e-3)-2*floor(pucode/16+1e-3))}
+vpd3 pd3 0 {vdd*(floor(pdcode/8+1e-3)-2*floor(pdcode/16+1e-3))}
+vpu4 pu4 0 {vdd*(floor(pucode/16+1e-3)-2*floor(pucode/32+1e-3))}
+vpd4 pd4 0 {vdd*(floor(pdcode/16+1e-3)-2*floor(pdcode/32+1e-3))}
+vpu5 pu5 0 {vdd*(floor(pucode/32+1e-3)-2*floor(pucode/64+1e-3))}
+vpd5 pd5 0 {vdd*(floor(pdcode/32+1e-3)-2*floor(pdcode/64+1e-3))}
+vt0 t0 0 {vdd*(floor(tcode/1+1e-3)-2*floor(tcode/2+1e-3))}
+vt1 t1 0 {vdd*(floor(tcode/2+1e-3)-2*floor(tcode/4+1e-3))}
+vt2 t2 0 {vdd*(floor(tcode/4+1e-3)-2*floor(tcode/8+1e-3))}
+vt3 t3 0 {vdd*(floor(tcode/8+1e-3)-2*floor(tcode/16+1e-3))}
+vt4 t4 0 {vdd*(floor(tcode/16+1e-3)-2*floor(tcode/32+1e-3))}
+* ---- copy M
+vam sam 0 PWL(0.0p {vdd*1} 300.0p {vdd*1} 335.0p {vdd*0} 1900.0p {vdd*0} 1935.0p {vdd*1})   $ stand-in input = NOT in
+vbm sbm 0 PWL(0.0p {vdd*0})   $ stand-in input for outb = in
+XSAPm inm sam vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1   $ stand-in MUX out inverter
+XSANm inm sam vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSBPm inrm sbm vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1   $ stand-in MUX outb inverter
+XSBNm inrm sbm vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Cw_inm inm vss 5f   $ estimated wire MUX to predrv (as mux4_ea's Cw_out)
+Cw_inrm inrm vss 5f   $ estimated wire MUX to predrv_rep
+XPDm inm pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 gp0m gp1m gp2m gp3m gp4m gp5m gp6m gn0m gn1m gn2m gn3m gn4m gn5m gn6m vdd vss predrv
+XDRm gp0m gp1m gp2m gp3m gp4m gp5m gp6m gn0m gn1m gn2m gn3m gn4m gn5m gn6m corem vdd vss drv_sst
+XPRm inrm pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 rgp0m rgp1m rgp2m rgp3m rgp4m rgp5m rgp6m rgn0m rgn1m rgn2m rgn3m rgn4m rgn5m rgn6m vdd vss predrv_rep
+XDRRm rgp0m rgp1m rgp2m rgp3m rgp4m rgp5m rgp6m rgn0m rgn1m rgn2m rgn3m rgn4m rgn5m rgn6m repm vdd vss drv_rep
+XRLm repm t0 t1 t2 t3 t4 pu0 pu1 pu2 pu3 pu4 pu5 vdd vss rep_line
+XPADm padm corem vdd vss pad_io
+XCHm padm farm vss channel
+Cfarm farm 0 200f   $ far die's pad (bench)
+Rfarm farm 0 50   $ far die's source, parked low (bench)
+XHYm corem repm summ vdd vss hybrid
+XSLm vss summ vss vss sg13_lv_nmos w=16u l=0.2u ng=8   $ stand-in: the four slicers' input gates (4 x 4u/0.2u)
+* ---- copy R
+var sar 0 PWL(0.0p {vdd*1})   $ stand-in input = NOT in
+vbr sbr 0 PWL(0.0p {vdd*0} 300.0p {vdd*0} 335.0p {vdd*1} 1900.0p {vdd*1} 1935.0p {vdd*0})   $ stand-in input for outb = in
+XSAPr inr sar vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1   $ stand-in MUX out inverter
+XSANr inr sar vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSBPr inrr sbr vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1   $ stand-in MUX outb inverter
+XSBNr inrr sbr vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Cw_inr inr vss 5f   $ estimated wire MUX to predrv (as mux4_ea's Cw_out)
+Cw_inrr inrr vss 5f   $ estimated wire MUX to predrv_rep
+XPDr inr pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 gp0r gp1r gp2r gp3r gp4r gp5r gp6r gn0r gn1r gn2r gn3r gn4r gn5r gn6r vdd vss predrv
+XDRr gp0r gp1r gp2r gp3r gp4r gp5r gp6r gn0r gn1r gn2r gn3r gn4r gn5r gn6r corer vdd vss drv_sst
+XPRr inrr pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 rgp0r rgp1r rgp2r rgp3r rgp4r rgp5r rgp6r rgn0r rgn1r rgn2r rgn3r rgn4r rgn5r rgn6r vdd vss predrv_rep
+XDRRr rgp0r rgp1r rgp2r rgp3r rgp4r rgp5r rgp6r rgn0r rgn1r rgn2r rgn3r rgn4r rgn5r rgn6r repr vdd vss drv_rep
+XRLr repr t0 t1 t2 t3 t4 pu0 pu1 pu2 pu3 pu4 pu5 vdd vss rep_line
+XPADr padr corer vdd vss pad_io
+XCHr padr farr vss channel
+Cfarr farr 0 200f   $ far die's pad (bench)
+Rfarr farr 0 50   $ far die's source, parked low (bench)
+XHYr corer repr sumr vdd vss hybrid
+XSLr vss sumr vss vss sg13_lv_nmos w=16u l=0.2u ng=8   $ stand-in: the four slicers' input gates (4 x 4u/0.2u)
+* ---- copy B
+vddpreb vddpreb 0 {vdd}   $ predrv + predrv_rep supply (ammeter)
+vdddrvb vdddrvb 0 {vdd}   $ drv_sst supply
+vddrepb vddrepb 0 {vdd}   $ drv_rep + rep_line supply
+vab sab 0 PWL(0.0p {vdd*1} 300.0p {vdd*1} 335.0p {vdd*0} 1900.0p {vdd*0} 1935.0p {vdd*1} 3000.0p {vdd*1} 3035.0p {vdd*0} 3416.7p {vdd*0} 3451.7p {vdd*1} 4666.7p {vdd*1} 4701.7p {vdd*0} 5083.3p {vdd*0} 5118.3p {vdd*1} 5500.0p {vdd*1} 5535.0p {vdd*0} 6333.3p {vdd*0} 6368.3p {vdd*1} 7166.7p {vdd*1} 7201.7p {vdd*0} 8416.7p {vdd*0} 8451.7p {vdd*1} 8833.3p {vdd*1} 8868.3p {vdd*0} 9250.0p {vdd*0} 9285.0p {vdd*1} 9666.7p {vdd*1} 9701.7p {vdd*0} 10083.3p {vdd*0} 10118.3p {vdd*1} 10916.7p {vdd*1} 10951.7p {vdd*0})   $ stand-in input = NOT in
+vbb sbb 0 PWL(0.0p {vdd*0} 300.0p {vdd*0} 335.0p {vdd*1} 1900.0p {vdd*1} 1935.0p {vdd*0} 3000.0p {vdd*0} 3035.0p {vdd*1} 3416.7p {vdd*1} 3451.7p {vdd*0} 4666.7p {vdd*0} 4701.7p {vdd*1} 5083.3p {vdd*1} 5118.3p {vdd*0} 5500.0p {vdd*0} 5535.0p {vdd*1} 6333.3p {vdd*1} 6368.3p {vdd*0} 7166.7p {vdd*0} 7201.7p {vdd*1} 8416.7p {vdd*1} 8451.7p {vdd*0} 8833.3p {vdd*0} 8868.3p {vdd*1} 9250.0p {vdd*1} 9285.0p {vdd*0} 9666.7p {vdd*0} 9701.7p {vdd*1} 10083.3p {vdd*1} 10118.3p {vdd*0} 10916.7p {vdd*0} 10951.7p {vdd*1})   $ stand-in input for outb = in
+XSAPb inb sab vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1   $ stand-in MUX out inverter
+XSANb inb sab vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XSBPb inrb sbb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1   $ stand-in MUX outb inverter
+XSBNb inrb sbb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Cw_inb inb vss 5f   $ estimated wire MUX to predrv (as mux4_ea's Cw_out)
+Cw_inrb inrb vss 5f   $ estimated wire MUX to predrv_rep
+XPDb inb pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 gp0b gp1b gp2b gp3b gp4b gp5b gp6b gn0b gn1b gn2b gn3b gn4b gn5b gn6b vddpreb vss predrv
+XDRb gp0b gp1b gp2b gp3b gp4b gp5b gp6b gn0b gn1b gn2b gn3b gn4b gn5b gn6b coreb vdddrvb vss drv_sst
+XPRb inrb pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5 rgp0b rgp1b rgp2b rgp3b rgp4b rgp5b rgp6b rgn0b rgn1b rgn2b rgn3b rgn4b rgn5b rgn6b vddpreb vss predrv_rep
+XDRRb rgp0b rgp1b rgp2b rgp3b rgp4b rgp5b rgp6b rgn0b rgn1b rgn2b rgn3b rgn4b rgn5b rgn6b repb vddrepb vss drv_rep
+XRLb repb t0 t1 t2 t3 t4 pu0 pu1 pu2 pu3 pu4 pu5 vddrepb vss rep_line
+XPADb padb coreb vdd vss pad_io
+XCHb padb farb vss channel
+Cfarb farb 0 200f   $ far die's pad (bench)
+Rfarb farb 0 50   $ far die's source, parked low (bench)
+XHYb coreb repb sumb vdd vss hybrid
+XSLb vss sumb vss vss sg13_lv_nmos w=16u l=0.2u ng=8   $ stand-in: the four slicers' input gates (4 x 4u/0.2u)
+.tran 1p 13.1n 0 2p
+.control
+run
+let vdv = v(vdd)[0]
+meas tran mr_a find v(summ) at=2.8e-10
+meas tran mr_b find v(summ) at=9e-10
+let mr_l = (mr_a + mr_b)/2
+meas tran mr_t when v(summ) = $&mr_l cross=1 from=3e-10 to=9e-10
+if (mr_t < 3e-10) | (mr_t > 9e-10) | (abs(mr_b - mr_a) < 1e-3)
+  echo "error: meas mr failed"
+  quit 1
+end
+meas tran mf_a find v(summ) at=1.88e-09
+meas tran mf_b find v(summ) at=2.5e-09
+let mf_l = (mf_a + mf_b)/2
+meas tran mf_t when v(summ) = $&mf_l cross=1 from=1.9e-09 to=2.5e-09
+if (mf_t < 1.9e-09) | (mf_t > 2.5e-09) | (abs(mf_b - mf_a) < 1e-3)
+  echo "error: meas mf failed"
+  quit 1
+end
+meas tran rr_a find v(sumr) at=2.8e-10
+meas tran rr_b find v(sumr) at=9e-10
+let rr_l = (rr_a + rr_b)/2
+meas tran rr_t when v(sumr) = $&rr_l cross=1 from=3e-10 to=9e-10
+if (rr_t < 3e-10) | (rr_t > 9e-10) | (abs(rr_b - rr_a) < 1e-3)
+  echo "error: meas rr failed"
+  quit 1
+end
+meas tran rf_a find v(sumr) at=1.88e-09
+meas tran rf_b find v(sumr) at=2.5e-09
+let rf_l = (rf_a + rf_b)/2
+meas tran rf_t when v(sumr) = $&rf_l cross=1 from=1.9e-09 to=2.5e-09
+if (rf_t < 1.9e-09) | (rf_t > 2.5e-09) | (abs(rf_b - rf_a) < 1e-3)
+  echo "error: meas rf failed"
+  quit 1
+end
+let skr = (mr_t - rr_t)*1e12
+echo "skew_rise_ps = $&skr"
+let skf = (mf_t - rf_t)*1e12
+echo "skew_fall_ps = $&skf"
+let sw = abs(mr_b - mr_a)*1000
+echo "pad_swing_at_sum_mv = $&sw"
+let sw = abs(rr_b - rr_a)*1000
+echo "rep_swing_at_sum_mv = $&sw"
+meas tran pad_rise_a find v(corem) at=2.8e-10
+meas tran pad_rise_b find v(corem) at=9e-10
+let pad_rise_lo = pad_rise_a + 0.2*(pad_rise_b - pad_rise_a)
+let pad_rise_hi = pad_rise_a + 0.8*(pad_rise_b - pad_rise_a)
+meas tran pad_rise_t1 when v(corem) = $&pad_rise_lo rise=1 from=3e-10
+meas tran pad_rise_t2 when v(corem) = $&pad_rise_hi rise=1 from=3e-10
+let pad_rise_e = (pad_rise_t2 - pad_rise_t1)*1e12
+if (pad_rise_e <= 0) | (pad_rise_e > 300)
+  echo "error: meas pad_rise failed"
+  quit 1
+end
+echo "pad_rise_20_80_ps = $&pad_rise_e"
+meas tran pad_fall_a find v(corem) at=1.88e-09
+meas tran pad_fall_b find v(corem) at=2.5e-09
+let pad_fall_lo = pad_fall_a + 0.2*(pad_fall_b - pad_fall_a)
+let pad_fall_hi = pad_fall_a + 0.8*(pad_fall_b - pad_fall_a)
+meas tran pad_fall_t1 when v(corem) = $&pad_fall_lo fall=1 from=1.9e-09
+meas tran pad_fall_t2 when v(corem) = $&pad_fall_hi fall=1 from=1.9e-09
+let pad_fall_e = (pad_fall_t2 - pad_fall_t1)*1e12
+if (pad_fall_e <= 0) | (pad_fall_e > 300)
+  echo "error: meas pad_fall failed"
+  quit 1
+end
+echo "pad_fall_20_80_ps = $&pad_fall_e"
+meas tran rep_fall_a find v(repr) at=2.8e-10
+meas tran rep_fall_b find v(repr) at=9e-10
+let rep_fall_lo = rep_fall_a + 0.2*(rep_fall_b - rep_fall_a)
+let rep_fall_hi = rep_fall_a + 0.8*(rep_fall_b - rep_fall_a)
+meas tran rep_fall_t1 when v(repr) = $&rep_fall_lo fall=1 from=3e-10
+meas tran rep_fall_t2 when v(repr) = $&rep_fall_hi fall=1 from=3e-10
+let rep_fall_e = (rep_fall_t2 - rep_fall_t1)*1e12
+if (rep_fall_e <= 0) | (rep_fall_e > 300)
+  echo "error: meas rep_fall failed"
+  quit 1
+end
+echo "rep_fall_20_80_ps = $&rep_fall_e"
+meas tran rep_rise_a find v(repr) at=1.88e-09
+meas tran rep_rise_b find v(repr) at=2.5e-09
+let rep_rise_lo = rep_rise_a + 0.2*(rep_rise_b - rep_rise_a)
+let rep_rise_hi = rep_rise_a + 0.8*(rep_rise_b - rep_rise_a)
+meas tran rep_rise_t1 when v(repr) = $&rep_rise_lo rise=1 from=1.9e-09
+meas tran rep_rise_t2 when v(repr) = $&rep_rise_hi rise=1 from=1.9e-09
+let rep_rise_e = (rep_rise_t2 - rep_rise_t1)*1e12
+if (rep_rise_e <= 0) | (rep_rise_e > 300)
+  echo "error: meas rep_rise failed"
+  quit 1
+end
+echo "rep_rise_20_80_ps = $&rep_rise_e"
+let gmax = 0
+meas tran ggp6m0_1 when v(gp6m) = 0.9*vdv fall=1 from=3e-10
+meas tran ggp6m0_2 when v(gp6m) = 0.1*vdv fall=1 from=3e-10
+let ggp6m0 = (ggp6m0_2 - ggp6m0_1)*1e12
+if (ggp6m0 <= 0) | (ggp6m0 > 500)
+  echo "error: meas ggp6m0 failed"
+  quit 1
+end
+if ggp6m0 > gmax
+  let gmax = ggp6m0
+end
+meas tran ggp6m1_1 when v(gp6m) = 0.1*vdv rise=1 from=1.9e-09
+meas tran ggp6m1_2 when v(gp6m) = 0.9*vdv rise=1 from=1.9e-09
+let ggp6m1 = (ggp6m1_2 - ggp6m1_1)*1e12
+if (ggp6m1 <= 0) | (ggp6m1 > 500)
+  echo "error: meas ggp6m1 failed"
+  quit 1
+end
+if ggp6m1 > gmax
+  let gmax = ggp6m1
+end
+meas tran ggn6m0_1 when v(gn6m) = 0.9*vdv fall=1 from=3e-10
+meas tran ggn6m0_2 when v(gn6m) = 0.1*vdv fall=1 from=3e-10
+let ggn6m0 = (ggn6m0_2 - ggn6m0_1)*1e12
+if (ggn6m0 <= 0) | (ggn6m0 > 500)
+  echo "error: meas ggn6m0 failed"
+  quit 1
+end
+if ggn6m0 > gmax
+  let gmax = ggn6m0
+end
+meas tran ggn6m1_1 when v(gn6m) = 0.1*vdv rise=1 from=1.9e-09
+meas tran ggn6m1_2 when v(gn6m) = 0.9*vdv rise=1 from=1.9e-09
+let ggn6m1 = (ggn6m1_2 - ggn6m1_1)*1e12
+if (ggn6m1 <= 0) | (ggn6m1 > 500)
+  echo "error: meas ggn6m1 failed"
+  quit 1
+end
+if ggn6m1 > gmax
+  let gmax = ggn6m1
+end
+meas tran grgp6r0_1 when v(rgp6r) = 0.1*vdv rise=1 from=3e-10
+meas tran grgp6r0_2 when v(rgp6r) = 0.9*vdv rise=1 from=3e-10
+let grgp6r0 = (grgp6r0_2 - grgp6r0_1)*1e12
+if (grgp6r0 <= 0) | (grgp6r0 > 500)
+  echo "error: meas grgp6r0 failed"
+  quit 1
+end
+if grgp6r0 > gmax
+  let gmax = grgp6r0
+end
+meas tran grgp6r1_1 when v(rgp6r) = 0.9*vdv fall=1 from=1.9e-09
+meas tran grgp6r1_2 when v(rgp6r) = 0.1*vdv fall=1 from=1.9e-09
+let grgp6r1 = (grgp6r1_2 - grgp6r1_1)*1e12
+if (grgp6r1 <= 0) | (grgp6r1 > 500)
+  echo "error: meas grgp6r1 failed"
+  quit 1
+end
+if grgp6r1 > gmax
+  let gmax = grgp6r1
+end
+meas tran grgn6r0_1 when v(rgn6r) = 0.1*vdv rise=1 from=3e-10
+meas tran grgn6r0_2 when v(rgn6r) = 0.9*vdv rise=1 from=3e-10
+let grgn6r0 = (grgn6r0_2 - grgn6r0_1)*1e12
+if (grgn6r0 <= 0) | (grgn6r0 > 500)
+  echo "error: meas grgn6r0 failed"
+  quit 1
+end
+if grgn6r0 > gmax
+  let gmax = grgn6r0
+end
+meas tran grgn6r1_1 when v(rgn6r) = 0.9*vdv fall=1 from=1.9e-09
+meas tran grgn6r1_2 when v(rgn6r) = 0.1*vdv fall=1 from=1.9e-09
+let grgn6r1 = (grgn6r1_2 - grgn6r1_1)*1e12
+if (grgn6r1 <= 0) | (grgn6r1 > 500)
+  echo "error: meas grgn6r1 failed"
+  quit 1
+end
+if grgn6r1 > gmax
+  let gmax = grgn6r1
+end
+echo "gate_edge_10_90_max_ps = $&gmax"
+meas tran b_lo find v(sumb) at=0.28n
+meas tran b_hi find v(sumb) at=1.88n
+let edc = (b_hi - b_lo)*1000
+echo "echo_dc_mv = $&edc"
+meas tran b_max1 max v(sumb) from=0.3n to=1.88n
+meas tran b_min1 min v(sumb) from=0.3n to=1.88n
+let g1 = max(abs(b_max1 - b_lo), abs(b_min1 - b_lo))*1000
+echo "echo_glitch_rise_mv = $&g1"
+meas tran b_max2 max v(sumb) from=1.9n to=2.95n
+meas tran b_min2 min v(sumb) from=1.9n to=2.95n
+meas tran b_end find v(sumb) at=2.95n
+let g2 = max(abs(b_max2 - b_hi), abs(b_min2 - b_hi))*1000
+echo "echo_glitch_fall_mv = $&g2"
+let sb = b_lo*1000
+echo "sum_parked_low_mv = $&sb"
+meas tran ipre avg i(vddpreb) from=3e-09 to=1.3e-08
+meas tran idrv avg i(vdddrvb) from=3e-09 to=1.3e-08
+meas tran irep avg i(vddrepb) from=3e-09 to=1.3e-08
+let ppre = -ipre*vdv*1000
+let pdrv = -idrv*vdv*1000
+let prep = -irep*vdv*1000
+if (ppre <= 0) | (pdrv <= 0) | (prep <= 0)
+  echo "error: supply power not positive"
+  quit 1
+end
+echo "p_predrivers_mw = $&ppre"
+echo "p_driver_mw = $&pdrv"
+echo "p_replica_mw = $&prep"
+let ptot = ppre + pdrv + prep
+echo "p_total_mw = $&ptot"
+echo "prbs_bits = 24"
+.endc
+.end

@@ -1,0 +1,48 @@
+* drv_sst: segmented source-series-terminated driver, rsil legs and switches
+* Ports: gp0..gp6 gn0..gn6 pad vdd vss. Leg i (0..5) has binary weight 2^i, leg 6 is
+* the base leg. gp_i low turns on the PMOS pull-up of leg i, gn_i high its NMOS pull-down.
+* Each leg is a switch at the supply and an rsil resistor at the output: the rsil
+* carries 80% of the leg's resistance (switch 20% <= 25%), so the leg is linear and
+* follows rsil over corners (rsil x1.49 at ss/125 C, x0.69 at ff/-40 C; switches move alike).
+* Sizes from hand calculation, see the block's datasheet section (driver):
+*   rsil R = 7 ohm/sq * l/(w+0.01) + 9 ohm*um/w (kit typical);
+*   switch on-resistance (triode, ~0.1 V): PMOS ~2.3 kohm*um, NMOS ~0.69 kohm*um (tt).
+*   rsil width ~0.4 um per mS of main leg (~1.2 mA/um with the pad at VDD/2), 0.5 um minimum.
+* Pull-up and pull-down: 10 mS base + 0.45 mS LSB: ~100 ohm (code 0) to ~26 ohm (code 63) at tt.
+.subckt drv_sst gp0 gp1 gp2 gp3 gp4 gp5 gp6 gn0 gn1 gn2 gn3 gn4 gn5 gn6 pad vdd vss
+* base leg (always enabled): 10 mS, 100 ohm, rsil 80 ohm + switch ~20 ohm (20%)
+XMP6 up6 gp6 vdd vdd sg13_lv_pmos w=114.40u l=0.13u ng=29   $ pull-up switch: ~20 ohm in triode (20% of the leg)
+XRP6 up6 pad vss rsil w=4.00u l=44.54u b=0   $ pull-up rsil 80 ohm, 4.00 um wide (~1.2 mA/um at VDD/2)
+XMN6 dn6 gn6 vss vss sg13_lv_nmos w=34.32u l=0.13u ng=9   $ pull-down switch: ~20 ohm
+XRN6 dn6 pad vss rsil w=4.00u l=44.54u b=0   $ pull-down rsil, same as the pull-up's
+* binary leg 0 (weight 1, the LSB): 0.45 mS, 2222 ohm, rsil 1778 ohm + switch ~444 ohm (20%)
+XMP0 up0 gp0 vdd vdd sg13_lv_pmos w=5.16u l=0.13u ng=1   $ pull-up switch: ~444 ohm in triode (20% of the leg)
+XRP0 up0 pad vss rsil w=0.50u l=128.21u b=0   $ pull-up rsil 1778 ohm, 0.50 um wide (~0.4 mA/um at VDD/2)
+XMN0 dn0 gn0 vss vss sg13_lv_nmos w=1.56u l=0.13u ng=1   $ pull-down switch: ~444 ohm
+XRN0 dn0 pad vss rsil w=0.50u l=128.21u b=0   $ pull-down rsil, same as the pull-up's
+* binary leg 1 (weight 2): 0.9 mS, 1111 ohm, rsil 889 ohm + switch ~222 ohm (20%)
+XMP1 up1 gp1 vdd vdd sg13_lv_pmos w=10.28u l=0.13u ng=3   $ pull-up switch: ~222 ohm in triode (20% of the leg)
+XRP1 up1 pad vss rsil w=0.50u l=63.45u b=0   $ pull-up rsil 889 ohm, 0.50 um wide (~0.9 mA/um at VDD/2)
+XMN1 dn1 gn1 vss vss sg13_lv_nmos w=3.08u l=0.13u ng=1   $ pull-down switch: ~222 ohm
+XRN1 dn1 pad vss rsil w=0.50u l=63.45u b=0   $ pull-down rsil, same as the pull-up's
+* binary leg 2 (weight 4): 1.8 mS, 556 ohm, rsil 444 ohm + switch ~111 ohm (20%)
+XMP2 up2 gp2 vdd vdd sg13_lv_pmos w=20.60u l=0.13u ng=5   $ pull-up switch: ~111 ohm in triode (20% of the leg)
+XRP2 up2 pad vss rsil w=0.72u l=45.05u b=0   $ pull-up rsil 444 ohm, 0.72 um wide (~1.2 mA/um at VDD/2)
+XMN2 dn2 gn2 vss vss sg13_lv_nmos w=6.20u l=0.13u ng=2   $ pull-down switch: ~111 ohm
+XRN2 dn2 pad vss rsil w=0.72u l=45.05u b=0   $ pull-down rsil, same as the pull-up's
+* binary leg 3 (weight 8): 3.6 mS, 278 ohm, rsil 222 ohm + switch ~56 ohm (20%)
+XMP3 up3 gp3 vdd vdd sg13_lv_pmos w=41.20u l=0.13u ng=10   $ pull-up switch: ~56 ohm in triode (20% of the leg)
+XRP3 up3 pad vss rsil w=1.44u l=44.74u b=0   $ pull-up rsil 222 ohm, 1.44 um wide (~1.2 mA/um at VDD/2)
+XMN3 dn3 gn3 vss vss sg13_lv_nmos w=12.36u l=0.13u ng=3   $ pull-down switch: ~56 ohm
+XRN3 dn3 pad vss rsil w=1.44u l=44.74u b=0   $ pull-down rsil, same as the pull-up's
+* binary leg 4 (weight 16): 7.2 mS, 139 ohm, rsil 111 ohm + switch ~28 ohm (20%)
+XMP4 up4 gp4 vdd vdd sg13_lv_pmos w=82.36u l=0.13u ng=21   $ pull-up switch: ~28 ohm in triode (20% of the leg)
+XRP4 up4 pad vss rsil w=2.88u l=44.58u b=0   $ pull-up rsil 111 ohm, 2.88 um wide (~1.2 mA/um at VDD/2)
+XMN4 dn4 gn4 vss vss sg13_lv_nmos w=24.72u l=0.13u ng=6   $ pull-down switch: ~28 ohm
+XRN4 dn4 pad vss rsil w=2.88u l=44.58u b=0   $ pull-down rsil, same as the pull-up's
+* binary leg 5 (weight 32): 14.4 mS, 69 ohm, rsil 56 ohm + switch ~14 ohm (20%)
+XMP5 up5 gp5 vdd vdd sg13_lv_pmos w=164.72u l=0.13u ng=41   $ pull-up switch: ~14 ohm in triode (20% of the leg)
+XRP5 up5 pad vss rsil w=5.76u l=44.51u b=0   $ pull-up rsil 56 ohm, 5.76 um wide (~1.2 mA/um at VDD/2)
+XMN5 dn5 gn5 vss vss sg13_lv_nmos w=49.44u l=0.13u ng=12   $ pull-down switch: ~14 ohm
+XRN5 dn5 pad vss rsil w=5.76u l=44.51u b=0   $ pull-down rsil, same as the pull-up's
+.ends drv_sst
