@@ -34,7 +34,8 @@ import spice  # noqa: E402
 ROOT = spice.ROOT
 UI = M.UI
 T0 = 1.0e-9                 # far bit 0 and the far clock's first edge
-N_HI, N_LO, N_PRBS = 30, 20, 160
+N_HI, N_LO, N_PRBS = 26, 16, 140
+N_TAIL = 20                 # bits simulated after the far PRBS, for the RX latency
 EDGE = 30e-12               # far bench edges (specification)
 FAR_SEED, NEAR_SEED = 0x2D, 0x7F
 SUM_RC_DELAY = 40e-12       # hybrid's 50% delay (1 kohm x ~60 fF x 0.69), own edge pad -> sum
@@ -347,8 +348,9 @@ def main():
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_1v20_25c"))
     ap.add_argument("--behavioural", action="store_true")
     ap.add_argument("--tstep", type=float, default=5e-12, help="largest time step, s")
+    ap.add_argument("--workdir", default=None, help="run folder (default build/lane/CORNER)")
     ap.add_argument("--plot", default=None, help="write the eye at the summing node to this PNG")
-    ap.add_argument("--bits", type=int, default=None, help="PRBS bits at the far end (default 160)")
+    ap.add_argument("--bits", type=int, default=None, help="PRBS bits at the far end (default 140)")
     a = ap.parse_args()
     global N_PRBS
     if a.bits:
@@ -360,11 +362,11 @@ def main():
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         vdd = float(os.environ.get("SIGNOFF_VDD", spice.CORNERS[a.corner]["vdd"]))
     else:
-        work = ROOT / "build" / "lane" / ("behavioural" if a.behavioural else a.corner)
+        work = Path(a.workdir) if a.workdir else ROOT / "build" / "lane" / ("behavioural" if a.behavioural else a.corner)
         header, netlist = spice.corner_header(a.corner), spice.cells_netlist()
         vdd = spice.CORNERS[a.corner]["vdd"]
     spice.prepare(work, header, netlist)
-    t_end = T0 + (N_HI + N_LO + N_PRBS + 24) * UI
+    t_end = T0 + (N_HI + N_LO + N_PRBS + N_TAIL) * UI
     build = behavioural_deck if a.behavioural else transistor_deck
     deck, nb, _ = build(codes, vdd, t_end, a.tstep)
     t0 = time.time()

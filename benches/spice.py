@@ -88,19 +88,23 @@ def run(deck_text, workdir, name="deck", timeout=3600):
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
     log = workdir / f"{name}.log"
+    err = workdir / f"{name}.err"
     try:
-        p = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True, timeout=timeout)
+        # Output goes straight to files, so a long run's progress can be read while it runs.
+        with open(log, "w") as out, open(err, "w") as errf:
+            rc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=errf,
+                                timeout=timeout).returncode
     except FileNotFoundError as e:
         raise SimError("ngspice is not installed") from e
     except subprocess.TimeoutExpired as e:
         raise SimError(f"{deck}: ngspice ran past {timeout} s") from e
-    log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
-    if p.returncode != 0:
-        raise SimError(f"{deck}: ngspice exited {p.returncode}; see {log}")
-    bad = [l for l in (p.stdout + p.stderr).splitlines() if ERROR.search(l) and "warning" not in l.lower()]
+    stdout, stderr = log.read_text(errors="replace"), err.read_text(errors="replace")
+    if rc != 0:
+        raise SimError(f"{deck}: ngspice exited {rc}; see {log}")
+    bad = [l for l in (stdout + stderr).splitlines() if ERROR.search(l) and "warning" not in l.lower()]
     if bad:
         raise SimError(f"{deck}: {bad[0].strip()} (see {log})")
-    return parse_figures(p.stdout)
+    return parse_figures(stdout)
 
 
 def parse_figures(text):
