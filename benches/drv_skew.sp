@@ -13,11 +13,11 @@ drv_skew bench: pad-vs-rep skew at the summing node, driver edges, own-echo resi
 * 600 ps after the bench's input edge (before the far-end reflection returns, ~570 ps after the pad's edge), 50% crossing times;
 * skew_rise = pad rising minus rep falling (in rising), skew_fall = pad falling minus rep rising.
 * Codes: the nominal codes that benches/drv_sst.sp and benches/rep_line.sp find at the
-* corner, selected by the corner's supply: pu/pd/trim tt 21/22/16, ss 42/43/7, ff 8/10/22.
+* corner, selected by the corner's supply: pu/pd/trim tt 21/23/16, ss 42/44/7, ff 8/10/22.
 .include header.spice
 .include cells.spice
 .param pucode = {vdd < 1.17 ? 42 : (vdd > 1.23 ? 8 : 21)}
-.param pdcode = {vdd < 1.17 ? 43 : (vdd > 1.23 ? 10 : 22)}
+.param pdcode = {vdd < 1.17 ? 44 : (vdd > 1.23 ? 10 : 23)}
 .param tcode = {vdd < 1.17 ? 7 : (vdd > 1.23 ? 22 : 16)}
 vd vdd 0 {vdd}
 vs vss 0 0

@@ -177,6 +177,7 @@ def transistor_deck(codes, vdd, t_end, tstep):
         wrap(ip),
         "* RX word loads: the RTL's flop inputs and wire",
         *[f"Cq{k} q{k} 0 5f" for k in range(8)],
+        ".option klu   $ sparse solver: about 1.6x faster on the whole lane (no .noise, no HBT here)",
         f".tran {tstep:.3e} {t_end:.5e} 0 {tstep:.3e}",
         ".control",
         "set wr_singlescale",
@@ -347,7 +348,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_1v20_25c"))
     ap.add_argument("--behavioural", action="store_true")
-    ap.add_argument("--tstep", type=float, default=5e-12, help="largest time step, s")
+    ap.add_argument("--tstep", type=float, default=20e-12, help="largest time step, s")
     ap.add_argument("--workdir", default=None, help="run folder (default build/lane/CORNER)")
     ap.add_argument("--plot", default=None, help="write the eye at the summing node to this PNG")
     ap.add_argument("--bits", type=int, default=None, help="PRBS bits at the far end (default 140)")

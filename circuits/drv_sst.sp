@@ -5,44 +5,50 @@
 * carries 80% of the leg's resistance (switch 20% <= 25%), so the leg is linear and
 * follows rsil over corners (rsil x1.49 at ss/125 C, x0.69 at ff/-40 C; switches move alike).
 * Sizes from hand calculation, see the block's datasheet section (driver):
-*   rsil R = 7 ohm/sq * l/(w+0.01) + 9 ohm*um/w (kit typical);
+*   rsil R = 7 ohm/sq * l/(w+0.01) + 9 ohm*um/w (the kit's typical model);
 *   switch on-resistance (triode, ~0.1 V): PMOS ~2.3 kohm*um, NMOS ~0.69 kohm*um (tt).
-*   rsil width ~0.4 um per mS of main leg (~1.2 mA/um with the pad at VDD/2), 0.5 um minimum.
-* Pull-up and pull-down: 10 mS base + 0.45 mS LSB: ~100 ohm (code 0) to ~26 ohm (code 63) at tt.
+* rsil widths: >= 2 um in drv_sst (~1.2 mA/um at VDD/2 on the wide legs), so that drv_rep's
+* copy of every leg is exactly 1/4 wide (>= 0.5 um, rsil's minimum) at the same length:
+* 4x the resistance and 1/4 the capacitance (the rsil's own RC, and so its delay, is the same),
+* so rep's edges are a scaled copy of the pad's (design review R7). The length is trimmed by
+* drv_rep's length is set so that R is exactly 4x by the formula above (1.5% longer on 2 um legs).
+* Switches: drv_sst uses multiples of 4 fingers, drv_rep 1/4 as many of the same finger width;
+* junction areas and perimeters are given as the kit's shared-drain (even-finger) values per
+* width, so drv_rep's are exactly 1/4 of drv_sst's.
 .subckt drv_sst gp0 gp1 gp2 gp3 gp4 gp5 gp6 gn0 gn1 gn2 gn3 gn4 gn5 gn6 pad vdd vss
 * base leg (always enabled): 10 mS, 100 ohm, rsil 80 ohm + switch ~20 ohm (20%)
-XMP6 up6 gp6 vdd vdd sg13_lv_pmos w=114.40u l=0.13u ng=29   $ pull-up switch: ~20 ohm in triode (20% of the leg)
-XRP6 up6 pad vss rsil w=4.00u l=44.54u b=0   $ pull-up rsil 80 ohm, 4.00 um wide (~1.2 mA/um at VDD/2)
-XMN6 dn6 gn6 vss vss sg13_lv_nmos w=34.32u l=0.13u ng=9   $ pull-down switch: ~20 ohm
+XMP6 up6 gp6 vdd vdd sg13_lv_pmos w=114.40u l=0.13u ng=32 ad=21.7360p as=21.7360p pd=126.560u ps=126.560u   $ pull-up switch: ~20 ohm in triode (20% of the leg)
+XRP6 up6 pad vss rsil w=4.00u l=44.54u b=0   $ pull-up rsil 80 ohm, 4.00 um wide
+XMN6 dn6 gn6 vss vss sg13_lv_nmos w=34.32u l=0.13u ng=12 ad=6.5208p as=6.5208p pd=38.880u ps=38.880u   $ pull-down switch: ~20 ohm
 XRN6 dn6 pad vss rsil w=4.00u l=44.54u b=0   $ pull-down rsil, same as the pull-up's
 * binary leg 0 (weight 1, the LSB): 0.45 mS, 2222 ohm, rsil 1778 ohm + switch ~444 ohm (20%)
-XMP0 up0 gp0 vdd vdd sg13_lv_pmos w=5.16u l=0.13u ng=1   $ pull-up switch: ~444 ohm in triode (20% of the leg)
-XRP0 up0 pad vss rsil w=0.50u l=128.21u b=0   $ pull-up rsil 1778 ohm, 0.50 um wide (~0.4 mA/um at VDD/2)
-XMN0 dn0 gn0 vss vss sg13_lv_nmos w=1.56u l=0.13u ng=1   $ pull-down switch: ~444 ohm
-XRN0 dn0 pad vss rsil w=0.50u l=128.21u b=0   $ pull-down rsil, same as the pull-up's
+XMP0 up0 gp0 vdd vdd sg13_lv_pmos w=5.16u l=0.13u ng=4 ad=0.9804p as=0.9804p pd=6.680u ps=6.680u   $ pull-up switch: ~444 ohm in triode (20% of the leg)
+XRP0 up0 pad vss rsil w=2.00u l=509.18u b=0   $ pull-up rsil 1778 ohm, 2.00 um wide
+XMN0 dn0 gn0 vss vss sg13_lv_nmos w=1.56u l=0.13u ng=4 ad=0.2964p as=0.2964p pd=3.080u ps=3.080u   $ pull-down switch: ~444 ohm
+XRN0 dn0 pad vss rsil w=2.00u l=509.18u b=0   $ pull-down rsil, same as the pull-up's
 * binary leg 1 (weight 2): 0.9 mS, 1111 ohm, rsil 889 ohm + switch ~222 ohm (20%)
-XMP1 up1 gp1 vdd vdd sg13_lv_pmos w=10.28u l=0.13u ng=3   $ pull-up switch: ~222 ohm in triode (20% of the leg)
-XRP1 up1 pad vss rsil w=0.50u l=63.45u b=0   $ pull-up rsil 889 ohm, 0.50 um wide (~0.9 mA/um at VDD/2)
-XMN1 dn1 gn1 vss vss sg13_lv_nmos w=3.08u l=0.13u ng=1   $ pull-down switch: ~222 ohm
-XRN1 dn1 pad vss rsil w=0.50u l=63.45u b=0   $ pull-down rsil, same as the pull-up's
+XMP1 up1 gp1 vdd vdd sg13_lv_pmos w=10.28u l=0.13u ng=4 ad=1.9532p as=1.9532p pd=11.800u ps=11.800u   $ pull-up switch: ~222 ohm in triode (20% of the leg)
+XRP1 up1 pad vss rsil w=2.00u l=253.95u b=0   $ pull-up rsil 889 ohm, 2.00 um wide
+XMN1 dn1 gn1 vss vss sg13_lv_nmos w=3.08u l=0.13u ng=4 ad=0.5852p as=0.5852p pd=4.600u ps=4.600u   $ pull-down switch: ~222 ohm
+XRN1 dn1 pad vss rsil w=2.00u l=253.95u b=0   $ pull-down rsil, same as the pull-up's
 * binary leg 2 (weight 4): 1.8 mS, 556 ohm, rsil 444 ohm + switch ~111 ohm (20%)
-XMP2 up2 gp2 vdd vdd sg13_lv_pmos w=20.60u l=0.13u ng=5   $ pull-up switch: ~111 ohm in triode (20% of the leg)
-XRP2 up2 pad vss rsil w=0.72u l=45.05u b=0   $ pull-up rsil 444 ohm, 0.72 um wide (~1.2 mA/um at VDD/2)
-XMN2 dn2 gn2 vss vss sg13_lv_nmos w=6.20u l=0.13u ng=2   $ pull-down switch: ~111 ohm
-XRN2 dn2 pad vss rsil w=0.72u l=45.05u b=0   $ pull-down rsil, same as the pull-up's
+XMP2 up2 gp2 vdd vdd sg13_lv_pmos w=20.60u l=0.13u ng=8 ad=3.9140p as=3.9140p pd=23.640u ps=23.640u   $ pull-up switch: ~111 ohm in triode (20% of the leg)
+XRP2 up2 pad vss rsil w=2.00u l=126.33u b=0   $ pull-up rsil 444 ohm, 2.00 um wide
+XMN2 dn2 gn2 vss vss sg13_lv_nmos w=6.20u l=0.13u ng=4 ad=1.1780p as=1.1780p pd=7.720u ps=7.720u   $ pull-down switch: ~111 ohm
+XRN2 dn2 pad vss rsil w=2.00u l=126.33u b=0   $ pull-down rsil, same as the pull-up's
 * binary leg 3 (weight 8): 3.6 mS, 278 ohm, rsil 222 ohm + switch ~56 ohm (20%)
-XMP3 up3 gp3 vdd vdd sg13_lv_pmos w=41.20u l=0.13u ng=10   $ pull-up switch: ~56 ohm in triode (20% of the leg)
-XRP3 up3 pad vss rsil w=1.44u l=44.74u b=0   $ pull-up rsil 222 ohm, 1.44 um wide (~1.2 mA/um at VDD/2)
-XMN3 dn3 gn3 vss vss sg13_lv_nmos w=12.36u l=0.13u ng=3   $ pull-down switch: ~56 ohm
-XRN3 dn3 pad vss rsil w=1.44u l=44.74u b=0   $ pull-down rsil, same as the pull-up's
+XMP3 up3 gp3 vdd vdd sg13_lv_pmos w=41.20u l=0.13u ng=12 ad=7.8280p as=7.8280p pd=45.760u ps=45.760u   $ pull-up switch: ~56 ohm in triode (20% of the leg)
+XRP3 up3 pad vss rsil w=2.00u l=62.52u b=0   $ pull-up rsil 222 ohm, 2.00 um wide
+XMN3 dn3 gn3 vss vss sg13_lv_nmos w=12.36u l=0.13u ng=4 ad=2.3484p as=2.3484p pd=13.880u ps=13.880u   $ pull-down switch: ~56 ohm
+XRN3 dn3 pad vss rsil w=2.00u l=62.52u b=0   $ pull-down rsil, same as the pull-up's
 * binary leg 4 (weight 16): 7.2 mS, 139 ohm, rsil 111 ohm + switch ~28 ohm (20%)
-XMP4 up4 gp4 vdd vdd sg13_lv_pmos w=82.36u l=0.13u ng=21   $ pull-up switch: ~28 ohm in triode (20% of the leg)
-XRP4 up4 pad vss rsil w=2.88u l=44.58u b=0   $ pull-up rsil 111 ohm, 2.88 um wide (~1.2 mA/um at VDD/2)
-XMN4 dn4 gn4 vss vss sg13_lv_nmos w=24.72u l=0.13u ng=6   $ pull-down switch: ~28 ohm
+XMP4 up4 gp4 vdd vdd sg13_lv_pmos w=82.36u l=0.13u ng=24 ad=15.6484p as=15.6484p pd=91.480u ps=91.480u   $ pull-up switch: ~28 ohm in triode (20% of the leg)
+XRP4 up4 pad vss rsil w=2.88u l=44.58u b=0   $ pull-up rsil 111 ohm, 2.88 um wide
+XMN4 dn4 gn4 vss vss sg13_lv_nmos w=24.72u l=0.13u ng=8 ad=4.6968p as=4.6968p pd=27.760u ps=27.760u   $ pull-down switch: ~28 ohm
 XRN4 dn4 pad vss rsil w=2.88u l=44.58u b=0   $ pull-down rsil, same as the pull-up's
 * binary leg 5 (weight 32): 14.4 mS, 69 ohm, rsil 56 ohm + switch ~14 ohm (20%)
-XMP5 up5 gp5 vdd vdd sg13_lv_pmos w=164.72u l=0.13u ng=41   $ pull-up switch: ~14 ohm in triode (20% of the leg)
-XRP5 up5 pad vss rsil w=5.76u l=44.51u b=0   $ pull-up rsil 56 ohm, 5.76 um wide (~1.2 mA/um at VDD/2)
-XMN5 dn5 gn5 vss vss sg13_lv_nmos w=49.44u l=0.13u ng=12   $ pull-down switch: ~14 ohm
+XMP5 up5 gp5 vdd vdd sg13_lv_pmos w=164.72u l=0.13u ng=44 ad=31.2968p as=31.2968p pd=181.440u ps=181.440u   $ pull-up switch: ~14 ohm in triode (20% of the leg)
+XRP5 up5 pad vss rsil w=5.76u l=44.51u b=0   $ pull-up rsil 56 ohm, 5.76 um wide
+XMN5 dn5 gn5 vss vss sg13_lv_nmos w=49.44u l=0.13u ng=16 ad=9.3936p as=9.3936p pd=55.520u ps=55.520u   $ pull-down switch: ~14 ohm
 XRN5 dn5 pad vss rsil w=5.76u l=44.51u b=0   $ pull-down rsil, same as the pull-up's
 .ends drv_sst

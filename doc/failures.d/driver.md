@@ -31,3 +31,27 @@
   are unequal (30..50 ps at the gates), and the pad's rise is paired with the replica's
   fall, which runs the other path. Replica rsil capacitance at rep is too large for the
   quarter scale (minimum-width legs). Planned fix in the datasheet's "Not met" list.
+
+## Second pass (design review R7, gate edges)
+
+- **Replica slower than the pad at exact quarter scale.** Symptom: with every replica device
+  at exactly 1/4 (same finger width, junctions given per width, rsil 1/4 wide at the same
+  length) the replica's gates still switched 12..30 ps after predrv's (schematic, tt), stage by
+  stage (~10..30% per stage), and its contribution reached the summing node a further ~20 ps
+  late on the rising edge. The finger count was ruled out (a 4-finger device and 4 single
+  fingers give the same current, and equal junctions changed the delay by < 1 ps). The cause
+  was not found. The sum-level lag on the replica's falling edge is probably rep_line_fit's slow
+  branch (83 ohm // 2 pF) against the real line (its fit error is 9.4% in band). Fix: fixed
+  sizing on predrv_rep (I1 2.5x, leg cells 2.2x gp side / 2.0x gn side) and a weaker gating
+  gate in predrv. This is what closes tt. It does not track over corners (below).
+- **Pad edge set by the turn-off gate as much as the turn-on gate.** Symptom: slowing predrv's
+  gating gate to delay the pad's rise moved skew_fall by +6 ps against the expected -1 ps.
+  Cause: the SST pad is the divider of the pull-up and pull-down conductances, so the pad's
+  mid crossing follows the mean of the turning-on gate and the turning-off gate, not the
+  turning-on gate alone. Fix: the gp side's gating PMOS:NMOS ratio (1.14) sets gp's off edge
+  separately from its on edge; tuned with both skews at tt.
+- **Skew not met at ss and ff (not fixed).** With the balance tuned at tt, benches/drv_skew.sp gives
+  0.3 / -1.5 ps at tt, 13.3 / 0.9 ps at ss and -4.2 / -5.7 ps at ff (schematic). Cause: the
+  replica's stages are now 2..2.5x stronger for their load than predrv's, and predrv's gating
+  gate is weakened. The two paths no longer have equal delay per stage, so the NMOS/PMOS
+  shift with temperature and supply does not cancel. See the datasheet for the next step.
