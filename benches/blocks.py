@@ -4,7 +4,8 @@ Under signoff (command bench `blocks`) it reads $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST and works in $SIGNOFF_DIR; by hand it takes --corner.  Each
 deck runs in its own folder; their figures are printed as `name = number`, the
 ones the specification's rows read under their row names (delay_span_ui,
-ui_spread_ps), the rest under the deck's name as a prefix (drv_sst_r_pu_code0_ohm).
+ui_spread_ps), the rest under the deck's name as a prefix (drv_sst_r_pu_code0_ohm);
+a deck's raw measures without a unit in their name stay in its log.
 
 Not yet here: the model, the logic's calibration and training on it, and the
 calibrated impedance rows (r_pu_ohm, r_pd_ohm), which need the logic's codes.
@@ -26,6 +27,14 @@ DECKS = {
     "ckdly": {"delay_span_ui": "delay_span_ui"},
     "mux4_ea": {"ui_spread_ps": "ui_spread_ps"},
 }
+
+
+# A deck's raw measures (times, levels) stay in its log; figures carry a unit in their name.
+UNITS = ("_ps", "_mv", "_ohm", "_pct", "_ui", "_mw", "_uw", "_code", "_steps", "_errors")
+
+
+def is_figure(name):
+    return name.endswith(UNITS)
 
 
 def main():
@@ -57,7 +66,8 @@ def main():
             failed.append(deck)
             continue
         for k, v in figs.items():
-            print(f"{rows.get(k, deck + '_' + k)} = {v:.6g}")
+            if k in rows or is_figure(k):
+                print(f"{rows.get(k, deck + '_' + k)} = {v:.6g}")
     if failed:
         print(f"blocks: failed decks: {', '.join(failed)}", file=sys.stderr)
         sys.exit(1)

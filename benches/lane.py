@@ -20,8 +20,8 @@ Exit status is non-zero when a simulation or a measurement fails.
 """
 import argparse
 import os
+import resource
 import sys
-import time
 import tomllib
 from pathlib import Path
 
@@ -370,10 +370,11 @@ def main():
     t_end = T0 + (N_HI + N_LO + N_PRBS + N_TAIL) * UI
     build = behavioural_deck if a.behavioural else transistor_deck
     deck, nb, _ = build(codes, vdd, t_end, a.tstep)
-    t0 = time.time()
+    c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         spice.run(deck, work, name="lane", timeout=3 * 3600)
-        cpu = time.time() - t0
+        c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (c1.ru_utime + c1.ru_stime) - (c0.ru_utime + c0.ru_stime)     # ngspice's own CPU seconds
         w = spice.read_wrdata(work / "lane.dat")
         figs, aux = measure_lane(w, vdd, nb, a.behavioural, codes)
     except (spice.SimError, M.MeasureError) as err:
@@ -383,8 +384,9 @@ def main():
           f"codes from codes/nominal.toml [{code_key}]")
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
-    if a.plot:
-        plot_eye(aux, a.plot, f"lane eye at sum, {'behavioural' if a.behavioural else 'schematic'}, {a.corner}, "
+    # The eye is drawn into the run folder every time (and where --plot says).
+    for path in filter(None, [work / "eye_sum.png", a.plot]):
+        plot_eye(aux, path, f"lane eye at sum, {'behavioural' if a.behavioural else 'schematic'}, {a.corner}, "
                  f"benches/lane.py, {figs['bits']:.0f} bits")
     sim_bits = (t_end - T0) / UI
     print(f"simulated_bits = {sim_bits:.0f}")

@@ -1,0 +1,389 @@
+# Design failures
+
+Each design failure met on the way: symptom, cause, fix.  A figure names the run
+that made it and says schematic, model or extracted.  Block by block, then the
+lane.
+
+## channel: failures met on the way
+
+- Delay came out at 7.10 ps/mm instead of 6.5. Cause: with R = Rdc + Rs*sqrt(f) the skin
+  impedance carries an equal internal reactance (17 % more L at 1.2 GHz) and the line's
+  R/wL ~ 0.37 adds dispersion. Fix: none to the line; eps_r' = 3.80 keeps 6.50 ps/mm as the
+  lossless (T-line) delay and the datasheet gives both delays.
+- First realisation (4 sections, one skin branch a decade) was 0.11 dB off at 2.4 GHz and
+  3 % off in Zin. Cause: the Foster skin fit rippled +-10 % with poles a decade apart, and the
+  loss lumps were too far apart. Fix: 6 sections, two skin branches a decade (7), fitted
+  weighted by the whole series impedance; now 0.024 dB and 1.3 % at 2.4 GHz.
+- rep_line fit could not reach 3 % (6.2 % best). Cause: 4*Zin is not an RC impedance (its
+  real part rises with f through the skin term and its phase turns faster than an RC
+  network's); proven by a minimax fit over 30 poles and by trying other cross-sections.
+  Fix: none within rppd/cap_cmim; written down as unmet, with a time-domain echo estimate.
+- The first minimax fit left DC free (6.2 %) but was 22 ohm high at DC; the echo trim,
+  which nulls DC, would then move R_legs and spoil the band (17.6 mV estimated echo).
+  Fix: DC held exact (9.4 % in band, 11.7 mV estimated echo).
+- Lawson re-weighting zeroed the DC row's weight after one step, so the DC constraint had
+  no effect. Fix: the DC row keeps weight 1; only band rows are re-weighted.
+- The first echo estimate sliced a partial convolution (too few PRBS repeats) and read
+  2.5x low. Fix: enough periodic repeats that every kept sample is in steady state.
+- fit_impedance's default R_legs bound the module value at definition, so a changed R_legs
+  was ignored in a sweep. Fix: default None, read at call time.
+
+## mux4_ea: design failures met
+
+1. Out one UI late, x stuck at 0.2..0.8 V, 140 uA static current.
+   Cause: the splitter's cross-coupled pair (0.4u/0.2u) sat on b, which the transmission gate joins to x.
+   Through the gate, the pair fought the three-high branch stacks that drive x.
+   Fix: weaken the pair to minimum size (0.3u/0.15u). Tried and dropped: a buffer between x and the
+   splitter, which added one stage (~65 ps here, since FO4 is ~65 ps in this kit at tt).
+
+2. Core node x too slow: 20-80% of 190..300 ps at tt.
+   Cause: x carries ~60 fF, made of eight top drains, the inner nodes of the branches whose top device
+   is on (four at any time), the splitter, and b's load through the gate.
+   Fix (partial): a sweep of the stack widths (NMOS 1.5..2u, PMOS 3..5.5u); NMOS 2u / PMOS 5.5u balances
+   the rise and fall delays within ~20 ps at tt.
+   Still failing at ss_1v14_125c: an isolated 1 after three 0s makes a runt at out. Next steps, not done:
+   build the window pulses once per phase (four NAND2s), so that each branch is two high and inactive
+   branches attach no inner nodes to x; or hang the splitter on a small buffer and shrink the
+   output-stage load on x.
+
+3. Bench: `compose v values $&a $&b` read "a -b" as a difference when a value was negative, so the skew
+   vectors collapsed into one number (-94 ps).
+   Fix: vectors are built with `let v = vector(n)` and indexed lets.
+
+4. Bench: a fixed search window (boundary - 0.2 UI) caught the previous edge once the delay grew past
+   ~0.8 UI. Fix: each search window is placed from that copy's own measured delay of one known edge.
+
+5. Bench: `>` in `let` is read as output redirection, and .param values are not vectors in .control.
+   Fix: use `gt`/`lt`, and take vdd from `v(vb)[0]`.
+
+## Second pass (window pulses, two-high branches, buffered splitter)
+
+6. Runt at out at ss_1v14_125c (failure 2 above), fixed.
+   Cause: three-high branch stacks on a ~60 fF node x.
+   Fix: each window pulse is built once, by one gate of two phases (wn_k = NOR2(ck_(k+1), ck_(k+2)),
+   wp_k = NAND2(ck_k, ck_(k+3)), valid for the specified 50% duty phases). Each data branch is now two
+   high, with the window device next to x, so the inactive branches' inner nodes no longer load x.
+   At ss, x's 20-80% edge dropped from ~300 ps to ~90 ps, and every bit of the bench is right at all
+   three corners.
+
+7. Out's high bits ~80 ps wider than its low bits at ss (ui_width_pp 160 ps, clock-to-out 247 ps rising
+   vs 327 ps falling); ui_spread_ps (0.1 ps) did not show it, because it averages both polarities.
+   Cause: x rose through a 3u PMOS pair at half the speed of its falling edge (170 vs 90 ps at ss).
+   Fix: branch PMOS 4.5u, and the buffer's P/N ratio swept (2..2.5), so that out's rising and falling
+   delays now agree within a few ps at every corner. A wider branch PMOS (5u) made it worse, since its
+   drains slow x's other edge.
+
+8. Out-vs-outb skew -15.7 ps (out rising) at ss, with the splitter hung directly on x.
+   Cause: the inverter and the transmission gate of the splitter follow a slow edge differently.
+   x's slew changes with corner and edge direction (90..170 ps), so no one size matches them.
+   Fix: a buffer z = NOT x feeds the splitter (+2 MOS) and gives it a sharp edge at every corner.
+   Then the inverter/gate sizes were swept at all three corners. The NMOS of the splitter inverter
+   trims the rising skew, at ~0.5 ps per 10 nm at ss.
+
+9. Predriver input load changed during the work (circuits/predrv.sp, the other block's file: input
+   stage 1.6u/1.0u -> 4.8u/2.8u, ~11 fF). The 1.6u/0.8u output inverters then gave 80 ps edges at ss.
+   Fix: output inverters 2.6u/1.3u (fan-out ~4 into ~16 fF), splitter and buffer scaled 1.5x, and the
+   splitter inverter's NMOS retrimmed (0.855u -> 0.95u). The bench's stand-in loads for the copy without
+   acceleration are now read from circuits/predrv.sp by the generator, so they follow such changes.
+
+10. Bench: the figures of the copy without acceleration compared different loads (stand-in vs real
+    predriver). Its output edges looked 30 ps faster, which came from the loads and not from the
+    acceleration. Fix: the generator copies predrv's real input-stage sizes into that copy's loads.
+    Read the acceleration comparison at x (edges, glitch) and on timing spread; at out, the buffer
+    and splitter stand between.
+
+11. Check of the bench's wrong-bit stop: a scratch copy of the generated deck, with the product's d0
+    and d1 swapped (outside the tree, tt_1v20_25c). It printed `bit_errors = 42` and the error line,
+    and it exited with 1. The bench therefore fails loudly on a wrong bit.
+
+## Driver family (predrv, drv_sst, predrv_rep, drv_rep, rep_line): failures met
+
+- **Code sweep lost its results (bench).** Symptom: an ngspice `.control` loop of
+  `alter` + `op` over the 64 codes printed zeros. Cause: each `op` makes a new plot, and
+  vectors made with `let` in the earlier plot are not seen in the new one. Fix: one `dc`
+  sweep of a single bench code source, decoded to the six code nets by bench B-sources;
+  the bench checks the decode at codes 0, 8 and 63 and fails if it is wrong.
+- **Impedance and rep_line resistance came out negative / the sanity check failed.**
+  Cause: the sign of the current through the bench's holding source (ngspice's i(v) is
+  from + to - through the source). Fix: R_pu = (VDD - V)/i, R_pd = V/(-i), rep_line
+  R = (VDD - V)/i. Both benches fail if the code-0 value is out of sense or the
+  impedance does not fall (rise, for the trim) with code.
+- **Echo trim pinned at ss/125 C.** Symptom: with a trim of 0..0.4 of the legs'
+  conductance (the plan's +-20% about mid code), the trim that brings rep_line to
+  4*Zin(0) = 278.6 ohm was code 1 of 0..31 at ss_1v14_125c. Cause: after calibration the
+  pull-up copy legs are ~5 mS at every corner, but the trim legs are fixed rsil and lose
+  a third of their conductance at ss/125 C, while rep_line_fit's rppd rises there; and
+  rep_line_fit assumes R_legs = 190 ohm (5% below 200). Fix: trim span 0..0.5 of the
+  legs' conductance, mid code = 1.05x = 190 ohm. Trim codes now tt 16, ss 7, ff 22.
+- **Skew bench measured a disabled leg's gate.** Symptom: `measure ... out of interval`
+  on gp5. Cause: at tt the nominal pull-up code 21 leaves leg 5 off (its gate is static).
+  Fix: the gate-edge figure uses the base leg (index 6, always on) of both predrivers.
+- **Predriver too slow (first cut).** Symptom: at tt the path from the bench edge to the
+  switch gates took ~300 ps and the base leg's gate edges were 60..96 ps (10-90%). The pad had
+  not finished its edge within the skew bench's 350 ps normalising window, so the first skew
+  figures were meaningless. Cause: final inverters were sized at 1/12 (gp) and 1/4 (gn) of
+  the switch width using a 1.4 fF/um gate estimate, which is too low for the wide switches.
+  Fix so far: final inverters at 1/6 and 1/2, input chain 4.8u/2.8u -> 3.5x -> ~2.5x, and
+  the normalising window widened to 600 ps. Edges are still 45..84 ps: not met (datasheet).
+- **Pad-vs-rep skew 28..47 ps (not fixed).** Cause: the pull-up-on and pull-down-on paths
+  are unequal (30..50 ps at the gates), and the pad's rise is paired with the replica's
+  fall, which runs the other path. Replica rsil capacitance at rep is too large for the
+  quarter scale (minimum-width legs). Planned fix in the datasheet's "Not met" list.
+
+## Second pass (design review R7, gate edges)
+
+- **Replica slower than the pad at exact quarter scale.** Symptom: with every replica device
+  at exactly 1/4 (same finger width, junctions given per width, rsil 1/4 wide at the same
+  length) the replica's gates still switched 12..30 ps after predrv's (schematic, tt), stage by
+  stage (~10..30% per stage), and its contribution reached the summing node a further ~20 ps
+  late on the rising edge. The finger count was ruled out (a 4-finger device and 4 single
+  fingers give the same current, and equal junctions changed the delay by < 1 ps). The cause
+  was not found. The sum-level lag on the replica's falling edge is probably rep_line_fit's slow
+  branch (83 ohm // 2 pF) against the real line (its fit error is 9.4% in band). Fix: fixed
+  sizing on predrv_rep (I1 2.5x, leg cells 2.2x gp side / 2.0x gn side) and a weaker gating
+  gate in predrv. This is what closes tt. It does not track over corners (below).
+- **Pad edge set by the turn-off gate as much as the turn-on gate.** Symptom: slowing predrv's
+  gating gate to delay the pad's rise moved skew_fall by +6 ps against the expected -1 ps.
+  Cause: the SST pad is the divider of the pull-up and pull-down conductances, so the pad's
+  mid crossing follows the mean of the turning-on gate and the turning-off gate, not the
+  turning-on gate alone. Fix: the gp side's gating PMOS:NMOS ratio (1.14) sets gp's off edge
+  separately from its on edge; tuned with both skews at tt.
+- **Skew not met at ss and ff (not fixed).** With the balance tuned at tt, benches/drv_skew.sp gives
+  0.3 / -1.5 ps at tt, 13.3 / 0.9 ps at ss and -4.2 / -5.7 ps at ff (schematic). Cause: the
+  replica's stages are now 2..2.5x stronger for their load than predrv's, and predrv's gating
+  gate is weakened. The two paths no longer have equal delay per stage, so the NMOS/PMOS
+  shift with temperature and supply does not cancel. See the datasheet for the next step.
+
+## Latch arrays (tx_lat8to4, rx_lat4to8): design failures met
+
+1. rx_lat4to8: the local ck300 complements were 110 ps apart.
+   - Symptom: ckb rose 97 ps after ck300, with a 134 ps 20-80% edge; cki fell 209 ps after
+     ck300. The two complements overlapped for ~110 ps, and q changed ~250 ps after falling
+     ck300. Found at tt_1v20_25c, benches/rx_lat4to8.sp.
+   - Cause: the first inverter (n 0.7u / p 1.4u) drove ~45 fF: the TG gates of the 20 latches,
+     10 fF of wire, and the second inverter.
+   - Fix: two equal inverters, n 2u / p 4u. At tt, q now changes ~176 ps after falling ck300,
+     and setup_min rose from 1317 to 1420 ps. All bits were right in both versions.
+
+2. Bench (rx): the check fired "ck300 edge not where the bench put it" for the second copy.
+   - Cause: nutmeg vector names are case-insensitive. A window variable `ta` overwrote the
+     start time `tA`.
+   - Fix: the window variables were renamed (`tw1`, `tw2`).
+
+3. Bench (rx): copying a 4-element vector over a 3-element one inside a `foreach` (`let rr = ry`)
+   gave wrong element values in later expressions.
+   - Fix: one vector holds all captures, indexed with a per-copy offset.
+
+4. Bench (tx): `min()` is not a nutmeg function, so the run failed.
+   - Fix: `vecmin`.
+
+5. Bench (tx): serial_ok was 0 with the real mux4_ea as the load, although q and the MUX
+   output were right.
+   - Cause: the MUX's own delay is ~0.6 UI at tt. Sampling its output 0.6 UI into the window
+     caught its edges.
+   - Fix: sample at the end of the window, which is near the middle of the MUX output's bit.
+     The latch array's own figures were not affected.
+
+## slicer_sa: failures met
+
+- **Alone on `sum`, the slicer showed a ~50..60 mV offset.** First bench as planned: the
+  slicer with its inp through 1 kohm and a passive 45 fF standing for the hybrid and the
+  other three slicers, inn on the reference's 0.5 pF. Trip point at +60 mV (tt, CM 0.75 V,
+  ad hoc staircase run of 5 mV steps). Cause: at clk rising the floating tail (which
+  rises to ~0.48 V in reset) and the pair drains fall, and pull inp down ~60 mV through
+  the input devices' gate capacitance within the ~60 ps the decision takes; inn hardly
+  moves on 0.5 pF. Tried: a cap_cmim from clk to each input (1.14u..2.3u squares) to
+  put the opposite charge back; alone on `sum` it brought the trip to 2..10 mV over
+  corners and CM 0.55..0.95 V. But with all four slicers on `sum` the capacitors made
+  things worse (+12 mV instead of +2 mV at tt): in the lane, the slicer that samples
+  (ck_k rising) and the one that resets at the same instant (ck_(k+2) falling) kick
+  `sum` in opposite directions and largely cancel, and the clk capacitors of the two
+  cancel each other too. Fix: no compensation capacitors; the slicer bench puts the
+  DUT on `sum` with the three other slicers as transistors (their real load and kick)
+  and the hybrid's 15 fF wire, instead of a passive 45 fF. Offset at CM 0.75 V is then
+  -1..5 mV over the corners (benches/slicer_sa.sp).
+- **Offset depends on the common mode.** Same four-slicer bench: trip at about -9..-15 mV
+  at CM 0.55 V and +25 mV at CM 0.95 V (every corner); at CM 0.75 V it is within
+  +-5 mV. Not fixed: the reference trim absorbs it at the level where the lane trains,
+  but the model should take the offset per level from the bench, not a constant. Cause
+  not isolated in the time available (likely the sampling slicer's and the resetting
+  slicer's kicks scaling differently with the tail's precharge level, CM - VT).
+- **Hysteresis of >10 mV from the SR latch.** With the NAND's op/on-gated NMOS on top
+  of the series pair, the gate load that op (or on) sees depends on whether the other
+  input (qb or q) holds its NMOS on: the side whose latch output is high loads its
+  StrongARM output more, so the last decision is favoured. Seen as -10 mV (about the
+  trip point) decided 1 right after a 1. Fix: the op/on-gated NMOS at the bottom of
+  each NAND's stack (source on vss), feedback input on top; decisions of +-1 mV about
+  the trip point are then right in any order.
+- **Kick difference (R8) without neutralisation: 4.1 mV.** Ad hoc run of
+  benches/slicer_kick.sp with the two dummies XMD1/XMD2 removed (tt): the kick on `sum`
+  within -30..+100 ps of the neighbour's sampling instant differed by up to 4.06 mV
+  between the two previous decisions (0.26 mV exactly at the instant). With the
+  half-width dummies (drain = source on the opposite pair drain) it is 1.15 mV at tt,
+  0.74 mV at ss, 1.57 mV at ff.
+- **clk-to-q over the ~150 ps aim (not met).** 230 ps (+20 mV) and 285 ps (-20 mV, q
+  falls only after qb rises) at tt; 320/400 ps at ss. About half is the StrongARM's
+  regeneration from a shallow (~0.1 V) split of op/on, half the NAND latch driven by a
+  slowly falling op. Larger latch and tail devices and 2x NAND gates gained only
+  10..40 ps in ad hoc sweeps. Not fixed: an inverter buffer on op/on driving a faster
+  set/reset stage would be the next step. The decision is held well within 4 UI at
+  every corner (worst 500 ps at ss for 1 mV), so the lane's retiming is not affected.
+- **ngspice control: `>` inside `let` and an empty `else` block.** `let ok = (a > b)`
+  redirects output to a file named `b)`; use `gt`/`lt`. An `else` followed directly by
+  `end` broke the next `if` blocks (the resolution stuck at 5 mV while every smaller
+  input was decided right). The bench now uses `gt`/`lt` and no empty `else`.
+
+## refgen: failures met
+
+- **Device budget: a tap mux per output cannot be small.** A 64-way mux needs at least 64
+  switches an output whatever its levels, and a 3-to-8 decoder in static CMOS is ~54
+  devices, so two-level muxes with decoders came to 300..550 devices. Fix: a resistive
+  subdivider per output (two 8:1 coarse trees driven straight by the code bits, and a
+  fine chain of binary-weighted rppd pieces shorted by gate pairs): 55 MOS an output,
+  220 in all.
+- **Four strings, one per output, considered and dropped.** Each output's own
+  complementary binary string would need only 24 MOS, but with 30 uA a string its
+  output resistance is ~11 kohm at 5/8 VDD and the 0 -> 32 step needs 21..26 ns.
+- **A single NMOS or PMOS cannot pass the whole 0.45..0.80 VDD range.** Measured at 10 mV
+  drop: NMOS with VDD on the gate goes from 6 kohm*um at 0.45 VDD to 150 kohm*um at
+  0.6 VDD; PMOS from 42 kohm*um at 0.45 VDD to 3 kohm*um at 0.8 VDD (tt; ss ~1.5x).
+  Fix: NMOS for taps <= 0.5 VDD, PMOS above, gate pairs where a tree node carries both;
+  the fine chain's shorting switches (anywhere in the range) are gate pairs.
+- **Boundary DNL of +1.0..+1.6 LSB (first cut, rf = 2.2 kohm).** Cause: the fine chain's
+  current through the coarse switch paths (~400 ohm a switch, three in series each end)
+  and the shorted gates' residue add ~3.3 kohm, more than one rf, so no trim piece rx
+  could make the boundary step equal the inside step. Fix: rf = 3.9 kohm, gate pairs
+  40 um, rx = 600 ohm from a code sweep: worst DNL 0.18 LSB at tt, 0.28 at ss, 0.34 at ff.
+- **0 -> 32 step settled in 50..75 ns (first cut).** Symptom: a slow tail after the fast
+  part. Cause: the step draws 0.12 pC; the string's taps have ~3 kohm Thevenin
+  resistance (fixed by the 120 uA limit), and the switches (~9 pF with 200 ohm switches)
+  and the other outputs' 0.57 pF capacitors hang on the taps, so the taps dip and
+  recover slowly. Smaller switches helped little (43..54 ns). Fix: 10 pF
+  cap_cmim reservoir on each tap; the dip stays near 1 LSB: 16 / 19.4 / 14 ns at tt / ss /
+  ff. 4 pF a tap gave 37 ns, 8 pF 18.6 ns at tt and 21.7 ns at ss. Raising the string
+  current 7% instead gave 20.7 ns at ss with 118 uA at ff (too close to the limit).
+- **Bench: vectors lost between analyses.** A vector made with `let` after an analysis
+  lives in that analysis' plot and is gone after the next (`Error: no such variable`).
+  Fix: every vector is made in the constant plot before the first analysis.
+- **Bench: 130 operating points took minutes.** Each `op` in the code loop started from
+  nothing and went through gmin stepping. Fix: one `dc` sweep of a bench code source,
+  decoded by bench B-sources (checked at codes 8 and 37): the bench runs in ~40 s.
+- **Bench: settling against the end of the run under-read the tail.** The reservoirs
+  recover over ~100 ns, so the value at the end of a 40 ns run was not the final value.
+  Fix: the final value is the operating point at the new code.
+- **Bench: with the real slicers clocked, settling read 60 ns and the supply 207 uA.**
+  Causes: the slicers' kick leaves 10..16 mV peak-to-peak of ripple on each ref, more
+  than the 1 LSB band, so the continuous waveform never stays inside it; and the slicers
+  and clock inverters shared refgen's supply source. Fixes: settling and the neighbour's
+  disturbance are read where a slicer reads them (20 ps before its clock edge); the
+  slicers have their own supply source.
+
+## Design failures: ckrx and ckdly (front of the RX clock path)
+
+Schematic runs with benches/ckrx.sp and benches/ckdly.sp through
+benches/run_block.py.
+
+## ckdly: operating point fails with switched cap_cmim loads
+- Symptom: with every code line low the deck's operating point failed
+  ("Transient op failed, timestep too small"; gmin and source stepping failed)
+  once five or more loads sat on the chains.
+- Cause: the kit's cap_cmim has a 55 mohm series resistor on its PLUS side. With
+  PLUS on the switch node, each off switch left a floating plate pair joined by
+  18 S next to a node whose only DC path is an off NMOS: the matrix was
+  ill-conditioned. The same loads as plain capacitors converged.
+- Fix: PLUS (with the series resistor) to vss, MINUS on the switch node. The
+  electrical model is the same; no option (rshunt) is needed in any deck.
+
+## ckdly: first clock pulse swallowed at high codes
+- Symptom: at tt, code 10 and up, the counted output edge 6 came one period
+  late: the delay jumped by 833 ps.
+- Cause: the chains start from the DC state (full swing, loads charged to the
+  rail), so the first pulse is delayed more than the second and shrinks until it
+  vanishes. Real behaviour at clock start-up, harmless in the lane (the divider's
+  start state is arbitrary and alignment absorbs it), but it breaks edge counting.
+- Fix (bench): the delay is measured as the first output rise after input rise 6,
+  taken modulo the period and placed at the multiple nearest to the previous
+  code (code 0, unloaded, takes the counted edge, checked to be a whole period
+  from the raw one). This assumes a step below half a period (208 ps).
+
+## ckdly: swing collapse at ss with two loads a stage
+- Symptom: the first cut (8 delay stages, loads k on stage (k mod 8)+1, two
+  loads on most stages) met the span at ff (1.12 UI, ff_1v26_m40c) and tt, but at
+  ss_1v14_125c code 15 ck_d stopped toggling: a middle node swung only 0.59..1.15 V.
+- Cause: a stage's added delay at ss with two loads (~140 ps plus its own)
+  approaches a quarter period (208 ps); the node no longer reaches the rails, the
+  NMOS switches (which pass a rising edge only up to vdd - Vth) shift its mean,
+  and the next stage stops switching.
+- Fix: fifteen delay stages with one load each (plus a second output buffer to
+  keep ck_d in phase with ck). 114 MOS instead of 78.
+
+## ckdly: steps alternate between short and long
+- Symptom: at tt, steps alternate ~25 / ~60 ps (first cut) on the rising-edge delay.
+- Cause: consecutive loads sit on nodes of opposite polarity; an NMOS switch
+  loads a falling transition fully and a rising one only until vdd - Vth, so a
+  load slows one edge of ck more than the other. The duty alternates with it.
+- Status: not fixed; the weak cross-coupled pairs keep the duty error within the
+  figures in the datasheet; the bench prints the largest and smallest step and
+  every code's delay for the model.
+
+## ckrx: settling 6.2 ns with 20 kohm feedback
+- Symptom: with the clock pair's model in place, the bench settled in 6.2 ns
+  from the DC state (tt_1v20_25c), above the ~5 ns aim.
+- Cause: from the DC state the coupling caps start ~0.5 V apart from their
+  running charge (ckp low, ckn high through the line's DC path); the input pole
+  Rf/(1+A)*Cc was ~0.5 ns.
+- Fix: Rf 20 -> 10 kohm (pole ~0.25 ns).
+
+## Design failures: div2q, div2, ckbuf
+
+- **div2q did not divide (stuck, p0 low, p90 near 1 V).** Cause: the master
+  latch's data inputs were wired to two internal node names that nothing
+  drove (a naming slip), so the loop was open. The div2q bench failed with
+  "meas t0 failed" (no p0 edge), as it should. Fix: master inputs to
+  p180/p0.
+- **Phase spacing error 10.6 ps at tt (406 / 427 ps).** Cause: p0/p180 also
+  clock the 300 MHz div2, so the slave's nodes carried ~4 fF more than the
+  master's and the slave was ~11 ps slower. A first dummy of the full div2
+  clock gate width (0.6u NMOS + 1.2u PMOS, S/D at the rails) on p90/p270
+  overshot to -7.4 ps (a gate with S/D at a rail loads more than a clock
+  device inside a stack). Fix: half that dummy (0.3u + 0.6u) and 1 fF of
+  wire on p90/p270; error 0.8 ps at tt, 1.2 ps at ss. After div2 was
+  doubled in size (next note) the same rule left -3.1 ps; the dummy went to
+  0.8u + 1.6u: +1.3 ps at tt, 1.9 ps at ss (not tuned further).
+- **ck300 late for rx_lat4to8.** First div2 (0.3u/0.6u latch, 0.8u/1.6u
+  output inverter): rising p0 -> rising q300 275 ps at tt, 390 ps at ss,
+  where rx_lat4to8 assumes 50..100 ps. Doubling the latch and output
+  inverter brought it to 221 / 313 ps (+17 uW); still above that
+  assumption, which stays open for the integrator.
+- **ckbuf edges too slow (71 / 66 ps at tt with 0.7/1.4u -> 2.8/5.6u).**
+  Cause: ~40 fF of load plus the buffer's own drains, driven through a
+  two-stage taper from a slow latch node. A sweep of two-stage buffers (up to
+  2.5/5u -> 10/20u) flattened at ~40 ps at tt and ~55 ps at ss (scratch runs,
+  schematic, stand-in source). Fix: four stages 0.6 -> 2 -> 6 -> 12u NMOS
+  (PMOS 2x): 27.6 / 24.7 ps at tt, 37.5 / 34.3 ps at ss, input ~2 fF. Cost:
+  ~190 ps of delay at tt and ~0.17 mW a buffer.
+- **Start from the DC operating point sits at the keepers' balanced point**
+  (p0 = 0.66 V at tt). Not a failure: the unequal loads (div2's ck and ckb
+  inputs in different states) pull it off and p0 reaches full swing by
+  1.6 ns (2.4 ns at ss). Noted because a perfectly symmetric load would leave
+  a simulation there longer; a real divider leaves it by noise.
+
+## The lane (benches/lane.py, circuits/top/lane_end.sp)
+
+- **Behavioural lane: the far checker's eye centre was not found** ("crossings
+  spread over the whole period").  Cause: the decision level was the median of
+  the whole run, which the long parked-high start-up pulls up to the top rail
+  of the eye, where the crossings are echo wiggles.  Fix: the mid-level between
+  the 5th and 95th percentiles of the PRBS segment.
+- **Behavioural lane, flat 200 ohm replica load: 34 mV of own echo** at the
+  sampling instants (behavioural near end, real channel, pad and hybrid, tt).
+  Cause: the line's input impedance with the far pad is 52..75 ohm, not 50 ohm
+  (design review R1; the line's DC resistance alone is 19.7 ohm).  Fix: the
+  fitted rep_line; the same behavioural lane then gave 11.4 mV.
+- **First transistor lane: the operating point needed source stepping**
+  (dynamic and true gmin stepping failed), and the run cost 6.3 CPU s per
+  simulated bit with the default solver and a 5 ps step ceiling on a loaded
+  machine.  Cause: about 1,300 PSP devices with many bistable latches.  Fix:
+  KLU (a 6 ns slice of the lane at tt took 92 s against 152 s with the
+  default solver) and a 20 ps step ceiling (66 s for the same slice; the
+  edges still set the step); the lane's timeline was cut to 202 UI.
