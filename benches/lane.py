@@ -13,8 +13,15 @@ parked low for N_LO bits (echo window), then PRBS7 for N_PRBS bits.  The near
 end sends PRBS7 from the start.  The far checker subtracts the bench's own
 contribution (a copy of its source into 50 ohm and 200 fF) and samples at the
 centre of the near data's eye; the near checker reads the RX word q0..q7 at
-rising rck300, as the RTL does.  The near TX clock phase is set so that its
-own edges fall on the RX sampling instants (the worst phase).
+rising rck300, as the RTL does.
+
+The RX sampling instants are the slicer clocks' rising 50% crossings plus the
+slicer's own sampling delay, found at the corner by a step scan of the slicer
+on its clock buffer (aperture()).  Before the lane itself, a short lane up to
+the end of the far end's parked-high segment measures the near TX's own edges
+against those instants and moves the bench's TX clock phase so that they
+coincide (the worst phase, as the plan asks).  The eye, echo and energy are
+then taken from the full run.
 
 Exit status is non-zero when a simulation or a measurement fails.
 """
@@ -220,6 +227,71 @@ def behavioural_deck(codes, vdd, t_end, tstep):
     return deck, nb, probes
 
 
+def aperture_deck(vdd, steps, t_clk=1.0e-9):
+    """Slicers on the real clock buffer, each seeing its input step up 80 mV at its own time.
+
+    A step before the slicer's effective sampling instant is decided 1, after
+    it 0.  Bench: the clock through 50 ohm with 30 ps edges, each input from a
+    50 ohm source with a 10 ps step, each reference through 2.5 kohm with 0.5 pF.
+    """
+    vref = 0.6 * vdd
+    lo, hi = vref - 0.04, vref + 0.04
+    lines = ["lean-duplex: slicer sampling instant by step scan", ".include header.spice", ".include cells.spice",
+             "Vap vdd_ap 0 {vdd}",
+             f"Vck cks 0 PULSE(0 {vdd} {t_clk:.5e} 30p 30p {2 * UI - 30e-12:.5e} {4 * UI:.5e})",
+             "Rck cks ckin 50"]
+    probes = []
+    for i, ts in enumerate(steps):
+        lines += [f"Xb{i} ckin sck{i} vdd_ap 0 ckbuf",
+                  f"Vin{i} in{i}s 0 PWL(0 {lo:.4f} {ts:.5e} {lo:.4f} {ts + 10e-12:.5e} {hi:.4f})",
+                  f"Rin{i} in{i}s in{i} 50",
+                  f"Vrf{i} rf{i}s 0 {vref:.4f}", f"Rrf{i} rf{i}s rf{i} 2.5k", f"Crf{i} rf{i} 0 0.5p",
+                  f"Xs{i} in{i} rf{i} sck{i} q{i} qb{i} vdd_ap 0 slicer_sa",
+                  f"Cq{i} q{i} 0 5f", f"Cqb{i} qb{i} 0 5f"]
+        probes += [f"v(sck{i})", f"v(q{i})"]
+    lines += [".tran 2e-12 2.5e-9", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
+              "wrdata ap.dat " + " ".join(probes), ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def aperture(work, header, netlist, vdd):
+    """The slicer's effective sampling instant after its clock's 50% crossing (s), coarse then fine scan."""
+    t_clk = 1.0e-9
+    steps = t_clk + np.arange(0, 850e-12, 50e-12)
+    for rnd in range(2):
+        sub = spice.prepare(work / f"aperture{rnd}", header, netlist)
+        spice.run(aperture_deck(vdd, steps, t_clk), sub, name="aperture")
+        w = spice.read_wrdata(sub / "ap.dat")
+        t = wave(w, "time")
+        bits, cross = [], []
+        for i in range(len(steps)):
+            x = M.crossings(t, wave(w, f"v(sck{i})"), vdd / 2, True)
+            if x.size != 1:
+                raise M.MeasureError(f"aperture: slicer clock {i} rose {x.size} times")
+            cross.append(x[0])
+            bits.append(int(M.sample(t, wave(w, f"v(q{i})"), [2.45e-9])[0] > vdd / 2))
+        inst = M.flip_instant(steps, bits)
+        steps = inst + np.arange(-42e-12, 43e-12, 6e-12)
+    return inst - float(np.mean(cross))
+
+
+def find_tx_phase(work, header, netlist, codes, vdd, tau_a, tstep):
+    """A short lane (to the end of the far end's parked-high segment) to put the own edges on the sampling instants."""
+    tx_phase = float(codes["tx_phase_ps"]) * 1e-12
+    t_end = T0 + (N_HI + 1) * UI
+    sub = spice.prepare(work / "phase", header, netlist)
+    deck, _, _ = transistor_deck(dict(codes, tx_phase_ps=tx_phase * 1e12), vdd, t_end, tstep)
+    spice.run(deck, sub, name="lane")
+    w = spice.read_wrdata(sub / "lane.dat")
+    t = wave(w, "time")
+    a, b = T0 + (N_HI - 14) * UI, t_end - UI
+    ts = slicer_instants(w, vdd, tau_a, a, b)
+    if ts.size < 8:
+        raise M.MeasureError(f"lane: only {ts.size} slicer clock edges before {b * 1e9:.1f} ns in the phase run")
+    off = own_edge_offset(t, wave(w, "v(xip.padc)"), ts, a, b)
+    return tx_phase - off
+
+
 def wave(w, name):
     key = name.lower()
     if key not in w:
@@ -227,7 +299,33 @@ def wave(w, name):
     return w[key]
 
 
-def measure_lane(w, vdd, nb, behavioural, codes):
+def slicer_instants(w, vdd, tau_a, t_from, t_to):
+    """The RX sampling instants: each slicer clock's rising 50% crossing plus the slicer's own delay tau_a."""
+    t = wave(w, "time")
+    ts = np.sort(np.concatenate([M.crossings(t, wave(w, f"v(xip.sck{k})"), vdd / 2, True) for k in range(4)]))
+    return ts[(ts > t_from) & (ts < t_to)] + tau_a
+
+
+def own_edge_offset(t, pad, ts, a, b):
+    """Mean phase of the near TX's own edges (pad crossings in [a, b], far parked) less that of the instants ts.
+
+    The own edge reaches the summing node SUM_RC_DELAY after the pad.  Returns
+    seconds in (-UI/2, UI/2]; raises MeasureError when the pad does not toggle.
+    """
+    sel = (t >= a) & (t <= b)
+    if sel.sum() < 10:
+        raise M.MeasureError("lane: no pad samples in the parked window")
+    lvl = 0.5 * (pad[sel].max() + pad[sel].min())
+    xs = np.concatenate([M.crossings(t[sel], pad[sel], lvl, True), M.crossings(t[sel], pad[sel], lvl, False)])
+    if xs.size < 4:
+        raise M.MeasureError("lane: the near TX does not toggle at the pad")
+    own = np.angle(np.mean(np.exp(2j * np.pi * ((xs + SUM_RC_DELAY) % UI) / UI)))
+    smp = np.angle(np.mean(np.exp(2j * np.pi * (ts % UI) / UI)))
+    off = (own - smp + np.pi) % (2 * np.pi) - np.pi
+    return off / (2 * np.pi) * UI
+
+
+def measure_lane(w, vdd, nb, behavioural, codes, tau_a=0.0):
     t = wave(w, "time")
     v_sum = wave(w, "v(xip.sum)")
     fb = far_bits()
@@ -243,11 +341,11 @@ def measure_lane(w, vdd, nb, behavioural, codes):
         ts = np.arange(ph, t_end - UI, UI)
         ts = ts[ts > 4e-9]
     else:
-        ts = np.sort(np.concatenate([M.crossings(t, wave(w, f"v(xip.sck{k})"), vdd / 2, True) for k in range(4)]))
-        ts = ts[(ts > 4e-9) & (ts < t_end - UI)]
+        ts = slicer_instants(w, vdd, tau_a, 4e-9, t_end - UI - tau_a)
         if ts.size < 100:
             raise M.MeasureError(f"lane: only {ts.size} slicer clock edges: the RX clock path does not run")
-        gaps = np.diff(ts)
+        steady = ts[ts > T0 + (N_HI + N_LO) * UI]
+        gaps = np.diff(steady)
         figs["phase_spacing_spread_ps"] = (gaps.max() - gaps.min()) * 1e12
     # Labels at sum: which far bit each instant sees.
     lab, lat = M.label_samples(ts, fb, T0, range(0, 16), t, v_sum)
@@ -268,18 +366,7 @@ def measure_lane(w, vdd, nb, behavioural, codes):
     figs["echo_high_mv"] = per[0] * 1e3
     figs["echo_low_mv"] = per[1] * 1e3
     # Own edges against the sampling instants (worst TX phase): pad crossings while the far end is parked.
-    pad = wave(w, "v(xip.padc)")
-    a, b = win[0]
-    sel = (t >= a) & (t <= b)
-    lvl = 0.5 * (pad[sel].max() + pad[sel].min())
-    xs = np.concatenate([M.crossings(t[sel], pad[sel], lvl, True), M.crossings(t[sel], pad[sel], lvl, False)])
-    if xs.size >= 4:
-        own = np.angle(np.mean(np.exp(2j * np.pi * ((xs + SUM_RC_DELAY) % UI) / UI)))
-        smp = np.angle(np.mean(np.exp(2j * np.pi * (ts % UI) / UI)))
-        off = (own - smp + np.pi) % (2 * np.pi) - np.pi
-        figs["tx_edge_offset_ps"] = off / (2 * np.pi) * UI * 1e12
-    else:
-        raise M.MeasureError("lane: the near TX does not toggle at the pad")
+    figs["tx_edge_offset_ps"] = own_edge_offset(t, wave(w, "v(xip.padc)"), ts, *win[0]) * 1e12
 
     # Near checker: the RX word (transistors) or the ideal slice of sum (behavioural).
     mask = np.zeros(len(fb), bool)
@@ -371,12 +458,20 @@ def main():
     build = behavioural_deck if a.behavioural else transistor_deck
     deck, nb, _ = build(codes, vdd, t_end, a.tstep)
     c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    tau_a = 0.0
     try:
-        spice.run(deck, work, name="lane", timeout=3 * 3600)
+        if not a.behavioural:
+            # The slicer's own sampling delay at this corner, then the worst TX phase, then the lane.
+            tau_a = aperture(work, header, netlist, vdd)
+            codes = dict(codes, tx_phase_ps=find_tx_phase(work, header, netlist, codes, vdd, tau_a, a.tstep) * 1e12)
+            deck, nb, _ = build(codes, vdd, t_end, a.tstep)
         c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (c1.ru_utime + c1.ru_stime) - (c0.ru_utime + c0.ru_stime)     # ngspice's own CPU seconds
+        spice.run(deck, work, name="lane", timeout=3 * 3600)
+        c2 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (c2.ru_utime + c2.ru_stime) - (c1.ru_utime + c1.ru_stime)     # ngspice's own CPU seconds, the lane
+        cpu_pre = (c1.ru_utime + c1.ru_stime) - (c0.ru_utime + c0.ru_stime)
         w = spice.read_wrdata(work / "lane.dat")
-        figs, aux = measure_lane(w, vdd, nb, a.behavioural, codes)
+        figs, aux = measure_lane(w, vdd, nb, a.behavioural, codes, tau_a)
     except (spice.SimError, M.MeasureError) as err:
         print(f"lane: {err}", file=sys.stderr)
         sys.exit(1)
@@ -384,6 +479,8 @@ def main():
           f"codes from codes/nominal.toml [{code_key}]")
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
+    print(f"slicer_delay_ps = {tau_a * 1e12:.6g}")
+    print(f"tx_phase_ps = {float(codes['tx_phase_ps']):.6g}")
     # The eye is drawn into the run folder every time (and where --plot says).
     for path in filter(None, [work / "eye_sum.png", a.plot]):
         plot_eye(aux, path, f"lane eye at sum, {'behavioural' if a.behavioural else 'schematic'}, {a.corner}, "
@@ -391,6 +488,7 @@ def main():
     sim_bits = (t_end - T0) / UI
     print(f"simulated_bits = {sim_bits:.0f}")
     print(f"cpu_s_per_bit = {cpu / sim_bits:.4g}")
+    print(f"cpu_s_before_lane = {cpu_pre:.4g}")
 
 
 if __name__ == "__main__":

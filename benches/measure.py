@@ -260,3 +260,30 @@ def energy_per_bit(t, i_supply, vdd, t_from, t_to, bitrate=BITRATE_ONE_END):
     if avg <= 0:
         raise MeasureError(f"energy: the supply delivers no power ({avg:.3g} W): sign or probe wrong")
     return avg / bitrate
+
+
+# --- slicer sampling instant ---------------------------------------------------------------
+
+def flip_instant(step_times, decisions):
+    """The effective sampling instant of a slicer from a step scan.
+
+    step_times: times at which the input stepped from below to above the
+    reference, one per trial; decisions: the slicer's bit for each trial.  A
+    step before the instant is seen as 1, after it as 0.  Returns the midpoint
+    between the last 1 and the first 0; raises MeasureError unless the bits run
+    1..1 then 0..0 with both present.
+    """
+    t = np.asarray(step_times, dtype=float)
+    d = np.asarray(decisions)
+    if t.size < 2 or d.shape != t.shape:
+        raise MeasureError("aperture: need one decision per step time, two or more")
+    if not np.isin(d, (0, 1)).all():
+        raise MeasureError("aperture: decisions must be 0 or 1")
+    order = np.argsort(t)
+    t, d = t[order], d[order]
+    if d[0] != 1 or d[-1] != 0:
+        raise MeasureError("aperture: the scan does not bracket the sampling instant (needs 1 first, 0 last)")
+    first0 = int(np.argmax(d == 0))
+    if d[first0:].any():
+        raise MeasureError("aperture: decisions are not monotonic across the scan")
+    return 0.5 * (t[first0 - 1] + t[first0])

@@ -215,3 +215,24 @@ def test_sampling_outside_run_fails():
     t = np.linspace(0, 1e-9, 11)
     with pytest.raises(M.MeasureError):
         M.sample(t, t, [2e-9])
+
+
+# --- slicer sampling instant ----------------------------------------------------------------------
+
+def test_flip_instant_known_and_order_free():
+    t = np.arange(-100e-12, 200e-12, 20e-12)
+    d = (t < 55e-12).astype(int)              # instant between 40 and 60 ps
+    assert abs(M.flip_instant(t, d) - 50e-12) < 1e-15
+    assert abs(M.flip_instant(t[::-1], d[::-1]) - 50e-12) < 1e-15
+
+
+def test_flip_instant_rejects_swapped_or_unbracketed_scans():
+    t = np.arange(0, 10) * 1e-11
+    with pytest.raises(M.MeasureError):
+        M.flip_instant(t, (t > 4e-11).astype(int))      # swapped sense: 0 first
+    with pytest.raises(M.MeasureError):
+        M.flip_instant(t, np.ones(10, int))              # never flips
+    with pytest.raises(M.MeasureError):
+        M.flip_instant(t, np.array([1, 1, 0, 1, 0, 0, 0, 0, 0, 0]))
+    with pytest.raises(M.MeasureError):
+        M.flip_instant(t, np.array([1, 2, 0, 0, 0, 0, 0, 0, 0, 0]))
