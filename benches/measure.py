@@ -71,7 +71,9 @@ def align_and_count(rx, tx, compare, rx_skip=0, max_shift=None):
 
     rx[m] is compared with tx[m + L] for the latency L (in bits) that gives the
     fewest errors.  Only positions where compare[m + L] is true (the sent bits
-    that are to be checked) and m >= rx_skip are counted.  Returns
+    that are to be checked) and m >= rx_skip are counted, and only latencies
+    that compare at least half as many bits as the largest overlap are
+    candidates, so a near-empty overlap can't pass a broken stream.  Returns
     (errors, bits_compared, L).  Raises MeasureError when nothing can be
     compared.
     """
@@ -88,8 +90,8 @@ def align_and_count(rx, tx, compare, rx_skip=0, max_shift=None):
     hi = tx.size - 1
     if max_shift is not None:
         lo, hi = max(lo, -max_shift), min(hi, max_shift)
-    best = None
     m = np.arange(rx.size)
+    trials = []
     for L in range(lo, hi + 1):
         k = m + L
         ok = (k >= 0) & (k < tx.size) & (m >= rx_skip)
@@ -98,12 +100,14 @@ def align_and_count(rx, tx, compare, rx_skip=0, max_shift=None):
         if n == 0:
             continue
         err = int(np.count_nonzero(rx[m[ok]] != tx[k[ok]]))
-        key = (err / n, -n)
-        if best is None or key < best[0]:
-            best = (key, err, n, L)
-    if best is None:
+        trials.append((err, n, L))
+    if not trials:
         raise MeasureError("checker: no sent bit to compare at any latency")
-    return best[1], best[2], best[3]
+    # A latency that overlaps only a few bits can't win by luck: only those that
+    # compare at least half as many bits as the best overlap are candidates.
+    n_max = max(n for _, n, _ in trials)
+    err, n, L = min((t for t in trials if 2 * t[1] >= n_max), key=lambda t: (t[0] / t[1], -t[1]))
+    return err, n, L
 
 
 def fewer_bits(near_bits, far_bits):

@@ -25,24 +25,29 @@ fix, and the test or run that covers it, and says which have not run yet.
      - Breaks echo_residue, eye_height, model_agreement
      - rep_line = calibrated quarter-scale pull-up legs plus rppd/cap_cmim
        branches fitted by model/channel.py to 4 x Zin(f), 10 MHz..2.4 GHz, 3%.
-     - tests/test_channel.py and ``model/channel.py --check`` (the fit against
-       Zin; run).  The lane's ``echo_mv`` (far parked high and low, worst TX
-       phase; run at tt).  The binding echo bench: not built yet (pending).
+     - ``model/channel.py --check`` (run): the fit is 9.3% at tt, 8.9% at ss,
+       10.5% at ff, not 3%: an rppd/cap_cmim network's real part can only fall
+       with frequency, and 4 x Zin's rises with the skin effect (doc/failures.md).
+       Still open, listed.  The lane's ``echo_mv`` (far parked high and low,
+       worst TX phase, schematic) is printed at every corner.  The binding echo
+       bench: not built yet (pending).
    * - R2
      - An untrimmed rep load plus independent pull-up/pull-down errors:
        33..36 mV of echo at ss and ff with the far end parked low.
      - Breaks echo_residue at both extremes
      - rep_line's DC part is quarter-scale pull-up legs at the calibrated code;
        ZQ pull-down against a calibrated pull-up copy; 5-bit echo trim.
-     - benches/rep_line.sp (trim range, run at three corners).  The echo bench
-       at both parked levels and the cocotb echo-trim case: not built yet.
+     - benches/rep_line.sp (run at three corners, schematic): the trim reaches
+       the 278.6 ohm target at tt (code 16), ss (7) and ff (22).  The echo
+       bench at both parked levels and the cocotb echo-trim case: not built yet.
    * - R3
      - Base 12 mS + 31 x 0.48 mS can't reach 50 ohm at ss/125 C (55..61 ohm).
      - Breaks driver_pull_up/down at ss
      - Base ~10 mS + 6-bit binary legs of ~0.45 mS (~100..26 ohm typical).
-     - benches/drv_sst.sp prints the pull-up and pull-down impedance at codes
-       0 and 63 and the nominal code at all three corners (in the ``blocks``
-       bench).  Calibration by the logic: not built yet.
+     - benches/drv_sst.sp, in the ``blocks`` bench at all three corners
+       (schematic): pull-up 98/26 ohm at codes 0/63 at tt, 144/38 at ss, 68/18
+       at ff; 50 ohm is bracketed at every corner, step <= 4%.  Calibration by
+       the logic: not built yet.
    * - R4
      - Calibration once at 25 C; 20 K of warming moves a leg +6.6%, over the
        10% budget with the rest.
@@ -74,16 +79,18 @@ fix, and the test or run that covers it, and says which have not run yet.
      - Breaks echo_residue with the DC residue
      - Matched predriver paths, pad-vs-rep skew at sum <= 2 ps, both edges,
        every corner; a switched-load trim as fallback.
-     - benches/drv_skew.sp prints the skew at sum for both edges (in the
-       ``blocks`` bench, three corners).
+     - benches/drv_skew.sp, in the ``blocks`` bench (schematic): pad-vs-rep
+       skew at sum 0.3/-1.5 ps (rise/fall) at tt, 13.3/0.9 at ss, -4.2/-5.7 at
+       ff.  Met at tt only; still open at ss and ff (listed).
    * - R8
      - A slicer's reset kicks sum during a neighbour's aperture by 10..23 mV,
        depending on its last decision.
      - Degrades eye height at ss
      - Cross-coupled neutralising devices in slicer_sa make the kick the same
        for either decision (difference <= 2 mV).
-     - benches/slicer_kick.sp prints the kick after a 1 and after a 0 and
-       their difference (in the ``blocks`` bench, three corners).
+     - benches/slicer_kick.sp, in the ``blocks`` bench (schematic): the
+       difference of the kick at the neighbour's sampling instant is under
+       0.01 mV at every corner, and at most 1.6 mV from -30 to +100 ps.
    * - R9
      - The CPU tally left out the offset run, fault reruns and unseeded
        searches: CI near 60 min on 8 cores.

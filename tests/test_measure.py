@@ -236,3 +236,13 @@ def test_flip_instant_rejects_swapped_or_unbracketed_scans():
         M.flip_instant(t, np.array([1, 1, 0, 1, 0, 0, 0, 0, 0, 0]))
     with pytest.raises(M.MeasureError):
         M.flip_instant(t, np.array([1, 2, 0, 0, 0, 0, 0, 0, 0, 0]))
+
+
+def test_checker_small_overlap_cannot_hide_errors():
+    # A stream that is wrong everywhere except where a short overlap would compare it.
+    tx = np.concatenate([np.ones(40, int), np.zeros(20, int), M.prbs7(140)])
+    mask = np.zeros(tx.size, bool)
+    mask[60:] = True
+    rx = 1 - tx[20:180]                      # every PRBS bit inverted
+    err, n, _ = M.align_and_count(rx, tx, mask, max_shift=tx.size)
+    assert n > 70 and err > 0.3 * n
