@@ -38,7 +38,37 @@ Each figure names the run that made it and says whether it comes from the
 schematic (transistors, not extracted), an extracted layout, or the model.
 No layout has been drawn, so no figure is extracted.
 
-RESULTS_TABLE
+Lane: `signoff run signoff/lane.toml`, bench `lane` (benches/lane.py), schematic,
+PRBS7 both ways at once, 202 UI simulated, typical-corner nominal codes at every
+corner (not yet the logic's).
+
+| figure | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | row (limit) |
+|---|---|---|---|---|
+| bit errors, both checkers | **0** | 16 (near) | **0** | prbs_typical, prbs_corners (0) |
+| bits compared, fewer of near and far | **140** | 140 | 140 | prbs_typical_bits, prbs_corners_bits (>= 127) |
+| eye height at sum at the sampling instants, mV | **137** | -29 | 90 | eye_height (>= 100; binding at ss, MUX extracted) |
+| eye width at sum, UI | **0.93** | 0 | 0.81 | eye_width (>= 0.45) |
+| largest eye height at sum (any phase), mV | 192 | 205 | 131 | - |
+| own-echo residue, far parked (first look), mV | 25.8 | 32.0 | 28.9 | echo_residue is the echo bench's (<= 30) |
+| energy, IP supply over 4.8 Gb/s, pJ/bit | **1.97** | 1.53 | 2.48 | energy (<= 8.0 at tt; stretch <= 5.0) |
+| power, mW | 9.47 | 7.36 | 11.90 | - |
+| slicer's sampling delay after its clock, ps | 43 | 66 | 30 | - |
+| own edges from the sampling instants (worst phase), ps | 0.7 | -3.4 | -0.6 | - |
+
+At ss the typical corner's delay code puts the sampling instants on the data
+crossing (the eye is open 205 mV elsewhere in the UI): the delay is trained at
+each corner by the logic, which is not built.  Block figures are in
+`doc/datasheet.md` and `doc/blocks/`; the eye at tt is `doc/plots/eye_sum_tt.png`,
+the channel's loss and pulse `doc/plots/channel_loss.png` and
+`doc/plots/channel_pulse.png`.
+
+A short run proves no low error rate: 140 bits each way were compared, and
+ngspice's devices are silent in transient.
+
+Benchmark (not a test): the transistor lane costs about 3.5 CPU s per
+simulated bit at tt (ngspice 45, KLU, one thread; 202 UI in 714 CPU s, plus
+137 s for the slicer step scan and the short phase-finding lane), from the
+same run.
 
 ## Set-up and use
 

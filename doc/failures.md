@@ -354,7 +354,8 @@ benches/run_block.py.
   output inverter): rising p0 -> rising q300 275 ps at tt, 390 ps at ss,
   where rx_lat4to8 assumes 50..100 ps. Doubling the latch and output
   inverter brought it to 221 / 313 ps (+17 uW); still above that
-  assumption, which stays open for the integrator.
+  assumption, but rx_lat4to8's bench passes with ck300 50, 100 and 250 ps
+  after p0 (tt), and the lane reads its words with no error at tt and ff.
 - **ckbuf edges too slow (71 / 66 ps at tt with 0.7/1.4u -> 2.8/5.6u).**
   Cause: ~40 fF of load plus the buffer's own drains, driven through a
   two-stage taper from a slow latch node. A sweep of two-stage buffers (up to
@@ -387,3 +388,22 @@ benches/run_block.py.
   KLU (a 6 ns slice of the lane at tt took 92 s against 152 s with the
   default solver) and a 20 ps step ceiling (66 s for the same slice; the
   edges still set the step); the lane's timeline was cut to 202 UI.
+- **The eye at ss read closed (-32 mV) while both checkers counted no error**
+  (lane, schematic, ss_1v14_125c, typical codes).  Cause: the eye was taken at
+  the slicer clocks' 50% crossings, but a StrongARM decides some tens of
+  picoseconds later (66 ps at ss by a step scan, 43 ps at tt, 30 ps at ff).
+  Fix: the lane bench measures the slicer's own sampling delay at each corner
+  (a step scan of the slicer on its clock buffer) and takes the eye, the echo
+  and the worst TX phase at the clock crossing plus that delay.
+- **The near checker passed a broken stream on 3 bits** (lane, ss, typical
+  codes: near_bits = 3, near_errors = 0).  Cause: the latency search ranked
+  latencies by error rate alone, so a latency whose overlap with the PRBS
+  segment was 3 bits, all matching by chance, beat the true latency with its
+  errors.  Fix: only latencies that compare at least half as many bits as the
+  largest overlap are candidates; a test now plants exactly this case.
+- **The worst TX phase was set by hand and held at one corner only.**  Cause:
+  the TX latency and the RX clock path move apart over corners (own edges
+  -73 ps and -82 ps from the sampling instants at ss and ff with the phase
+  set at tt).  Fix: the lane bench runs a short lane first (to the end of the
+  far end's parked-high segment), measures the own edges at the pad against
+  the sampling instants and moves the bench's TX clock phase to match.

@@ -127,7 +127,7 @@ The two parts were not separated.
   quarter-scaled predrv in isolation and rep_line_fit against the line's step response. Then
   return predrv_rep to exact scale, and balance with equal-delay stages rather than a weakened
   gating gate. A switched-load trim on predrv_rep would need code ports (none added; the
-  integrator's call).
+  plan's ports would have to grow first).
 - **Gate edges are met at tt and ff, not at ss.** tt gives 39.5 ps, ss 54.6 ps and ff 29.9 ps (10-90%, limit 40).
   The final inverters would need ~1.4x for ss, which costs power.
 - **Power is not met.** Predrivers: 2.1 mW at tt (first pass 2.2 mW), against 1.5 mW shared with the
