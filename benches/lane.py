@@ -158,6 +158,14 @@ def tx_bench(vdd, t_end, tx_phase):
     return "\n".join(lines), nb, starts
 
 
+def run_and_write(tstep, t_end, probes, data):
+    """The deck's end: the transient, then the probes written as one table for read_wrdata."""
+    return "\n".join([
+        f".tran {tstep:.3e} {t_end:.5e} 0 {tstep:.3e}",
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
+        f"wrdata {data} " + " ".join(probes), ".endc", ".end"])
+
+
 def transistor_deck(codes, vdd, t_end, tstep):
     tx_phase = float(codes["tx_phase_ps"]) * 1e-12
     tx, nb, starts = tx_bench(vdd, t_end, tx_phase)
@@ -185,15 +193,7 @@ def transistor_deck(codes, vdd, t_end, tstep):
         "* RX word loads: the RTL's flop inputs and wire",
         *[f"Cq{k} q{k} 0 5f" for k in range(8)],
         ".option klu   $ sparse solver: about 1.6x faster on the whole lane (no .noise, no HBT here)",
-        f".tran {tstep:.3e} {t_end:.5e} 0 {tstep:.3e}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
-        "run",
-        "wrdata lane.dat " + " ".join(probes),
-        ".endc",
-        ".end",
+        run_and_write(tstep, t_end, probes, "lane.dat"),
     ])
     return deck, nb, probes
 
@@ -214,15 +214,7 @@ def behavioural_deck(codes, vdd, t_end, tstep):
         far_bench(vdd, t_end),
         wrap(f"Vtxs txs 0 {src}"),
         "Xip pad txs vdd_ip 0 lane_end_behav",
-        f".tran {tstep:.3e} {t_end:.5e} 0 {tstep:.3e}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
-        "run",
-        "wrdata lane.dat " + " ".join(probes),
-        ".endc",
-        ".end",
+        run_and_write(tstep, t_end, probes, "lane.dat"),
     ])
     return deck, nb, probes
 
