@@ -97,7 +97,9 @@ fix, and the test or run that covers it, and says which have not run yet.
      - CI misses its 30-minute aim
      - Seeded searches, offset samples at typical only, faults on short
        benches.
-     - CI wall time on a clean clone, recorded in the README.
+     - CI wall time on a clean clone, recorded in the README: 12 min 50 s on
+       8 cores for this first lane (no logic, model, offset run or faults
+       yet).
    * - S1
      - PRBS7 can't mark a 16-bit word's start: every rotation of the RX word
        checks clean, so prbs_chk may lock 5 UI off and mission words come out

@@ -80,7 +80,10 @@ the Python packages the project imports; ngspice, the ihp-sg13g2 kit under
     make test      # the project's tests, then signoff run on each configuration
 
 `make test` runs pytest, then `signoff run` on each configuration in
-`signoff/`; CI (`.ci/run`) calls it and prints `signoff/pending`.  Other
+`signoff/`; CI (`.ci/run`) calls it and prints `signoff/pending`.  A whole CI
+run on a clean clone with an empty HOME took 12 min 50 s on this machine's 8
+cores (the three corners' lanes and block benches run side by side; the spec
+check alone 761 s), against the 30-minute aim.  Other
 targets: `make channel`, `make lane-behavioural`, `make lane-corners`, and one
 per block bench, `make bench-NAME CORNER=ss_1v14_125c`.
 
