@@ -317,7 +317,7 @@ def own_edge_offset(t, pad, ts, a, b):
     return off / (2 * np.pi) * UI
 
 
-def measure_lane(w, vdd, nb, behavioural, codes, tau_a=0.0):
+def measure_lane(w, vdd, nb, behavioural, tau_a=0.0):
     t = wave(w, "time")
     v_sum = wave(w, "v(xip.sum)")
     fb = far_bits()
@@ -448,7 +448,6 @@ def main():
     spice.prepare(work, header, netlist)
     t_end = T0 + (N_HI + N_LO + N_PRBS + N_TAIL) * UI
     build = behavioural_deck if a.behavioural else transistor_deck
-    deck, nb, _ = build(codes, vdd, t_end, a.tstep)
     c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     tau_a = 0.0
     try:
@@ -456,14 +455,14 @@ def main():
             # The slicer's own sampling delay at this corner, then the worst TX phase, then the lane.
             tau_a = aperture(work, header, netlist, vdd)
             codes = dict(codes, tx_phase_ps=find_tx_phase(work, header, netlist, codes, vdd, tau_a, a.tstep) * 1e12)
-            deck, nb, _ = build(codes, vdd, t_end, a.tstep)
+        deck, nb, _ = build(codes, vdd, t_end, a.tstep)
         c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
         spice.run(deck, work, name="lane", timeout=3 * 3600)
         c2 = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (c2.ru_utime + c2.ru_stime) - (c1.ru_utime + c1.ru_stime)     # ngspice's own CPU seconds, the lane
         cpu_pre = (c1.ru_utime + c1.ru_stime) - (c0.ru_utime + c0.ru_stime)
         w = spice.read_wrdata(work / "lane.dat")
-        figs, aux = measure_lane(w, vdd, nb, a.behavioural, codes, tau_a)
+        figs, aux = measure_lane(w, vdd, nb, a.behavioural, tau_a)
     except (spice.SimError, M.MeasureError) as err:
         print(f"lane: {err}", file=sys.stderr)
         sys.exit(1)

@@ -59,7 +59,7 @@ def test_measure_lane_fails_on_a_missing_waveform():
     t = np.linspace(0, 90e-9, 1000)
     w = {"time": t, "v(xip.sum)": np.full_like(t, 0.7)}
     with pytest.raises(M.MeasureError):
-        lane.measure_lane(w, 1.2, M.prbs7(200), False, CODES)
+        lane.measure_lane(w, 1.2, M.prbs7(200), False)
 
 
 def test_measure_lane_fails_when_the_rx_clock_does_not_run():
@@ -68,7 +68,7 @@ def test_measure_lane_fails_when_the_rx_clock_does_not_run():
     for k in range(4):
         w[f"v(xip.sck{k})"] = np.zeros_like(t)
     with pytest.raises(M.MeasureError, match="slicer clock"):
-        lane.measure_lane(w, 1.2, M.prbs7(200), False, CODES)
+        lane.measure_lane(w, 1.2, M.prbs7(200), False)
 
 
 def test_blocks_keeps_figures_with_units_only():
