@@ -1,11 +1,12 @@
-# lean-duplex: build, benches and tests.  `make lane` and `make test` each do
-# all the set-up they need on a fresh machine of this kind.
+#==============================================================================
+# Makefile  lean-duplex build, benches and tests
+#==============================================================================
 PY      ?= python3
 CORNER  ?= tt_1v20_25c
 STAMP   := build/.setup
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 
-.PHONY: all setup channel lane lane-behavioural lane-corners test pytest signoff $(addprefix bench-,$(BLOCK_BENCHES)) clean
+.PHONY: all setup channel lane lane-behavioural lane-corners lane-seeds logic train blocks echo crossed test pytest signoff $(addprefix bench-,$(BLOCK_BENCHES)) clean
 
 all: lane
 
@@ -14,6 +15,7 @@ all: lane
 $(STAMP): requirements.txt
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "setup: signoff (the project's sign-off tool) is missing"; exit 1; }
+	@command -v iverilog >/dev/null || { echo "setup: Icarus Verilog (iverilog) is missing"; exit 1; }
 	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "setup: the ihp-sg13g2 kit is missing under PDK_ROOT"; exit 1; }
 	$(PY) -m pip install --no-cache-dir -q -r requirements.txt
 	@mkdir -p build && touch $@
@@ -38,6 +40,32 @@ lane-behavioural: $(STAMP)
 lane-corners: $(STAMP)
 	signoff sim signoff/lane.toml lane --corner ss_1v14_125c
 	signoff sim signoff/lane.toml lane --corner ff_1v26_m40c
+
+# The lane at tt with two more PRBS seed pairs (far, near), outside CI; README records them.
+lane-seeds: $(STAMP)
+	$(PY) benches/lane.py --corner tt_1v20_25c --seeds 0x11 0x5A --workdir build/lane/seeds_115a
+	$(PY) benches/lane.py --corner tt_1v20_25c --seeds 0x63 0x2B --workdir build/lane/seeds_632b
+
+# The own-echo bench at one corner.
+echo: $(STAMP)
+	signoff sim signoff/lane.toml echo --corner $(CORNER)
+
+# The blocks, the model and the logic's training at one corner.
+blocks: $(STAMP)
+	signoff sim signoff/lane.toml blocks --corner $(CORNER)
+
+# The logic's self-checking bench around the model, and the reset test (Icarus).
+logic: $(STAMP)
+	$(PY) benches/logic.py
+
+# The logic's training on the stated model sets, with its trace plots.
+train: $(STAMP)
+	for k in slow typical fast; do $(PY) benches/train.py --stated $$k --plot doc/plots/training_trace_$$k.png; done
+
+# Each block's shortest bench at the crossed corners (outside CI; doc/crossed_corners.md).
+CROSSED ?= x_ss_1v14_m40c x_ff_1v14_125c x_ss_rbcs_1v20_25c x_ff_rwcs_1v20_25c
+crossed: $(STAMP)
+	for c in $(CROSSED); do for b in $(BLOCK_BENCHES); do $(PY) benches/run_block.py benches/$$b.sp --corner $$c || exit 1; done; done
 
 # One block bench at one corner: make bench-drv_sst CORNER=ss_1v14_125c
 $(addprefix bench-,$(BLOCK_BENCHES)): bench-%: $(STAMP)

@@ -1,33 +1,27 @@
-"""The blocks bench: the block decks under benches/ at one corner, in one command.
-
-Under signoff (command bench `blocks`) it reads $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST and works in $SIGNOFF_DIR; by hand it takes --corner.  Each
-deck runs in its own folder; their figures are printed as `name = number`, the
-ones the specification's rows read under their row names (delay_span_ui,
-ui_spread_ps), the rest under the deck's name as a prefix (drv_sst_r_pu_code0_ohm);
-a deck's raw measures without a unit in their name stay in its log.
-
-Not yet here: the model, the logic's calibration and training on it, and the
-calibrated impedance rows (r_pu_ohm, r_pd_ohm), which need the logic's codes.
-Exit status is non-zero when any deck fails.
-"""
+# ==============================================================================
+# blocks.py  block benches, model and the logic's training at a corner
+# ==============================================================================
 import argparse
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import spice  # noqa: E402
+import spice      # noqa: E402
+import training   # noqa: E402
 
-# deck -> {figure printed by the deck: row figure name}; other figures get the deck's prefix.
+# ------------------------------------------------------------------------------
+# block decks: deck -> {figure printed by the deck: row figure name}
+# ------------------------------------------------------------------------------
 DECKS = {
-    "drv_sst": {},
-    "drv_skew": {},
+    "drv_sst":     {},
+    "drv_skew":    {},
     "slicer_kick": {},
-    "ckdly": {"delay_span_ui": "delay_span_ui"},
-    "mux4_ea": {"ui_spread_ps": "ui_spread_ps"},
+    "zq_rep":      {},
+    "zq_cmp":      {},
+    "ckdly":       {"delay_span_ui": "delay_span_ui"},
+    "mux4_ea":     {"ui_spread_ps": "ui_spread_ps"},
 }
-
 
 # A deck's raw measures (times, levels) stay in its log; figures carry a unit in their name.
 UNITS = ("_ps", "_mv", "_ohm", "_pct", "_ui", "_mw", "_uw", "_code", "_steps", "_errors")
@@ -37,21 +31,11 @@ def is_figure(name):
     return name.endswith(UNITS)
 
 
-def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_1v20_25c"))
-    ap.add_argument("--only", nargs="*", default=None)
-    a = ap.parse_args()
-    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
-        base = Path(os.environ.get("SIGNOFF_DIR", "."))
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    else:
-        base = spice.ROOT / "build" / "blocks" / a.corner
-        header, netlist = spice.corner_header(a.corner), spice.cells_netlist()
+def run_decks(base, header, netlist, only):
+    """Each block deck in its own folder; returns the names of the decks that failed."""
     failed = []
     for deck, rows in DECKS.items():
-        if a.only and deck not in a.only:
+        if only and deck not in only:
             continue
         path = spice.ROOT / "benches" / f"{deck}.sp"
         work = spice.prepare(base / deck, header, netlist)
@@ -68,8 +52,62 @@ def main():
         for k, v in figs.items():
             if k in rows or is_figure(k):
                 print(f"{rows.get(k, deck + '_' + k)} = {v:.6g}")
+    return failed
+
+
+# ------------------------------------------------------------------------------
+# model and training at this corner
+# ------------------------------------------------------------------------------
+def run_model(base, header, netlist, corner, vdd, temp):
+    from model import stateye
+    t = training.train_at_corner(base / "model", header, netlist, corner, vdd, temp)
+    prm, codes, res = t["params"], t["codes"], t["training"]
+    print(f"* codes found by the logic on the {corner} model (benches/train.py, Icarus)")
+    for k, v in training.code_figures(codes).items():
+        print(f"{k} = {v}")
+    for k, v in training.train_figures(res).items():
+        print(f"{k} = {v:.6g}")
+    # Impedance on transistors at the codes found: the driver's code sweep at this corner.
+    print(f"r_pu_ohm = {prm['r_pu_ohm'][codes['pu']]:.6g}")
+    print(f"r_pd_ohm = {prm['r_pd_ohm'][codes['pd']]:.6g}")
+    e = stateye.model_eye(t["model"], codes, t["tx_phase_s"])
+    print(f"model_eye_width_ui = {e['width_ui']:.6g}")
+    print(f"model_eye_height_mv = {e['height_v'] * 1e3:.6g}")
+    print(f"model_worst_tx_phase_ps = {t['tx_phase_s'] * 1e12:.6g}")
+    print(f"cpu_extract_s = {t['cpu_extract_s']:.4g}")
+    print(f"cpu_training_s = {t['cpu_training_s']:.4g}")
+    return t, e
+
+
+def main():
+    ap = argparse.ArgumentParser(description="block benches, model and training at one corner")
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_1v20_25c"))
+    ap.add_argument("--only", nargs="*", default=None, help="block decks to run (default all)")
+    ap.add_argument("--no-model", action="store_true", help="block decks only")
+    a = ap.parse_args()
+    if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
+        base = Path(os.environ.get("SIGNOFF_DIR", "."))
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        vdd = float(os.environ.get("SIGNOFF_VDD", spice.CORNERS[a.corner]["vdd"]))
+        temp = float(os.environ.get("SIGNOFF_TEMP", spice.CORNERS[a.corner]["temp"]))
+    else:
+        base = spice.ROOT / "build" / "blocks" / a.corner
+        header, netlist = spice.corner_header(a.corner), spice.cells_netlist()
+        vdd, temp = spice.CORNERS[a.corner]["vdd"], spice.CORNERS[a.corner]["temp"]
+    failed = run_decks(base, header, netlist, a.only)
+    if not a.no_model:
+        try:
+            t, e = run_model(base, header, netlist, a.corner, vdd, temp)
+        except Exception as err:      # a chain that can't finish fails the bench, never a silent zero
+            print(f"blocks: model and training: {type(err).__name__}: {err}", file=sys.stderr)
+            failed.append("model")
+        else:
+            from model import plots
+            plots.bathtub(e, base / f"bathtub_{a.corner}.png",
+                          f"model bathtub at sum, {a.corner}, blocks bench (model from schematic block runs)")
     if failed:
-        print(f"blocks: failed decks: {', '.join(failed)}", file=sys.stderr)
+        print(f"blocks: failed: {', '.join(failed)}", file=sys.stderr)
         sys.exit(1)
 
 

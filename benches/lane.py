@@ -1,35 +1,13 @@
-"""The lane bench: one end of the IP on transistors, the far die as a bench, the
-channel between them, PRBS7 both ways at once.
-
-Under signoff (command bench `lane`) it reads $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, works in $SIGNOFF_DIR and prints the lane's figures as
-`name = number`.  By hand:
-
-    python3 benches/lane.py --corner tt_1v20_25c            # the transistor lane
-    python3 benches/lane.py --behavioural                   # the behavioural lane
-
-Timeline (far end): parked high for N_HI bits (start-up, then the echo window),
-parked low for N_LO bits (echo window), then PRBS7 for N_PRBS bits.  The near
-end sends PRBS7 from the start.  The far checker subtracts the bench's own
-contribution (a copy of its source into 50 ohm and 200 fF) and samples at the
-centre of the near data's eye; the near checker reads the RX word q0..q7 at
-rising rck300, as the RTL does.
-
-The RX sampling instants are the slicer clocks' rising 50% crossings plus the
-slicer's own sampling delay, found at the corner by a step scan of the slicer
-on its clock buffer (aperture()).  Before the lane itself, a short lane up to
-the end of the far end's parked-high segment measures the near TX's own edges
-against those instants and moves the bench's TX clock phase so that they
-coincide (the worst phase, as the plan asks).  The eye, echo and energy are
-then taken from the full run.
-
-Exit status is non-zero when a simulation or a measurement fails.
-"""
+# ==============================================================================
+# lane.py  one end on transistors, far die bench, PRBS7 both ways
+# ==============================================================================
 import argparse
 import os
+import re
 import resource
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -37,38 +15,102 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure as M  # noqa: E402
 import spice  # noqa: E402
+import training  # noqa: E402
+
+USAGE = """python3 benches/lane.py [--corner C] [--seeds FAR NEAR] [--echo [--echo-bits N]] [--behavioural]
+Under signoff it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST and works in $SIGNOFF_DIR; figures print as `name = number`."""
 
 ROOT = spice.ROOT
 UI = M.UI
+
+# ------------------------------------------------------------------------------
+# timeline
+# ------------------------------------------------------------------------------
 T0 = 1.0e-9                 # far bit 0 and the far clock's first edge
-N_HI, N_LO, N_PRBS = 26, 16, 140
-N_TAIL = 20                 # bits simulated after the far PRBS, for the RX latency
 EDGE = 30e-12               # far bench edges (specification)
-FAR_SEED, NEAR_SEED = 0x2D, 0x7F
+CK_EDGE = 30e-12            # bench TX phase and 300 MHz clock edges
+D_EDGE = 50e-12             # bench TX data edges
+D_DELAY = 100e-12           # TX word after rising ck300 (the RTL's flop and wire)
 SUM_RC_DELAY = 40e-12       # hybrid's 50% delay (1 kohm x ~60 fF x 0.69), own edge pad -> sum
+FAR_SEED, NEAR_SEED = 0x2D, 0x7F
 
 
-def far_bits():
-    return np.concatenate([np.ones(N_HI, int), np.zeros(N_LO, int), M.prbs7(N_PRBS, FAR_SEED)])
+@dataclass
+class Timeline:
+    """Far end: parked high n_hi bits, parked low n_lo bits, then PRBS7 n_prbs bits; n_tail bits after."""
+    n_hi: int = 26
+    n_lo: int = 16
+    n_prbs: int = 140
+    n_tail: int = 20
+    far_seed: int = FAR_SEED
+    near_seed: int = NEAR_SEED
+
+    def far_bits(self):
+        prbs = M.prbs7(self.n_prbs, self.far_seed) if self.n_prbs else np.zeros(0, int)
+        return np.concatenate([np.ones(self.n_hi, int), np.zeros(self.n_lo, int), prbs])
+
+    def near_bits(self, n):
+        return M.prbs7(n, self.near_seed)
+
+    def t_end(self):
+        return T0 + (self.n_hi + self.n_lo + self.n_prbs + self.n_tail) * UI
 
 
-def near_bits(n):
-    return M.prbs7(n, NEAR_SEED)
+def echo_timeline(n, far_seed=FAR_SEED, near_seed=NEAR_SEED):
+    """Far end parked high n bits then low n bits, no PRBS; a short tail for the sum's latency."""
+    return Timeline(n_hi=n, n_lo=n, n_prbs=0, n_tail=6, far_seed=far_seed, near_seed=near_seed)
 
 
-def pwl(times, levels, edge, t_end):
-    """PWL text for a signal that moves to levels[i] at times[i] with linear edges."""
-    pts = [(0.0, levels[0])]
-    cur = levels[0]
+def seed(text):
+    """A PRBS7 seed as hex (0x..) or decimal; 1..127."""
+    v = int(str(text), 0)
+    if not 0 < v < 128:
+        raise argparse.ArgumentTypeError(f"PRBS7 seed {text} is not in 1..127")
+    return v
+
+
+# ------------------------------------------------------------------------------
+# sources
+# ------------------------------------------------------------------------------
+def pwl(times, levels, edge, t_end, start=None):
+    """PWL text: levels[i] from times[i] on, linear edges; held until its first edge, nothing past t_end.
+
+    An event at or before t = 0 sets the start level; an event whose edge would
+    end after t_end is left out.  Raises ValueError when two events fall within
+    one edge of each other (the point list would not increase).
+    """
+    times, levels = np.asarray(times, float), np.asarray(levels, float)
+    if times.shape != levels.shape:
+        raise ValueError("pwl: one level per time")
+    order = np.argsort(times, kind="stable")
+    times, levels = times[order], levels[order]
+    cur = levels[0] if start is None else start
     for tk, lv in zip(times, levels):
-        if lv == cur:
+        if tk <= 0:
+            cur = lv
+    pts = [(0.0, cur)]
+    for tk, lv in zip(times, levels):
+        if tk <= 0 or lv == cur:
             continue
-        pts.append((tk, cur))
-        pts.append((tk + edge, lv))
+        if tk + edge > t_end:
+            break
+        if tk <= pts[-1][0]:
+            raise ValueError(f"pwl: events closer than one edge at {tk:.5e} s")
+        pts += [(tk, cur), (tk + edge, lv)]
         cur = lv
-    pts.append((t_end, cur))
-    body = " ".join(f"{a:.5e} {b:.4g}" for a, b in pts)
-    return "PWL(" + body + ")"
+    if t_end > pts[-1][0]:
+        pts.append((t_end, cur))
+    return "PWL(" + " ".join(f"{a:.5e} {b:.4g}" for a, b in pts) + ")"
+
+
+def clock_pwl(t_rise, period, high, vdd, t_end, edge=CK_EDGE):
+    """A clock that rises at t_rise + n*period and falls `high` later, at its own level from t = 0."""
+    n0 = int(np.floor(-t_rise / period)) - 1
+    n1 = int(np.ceil((t_end - t_rise) / period)) + 1
+    rises = t_rise + period * np.arange(n0, n1)
+    times = np.sort(np.concatenate([rises, rises + high]))
+    levels = np.isin(times, rises).astype(float) * vdd
+    return pwl(times, levels, edge, t_end)
 
 
 def wrap(line, width=200):
@@ -84,7 +126,11 @@ def wrap(line, width=200):
     return "\n".join(out)
 
 
-def load_codes(corner):
+# ------------------------------------------------------------------------------
+# codes and TX phase
+# ------------------------------------------------------------------------------
+def nominal_codes(corner):
+    """Hand-set codes and TX phase from codes/nominal.toml (--nominal): (codes, tx_phase_ps, source text)."""
     path = ROOT / "codes" / "nominal.toml"
     if not path.exists():
         raise SystemExit(f"lane: no codes file {path}")
@@ -92,70 +138,151 @@ def load_codes(corner):
     key = corner if corner in data else "tt_1v20_25c"
     if key not in data:
         raise SystemExit(f"lane: no codes for {corner} in {path}")
-    return data[key], key
+    codes = data[key]
+    for k in ("pu", "pd", "trim", "ref", "delay", "tx_phase_ps"):
+        if k not in codes:
+            raise SystemExit(f"lane: codes/nominal.toml [{key}] has no {k}")
+    return codes, float(codes["tx_phase_ps"]), f"codes/nominal.toml [{key}]"
+
+
+def bench_tx_phase(model_phase_s):
+    """The bench's TX phase for a model phase: near bit launches at model_phase + n*UI after far bit 0 (T0)."""
+    return (T0 + model_phase_s) % UI - UI
+
+
+def lane_codes(corner, work, header, netlist, vdd, temp):
+    """Codes the logic found on this corner's model and the model's worst TX phase: (codes, tx_phase_ps, source, t)."""
+    t = training.train_at_corner(Path(work) / "train", header, netlist, corner, vdd, temp)
+    for k, v in training.code_figures(t["codes"]).items():
+        print(f"{k} = {v}")
+    for k, v in training.train_figures(t["training"]).items():
+        print(f"{k} = {v:.6g}")
+    print(f"model_worst_tx_phase_ps = {t['tx_phase_s'] * 1e12:.6g}")
+    print(f"cpu_extract_s = {t['cpu_extract_s']:.4g}")
+    print(f"cpu_training_s = {t['cpu_training_s']:.4g}")
+    src = f"the logic's training on the {corner} model (benches/train.py), model's worst TX phase"
+    return dict(t["codes"]), bench_tx_phase(t["tx_phase_s"]) * 1e12, src, t
+
+
+def model_agreement(t, codes, inputs):
+    """The model at exactly the lane's TX phase, bits and sampling instants: its eye height and the agreement."""
+    from model.lane_model import eye_height
+    v = t["model"].sum_at(inputs["sample_s"], inputs["far_bits"], inputs["near_bits"], codes,
+                          inputs["near_launch_s"][0], inputs["far_t0_s"])
+    h_model = eye_height(v, inputs["sample_label"])
+    h_lane = inputs["eye_height_v"]
+    if not h_lane > 0:
+        raise M.MeasureError(f"model agreement: the lane's eye is shut ({h_lane * 1e3:.1f} mV)")
+    return dict(model_eye_height_mv=h_model * 1e3, model_agreement_pct=abs(h_model - h_lane) / h_lane * 100.0)
 
 
 def bits_of(value, n):
     return [(int(value) >> i) & 1 for i in range(n)]
 
 
-def far_bench(vdd, t_end):
-    """The far die: PRBS7 data and the 1.2 GHz clock, rail to rail through 50 ohm and 200 fF."""
-    fb = far_bits()
-    tb = T0 + UI * np.arange(len(fb))
-    src = pwl(tb, fb * vdd, EDGE, t_end)
+# ------------------------------------------------------------------------------
+# deck
+# ------------------------------------------------------------------------------
+def far_bench(vdd, t_end, tl):
+    """The far die: its bits and the 1.2 GHz clock, rail to rail through 50 ohm and 200 fF."""
+    fb = tl.far_bits()
+    src = pwl(T0 + UI * np.arange(len(fb)), fb * vdd, EDGE, t_end)
     ck_times = T0 + UI * np.arange(int((t_end - T0) / UI))
     ck_lv = (np.arange(ck_times.size) % 2 == 0).astype(int)
     ckp = pwl(ck_times, ck_lv * vdd, EDGE, t_end)
     ckn = pwl(ck_times, (1 - ck_lv) * vdd, EDGE, t_end)
     return "\n".join([
-        "* --- far die (bench): ideal PRBS7 source through 50 ohm, 200 fF pad",
-        wrap(f"Vfar fsrc 0 {src}"),
-        "Rfar fsrc farpad 50",
-        "Cfar farpad 0 200f",
-        "Xch farpad pad 0 channel",
-        "* the far checker's copy of its own source into 50 ohm and 200 fF (terminated in 50 ohm to mid-rail)",
-        wrap(f"Vfcp fcsrc 0 {src}"),
-        "Rfcp fcsrc farcopy 50",
-        "Cfcp farcopy 0 200f",
-        "Rfct farcopy vmid 50",
-        "Vmid vmid 0 {vdd/2}",
-        "* the forwarded clock: 1.2 GHz, edges aligned with the data, through 50 ohm and 200 fF, matched pair",
-        wrap(f"Vckp fckps 0 {ckp}"),
-        wrap(f"Vckn fckns 0 {ckn}"),
-        "Rckp fckps fckp 50",
-        "Rckn fckns fckn 50",
-        "Cckp fckp 0 200f",
-        "Cckn fckn 0 200f",
-        "Xchc fckp fckn ckpad_p ckpad_n 0 channel_ck",
+        "*------------------------------------------------------------------------------",
+        "* far die (bench) and channel",
+        "*------------------------------------------------------------------------------",
+        wrap(f"Vfar   fsrc    0  {src}"),
+        "Rfar   fsrc    farpad  50",
+        "Cfar   farpad  0       200f",
+        "Xch    farpad  pad  0  channel",
+        "* far checker's copy of its own source, terminated in 50 ohm to mid-rail",
+        wrap(f"Vfcp   fcsrc   0  {src}"),
+        "Rfcp   fcsrc   farcopy  50",
+        "Cfcp   farcopy 0        200f",
+        "Rfct   farcopy vmid     50",
+        "Vmid   vmid    0  {vdd/2}",
+        "* forwarded clock, edges aligned with the data, matched pair",
+        wrap(f"Vckp   fckps   0  {ckp}"),
+        wrap(f"Vckn   fckns   0  {ckn}"),
+        "Rckp   fckps   fckp  50",
+        "Rckn   fckns   fckn  50",
+        "Cckp   fckp    0     200f",
+        "Cckn   fckn    0     200f",
+        "Xchc   fckp fckn ckpad_p ckpad_n 0 channel_ck",
     ])
 
 
-def tx_bench(vdd, t_end, tx_phase):
-    """The near TX's bench inputs: four 600 MHz phases, 300 MHz clocks and the 8-bit words.
+TX_CLOCKS = ("ck0", "ck90", "ck180", "ck270", "ck300", "ck300b")
+TX_DATA = tuple(f"d{k}" for k in range(8))
 
-    ck_k rises at tx_phase + k*UI (+ 4 UI periods); ck300 rises with every other
-    rising ck0 (tx_lat8to4's stated relation); d0..d7 change 100 ps after rising
-    ck300 through a 200 ohm source (the RTL's flop and wire), 50 ps edges.
+
+def tx_bench(vdd, t_end, tx_phase, tl):
+    """The near TX's bench inputs: four 600 MHz phases, 300 MHz clocks, the 8-bit words.
+
+    ck_k rises at tx_phase + k*UI (+ n*4 UI); ck300 rises with every other
+    rising ck0 (tx_lat8to4's stated relation); d0..d7 change D_DELAY after
+    rising ck300.  Returns (text, near bits, word start times).
     """
-    lines = ["* --- near TX bench inputs (bench clocks are not counted in the energy)"]
-    per = 4 * UI
-    for k, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
-        td = (tx_phase + k * UI) % per
-        lines.append(f"V{name} {name}s 0 PULSE(0 {vdd} {td:.5e} 30p 30p {2 * UI - 30e-12:.5e} {per:.5e})")
+    lines = ["*------------------------------------------------------------------------------",
+             "* near TX bench inputs (their energy is printed apart from the IP's)",
+             "*------------------------------------------------------------------------------"]
+    for k, name in enumerate(TX_CLOCKS[:4]):
+        lines.append(wrap(f"V{name} {name}s 0 {clock_pwl(tx_phase + k * UI, 4 * UI, 2 * UI, vdd, t_end)}"))
         lines.append(f"R{name} {name}s {name} 50")
+    ck300 = clock_pwl(tx_phase, 8 * UI, 4 * UI, vdd, t_end)
+    ck300b = clock_pwl(tx_phase + 4 * UI, 8 * UI, 4 * UI, vdd, t_end)
+    lines += [wrap(f"Vck300 ck300s 0 {ck300}"), wrap(f"Vck300b ck300bs 0 {ck300b}"),
+              "Rck300  ck300s  ck300  50", "Rck300b ck300bs ck300b 50"]
     td300 = tx_phase % (8 * UI)
-    lines.append(f"Vck300 ck300s 0 PULSE(0 {vdd} {td300:.5e} 30p 30p {4 * UI - 30e-12:.5e} {8 * UI:.5e})")
-    lines.append(f"Vck300b ck300bs 0 PULSE({vdd} 0 {td300:.5e} 30p 30p {4 * UI - 30e-12:.5e} {8 * UI:.5e})")
-    lines += ["Rck300 ck300s ck300 50", "Rck300b ck300bs ck300b 50"]
     nw = int((t_end - td300) / (8 * UI)) + 2
-    nb = near_bits(8 * nw)
-    starts = td300 + 100e-12 + 8 * UI * np.arange(nw)      # word w presented after the w-th rising ck300
+    nb = tl.near_bits(8 * nw)
+    starts = td300 + D_DELAY + 8 * UI * np.arange(nw)      # word w presented after the w-th rising ck300
     for k in range(8):
-        lv = nb[k::8][:nw] * vdd
-        lines.append(wrap(f"Vd{k} d{k}s 0 {pwl(starts - 8 * UI, lv, 50e-12, t_end)}"))
+        lines.append(wrap(f"Vd{k} d{k}s 0 {pwl(starts - 8 * UI, nb[k::8][:nw] * vdd, D_EDGE, t_end)}"))
         lines.append(f"Rd{k} d{k}s d{k} 200")
     return "\n".join(lines), nb, starts
+
+
+def start_state(vdd):
+    """Nodesets: Newton's first guess at t = 0, the same for any seeds.
+
+    The forwarded-clock path has no DC state of its own: ckrx is AC-coupled and
+    self-biased, so at DC its stages sit at their trip point, ck and ckb are
+    both high and div2q rests at its balanced point until the clock arrives.
+    The guess puts those nodes there, every slicer in reset holding q low,
+    every static latch with x low and y high, every TX flop holding 0.
+    """
+    hi, lo, trip, mid = f"{vdd:.4g}", "0", f"{0.51 * vdd:.4g}", f"{0.45 * vdd:.4g}"
+    ns = {}
+    for n in ("ip", "in", "ap1", "an1", "ap2", "an2"):
+        ns[f"xip.xckrx.{n}"] = trip
+    ns.update({"xip.ck": hi, "xip.ckb": hi, "xip.ckd": hi, "xip.ckdb": hi})
+    for c in "ab":
+        ns.update({f"xip.xdly.{c}{k}": (hi if k % 2 else lo) for k in range(16)})
+        ns.update({f"xip.xdly.{c}o": lo})
+    ns.update({f"xip.xdly.ac{k}": lo for k in range(15)})
+    ns.update({f"xip.p{p}": mid for p in (0, 90, 180, 270)})
+    for k in range(4):
+        ns.update({f"xip.sck{k}": lo, f"xip.s{k}": lo, f"xip.s{k}b": hi})
+        ns.update({f"xip.xs{k}.{n}": hi for n in ("xp", "xn", "op", "on")})
+    rl = "xip.xrl48"
+    lat = [("xs0", f"{rl}.s0n", f"{rl}.s0d")]
+    lat += [(f"xa{k}", f"{rl}.a{k}n", f"{rl}.a{k}") for k in range(4)]
+    lat += [(f"xh{p}{k}", f"{rl}.h{p}{k}", f"{rl}.h{p}{k}z") for p in "ab" for k in range(4)]
+    lat += [(f"xq{k}", f"q{k}", f"{rl}.q{k}z") for k in range(8)]
+    for inst, y, z in lat:
+        ns.update({f"{rl}.{inst}.x": lo, y: hi, z: lo})
+    tx = "xip.xlat"
+    dff = [(f"xh{k}", f"{tx}.h{k}", f"{tx}.h{k}b") for k in range(4)] + [("xsd", f"{tx}.sel2", f"{tx}.sel2b")]
+    dff += [(f"xr{k}", f"xip.m{k}", f"{tx}.r{k}b") for k in range(4)]
+    for inst, q, qb in dff:
+        b = f"{tx}.{inst}"
+        ns.update({f"{b}.m": lo, f"{b}.mb": hi, f"{b}.mf": lo, f"{b}.s": hi, q: lo, qb: hi})
+    return wrap(".nodeset " + " ".join(f"v({n})={v}" for n, v in ns.items()))
 
 
 def run_and_write(tstep, t_end, probes, data):
@@ -163,12 +290,13 @@ def run_and_write(tstep, t_end, probes, data):
     return "\n".join([
         f".tran {tstep:.3e} {t_end:.5e} 0 {tstep:.3e}",
         ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
-        f"wrdata {data} " + " ".join(probes), ".endc", ".end"])
+        wrap(f"wrdata {data} " + " ".join(probes)), ".endc", ".end"])
 
 
-def transistor_deck(codes, vdd, t_end, tstep):
-    tx_phase = float(codes["tx_phase_ps"]) * 1e-12
-    tx, nb, starts = tx_bench(vdd, t_end, tx_phase)
+def transistor_deck(codes, tx_phase, vdd, tl, tstep):
+    """The whole lane on transistors; returns (deck, near bits, probes)."""
+    t_end = tl.t_end()
+    tx, nb, _ = tx_bench(vdd, t_end, tx_phase, tl)
     pu, pd, trim = bits_of(codes["pu"], 6), bits_of(codes["pd"], 6), bits_of(codes["trim"], 5)
     refs = [bits_of(c, 6) for c in codes["ref"]]
     dly = int(codes["delay"])
@@ -179,39 +307,42 @@ def transistor_deck(codes, vdd, t_end, tstep):
           + " ".join(code_nets) + " q0 q1 q2 q3 q4 q5 q6 q7 rck300 rck150 vdd_ip 0 lane_end")
     probes = ["v(pad)", "v(xip.padc)", "v(xip.rep)", "v(xip.sum)", "v(farpad)", "v(farcopy)",
               "v(xip.sck0)", "v(xip.sck1)", "v(xip.sck2)", "v(xip.sck3)", "v(rck300)"] + \
-             [f"v(q{k})" for k in range(8)] + ["i(vip)"]
+             [f"v(q{k})" for k in range(8)] + ["i(vip)"] + [f"i(v{s})" for s in TX_CLOCKS + TX_DATA]
     deck = "\n".join([
-        "lean-duplex lane: one end on transistors, far die bench, 40 mm channel, PRBS7 both ways",
+        "* lean-duplex lane: one end on transistors, far die bench, 40 mm channel",
         ".include header.spice",
         ".include cells.spice",
         f".include {ROOT / 'circuits' / 'top' / 'lane_end.sp'}",
-        "Vip vdd_ip 0 {vdd}",
-        far_bench(vdd, t_end),
+        "Vip    vdd_ip  0  {vdd}",
+        far_bench(vdd, t_end, tl),
         tx,
-        "* --- the IP, codes tied to its supply (nominal codes, see codes/nominal.toml)",
+        "*------------------------------------------------------------------------------",
+        "* the IP, codes tied to its supply",
+        "*------------------------------------------------------------------------------",
         wrap(ip),
-        "* RX word loads: the RTL's flop inputs and wire",
-        *[f"Cq{k} q{k} 0 5f" for k in range(8)],
+        *[f"Cq{k}    q{k}  0  5f   $ RTL flop input and wire" for k in range(8)],
+        start_state(vdd),
         ".option klu   $ sparse solver: about 1.6x faster on the whole lane (no .noise, no HBT here)",
+        ".option gminfactor=3   $ gentler dynamic gmin steps: with KLU the default factor 10 failed at ss",
         run_and_write(tstep, t_end, probes, "lane.dat"),
     ])
     return deck, nb, probes
 
 
-def behavioural_deck(codes, vdd, t_end, tstep):
+def behavioural_deck(codes, tx_phase, vdd, tl, tstep):
     """The behavioural lane: ideal TX and replica, real pad, hybrid and channel, ideal RX sampling."""
-    tx_phase = float(codes["tx_phase_ps"]) * 1e-12
+    t_end = tl.t_end()
     n = int((t_end - tx_phase) / UI) + 2
-    nb = near_bits(n)
+    nb = tl.near_bits(n)
     src = pwl(tx_phase + UI * np.arange(n), nb * vdd, EDGE, t_end)
     probes = ["v(pad)", "v(xip.padc)", "v(xip.rep)", "v(xip.sum)", "v(farpad)", "v(farcopy)", "v(fckp)", "i(vip)"]
     deck = "\n".join([
-        "lean-duplex lane, behavioural near end",
+        "* lean-duplex lane, behavioural near end",
         ".include header.spice",
         ".include cells.spice",
         f".include {ROOT / 'benches' / 'behav' / 'lane_end_behav.sp'}",
-        "Vip vdd_ip 0 {vdd}",
-        far_bench(vdd, t_end),
+        "Vip    vdd_ip  0  {vdd}",
+        far_bench(vdd, t_end, tl),
         wrap(f"Vtxs txs 0 {src}"),
         "Xip pad txs vdd_ip 0 lane_end_behav",
         run_and_write(tstep, t_end, probes, "lane.dat"),
@@ -219,6 +350,76 @@ def behavioural_deck(codes, vdd, t_end, tstep):
     return deck, nb, probes
 
 
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
+ENDS = re.compile(r"^\s*\.ends\b", re.I)
+
+
+def unique_subckts(netlist):
+    """The netlist with each subcircuit defined once.
+
+    signoff writes a listed cell together with the subcircuits its file holds
+    (rep_line brings rep_line_fit, channel_ck's file brings channel), so a cell
+    that is also listed on its own comes twice.  A repeat equal to the first is
+    dropped; a different body under the same name raises SimError.
+    """
+    out, seen, cur, name = [], {}, None, None
+    for line in netlist.splitlines():
+        m = SUBCKT.match(line)
+        if cur is None and m:
+            cur, name = [line], m.group(1).lower()
+            continue
+        if cur is not None:
+            cur.append(line)
+            if ENDS.match(line):
+                body = "\n".join(l.rstrip() for l in cur if l.strip() and not l.lstrip().startswith("*"))
+                if name not in seen:
+                    seen[name] = body
+                    out += cur
+                elif seen[name] != body:
+                    raise spice.SimError(f"lane: two different definitions of subcircuit {name} in the netlist")
+                cur = None
+            continue
+        out.append(line)
+    if cur is not None:
+        raise spice.SimError(f"lane: subcircuit {name} has no .ends")
+    return "\n".join(out) + "\n"
+
+
+OP_FALLBACK = re.compile(r"Starting (source|true gmin) stepping", re.I)
+OP_DYNAMIC = re.compile(r"Dynamic gmin stepping completed", re.I)
+
+
+def check_start(text):
+    """How the operating point converged: 'direct' or 'dynamic gmin'; source or true gmin stepping raises SimError.
+
+    Dynamic gmin stepping starts from the nodesets' guess; the fall-backs after
+    it start from a guess of their own, a start that other inputs change.
+    """
+    m = OP_FALLBACK.search(text)
+    if m:
+        raise spice.SimError(f"lane: the operating point fell back to {m.group(1)} stepping (start not defined)")
+    return "dynamic gmin" if OP_DYNAMIC.search(text) else "direct"
+
+
+def check_nodesets(deck, log):
+    """Every node a .nodeset names must be in the run's operating point table (a misspelt one does nothing)."""
+    names = {n.lower() for line in deck.splitlines() if line.lstrip("+ ").startswith((".nodeset", "v("))
+             for n in re.findall(r"v\(([^)]+)\)=", line)}
+    table = {m.group(1).lower() for m in re.finditer(r"^(\S+)\s+[-+0-9.eE]+\s*$", log, re.M)}
+    missing = sorted(names - table)
+    if not names or missing:
+        raise spice.SimError(f"lane: nodeset nodes not in the circuit: {', '.join(missing[:5]) or 'none set'}")
+    return len(names)
+
+
+def run_log(workdir, name):
+    return "".join((Path(workdir) / f"{name}.{ext}").read_text(errors="replace") for ext in ("log", "err")
+                   if (Path(workdir) / f"{name}.{ext}").exists())
+
+
+# ------------------------------------------------------------------------------
+# slicer sampling delay
+# ------------------------------------------------------------------------------
 def aperture_deck(vdd, steps, t_clk=1.0e-9):
     """Slicers on the real clock buffer, each seeing its input step up 80 mV at its own time.
 
@@ -228,7 +429,7 @@ def aperture_deck(vdd, steps, t_clk=1.0e-9):
     """
     vref = 0.6 * vdd
     lo, hi = vref - 0.04, vref + 0.04
-    lines = ["lean-duplex: slicer sampling instant by step scan", ".include header.spice", ".include cells.spice",
+    lines = ["* lean-duplex: slicer sampling instant by step scan", ".include header.spice", ".include cells.spice",
              "Vap vdd_ap 0 {vdd}",
              f"Vck cks 0 PULSE(0 {vdd} {t_clk:.5e} 30p 30p {2 * UI - 30e-12:.5e} {4 * UI:.5e})",
              "Rck cks ckin 50"]
@@ -242,7 +443,7 @@ def aperture_deck(vdd, steps, t_clk=1.0e-9):
                   f"Cq{i} q{i} 0 5f", f"Cqb{i} qb{i} 0 5f"]
         probes += [f"v(sck{i})", f"v(q{i})"]
     lines += [".tran 2e-12 2.5e-9", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
-              "wrdata ap.dat " + " ".join(probes), ".endc", ".end"]
+              wrap("wrdata ap.dat " + " ".join(probes)), ".endc", ".end"]
     return "\n".join(lines)
 
 
@@ -267,23 +468,9 @@ def aperture(work, header, netlist, vdd):
     return inst - float(np.mean(cross))
 
 
-def find_tx_phase(work, header, netlist, codes, vdd, tau_a, tstep):
-    """A short lane (to the end of the far end's parked-high segment) to put the own edges on the sampling instants."""
-    tx_phase = float(codes["tx_phase_ps"]) * 1e-12
-    t_end = T0 + (N_HI + 1) * UI
-    sub = spice.prepare(work / "phase", header, netlist)
-    deck, _, _ = transistor_deck(dict(codes, tx_phase_ps=tx_phase * 1e12), vdd, t_end, tstep)
-    spice.run(deck, sub, name="lane")
-    w = spice.read_wrdata(sub / "lane.dat")
-    t = wave(w, "time")
-    a, b = T0 + (N_HI - 14) * UI, t_end - UI
-    ts = slicer_instants(w, vdd, tau_a, a, b)
-    if ts.size < 8:
-        raise M.MeasureError(f"lane: only {ts.size} slicer clock edges before {b * 1e9:.1f} ns in the phase run")
-    off = own_edge_offset(t, wave(w, "v(xip.padc)"), ts, a, b)
-    return tx_phase - off
-
-
+# ------------------------------------------------------------------------------
+# measurement helpers
+# ------------------------------------------------------------------------------
 def wave(w, name):
     key = name.lower()
     if key not in w:
@@ -292,77 +479,179 @@ def wave(w, name):
 
 
 def slicer_instants(w, vdd, tau_a, t_from, t_to):
-    """The RX sampling instants: each slicer clock's rising 50% crossing plus the slicer's own delay tau_a."""
+    """RX sampling instants: each slicer clock's rising 50% crossing plus tau_a; returns (instants, slicer)."""
     t = wave(w, "time")
-    ts = np.sort(np.concatenate([M.crossings(t, wave(w, f"v(xip.sck{k})"), vdd / 2, True) for k in range(4)]))
-    return ts[(ts > t_from) & (ts < t_to)] + tau_a
+    xs = [M.crossings(t, wave(w, f"v(xip.sck{k})"), vdd / 2, True) for k in range(4)]
+    ts = np.concatenate(xs) + tau_a
+    k = np.concatenate([np.full(x.size, i) for i, x in enumerate(xs)])
+    order = np.argsort(ts)
+    ts, k = ts[order], k[order]
+    sel = (ts > t_from) & (ts < t_to)
+    return ts[sel], k[sel]
 
 
-def own_edge_offset(t, pad, ts, a, b):
-    """Mean phase of the near TX's own edges (pad crossings in [a, b], far parked) less that of the instants ts.
+def pad_edges(t, pad, windows):
+    """The pad's crossings of its own mid-level in each window (far end parked, so only the near TX moves it)."""
+    xs = []
+    for a, b in windows:
+        sel = (t >= a) & (t <= b)
+        if sel.sum() < 10:
+            raise M.MeasureError("lane: no pad samples in a parked window")
+        lvl = 0.5 * (pad[sel].max() + pad[sel].min())
+        xs += [M.crossings(t[sel], pad[sel], lvl, True), M.crossings(t[sel], pad[sel], lvl, False)]
+    xs = np.sort(np.concatenate(xs))
+    if xs.size < 4:
+        raise M.MeasureError("lane: the near TX does not toggle at the pad")
+    return xs
+
+
+def own_edge_offset(t, pad, ts, windows):
+    """Mean phase of the near TX's own edges (pad crossings in the parked windows) less that of the instants ts.
 
     The own edge reaches the summing node SUM_RC_DELAY after the pad.  Returns
     seconds in (-UI/2, UI/2]; raises MeasureError when the pad does not toggle.
     """
-    sel = (t >= a) & (t <= b)
-    if sel.sum() < 10:
-        raise M.MeasureError("lane: no pad samples in the parked window")
-    lvl = 0.5 * (pad[sel].max() + pad[sel].min())
-    xs = np.concatenate([M.crossings(t[sel], pad[sel], lvl, True), M.crossings(t[sel], pad[sel], lvl, False)])
-    if xs.size < 4:
-        raise M.MeasureError("lane: the near TX does not toggle at the pad")
+    xs = pad_edges(t, pad, windows)
     own = np.angle(np.mean(np.exp(2j * np.pi * ((xs + SUM_RC_DELAY) % UI) / UI)))
     smp = np.angle(np.mean(np.exp(2j * np.pi * (ts % UI) / UI)))
     off = (own - smp + np.pi) % (2 * np.pi) - np.pi
     return off / (2 * np.pi) * UI
 
 
-def measure_lane(w, vdd, nb, behavioural, tau_a=0.0):
+def near_launch(t, pad, nb, tx_phase, windows, max_slot=64):
+    """Which phase clock edge launches near bit 0, and the clock-to-pad delay, from the pad's edges in the parked windows.
+
+    Bits d_k and d_(k+4) of a word take MUX branch k, whose window opens at the
+    rising phase clock tx_phase + k*UI (+ n*4 UI): near bit j is launched at
+    tx_phase + (j + j0)*UI with j0 a multiple of 4, and crosses the pad's
+    mid-level the clock-to-pad delay d later (0 <= d < 4 UI).  Returns (j0, d);
+    raises MeasureError when the pad does not toggle or no j0 puts most
+    crossings on the bits' transitions.
+    """
+    xs = pad_edges(t, pad, windows)
+    ph = np.angle(np.mean(np.exp(2j * np.pi * ((xs - tx_phase) % UI) / UI)))
+    d = (ph / (2 * np.pi) * UI) % UI
+    slots = np.unique(np.round((xs - tx_phase - d) / UI).astype(int))
+    nb = np.asarray(nb)
+    trans = np.nonzero(nb[1:] != nb[:-1])[0] + 1            # bit j differs from bit j-1
+    seen = np.zeros(0, int)                                 # slots whose edge would fall inside a window
+    for a, b in windows:
+        seen = np.union1d(seen, np.arange(np.ceil((a - tx_phase - d) / UI), np.floor((b - tx_phase - d) / UI) + 1))
+    best = None
+    for j0 in range(-max_slot, max_slot + 1):
+        pred = np.intersect1d(trans + j0, seen)
+        if pred.size < 4:
+            continue
+        hit = np.intersect1d(pred, slots).size
+        score = hit / max(pred.size, slots.size)
+        if best is None or score > best[0]:
+            best = (score, j0)
+    if best is None or best[0] < 0.9:
+        raise M.MeasureError(f"near launch: no clock edge lines up the pad's edges with the near bits "
+                             f"(best {0 if best is None else best[0]:.2f})")
+    j0, r = best[1] - best[1] % 4, best[1] % 4               # the branch's own clock edge: whole UIs into d
+    return j0, float(d + r * UI)
+
+
+def source_energy(t, i_src, vdd, t_from, t_to, bitrate=M.BITRATE_ONE_END):
+    """Energy per bit (J) that a supply at vdd spends on the charge a bench source delivers.
+
+    i_src is ngspice's current through the source (positive into its + node):
+    the charge it delivers is the integral of -i where -i > 0; a supply at vdd
+    that gave the same charge spends vdd times it.  Over [t_from, t_to], per
+    bit of `bitrate` (the IP's figure's 4.8 Gb/s, so the two add).
+    """
+    t, i = M._check_wave(t, i_src, "bench source current")
+    if not (t[0] <= t_from < t_to <= t[-1]):
+        raise M.MeasureError("source energy: the window lies outside the run")
+    if vdd <= 0:
+        raise M.MeasureError("source energy: supply voltage must be positive")
+    grid = np.linspace(t_from, t_to, 20001)
+    q = float(np.trapezoid(np.clip(-np.interp(grid, t, i), 0, None), grid))
+    if not q > 0:
+        raise M.MeasureError("source energy: the source delivers no charge: sign or probe wrong")
+    return vdd * q / (t_to - t_from) / bitrate
+
+
+def echo_windows(ts, idx, n_hi, n_lo):
+    """The parked windows' instants: the settled end of the high segment and of the low segment."""
+    hi = (idx >= max(n_hi - 14, 8)) & (idx < n_hi - 2)
+    lo = (idx >= n_hi + 6) & (idx < n_hi + n_lo - 2)
+    if hi.sum() < 4 or lo.sum() < 4:
+        raise M.MeasureError(f"echo: too few instants in the parked windows ({hi.sum()} high, {lo.sum()} low)")
+    return [(ts[hi].min(), ts[hi].max()), (ts[lo].min(), ts[lo].max())]
+
+
+def step_latency(t, v, ts, n_hi):
+    """The sum's latency in whole UIs as label_samples counts it, from the far end's step down after bit n_hi - 1.
+
+    The instant ts sees far bit floor((ts - T0)/UI) - lat; the first instant
+    below halfway after the step sees bit n_hi.
+    """
+    vs = M.sample(t, v, ts, "sum")
+    slot = np.floor((np.asarray(ts) - T0) / UI).astype(int)
+    hi, lo = vs[(slot >= n_hi - 8) & (slot < n_hi)], vs[slot >= n_hi + 8]
+    if hi.size < 4 or lo.size < 4:
+        raise M.MeasureError("echo: too few sampling instants around the far end's step")
+    v_hi, v_lo = np.median(hi), np.median(lo)
+    if not v_hi - v_lo > 0.05:
+        raise M.MeasureError(f"echo: sum does not step down with the far end ({(v_hi - v_lo) * 1e3:.1f} mV)")
+    down = slot[(slot >= n_hi) & (vs < 0.5 * (v_hi + v_lo))]
+    if down.size == 0:
+        raise M.MeasureError("echo: sum never falls halfway after the far step")
+    return int(down[0] - n_hi)
+
+
+# ------------------------------------------------------------------------------
+# the lane's figures
+# ------------------------------------------------------------------------------
+def measure_lane(w, vdd, nb, behavioural, tau_a=0.0, tl=None, tx_phase=None):
+    """Errors, bits, eye, echo, energy; returns (figures, aux).  aux["model"] holds what a model needs."""
+    tl = tl or Timeline()
     t = wave(w, "time")
     v_sum = wave(w, "v(xip.sum)")
-    fb = far_bits()
+    fb = tl.far_bits()
     figs = {}
     t_end = t[-1]
+    n_park = tl.n_hi + tl.n_lo
 
-    # Sampling instants: rising slicer clocks (transistors), or the ideal bench instants.
+    # sampling instants: rising slicer clocks (transistors), or the ideal bench instants
     if behavioural:
-        t_a = T0 + (N_HI + N_LO + 4) * UI
+        t_a = T0 + (n_park + 4) * UI
         sel = t > t_a
         mid = 0.5 * (np.percentile(v_sum[sel], 5) + np.percentile(v_sum[sel], 95))
         ph = M.eye_centre_phase(t, v_sum, mid, UI, t_a, t_end)
         ts = np.arange(ph, t_end - UI, UI)
         ts = ts[ts > 4e-9]
+        kk = np.zeros(ts.size, int)
     else:
-        ts = slicer_instants(w, vdd, tau_a, 4e-9, t_end - UI - tau_a)
+        ts, kk = slicer_instants(w, vdd, tau_a, 4e-9, t_end - UI - tau_a)
         if ts.size < 100:
             raise M.MeasureError(f"lane: only {ts.size} slicer clock edges: the RX clock path does not run")
-        steady = ts[ts > T0 + (N_HI + N_LO) * UI]
-        gaps = np.diff(steady)
+        gaps = np.diff(ts[ts > T0 + n_park * UI])
         figs["phase_spacing_spread_ps"] = (gaps.max() - gaps.min()) * 1e12
-    # Labels at sum: which far bit each instant sees.
+    # labels at sum: which far bit each instant sees
     lab, lat = M.label_samples(ts, fb, T0, range(0, 16), t, v_sum)
     idx = np.floor((ts - T0) / UI).astype(int) - lat
-    prbs = (idx >= N_HI + N_LO + 2) & (idx < len(fb))
+    prbs = (idx >= n_park + 2) & (idx < len(fb))
     e = M.eye(t, v_sum, ts[prbs], lab[prbs])
     figs["eye_height_mv"] = e["height"] * 1e3
     figs["eye_width_ui"] = e["width_ui"]
     figs["eye_height_best_mv"] = e["best_height"] * 1e3
     figs["eye_level_mv"] = e["level"] * 1e3
     figs["sum_latency_ui"] = lat
-    # Echo: far parked high, then low; the last settled part of each.
-    hi = (idx >= N_HI - 14) & (idx < N_HI - 2)
-    lo = (idx >= N_HI + 6) & (idx < N_HI + N_LO - 2)
-    win = [(ts[hi].min(), ts[hi].max()), (ts[lo].min(), ts[lo].max())]
+    # echo: far parked high, then low
+    win = echo_windows(ts, idx, tl.n_hi, tl.n_lo)
     worst, per = M.echo_residue(t, v_sum, ts, win)
     figs["echo_mv"] = worst * 1e3
     figs["echo_high_mv"] = per[0] * 1e3
     figs["echo_low_mv"] = per[1] * 1e3
-    # Own edges against the sampling instants (worst TX phase): pad crossings while the far end is parked.
-    figs["tx_edge_offset_ps"] = own_edge_offset(t, wave(w, "v(xip.padc)"), ts, *win[0]) * 1e12
+    # own edges against the sampling instants
+    figs["tx_edge_offset_ps"] = own_edge_offset(t, wave(w, "v(xip.padc)"), ts, win) * 1e12
 
-    # Near checker: the RX word (transistors) or the ideal slice of sum (behavioural).
+    # near checker: the RX word (transistors) or the ideal slice of sum (behavioural)
     mask = np.zeros(len(fb), bool)
-    mask[N_HI + N_LO:] = True
+    mask[n_park:] = True
     if behavioural:
         rx = (M.sample(t, v_sum, ts) > e["level"]).astype(int)
         n_err, n_bits, _ = M.align_and_count(rx, fb, mask, rx_skip=0, max_shift=len(fb))
@@ -376,7 +665,7 @@ def measure_lane(w, vdd, nb, behavioural, tau_a=0.0):
         n_err, n_bits, _ = M.align_and_count(rx, fb, mask, rx_skip=8, max_shift=len(fb))
     figs["near_errors"], figs["near_bits"] = n_err, n_bits
 
-    # Far checker: far pad less the bench's own contribution, sampled at the centre of the near data's eye.
+    # far checker: far pad less the bench's own contribution, at the centre of the near data's eye
     d = M.subtract_own(wave(w, "v(farpad)"), wave(w, "v(farcopy)"))
     t_from = 8e-9
     ph = M.eye_centre_phase(t, d, 0.0, UI, t_from, t_end)
@@ -389,12 +678,54 @@ def measure_lane(w, vdd, nb, behavioural, tau_a=0.0):
     figs["errors"] = n_err + f_err
     figs["bits"] = M.fewer_bits(n_bits, f_bits)
 
-    # Energy: the IP's own supply during the PRBS segment, over 4.8 Gb/s.
-    t_a = T0 + (N_HI + N_LO + 4) * UI
-    epb = M.energy_per_bit(t, wave(w, "i(vip)"), vdd, t_a, t_end - 0.1e-9)
+    # energy: the IP's own supply during the PRBS segment, over 4.8 Gb/s; the bench's TX inputs apart
+    t_a, t_b = T0 + (n_park + 4) * UI, t_end - 0.1e-9
+    epb = M.energy_per_bit(t, wave(w, "i(vip)"), vdd, t_a, t_b)
     figs["energy_pj_per_bit"] = epb * 1e12
     figs["power_mw"] = epb * M.BITRATE_ONE_END * 1e3
+    if not behavioural:
+        e_ck = sum(source_energy(t, wave(w, f"i(v{s})"), vdd, t_a, t_b) for s in TX_CLOCKS)
+        e_d = sum(source_energy(t, wave(w, f"i(v{s})"), vdd, t_a, t_b) for s in TX_DATA)
+        figs["tx_clocks_energy_pj_per_bit"] = e_ck * 1e12
+        figs["tx_data_energy_pj_per_bit"] = e_d * 1e12
+        figs["energy_with_tx_inputs_pj_per_bit"] = (epb + e_ck + e_d) * 1e12
+
     aux = dict(t=t, v_sum=v_sum, ts=ts[prbs], lab=lab[prbs], eye=e)
+    if tx_phase is not None:
+        j0, d_cp = near_launch(t, wave(w, "v(xip.padc)"), nb, tx_phase, win)
+        figs["tx_clock_to_pad_ps"] = d_cp * 1e12
+        aux["model"] = dict(
+            ui_s=UI, tx_phase_s=tx_phase, slicer_delay_s=tau_a, sum_latency_ui=lat,
+            far_t0_s=T0, far_edge_s=EDGE, far_bits=fb,
+            near_bits=nb, near_launch_s=tx_phase + (np.arange(len(nb)) + j0) * UI,
+            sample_s=ts[prbs], sample_slicer=kk[prbs], sample_far_bit=idx[prbs], sample_label=lab[prbs],
+            eye_height_v=e["height"], eye_level_v=e["level"])
+    return figs, aux
+
+
+def measure_echo(w, vdd, nb, tau_a, tl, tx_phase=None):
+    """Own-echo residue at the RX sampling instants, far end parked high then low; returns (figures, aux)."""
+    t = wave(w, "time")
+    v_sum = wave(w, "v(xip.sum)")
+    t_end = t[-1]
+    ts, kk = slicer_instants(w, vdd, tau_a, 4e-9, t_end - 0.1e-9)
+    lat = step_latency(t, v_sum, ts, tl.n_hi)
+    idx = np.floor((ts - T0) / UI).astype(int) - lat
+    win = echo_windows(ts, idx, tl.n_hi, tl.n_lo)
+    worst, per = M.echo_residue(t, v_sum, ts, win)
+    figs = dict(residue_mv=worst * 1e3, residue_high_mv=per[0] * 1e3, residue_low_mv=per[1] * 1e3,
+                sum_latency_ui=lat)
+    figs["tx_edge_offset_ps"] = own_edge_offset(t, wave(w, "v(xip.padc)"), ts, win) * 1e12
+    aux = dict(t=t, v_sum=v_sum)
+    if tx_phase is not None:
+        j0, d_cp = near_launch(t, wave(w, "v(xip.padc)"), nb, tx_phase, win)
+        figs["tx_clock_to_pad_ps"] = d_cp * 1e12
+        inw = ((ts >= win[0][0]) & (ts <= win[0][1])) | ((ts >= win[1][0]) & (ts <= win[1][1]))
+        aux["model"] = dict(
+            ui_s=UI, tx_phase_s=tx_phase, slicer_delay_s=tau_a, sum_latency_ui=lat,
+            far_t0_s=T0, far_edge_s=EDGE, far_bits=tl.far_bits(),
+            near_bits=nb, near_launch_s=tx_phase + (np.arange(len(nb)) + j0) * UI,
+            sample_s=ts[inw], sample_slicer=kk[inw], sample_far_bit=idx[inw])
     return figs, aux
 
 
@@ -423,63 +754,105 @@ def plot_eye(aux, path, title):
     plt.close(fig)
 
 
+# ------------------------------------------------------------------------------
+# main
+# ------------------------------------------------------------------------------
+def write_model_inputs(path, model, corner, source):
+    """What the model needs to be evaluated at this run's TX phase, bits and instants, as JSON."""
+    import json
+    out = {k: (v.tolist() if isinstance(v, np.ndarray) else v) for k, v in model.items()}
+    out.update(corner=corner, run=f"benches/lane.py, transistors (schematic), codes from {source}")
+    Path(path).write_text(json.dumps(out, indent=1) + "\n")
+
+
+def cpu_s():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
 def main():
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = argparse.ArgumentParser(usage=USAGE)
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_1v20_25c"))
     ap.add_argument("--behavioural", action="store_true")
+    ap.add_argument("--nominal", action="store_true", help="hand-set codes and TX phase of codes/nominal.toml, no training")
+    ap.add_argument("--echo", action="store_true", help="far end parked high then low, no PRBS: the echo residue")
+    ap.add_argument("--echo-bits", type=int, default=32, help="bits in each parked segment of --echo")
+    ap.add_argument("--seeds", nargs=2, type=seed, default=(FAR_SEED, NEAR_SEED), metavar=("FAR", "NEAR"),
+                    help="PRBS7 seeds, hex or decimal")
     ap.add_argument("--tstep", type=float, default=20e-12, help="largest time step, s")
     ap.add_argument("--workdir", default=None, help="run folder (default build/lane/CORNER)")
     ap.add_argument("--plot", default=None, help="write the eye at the summing node to this PNG")
     ap.add_argument("--bits", type=int, default=None, help="PRBS bits at the far end (default 140)")
     a = ap.parse_args()
-    global N_PRBS
-    if a.bits:
-        N_PRBS = a.bits
-    codes, code_key = load_codes(a.corner)
+    if a.echo and a.behavioural:
+        ap.error("--echo runs the transistor lane only")
+    far_seed, near_seed = a.seeds
+    if a.echo:
+        tl = echo_timeline(a.echo_bits, far_seed, near_seed)
+    else:
+        tl = Timeline(far_seed=far_seed, near_seed=near_seed)
+        if a.bits:
+            tl.n_prbs = a.bits
     if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
         work = Path(os.environ.get("SIGNOFF_DIR", "."))
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         vdd = float(os.environ.get("SIGNOFF_VDD", spice.CORNERS[a.corner]["vdd"]))
+        temp = float(os.environ.get("SIGNOFF_TEMP", spice.CORNERS[a.corner]["temp"]))
     else:
-        work = Path(a.workdir) if a.workdir else ROOT / "build" / "lane" / ("behavioural" if a.behavioural else a.corner)
+        mode = "behavioural" if a.behavioural else ("echo_" + a.corner if a.echo else a.corner)
+        work = Path(a.workdir) if a.workdir else ROOT / "build" / "lane" / mode
         header, netlist = spice.corner_header(a.corner), spice.cells_netlist()
-        vdd = spice.CORNERS[a.corner]["vdd"]
-    spice.prepare(work, header, netlist)
-    t_end = T0 + (N_HI + N_LO + N_PRBS + N_TAIL) * UI
-    build = behavioural_deck if a.behavioural else transistor_deck
-    c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    tau_a = 0.0
+        vdd, temp = spice.CORNERS[a.corner]["vdd"], spice.CORNERS[a.corner]["temp"]
     try:
-        if not a.behavioural:
-            # The slicer's own sampling delay at this corner, then the worst TX phase, then the lane.
-            tau_a = aperture(work, header, netlist, vdd)
-            codes = dict(codes, tx_phase_ps=find_tx_phase(work, header, netlist, codes, vdd, tau_a, a.tstep) * 1e12)
-        deck, nb, _ = build(codes, vdd, t_end, a.tstep)
-        c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        netlist = unique_subckts(netlist)
+        spice.prepare(work, header, netlist)
+        if a.nominal or a.behavioural:
+            codes, tx_phase_ps, source = nominal_codes(a.corner)
+            trained = None
+        else:
+            codes, tx_phase_ps, source, trained = lane_codes(a.corner, work, header, netlist, vdd, temp)
+        tx_phase = tx_phase_ps * 1e-12
+        build = behavioural_deck if a.behavioural else transistor_deck
+        c0 = cpu_s()
+        tau_a = 0.0 if a.behavioural else aperture(work, header, netlist, vdd)
+        deck, nb, _ = build(codes, tx_phase, vdd, tl, a.tstep)
+        c1 = cpu_s()
         spice.run(deck, work, name="lane", timeout=3 * 3600)
-        c2 = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (c2.ru_utime + c2.ru_stime) - (c1.ru_utime + c1.ru_stime)     # ngspice's own CPU seconds, the lane
-        cpu_pre = (c1.ru_utime + c1.ru_stime) - (c0.ru_utime + c0.ru_stime)
+        c2 = cpu_s()
+        log = run_log(work, "lane")
+        op = check_start(log)
+        if not a.behavioural:
+            check_nodesets(deck, log)
         w = spice.read_wrdata(work / "lane.dat")
-        figs, aux = measure_lane(w, vdd, nb, a.behavioural, tau_a)
-    except (spice.SimError, M.MeasureError) as err:
-        print(f"lane: {err}", file=sys.stderr)
+        if a.echo:
+            figs, aux = measure_echo(w, vdd, nb, tau_a, tl, tx_phase)
+        else:
+            figs, aux = measure_lane(w, vdd, nb, a.behavioural, tau_a, tl, None if a.behavioural else tx_phase)
+        if trained is not None and not a.echo:
+            figs.update(model_agreement(trained, codes, aux["model"]))
+    except (spice.SimError, M.MeasureError, ValueError, training.TrainingError) as err:
+        print(f"lane: {type(err).__name__}: {err}", file=sys.stderr)
         sys.exit(1)
-    print(f"* lane at {a.corner}, {'behavioural' if a.behavioural else 'transistors (schematic)'}, "
-          f"codes from codes/nominal.toml [{code_key}]")
+    figs["op_dynamic_gmin"] = int(op == "dynamic gmin")
+    kind = "behavioural" if a.behavioural else "transistors (schematic)"
+    print(f"* lane{' echo' if a.echo else ''} at {a.corner}, {kind}, codes and TX phase from {source}, "
+          f"PRBS7 seeds far 0x{far_seed:02X} near 0x{near_seed:02X}")
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
     print(f"slicer_delay_ps = {tau_a * 1e12:.6g}")
-    print(f"tx_phase_ps = {float(codes['tx_phase_ps']):.6g}")
-    # The eye is drawn into the run folder every time (and where --plot says).
-    for path in filter(None, [work / "eye_sum.png", a.plot]):
-        plot_eye(aux, path, f"lane eye at sum, {'behavioural' if a.behavioural else 'schematic'}, {a.corner}, "
-                 f"benches/lane.py, {figs['bits']:.0f} bits")
-    sim_bits = (t_end - T0) / UI
+    print(f"tx_phase_ps = {tx_phase_ps:.6g}")
+    if not a.echo:
+        for path in filter(None, [work / "eye_sum.png", a.plot]):
+            plot_eye(aux, path, f"lane eye at sum, {'behavioural' if a.behavioural else 'schematic'}, {a.corner}, "
+                     f"benches/lane.py, {figs['bits']:.0f} bits")
+    if "model" in aux:
+        write_model_inputs(work / "lane_model_inputs.json", aux["model"], a.corner, source)
+    sim_bits = (tl.t_end() - T0) / UI
     print(f"simulated_bits = {sim_bits:.0f}")
-    print(f"cpu_s_per_bit = {cpu / sim_bits:.4g}")
-    print(f"cpu_s_before_lane = {cpu_pre:.4g}")
+    print(f"cpu_s = {c2 - c1:.4g}")
+    print(f"cpu_s_per_bit = {(c2 - c1) / sim_bits:.4g}")
+    print(f"cpu_s_before_lane = {c1 - c0:.4g}")
 
 
 if __name__ == "__main__":

@@ -39,6 +39,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import spice  # noqa: E402
 
+try:
+    from . import plots as draw
+except ImportError:                     # run as a script
+    import plots as draw
+
 C0 = 299792458.0
 
 # --- the line --------------------------------------------------------------
@@ -710,71 +715,6 @@ def kit_check(workdir, corner="tt_1v20_25c"):
 
 
 # =========================================================================
-# Plots
-# =========================================================================
-
-def _plt():
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    plt.rcParams.update({"font.size": 8})
-    return plt
-
-
-def plot_loss(path, lad=None):
-    plt = _plt()
-    f = np.linspace(1e7, 5e9, 300)
-    fig, ax = plt.subplots(figsize=(4.5, 3), dpi=90)
-    ax.plot(f / 1e9, 20 * np.log10(np.abs(s21(f))), label="RLGC model (scikit-rf)")
-    ax.plot(f / 1e9, 20 * np.log10(np.abs(s21_from_abcd(ladder_abcd(f, lad)))), "--", label="realised sections (circuits/channel.sp)")
-    ax.plot([F_REF / 1e9], [-IL_TARGET_DB], "ko")
-    ax.annotate(f"{IL_TARGET_DB:g} dB at {F_REF/1e9:g} GHz", (F_REF / 1e9, -IL_TARGET_DB), (1.5, -1.5), arrowprops=dict(arrowstyle="->"))
-    ax.set_xlabel("f (GHz)")
-    ax.set_ylabel("S21 (dB), 50 ohm ends")
-    ax.set_title("40 mm stripline, model")
-    ax.grid(alpha=0.3)
-    ax.legend()
-    fig.tight_layout()
-    fig.savefig(path)
-    plt.close(fig)
-
-
-def plot_pulse(path, spice_tv, fft_tv, err, run):
-    plt = _plt()
-    fig, ax = plt.subplots(figsize=(4.5, 3), dpi=90)
-    ax.plot(fft_tv[0] * 1e9, fft_tv[1] * 1e3, label="FFT of S21 (scikit-rf)")
-    ax.plot(spice_tv[0] * 1e9, spice_tv[1] * 1e3, "--", label="ngspice, circuits/channel.sp")
-    ax.set_xlim(0, 2.5)
-    ax.set_xlabel("t (ns)")
-    ax.set_ylabel("far end (mV), 1 V 1-UI pulse")
-    ax.set_title(f"pulse, worst difference {err*100:.2f}% of peak ({run})")
-    ax.grid(alpha=0.3)
-    ax.legend()
-    fig.tight_layout()
-    fig.savefig(path)
-    plt.close(fig)
-
-
-def plot_fit(path, f, z_fit, z_ref, run):
-    plt = _plt()
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(4.5, 4), dpi=90, sharex=True)
-    a1.semilogx(f, np.abs(z_ref), label="4*Zin (model)")
-    a1.semilogx(f, np.abs(z_fit), "--", label=f"fit + R_legs ({run})")
-    a1.set_ylabel("|Z| (ohm)")
-    a1.legend()
-    a1.grid(alpha=0.3)
-    a2.semilogx(f, np.degrees(np.angle(z_ref)))
-    a2.semilogx(f, np.degrees(np.angle(z_fit)), "--")
-    a2.set_ylabel("phase (deg)")
-    a2.set_xlabel("f (Hz)")
-    a2.grid(alpha=0.3)
-    a1.set_title("replica line: 4*Zin against the rppd/cap_cmim fit")
-    fig.tight_layout()
-    fig.savefig(path)
-    plt.close(fig)
-
-
-# =========================================================================
 # Main
 # =========================================================================
 
@@ -812,7 +752,9 @@ def main(argv=None):
     (ROOT / "circuits" / "rep_line_fit.sp").write_text(rep_line_netlist(fit))
     plots = ROOT / "doc" / "plots"
     plots.mkdir(parents=True, exist_ok=True)
-    plot_loss(plots / "channel_loss.png", lad)
+    f_plot = np.linspace(1e7, 5e9, 300)
+    draw.channel_loss(plots / "channel_loss.png", f_plot, s21(f_plot), s21_from_abcd(ladder_abcd(f_plot, lad)),
+                      F_REF, IL_TARGET_DB)
     summary(lad)
     rel = _fit_model_error(fit)
     print(f"rep_fit_model_err_pct = {rel*100:.3f}   (ideal R and C, target 3 %)")
@@ -832,7 +774,7 @@ def main(argv=None):
     print(f"pulse_err_pct = {err*100:.3f}   (worst |ngspice - FFT| / FFT peak, limit 3 %)")
     print(f"pulse_peak_mv = {ff[1].max()*1e3:.2f}")
     ok &= err < 0.03
-    plot_pulse(plots / "channel_pulse.png", sp, ff, err, "ngspice, tt_1v20_25c")
+    draw.channel_pulse(plots / "channel_pulse.png", sp, ff, err, "ngspice, tt_1v20_25c")
     for fi, d in check_ac(build / "ac").items():
         print(f"il_spice_{fi/1e9:g}ghz_db = {d['il_spice']:.4f}   (model {d['il_model']:.4f})")
         zrel = abs(d["zin_spice"] / d["zin_model"] - 1)
@@ -847,7 +789,7 @@ def main(argv=None):
             if rel >= REP_TOL:
                 print(f"unmet: rep_line fit {rel*100:.1f} % > {REP_TOL*100:g} % at tt (no RC network reaches it; see the channel's datasheet)")
             ok &= rel < REP_TOL
-            plot_fit(plots / "rep_line_fit.png", f, zs, zr, "ngspice, tt_1v20_25c")
+            draw.rep_line_fit(plots / "rep_line_fit.png", f, zs, zr, "ngspice, tt_1v20_25c")
     print("channel_checks = " + ("1" if ok else "0"))
     return 0 if ok else 1
 

@@ -1,4 +1,7 @@
-"""Short tests of the lane bench's own parts: code ties, sources, the far bench and bad inputs."""
+# ==============================================================================
+# test_lane.py  the lane bench's sources, deck, start and figures
+# ==============================================================================
+import re
 import sys
 from pathlib import Path
 
@@ -8,53 +11,309 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import lane  # noqa: E402
 import measure as M  # noqa: E402
+import spice  # noqa: E402
 
+UI = M.UI
 CODES = dict(pu=21, pd=23, trim=16, ref=[28, 29, 30, 31], delay=7, tx_phase_ps=100)
 
 
+def pwl_points(text):
+    nums = [float(x) for x in text[text.index("PWL(") + 4:text.index(")")].split()]
+    return list(zip(nums[0::2], nums[1::2]))
+
+
+def deck_pwls(deck):
+    """Every PWL source of a deck, its continuation lines joined."""
+    joined = re.sub(r"\n\+ ", " ", deck)
+    return {l.split()[0]: pwl_points(l) for l in joined.splitlines() if "PWL(" in l}
+
+
+# ------------------------------------------------------------------------------
+# sources
+# ------------------------------------------------------------------------------
 def test_bits_of_is_lsb_first():
     assert lane.bits_of(21, 6) == [1, 0, 1, 0, 1, 0]
     assert lane.bits_of(23, 6) == [1, 1, 1, 0, 1, 0]
 
 
 def test_pwl_moves_at_the_given_times_with_the_edge():
-    txt = lane.pwl(np.array([1e-9, 2e-9, 3e-9]), np.array([0.0, 1.2, 1.2]), 30e-12, 5e-9)
-    nums = [float(x) for x in txt[4:-1].split()]
-    pts = list(zip(nums[0::2], nums[1::2]))
+    pts = pwl_points(lane.pwl([1e-9, 2e-9, 3e-9], [0.0, 1.2, 1.2], 30e-12, 5e-9))
     assert pts[0] == (0.0, 0.0)
     assert (2e-9, 0.0) in pts and (2.03e-9, 1.2) in pts
     assert pts[-1] == (5e-9, 1.2)
-    assert all(b[0] >= a[0] for a, b in zip(pts, pts[1:]))
 
 
+def test_pwl_starts_at_the_level_set_before_zero_and_stops_at_the_end():
+    pts = pwl_points(lane.pwl([-1e-9, 1e-9, 4.99e-9, 6e-9], [1.2, 0.0, 1.2, 0.0], 30e-12, 5e-9))
+    assert pts[0] == (0.0, 1.2) and pts[1] == (1e-9, 1.2) and pts[2] == (1.03e-9, 0.0)
+    assert pts[-1] == (5e-9, 0.0) and len(pts) == 4
+
+
+def test_pwl_refuses_events_closer_than_an_edge():
+    with pytest.raises(ValueError):
+        lane.pwl([1e-9, 1.01e-9], [1.2, 0.0], 30e-12, 5e-9, start=0.0)
+
+
+def test_clock_holds_its_level_until_the_first_edge():
+    pts = pwl_points(lane.clock_pwl(-225e-12, 4 * UI, 2 * UI, 1.2, 5e-9))
+    assert pts[0] == (0.0, 1.2)                            # high since its rise at -225 ps
+    assert pts[1][1] == 1.2 and pts[1][0] == pytest.approx(-225e-12 + 2 * UI, abs=1e-14)
+    pts = pwl_points(lane.clock_pwl(100e-12, 4 * UI, 2 * UI, 1.2, 5e-9))
+    assert pts[0] == (0.0, 0.0) and pts[1] == (1e-10, 0.0) and pts[2] == (1.3e-10, 1.2)
+
+
+def test_no_source_of_the_deck_runs_past_the_end_or_back_in_time():
+    tl = lane.Timeline(n_hi=6, n_lo=4, n_prbs=20, n_tail=3)
+    deck, _, _ = lane.transistor_deck(CODES, -225e-12, 1.2, tl, 20e-12)
+    srcs = deck_pwls(deck)
+    assert {"Vfar", "Vfcp", "Vckp", "Vck0", "Vck300b", "Vd7"} <= set(srcs)
+    for name, pts in srcs.items():
+        ts = [p[0] for p in pts]
+        assert ts[0] == 0.0, name
+        assert all(b > a for a, b in zip(ts, ts[1:])), name
+        assert ts[-1] == pytest.approx(tl.t_end(), rel=1e-5), name
+
+
+# ------------------------------------------------------------------------------
+# deck
+# ------------------------------------------------------------------------------
 def test_transistor_deck_ties_codes_in_port_order():
-    deck, nb, probes = lane.transistor_deck(CODES, 1.2, 20e-9, 20e-12)
-    xip = " ".join(l.lstrip("+ ") for l in deck.splitlines() if l.startswith("Xip") or l.startswith("+ "))
+    deck, nb, probes = lane.transistor_deck(CODES, 100e-12, 1.2, lane.Timeline(), 20e-12)
+    xip = " ".join(l.lstrip("+ ") for l in re.sub(r"\n\+ ", " ", deck).splitlines() if l.startswith("Xip"))
     toks = xip.split()
     i = toks.index("ck270") + 1
     ties = toks[i:i + 6 + 6 + 5 + 24 + 15]
-    one, zero = "vdd_ip", "0"
     expect = lane.bits_of(21, 6) + lane.bits_of(23, 6) + lane.bits_of(16, 5)
     expect += sum((lane.bits_of(c, 6) for c in CODES["ref"]), [])
     expect += [1] * 7 + [0] * 8
-    assert ties == [one if b else zero for b in expect]
+    assert ties == ["vdd_ip" if b else "0" for b in expect]
     assert toks[i + len(ties):i + len(ties) + 8] == [f"q{k}" for k in range(8)]
-    assert ".option klu" in deck and "lane_end" in deck
+    assert ".option klu" in deck and "lane_end" in deck and ".nodeset" in deck
+
+
+def test_tx_phase_sets_the_phase_clocks():
+    tl = lane.Timeline(n_hi=6, n_lo=4, n_prbs=20, n_tail=3)
+    for phase in (100e-12, 250e-12):
+        srcs = deck_pwls(lane.transistor_deck(CODES, phase, 1.2, tl, 20e-12)[0])
+        for k in range(4):
+            rise = [a for (a, va), (b, vb) in zip(srcs[f"Vck{(0, 90, 180, 270)[k]}"], srcs[f"Vck{(0, 90, 180, 270)[k]}"][1:])
+                    if va == 0 and vb > 0]
+            assert rise[0] == pytest.approx(phase + k * UI, abs=1e-14)
 
 
 def test_far_bench_swings_rail_to_rail_through_50_ohm():
-    txt = lane.far_bench(1.2, 10e-9)
-    assert "Rfar fsrc farpad 50" in txt and "Cfar farpad 0 200f" in txt
-    assert "Rfcp fcsrc farcopy 50" in txt and "Cfcp farcopy 0 200f" in txt
+    txt = lane.far_bench(1.2, 10e-9, lane.Timeline())
+    assert re.search(r"Rfar\s+fsrc\s+farpad\s+50", txt) and re.search(r"Cfar\s+farpad\s+0\s+200f", txt)
+    assert re.search(r"Rfcp\s+fcsrc\s+farcopy\s+50", txt) and re.search(r"Cfcp\s+farcopy\s+0\s+200f", txt)
     assert " 1.2 " in txt and "channel_ck" in txt
 
 
 def test_far_sequence_parks_then_prbs():
-    fb = lane.far_bits()
-    assert fb[:lane.N_HI].all() and not fb[lane.N_HI:lane.N_HI + lane.N_LO].any()
-    assert np.array_equal(fb[lane.N_HI + lane.N_LO:], M.prbs7(lane.N_PRBS, lane.FAR_SEED))
+    tl = lane.Timeline()
+    fb = tl.far_bits()
+    assert fb[:tl.n_hi].all() and not fb[tl.n_hi:tl.n_hi + tl.n_lo].any()
+    assert np.array_equal(fb[tl.n_hi + tl.n_lo:], M.prbs7(tl.n_prbs, lane.FAR_SEED))
 
 
+def test_echo_sequence_parks_high_then_low_only():
+    tl = lane.echo_timeline(24)
+    fb = tl.far_bits()
+    assert fb.size == 48 and fb[:24].all() and not fb[24:].any()
+
+
+def test_seeds_change_the_bits_and_the_deck():
+    a, b = lane.Timeline(), lane.Timeline(far_seed=0x11, near_seed=0x5A)
+    assert not np.array_equal(a.far_bits(), b.far_bits())
+    assert not np.array_equal(a.near_bits(64), b.near_bits(64))
+    assert np.array_equal(b.near_bits(64), M.prbs7(64, 0x5A))
+    da = lane.transistor_deck(CODES, 0.0, 1.2, lane.Timeline(n_prbs=30), 20e-12)[0]
+    db = lane.transistor_deck(CODES, 0.0, 1.2, lane.Timeline(n_prbs=30, far_seed=0x11, near_seed=0x5A), 20e-12)[0]
+    assert deck_pwls(da)["Vfar"] != deck_pwls(db)["Vfar"] and deck_pwls(da)["Vd0"] != deck_pwls(db)["Vd0"]
+    assert lane.start_state(1.2) in da and lane.start_state(1.2) in db
+
+
+def test_seed_reads_hex_and_decimal_and_refuses_zero():
+    assert lane.seed("0x5A") == 0x5A and lane.seed("17") == 17
+    for bad in ("0", "128", "0x80", "x"):
+        with pytest.raises((ValueError, lane.argparse.ArgumentTypeError)):
+            lane.seed(bad)
+
+
+def test_nominal_codes_give_the_tx_phase_and_their_source():
+    codes, phase_ps, source = lane.nominal_codes("tt_1v20_25c")
+    assert phase_ps == float(codes["tx_phase_ps"]) and "nominal.toml" in source
+
+
+def test_bench_tx_phase_puts_the_launch_at_the_model_phase_after_far_bit_0():
+    for ph in (0.0, 100e-12, 300e-12):
+        b = lane.bench_tx_phase(ph)
+        assert -UI <= b < 0
+        assert abs(((b - lane.T0) % UI) - ph) < 1e-15 or abs(((b - lane.T0) % UI) - ph - UI) < 1e-15
+    # a later model phase gives a later bench phase (not the mirror image)
+    assert (lane.bench_tx_phase(150e-12) - lane.bench_tx_phase(50e-12)) % UI == pytest.approx(100e-12)
+
+
+class _FakeModel:
+    """sum = 0.5 V + 60 mV x (2 far - 1) at every instant: a 120 mV eye; own bits ignored."""
+
+    def sum_at(self, times, far_bits, near_bits, codes, tx_phase_s, t_far0_s):
+        n = np.floor((np.asarray(times) - t_far0_s) / UI).astype(int)
+        return 0.5 + 0.06 * (2 * np.asarray(far_bits)[n] - 1)
+
+
+def _inputs(h_lane):
+    fb = np.array([0, 1, 1, 0, 1, 0, 0, 1])
+    ts = lane.T0 + (np.arange(8) + 0.5) * UI
+    return dict(sample_s=ts, far_bits=fb, near_bits=fb, near_launch_s=[lane.T0], far_t0_s=lane.T0,
+                sample_label=fb, eye_height_v=h_lane)
+
+
+def test_model_agreement_known_answer_both_ways():
+    t = {"model": _FakeModel()}
+    a = lane.model_agreement(t, {}, _inputs(0.100))
+    assert a["model_eye_height_mv"] == pytest.approx(120.0)
+    assert a["model_agreement_pct"] == pytest.approx(20.0)
+    b = lane.model_agreement(t, {}, _inputs(0.240))        # model half the lane: 50%, not 100%
+    assert b["model_agreement_pct"] == pytest.approx(50.0)
+
+
+def test_model_agreement_fails_on_a_shut_lane_eye():
+    with pytest.raises(M.MeasureError):
+        lane.model_agreement({"model": _FakeModel()}, {}, _inputs(-0.01))
+
+
+def test_each_subcircuit_once():
+    a = ".subckt ch in out vss\nR1 in out 1\n.ends ch\n"
+    b = ".subckt rl a b vss\nR1 a b 2\n.ends rl\n"
+    out = lane.unique_subckts("* one\n" + a + b + "* two\n" + a)
+    assert out.count(".subckt ch") == 1 and out.count(".subckt rl") == 1 and "* two" in out
+    with pytest.raises(spice.SimError, match="two different"):
+        lane.unique_subckts(a + a.replace("R1 in out 1", "R1 in out 3"))
+    with pytest.raises(spice.SimError, match="no .ends"):
+        lane.unique_subckts(".subckt x a b\nR1 a b 1\n")
+
+
+def test_start_fails_on_a_fall_back_and_names_dynamic_gmin():
+    assert lane.check_start("Initial Transient Solution\n") == "direct"
+    assert lane.check_start("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n") \
+        == "dynamic gmin"
+    for text in ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n",
+                 "Note: Starting source stepping\nNote: Source stepping completed\n"):
+        with pytest.raises(spice.SimError):
+            lane.check_start(text)
+
+
+def test_nodesets_must_name_nodes_of_the_circuit():
+    deck = "* x\n.nodeset v(xip.p0)=1.2 v(xip.p90)=0\n"
+    assert lane.check_nodesets(deck, "xip.p0    0.5\nxip.p90   0.5\n") == 2
+    with pytest.raises(spice.SimError, match="xip.p90"):
+        lane.check_nodesets(deck, "xip.p0    0.5\n")
+    with pytest.raises(spice.SimError):
+        lane.check_nodesets("* no nodeset\n", "xip.p0    0.5\n")
+
+
+# ------------------------------------------------------------------------------
+# figures on synthetic waveforms
+# ------------------------------------------------------------------------------
+def ramp_wave(t, times, levels, start, edge):
+    """A wave moving to levels[i] at times[i] with linear edges."""
+    v = np.full(t.shape, float(start))
+    cur = float(start)
+    for tk, lv in zip(times, levels):
+        frac = np.clip((t - tk) / edge, 0, 1)
+        v = np.where(t >= tk, cur + (lv - cur) * frac, v)
+        cur = lv
+    return v
+
+
+def echo_waves(a_hi, a_lo, j0=3, d=150e-12, tx_phase=-225e-12, tau=10e-12):
+    """A parked-far run with known residues: sum = far level +- a at every sampling instant."""
+    tl = lane.echo_timeline(24)
+    t = np.arange(0, tl.t_end() + 1e-15, 1e-12)
+    w = {"time": t}
+    for k in range(4):
+        rises = 0.2e-9 + k * UI + 4 * UI * np.arange(40)
+        ev = np.sort(np.concatenate([rises, rises + 2 * UI]))
+        w[f"v(xip.sck{k})"] = ramp_wave(t, ev, np.isin(ev, rises) * 1.2, 0.0, 20e-12)
+    t_step = lane.T0 + tl.n_hi * UI
+    far = np.where(t < t_step + 1.3 * UI, 0.8, 0.4)
+    sign = np.where(np.floor(t / UI) % 3 == 0, 1.0, -1.0)
+    w["v(xip.sum)"] = far + sign * np.where(t < t_step + 1.3 * UI, a_hi, a_lo)
+    nb = tl.near_bits(80)
+    launch = tx_phase + (np.arange(nb.size) + j0) * UI + d
+    w["v(xip.padc)"] = ramp_wave(t, launch, 0.3 + 0.6 * nb, 0.3 + 0.6 * nb[0], 20e-12)
+    return w, nb, tl
+
+
+def test_echo_residue_high_and_low_known_answer_both_orders():
+    for a_hi, a_lo in ((0.020, 0.008), (0.008, 0.020)):
+        w, nb, tl = echo_waves(a_hi, a_lo)
+        figs, aux = lane.measure_echo(w, 1.2, nb, 10e-12, tl, -225e-12)
+        assert figs["residue_high_mv"] == pytest.approx(a_hi * 1e3, abs=0.05)
+        assert figs["residue_low_mv"] == pytest.approx(a_lo * 1e3, abs=0.05)
+        assert figs["residue_mv"] == pytest.approx(max(a_hi, a_lo) * 1e3, abs=0.05)
+        assert figs["sum_latency_ui"] == 2                # instants 0.1 UI into a slot, sum falls 1.3 UI after the step
+
+
+def test_echo_gives_the_model_the_launch_and_the_instants():
+    w, nb, tl = echo_waves(0.01, 0.01, j0=3, d=150e-12)
+    figs, aux = lane.measure_echo(w, 1.2, nb, 10e-12, tl, -225e-12)
+    m = aux["model"]
+    # bit j takes MUX branch j mod 4: the pad edges 3 UI + 160 ps after slot j belong to the clock 3 UI before
+    assert m["near_launch_s"][0] == pytest.approx(-225e-12, abs=1e-15)
+    assert figs["tx_clock_to_pad_ps"] == pytest.approx(160 + 3 * UI * 1e12, abs=2)   # plus half the 20 ps edge
+    assert np.all(np.diff(m["sample_s"]) > 0) and set(m["sample_slicer"]) == {0, 1, 2, 3}
+    w, nb, tl = echo_waves(0.01, 0.01, j0=5, d=300e-12)
+    j0, d = lane.near_launch(w["time"], w["v(xip.padc)"], nb, -225e-12, [(2e-9, 9e-9), (13e-9, 20e-9)])
+    assert j0 == 4 and d == pytest.approx(310e-12 + UI, abs=2e-12)
+    w, nb, tl = echo_waves(0.01, 0.01, j0=8, d=100e-12)
+    j0, d = lane.near_launch(w["time"], w["v(xip.padc)"], nb, -225e-12, [(2e-9, 9e-9), (13e-9, 20e-9)])
+    assert j0 == 8 and d == pytest.approx(110e-12, abs=2e-12)
+
+
+def test_model_inputs_are_written_as_json(tmp_path):
+    import json
+    w, nb, tl = echo_waves(0.01, 0.01)
+    _, aux = lane.measure_echo(w, 1.2, nb, 10e-12, tl, -225e-12)
+    lane.write_model_inputs(tmp_path / "m.json", aux["model"], "tt_1v20_25c", "codes/nominal.toml")
+    m = json.loads((tmp_path / "m.json").read_text())
+    assert m["tx_phase_s"] == -225e-12 and len(m["near_bits"]) == len(m["near_launch_s"]) == nb.size
+    assert len(m["sample_s"]) == len(m["sample_far_bit"]) and m["corner"] == "tt_1v20_25c"
+
+
+def test_echo_fails_without_sum_or_when_the_far_end_does_not_step():
+    w, nb, tl = echo_waves(0.01, 0.01)
+    bad = dict(w)
+    del bad["v(xip.sum)"]
+    with pytest.raises(M.MeasureError):
+        lane.measure_echo(bad, 1.2, nb, 10e-12, tl)
+    bad = dict(w, **{"v(xip.sum)": np.full_like(w["time"], 0.6)})
+    with pytest.raises(M.MeasureError, match="step"):
+        lane.measure_echo(bad, 1.2, nb, 10e-12, tl)
+
+
+def test_near_launch_fails_on_a_pad_that_does_not_follow_the_bits():
+    w, nb, tl = echo_waves(0.01, 0.01)
+    with pytest.raises(M.MeasureError):
+        lane.near_launch(w["time"], w["v(xip.padc)"], 1 - nb[::-1], -225e-12, [(2e-9, 9e-9), (13e-9, 20e-9)])
+
+
+def test_tx_source_energy_known_answer():
+    t = np.linspace(0, 10e-9, 10001)
+    i = np.where(np.floor(t / 1e-9) % 2 == 0, -1e-3, 1e-3)     # delivers 1 mA half the time, takes it back the rest
+    e = lane.source_energy(t, i, 1.2, 0.0, 10e-9)
+    assert e == pytest.approx(1.2 * 5e-12 / 10e-9 / 4.8e9, rel=1e-3)
+    assert lane.source_energy(t, 2 * i, 1.2, 0.0, 10e-9) == pytest.approx(2 * e, rel=1e-6)
+    assert lane.source_energy(t, -i, 1.2, 0.0, 10e-9) == pytest.approx(e, rel=1e-2)
+    with pytest.raises(M.MeasureError):
+        lane.source_energy(t, np.full_like(t, 1e-3), 1.2, 0.0, 10e-9)   # never delivers: probe or sign wrong
+    with pytest.raises(M.MeasureError):
+        lane.source_energy(t, i, 1.2, 0.0, 20e-9)
+
+
+# ------------------------------------------------------------------------------
+# bad inputs
+# ------------------------------------------------------------------------------
 def test_measure_lane_fails_on_a_missing_waveform():
     t = np.linspace(0, 90e-9, 1000)
     w = {"time": t, "v(xip.sum)": np.full_like(t, 0.7)}

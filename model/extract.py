@@ -1,0 +1,511 @@
+# ==============================================================================
+# extract.py  the model's parameters from block simulations at a corner
+# ==============================================================================
+import argparse
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+import spice                  # noqa: E402
+from model import params      # noqa: E402
+
+DECKS = ROOT / "benches" / "model"
+UI = params.UI
+PERIOD = params.N_SLICER * UI        # slicer clock period, 4 UI
+STEP_DT = 1e-12                      # step responses' grid
+STEP_LEN = 12 * UI                   # and their length after the step
+JUMP = 3e-12                         # a delay code step moves the phase more than this
+R_BENCH = 200.0                      # ohm, ZQ bench resistor (50 ohm at quarter scale)
+OFS_SPAN = 0.032                     # V, slicer offset searched within +-OFS_SPAN
+OFS_ROUNDS = 6                       # bisection rounds: 1 mV bracket
+
+
+class ExtractError(RuntimeError):
+    """A deck's output that can't give a parameter."""
+
+
+# ------------------------------------------------------------------------------
+# decks and tables
+# ------------------------------------------------------------------------------
+def deck_text(name, **subs):
+    """A deck of benches/model with its @NAME@ tokens filled; a token left over raises."""
+    path = DECKS / f"{name}.sp"
+    if not path.exists():
+        raise ExtractError(f"no deck {path}")
+    text = path.read_text()
+    for key, val in subs.items():
+        text = text.replace(f"@{key}@", str(val))
+    left = sorted(set(re.findall(r"@([A-Z0-9_]+)@", text)))
+    if left:
+        raise ExtractError(f"{name}: tokens not filled: {', '.join(left)}")
+    return text
+
+
+def table(path, names):
+    """The named columns of a wrdata table; a missing column or a non-finite value raises."""
+    w = spice.read_wrdata(path)
+    out = {}
+    for n in names:
+        key = n.lower()
+        if key not in w:
+            raise ExtractError(f"{path}: no column {n}")
+        if not np.all(np.isfinite(w[key])):
+            raise ExtractError(f"{path}: column {n} is not finite")
+        out[n] = w[key]
+    return out
+
+
+CPU = {}                             # CPU seconds of ngspice by deck name, this process
+
+
+def run(text, sub, name):
+    """spice.run, with ngspice's CPU seconds added to CPU[name]."""
+    c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figs = spice.run(text, sub, name)
+    c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU[name] = CPU.get(name, 0.0) + (c1.ru_utime + c1.ru_stime) - (c0.ru_utime + c0.ru_stime)
+    return figs
+
+
+def figure(figs, name, deck):
+    if name not in figs:
+        raise ExtractError(f"{deck}: printed no {name}")
+    return figs[name]
+
+
+def whole_codes(sweep, bits, n):
+    """Rows of a code sweep at whole codes 0..n-1, whose decoded bits equal the code."""
+    idx = []
+    for c in range(n):
+        hit = np.nonzero(np.abs(sweep - c) < 1e-6)[0]
+        if hit.size != 1:
+            raise ExtractError(f"code {c}: {hit.size} rows in the sweep")
+        if abs(bits[hit[0]] - c) > 0.01:
+            raise ExtractError(f"code {c}: the code nets decode to {bits[hit[0]]:.3f}")
+        idx.append(hit[0])
+    return np.array(idx)
+
+
+# ------------------------------------------------------------------------------
+# driver, replica, rep_line, hybrid, channel, refgen (DC)
+# ------------------------------------------------------------------------------
+def drv_resistances(tab):
+    i = whole_codes(tab["v-sweep"], tab["bits"], params.N_CODE)
+    return {k: [float(x) for x in tab[c][i]] for k, c in
+            (("r_pu_ohm", "r_pu"), ("r_pd_ohm", "r_pd"), ("r_rep_pu_ohm", "r_rpu"), ("r_rep_pd_ohm", "r_rpd"))}
+
+
+def rep_line_dc(code_tab, trim_tab, pu):
+    """g_leg_s[pu] with every trim leg off; g_trim_s[T] = G(pu, T) - G(pu, 31); the fit's DC R."""
+    i = whole_codes(code_tab["v-sweep"], code_tab["bits"], params.N_CODE)
+    j = whole_codes(trim_tab["v-sweep"], trim_tab["tbits"], params.N_TRIM)
+    if np.any(np.abs(trim_tab["pbits"][j] - pu) > 0.01):
+        raise ExtractError(f"rep_line: trim sweep not at pull-up code {pu}")
+    g_leg = code_tab["g_leg"][i]
+    g_all = trim_tab["g_all"][j]
+    if abs(g_all[-1] - g_leg[pu]) > 1e-3 * g_leg[pu]:
+        raise ExtractError("rep_line: trim code 31 is not the legs alone")
+    r_fit = code_tab["r_fit"][i]
+    if np.ptp(r_fit) > 0.01 * np.mean(r_fit):
+        raise ExtractError("rep_line: the fitted part's DC resistance moves with the code")
+    return dict(g_leg_s=[float(x) for x in g_leg], g_trim_s=[float(x) for x in g_all - g_all[-1]],
+                r_fit_dc_ohm=float(np.mean(r_fit)))
+
+
+def vref_codes(tab):
+    """Output k of refgen at code 16k + c: one table of 16 whole codes, four outputs."""
+    i = whole_codes(tab["v-sweep"], tab["rbits"], 16)
+    return [float(tab[f"v(ref{k})"][i[c]]) for k in range(4) for c in range(16)]
+
+
+# ------------------------------------------------------------------------------
+# slicer: sampling delay and offset
+# ------------------------------------------------------------------------------
+def rising(t, v, level):
+    """Rising crossings of level, linearly interpolated."""
+    a, b = v[:-1] - level, v[1:] - level
+    k = np.nonzero((a < 0) & (b >= 0))[0]
+    return t[k] + a[k] / (a[k] - b[k]) * (t[k + 1] - t[k])
+
+
+def flip_instant(steps, bits):
+    """The step time at which the decision turns from 1 (step early) to 0 (step late): the midpoint.
+
+    bits must be all 1 up to one place and all 0 after it.
+    """
+    b = np.asarray(bits, int)
+    if b.size != len(steps) or b.size < 2:
+        raise ExtractError("flip_instant: steps and bits differ in length")
+    turn = np.nonzero(np.diff(b) != 0)[0]
+    if turn.size != 1 or b[0] != 1 or b[-1] != 0:
+        raise ExtractError(f"flip_instant: decisions {''.join(map(str, b))} do not turn once from 1 to 0")
+    k = turn[0]
+    return 0.5 * (steps[k] + steps[k + 1])
+
+
+def slicer_delay(work, header, netlist, vdd):
+    """Sampling instant after the slicer clock's 50% rise, coarse (40 ps) then fine (4 ps) scan."""
+    n = 12
+    tclk = None
+    ts0, dts = -0.1e-9, 40e-12
+    for rnd in range(2):
+        sub = spice.prepare(work / f"slicer_ap{rnd}", header, netlist)
+        figs = run(deck_text("slicer_ap", TS0=f"{{tclk{ts0:+.6e}}}", DTS=f"{dts:.6e}"), sub, "slicer_ap")
+        tclk = figure(figs, "tclk_s", "slicer_ap")
+        cols = [f"v(sck{i})" for i in range(n)] + [f"v(q{i})" for i in range(n)]
+        tab = table(sub / "ap.dat", ["time"] + cols)
+        t = tab["time"]
+        cross, bits = [], []
+        for i in range(n):
+            x = rising(t, tab[f"v(sck{i})"], vdd / 2)
+            if x.size != 1:
+                raise ExtractError(f"slicer_ap: clock {i} rose {x.size} times")
+            cross.append(x[0])
+            bits.append(int(tab[f"v(q{i})"][-1] > vdd / 2))
+        steps = tclk + ts0 + dts * np.arange(n)
+        flip = flip_instant(steps, bits)
+        ts0, dts = flip - tclk - 5.5 * 4e-12, 4e-12
+    return flip - float(np.mean(cross))
+
+
+OFS_DECISION = 3                     # the fourth decision: the kick on the 0.57 pF references settled
+
+
+def offset_decisions(tab, tclk, vdd):
+    """Each slicer's fourth decision (clock k rises at tclk + k UI and every 4 UI after)."""
+    t = tab["time"]
+    out = []
+    for k in range(params.N_SLICER):
+        x = rising(t, tab[f"v(sck{k})"], vdd / 2)
+        if x.size < OFS_DECISION + 1:
+            raise ExtractError(f"slicer_ofs: clock {k} rose {x.size} times, {OFS_DECISION + 1} or more expected")
+        ts = x[OFS_DECISION] + 0.35e-9
+        if ts > t[-1]:
+            raise ExtractError("slicer_ofs: the run ends before the decision")
+        out.append(int(np.interp(ts, t, tab[f"v(q{k})"]) > vdd / 2))
+    return out
+
+
+def slicer_offsets(work, header, netlist, vdd):
+    """Bisect each reference about the common mode: offset = the reference level, less sum, at the turn."""
+    lo = np.full(params.N_SLICER, -OFS_SPAN)
+    hi = np.full(params.N_SLICER, OFS_SPAN)
+    for rnd in range(OFS_ROUNDS):
+        x = 0.5 * (lo + hi)
+        sub = spice.prepare(work / f"slicer_ofs{rnd}", header, netlist)
+        figs = run(deck_text("slicer_ofs", **{f"X{k}": f"{x[k]:.6e}" for k in range(params.N_SLICER)}),
+                   sub, "slicer_ofs")
+        tab = table(sub / "ofs.dat", ["time"] + [f"v(sck{k})" for k in range(4)] + [f"v(q{k})" for k in range(4)])
+        q = offset_decisions(tab, figure(figs, "tclk_s", "slicer_ofs"), vdd)
+        for k in range(params.N_SLICER):
+            if q[k]:
+                lo[k] = x[k]
+            else:
+                hi[k] = x[k]
+    # A bracket still on an end of the span never saw the turn: the offset may lie beyond.
+    for k in range(params.N_SLICER):
+        if lo[k] == -OFS_SPAN or hi[k] == OFS_SPAN:
+            raise ExtractError(f"slicer {k}: offset at or beyond +-{OFS_SPAN * 1e3:.0f} mV")
+    return [float(v) for v in 0.5 * (lo + hi)]
+
+
+# ------------------------------------------------------------------------------
+# clock path: sampling instants at every delay code
+# ------------------------------------------------------------------------------
+def code_phases(edges, t_steps, tf):
+    """Each slicer's settled clock phase (frame, unwrapped) at every delay code.
+
+    edges: each slicer's rising clock crossings; t_steps: the times of the 15 code
+    steps.  All four slicers' edges form one stream, one edge a UI.  A step shows at
+    the slicers some latency after it as a burst of changed edges: each slicer's
+    first edge, and once more the slicer whose edge was in the delay line while the
+    load switched on.  A burst starts at the first edge after the step that moves
+    more than 3 JUMP and no sooner than 4.5 UI after the last burst's start; a
+    code's phase is each slicer's last edge before the next burst.
+    """
+    stream = []
+    for k, x in enumerate(edges):
+        x = np.asarray(x, float)
+        if x.size < 2:
+            raise ExtractError(f"clock: slicer {k} has {x.size} edges")
+        ph = np.unwrap((x - tf) % PERIOD * 2 * np.pi / PERIOD) * PERIOD / (2 * np.pi)
+        moved = np.concatenate([[0.0], np.abs(np.diff(ph))])
+        stream += [(xi, k, pi, mi) for xi, pi, mi in zip(x, ph, moved)]
+    stream.sort()
+    starts, last = [], -np.inf
+    for T in t_steps:
+        s = next((e[0] for e in stream if e[0] > T and e[0] > last + 4.5 * UI and e[3] > 3 * JUMP), None)
+        if s is None or s - T > 8 * UI:
+            raise ExtractError(f"clock: the code step at {T * 1e9:.2f} ns does not reach the slicers")
+        starts.append(s)
+        last = s
+    out = np.zeros((len(t_steps) + 1, len(edges)))
+    bounds = [-np.inf] + starts + [np.inf]
+    for c in range(len(t_steps) + 1):
+        for k in range(len(edges)):
+            mine = [e for e in stream if e[1] == k and bounds[c] <= e[0] < bounds[c + 1]]
+            if not mine:
+                raise ExtractError(f"clock: slicer {k} has no edge at code {c}")
+            out[c, k] = mine[-1][2]
+    if np.any(np.diff(out, axis=0) <= JUMP):
+        raise ExtractError("clock: a code step moves a slicer by less than 3 ps (or backwards)")
+    return out, starts
+
+
+def edge_errors(t, ck, phases, vdd, t_from):
+    """Lost or extra divider edges: every interval off its nominal by more than 1 UI, and the
+    count of each phase's rises against half of ck_d's."""
+    n_ck = rising(t, ck, vdd / 2)
+    n_ck = n_ck[n_ck > t_from]
+    bad = int(np.sum(np.abs(np.diff(n_ck) - 2 * UI) > UI))
+    for x in phases:
+        x = x[x > t_from]
+        bad += int(np.sum(np.abs(np.diff(x) - PERIOD) > UI))
+        bad += max(0, abs(2 * x.size - n_ck.size) - 2)
+    return bad
+
+
+def sampling_instants(tab, vdd, tf, ts0, tc, delay):
+    """t_sample_s[code][k] = slicer k's clock 50% rise + delay, in the frame, modulo 4 UI."""
+    t = tab["time"]
+    t_from = ts0 - 2 * PERIOD               # two periods of code 0 before the first step
+    edges = []
+    for k in range(params.N_SLICER):
+        x = rising(t, tab[f"v(sck{k})"], vdd / 2)
+        edges.append(x[x > t_from])
+    ph, starts = code_phases(edges, ts0 + tc * np.arange(params.N_DELAY - 1), tf)
+    bad = edge_errors(t, tab["v(ckd)"], edges, vdd, t_from)
+    # start-up drift: code 0's last two edges of each slicer (one period apart)
+    drift = 0.0
+    for x in edges:
+        x0 = x[x < starts[0]]
+        if x0.size < 2:
+            raise ExtractError("clock: fewer than two edges at code 0")
+        drift = max(drift, abs(((x0[-1] - x0[-2]) - PERIOD)))
+    return (ph + delay) % PERIOD, bad, drift
+
+
+# ------------------------------------------------------------------------------
+# step responses at sum
+# ------------------------------------------------------------------------------
+def pulse(v0, v1, t_first, width, period):
+    """A PULSE source text from level v0 moving to v1 at t_first, 30 ps edges."""
+    return f"PULSE({v0:.4g} {v1:.4g} {t_first:.6e} 30p 30p {width - 30e-12:.6e} {period:.6e})"
+
+
+def phase_sources(vdd, tf):
+    """ck_k high during [tf + k UI, tf + (k+2) UI) modulo 4 UI, each starting at its running level."""
+    out = {}
+    for k in range(4):
+        rise = (tf + k * UI) % PERIOD
+        fall = (rise + 2 * UI) % PERIOD
+        if rise < fall:
+            out[f"CK{k}"] = pulse(0, vdd, rise, 2 * UI, PERIOD)
+        else:
+            out[f"CK{k}"] = pulse(vdd, 0, fall, 2 * UI, PERIOD)
+    return out
+
+
+def pwl_step(v0, v1, t, edge):
+    return f"PWL(0 {v0:.4g} {t:.6e} {v0:.4g} {t + edge:.6e} {v1:.4g})"
+
+
+def step_response(t, v, t0, dt, n):
+    """v on the grid t0 + i*dt (i < n) less its value at t0."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or np.any(np.diff(t) <= 0):
+        raise ExtractError("step: time must rise and match the values")
+    grid = t0 + dt * np.arange(n)
+    if grid[0] < t[0] or grid[-1] > t[-1]:
+        raise ExtractError("step: the grid runs outside the simulated time")
+    y = np.interp(grid, t, v)
+    return y - y[0]
+
+
+def step_deck(vdd, codes, own):
+    tf = 4.5 * UI
+    subs = dict(PU=codes["pu"], PD=codes["pd"], TRIM=codes["trim"], **phase_sources(vdd, tf))
+    for k in range(4):
+        subs[f"D{k}"] = pwl_step(0, vdd, tf + (k - 1.5) * UI, 50e-12) if own else "0"
+    subs["FAR"] = "0" if own else pwl_step(0, vdd, tf, 30e-12)
+    return deck_text("step", **subs)
+
+
+def steps(work, header, netlist, vdd, codes):
+    out = {}
+    for name, own in (("far_step_v", False), ("own_step_v", True)):
+        sub = spice.prepare(work / name, header, netlist)
+        figs = run(step_deck(vdd, codes, own), sub, "step")
+        tf = figure(figs, "tf_s", "step")
+        tab = table(sub / "step.dat", ["time", "v(sum)"])
+        n = int(round(STEP_LEN / STEP_DT))
+        out[name] = [float(x) for x in step_response(tab["time"], tab["v(sum)"], tf, STEP_DT, n)]
+    return out
+
+
+# ------------------------------------------------------------------------------
+# the parameter set
+# ------------------------------------------------------------------------------
+def operating_codes(p):
+    """The step responses' codes at this corner: pull-up and pull-down nearest 50 ohm in the sweep."""
+    pu = int(np.argmin(np.abs(np.asarray(p["r_pu_ohm"]) - 50.0)))
+    pd = int(np.argmin(np.abs(np.asarray(p["r_pd_ohm"]) - 50.0)))
+    return dict(pu=pu, pd=pd)
+
+
+def null_trim(p, pu, pd):
+    """The echo trim with the smallest DC own echo (worst of far parked low and high) in the DC network."""
+    from model.lane_model import dc_terms, echo_dc
+    q = dict(p, r_bench_ohm=R_BENCH)
+    return int(np.argmin([echo_dc(dc_terms(q, pu, pd, t)) for t in range(32)]))
+
+
+def zq_present(netlist_text):
+    return all(re.search(rf"^\s*\.subckt\s+{n}\b", netlist_text, re.M | re.I) for n in ("zq_rep", "zq_cmp"))
+
+
+def extract(workdir, header_text, netlist_text, corner, vdd, temp, figures=None):
+    """The corner's parameter set, validated; `figures`, when a dict, gets the checks' own figures."""
+    figures = {} if figures is None else figures
+    work = Path(workdir)
+    p = dict(corner=corner, vdd=float(vdd), temp=float(temp), ui_s=UI)
+
+    sub = spice.prepare(work / "drv_r", header_text, netlist_text)
+    run(deck_text("drv_r"), sub, "drv_r")
+    p.update(drv_resistances(table(sub / "drv_r.dat", ["v-sweep", "bits", "r_pu", "r_pd", "r_rpu", "r_rpd"])))
+    codes = operating_codes(p)
+
+    sub = spice.prepare(work / "dc", header_text, netlist_text)
+    figs = run(deck_text("dc", PU=codes["pu"]), sub, "dc")
+    for k in ("r_p_ohm", "r_r_ohm", "r_line_dc_ohm"):
+        p[k] = figure(figs, k, "dc")
+    p.update(rep_line_dc(table(sub / "dc_code.dat", ["v-sweep", "bits", "g_leg", "r_fit"]),
+                         table(sub / "dc_trim.dat", ["v-sweep", "tbits", "pbits", "g_all"]), int(codes["pu"])))
+    codes["trim"] = null_trim(p, codes["pu"], codes["pd"])
+
+    sub = spice.prepare(work / "ref", header_text, netlist_text)
+    run(deck_text("ref"), sub, "ref")
+    p["vref_v"] = vref_codes(table(sub / "dc_ref.dat", ["v-sweep", "rbits"] + [f"v(ref{k})" for k in range(4)]))
+
+    p["slicer_delay_s"] = slicer_delay(work, header_text, netlist_text, vdd)
+    p["slicer_offset_v"] = slicer_offsets(work, header_text, netlist_text, vdd)
+
+    sub = spice.prepare(work / "clk", header_text, netlist_text)
+    figs = run(deck_text("clk"), sub, "clk")
+    tab = table(sub / "clk.dat", ["time", "v(ckd)"] + [f"v(sck{k})" for k in range(4)])
+    ts, bad, drift = sampling_instants(tab, vdd, figure(figs, "tf_s", "clk"), figure(figs, "ts0_s", "clk"),
+                                figure(figs, "tc_s", "clk"), p["slicer_delay_s"])
+    figures["div_edge_errors"] = bad
+    figures["clk_start_drift_ps"] = round(drift * 1e12, 2)
+    if bad:
+        raise ExtractError(f"clock: {bad} lost or extra divider edges")
+    p["t_sample_s"] = ts.tolist()
+
+    p["step_dt_s"] = STEP_DT
+    p.update(steps(work, header_text, netlist_text, vdd, codes))
+
+    if not zq_present(netlist_text):
+        raise ExtractError("the netlist has no zq_rep or zq_cmp: the ZQ parameters can't be simulated")
+    p.update(zq(work, header_text, netlist_text, vdd))
+    p["r_bench_ohm"] = R_BENCH
+    p["run"] = (f"model/extract.py at {corner}, schematic (transistors, not extracted), "
+                f"benches/model decks; step responses at pu {codes['pu']} pd {codes['pd']} "
+                f"trim {codes['trim']} (this corner's sweep: nearest 50 ohm, trim nulling the DC echo); "
+                f"rep_line trim sweep at pu "
+                f"{codes['pu']}; r_bench_ohm is the ZQ bench resistor; divider start: div2q p0 low, p270 high (.ic)")
+    return params.validate(p)
+
+
+def zq_turn(levels, bits):
+    """The pin level at which the comparator turns from 0 (below) to 1 (above): the midpoint."""
+    b = np.asarray(bits, int)
+    turn = np.nonzero(np.diff(b) != 0)[0]
+    if b.size != len(levels) or turn.size != 1 or b[0] != 0 or b[-1] != 1:
+        raise ExtractError(f"zq_cmp: decisions {''.join(map(str, b))} do not turn once from 0 to 1")
+    return 0.5 * (levels[turn[0]] + levels[turn[0] + 1])
+
+
+def zq(work, header, netlist, vdd):
+    """zq_rep's legs by code; zq_cmp's offset by two rounds of eight pin levels (8 mV, then 1 mV)."""
+    sub = spice.prepare(work / "zq_r", header, netlist)
+    run(deck_text("zq_r"), sub, "zq_r")
+    tab = table(sub / "zq_r.dat", ["v-sweep", "bits", "r_pu", "r_pd"])
+    i = whole_codes(tab["v-sweep"], tab["bits"], params.N_CODE)
+    out = dict(r_zq_pu_ohm=[float(x) for x in tab["r_pu"][i]], r_zq_pd_ohm=[float(x) for x in tab["r_pd"][i]])
+    levels = -0.028 + 0.008 * np.arange(8)
+    for rnd in range(2):
+        sub = spice.prepare(work / f"zq_ofs{rnd}", header, netlist)
+        figs = run(deck_text("zq_ofs", **{f"V{k}": f"{levels[k]:.6e}" for k in range(8)}), sub, "zq_ofs")
+        tab = table(sub / "zq_ofs.dat", ["time", "v(clk)"] + [f"v(q{k})" for k in range(8)])
+        x = rising(tab["time"], tab["v(clk)"], vdd / 2)
+        if x.size != 1 or tab["time"][-1] < x[0] + 1e-9:
+            raise ExtractError("zq_ofs: the comparator's clock did not rise once with 1 ns to decide")
+        turn = zq_turn(levels, [int(tab[f"v(q{k})"][-1] > vdd / 2) for k in range(8)])
+        levels = turn - 0.0035 + 0.001 * np.arange(8)
+    # q = 1 above VDD/2 - offset: the offset adds to the pin.
+    out["zq_offset_v"] = float(0.0 - turn)
+    return out
+
+
+# ------------------------------------------------------------------------------
+# by hand
+# ------------------------------------------------------------------------------
+def summary(p):
+    ts = np.array(p["t_sample_s"])
+    return "\n".join([
+        f"corner = {p['corner']}",
+        f"r_pu_ohm[0,21,63] = {p['r_pu_ohm'][0]:.1f} {p['r_pu_ohm'][21]:.1f} {p['r_pu_ohm'][63]:.1f}",
+        f"r_pd_ohm[0,23,63] = {p['r_pd_ohm'][0]:.1f} {p['r_pd_ohm'][23]:.1f} {p['r_pd_ohm'][63]:.1f}",
+        f"r_rep_pu_ohm[21] = {p['r_rep_pu_ohm'][21]:.1f}   r_rep_pd_ohm[23] = {p['r_rep_pd_ohm'][23]:.1f}",
+        f"g_leg_s[21] = {p['g_leg_s'][21] * 1e3:.3f} mS   g_trim_s[0,16] = {p['g_trim_s'][0] * 1e3:.3f} "
+        f"{p['g_trim_s'][16] * 1e3:.3f} mS   r_fit_dc_ohm = {p['r_fit_dc_ohm']:.1f}",
+        f"r_zq_pu_ohm[21] = {p['r_zq_pu_ohm'][21]:.1f}   r_zq_pd_ohm[23] = {p['r_zq_pd_ohm'][23]:.1f}   "
+        f"zq_offset_mv = {p['zq_offset_v'] * 1e3:.1f}",
+        f"r_p_ohm = {p['r_p_ohm']:.1f}   r_r_ohm = {p['r_r_ohm']:.1f}   r_line_dc_ohm = {p['r_line_dc_ohm']:.2f}",
+        f"vref_v[0,28,63] = {p['vref_v'][0]:.4f} {p['vref_v'][28]:.4f} {p['vref_v'][63]:.4f}",
+        "slicer_offset_mv = " + " ".join(f"{x * 1e3:.1f}" for x in p["slicer_offset_v"]),
+        f"slicer_delay_ps = {p['slicer_delay_s'] * 1e12:.1f}",
+        "t_sample_ps[code 0] = " + " ".join(f"{x * 1e12:.1f}" for x in ts[0]),
+        "t_sample_ps[code 15] = " + " ".join(f"{x * 1e12:.1f}" for x in ts[-1]),
+        f"far_step_final_mv = {p['far_step_v'][-1] * 1e3:.1f}   far_step_peak_mv = {max(p['far_step_v']) * 1e3:.1f}",
+        f"own_step_final_mv = {p['own_step_v'][-1] * 1e3:.1f}   "
+        f"own_step_peak_abs_mv = {max(abs(x) for x in p['own_step_v']) * 1e3:.1f}",
+    ])
+
+
+def main():
+    ap = argparse.ArgumentParser(description="the model's parameters from block simulations at a corner")
+    ap.add_argument("--corner", default="tt_1v20_25c", choices=sorted(spice.CORNERS))
+    ap.add_argument("--out", default=None, help="write the parameter set to this JSON file")
+    ap.add_argument("--workdir", default=None, help="run folder (default build/extract/CORNER)")
+    a = ap.parse_args()
+    c = spice.CORNERS[a.corner]
+    work = Path(a.workdir) if a.workdir else ROOT / "build" / "extract" / a.corner
+    c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figs = {}
+    try:
+        p = extract(work, spice.corner_header(a.corner), spice.cells_netlist(), a.corner, c["vdd"], c["temp"], figs)
+    except (spice.SimError, ExtractError, params.ParamsError) as err:
+        print(f"extract: {err}", file=sys.stderr)
+        sys.exit(1)
+    c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(summary(p))
+    for k, v in figs.items():
+        print(f"{k} = {v}")
+    for k, v in CPU.items():
+        print(f"cpu_s_{k} = {v:.1f}")
+    print(f"cpu_s = {(c1.ru_utime + c1.ru_stime) - (c0.ru_utime + c0.ru_stime):.1f}")
+    if a.out:
+        params.save(p, a.out)
+        print(f"written {a.out}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,282 @@
+# ==============================================================================
+# test_lane_logic.py  the logic bench's cases (cocotb, Icarus)
+# ==============================================================================
+import copy
+
+import cocotb
+from cocotb.triggers import Timer
+
+from lane_bench import (LaneModel, TRAIN_WORD, EN_ZQ, EN_REF, EN_DLY, EN_WORD, EN_PZQ, bench_for,
+                        checks, error_regions, record, thermometer, train)
+from model.stated import stated_params
+from model.params import UI
+
+KINDS = ("slow", "typical", "fast")
+FAR_WORD_MISSION = 3 << 8
+TX_FIFO = 1 << 10
+T1_PHASES = (0.0, 0.25, 0.5, 0.75)          # UI
+S1_ROTATIONS = range(16)
+RAMP = (1.0, 1.066, 12)                     # r_scale from, to, steps: 20 K at 0.33 %/K (R4)
+RAMP_STEP_US, RAMP_SETTLE_US = 2.5, 6.0
+OUTPUTS = ("reg_rdata", "cal_done", "cal_fail", "tx_q", "rx_data", "pu", "pd", "trim", "ref0", "ref1",
+           "ref2", "ref3", "dly_therm", "zq_pu", "zq_pd", "zq_sel", "zq_swap", "zq_clk", "far_mode")
+
+
+def preload(codes):
+    """Registers that start the sequence at these codes."""
+    ref = round(sum(codes["ref"]) / 4)
+    return (("INIT_PU", codes["pu"]), ("INIT_PD", codes["pd"]), ("INIT_TRIM", codes["trim"]),
+            ("INIT_REF", ref), ("INIT_DLY", codes["delay"]))
+
+
+# ------------------------------------------------------------------------------
+# reset: no unknown output bit during or after reset
+# ------------------------------------------------------------------------------
+def unknown_bits(dut):
+    n, names = 0, []
+    for name in OUTPUTS:
+        s = str(getattr(dut, name).value).lower()
+        k = s.count("x") + s.count("z")
+        if k:
+            names.append(name)
+        n += k
+    return n, names
+
+
+@cocotb.test()
+async def reset_no_unknown(dut):
+    dut.rst_n.value = 0
+    dut.reg_wr.value = 0
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
+    dut.zq_q.value = 0
+    dut.rx_word.value = 0
+    await Timer(100, unit="ns")
+    n_in, names_in = unknown_bits(dut)
+    dut.rst_n.value = 1
+    await Timer(1, unit="us")
+    n_out, names_out = unknown_bits(dut)
+    ok = n_in == 0 and n_out == 0
+    record("reset_no_unknown", ok, unknown_outputs=n_in + n_out, during=names_in, after=names_out)
+    assert ok, (names_in, names_out)
+
+
+# ------------------------------------------------------------------------------
+# both loops closed at each corner's model, the same register defaults
+# ------------------------------------------------------------------------------
+async def close(dut, kind):
+    out, ok = await train(dut, stated_params(kind))
+    record(f"close_{kind}", ok, **out)
+    assert ok, out["outcome"]
+
+
+@cocotb.test()
+async def close_slow(dut):
+    await close(dut, "slow")
+
+
+@cocotb.test()
+async def close_typical(dut):
+    await close(dut, "typical")
+
+
+@cocotb.test()
+async def close_fast(dut):
+    await close(dut, "fast")
+
+
+# ------------------------------------------------------------------------------
+# calibration that can't succeed: reported, never a hang
+# ------------------------------------------------------------------------------
+async def out_of_range(dut, name, r_bench=None, stuck=None, flag="pu"):
+    p = copy.deepcopy(stated_params("typical"))
+    if r_bench is not None:
+        p["r_bench_ohm"] = r_bench
+    b = await bench_for(dut, p)
+    b.zq_stuck = stuck
+    out = await b.run(max_words=20000)
+    c = out["codes"]
+    # the driver keeps its initial codes; the calibration copy stops at its end
+    ok = (out["done"] and out["fail"] and not out["hung"] and out["out_of_range"]
+          and flag in out["flags"] and not out["timeout"] and c["pu"] == 32 and c["pd"] == 32
+          and int(dut.zq_pu.value) in (0, 63))
+    record(name, ok, outcome=out, reported=bool(out["out_of_range"] and flag in out["flags"]))
+    assert ok, out
+
+
+@cocotb.test()
+async def oor_bench_resistor_high(dut):
+    await out_of_range(dut, "oor_bench_resistor_high", r_bench=1000.0)
+
+
+@cocotb.test()
+async def oor_bench_resistor_low(dut):
+    await out_of_range(dut, "oor_bench_resistor_low", r_bench=60.0)
+
+
+@cocotb.test()
+async def oor_comparator_stuck(dut):
+    await out_of_range(dut, "oor_comparator_stuck", stuck=0)
+
+
+# ------------------------------------------------------------------------------
+# time-outs
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def timeout_far_silent(dut):
+    """The far end never answers: its clock stops; the reference step times out."""
+    b = await bench_for(dut, stated_params("typical"))
+    dut.rx_run.value = 0
+    out = await b.run(ctrl=EN_REF, max_words=20000)
+    ok = out["done"] and out["fail"] and out["timeout"] and "timeout" in out["flags"] and out["step"] == 2
+    record("timeout_far_silent", ok, outcome=out)
+    dut.rx_run.value = 1
+    assert ok, out
+
+
+@cocotb.test()
+async def timeout_step_limit(dut):
+    """A step that needs more iterations than its limit."""
+    b = await bench_for(dut, stated_params("typical"))
+    out = await b.run(regs=(("TO_STEPS", 4),), max_words=20000)
+    ok = out["done"] and out["fail"] and out["timeout"] and out["step"] == 0 and not out["out_of_range"]
+    record("timeout_step_limit", ok, outcome=out)
+    assert ok, out
+
+
+# ------------------------------------------------------------------------------
+# R4: a temperature ramp in mission; codes follow one LSB at a time
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def r4_temperature_ramp(dut):
+    p = stated_params("typical")
+    b = await bench_for(dut, p)
+    start = b.model.optimum()
+    out = await b.run(regs=preload(start) + (("ZQ_PERIOD", 150),), ctrl=EN_ZQ | EN_PZQ | (2 << 8))
+    ok = out["done"] and not out["fail"]
+    jumps0, steps0 = int(dut.code_jumps.value), int(dut.code_steps.value)
+    await b.write("ERR_COUNT", 0)
+    lo, hi, n = RAMP
+    path = []
+    for i in range(1, n + 1):
+        b.model.r_scale = lo + (hi - lo) * i / n
+        await Timer(RAMP_STEP_US, unit="us")
+        path.append((b.model.r_scale, int(dut.pu.value), int(dut.pd.value)))
+    await Timer(RAMP_SETTLE_US, unit="us")          # settle at the end of the ramp
+    opt = b.model.optimum()
+    pu, pd = int(dut.pu.value), int(dut.pd.value)
+    jumps = int(dut.code_jumps.value) - jumps0
+    steps = int(dut.code_steps.value) - steps0
+    errs = await b.read("ERR_COUNT")
+    ok = (ok and jumps == 0 and steps >= 1 and abs(pu - opt["pu"]) <= 1 and abs(pd - opt["pd"]) <= 1
+          and errs == 0)
+    record("r4_temperature_ramp", ok, outcome=out, path=path, final=dict(pu=pu, pd=pd), optimum=opt,
+           code_jumps=jumps, code_steps=steps, mission_errors=errs)
+    assert ok, (path, pu, pd, opt, jumps, errs)
+
+
+# ------------------------------------------------------------------------------
+# S1: every divider start state; mission words that are not PRBS
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def s1_word_rotation(dut):
+    p = stated_params("typical")
+    opt = LaneModel(p).optimum()
+    rows, ok_all = [], True
+    for r in S1_ROTATIONS:
+        b = await bench_for(dut, p, rotation=r)
+        out = await b.run(regs=preload(opt), ctrl=EN_WORD | FAR_WORD_MISSION, max_words=4000)
+        await Timer(200, unit="ns")
+        b.rx_log = []
+        await Timer(32 * 6668, unit="ps")
+        words = b.rx_log
+        ok = out["done"] and not out["fail"] and len(words) >= 30 and all(w == TRAIN_WORD for w in words)
+        rows.append(dict(rotation=r, found=out["rot"], ok=ok, words=len(words),
+                         bad=sum(w != TRAIN_WORD for w in words)))
+        ok_all &= ok
+    # each start state needs its own rotation
+    ok_all &= len({row["found"] for row in rows}) == len(rows)
+    record("s1_word_rotation", ok_all, rows=rows)
+    assert ok_all, rows
+
+
+# ------------------------------------------------------------------------------
+# T1: far-data phase across a whole UI at each corner's model
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def t1_far_phase(dut):
+    await t1_body(dut)
+
+
+async def delay_run(dut, p, phase_ui):
+    """References and delay from ZQ and trim at the optimum's codes; one row of results."""
+    b = await bench_for(dut, p)
+    b.model.far_phase_s = phase_ui * UI
+    opt = b.model.optimum()
+    start = dict(opt, delay=0, ref=[32] * 4)
+    out = await b.run(regs=preload(start), ctrl=EN_REF | EN_DLY)
+    ok = out["done"] and not out["fail"]
+    chk = checks(b.model, out["codes"], opt) if ok else {}
+    ok = ok and chk["margin_loss_counts"]["ok"] and chk["ref_off_codes"]["ok"]
+    return dict(phase_ui=phase_ui, ok=ok, delay=out["codes"]["delay"], opt_delay=opt["delay"],
+                score=out["dly_score"], margin_mv=chk.get("margin_mv", {}).get("value"),
+                optimum_margin_mv=opt["margin_mv"], loss_counts=chk.get("margin_loss_counts", {}).get("value"),
+                error_regions=error_regions(b.model, out["codes"]) if ok else None)
+
+
+async def t1_body(dut):
+    rows = []
+    for kind in KINDS:
+        p = stated_params(kind)
+        for ph in T1_PHASES:
+            rows.append(dict(kind=kind, **await delay_run(dut, p, ph)))
+    ok_all = all(r["ok"] for r in rows)
+    record("t1_far_phase", ok_all, rows=rows)
+    assert ok_all, rows
+
+
+@cocotb.test()
+async def t1_no_error_region(dut):
+    """The typical model with its 16 delay codes squeezed into 0.3 UI, from 0.25 UI before the
+    optimum's instants to 0.05 UI after (the eye falls steeply later): no code shuts the eye,
+    and the scan must still pick a good one."""
+    p = copy.deepcopy(stated_params("typical"))
+    d0 = LaneModel(p).optimum()["delay"]
+    t0 = p["t_sample_s"][d0]
+    p["t_sample_s"] = [[(t + (c / 15 * 0.3 - 0.25) * UI) % (4 * UI) for t in t0] for c in range(16)]
+    p["run"] = p.get("run", "") + "; delay codes squeezed into 0.3 UI by the logic bench"
+    row = await delay_run(dut, p, 0.0)
+    ok = row["ok"] and row["error_regions"] == 0
+    record("t1_no_error_region", ok, rows=[row])
+    assert ok, row
+
+
+# ------------------------------------------------------------------------------
+# R5: the thermometer moved one unit a step in every run above
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def r5_thermometer(dut):
+    th = thermometer(dut)
+    ok = th["therm_bad"] == 0 and th["therm_steps"] > 100
+    record("r5_thermometer", ok, **th)
+    assert ok, th
+
+
+# ------------------------------------------------------------------------------
+# TX FIFO: words written on clk_cfg leave in order on tx_ck150
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def tx_fifo_order(dut):
+    b = await bench_for(dut, stated_params("typical"))
+    sent = (0x1234, 0xBEEF, 0x0F0F, 0xA5C3)
+    for w in sent:
+        await b.write("TX_DATA", w)
+    full = await b.read("FIFO")
+    b.tx_log = []
+    await b.run(ctrl=TX_FIFO)
+    await Timer(200, unit="ns")
+    bits = "".join(format(w, "016b")[::-1] for w in b.tx_log)
+    want = "".join(format(w, "016b")[::-1] for w in sent)
+    ok = full == 1 and bits.count(want) == 1
+    record("tx_fifo_order", ok, full=full, words=len(b.tx_log))
+    assert ok, (full, [hex(w) for w in b.tx_log])

@@ -1,0 +1,276 @@
+# ==============================================================================
+# test_extract.py  the parameter extraction's parsers and post-processing
+# ==============================================================================
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import spice                       # noqa: E402
+from model import extract as E    # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+UI = E.UI
+
+
+# ------------------------------------------------------------------------------
+# tables and logs
+# ------------------------------------------------------------------------------
+def test_table_reads_known_columns():
+    tab = E.table(CASES / "extract_table.dat", ["time", "v(sum)", "v(q0)"])
+    assert tab["time"][1] == pytest.approx(1e-12)
+    assert list(tab["v(sum)"]) == pytest.approx([0.75, 0.76, 0.78, 0.81])
+    assert tab["v(q0)"][0] == 0.0 and tab["v(q0)"][3] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("case", ["extract_garbled.dat", "extract_nan.dat", "extract_short.dat", "extract_none.dat"])
+def test_table_garbled_or_missing_raises(case):
+    with pytest.raises((E.ExtractError, spice.SimError)):
+        E.table(CASES / case, ["time", "v(sum)"])
+
+
+def test_table_missing_column_raises():
+    with pytest.raises(E.ExtractError):
+        E.table(CASES / "extract_table.dat", ["time", "v(rep)"])
+
+
+def test_log_without_figure_raises():
+    figs = spice.parse_figures((CASES / "extract_log_missing.log").read_text())
+    assert E.figure(figs, "ts0_s", "step") == pytest.approx(6.5e-9)
+    with pytest.raises(E.ExtractError):
+        E.figure(figs, "tf_s", "step")
+
+
+def test_every_deck_fills_its_tokens():
+    for name, subs in (("drv_r", {}), ("ref", {}), ("clk", {}), ("dc", dict(PU=21)),
+                       ("slicer_ap", dict(TS0="1n", DTS="4p")),
+                       ("slicer_ofs", dict(X0=0, X1=0, X2=0, X3=0))):
+        text = E.deck_text(name, **subs)
+        assert ".include header.spice" in text and ".include cells.spice" in text
+    text = E.step_deck(1.2, dict(pu=21, pd=23, trim=16), own=True)
+    assert "@" not in text
+    with pytest.raises(E.ExtractError):
+        E.deck_text("dc")                 # @PU@ left over
+
+
+# ------------------------------------------------------------------------------
+# DC sweeps
+# ------------------------------------------------------------------------------
+def sweep(n, sub=8):
+    """An eighth-step sweep with its decoded bits (whole at whole codes)."""
+    s = np.arange(0, n - 1 + 1e-9, 1 / sub)
+    return s, np.floor(s + 1e-9)
+
+
+def test_whole_codes_picks_whole_rows_and_checks_the_decode():
+    s, b = sweep(64)
+    i = E.whole_codes(s, b, 64)
+    assert list(s[i]) == list(range(64))
+    b[8 * 40] = 41                        # garbled decode at code 40
+    with pytest.raises(E.ExtractError):
+        E.whole_codes(s, b, 64)
+    with pytest.raises(E.ExtractError):
+        E.whole_codes(s[:-8], b[:-8], 64)  # code 63 missing
+
+
+def test_drv_resistances_by_code():
+    s = np.arange(64.0)
+    r = 100.0 / (1 + s / 21)
+    tab = {"v-sweep": s, "bits": s, "r_pu": r, "r_pd": 1.02 * r, "r_rpu": 4 * r, "r_rpd": 4.08 * r}
+    p = E.drv_resistances(tab)
+    assert p["r_pu_ohm"][21] == pytest.approx(50.0)
+    assert p["r_pd_ohm"][21] == pytest.approx(51.0)
+    assert p["r_rep_pu_ohm"][21] == pytest.approx(200.0)
+    assert p["r_rep_pd_ohm"][0] == pytest.approx(408.0)
+
+
+def test_rep_line_dc_known_conductances():
+    s, b = sweep(64)
+    g_leg = 2e-3 + 1e-4 * b                       # S, legs alone at code c
+    code_tab = {"v-sweep": s, "bits": b, "g_leg": g_leg, "r_fit": np.full(s.size, 89.3)}
+    t, tb = sweep(32)
+    g_all = 2e-3 + 1e-4 * 21 + 5e-5 * (31 - tb)   # trim adds (31 - T) x 50 uS
+    trim_tab = {"v-sweep": t, "tbits": tb, "pbits": np.full(t.size, 21.0), "g_all": g_all}
+    p = E.rep_line_dc(code_tab, trim_tab, 21)
+    assert p["g_leg_s"][21] == pytest.approx(4.1e-3)
+    assert p["g_trim_s"][0] == pytest.approx(31 * 5e-5)
+    assert p["g_trim_s"][31] == 0.0
+    assert p["g_trim_s"][1] < p["g_trim_s"][0]
+    assert p["r_fit_dc_ohm"] == pytest.approx(89.3)
+    with pytest.raises(E.ExtractError):
+        E.rep_line_dc(code_tab, trim_tab, 22)     # trim sweep at another pull-up code
+
+
+def test_vref_codes_order():
+    s, b = sweep(16)
+    tab = {"v-sweep": s, "rbits": b}
+    for k in range(4):
+        tab[f"v(ref{k})"] = 0.54 + 0.0066 * (16 * k + b)
+    v = E.vref_codes(tab)
+    assert len(v) == 64
+    assert v[17] == pytest.approx(0.54 + 0.0066 * 17)
+    assert np.all(np.diff(v) > 0)
+
+
+# ------------------------------------------------------------------------------
+# slicer
+# ------------------------------------------------------------------------------
+def test_flip_instant_known_midpoint():
+    steps = 1e-9 + 4e-12 * np.arange(12)
+    bits = [1] * 7 + [0] * 5
+    assert E.flip_instant(steps, bits) == pytest.approx(1e-9 + 26e-12)
+
+
+@pytest.mark.parametrize("bits", [[0] * 7 + [1] * 5, [1] * 12, [1, 1, 0, 1, 0, 0], [1, 0, 1, 0]])
+def test_flip_instant_wrong_sense_or_no_single_turn_raises(bits):
+    with pytest.raises(E.ExtractError):
+        E.flip_instant(1e-9 + 4e-12 * np.arange(len(bits)), bits)
+
+
+def test_zq_turn_known_level_and_sense():
+    levels = -0.028 + 0.008 * np.arange(8)
+    assert E.zq_turn(levels, [0, 0, 0, 1, 1, 1, 1, 1]) == pytest.approx(-0.008)
+    with pytest.raises(E.ExtractError):
+        E.zq_turn(levels, [1, 1, 1, 0, 0, 0, 0, 0])     # swapped sense
+    with pytest.raises(E.ExtractError):
+        E.zq_turn(levels, [0] * 8)                       # no turn within the span
+
+
+def test_rising_crossings():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.2, 1.2, 0.0, 0.6])
+    assert list(E.rising(t, v, 0.6)) == pytest.approx([0.5, 4.0])
+
+
+def clocks_and_q(decisions, tclk=1e-9, t_end=7.8e-9, vdd=1.2):
+    """Four slicer clocks (50% crossings at tclk + k UI, every 4 UI) and q holding each decision."""
+    t = np.arange(0, t_end, 1e-12)
+    tab = {"time": t}
+    for k in range(4):
+        ph = (t - tclk - k * UI) % (4 * UI)
+        tab[f"v(sck{k})"] = np.where((t >= tclk + k * UI - 10e-12) & (ph < 2 * UI), vdd, 0.0)
+        q = np.zeros_like(t)
+        for n, d in enumerate(decisions[k]):
+            q[t >= tclk + k * UI + n * 4 * UI + 100e-12] = vdd * d
+        tab[f"v(q{k})"] = q
+    return tab
+
+
+def test_offset_decisions_take_the_fourth():
+    tab = clocks_and_q([[0, 0, 0, 1], [1, 1, 1, 0], [1, 0, 1, 0], [0, 1, 0, 1]])
+    assert E.offset_decisions(tab, 1e-9, 1.2) == [1, 0, 0, 1]
+
+
+def test_offset_decisions_missing_clock_raises():
+    tab = clocks_and_q([[0, 1, 1, 1]] * 4)
+    tab["v(sck2)"] = np.zeros_like(tab["time"])
+    with pytest.raises(E.ExtractError):
+        E.offset_decisions(tab, 1e-9, 1.2)
+
+
+# ------------------------------------------------------------------------------
+# clock path
+# ------------------------------------------------------------------------------
+def stream(plateau, latency, tf=1e-9, ts0=6.5e-9, tc=6.5 * UI, n_codes=16, disturb=8e-12):
+    """Slicer clock edges: slicer k's phase is plateau[c][k] at code c; a step reaches the
+    slicers `latency` after it; the first edge after that is off by `disturb` toward the new code."""
+    steps = ts0 + tc * np.arange(n_codes - 1)
+    edges = []
+    for k in range(4):
+        x, n = [], 0
+        while True:
+            base = tf + k * UI + n * 4 * UI
+            n += 1
+            if base < ts0 - 4 * UI:
+                continue
+            c = int(np.sum(base > steps + latency))
+            t = base + plateau[c][k]
+            if t > steps[-1] + tc + 3e-9:
+                break
+            first = c > 0 and base - (steps[c - 1] + latency) < UI
+            x.append(t - (disturb if first else 0.0))
+        edges.append(np.array(x))
+    return edges, steps
+
+
+def test_code_phases_known_staircase():
+    plateau = [[20e-12 + 41e-12 * c + 1e-12 * k for k in range(4)] for c in range(16)]
+    edges, steps = stream(plateau, latency=2.3 * UI)
+    ph, starts = E.code_phases(edges, steps, 1e-9)
+    assert ph.shape == (16, 4)
+    assert ph[0, 0] % (4 * UI) == pytest.approx(20e-12, abs=1e-15)
+    assert ph[15, 3] % (4 * UI) == pytest.approx((3 * UI + 20e-12 + 41e-12 * 15 + 3e-12) % (4 * UI), abs=1e-15)
+    assert np.diff(ph[:, 2]) == pytest.approx(np.full(15, 41e-12), abs=1e-15)
+    assert np.all(np.array(starts) > steps)
+
+
+def test_code_phases_missing_step_raises():
+    plateau = [[20e-12 + 41e-12 * c for k in range(4)] for c in range(16)]
+    plateau[8] = plateau[7]                        # code 8 does not move the clock
+    edges, steps = stream(plateau, latency=2.3 * UI)
+    with pytest.raises(E.ExtractError):
+        E.code_phases(edges, steps, 1e-9)
+
+
+def test_code_phases_falling_delay_raises():
+    plateau = [[700e-12 - 41e-12 * c for k in range(4)] for c in range(16)]
+    edges, steps = stream(plateau, latency=2.3 * UI)
+    with pytest.raises(E.ExtractError):
+        E.code_phases(edges, steps, 1e-9)
+
+
+def test_edge_errors_counts_a_lost_edge():
+    t = np.arange(0, 33.4e-9, 2e-12)
+    ck = np.where(((t - 0.1e-9) % (2 * UI)) < UI, 1.2, 0.0)
+    good = [0.2e-9 + k * UI + 4 * UI * np.arange(20) for k in range(4)]
+    assert E.edge_errors(t, ck, good, 1.2, 0.0) == 0
+    lost = [good[0], np.delete(good[1], 9), good[2], good[3]]
+    assert E.edge_errors(t, ck, lost, 1.2, 0.0) >= 1
+
+
+# ------------------------------------------------------------------------------
+# step responses
+# ------------------------------------------------------------------------------
+def test_step_response_known_answer_and_sign():
+    t0, tau, a = 2e-9, 150e-12, 0.285
+    t = np.linspace(0, 8e-9, 4001)
+    v = 0.75 + np.where(t > t0, a * (1 - np.exp(-(t - t0) / tau)), 0.0)
+    y = E.step_response(t, v, t0, 1e-12, 5000)
+    assert y[0] == 0.0
+    assert y[150] == pytest.approx(a * (1 - np.exp(-1)), rel=2e-3)
+    assert y[-1] == pytest.approx(a, rel=1e-6)
+    down = E.step_response(t, 1.5 - v, t0, 1e-12, 5000)
+    assert down[-1] == pytest.approx(-a, rel=1e-6)
+
+
+def test_step_response_outside_run_or_garbled_raises():
+    t = np.linspace(0, 4e-9, 101)
+    with pytest.raises(E.ExtractError):
+        E.step_response(t, np.zeros_like(t), 2e-9, 1e-12, 5000)
+    with pytest.raises(E.ExtractError):
+        E.step_response(t[::-1], np.zeros_like(t), 0.0, 1e-12, 100)
+
+
+def pulse_level(text, t):
+    v1, v2, td, tr, tf, pw, per = (float(x) for x in re.findall(r"PULSE\((.*)\)", text)[0].replace("p", "e-12").split())
+    ph = t - td
+    if ph < 0:
+        return v1
+    ph %= per
+    return v2 if tr <= ph < tr + pw else (v1 if ph >= tr + pw + tf else None)
+
+
+def test_phase_sources_rise_at_their_phase():
+    tf = 4.5 * UI
+    src = E.phase_sources(1.2, tf)
+    for k in range(4):
+        for n in range(3):
+            rise = tf + (k + 4 * n) * UI
+            assert pulse_level(src[f"CK{k}"], rise + 0.5 * UI) == 1.2
+            assert pulse_level(src[f"CK{k}"], rise + 2.5 * UI) == 0.0
+            assert pulse_level(src[f"CK{k}"], rise - 0.5 * UI) == 0.0

@@ -1,44 +1,35 @@
-# The logic (not built yet)
+# The logic
 
-The SystemVerilog logic is not written yet; `signoff/pending` lists it.  This
-page is its description: the modules of the plan and the rules they must keep,
-including three found by a second reading of the plan (S1..S3 in
-doc/design_review.rst).
+Synthesisable SystemVerilog, one module a file; Icarus 13 (`iverilog -g2012`) compiles
+it and yosys reads it through read_slang. The register map, the ports, the sequence,
+the states and status bits and the logic bench's cases and results are in
+`doc/logic.md`. The stock OpenROAD flow has not been run on it yet (`signoff/pending`).
 
 | module | clock | function |
 |---|---|---|
-| lane_regs | clk_cfg | codes, mode, status, error counts, time-out limits |
-| lane_seq | clk_cfg | reset -> ZQ pull-up (bench resistor) -> ZQ pull-down (calibrated pull-up copy) -> references (far parked high, then low; sign-sign from the model's nominal codes, fixed reversal count) -> echo trim -> references again -> delay (far PRBS, 16-code sweep) -> word rotation (far fixed word) -> mission with periodic ZQ. Every step has a time-out and a done/fail status; a code pinned at its end is reported out of range |
-| prbs_gen | tx_ck150 | PRBS7, 16 bits a word; and the far end's fixed training word |
-| prbs_chk | rx_ck150 | error count against PRBS7 |
-| tx_ser, rx_des | tx_ck300/150, rx_ck300/150 | 16 <-> 8 bits |
+| lane_logic | all | top: reset release per clock, TX word source, driver codes on tx_ck150 |
+| lane_regs | clk_cfg | codes, mode, status, error counts, time-out limits, sticky out-of-range flags |
+| lane_seq | clk_cfg | reset -> ZQ pull-up (bench resistor) -> ZQ pull-down (calibrated pull-up copy) -> references (far parked high, then low; sign-sign from start code 32, 6 reversals) -> echo trim (far parked low and high; own bit high, then low) -> references again -> delay (far PRBS; margin scan at each of the 16 codes) -> word rotation (far training word) -> mission with periodic ZQ. Every step has a time-out and a done/fail status; a code pinned at its end is reported out of range |
+| rx_meas | rx_ck150 | RX measurements for lane_seq by request/acknowledge: ones by slicer, PRBS errors, the training word's rotation |
+| prbs_gen | tx_ck150 | PRBS7, 16 bits a word; the fixed training word |
+| prbs_chk | rx_ck150 | self-synchronising PRBS7 check of the RX stream |
+| tx_ser, rx_des | tx_ck300/150, rx_ck300/150 | 16 <-> 8 bits; rx_des captures on rising ck300 and holds the word rotation |
 | tx_fifo | clk_cfg -> tx_ck150 | 4 words, Gray pointers |
 
-Rules:
+Rules the RTL keeps:
 
-1. **Word rotation from a fixed word, not from PRBS (S1).**  Any run of
-   consecutive 16-bit slices of PRBS7 is itself valid PRBS7 (16 and 127 share
-   no factor), so a PRBS checker locks at any of the 16 rotations with zero
-   errors.  After delay training the far end repeats one fixed 16-bit word
-   whose 16 rotations all differ (for example 0x0F35); rx_des takes the
-   rotation that reproduces it, holds it in mission, and the logic bench checks
-   mission words that are not PRBS.
-2. **Codes per UI from the sweep itself (S2).**  The delay spans about 1 UI at
-   ff/-40 C and 2.3 UI at ss (circuits/ckdly.sp: 1.07, 1.59 and 2.25 UI at ff,
-   tt and ss, schematic, benches/ckdly.sp), so codes per UI run from about 15
-   to 6.5, and the die's corner is unknown to its user.  lane_seq derives codes
-   per UI from the spacing of the error regions in its own 16-code sweep; where
-   only one error region shows, the span is taken as at most 1 UI and the
-   window is centred without wrapping.  The logic bench runs every corner's
-   model with the same register defaults.
-3. **The 300 MHz hand-over (S3).**  rx_lat4to8 launches q0..q7 on falling
-   ck300 (built so: circuits/rx_lat4to8.sp) and rx_des captures on rising
-   ck300, half a period later.  The flow's minimum and maximum input delays for
-   q0..q7, and the offset between the 300 and 150 MHz clocks, come from block
-   simulations at each corner, not from defaults.
-4. **Delay steps (design review R5, R6).**  The 4-bit delay code is decoded to
-   the 15-unit thermometer and registered in one bank; the RX side is held and
-   realigned after each step; the window is joined across codes 15/0 and
-   centred modulo 1 UI.
-5. **Code updates in mission (R4).**  pu/pd move one LSB at a time on a
-   tx_ck150 edge, to driver, replica and rep_line together.
+1. **Word rotation from a fixed word, not from PRBS (S1).** Every rotation of PRBS7
+   checks clean, so the far end repeats 0x0F35, whose 16 rotations all differ; rx_des
+   takes the rotation that reproduces it and holds it. The logic bench runs every
+   divider start state and checks mission words that are not PRBS.
+2. **No codes per UI (S2, T1, T2).** The delay is the code with the largest smallest
+   vertical margin of the four references, found by moving them up and down from their
+   centres until PRBS errors appear; one, two or no error regions in the sweep are all
+   the same to it.
+3. **The 300 MHz hand-over (S3).** rx_lat4to8 launches q0..q7 on falling ck300;
+   rx_des captures on rising ck300.
+4. **Delay steps (R5).** The 4-bit code walks one step at a time and is decoded to the
+   15-unit thermometer in one register bank; RX measurements wait HOLD_WORDS words
+   after each step.
+5. **Code updates in mission (R4).** pu and pd move one LSB at a time and reach driver,
+   replica and rep_line together on one tx_ck150 edge.

@@ -1,0 +1,555 @@
+# The lane model: summing node, slicers and ZQ comparator
+
+The model is Python (model/params.py, model/lane_model.py, model/stateye.py,
+model/stated.py, model/extract.py, with the channel of model/channel.py). It simulates
+no transistor: its parameters come from block simulations, and every figure it gives is
+a **model** figure. Each figure on this page names the run that made it and says
+whether it comes from the model or the schematic. Nothing here is extracted from layout.
+
+## 1. What the model is for
+
+The model stands in for the analog lane wherever a transistor run would be too slow.
+It has three users:
+
+- **The logic.** The logic bench and the training runner (benches/logic.py,
+  benches/train.py; tb/test_lane_logic.py in Icarus and cocotb) call
+  `LaneModel.rx_word` once per RX word and `LaneModel.zq_compare` on each zq_clk edge.
+  The logic therefore calibrates and trains against the model: the ZQ codes, the echo
+  trim, the four references, the delay code and the word rotation (The logic:
+  registers, sequencer, TX and RX words, sections 4 to 6). `LaneModel.optimum()`
+  gives the codes that an ideal calibration and training would reach, and the logic
+  bench checks the trained codes against them.
+- **The statistical eye.** model/stateye.py builds the eye at each slicer's sampling
+  instant for 1e-12, with 4 ps rms random jitter and 3 mV rms noise, as the
+  specification states (Binding rows: estimated eye width at 1e-12 >= 0.25 UI, model).
+  The blocks bench (benches/blocks.py) prints `model_eye_width_ui` and
+  `model_eye_height_mv` at each corner. It does so for the codes that the logic found
+  on that corner's model and at the model's worst TX phase.
+- **Model against transistors (model_agreement).** The specification holds the model's
+  eye height at the summing node within 20 % of the transistors' at every corner. The
+  architecture's Model section says how: the model is evaluated at exactly the lane
+  run's TX phase, bits and sampling instants. `LaneModel.sum_at` does that evaluation,
+  and benches/lane.py writes what it needs (lane_model_inputs.json: TX phase, far and
+  near bits, launch and sampling instants, labels, the transistor eye height and level).
+  No bench prints `lane.model_agreement_pct` yet, and the row stays in the pending list
+  (section 8).
+
+The model also names the **worst TX phase**, the near TX clock phase that puts the
+largest own-echo residue on the sampling instants (section 3.5). In the architecture
+(Model), the lane and echo benches run at that phase. The lane bench in the tree still
+takes its TX phase from codes/nominal.toml (benches/lane.py's lane_codes) and does not
+yet use the model's phase.
+
+## 2. The parameter set
+
+One parameter set describes one corner. It is a JSON-able dict that model/params.py
+checks (`validate`): every field must be present, no unknown field is allowed, every
+number must be finite, resistances must be positive, the code tables must be monotonic,
+`ui_s` must be the lane's UI, the steps must start at 0 V and reach 4 UI, the far step
+must settle away from 0 V, and every sampling instant must lie in [0, 4 UI). `load`
+fails on a missing file or one that is not JSON.
+
+### 2.1 Time and sign conventions
+
+- **t = 0** is a bit boundary of the far bench's source. Far bit n starts at n·UI at
+  the far source (benches/lane.py's T0), and t = 0 is the start of the source's 30 ps
+  edge, not its 50 % point. The forwarded clock's edges line up with the far data at the
+  far source.
+- **Sampling instants** `t_sample_s[c][k]` give slicer k's instant at delay code c:
+  the slicer clock's 50 % rise plus `slicer_delay_s`, in that frame, modulo 4 UI. The
+  model unwraps them so that they grow with the code and slicer k sits k·UI after
+  slicer 0. `far_phase_s` (the clock path against the far data) adds to every instant,
+  so a positive value samples later.
+- **Near TX phase**: near bit m is launched by the rising MUX phase clock at
+  `tx_phase_s + m·UI` (benches/lane.py's tx bench). As for the far source, a phase
+  clock's time is the start of its bench source's 30 ps edge.
+- **far_step_v** is sum's response to the far source stepping 0 -> VDD at t = 0, with
+  the near driver parked low. **own_step_v** is sum's response to the near bit stepping
+  0 -> 1, launched by the rising MUX phase clock at t = 0, with the far end parked low.
+  It is the own-echo residue after the replica, including the pad-vs-rep skew glitch, at
+  the codes named in `run`.
+- **Slicer offset**: slicer k decides 1 when `v_sum + slicer_offset_v[k] > vref_v[ref_k]`.
+  Its threshold on sum is therefore `vref - offset`. The slicer_ofs deck's own comment
+  calls the same quantity with the opposite sign ("offset is -x_k"). The value stored is
+  +x_k, the reference excess at the turn, which is the model's sign.
+- **ZQ offset**: `zq_offset_v` adds to the pin (or pd node) voltage with swap = 0. The
+  comparator decides 1 when `v - VDD/2 + zq_offset_v > 0`. With swap = 1 the offset
+  keeps its sign on the swapped comparison: it decides 1 when
+  `-(v - VDD/2) + zq_offset_v > 0`.
+- **Codes**: `pu`, `pd` and `ref` run 0..63 and `trim` 0..31; bit 0 is the LSB. Driver,
+  replica and ZQ resistances fall as the code rises. `g_trim_s` falls as the trim rises
+  (trim up: rep_line's DC resistance up). `vref_v` rises with the code.
+- **r_scale** (a model attribute, not a field) multiplies every rsil leg: driver,
+  replica, the rep_line legs and the ZQ copies. It does not touch the hybrid, the fitted
+  part of rep_line or the line. The logic bench ramps it for the temperature-drift case
+  (R4). It is 1 at the parameter set's own corner.
+
+### 2.2 Fields
+
+The fields, their meaning and unit, and the deck under benches/model/ that makes each
+one at the corner (model/extract.py runs the decks and reads their tables) are these.
+
+| field | meaning | unit | from |
+|---|---|---|---|
+| corner, vdd, temp | the corner's name, supply and temperature | -, V, deg C | the corner (benches/spice.py) |
+| ui_s | the lane's UI, 416.667e-12 | s | constant |
+| run | text: what made the numbers (decks, codes, corner, schematic or not) | - | extract.py |
+| r_pu_ohm[64], r_pd_ohm[64] | drv_sst's output resistance by code, with its predrv, pad held at VDD/2 | ohm | drv_r.sp |
+| r_rep_pu_ohm[64], r_rep_pd_ohm[64] | drv_rep's (quarter scale) by code, with predrv_rep, rep held at VDD/2 | ohm | drv_r.sp |
+| r_zq_pu_ohm[64], r_zq_pd_ohm[64] | zq_rep's pull-up copy and pull-down copy by code, pins held at VDD/2 | ohm | zq_r.sp |
+| r_bench_ohm | ZQ bench resistor, 200 ohm (50 ohm at quarter scale) | ohm | constant in extract.py |
+| zq_offset_v | zq_cmp's offset, sense of swap = 0, at VDD/2 | V | zq_ofs.sp |
+| g_leg_s[64] | rep_line: conductance from node b to vdd of the legs at pu code, every trim leg off | S | dc.sp |
+| g_trim_s[32] | rep_line: the trim legs' added conductance at trim T, pu at the nominal code; 0 at T = 31 | S | dc.sp |
+| r_fit_dc_ohm | rep_line_fit's DC resistance (rep to b) | ohm | dc.sp |
+| r_p_ohm, r_r_ohm | hybrid arms pad -> sum and rep -> sum | ohm | dc.sp |
+| r_line_dc_ohm | the channel's DC series resistance; the far source is 50 ohm (constant R_FAR) | ohm | dc.sp |
+| vref_v[64] | refgen's output by code | V | ref.sp |
+| slicer_offset_v[4] | each slicer's systematic offset at sum's common mode 0.625 VDD (sign in 2.1) | V | slicer_ofs.sp |
+| slicer_delay_s | sampling instant after the slicer clock's 50 % rise | s | slicer_ap.sp |
+| t_sample_s[16][4] | sampling instant of slicer k at delay code c, frame of 2.1, modulo 4 UI | s | clk.sp (+ slicer_delay_s) |
+| step_dt_s, far_step_v[N], own_step_v[N] | the two steps at sum on a uniform grid from t = 0 (2.1) | s, V | step.sp |
+
+### 2.3 The decks
+
+The decks are plain ngspice decks with the corner's header and the cells' netlist, and
+`@NAME@` tokens that extract.py fills (a token left unfilled is an error). Each runs
+its blocks as transistors. The table says what stands around them and what is read.
+
+| deck | circuit and stimulus | read |
+|---|---|---|
+| drv_r.sp | predrv + drv_sst and predrv_rep + drv_rep, pull-up copy (in high, pd code 0) and pull-down copy (in low, pu code 0); inputs from stand-in MUX inverters; the code swept 0..63 in half steps, decoded to six bits | R = V/I at whole codes, the decode checked |
+| dc.sp | rep_line with its legs over pu (trim legs off), and over trim at the nominal pu; hybrid with pad at VDD, rep at 0, sum held at VDD/2; channel with 100 mV across, far end shorted | g_leg, r_fit, g_all by code; R_p, R_r, R_line at the operating point |
+| ref.sp | refgen with output k at code 16k + c, c swept 0..15 | one table of 16 codes, four outputs |
+| slicer_ap.sp | 12 ckbuf + slicer_sa copies with a reference of 0.625 VDD; copy i sees an 80 mV step (from 50 ohm, 10 ps) at ts0 + i·dts; a coarse round (40 ps) and then a fine one (4 ps) | the step time where the decision turns from 1 to 0, less the clock's mean 50 % crossing |
+| slicer_ofs.sp | the four slicers on one sum (1 kohm from 0.625 VDD, 15 fF of wire), each clocked through ckbuf 1 UI apart, reference k at cm + x_k through refgen's 2.5 kohm and 0.57 pF; six bisection rounds over +-32 mV | x_k at the turn, a 1 mV bracket; a bracket still at an end of the span is an error |
+| clk.sp | the far clock (50 ohm, 200 fF, 30 ps edges) through channel_ck, pads, ckrx, ckdly, div2q, four ckbuf, the slicers, div2 and a latch of rx_lat4to8 as loads; the thermometer steps one unit every 6.5 UI on the running clock | each slicer's last settled edge per code; lost or extra divider edges are counted and must be 0 |
+| step.sp | the near end as transistors (mux4_ea, predrv, drv_sst, predrv_rep, drv_rep, rep_line, pad_io, hybrid), a 16u/0.2u NMOS for the four slicers' input gates, the channel and the far bench (50 ohm, 200 fF); phase clocks from 50 ohm, data from 200 ohm; codes from codes/nominal.toml | v(sum) on a 1 ps grid for 12 UI after t = 0, less its value at t = 0 |
+| zq_r.sp | zq_rep with zq and zqm held at VDD/2, pu = pd swept 0..63 | R_pu from zq's current, R_pd from the difference of zq's and zqm's |
+| zq_ofs.sp | eight zq_cmp copies (sel 0, swap 0), each pin at VDD/2 + v_i from 100 ohm through pad_io, clock from 200 ohm with 10 fF; rounds of 8 mV and then 1 mV | the pin level where q turns from 0 to 1; offset = -turn |
+
+## 3. Equations
+
+### 3.1 DC network
+
+The DC network has three nodes: pad, rep and sum. The own bit o and the far level f
+are 0 or 1, and s is r_scale.
+
+```
+pad:  (g_d + g_l + g_p) v_pad            - g_p v_sum  = g_d VDD o + g_l VDD f
+rep:  (g_rd + g_rl + g_r) v_rep          - g_r v_sum  = g_rd VDD (1 - o) + g_rl VDD
+sum:  - g_p v_pad - g_r v_rep + (g_p + g_r) v_sum     = 0
+
+g_d   = 1 / (s r_pu[pu])        (o = 1)     1 / (s r_pd[pd])       (o = 0)
+g_rd  = 1 / (s r_rep_pd[pd])    (o = 1)     1 / (s r_rep_pu[pu])   (o = 0)
+g_l   = 1 / (r_line_dc + 50)
+g_rl  = 1 / (r_fit_dc + s / (g_leg[pu] + g_trim[trim]))
+g_p   = 1 / r_p                 g_r = 1 / r_r
+```
+
+The four solutions give sum at DC as `v00 + a·o + b·f + c·o·f`. Here a is the own
+bit's DC residue at sum, b the far bit's swing there, and c the cross term (the own
+driver's state moves the far bit's termination). The own-echo DC that the logic's
+trim minimises is `max(|a|, |a + c|)`, the worse of the far end parked low and high.
+
+### 3.2 Steps and superposition
+
+The steps are reduced to shapes:
+
+```
+f(t)     = far_step_v(t) / far_step_v(end)                          far shape, 0 -> 1
+t_own    = first t with |own_step_v(t)| >= 0.2 max |own_step_v|       own edge reaches sum
+o_dc(t)  = 1 - exp(-(t - t_own) / 60 ps)   for t > t_own, else 0      own DC part, 0 -> 1
+g(t)     = own_step_v(t) - own_step_v(end) · o_dc(t)                 glitch, settles to 0 V
+```
+
+The 60 ps is sum's RC (1 kohm x 60 fF), a stated constant. A step is 0 before t = 0 and
+holds its last value after its end. A stream of bits x_n, with bit n launched at
+t0 + n·UI, gives
+
+```
+X(T) = x_(n0-L) · x(end) + sum_(i=0..L-1) (x_(n0-i) - x_(n0-i-1)) · x(T - t0 - (n0-i)·UI)
+n0   = floor((T - t0) / UI),      L = ceil(t_end / UI) + 1
+```
+
+Far bits use t0 = t_far0 (0 in the frame); near bits use t0 = tx_phase_s. The sum is
+
+```
+v_sum(T) = v00 + a·O(T) + b·F(T) + c·O(T)·F(T) + G(T)
+```
+
+where F comes from the far bits through f, O from the near bits through o_dc, and G
+from the near bits through g (in volts, not scaled). The DC terms come from 3.1 at the
+codes in use, so a code change moves the levels. The shapes are the ones simulated at
+the codes named in `run`.
+
+### 3.3 Slicer decisions and RX words
+
+Slicer k samples at `t_k + 4·UI·m`, where t_k is its unwrapped instant at the delay
+code plus `far_phase_s`. It decides
+
+```
+1  when  v_sum(t) + n > vref_v[ref_k] - slicer_offset_v[k],      n ~ N(0, noise_v) each decision
+```
+
+`rx_word(codes, far_mode, tx_word)` returns 16 decisions, bit 0 earliest; bit i comes
+from slicer i mod 4, group i div 4. The streams run on across calls. The far end sends
+PRBS7 (x^7 + x^6 + 1, seed 0x7F, benches/measure.py's), the training word 0x0F35 at
+the model's rotation, or is parked high or low. A TX word reaches the line 32 bits
+(two words) after `rx_word` is given it. The noise is drawn from a seeded generator
+(seed 1 unless the caller gives another); noise_v is 3 mV rms unless the caller sets
+another (the eye figures build the model with none and add their own, 3.7).
+
+### 3.4 ZQ comparator
+
+The comparator's input is
+
+```
+pull-up:    v = VDD · r_bench / (r_bench + s·r_zq_pu[pu])
+pull-down:  v = VDD · s·r_zq_pd[pd] / (s·r_zq_pu[pu] + s·r_zq_pd[pd])
+d = v - VDD/2 + n                     n ~ N(0, noise_v), 3 mV rms by default
+q = [d + zq_offset_v > 0]   (swap 0)       q = [-d + zq_offset_v > 0]   (swap 1)
+```
+
+so a pair of decisions (swap 0, then swap 1) disagrees inside a band of width
+2·|zq_offset_v| about the trip, and the logic reads that band as "keep the direction".
+A target other than pull-up or pull-down, a code out of range, or a swap other than 0
+or 1 raises an error.
+
+### 3.5 Worst TX phase
+
+The own contribution at launch-to-instant fraction φ (0 <= φ < UI), with the far end
+parked at F (0 or 1), has pulse cursors
+
+```
+s_F(τ) = (a + c·F) · o_dc(τ) + g(τ)
+p_i(φ) = s_F(φ + i·UI) - s_F(φ + (i-1)·UI),          i = 0 .. L-1
+```
+
+The residue is half the spread of `sum_i p_i b_(m-i)` over the 127 shifts m of periodic
+PRBS7 own data, worst of F = 0 and 1:
+
+```
+r(φ) = max_F  ½ [ max_m sum_i p_i b_(m-i)  -  min_m sum_i p_i b_(m-i) ]
+```
+
+The worst TX phase is the phase on 417 points across the UI (1.0 ps apart) with the
+largest `max_k r((t_k - φ) mod UI)`; the first of equals wins (`pick_worst`).
+
+### 3.6 The optimum
+
+`optimum()` gives the codes that an ideal calibration and training would reach,
+noise-free. pu is the code nearest r_bench on the ZQ pull-up copy, pd the code nearest
+that copy, and trim the code with the least echo DC (3.1). Each delay code is then
+tried: each slicer's sum is taken over periodic far PRBS7 and own PRBS7 (seed 0x2D)
+at the model's tx_phase_s, labelled by the far bit of the largest cursor. Each slicer
+gets the reference code with the largest `min(lowest 1 - vref, vref - highest 0)`
+(offset included). The delay with the largest smallest margin wins. The logic bench's
+checks compare against these codes and this margin.
+
+### 3.7 Statistical eye
+
+For slicer k, the model takes times t over `t_k ± (UI + 9·4 ps + 2 ps)` on a 1 ps grid.
+Its cursors there are
+
+```
+far bit n:  c_n(t) = b · [f(t - n·UI) - f(t - (n+1)·UI)]
+own bit m:  d_m(t) = s(t - φ - m·UI) - s(t - φ - (m+1)·UI),      s = a·o_dc + g
+```
+
+Here φ is the TX phase (by default the worst phase of 3.5 at these codes). The main
+bit is the far bit with the largest cursor at t_k. The bits are taken as independent
+and equiprobable, with v = v00 + sum of b_i·cursor_i + noise. The voltage density
+given the main bit is built on a 0.5 mV grid from its characteristic function
+
+```
+Φ(ω) = exp(-jω(v00 + ½ sum_(i≠main) c_i)) · prod_(i≠main) cos(ω c_i / 2) · exp(-(σω)² / 2)
+σ = max(3 mV, 3 bins)        the main bit's cursor shifts the density given 1
+```
+
+The two densities are then averaged over a Gaussian sampling jitter of 4 ps rms (a
+convolution along t). At the slicer's trained level `vref_v[ref_k] - slicer_offset_v[k]`:
+
+```
+BER(t) = ½ [ P(v < level | 1) + P(v > level | 0) ]
+width  = the run of t holding t_k with BER <= 1e-12, in UI
+height = v_1 - v_0,   ½ P(v < v_1 | 1) = 1e-12,   ½ P(v > v_0 | 0) = 1e-12   (at t_k)
+```
+
+`model_eye` gives each slicer's eye. It reports the width of the worst slicer (by width,
+then height) and the least height of the four. An open region that reaches the end of
+the time span is an error, not a width.
+
+## 4. The stated parameter sets (model/stated.py)
+
+The logic bench runs on three stated sets, "slow", "typical" and "fast", for
+ss_1v14_125c, tt_1v20_25c and ff_1v26_m40c. They do not come from the extraction
+decks. They are built from the first lane's block figures (schematic), taken from the
+block pages, together with stated assumptions and the channel model of
+model/channel.py. Each set's `run` field says so ("not a lane run"). For this page,
+every number of 4.1 was compared with its page, and each one matches.
+
+### 4.1 Block figures taken
+
+The block figures taken into the sets (ss / tt / ff) and the page and bench that made
+each are these. All of them are schematic.
+
+| figure | ss / tt / ff | from |
+|---|---|---|
+| r_pu at code 0 / 63, ohm | 144.2/37.6, 98.3/25.6, 68.0/17.7 | Transmit driver family, Figures (benches/drv_sst.sp) |
+| r_pd at code 0 / 63, ohm | 148.4/38.7, 100.9/26.3, 72.9/19.0 | same |
+| nominal pu, pd, trim | 42,44,7; 21,23,16; 8,10,22 | same (benches/drv_sst.sp, benches/rep_line.sp) |
+| r_rep_line at trim 0 / 31, ohm | 265.7/340.6, 240.4/337.8, 212.8/331.3 | same (benches/rep_line.sp) |
+| r_rep_line at nominal trim; R_legs there, ohm | 278.4; 184.6, 278.6; 189.3, 279.0; 194.3 | same |
+| pad-vs-rep skew at sum, own bit rising, ps | 13.3, 0.3, -4.2 | same (benches/drv_skew.sp) |
+| pad rise 20-80 %, rep fall 20-80 %, ps | 44.0, 85.4; 49.4, 91.6; 53.8, 97.7 | same |
+| mux4_ea clock-to-out, ps | 320.1, 224.8, 163.3 | mux4_ea: edge-acceleration 4:1 MUX, Figures (benches/mux4_ea.sp) |
+| refgen at code 0 / 63, V | 0.5155/0.9141, 0.5414/0.9619, 0.5680/1.0102 | refgen: the slicers' reference generator, Figures (benches/refgen.sp) |
+| slicer systematic offset at CM 0.75 V / 0.55 V, mV | 5/-9, -1/-11, -5/-15 | slicer_sa, Figures (schematic) (benches/slicer_sa.sp) |
+| slicer mean input capacitance, fF | 10.6, 11.1, 11.6 | same |
+| slicer fixed-seed mismatch samples 1..4 at tt, mV | 5, -5, -5, 17 | slicer_sa, Offset (before trim) (an ad hoc run, not a bench in the tree) |
+| slicer sampling delay after its clock, ps | 66, 43, 30 | lean-duplex (the project's front page), Results: the lane bench's step scan |
+| ckrx: input crossing to ck, ps | 372, 231, 146 | Clock receive front: ckrx and ckdly, ckrx (benches/ckrx.sp) |
+| ckdly delay by code 0..15, ps | the 16-row table | same, ckdly (benches/ckdly.sp) |
+| div2q: rising ck to rising p0, ps | 132.5, 95.7, 69.2 | RX clock dividers and buffers, Figures (schematic) (benches/div2q.sp) |
+| ckbuf: p0 to b0, ps | 275.8, 197.3, 144.0 | same |
+| phase spacing p0->p90, p90->p180, p180->p270, ps | 418.54/414.83/418.19, 417.97/415.39/417.90, 417.61/415.74/417.60 | same |
+
+### 4.2 Stated assumptions
+
+The assumptions that no block run gives, and where each comes from, are these.
+
+| assumption | value | source |
+|---|---|---|
+| replica and ZQ legs against the driver | exactly 4x, no mismatch | drv_rep's and zq_rep's design (quarter scale) |
+| driver legs between codes 0 and 63 | conductance linear in the code | binary legs add conductance |
+| rep_line legs | R_fit = R(nominal T) - R_legs(nominal T); leg conductance scales with the replica's pull-up code; trim conductance linear from T = 0 to 0 at T = 31 | the rep_line rows of 4.1 |
+| refgen | linear between codes 0 and 63 | refgen's measured DNL is 0.18 to 0.33 LSB |
+| slicer offsets | the four tt mismatch samples, shifted by the corner's systematic offset at 0.75 V less tt's: ss 11, 1, 1, 23 mV; tt 5, -5, -5, 17; ff 1, -9, -9, 13 | 4.1 |
+| ZQ comparator offset | the slicer's systematic offset interpolated linearly in CM to VDD/2: ss -7.6, tt -8.5, ff -11.0 mV | 4.1; zq_cmp is slicer_sa with its own input network, not simulated here |
+| hybrid arms | 2075 / 2000 ohm at tt, x1.12 at ss and x0.89 at ff (ss 2324 / 2240, ff 1847 / 1780) | circuits/hybrid.sp; rppd's corner shift from the design review, R2 |
+| near and far pad | 200 fF each; rep_line's copy 50 fF | the specification (far die and channel); channel, rep_line_fit (what rep_line must add) |
+| sum's wire | 15 fF; sum loaded by 4 slicer inputs | the hybrid's estimated wire |
+| predriver and driver, MUX out to pad 50 % | 110 ps at tt, scaled with the MUX's clock-to-out | stated |
+| pad and rep edges | linear ramps, 0-100 % = 20-80 % / 0.6 | stated |
+| far bench edge | 30 ps linear ramp | the specification |
+| ZQ bench resistor | 200 ohm | 50 ohm at quarter scale |
+| steps | 2 ps grid, 32 UI long (the skin-effect tail is slow) | stated |
+
+### 4.3 How the steps and instants are built
+
+- **Far step**: channel.py's line (RLGC, skin and dielectric loss) between the far
+  source (50 ohm // 200 fF, 30 ps ramp) and the near end (driver at r_pd[pd] // 200 fF
+  // the hybrid). It passes to sum through R_p, with the rep side at the replica //
+  rep_line's DC resistance, into 4 slicer inputs + 15 fF. It is linear, by FFT.
+- **Own step**: the pad ramp (through r_drv = ½(r_pu[pu] + r_pd[pd]) into Zin // 200 fF)
+  less the rep ramp (through 4·r_drv into the fitted rep_line // 50 fF, its legs
+  trimmed so that the DC cancels exactly). The rep ramp is centred the skew earlier
+  than the pad ramp. The pad's 50 % falls at the MUX's clock-to-out plus the scaled
+  110 ps.
+- **Sampling instants**: the far clock's arrival at the near pads (channel.py's line
+  and ckrx's 50 ohm termination a side, mean crossing) + ckrx + ckdly(code) + div2q +
+  ckbuf + the slicer's delay + the cumulative phase spacing, modulo 4 UI.
+
+### 4.4 Figures of the stated sets
+
+These figures are all **model**. They come from `python3 model/stated.py` (9 s) and
+`python3 model/stateye.py` (21 s for the three sets), run for this page on 2026-12-20
+at 03:28 UTC. The eye is a model estimate at 1e-12 with 4 ps rms jitter and 3 mV rms
+noise. It is taken at the model's optimum codes (3.6, found with the TX phase at 0)
+and at the model's worst TX phase for those codes.
+
+| figure | slow | typical | fast |
+|---|---|---|---|
+| far step final at sum, mV | 235.2 | 247.2 | 262.2 |
+| far step 50 % after t = 0, ps | 362 | 358 | 354 |
+| own residue peak / final, mV | 41.4 / 1.54 | 26.5 / 3.19 | 32.8 / 5.22 |
+| t_sample at delay code 0, slicers 0..3, UI | 1.249, 2.253, 3.249, 0.253 | 3.823, 0.827, 1.823, 2.826 | 2.889, 3.891, 0.889, 1.891 |
+| optimum codes pu, pd, trim, delay | 42, 44, 7, 9 | 21, 22, 18, 8 | 8, 10, 24, 11 |
+| optimum references 0..3 | 29, 27, 27, 31 | 28, 27, 27, 30 | 27, 26, 26, 29 |
+| worst TX phase, ps | 194.8 | 360.7 | 48.0 |
+| model eye width at 1e-12, UI (worst slicer) | 0.768 (2) | 0.802 (1) | 0.782 (0) |
+| model eye height at 1e-12, mV (least of four) | 68.3 | 107.9 | 90.2 |
+
+The logic bench's results on these sets are in The logic, section 5. The eye of
+the specification's row is judged on each corner's extracted set by the blocks bench
+(section 6), not on these sets.
+
+## 5. Limits of the model
+
+The model is linear superposition around a DC solution, and several parts of it are
+assumed rather than simulated. Its limits, stated plainly:
+
+- **Rising own step only.** own_step_v is the near bit's 0 -> 1 step with the far end
+  parked low, and a falling bit is taken as its mirror image. The driver pair is not
+  symmetric. In Transmit driver family, Figures (benches/drv_skew.sp, schematic), the
+  skew at sum (rise / fall) is 0.3 / -1.5 ps at tt, 13.3 / 0.9 at ss and -4.2 / -5.7
+  at ff. The own-echo glitch is 27.9 / 34.7 mV at tt, 51.5 / 29.9 at ss and
+  23.9 / 41.8 at ff. A falling edge's glitch is therefore not what the model gives, and
+  at tt and ff it is larger. With the far end high, the glitch is taken to be the same
+  as with the far end low; only the DC term c changes.
+- **Far step normalised.** Only the far step's shape is used; its size is the DC swing
+  b of 3.1 at the codes in use. The shape was simulated with the near driver parked low
+  at one pd code, and it serves for the near driver high and at every code. A falling far
+  bit is the mirror of the rising one.
+- **The own DC part is assumed.** Past the arrival instant it is a first-order 60 ps RC
+  (1 kohm x 60 fF, not simulated). Whatever the simulated step does beyond that RC goes
+  into the glitch g.
+- **Shapes at one set of codes.** The steps are simulated at the codes in `run`.
+  codes/nominal.toml holds tt's codes only (pu 21, pd 23, trim 16), so the ss and ff
+  steps are also simulated at tt's codes. At ss, pu 21 is 74.1 ohm, not 50
+  (`python3 model/extract.py --corner ss_1v14_125c`, schematic, a run before this
+  page's). Only the DC terms follow the trained codes. The glitch, in volts, does not
+  scale with pu, pd, trim or r_scale. The trim legs' conductance g_trim_s is likewise
+  measured at that one pu code and is added unchanged at every pu.
+- **Cross term at DC only.** c multiplies the step-shaped O and F. Any dynamic
+  interaction of own and far edges other than that is not in the model, and the
+  statistical eye leaves c out entirely.
+- **Resistances at VDD/2.** Driver, replica and ZQ legs are measured with the node held
+  at VDD/2. Their change with the pad voltage (the SST driver is not a linear resistor)
+  is not in the DC network.
+- **One sampling instant a slicer.** The slicer samples v_sum at one instant,
+  `slicer_delay_s` after its clock's 50 % rise. There is no aperture window and no
+  dependence on overdrive. The delay was found with 80 mV steps from 50 ohm to within
+  4 ps, and all four slicers share it. The slicers' kick on sum is not in the model: the
+  step deck loads sum with bare NMOS gates, and the offset deck's offsets include the
+  kick only as far as it moves the DC trip.
+- **Offsets.** The slicer offsets are systematic (schematic, no mismatch), measured at
+  one common mode (0.625 VDD) to within 1 mV, and constant in the model whatever the
+  level. The ZQ offset is measured with swap 0 only, to within 1 mV. The swap-1 offset
+  is assumed equal to it with the swap's sign.
+- **One reference table.** vref_v[c] comes from output k = c div 16 at code c. Output
+  k's table is taken as every output's, so any difference between the four outputs at
+  one code is not in the model.
+- **ZQ settling.** The comparator decides on the DC pin voltage, instantly. The pin's
+  settling, the comparator's kick and any memory from one decision to the next are not
+  modelled. Its noise is the model's 3 mV rms.
+- **Clock.** The sampling instants are settled edges at each code from one transient.
+  The code-step transient itself (R5) and any clock jitter are not in rx_word. The eye
+  adds 4 ps rms random jitter, the same on every slicer.
+- **Step length.** A step holds its last value after its end: 12 UI after t = 0 from
+  the extraction decks, 32 UI in the stated sets. The slow tail beyond that is not in.
+- **Statistical eye.** The bits are treated as independent and equiprobable (every
+  pattern over the steps' span, not PRBS7's pattern set). The own bits are uncorrelated
+  with the far bits. Random jitter and noise are Gaussian and are the only random
+  terms. There is no cross term. The eye's 1e-12 is a model estimate with the stated
+  4 ps rms jitter and 3 mV rms noise: no bit error rate is simulated anywhere.
+- **Assumed rather than simulated**, in the extracted sets: the far source's 50 ohm
+  at DC, the 60 ps own RC, the ZQ bench resistor and the swap-1 offset. The step deck's
+  TX phase clocks and data are bench sources (30 ps and 50 ps edges, from 50 and
+  200 ohm), not the lane's TX clock path and latches. In the stated sets, everything
+  in 4.2 and the steps of 4.3 (linear, by FFT, not transistors).
+- **Few decisions.** The logic bench's margin scan reads 16 decisions of each slicer a
+  test, so its runs prove no error rate (The logic, section 5).
+
+## 6. Figures per corner
+
+The per-corner figures (extracted parameters, the logic's codes on each corner's
+model, and the model's eye width and height at 1e-12) are filled from the blocks
+bench's runs (`signoff sim signoff/lane.toml blocks --corner NAME`, which runs
+benches/blocks.py: extraction, training in Icarus, model eye). They are not written
+here yet. The two runs below are at tt only.
+
+### 6.1 Extraction at tt (schematic block runs)
+
+`python3 model/extract.py --corner tt_1v20_25c --out build/extract/tt.json` ran the
+decks of 2.3 at tt_1v20_25c, with the steps simulated at pu 21, pd 23 and trim 16
+(codes/nominal.toml). It finished on 2026-12-20 at 03:40 UTC in 298 CPU s, 112 of them
+in clk.sp and 86 in step.sp. Its figures, printed into build/extract/tt.out, are all
+**schematic**, and are these.
+
+| figure | value |
+|---|---|
+| r_pu at code 0 / 21 / 63, ohm | 98.3 / 50.5 / 25.6 |
+| r_pd at code 0 / 23 / 63, ohm | 100.9 / 49.7 / 26.3 |
+| replica r_rep_pu at 21, r_rep_pd at 23, ohm | 200.5, 197.4 |
+| ZQ copies r_zq_pu at 21, r_zq_pd at 23, ohm | 200.5, 197.4 |
+| zq_cmp offset (swap 0), mV | -1.0 |
+| rep_line g_leg at pu 21, mS | 4.024 |
+| rep_line g_trim at trim 0 / 16, mS | 2.594 / 1.259 |
+| rep_line_fit DC resistance, ohm | 89.3 |
+| hybrid R_p / R_r, ohm | 2074.2 / 1998.7 |
+| channel DC resistance, ohm | 19.66 |
+| vref at code 0 / 28 / 63, V | 0.5414 / 0.7292 / 0.9619 |
+| slicer offsets 0..3, mV | 2.5, 1.5, 1.5, 2.5 |
+| slicer sampling delay after its clock, ps | 38.0 |
+| sampling instants at delay code 0, slicers 0..3, ps (modulo 4 UI) | 1582.3, 335.2, 748.4, 1168.4 |
+| sampling instants at delay code 15, ps | 566.9, 985.6, 1399.7, 152.3 |
+| far step final (= peak), mV | 244.2 |
+| own step final / largest magnitude, mV | 2.8 / 21.9 |
+| lost or extra divider edges | 0 |
+| clock start-up drift: worst of code 0's last period less 4 UI, ps | 0.16 |
+
+Where a block page gives the same figure, the extraction repeats it to its last
+digit. That holds for the driver at codes 0, 21 / 23 and 63 (Transmit driver family,
+Figures), refgen at codes 0 and 63 (refgen, Figures), and rep_line_fit's DC part
+(278.6 - 189.3 ohm there). The hybrid agrees with circuits/hybrid.sp's 2075 / 2000
+ohm to within 1.3 ohm. The slicer figures differ more, because the runs measure them
+differently. The sampling delay here is 38.0 ps, against 43 ps from the lane bench's
+step scan (lean-duplex, Results). The offsets here are 1.5 to 2.5 mV at 0.625 VDD,
+with four slicers on one sum. slicer_sa, Figures (schematic) gives -1 mV at 0.75 V and
+-11 mV at 0.55 V for one slicer. zq_cmp's offset here is -1.0 mV, where the stated
+typical set assumes -8.5 mV (4.2).
+
+### 6.2 Training on the tt set (model, Icarus)
+
+`python3 benches/train.py build/extract/tt.json --workdir build/helper_i/train_tt`
+ran the logic in Icarus and cocotb around LaneModel, with the register defaults, on the
+parameter set that the run of 6.1 wrote. It ran on 2026-12-20 at 03:41 UTC and took
+6.5 s wall. Its figures are all **model**, and are these.
+
+| figure | value |
+|---|---|
+| codes found: pu, pd, trim | 21, 22, 18 |
+| references 0..3 | 28, 28, 28, 28 |
+| delay code | 8 |
+| failed, out of range | 0, 0 |
+| RX words to the end of training | 4579 |
+| pu and pd off the optimum, codes | 0, 0 |
+| echo DC at the trained codes (model, worst of far low and high), mV | 2.05 |
+| references off the optimum, codes | 0 |
+| smallest margin, trained / optimum, mV (noise-free, PRBS7) | 101.6 / 101.6 |
+| margin loss, reference counts | 0.007 |
+| checks failed | 0 |
+| mission errors in 600 words of 16 bits (less the few words of each request round), 3 mV rms noise | 0 |
+
+The mission count is a short run at the model's assumed noise and proves no error
+rate. The model eye at 1e-12 on this set, at the trained codes, is the blocks bench's
+figure and is not run for this page.
+
+## 7. Tests
+
+Quick pytest tests under tests/ cover the model. `python3 -m pytest -q
+tests/test_params.py tests/test_lane_model.py tests/test_stateye.py
+tests/test_extract.py` passed all 86 on 2026-12-20 at 03:33 UTC (32 s). The tests are
+these:
+
+- test_params.py: the stated sets validate, a save and load round trip works, garbled
+  sets and a missing or garbled file raise.
+- test_lane_model.py: equal totals cancel the own bit and the far bit swings a quarter;
+  a weak replica lifts sum when own is high (both signs); r_scale moves the driver, not
+  the hybrid; a far step gives the DC levels with its edge where it should be; the own
+  bump lands at launch plus its delay; garbled streams are refused; slicers trip at the
+  code their offset says; the training word's rotations differ; PRBS7 is the benches';
+  PRBS through the trained model is error-free while a bad delay is not; the ZQ flips
+  where the resistance crosses, and swap inverts it; the offset shifts the flip and the
+  swap takes it out; `pick_worst` in either order; echo residue and worst phase on a
+  known bump; eye height on known samples; the stated sets carry the block figures.
+- test_stateye.py: a clean pulse opens where the level says; jitter and noise close the
+  eye by their Gaussian tails; a pulse of the wrong sign is a closed eye; the bathtub is
+  lowest at the centre; garbled input raises; the stated typical model has an open eye
+  and says what it assumes; the bathtub plot is written.
+- test_extract.py: table reading, known conductances, code decode, flip instant and ZQ
+  turn (known answer and wrong sense), crossings, code phases (known staircase, missing
+  step, falling delay), a lost divider edge, step response sign, and phase sources.
+
+## 8. Not run, not done
+
+- `lane.model_agreement_pct` is printed by no bench. The lane bench writes the model's
+  inputs, but the comparison is not written, so the model_agreement row is unmet and
+  listed as pending.
+- The per-corner figures of section 6 wait for the blocks bench's runs. Section 6
+  quotes tt only: one extraction (6.1) and one training on its parameter set (6.2).
+  The model eye on an extracted set is not quoted here.
+- The model has no falling own step, no kick, no aperture, and no step shapes at the
+  trained codes (section 5). None of these has been measured against a transistor lane.

@@ -1,0 +1,225 @@
+# The logic: registers, sequencer, TX and RX words
+
+Synthesisable SystemVerilog under `rtl/`, one module a file, compiled by Icarus 13
+(`iverilog -g2012`), clean under `verilator --lint-only -Wall` (5.046) and read by
+yosys through read_slang (`synth` gives 5,790 generic cells, 920 flip-flops, no
+warning). The stock OpenROAD flow is not run yet. Every
+figure below comes from the **model** (model/lane_model.py on the parameter sets of
+model/stated.py); the logic bench simulates no circuit. Figures are from the run
+`python3 benches/logic.py` of 2026-12-20 03:09 UTC (Icarus 13, cocotb 2.1, 56 to 62
+CPU s; `signoff sim signoff/lane.toml logic` printed the same figures and met the rows
+logic_bench, logic_out_of_range and logic_reset) unless a section names another.
+
+## 1. Modules and clocks
+
+The logic is nine modules; the table gives each one's clock and job.
+
+| module | clock | function |
+|---|---|---|
+| lane_logic | all | top: reset release per clock, TX word source, driver codes on tx_ck150 |
+| lane_regs | clk_cfg | register block (section 3) |
+| lane_seq | clk_cfg | calibration and training sequence, mission with periodic ZQ (section 4) |
+| rx_meas | rx_ck150 | RX measurements for lane_seq, by request and acknowledge |
+| prbs_gen | tx_ck150 | PRBS7 (x^7 + x^6 + 1), 16 bits a word, bit 0 first; the training word |
+| prbs_chk | rx_ck150 | self-synchronising PRBS7 check of the RX stream |
+| tx_ser | tx_ck150 -> tx_ck300 | 16 bits to 8, low byte first |
+| rx_des | rx_ck300 -> rx_ck150 | 8 bits to 16; captures rx_lat4to8's falling-ck300 launch on rising ck300 (S3); word rotation |
+| tx_fifo | clk_cfg -> tx_ck150 | 4 words, Gray pointers, two-flop synchronisers |
+
+Crossings: lane_seq asks rx_meas for a measurement by a toggle (`meas_req`), holds
+the request's fields until the toggle comes back (`meas_ack`, two flops in clk_cfg),
+and reads the held results then. The driver codes cross to tx_ck150 the same way
+(`cal_tgl`, three flops): pu and pd are loaded together on one tx_ck150 edge, to
+driver, replica and rep_line (R4). The TX mode and the word rotation are held for
+many cycles and pass two flops. The reset is asserted at once and released through
+two flops in each of the five clocks. The bench runs clk_cfg at 142.9 MHz,
+asynchronous to the 300/150 MHz clocks; rx_ck150 follows rx_ck300 by 50 ps.
+
+## 2. Ports
+
+The ports of lane_logic, toward the analog side and the user, are these.
+
+| port | dir | clock | to / from |
+|---|---|---|---|
+| clk_cfg, rst_n | in | - | configuration clock; asynchronous reset, low |
+| reg_addr[5:0], reg_wr, reg_wdata[15:0], reg_rdata[15:0] | in/out | clk_cfg | register bus; rdata follows addr |
+| cal_done, cal_fail | out | clk_cfg | status (also in STATUS) |
+| tx_ck150, tx_ck300, rx_ck300, rx_ck150 | in | - | word and byte clocks of the TX and RX sides |
+| tx_q[7:0] | out | tx_ck300 | tx_lat8to4; bit 0 first in time |
+| rx_q[7:0] | in | rx_ck300 | rx_lat4to8 q0..q7, launched on falling ck300 |
+| rx_data[15:0] | out | rx_ck150 | mission RX word in the trained rotation |
+| pu[5:0], pd[5:0] | out | tx_ck150 | drv_sst, predrv_rep/drv_rep, rep_line legs |
+| trim[4:0] | out | clk_cfg | rep_line echo trim (code up: rep_line's DC resistance up) |
+| ref0..ref3[5:0] | out | clk_cfg | refgen |
+| dly_therm[14:0] | out | clk_cfg | ckdly, 15-unit thermometer, one register bank (R5) |
+| zq_pu[5:0], zq_pd[5:0], zq_sel, zq_swap, zq_clk | out | clk_cfg | zq_rep codes; zq_cmp input select (0: pin, 1: pd node), swap, strobe |
+| zq_q | in | async | zq_cmp decision, two flops |
+| far_mode[1:0] | out | clk_cfg | the far end's mode, which the bench obeys: 0 parked high, 1 parked low, 2 PRBS, 3 training word |
+
+## 3. Registers
+
+Addresses are 6 bits, data 16; reset values are the defaults every case runs with.
+
+| addr | name | access | reset | content |
+|---|---|---|---|---|
+| 0x00 | CTRL | rw | 0x027E | [0] start (write 1; reads 0); [1] ZQ, [2] references, [3] echo trim, [4] delay, [5] word, [6] periodic ZQ step enables; [9:8] far mode in mission; [10] TX from the FIFO; [11] TX sends the training word in mission |
+| 0x01 | STATUS | r | - | [3:0] step (0xF idle), [4] busy, [5] done, [6] fail, [7] time-out, [8] out of range |
+| 0x02 | FLAGS | r, w1c | 0 | sticky: [0] pu, [1] pd, [2] trim, [6:3] ref0..3 out of range, [7] no open delay code, [8] word, [9] time-out |
+| 0x03 | STEP_DONE | r | 0 | one bit a step (numbers below) |
+| 0x04 | STEP_FAIL | r | 0 | one bit a step |
+| 0x05 | TO_STEPS | rw | 4000 | iterations allowed in one step |
+| 0x06 | TO_CYCLES | rw | 4000 | clk_cfg cycles allowed for one RX measurement |
+| 0x07 | ZQ_PERIOD | rw | 2000 | clk_cfg cycles between periodic ZQ decisions in mission |
+| 0x08..0x0D | INIT_PU, INIT_PD, INIT_TRIM, INIT_REF, INIT_DLY, INIT_ROT | rw | 32, 32, 16, 32, 0, 0 | start codes; a disabled step keeps them |
+| 0x0E | MEAS_WORDS | rw | 4 | RX words a margin-scan test reads |
+| 0x0F | HOLD_WORDS | rw | 2 | RX words held after a delay step |
+| 0x10..0x16 | PU, PD, TRIM, REF0..REF3 | r | - | driver codes, trim, trained reference centres |
+| 0x17, 0x18, 0x19 | DELAY, ROT, DLY_SCORE | r | - | delay code, word rotation, the winning margin score (reference counts) |
+| 0x1A | ERR_COUNT | r, w clears | 0 | mission PRBS errors, saturating |
+| 0x1B | TX_DATA | w | - | pushes a word into the TX FIFO |
+| 0x1C | FIFO | r | - | [0] full |
+
+There is no codes-per-UI register (S2): the delay is chosen by a margin scan.
+
+## 4. The sequence
+
+A write of CTRL[0] starts the sequence from idle, failure or mission. Steps are
+numbered for STATUS, STEP_DONE and STEP_FAIL: 0 ZQ pull-up, 1 ZQ pull-down, 2
+references, 3 echo trim, 4 references again, 5 delay, 6 word rotation, 7 mission. A
+disabled step is skipped with its INIT code; the delay always walks to INIT_DLY one
+unit at a time first.
+
+1. **ZQ pull-up.** zq_rep's pull-up copy at code pu against the off-die bench
+   resistor. Each decision is a pair: zq_cmp strobed with swap 0, then swap 1 (8 cycles
+   to settle, 4 high, 4 low, the decision through two flops). Pin above VDD/2 in both:
+   code down; below in both: code up; the pair disagreeing (inside the comparator's
+   offset band) keeps the direction. The search stops at the first change of direction
+   and takes the mean of the last definite codes either side, rounded up.
+2. **ZQ pull-down.** The pull-down copy at pd under a pull-up copy at the calibrated
+   pu; node above VDD/2: code up. Same rule. Both codes then go to driver, replica and
+   rep_line together on one tx_ck150 edge.
+3. **References.** Far parked high, near TX sending PRBS7; the four slicers' references
+   are searched at once, each from INIT_REF (32): each step reads 2 RX words, 8
+   decisions of each slicer (RX word bit i is slicer i mod 4); more ones than zeros: code
+   +1, fewer: code -1, equal: hold. A slicer stops on its 6th change of direction,
+   without moving, and its result is the code then. Far parked low, the same. Centre =
+   floor((high + low + 1) / 2). benches/offset.py mirrors this search.
+4. **Echo trim (R2).** Far parked low, then high; at each the four trips are searched
+   (as above, starting from that level's trips) with the own bit held high, then low.
+   The difference d is the sum over both levels and four slicers of (trip with own high
+   - trip with own low). d > 0 (own high reads higher, the replica swings too little):
+   trim up. The trim steps while d keeps its sign; a change of sign, or zero, is
+   measured again, and if the two measurements together still show it, the better of
+   the last two codes by |d| is kept. The stop is finer than the plan's 1 LSB rule (an
+   LSB of every trip): the 1 LSB rule stopped a code short at the fast model's noise.
+5. **References again**, as 3.
+6. **Delay (T1, T2, R5).** Far PRBS. For codes 0..15 in turn (the code walks one unit
+   at a time, HOLD_WORDS held after each), the four references move together up by d
+   and down by d from their centres; a test reads MEAS_WORDS RX words after one settling
+   word and fails on any self-synchronising PRBS7 error (a bit that breaks
+   s[n] = s[n-6] ^ s[n-7], or a run of seven zeros). The code's score is the first d
+   that fails (0 if the centres fail), the smallest margin of the eight in reference
+   counts; a reference that would leave 0..63 ends the scan there. A threshold between
+   two clean ones is clean, so after the first open code the scan starts at the best
+   score less one and a code that fails there is not scanned further. The winner is the
+   centre of the longest run of codes at the best score (not joined across 15/0). Needs
+   no codes-per-UI figure and holds with one, two or no error regions in the sweep. A
+   sweep with no clean code fails the step (flag 7).
+7. **Word rotation (S1).** The far end repeats the training word 0x0F35, whose 16
+   rotations all differ. rx_meas looks for the rotation r with {word, previous
+   word}[r +: 16] equal to it; the same r in 8 consecutive words sets ROT, which rx_des
+   holds. Repeats until found or time-out.
+8. **Mission.** Far mode from CTRL[9:8]; TX from PRBS, the FIFO or the training word.
+   The first words after the change are not counted; then PRBS errors are counted over
+   16-word measurements into ERR_COUNT. Every ZQ_PERIOD cycles one decision pair for pu,
+   then for pd: a code moves one LSB only on two equal decisions in a row, both codes go
+   out together on one tx_ck150 edge (R4). A code at its end sets its sticky flag and
+   stays.
+
+Every step has a time-out (TO_STEPS iterations; TO_CYCLES for each RX measurement),
+which ends in the fail state with STATUS[7] and flag 9. A code pinned at its end
+(pu, pd, trim, a reference) ends in the fail state with STATUS[8] and its flag; the
+driver keeps its codes from before the step (the initial 32/32 after reset), the
+calibration copy stays at its end, and nothing waits on a decision that never comes.
+
+## 5. The logic bench and its cases
+
+`python3 benches/logic.py` (command bench `logic`, no corners) runs every case below
+in one Icarus simulation (tb/tb_lane.sv around lane_logic, tb/test_lane_logic.py on
+LaneModel) and prints `failures`, `out_of_range_reported`, `unknown_outputs` and the
+figures in the table. The bench stands in for rx_lat4to8 (bytes launched on falling
+rx_ck300), calls `LaneModel.rx_word` once a word with the codes on the ports and the
+TX word, and `zq_compare` on each zq_clk edge. Checks against `LaneModel.optimum()`:
+pu and pd within 1 code; the trained codes' echo DC (model, worst of far parked low
+and high) within one reference LSB; each reference within 3 counts; the trained
+codes' smallest margin (model, noise-free, PRBS7) within 3 reference counts of the
+optimum's (a count is 6.3 to 7.0 mV by corner).
+
+The cases and their results, from the run named at the top, are these.
+
+| case | what | result |
+|---|---|---|
+| reset_no_unknown | every output bit x/z during reset and 1 us after it | 0 unknown bits: pass |
+| close_slow | both loops, slow model, register defaults; then 600 mission words | pu 42, pd 44 (optimum 42, 44), trim 8 (7), delay 2 (9); echo 0.59 mV; margin 84.3 mV against 92.6 (1.32 counts); 0 errors: pass |
+| close_typical | the same, typical model | pu 22, pd 23 (21, 22), trim 19 (18), delay 8 (8); echo 0.93 mV; margin 98.7 against 101.5 mV (0.42 counts); 0 errors: pass |
+| close_fast | the same, fast model | pu 8, pd 11 (8, 10), trim 22 (24), delay 11 (11); echo 3.68 mV; margin 97.8 against 102.4 mV (0.66 counts); 0 errors: pass |
+| oor_bench_resistor_high | bench resistor 1 kohm: pu pins at 0 | reported (fail, out of range, flag pu), no hang: pass |
+| oor_bench_resistor_low | bench resistor 60 ohm: pu pins at 63 | reported: pass |
+| oor_comparator_stuck | zq_q stuck at 0, a comparator that never trips | reported as pu out of range: pass |
+| timeout_far_silent | the far end's clock stops before the reference step | time-out in step 2 after TO_CYCLES: pass |
+| timeout_step_limit | TO_STEPS = 4 | time-out in step 0, not out of range: pass |
+| r4_temperature_ramp | mission, r_scale 1.0 -> 1.066 in 12 steps of 2.5 us, ZQ_PERIOD 150 | pu 23 -> 24, pd 25 -> 25 (optimum at the end 24, 25); 7 code updates, no step over 1 LSB; 0 PRBS errors: pass |
+| s1_word_rotation | LaneModel rotation 0..15; word step alone, then the training word in mission | 16 different rotations found; 32 mission words each equal to 0x0F35: pass |
+| t1_far_phase | far phase 0, 0.25, 0.5, 0.75 UI at each model; references and delay | worst margin loss 1.07 counts (fast, 0.75 UI); 12 of 12 within 3; 8 sweeps with one error region, 4 with two: pass |
+| t1_no_error_region | typical model, the 16 delay codes squeezed into 0.3 UI (0.25 UI before the optimum's instants to 0.05 after): no code shuts the eye | delay 9 (optimum 12), margin 96.3 against 101.7 mV (0.82 counts): pass |
+| r5_thermometer | every dly_therm change in all the runs above | 536 changes, each one unit of a thermometer: pass |
+| tx_fifo_order | 4 words written before start (FIFO full), then TX from the FIFO | the 64 bits leave in order, once: pass |
+
+T1 in detail: delay trained / model optimum, margin trained / optimum in mV, and the
+error regions of the sweep (codes where the model's eye at the trained references is
+shut, not joined across 15/0).
+
+| model | 0 UI | 0.25 UI | 0.5 UI | 0.75 UI |
+|---|---|---|---|---|
+| slow | 9/9, 87.4/92.6, 2 | 1/1, 88.1/93.2, 1 | 6/6, 90.7/92.7, 1 | 4/11, 90.4/93.1, 1 |
+| typical | 8/8, 98.5/101.5, 2 | 4/5, 95.3/101.1, 1 | 3/3, 98.7/101.7, 2 | 0/10, 97.6/101.4, 2 |
+| fast | 7/11, 97.8/102.4, 1 | 4/4, 96.7/100.1, 1 | 4/4, 98.8/99.5, 1 | 0/11, 92.8/100.3, 1 |
+
+Where the delay differs from the optimum's by many codes the eye spans more than one
+UI of the sweep or is flat across it: the margin, which is what the check judges,
+stays within 1.1 counts. The model adds 3 mV rms noise to each decision; the margin
+scan reads 16 decisions of each slicer a test, so these are short runs and no error
+rate is claimed.
+
+The planted fault `tests/faults/logic_zq_sense.patch` (the ZQ pull-up search moving
+the wrong way) was applied to a copy of the project (build/logic/copy): the bench
+there printed failures = 4 (the three close cases and the R4 ramp). The reset test
+was checked the same way: a copy whose tx_ser leaves q out of its reset printed
+unknown_outputs = 8 (tx_q, during reset).
+
+## 6. The training runner
+
+`benches/train.py` runs the same RTL and bench on one parameter set with the register
+defaults (`run_training(params, workdir)`, or `python3 benches/train.py PARAMS.json
+[--plot PNG]`, or `--stated KIND`) and returns the codes, status, out-of-range flag,
+the trace of codes against RX words, the model's optimum and the checks above; it
+raises TrainingError when the parameters are missing or garbled or the simulation
+leaves no result. `doc/plots/training_trace_{slow,typical,fast}.png` were made by
+`python3 benches/train.py --stated KIND --plot doc/plots/training_trace_KIND.png`
+(model). A training takes 5,700 to 8,000 RX words (38 to 54 us simulated), 6 to 8
+CPU s; run by hand on 2026-12-20: slow pu 42, pd 44, trim 7, delay 9, margin 90.6 mV
+against 92.6; typical 22, 23, 18, 7, 97.5 against 101.5; fast 8, 11, 22, 11, 96.5
+against 102.4; no check failed, no mission error in 600 words.
+
+## 7. Not done, and limits
+
+- The stock OpenROAD flow has not been run on this RTL; the flow's input delays for
+  q0..q7 and the 300/150 MHz offset (S3) are not written.
+- The delay window is not joined across codes 15/0 (R6's rule for the old
+  window-centring; the margin scan replaced it).
+- ZQ rounds a band's centre up: pu and pd read one code above the optimum at typical
+  (within the 1-code check).
+- Periodic ZQ in mission is noisy near a trip: in the R4 case pu stepped down once
+  (23 -> 22) before following the ramp up; no step exceeded one LSB.
+- The mission error count leaves out the few words of each request/acknowledge round.
+- The training word is fixed by a parameter (0x0F35, model.lane_model.TRAIN_WORD).
