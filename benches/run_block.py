@@ -1,12 +1,6 @@
-"""Run one block bench at one corner, outside signoff, while designing.
-
-    python3 benches/run_block.py benches/drv_sst.sp --corner tt_1v20_25c
-
-The run goes in build/bench/NAME/CORNER/ with the corner's header, every
-circuit under circuits/ and a one-thread .spiceinit; the figures the deck
-prints are shown.  Under signoff the same decks get $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST instead.
-"""
+# ==============================================================================
+# run_block.py  one block bench at one corner, outside signoff
+# ==============================================================================
 import argparse
 import sys
 from pathlib import Path
@@ -15,10 +9,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
 
+# ------------------------------------------------------------------------------
+# run folder build/bench/NAME/CORNER: the corner's header, every circuit, one thread
+# ------------------------------------------------------------------------------
 def main():
-    ap = argparse.ArgumentParser()
+    ap = argparse.ArgumentParser(description="python3 benches/run_block.py benches/drv_sst.sp --corner tt_1v20_25c")
     ap.add_argument("deck")
-    ap.add_argument("--corner", default="tt_1v20_25c")
+    ap.add_argument("--corner", default="tt_1v20_25c", choices=list(spice.CORNERS),
+                    help="a locked corner, or a crossed one (x_..., outside CI)")
     ap.add_argument("--timeout", type=int, default=3600)
     a = ap.parse_args()
     deck = Path(a.deck)

@@ -27,6 +27,12 @@ CORNERS = {
     "tt_1v20_25c": dict(mos="mos_tt", res="res_typ", cap="cap_typ", hbt="hbt_typ", dio="dio_tt", vdd=1.20, temp=25),
     "ss_1v14_125c": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", hbt="hbt_wcs", dio="dio_ss", vdd=1.14, temp=125),
     "ff_1v26_m40c": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs", dio="dio_ff", vdd=1.26, temp=-40),
+    # Crossed corners, outside CI and the locked limits: other crossings of the specification's ranges.
+    # Junction diodes follow the MOS process, the HBT section the passives.
+    "x_ss_1v14_m40c": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", hbt="hbt_wcs", dio="dio_ss", vdd=1.14, temp=-40),
+    "x_ff_1v14_125c": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs", dio="dio_ff", vdd=1.14, temp=125),
+    "x_ss_rbcs_1v20_25c": dict(mos="mos_ss", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs", dio="dio_ss", vdd=1.20, temp=25),
+    "x_ff_rwcs_1v20_25c": dict(mos="mos_ff", res="res_wcs", cap="cap_wcs", hbt="hbt_wcs", dio="dio_ff", vdd=1.20, temp=25),
 }
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
