@@ -369,6 +369,149 @@ benches/run_block.py.
   1.6 ns (2.4 ns at ss). Noted because a perfectly symmetric load would leave
   a simulation there longer; a real divider leaves it by noise.
 
+## zq_rep and zq_cmp: failures met
+
+Schematic runs of benches/zq_rep.sp and benches/zq_cmp.sp through benches/run_block.py,
+and one scratch deck.
+
+- **The first zq_cmp tripped about 30 mV above VDD/2 with either swap** (+28 / +31 mV,
+  zq_cmp bench). Cause: slicer_sa's gate kick landed, unequally, on bare gates behind the
+  transmission gates; the error follows the pin, so the swap cannot cancel it. Fix: an
+  equal 200 fF cap_cmim on both slicer inputs; the trip is now +0.75 to +1.25 mV
+  (zq_cmp bench).
+- **With a 40 kohm VDD/2 divider the trip moved +2.5 mV with either swap** (zq_cmp
+  bench). Cause: the divider recovers from the reset kick with a 10 ns time constant,
+  against 13 ns until the next decision. Fix: 16 kohm (4 ns).
+- **A ramp's trip wandered over about 3 mV at ss** (0.125 mV steps, zq_cmp bench,
+  ss_1v14_125c). Cause: ngspice's default reltol (1e-3 of 0.6 V) is the size of the
+  decision. Fix: `.option reltol=1e-4 vntol=1e-7` in the zq_cmp bench; 1e-5 gives the
+  same trip.
+- **"timestep too small" on node clk at ss** (scratch deck). Cause: a 200 ohm source into
+  about 2 fF. Fix: the estimated 10 fF of wire on the clock line.
+- **The zq_rep netlist failed with "device already exists".** Cause: XDN0 named both a
+  code inverter and a leg switch. Fix: the inverters renamed.
+
+## Extraction of the model's parameters (model/extract.py, benches/model/): failures met
+
+Schematic runs of the extraction decks in benches/model/, driven by model/extract.py.
+
+- **refgen's 64-code DC sweep took 74 CPU s.** Cause: every code step fell back to gmin
+  stepping, because the code bits jump rail to rail and the switch trees have isolated
+  nodes. Fix: the four outputs sit at codes 16k + c, so one point gives four codes, and
+  the bits move linearly between codes in eighth steps: 4.4 s, with identical values at
+  whole codes.
+- **The drv_r sweep needed gmin stepping at all 64 codes at ss_1v14_125c** (over
+  100 CPU s). Cause: the same rail-to-rail bit jumps. Fix: half steps with the bits
+  interpolated: 24 s.
+- **With .nodeset, the slicer's SR latch sat at its balanced point** (q = 0.59 V) after
+  the operating point, and its first decisions were wrong. Cause: a nodeset only guides
+  the operating point and is then released. Fix: `.ic`, which holds the nodes through
+  the operating point.
+- **Slicer offsets read from the second decision after a DC start disagreed by several
+  mV** (at ss, slicers 0/1 and 2/3 were 9 mV apart). Cause: the kick had not yet settled
+  on the reference (0.57 pF behind 2.5 kohm, tau 1.4 ns). Fix: the fourth decision is
+  read.
+- **A .nodeset on a net that does not exist aborted ngspice with "syntax error".** Fix:
+  only nets that exist are listed.
+- **`$&name` of a .param fails inside .control.** Fix: `.csparam`.
+- **Delay-code steps on the running clock read up to 26 ps off.** The edge that was in
+  the delay line as a load switched on came out up to 26 ps off, and a step reached the
+  slicers 1..3 UI later. Cause: fixed time windows picked those edges. Fix: all slicer
+  edges are read as one stream; each step's burst of moved edges is detected and each
+  code's last edge before the next burst is taken; each code is held 6.5 UI.
+- **At ss the slicer clocks were still drifting 3..9 ps a period** 6..7.5 ns after the
+  clock started. Cause: ckrx's bias settles slowly at ss. Fix: the first code step at
+  10 ns; the drift is printed as clk_start_drift_ps (0.42 ps at ss).
+- **The step responses at ss and ff were simulated at the typical corner's codes** (pu 21
+  is 74 ohm at ss), giving an own-step residue of -33.5 mV at ss and +42 mV at ff. Cause:
+  codes/nominal.toml held typical codes only. Fix: extract.py takes each corner's own
+  codes from its driver sweep (nearest 50 ohm) and the trim that nulls the DC echo in
+  the DC network.
+
+## The model (model/lane_model.py, model/stateye.py): failures met
+
+Model runs: the lane model's step model and statistical eye, on parameter sets
+extracted from the schematic.
+
+- **Own residue at sum settled at -9.8 mV after DC trim** (step model). Cause: the arms
+  were fed ideal pad and rep voltages, without the 25 ohm and 100 ohm source impedances
+  that the equal-total rule counts. Fix: Thevenin sources with their impedances into the
+  arms.
+- **Steps had not settled within 16 UI** (far 1.5% short, own 5 mV left at 6.7 ns).
+  Cause: the skin effect's slow tail. Fix: a 32-UI record, with the DC network giving the
+  settled level.
+- **The statistical eye took about 40 s a corner.** Cause: a fractional shift of every
+  row for every cursor. Fix: characteristic functions (a real cosine product with a
+  truncated band): about 4 s, the same widths within 0.002 UI.
+- **The training word's rotation came out with the wrong sign** (rotation 5 gave -5).
+  Cause: the far word was indexed n - r. Fix: n + r; a test caught it.
+- **Two tt extractions seven minutes apart trained to delay 7, then delay 8** (margins
+  95.5 then 101.6 mV; model trained on two schematic extractions at tt_1v20_25c).
+  Cause (inferred, not checked): t_sample_s moved by up to 6.1 ps on pairs of slicers at
+  delay codes 2, 6 and 9, while benches/model/clk.sp held code 0 for 7.5 ns and ckrx's
+  bias was still drifting. Fix: a 10 ns hold and the clk_start_drift_ps check (0.16 ps
+  at tt, schematic).
+
+## Logic (rtl/, tb/): failures met
+
+Model runs: the RTL on the lane model through tb/ (Icarus, cocotb), typical model.
+
+- **The delay scan found errors at every code.** Cause: the bench's codes vector was 57
+  bits for 58 bits of fields, so the far end was "parked high" when the logic asked for
+  PRBS. Fix: the vector widened to 58 bits.
+- **ZQ pd landed 3 codes off the optimum** (19 against 22). Cause: inside the
+  comparator's offset band the search kept going and stopped past the band. Fix: stop at
+  the first change of direction; take the mean of the last definite codes either side.
+- **4 PRBS errors in the first mission words.** Cause: the far end's switch from the
+  training word to PRBS fell inside the first error count. Fix: the first words of
+  mission are not counted.
+- **Echo trim stopped early:** slow trim 15 against 7 (7.4 mV), fast 18 against 24
+  (12.5 mV). Cause: the 1 LSB stop was met by noise, and only far-low was balanced. Fix:
+  a sign-change stop with a re-measure, summed over both parked levels (now 0.59 /
+  3.68 mV).
+- **The logic bench took 172 CPU s.** Cause: benches created within one cocotb test left
+  the earlier model loops running, and the delay scan was fully linear. Fix: each new
+  bench cancels the old loops, and the scan starts at the best score less one (now about
+  56 s).
+
+## Offset bench (benches/offset.py), first version: failures met
+
+Schematic runs of the offset bench's first version.
+
+- **One 14 ns step of the whole offset bench took 118 CPU s.** Cause: about 610 PSP
+  devices, static predrivers included; the largest time step defaulted to 5 ps. Fix:
+  the predrivers replaced by the levels they hold, KLU, a 50 ps largest step, one
+  ngspice session per sample and two decisions per step: about 11 s a step.
+- **The first signoff samples 1 and 2 failed** with "threshold: 1 decisions disagree
+  with any single threshold". Cause: within 0.6..2.5 mV of its threshold a slicer's
+  decision depends on its neighbours' codes and decisions (their kick on the shared sum
+  node). Fix: the threshold is the split that disagrees with the fewest runs (at most 2).
+- **A sample cost 790..920 CPU s** against an aim of about 60 s (20 samples, about
+  16,000 CPU s). Cause: about 51 search steps from code 32, plus 6 reversals each and
+  about 20 threshold runs, each an operating point plus a 4.35 ns transient. Fix: the
+  bench's second version runs the search on each sample's measured decision function
+  (its own entries are not yet in this file).
+- **The first search took the 6th reversal's move; lane_seq stops before it.** Fix: the
+  bench stops as lane_seq does.
+
+## Crossed corners: failures met
+
+Schematic runs of the block benches at the crossed corners (document "Crossed
+corners").
+
+- **ckrx gives no clock at x_ss_1v14_m40c** (ck stuck high). Cause: the first stage's
+  gain is below 1 at slow, cold MOS and 1.14 V, so the cross-coupled pair holds its
+  state. Fix: not made yet; the clock receiver is being mended.
+- **refgen settles in 20.37 ns against 20 ns and has 2.27 LSB DNL at x_ss_1v14_m40c.**
+  Cause (likely, not confirmed): NMOS-only switches near mid-rail with little gate
+  drive. Fix: none yet; listed.
+- **rep_line's trim runs out at the 1.14 V crossed corners.** Cause: the bench picks its
+  codes by supply. Fix: take the pull-up code from drv_sst at the same corner (not done;
+  the bench is listed in "Crossed corners").
+- **The new mux4_ea bench failed its first run with "unknown subckt mux4_ea".** Cause:
+  two runs set up the same run folder at once and rewrote cells.spice while ngspice read
+  it. Fix: one run folder per deck and corner.
+
 ## The lane (benches/lane.py, circuits/top/lane_end.sp)
 
 - **Behavioural lane: the far checker's eye centre was not found** ("crossings
@@ -404,6 +547,42 @@ benches/run_block.py.
 - **The worst TX phase was set by hand and held at one corner only.**  Cause:
   the TX latency and the RX clock path move apart over corners (own edges
   -73 ps and -82 ps from the sampling instants at ss and ff with the phase
-  set at tt).  Fix: the lane bench runs a short lane first (to the end of the
-  far end's parked-high segment), measures the own edges at the pad against
-  the sampling instants and moves the bench's TX clock phase to match.
+  set at tt).  Fix (first lane): the lane bench ran a short lane first (to
+  the end of the far end's parked-high segment), measured the own edges at
+  the pad against the sampling instants and moved the bench's TX clock phase
+  to match.  Since replaced: the lane now runs at the model's worst TX phase
+  at each corner, and tx_edge_offset_ps still shows where the own edges fall
+  against the sampling instants.
+
+### Lane bench: deck, checkers and energy
+
+Schematic runs of the lane (benches/lane.py).
+
+- **The lane's operating point needed source stepping, and a phase run with
+  other seeds failed.**  Cause: the bench's TX clocks all started low (not a
+  legal four-phase state) and the data PWLs started at negative times;
+  latches, slicers and flops had no guessed state; the clock path rests at
+  its trip points, so Newton started from all zeros; with KLU the default
+  dynamic gmin factor failed at ss.  Fix: clocks and data hold their own
+  level until the first edge; .nodeset on the clock path's DC point and on
+  every latch, slicer and flop; `.option gminfactor=3`.  The bench fails on a
+  fall-back to true gmin or source stepping and on a misnamed nodeset.
+- **"Non-increasing PWL time points" on vfar, vfcp and vd4..vd6.**  Cause: the
+  far bits ran past a short run's end, and the word sources began at negative
+  times.  Fix: pwl holds the level set at or before t = 0, leaves out any
+  edge that ends after .tran's end and refuses events closer than one edge; a
+  test checks every PWL source of the deck.
+- **channel, channel_sec and rep_line_fit defined twice in the signoff
+  deck.**  Cause: signoff writes each listed cell with the subcircuits from
+  its file (rep_line brings rep_line_fit; channel_ck's schematic is the whole
+  channel.sp).  Fix: the lane keeps the first of two equal definitions and
+  fails on two different ones.
+- **The energy left out the bench's TX inputs without saying how much.**
+  Fix: the bench prints, separately, what a supply at VDD would spend on the
+  charge its TX clock and data sources deliver (0.032 and 0.002 pJ/bit at
+  tt).
+- **The lane with seeds 0x63/0x2B failed in measurement ("near TX does not
+  toggle").**  Cause: only 3 pad crossings in the 11-UI parked-high window
+  for those bits.  Fix: pad edges measured over both parked windows.
+- **Clock-to-pad read as 74 ps at tt instead of 491 ps.**  Cause: taken
+  within one UI.  Fix: each bit tied to its MUX branch's own phase clock.

@@ -50,36 +50,56 @@ Every code leg is enabled. The switch gates carry only the predrivers' own wire 
 drv_rep are not attached, and three inverter stages lie between them and the MUX.
 
 ## Figures (schematic, benches/mux4_ea.sp)
-The bench runs 56 bits, of which 52 are checked, at mid-UI, on out and outb. Timing is measured from
-bit 8 on, and bits 28..47 are a PRBS7 section used for the supply figure. Clocks come from 40 ps pulse
-sources through transistor inverters. Data change 60 ps after rising ck_(k+2). Crossings are taken at
-vdd/2, and edges are 20-80%. Skew is out's vdd/2 crossing minus outb's, at the same boundary.
+The bench is hand-written (benches/mux4_ea.sp, 216 lines). It runs 56 bits, of which 52 are checked, at
+mid-UI, on out and outb. Timing is measured from bit 8 on, and bits 28..47 are a PRBS7 section used for
+the supply figure. Clocks come from 40 ps pulse sources through 8u/4u transistor inverters with 10 fF of
+wire; data come through 2u/1u inverters (tx_lat8to4's output stage) with 8 fF, and change 60 ps after
+rising ck_(k+2). Crossings are taken at vdd/2, and edges are 20-80%. Skew is out's vdd/2 crossing minus
+outb's, at the same boundary. The bench stops with quit 1 on a wrong bit or on a measure outside its
+plausible range.
 
-| figure | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c |
-|---|---|---|---|
-| bit_errors (52 bits, out and outb) | 0 | 0 | 0 |
-| out rise / fall, worst (ps) | 37.2 / 33.7 | 51.0 / 48.0 | 27.2 / 26.0 |
-| outb rise / fall, worst (ps) | 40.7 / 39.9 | 55.8 / 56.6 | 30.2 / 30.5 |
-| x rise / fall, worst (ps) | 67.3 / 60.6 | 94.4 / 86.6 | 47.1 / 47.1 |
-| UI widths 0..3 (ps) | 416.67 / 416.62 / 416.72 / 416.65 | 416.67 / 416.60 / 416.73 / 416.64 | 416.67 / 416.64 / 416.70 / 416.66 |
-| ui_spread_ps (per-window mean) | 0.09 | 0.12 | 0.06 |
-| ui_width_pp_ps (every single width) | 6.6 | 7.8 | 1.5 |
-| skew out-outb, out rising, mean / worst abs (ps) | -1.19 / 1.20 | +0.70 / 0.72 | -1.01 / 1.01 |
-| skew out-outb, out falling, mean / worst abs (ps) | -0.05 / 0.06 | -0.14 / 0.15 | -0.31 / 0.32 |
-| glitch at out between equal bits (mV) | 0.13 | 0.51 | 0.02 |
-| glitch at core node x (mV) | 13.6 | 11.3 | 12.8 |
-| clock-to-out, rise / fall (ps) | 224.8 / 227.9 | 320.1 / 323.7 | 163.3 / 163.9 |
-| clock-to-out, pattern spread p-p (ps) | 3.4 | 4.0 | 0.8 |
-| supply, PRBS section, 2.4 Gb/s (uW) | 212 | 190 | 239 |
-| bench CPU (s, one thread) | 178 | 183 | 181 |
+Each column is one run of `python3 benches/run_block.py benches/mux4_ea.sp --corner X` (schematic). The
+three corner columns used the predrivers as committed before their 03:51 change; the last column is one
+tt rerun on the predrivers as changed from 03:51 on (the version in circuits/ when the run started,
+04:07):
+
+| figure (bench name) | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | tt, predrivers after 03:51 |
+|---|---|---|---|---|
+| bit_errors (52 bits, out and outb) | 0 | 0 | 0 | 0 |
+| out rise / fall, worst (tr_out_ps / tf_out_ps) | 37.23 / 33.71 | 51.04 / 48.00 | 27.20 / 25.99 | 40.80 / 36.08 |
+| outb rise / fall, worst (tr_outb_ps / tf_outb_ps) | 40.68 / 39.92 | 55.80 / 56.64 | 30.25 / 30.46 | 43.27 / 42.20 |
+| x rise / fall, worst (tr_x_ps / tf_x_ps) | 66.60 / 60.56 | 93.56 / 86.26 | 46.67 / 46.70 | 66.60 / 60.56 |
+| UI widths 0..3, ps (ui0_ps..ui3_ps) | 416.666 / 416.666 / 416.724 / 416.639 | 416.667 / 416.668 / 416.723 / 416.635 | 416.666 / 416.666 / 416.707 / 416.649 | 416.666 / 416.668 / 416.724 / 416.637 |
+| per-window spread, ps (ui_spread_ps) | 0.086 | 0.088 | 0.058 | 0.087 |
+| every single width, p-p, ps (ui_width_pp_ps) | 4.11 | 4.81 | 0.58 | 4.08 |
+| skew out-outb, out rising, mean / worst abs, ps (skew_out_rise_ps / skew_out_rise_absmax_ps) | -1.18 / 1.19 | +0.71 / 0.72 | -1.01 / 1.01 | -1.42 / 1.43 |
+| skew out-outb, out falling, mean / worst abs, ps (skew_out_fall_ps / skew_out_fall_absmax_ps) | -0.04 / 0.05 | -0.13 / 0.14 | -0.31 / 0.315 | -0.13 / 0.14 |
+| glitch at out between equal bits, mV (glitch_out_mv) | 0.142 | 0.483 | 0.018 | 2.22 |
+| glitch at core node x, mV (glitch_x_mv) | 14.3 | 11.8 | 12.7 | 14.3 |
+| clock-to-out, rise / fall, ps (ck_to_out_rise_ps / ck_to_out_fall_ps) | 220.2 / 222.1 | 313.5 / 315.8 | 159.4 / 159.6 | 222.1 / 224.1 |
+| clock-to-out, mean, ps (ck_to_out_ps) | 221.2 | 314.7 | 159.5 | 223.1 |
+| clock-to-out, pattern spread p-p, ps (ck_to_out_pp_ps) | 2.19 | 2.46 | 0.37 | 2.18 |
+| supply, PRBS section, 2.4 Gb/s, uW (supply_prbs_uw) | 213.4 | 191.2 | 239.9 | 216.7 |
+| bench CPU, s, one thread | 177 | 170 | 180 | 203 |
 
 With every bit right, the stretch row "four UIs at the driver output, within 20 ps of each other" is
-met here at the MUX output: ui_spread_ps is 0.06..0.12 ps. That figure is per-window, and would not show
-a rise/fall imbalance; ui_width_pp_ps shows that, at 1.5..7.8 ps. The driver output itself is not
+met here at the MUX output: ui_spread_ps is 0.058..0.088 ps. That figure is per-window, and would not
+show a rise/fall imbalance; ui_width_pp_ps shows that, at 0.58..4.81 ps. The driver output itself is not
 measured here.
 
-Without the acceleration devices (bench-local copy, same run; its loads are copies of predrv's first
-two inverters):
+The earlier generated bench (commit c4baf54, schematic) gave ui_width_pp_ps 6.6 / 7.8 / 1.5 ps and
+clock-to-out rise / fall 224.8 / 227.9, 320.1 / 323.7 and 163.3 / 163.9 ps at tt / ss / ff. Its copy
+of the MUX without acceleration devices shared the bench's clock and data drivers, so those drivers
+were more loaded; that is why ui_width_pp and ck_to_out moved with the new bench, which has no such
+copy.
+
+In the tt rerun on the changed predrivers, out's edges are 2..4 ps slower and the glitch at out between
+equal bits is 2.22 mV against 0.14 mV; the cause of the larger glitch was not looked into. Every bit
+is right, and the worst skew (1.43 ps) stays within the 2 ps aim.
+
+Without the acceleration devices (earlier generated bench, commit c4baf54, schematic: a bench-local copy
+in the same run as that bench's MUX, its loads copies of predrv's first two inverters). Each gain is the
+difference from the MUX with acceleration in that same earlier run, not from the table above:
 
 | figure | tt no-accel | tt gain | ss no-accel | ss gain | ff no-accel | ff gain |
 |---|---|---|---|---|---|---|
@@ -96,29 +116,28 @@ The acceleration devices make x's edge faster, and clock-to-out 14..26 ps shorte
 glitches about 3x more and the timing depends more on the pattern. Out's own edge gains only 2..4 ps,
 because the buffer and output inverters set it. The copy without acceleration has slightly different
 loads (input-stage copies instead of the whole predrivers), so its out-edge figures are the least
-comparable of this table.
+comparable of this table. The hand-written bench has no such copy; this comparison was not rerun.
 
 ## Not met, not run
-- The other block's predrv and predrv_rep files changed while these runs were made. Each corner used
-  the version in circuits/ when its run started. The input stage was 4.8u/2.8u, ng=4, in all three.
-  The ff run and the current deck use the current version, which has explicit junction areas. The tt
-  and ss runs used earlier revisions of the rest of the predriver. The three corners have not yet been
-  rerun together against one final predriver.
+- Predrivers: the three corner runs above used one predriver version, the one committed before the
+  03:51 change (input stage 4.8u/2.8u as ng=4). predrv and predrv_rep changed from 03:51 on (the input
+  stage is now four single-finger devices of the same total width, and more elsewhere); only tt was
+  rerun on the changed version (last column). ss and ff have not been rerun on it.
 - Out-vs-outb skew: met against the 2 ps aim of R7 at all three corners, with equal real loads. The
-  worst figure is 1.20 ps (tt, out rising). This is skew at the MUX outputs only. The pad-vs-rep skew at
-  the summing node belongs to the predrivers, drivers and the echo bench; it was not run here. The
-  replica predriver's switched-load trim is not needed for the MUX part as simulated. Mismatch was not
-  run, so the random part of the skew is unknown.
+  worst figure is 1.19 ps (tt, out rising; 1.43 ps in the tt rerun on the changed predrivers). This is
+  skew at the MUX outputs only. The pad-vs-rep skew at the summing node belongs to the predrivers,
+  drivers and the echo bench; it was not run here. The replica predriver's switched-load trim is not
+  needed for the MUX part as simulated. Mismatch was not run, so the random part of the skew is unknown.
 - The bench's out and outb edges differ by 3..9 ps (outb slower): predrv_rep's input stage drives a
   dummy load, while predrv's drives its next stage. Both sit inside the skew figures above.
 - The window pulses assume 50% duty phases, as specified. No duty-error run was made.
 - The bench prints every raw measure too (ngspice echoes each `meas`). The runner reads them as extra
   `name = value` figures. Only the names listed above are the block's figures.
-- Wrong-bit check: the bench stops with quit 1 when a bit is wrong. It was tested once, with a planted
-  bug in a scratch copy of the deck outside the tree: d0 and d1 swapped, at tt. The run printed
-  bit_errors = 42 and exited with 1.
+- Wrong-bit check: the bench stops with quit 1 when a bit is wrong. It was tested once, on the earlier
+  generated bench, with a planted bug in a scratch copy of the deck outside the tree: d0 and d1
+  swapped, at tt. The run printed bit_errors = 42 and exited with 1. Not repeated on the hand-written
+  bench.
 - No separate test with a known answer for the bench's measurements. No mismatch run, no extracted
   layout. Every figure is from the schematic with estimated wire loads.
-- Bench: 70 + 70 MUX devices, two real predrivers and bench stand-ins, about 180 CPU s a corner on one
-  thread. The deck is generated by benches/gen_mux4_ea_bench.py; regenerate it after any change to
-  circuits/mux4_ea.sp, because the copy without acceleration is taken from that file.
+- Bench: 70 MUX devices, two real predrivers and bench stand-ins, about 170..180 CPU s a corner on one
+  thread.
