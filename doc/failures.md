@@ -154,6 +154,37 @@ lane.
   gate is weakened. The two paths no longer have equal delay per stage, so the NMOS/PMOS
   shift with temperature and supply does not cancel. See the datasheet for the next step.
 
+## Third pass (design review R7 at every corner)
+
+Runs: `python3 benches/run_block.py benches/drv_skew.sp --corner X`, schematic.
+
+- An exact-quarter predrv_rep (a quarter of the fingers) was 26..35 ps late at the
+  gates. Cause: the kit passes `ng` to its device model as a finger count, and a
+  quarter-finger device is not a quarter device (a two-stage inverter test was
+  4.7/5.2 ps slower at tt). Fix: predrv is m=4 of predrv_rep's unit devices (0.0 ps in
+  the same test).
+- With m-units, predrv_rep's node b was still 6.5/9.3/5.0 ps late (tt/ss/ff). Cause:
+  the input-load dummy had nothing on its output, so in0b's waveform differed from the
+  main copy's. Fix: the dummy carries 3 units of b's gate load and wire; b matches to
+  0.3 ps.
+- The second pass drifted over corners (13.3 ps at ss). Cause: the replica's output
+  stage lags by a fixed 28.6/29.1/29.4 ps (pad-rise edge) and 17.0/13.6/18.6 ps
+  (pad-fall edge) with identical ideal gate ramps, a lag that does not move with corner
+  (about half from rep_line_fit's slow branch against the real line, about 6 ps from
+  rsil perimeter capacitance, 112 fF at rep against a true quarter of 70 fF); the
+  second pass balanced it with transistor delay, which grows 1.4x at ss and shrinks
+  0.73x at ff. Fix: the copies matched stage for stage, the fixed lag taken by rppd
+  resistors in predrv's I0 output (-13%/+4% over corners). Skew at sum now 0.72/1.98 ps
+  (tt), 1.65/0.94 ps (ss), 0.98/-3.03 ps (ff), rise/fall.
+- A 500 ohm rppd between I1 and b moved the skew by 40 ps and later sizing moved it
+  unpredictably. Cause: the slow b edge went straight into the gating gates, whose
+  switching points depend on their sizes and the corner. Fix: the resistors moved to
+  I0's output, where I1 restores the edge.
+- Still open: the pad-fall skew at ff (-3.03 ps against 2 ps); none of the seven sizes
+  whose effect was measured moved ff fall without moving ss rise the other way (the
+  "what was tried" table in doc/blocks/driver.md). The driver gate edges are slower:
+  54.3/75.1/40.0 ps at tt/ss/ff against the plan's 40 ps (gn falling); listed.
+
 ## Latch arrays (tx_lat8to4, rx_lat4to8): design failures met
 
 1. rx_lat4to8: the local ck300 complements were 110 ps apart.

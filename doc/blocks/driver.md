@@ -13,21 +13,34 @@ is extracted.
   2.88/5.76/4 um, ~1.2 mA/um on the wide legs at VDD/2), so that drv_rep's copy of every leg is
   exactly 1/4 as wide at the same length (4x R, 1/4 C).
 - **predrv** (`in pu0..pu5 pd0..pd5 gp0..gp6 gn0..gn6 vdd vss`): in -> I0 -> I1 -> b (= in), then
-  per leg: x_i = NAND(b, pu_i) -> inverter -> gp_i (= NAND(in, pu_i)), and y_i = NOR(b, not pd_i)
-  -> inverter -> gn_i (= NOR(in, not pd_i)). The code drives a static footer/header 3x the
-  switching device, and a minimum keeper that holds a disabled leg off. The gating is at the
-  smallest per-leg stage, so a disabled leg toggles only its gating gate's input. The base leg
-  uses the same cells with its code tied on. Matched paths (R7): the pad's rise (MUX out rising,
-  then I0 N, I1 P, x N, z P, gp N) and the replica's fall (outb falling, then I0 P, I1 N, y P,
-  w N, gn P) each have three NMOS- and three PMOS-driven stages. The balance at tt is set by
-  the gating gate's strength (weakened, factors 0.535 gp side / 0.65 gn side) and the gp side's
-  gating PMOS:NMOS ratio (1.14). Devices use multiples of 4 fingers, with junctions given per
-  width, so that the quarter copy is exact.
-- **drv_rep / predrv_rep**: the same cells at 1/4 width (same finger width, 1/4 of the
-  fingers), rsil 1/4 wide at the same length (1.5% longer, for exactly 4x R). predrv_rep's input
-  inverter stays full size, and its dummy makes the MUX's out and outb loads equal. Fixed-sizing
-  trim (no new ports): I1 2.5x, gp-side leg cells 2.2x, gn-side 2.0x the quarter, and the
-  gating gate not weakened. At exact quarter scale the replica reached sum 20..40 ps late.
+  per leg: x_i = NAND(b, pu_i) -> z_i -> gp_i (= NAND(in, pu_i), low turns the pull-up on), and
+  y_i = NOR(b, not pd_i) -> w_i -> gn_i (= NOR(in, not pd_i), high turns the pull-down on). In
+  high gives pad high. The code drives a static footer/header 3x the switching device and a
+  minimum keeper that holds a disabled leg off (gp high, gn low). The gating is at the smallest
+  per-leg stage, so a disabled leg toggles only its gating gate's input. The base leg (6) uses
+  the same cells with its code tied on. Every MOS is written as m = 4 units of the device that
+  predrv_rep uses once (same w, ng and junctions per unit), so the quarter copy is exact in
+  the device model (see "Skew: causes found", item 1). Two rppd sit between I0 and in0b: XRIN (~610 ohm at tt,
+  w = 4 um, l = 9.2 um) on the NMOS side delays in0b's fall, so the pad's rise; XRIP (~80 ohm,
+  l = 0.98 um) on the PMOS side delays the pad's fall. They stand for a lag of the replica at
+  the summing node that does not scale with MOS speed (see "Skew: causes found"), so they are
+  an RC, not MOS delay.
+- **Matched paths (R7).** The pad's rise pairs with the replica's fall. The pad's rise runs
+  MUX out rising, I0 N, I1 P, then gp falling (x N, z P, gp N: switch on) and gn falling
+  (y N, w P, gn N: switch off). The replica's fall runs the dual transitions of the same cells.
+  So the balance needs, at every corner, t(in rising to gp falling) = t(in falling to gn
+  rising) and t(in rising to gn falling) = t(in falling to gp rising). The sizes that set it,
+  relative to the second pass: the NAND's NMOS and footer 1.64x, z's PMOS 0.76x, the NOR's PMOS
+  0.76x, w's NMOS 0.92x; final inverters gp NMOS 0.99x (~0.33 of the switch width), gp PMOS
+  1.3x, gn NMOS 1.3x, gn PMOS 1.71x (~1.3 of the switch width). Devices below 0.15 um a finger
+  are held at 0.15 um. predrv's second pass weakened its gating gate to balance the copies at tt;
+  that is gone.
+- **predrv_rep / drv_rep**: predrv_rep is predrv's units at m = 1, without XRIN and XRIP. Its input
+  inverter is full size (m = 4) so that the MUX's outb sees the same load as out; a dummy of
+  3 units of I1 and, on the dummy's output, the gates of 3 units of b's gating-gate load
+  (XDLP/XDLN) and 3 units of b's wire give that inverter predrv's load. drv_rep keeps its
+  first-pass form: switches at 1/4 of the fingers of the same finger width, rsil 1/4 wide at
+  the same length (1.5% longer, for exactly 4x R).
 - **rep_line** (`rep t0..t4 pu0..pu5 vdd vss`): rep_line_fit (the generated fitted part;
   rep to b), then pull-up legs from b to VDD. These are the copy legs at 0.8 of drv_rep's
   conductance, on at code pu, plus a 5-bit echo trim of five binary rsil legs adding
@@ -40,16 +53,17 @@ is extracted.
 
 | block | MOS | rsil | other |
 |---|---|---|---|
-| predrv | 128 | 0 | 15 estimated wire C |
-| predrv_rep | 130 | 0 | 15 estimated wire C |
+| predrv | 128 | 0 | 2 rppd, 15 estimated wire C |
+| predrv_rep | 132 | 0 | 16 estimated wire C |
 | drv_sst | 14 | 14 | |
 | drv_rep | 14 | 14 | |
 | rep_line | 24 | 12 | 1 cap_cmim, 1 estimated wire C; plus rep_line_fit (generated: 2 rppd, 1 cap_cmim) |
-| total | 310 | 40 | |
+| total | 312 | 40 | |
 
 ## Figures
 
-All figures below come from the second pass: the schematic, run with benches/run_block.py.
+All figures below come from the schematic, run with benches/run_block.py. The impedance and rep_line
+tables are from the second pass; the skew table is from the skew pass (design review R7).
 
 Impedance: schematic, benches/drv_sst.sp. The pad is held at VDD/2 by an ideal bench
 source and R = V/I. The gates come from predrv with `in` static. The nominal code is the
@@ -94,18 +108,21 @@ ss 42/44/7, ff 8/10/22.
 
 | figure | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | limit |
 |---|---|---|---|---|
-| skew_rise_ps (pad rise - rep fall) | 0.3 | 13.3 | -4.2 | <= 2 |
-| skew_fall_ps (pad fall - rep rise) | -1.5 | 0.9 | -5.7 | <= 2 |
-| gate_edge_10_90_max_ps | 39.5 | 54.6 | 29.9 | <= 40 |
-| pad 20-80% rise / fall, ps | 49.4 / 68.5 | 44.0 / 78.4 | 53.8 / 64.9 | |
-| rep 20-80% fall / rise, ps | 91.6 / 86.0 | 85.4 / 81.8 | 97.7 / 92.7 | |
-| own-echo DC at sum (own high - low), mV | 8.0 | 10.1 | 11.9 | |
-| own-echo glitch at sum, rise / fall, mV | 27.9 / 34.7 | 51.5 / 29.9 | 23.9 / 41.8 | |
-| power, predrivers (both), mW | 2.12 | 2.59 | 1.80 | |
-| power, drv_sst, mW | 7.36 | 6.62 | 8.14 | |
-| power, drv_rep + rep_line, mW | 2.05 | 1.84 | 2.25 | |
-| power, total, mW | 11.53 | 11.06 | 12.18 | |
-| bench CPU time, s | 244 | 259 | 242 | |
+| skew_rise_ps (pad rise - rep fall) | 0.72 | 1.65 | 0.98 | <= 2 |
+| skew_fall_ps (pad fall - rep rise) | 1.98 | 0.94 | -3.03 | <= 2 |
+| gate_edge_10_90_max_ps | 54.3 | 75.1 | 40.0 | <= 40 |
+| pad 20-80% rise / fall, ps | 60.9 / 49.3 | 77.3 / 47.5 | 59.5 / 53.7 | |
+| rep 20-80% fall / rise, ps | 84.9 / 89.0 | 69.7 / 92.0 | 95.5 / 94.2 | |
+| own-echo DC at sum (own high - low), mV | 8.3 | 10.7 | 12.1 | |
+| own-echo glitch at sum, rise / fall, mV | 14.1 / 29.7 | 14.8 / 37.5 | 24.8 / 37.2 | |
+| power, predrivers (both), mW | 2.25 | 2.69 | 1.92 | |
+| power, drv_sst, mW | 7.19 | 6.53 | 7.96 | |
+| power, drv_rep + rep_line, mW | 2.01 | 1.82 | 2.22 | |
+| power, total, mW | 11.45 | 11.04 | 12.11 | |
+
+The second pass gave, in the same order: skew 0.3 / 13.3 / -4.2 (rise) and -1.5 / 0.9 / -5.7 ps
+(fall); gate edges 39.5 / 54.6 / 29.9 ps; echo glitch 27.9 / 34.7, 51.5 / 29.9, 23.9 / 41.8 mV;
+predriver power 2.12 / 2.59 / 1.80 mW. Bench CPU time was ~250 s a corner with other runs on the machine.
 
 Power is the mean over 24 PRBS7 bits at 2.4 Gb/s (14 ones), with the far end parked low.
 With the far end parked low, the driver draws VDD/(~100 ohm) whenever the own bit is 1. A
@@ -115,31 +132,103 @@ The driver's power rose from 6.6 to 7.4 mW at tt. Part of this is the wider rsil
 capacitance, now ~2.5x the first pass's at the pad. Part is the pd code moving from 22 to 23.
 The two parts were not separated.
 
+## Skew: causes found
+
+The skew pass (design review R7) split the pad-vs-rep skew at sum into the predriver and the
+output stage, with a scratch copy of benches/drv_skew.sp (copies M and R only, 2.6 ns, the same
+blocks and codes; build/skew/, not in the tree) and two isolated decks. All schematic.
+
+1. **The quarter copy was not a quarter in the device model.** The kit's MOS passes ng to the
+   PSP model as its finger count, and a device of 1/4 the fingers at the same finger width is
+   not exactly 1/4 of the device: an inverter pair at 1/4 (w = 1.2 um, 1 finger, into 10 fF) was
+   4.7 / 5.2 ps slower than the 4-finger pair into 40 fF (tt), with the junctions given per
+   width. Writing the larger device as m = 4 of the small one is exact (0.0 ps in the same test).
+   predrv is now m = 4 of predrv_rep's units. drv_sst and drv_rep still scale by fingers (not
+   changed in this pass; the switch loads leave up to 2.4 ps between the copies' gate edges).
+2. **predrv_rep's dummy changed in0b's waveform.** The dummy (3/4 of I1, so the MUX's outb sees
+   out's load) had no load on its output; its Miller charge differed from the main I1's, and
+   predrv_rep's b was 6.5 ps late at tt, 9.3 at ss, 5.0 at ff (isolated deck: both predrivers on
+   one input, codes 21/23). The dummy now drives 3 units of b's gating-gate gates and wire:
+   b matches to 0.3 ps, the base leg's gates to 2.4 ps, at every corner.
+3. **The replica's output stage lags by a time that does not scale with MOS speed.** With both
+   drivers' gates driven by the same 30 ps ramps (bench sources, a diagnostic only), the rep's
+   contribution reaches sum 28.6 / 29.1 / 29.4 ps after the pad's on the pad-rise edge and
+   17.0 / 13.6 / 18.6 ps on the pad-fall edge (tt / ss / ff). About half is rep_line: with the
+   channel replaced by 51.2 ohm and rep_line by 204.6 ohm with 50 fF, the lag is 14.6 / 14.9 /
+   14.0 and 4.7 / 1.0 / 5.3 ps. rep_line_fit's slow branch (83 ohm // 2 pF) makes rep creep on
+   after its edge, while the pad holds until the far reflection returns, so rep's normalised
+   50% point comes later. About 6 ps is drv_rep's rsil capacitance: rsil's perimeter
+   capacitance (25 aF/um at each end) does not scale with width, so rep sees 112 fF of rsil
+   against a quarter of drv_sst's 279 fF (70 fF); the same deck with drv_rep's rsil at exactly
+   a quarter (a diagnostic only) cut the lag by 5.7 / 5.5 ps at tt / ss.
+   The second pass balanced this lag with MOS delay (a weakened gating gate in predrv, stronger
+   stages in predrv_rep). MOS delay grows ~1.4x at ss and shrinks ~0.73x at ff, so the 25 ps
+   balance left +13.3 ps at ss and -4.2 / -5.7 ps at ff. Now the copies are matched stage for
+   stage and the lag is taken by the two rppd in predrv (XRIN, XRIP): rppd moves by -13% / +4%
+   at ss / ff, against +40% / -27% for MOS delay.
+4. **The two copies pair dual transitions.** The pad's rise (gp falling, gn falling) pairs with
+   the replica's fall (gn rising, gp rising) through the same cells, so t(in rising -> gp
+   falling) must equal t(in falling -> gn rising) at every corner, and likewise for the
+   turn-off gates. With the second pass's sizes (after causes 1 and 2) these were 247.7 against 230.8 ps at tt, and
+   their difference grew with MOS delay. The gp side's NAND pull-down (1.64x) brings them
+   together; the remaining sizes were set from measured sensitivities (below).
+
+## Skew: what was tried
+
+Each row is the scratch bench at the three corners (schematic; skew_rise / skew_fall, ps,
+tt / ss / ff). Sizes are factors on the second pass's predrv; R is the rppd value at tt.
+
+| step | change | skew_rise | skew_fall | outcome |
+|---|---|---|---|---|
+| 0 | second pass (the scratch bench reproduces the tree's bench) | 0.3 / 13.3 / -4.2 | -1.5 / 0.9 / -5.7 | drifts: MOS delay balances a fixed lag |
+| 1 | predrv_rep exact quarter by fingers, predrv unchanged | -36.1 / -35.0 / -29.8 | -35.6 / -45.6 / -31.1 | copy 26..35 ps late at the gates (cause 1) |
+| 2 | predrv as m = 4 units of predrv_rep | -14.2 / -6.6 / -14.5 | -12.3 / -17.4 / -15.0 | b still 7 ps late (cause 2) |
+| 3 | dummy loaded with b's load | -7.4 / 0.9 / -9.4 | -6.7 / -10.5 / -10.6 | copies matched; lag and dual paths remain |
+| 4 | as 1, with rppd 500 ohm between predrv's I1 and b (both edges) | 3.5 / 5.3 / 5.0 | 3.7 / -6.2 / 4.0 | slow b edge into the gating gates: sizing then moved skew non-linearly |
+| 5 | NAND pull-down 1.25x (dual paths equal at tt), no rppd | -20.2 / -13.9 / -19.7 | 1.8 / -0.7 / -3.7 | spread 6.3 / 5.4 ps |
+| 6 | rppd moved to I0's output (I1 restores the edge), 360 ohm | -3.2 / 3.3 / -4.5 | 4.1 / 2.5 / -2.1 | base for sensitivities |
+| 7 | from sensitivities: NAND 1.64x, z P 0.76x, NOR P 0.76x, w N 0.92x, gp final N 0.76x, gn final P 1.31x, rppd 668 / 0 ohm | 0.1 / 2.0 / 1.6 | 3.3 / 2.2 / -3.0 | gate edges 49 ps at tt, 68 at ss (slower) |
+| 8 | as 7, final inverters 1.3x (gp N 0.99x, gp P 1.3x, gn N 1.3x, gn P 1.71x), rppd 608 / 80 ohm | 0.7 / 1.7 / 1.0 | 2.0 / 0.9 / -3.0 | in the tree |
+
+Sensitivities at step 6, ps per 20% of width (per 60 ohm for the rppd), rise then fall at
+tt / ss / ff: XRIN +3.1 / +3.0 / +2.8 and +0.3 / +0.4 / +0.2; XRIP +0.8 / +1.0 / +0.6 and
++3.1 / +3.1 / +2.8; NOR PMOS +5.9 / +8.0 / +3.8 and -3.1 / -4.4 / -2.1; z PMOS -3.8 / -3.3 /
+-2.6 and +8.3 / +9.5 / +5.9; w NMOS +0.6 / +1.9 / +0.4 and -3.1 / -5.1 / -2.2; gp final NMOS
+-1.1 / -1.1 / -0.9 and +2.2 / +2.6 / +1.7; gn final PMOS +1.3 / +1.8 / +0.6 and -3.3 / -4.4 /
+-2.3; NAND pull-down -5.9 / -7.1 / -5.0 and +4.5 / +5.1 / +3.7. A linear solve over these
+(steps of 2 to 3 x 20%) missed by 10 to 20 ps; the rows above were found by smaller steps.
+
 ## Not met, not run
 
-- **Skew (R7) is met at tt only.** At tt it is 0.3 / -1.5 ps. At ss it is 13.3 / 0.9 ps, and
-  ff -4.2 / -5.7 ps. The balance is
-  set at tt by sizing: predrv's gating gate is weakened, and predrv_rep's stages are
-  2..2.5x the quarter. So the two paths no longer have equal delay stage for stage, and the
-  NMOS/PMOS shift with temperature and supply no longer cancels. At exact quarter scale the
-  replica reached sum 20..40 ps late. The cause of this lag was not found, so the fixed sizing
-  stands in for it (failures). Next step: find the lag, comparing predrv_rep against a
-  quarter-scaled predrv in isolation and rep_line_fit against the line's step response. Then
-  return predrv_rep to exact scale, and balance with equal-delay stages rather than a weakened
-  gating gate. A switched-load trim on predrv_rep would need code ports (none added; the
-  plan's ports would have to grow first).
-- **Gate edges are met at tt and ff, not at ss.** tt gives 39.5 ps, ss 54.6 ps and ff 29.9 ps (10-90%, limit 40).
-  The final inverters would need ~1.4x for ss, which costs power.
-- **Power is not met.** Predrivers: 2.1 mW at tt (first pass 2.2 mW), against 1.5 mW shared with the
+- **Skew (R7): met at tt and ss, not at ff on the pad-fall edge.** tt 0.72 / 1.98 ps, ss 1.65 / 0.94 ps,
+  ff 0.98 / -3.03 ps (rise / fall). The structure is now matched (m-units, loaded
+  dummy) and the fixed lag of the replica's output stage is taken by rppd, not MOS delay (see
+  "Skew: causes found"). What is left is the spread of the pad-fall edge over corners, ~5 ps
+  from tt to ff: no size measured moved the ff fall skew against tt without moving the rise
+  skew's ss value the other way by about as much. Not tried: drv_sst / drv_rep as m-units
+  (the switches still scale by fingers; 0..2.4 ps at the gates), a wider rep_line_fit or
+  rsil exactly scaled (rep's rsil is 112 fF against 70 fF; drv_sst's legs 0..3 would have to
+  be 2.67 um wide, +~150 fF at the pad), and the design review's switched-load trim on predrv_rep
+  (a load trim is MOS delay and would drift as the second pass did).
+- **Gate edges are not met at tt and ss, and are worse than the second pass.** 54.3 ps at tt,
+  75.1 at ss, 39.99 at ff (10-90% on the base leg's gates, limit 40; second pass 39.5 / 54.6 /
+  29.9). The worst edge is gn falling (w rising into the 1.3x / 1.71x final inverter, with w's
+  PMOS unchanged). Two causes: predrv is now m = 4 single-finger units, which is the slower
+  form (cause 1), and the balance put weaker middle stages (z PMOS 0.76x) before larger final
+  inverters. Restoring the edges means upsizing z and w in both copies, which moves the balance
+  (sensitivities above); not done in this pass.
+- **Power is not met.** Predrivers: 2.25 mW at tt (second pass 2.12 mW, +6% in the skew pass), against 1.5 mW shared with the
   MUX and latches. The switch gates themselves (~440 um PMOS and ~130 um NMOS in drv_sst, half
   enabled at the nominal codes), edges <= 40 ps and the replica trim leave no room for this. The
   budget row needs revisiting, or the switch at 25% of the leg (the allowed maximum) would cut the gate
-  load ~20%. Driver 7.4 mW at tt with the far end parked low (upper bound, see above), against 5.0 mW.
-- The own-echo glitch at tt dropped from 81 / 102 mV to 28 / 35 mV with the skew. What remains
+  load ~20%. Driver 7.2 mW at tt with the far end parked low (upper bound, see above), against 5.0 mW.
+- The own-echo glitch at tt dropped from 81 / 102 mV (first pass) to 28 / 35 mV (second pass) and
+  14 / 30 mV (skew pass). What remains
   is the edge-shape mismatch between pad and rep: rep's 20-80% edges are ~90 ps against the
   pad's 50..70 ps, and rep_line_fit's fit error is 9.4%. The DC echo (8..10 mV) was measured
   with the nominal trim from benches/rep_line.sp, not with a trim searched on this bench.
 - The sizing was tuned with a scratch copy of this bench (copies M and R only, 2.6 ns), which
-  is not in the tree. No mismatch run. No rsil electromigration rule was checked: the kit's
+  is not in the tree; the tree's bench gives the table above. The own-echo residue at the
+  model's worst TX phase (design review T4) was not run here. No mismatch run. No rsil electromigration rule was checked: the kit's
   tech file lists 2 mA/um for rsil, and the wide legs keep ~1.2 mA/um at tt; the 2 um legs 0..3
   carry less.
