@@ -12,13 +12,14 @@ import training   # noqa: E402
 
 # ------------------------------------------------------------------------------
 # block decks: deck -> {figure printed by the deck: row figure name}
+# zq_cmp's own deck (~340 CPU s) runs by hand (make bench-zq_cmp); the model's
+# extraction measures the comparator at every corner in each bench.
 # ------------------------------------------------------------------------------
 DECKS = {
     "drv_sst":     {},
     "drv_skew":    {},
     "slicer_kick": {},
     "zq_rep":      {},
-    "zq_cmp":      {},
     "ckdly":       {"delay_span_ui": "delay_span_ui"},
     "mux4_ea":     {"ui_spread_ps": "ui_spread_ps"},
 }

@@ -44,6 +44,16 @@ let vlo = v(vdd)[0] * 0.2
 let vhi = v(vdd)[0] * 0.8
 let vd = v(ckp) - v(ckn)
 let ncyc = 14
+* ck must toggle at all: a rise and a fall through mid-rail anywhere in the run
+* (a failed meas leaves the preset -1)
+let tr = -1
+let tf = -1
+meas tran tr when v(ck)=$&vmid rise=1 > /dev/null
+meas tran tf when v(ck)=$&vmid fall=1 > /dev/null
+if (tr < 0) | (tf < 0)
+  echo "error: ck has no edges (no rise or no fall through mid-rail in the run)"
+  quit 1
+end
 let dl = vector(14)
 let du = vector(14)
 let tc = vector(14)
@@ -52,11 +62,15 @@ let tc = vector(14)
 let k = 0
 while k < ncyc
   let kk = k + 1
+  let tin = -1
+  let tr = -1
+  let tf = -1
+  let tr2 = -1
   meas tran tin when vd=0 rise=$&kk > /dev/null
   meas tran tr when v(ck)=$&vmid rise=1 td=$&tin > /dev/null
   meas tran tf when v(ck)=$&vmid fall=1 td=$&tr > /dev/null
   meas tran tr2 when v(ck)=$&vmid rise=1 td=$&tf > /dev/null
-  if (tr < tin) | (tf < tr) | (tr2 < tf)
+  if (tin < 0) | (tr < tin) | (tf < tr) | (tr2 < tf)
     echo "error: ck edges missing or out of order in cycle $&kk"
     quit 1
   end

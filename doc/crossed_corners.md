@@ -72,9 +72,10 @@ no figure at that corner.
 
 ## 3. Summary
 
-Two blocks stop working or miss their own limit at a crossed corner where they meet it
-at every locked one: ckrx (no clock at x_ss_1v14_m40c) and refgen (settling 20.37 ns
-against 20 ns, at the same corner). The other misses in this table are rows that the
+Two blocks stopped working or missed their own limit at a crossed corner where they
+met it at every locked one: ckrx (no clock at x_ss_1v14_m40c; mended since, see 4.10 and
+case 1 of section 5) and refgen (settling 20.37 ns against 20 ns, at the same corner;
+listed). The other misses in this table are rows that the
 locked corners already miss, or the benches' own code rule. The table gives each
 block's result at each crossed corner; "met" means that every row with a limit or
 target in section 4 is met, apart from plan targets that the locked corners already
@@ -91,7 +92,7 @@ miss (named where they apply).
 | slicer_kick | met | met | met | met |
 | refgen | **settling 20.37 ns, limit 20: miss**; DNL 2.27 LSB | met | met (DNL 0.82 LSB) | met |
 | rx_lat4to8 | met | met | met | met |
-| ckrx | **no clock: fails** | met | works; settling 7.9 ns against the ~5 ns aim: miss | met |
+| ckrx | first stage as drawn first: **no clock: fails**; mended (first stage three units): met | met | first: settling 7.9 ns, miss; mended: 2.9 ns, met | met |
 | ckdly | span met; duty error 2.8% (pending list) | met | span met; duty error 2.3% | met |
 | div2q | met | met | met | met |
 | div2 | met | met | met | met |
@@ -238,7 +239,8 @@ rx_lat4to8 (benches/rx_lat4to8.sp) takes every bit at every crossed corner, with
 
 ### 4.10 ckrx
 
-ckrx (benches/ckrx.sp); "fails" means the bench stopped with an error and printed no figure:
+ckrx (benches/ckrx.sp) as it was when these runs were made (first stage one unit wide);
+"fails" means the bench stopped with an error and printed no figure:
 
 | figure | limit or target | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | x_ss_1v14_m40c | x_ff_1v14_125c | x_ss_rbcs_1v20_25c | x_ff_rwcs_1v20_25c |
 |---|---|---|---|---|---|---|---|---|
@@ -248,6 +250,21 @@ ckrx (benches/ckrx.sp); "fails" means the bench stopped with an error and printe
 | delay in -> ck (ps) |  | 231.3 | 371.9 | 146.3 | fails | 181.2 | 462.6 | 166.1 |
 | settling (ns) | ~5 | 3.727 | 4.561 | 2.894 | fails | 2.894 | 7.893 | 4.561 |
 | power (mW) |  | 0.2627 | 0.2219 | 0.3215 | fails | 0.2751 | 0.2551 | 0.2835 |
+
+The mended ckrx (first stage three units wide, Wn 3u / Wp 5.1u; everything else as
+before) at all seven corners, from `python3 benches/run_block.py benches/ckrx.sp
+--corner X` at 04:22..04:26 UTC (schematic); each cell is worst duty error / delay /
+settling / power:
+
+| corner | first stage one unit (above) | mended |
+|---|---|---|
+| tt_1v20_25c | 0.13% / 231 ps / 3.73 ns / 0.263 mW | 0.12% / 155 ps / 3.73 ns / 0.315 mW |
+| ss_1v14_125c | 0.33% / 372 ps / 4.56 ns / 0.222 mW | 0.26% / 227 ps / 4.56 ns / 0.261 mW |
+| ff_1v26_m40c | 0.02% / 146 ps / 2.89 ns / 0.322 mW | 0.07% / 105 ps / 2.89 ns / 0.412 mW |
+| x_ss_1v14_m40c | no clock | 0.46% / 256 ps / 3.73 ns / 0.242 mW |
+| x_ff_1v14_125c | 0.07% / 181 ps / 2.89 ns / 0.275 mW | 0.13% / 132 ps / 2.89 ns / 0.382 mW |
+| x_ss_rbcs_1v20_25c | 0.91% / 463 ps / 7.89 ns / 0.255 mW | 0.31% / 201 ps / 2.89 ns / 0.288 mW |
+| x_ff_rwcs_1v20_25c | 0.05% / 166 ps / 4.56 ns / 0.284 mW | 0.08% / 123 ps / 4.56 ns / 0.354 mW |
 
 ### 4.11 ckdly
 
@@ -299,7 +316,8 @@ div2 (benches/div2.sp) divides at every crossed corner:
 Each case gives the figure, the run, what the block does there, and what a mend would
 need. No circuit was changed for this document.
 
-1. **ckrx gives no clock at x_ss_1v14_m40c.** The ckrx bench stopped with its error
+1. **ckrx gave no clock at x_ss_1v14_m40c (mended: its first stage is now three units
+   wide; figures in 4.10).** The ckrx bench stopped with its error
    "not settled within the run": ck stays high and ckb low for the whole 14 ns run
    (benches/ckrx.sp at x_ss_1v14_m40c, schematic). A copy of the bench that writes the
    waveforms (build/crossed/diag/) shows why. The AC-coupled inputs swing 0.36..0.79 V at

@@ -530,9 +530,19 @@ Schematic runs of the offset bench's first version.
 Schematic runs of the block benches at the crossed corners (document "Crossed
 corners").
 
-- **ckrx gives no clock at x_ss_1v14_m40c** (ck stuck high). Cause: the first stage's
-  gain is below 1 at slow, cold MOS and 1.14 V, so the cross-coupled pair holds its
-  state. Fix: not made yet; the clock receiver is being mended.
+- **ckrx gave no clock at x_ss_1v14_m40c** (ck stuck high; the first stage swings only
+  0.39..0.75 V). Cause: at slow, cold MOS and 1.14 V each inverter unit draws about 3 uA
+  against 20 uA at tt; its gain only just beats the 10 kohm feedback resistor (0.30 at
+  1.2 GHz against 1.74 at tt, from a scratch small-signal run of the first stage alone),
+  so the second stage is driven too weakly and the cross-coupled pair stays latched.
+  Fix: the first stage three units wide (Wn 3u, Wp 5.1u): gain 2.1 there, swing
+  0.08..1.03 V; the clock runs at all seven corners (benches/ckrx.sp, schematic).
+  Tried and not kept: a quarter-size cross-coupled pair (still no clock: the first
+  stage's swing is the limit); the pair after the third stage (duty error 2.50%, delay
+  473 ps, settling 7.1 ns); three units with 20 kohm feedback (settles in 7.1 ns, the
+  input pole doubles); two units (works, 0.54%, 309 ps; three kept for margin).
+- **ckrx settled in 7.9 ns at x_ss_rbcs_1v20_25c** against the ~5 ns aim. Cause: the
+  same low first-stage gain (0.8 at 1.2 GHz). Fix: the same; 2.9 ns.
 - **refgen settles in 20.37 ns against 20 ns and has 2.27 LSB DNL at x_ss_1v14_m40c.**
   Cause (likely, not confirmed): NMOS-only switches near mid-rail with little gate
   drive. Fix: none yet; listed.

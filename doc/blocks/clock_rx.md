@@ -9,11 +9,22 @@ bench and corner. Nothing here is extracted layout.
 `ckrx ckp ckn ck ckb vdd vss`
 
 Function: takes the 1.2 GHz differential forwarded clock from the clock pair and
-gives CMOS ck (in phase with ckp) and ckb. 100 ohm differential termination (two
-50 ohm rppd to a common node bypassed by a 600 fF cap_cmim), 152 fF cap_cmim AC
-coupling on each leg into a self-biased inverter (10 kohm rppd feedback), a second
-inverter, a weak cross-coupled pair between the legs (complementary outputs, duty
-pulled to 50%), and a two-inverter output taper.
+gives CMOS ck (in phase with ckp) and ckb. Path per leg: 50 ohm rppd to a common
+node bypassed by a 600 fF cap_cmim (100 ohm differential termination), 152 fF
+cap_cmim AC coupling, a self-biased inverter (10 kohm rppd feedback holds its input
+at its own trip point), a second inverter, a weak cross-coupled pair between the
+two legs (complementary outputs, duty pulled to 50%), then a two-inverter output
+taper (x2 per stage). Every inverter has Wp/Wn = 1.7, so every stage trips near the
+first stage's self-bias point at every corner (~0.61 V at tt).
+
+Sizes: the first stage is three units (Wn 3u, Wp 5.1u); every later stage before
+the taper, one unit (Wn 1u, Wp 1.7u); the cross-coupled inverters, half a unit. The
+first stage was one unit until 20 December; at slow MOS, -40 C and 1.14 V its
+transconductance barely exceeds 1/Rf, its gain fell below 1 and the cross-coupled
+pair held its state (section "Failures met" below). AC coupling: Cc against
+Rf/(1+A) gives an input pole of 0.2..0.4 ns; the bias settles within a few ns from the
+DC state, and the swing at the first stage's input is ~0.43 V pp at every corner
+(0.37..0.81 V at tt, the same as with the one-unit first stage).
 
 Devices: 20 MOS (sg13_lv), 4 rppd, 3 cap_cmim (27 devices).
 
@@ -23,17 +34,74 @@ Bench (benches/ckrx.sp): far die = complementary rail-to-rail pulses through
 0 with the div2q stand-in on its outputs. 14 ns from the DC operating point (ckp
 low, ckn high), 14 cycles measured one by one. Settling time: start of the first
 cycle after which every cycle's delay is within 2 ps and its duty within 0.5% of the
-last cycle's. The deck checks its own input first (period 833.3 ps, 50% duty) and
-fails on a missing or out-of-order edge.
+last cycle's; it moves in whole periods (2.89, 3.73, 4.56 ns are consecutive cycle
+starts). The deck checks its own input first (period 833.3 ps, 50% duty), fails
+with "ck has no edges" when ck never rises or never falls through mid-rail, and
+fails on a missing or out-of-order edge in any cycle.
+
+Figures at the locked corners, schematic, `python3 benches/run_block.py
+benches/ckrx.sp --corner CORNER` run on 20 December between 04:22 and 04:26 UTC
+with the three-unit first stage (run folders build/bench/ckrx/CORNER):
 
 | figure (schematic, benches/ckrx.sp) | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | limit |
 |---|---|---|---|---|
-| duty error, worst of ck/ckb (%) | 0.13 | 0.33 | 0.02 | <= 2 |
-| ck rise 20-80% (ps) | 25.3 | 35.7 | 18.4 | |
-| ck fall 80-20% (ps) | 22.7 | 32.5 | 16.8 | |
-| delay, input differential crossing to ck (ps) | 231 | 372 | 146 | |
+| duty error, worst of ck/ckb (%) | 0.12 | 0.26 | 0.07 | <= 2 |
+| ck rise 20-80% (ps) | 24.9 | 34.7 | 18.3 | |
+| ck fall 80-20% (ps) | 22.4 | 31.7 | 16.7 | |
+| delay, input differential crossing to ck (ps) | 155 | 227 | 105 | |
 | settling from the DC state (ns) | 3.7 | 4.6 | 2.9 | ~5 |
-| supply power (mW) | 0.26 | 0.22 | 0.32 | budget 2.5 |
+| supply power (mW) | 0.32 | 0.26 | 0.41 | budget 2.5 |
+
+The same bench at the crossed corners (document "Crossed corners", section 1;
+outside CI, nothing here gates), same runs and date:
+
+| figure (schematic, benches/ckrx.sp) | x_ss_1v14_m40c | x_ff_1v14_125c | x_ss_rbcs_1v20_25c | x_ff_rwcs_1v20_25c | limit |
+|---|---|---|---|---|---|
+| duty error, worst of ck/ckb (%) | 0.46 | 0.13 | 0.31 | 0.08 | <= 2 |
+| ck rise 20-80% (ps) | 29.9 | 24.8 | 29.0 | 21.0 | |
+| ck fall 80-20% (ps) | 27.9 | 23.1 | 26.3 | 19.1 | |
+| delay, input differential crossing to ck (ps) | 256 | 132 | 201 | 123 | |
+| settling from the DC state (ns) | 3.7 | 2.9 | 2.9 | 4.6 | ~5 |
+| supply power (mW) | 0.24 | 0.38 | 0.29 | 0.35 | budget 2.5 |
+
+Before and after the three-unit first stage, worst duty error / delay / settling /
+power. "Before" is the one-unit first stage: the runs of document "Crossed
+corners", section 4.10 (schematic, same bench, 20 December 02:40..04:10 UTC); the
+tt_1v20_25c and x_ss_1v14_m40c ones were rerun at 04:14 UTC with the same result.
+
+| corner | before | after |
+|---|---|---|
+| tt_1v20_25c | 0.13% / 231 ps / 3.7 ns / 0.26 mW | 0.12% / 155 ps / 3.7 ns / 0.32 mW |
+| ss_1v14_125c | 0.33% / 372 ps / 4.6 ns / 0.22 mW | 0.26% / 227 ps / 4.6 ns / 0.26 mW |
+| ff_1v26_m40c | 0.02% / 146 ps / 2.9 ns / 0.32 mW | 0.07% / 105 ps / 2.9 ns / 0.41 mW |
+| x_ss_1v14_m40c | no clock (ck stays high) | 0.46% / 256 ps / 3.7 ns / 0.24 mW |
+| x_ff_1v14_125c | 0.07% / 181 ps / 2.9 ns / 0.28 mW | 0.13% / 132 ps / 2.9 ns / 0.38 mW |
+| x_ss_rbcs_1v20_25c | 0.91% / 463 ps / 7.9 ns / 0.26 mW | 0.31% / 201 ps / 2.9 ns / 0.29 mW |
+| x_ff_rwcs_1v20_25c | 0.05% / 166 ps / 4.6 ns / 0.28 mW | 0.08% / 123 ps / 4.6 ns / 0.35 mW |
+
+The delay from ckp/ckn to ck is 40..76 ps shorter at the locked corners than
+before; the model's clock-path delays and the lane were made with the old figures
+and were not rerun here (section "Not run / not met").
+
+### Failures met
+
+- One-unit first stage at x_ss_1v14_m40c: no clock (ck stays high, the bench now
+  says "ck has no edges"). The first stage's output swung only 0.39..0.75 V; stage 2,
+  driven that little near threshold, lost to the cross-coupled inverter whose gate sat
+  at a rail, and the pair stayed latched (ap2 1.00..1.15 V). A scratch AC run of the
+  first stage alone (not a project bench) gave a gain of 0.30 at 1.2 GHz there (1.74
+  at tt): the 10 kohm feedback takes most of the stage's transconductance (about
+  3 uA a unit at its bias point there, against 20 uA at tt).
+- Quarter-size cross-coupled pair (Wn 0.25u, Wp 0.42u), one-unit first stage, at
+  x_ss_1v14_m40c: still no clock; ap2 swung 0.53..1.15 V, never far enough below
+  stage 3's trip point: the first stage's swing, not the pair, is the limit.
+- Cross-coupled pair moved from ap2/an2 to ap3/an3, one-unit first stage, at
+  x_ss_1v14_m40c: a clock, but duty error 2.50% (over the 2% limit), delay 473 ps,
+  settling 7.1 ns.
+- Three-unit first stage with 20 kohm feedback at x_ss_1v14_m40c: works (duty 0.44%,
+  delay 286 ps) but settles in 7.1 ns: the input pole doubles.
+- Two-unit first stage (10 kohm) at x_ss_1v14_m40c: works (duty 0.54%, delay 309 ps,
+  settling 3.7 ns); three units were kept for margin over the failing one unit.
 
 ## ckdly: 16-code clock delay
 
@@ -100,6 +168,12 @@ swallowed (at ss_1v14_125c, code 15, ck_d first toggles ~5.6 ns after the clock
 starts); steady state is reached after that.
 
 ## Not run / not met
+- ckrx's three-unit first stage (20 December) changed its delay (tt 231 -> 155 ps,
+  ss 372 -> 227 ps, ff 146 -> 105 ps) and power (tt 0.26 -> 0.32 mW). The model's
+  clock-path delays, the datasheet's ckrx rows and the lane and clock-path benches
+  still carry the old figures; none of them was rerun with it. No mismatch or
+  amplitude-margin run of ckrx was made: the only margin shown is that two units also
+  work at x_ss_1v14_m40c and one does not.
 - No layout; no mismatch run; no bench stepping the code on the running clock
   (the R5 check of the design review) was run here.
 - ckdly's duty error at ck_d reaches 4.7% at ss_1v14_125c, code 15 (2.3% at tt): not
