@@ -75,6 +75,9 @@ def run_model(base, header, netlist, corner, vdd, temp):
     print(f"model_eye_width_ui = {e['width_ui']:.6g}")
     print(f"model_eye_height_mv = {e['height_v'] * 1e3:.6g}")
     print(f"model_worst_tx_phase_ps = {t['tx_phase_s'] * 1e12:.6g}")
+    # R5: the clock path's delay code stepped one unit at a time on the running clock
+    print(f"div_edge_errors = {t['extract_checks']['div_edge_errors']}")
+    print(f"clk_start_drift_ps = {t['extract_checks']['clk_start_drift_ps']:.4g}")
     print(f"cpu_extract_s = {t['cpu_extract_s']:.4g}")
     print(f"cpu_training_s = {t['cpu_training_s']:.4g}")
     return t, e
@@ -105,8 +108,9 @@ def main():
             failed.append("model")
         else:
             from model import plots
+            training.train.plot(t["training"], base / f"training_trace_{a.corner}.png")
             plots.bathtub(e, base / f"bathtub_{a.corner}.png",
-                          f"model bathtub at sum, {a.corner}, blocks bench (model from schematic block runs)")
+                          f"{a.corner}, benches/blocks.py, model from schematic block runs")
     if failed:
         print(f"blocks: failed: {', '.join(failed)}", file=sys.stderr)
         sys.exit(1)

@@ -31,7 +31,8 @@ def train_at_corner(work, header, netlist, corner, vdd, temp):
     """Codes found by the logic on this corner's model, the model's worst TX phase, and the model."""
     work = Path(work)
     c0 = cpu_children()
-    prm = extract.extract(work / "extract", header, netlist, corner, vdd, temp)
+    checks = {}
+    prm = extract.extract(work / "extract", header, netlist, corner, vdd, temp, figures=checks)
     P.validate(prm)
     P.save(prm, work / "params.json")
     c1 = cpu_children()
@@ -41,7 +42,7 @@ def train_at_corner(work, header, netlist, corner, vdd, temp):
     model = LaneModel(prm)
     tx_phase_s = float(model.worst_tx_phase(codes))
     return dict(params=prm, model=model, codes=codes, training=res, tx_phase_s=tx_phase_s,
-                cpu_extract_s=c1 - c0, cpu_training_s=c2 - c1)
+                cpu_extract_s=c1 - c0, cpu_training_s=c2 - c1, extract_checks=checks)
 
 
 def code_figures(codes):
