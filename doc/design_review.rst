@@ -5,9 +5,10 @@ One review of the plan was held before any design work: three reviews, each
 hunting one kind of failure (ordinary operation; limits, errors and mode
 changes; the budgets), worked concrete cases by hand and by frequency-domain
 arithmetic; no circuit was simulated for it.  The fifteen faults found merge into
-R1..R9.  A second reading of the plan added three cases (S1..S3).  The fixes are
-in the plan; this table keeps, for each, the failing case, its severity, the
-fix, and the test or run that covers it, and says which have not run yet.
+R1..R9.  A second reading of the plan added three cases (S1..S3), and a review of
+the training chain four more (T1..T4).  The fixes are in the plan; this table
+keeps, for each, the failing case, its severity, the fix, and the test or run
+that covers it, and says which have not run yet.
 
 .. list-table::
    :header-rows: 1
@@ -25,81 +26,93 @@ fix, and the test or run that covers it, and says which have not run yet.
      - Breaks echo_residue, eye_height, model_agreement
      - rep_line = calibrated quarter-scale pull-up legs plus rppd/cap_cmim
        branches fitted by model/channel.py to 4 x Zin(f), 10 MHz..2.4 GHz, 3%.
-     - ``model/channel.py --check`` (run): the fit is 9.3% at tt, 8.9% at ss,
-       10.5% at ff, not 3%: an rppd/cap_cmim network's real part can only fall
-       with frequency, and 4 x Zin's rises with the skin effect (doc/failures.md).
-       Still open, listed.  The lane's ``echo_mv`` (far parked high and low,
-       worst TX phase, schematic) is printed at every corner.  The binding echo
-       bench: not built yet (pending).
+     - ``model/channel.py --check`` (run): the fit is 9.3% at tt, 8.9% at ss, 10.5% at ff,
+       not 3% (an rppd/cap_cmim network's real part can only fall with frequency; 4 x
+       Zin's rises with the skin effect); listed.  The requirement is the echo row:
+       the ``echo`` bench (benches/lane.py --echo, every corner, far parked high and
+       low, trained codes, the model's worst TX phase, schematic) prints
+       echo.residue_mv; run in CI, figures in the README.
    * - R2
      - An untrimmed rep load plus independent pull-up/pull-down errors:
        33..36 mV of echo at ss and ff with the far end parked low.
      - Breaks echo_residue at both extremes
      - rep_line's DC part is quarter-scale pull-up legs at the calibrated code;
        ZQ pull-down against a calibrated pull-up copy; 5-bit echo trim.
-     - benches/rep_line.sp (run at three corners, schematic): the trim reaches
-       the 278.6 ohm target at tt (code 16), ss (7) and ff (22).  The echo
-       bench at both parked levels and the cocotb echo-trim case: not built yet.
+     - The logic's echo-trim step (doc/logic.md), in the ``logic`` bench's close cases
+       on the stated slow/typical/fast models (echo DC after trim 0.59 / 0.93 /
+       3.68 mV, model) and in each corner's training (``blocks``, ``lane``, ``echo``
+       benches; train_echo_dc_mv); the ``echo`` bench at both parked levels.  Run in
+       CI.
    * - R3
      - Base 12 mS + 31 x 0.48 mS can't reach 50 ohm at ss/125 C (55..61 ohm).
      - Breaks driver_pull_up/down at ss
      - Base ~10 mS + 6-bit binary legs of ~0.45 mS (~100..26 ohm typical).
-     - benches/drv_sst.sp, in the ``blocks`` bench at all three corners
-       (schematic): pull-up 98/26 ohm at codes 0/63 at tt, 144/38 at ss, 68/18
-       at ff; 50 ohm is bracketed at every corner, step <= 4%.  Calibration by
-       the logic: not built yet.
+     - benches/drv_sst.sp in the ``blocks`` bench at all three corners (codes 0/63
+       bracket 50 ohm at every corner, step <= 4%), then blocks.r_pu_ohm and
+       blocks.r_pd_ohm at the codes the logic found on each corner's model
+       (driver_pull_up/down rows).  Run in CI.
    * - R4
      - Calibration once at 25 C; 20 K of warming moves a leg +6.6%, over the
        10% budget with the rest.
      - Degrades a binding row in use
      - Periodic ZQ in mission; codes move one LSB on a tx_ck150 edge to driver,
        replica and rep_line together.
-     - Not built yet: the cocotb temperature-ramp case and the transistor run
-       of a code update during PRBS (pending).
+     - The logic's periodic ZQ in mission: the ``logic`` bench's r4_temperature_ramp
+       case (r_scale 1.0 -> 1.066, codes follow one LSB at a time, no PRBS error;
+       model).  The transistor run of a code update during PRBS: not built
+       (pending, r4-periodic-zq).
    * - R5
      - A binary delay code changing on the running clock swallows edges
        (7 -> 8 spans up to 8 steps, more than half a period at ss).
      - Blocks training at ss
      - 15-unit thermometer, one load per step, registered in one bank; the RX
        side is held and realigned after each step.
-     - circuits/ckdly.sp is a 15-unit thermometer (benches/ckdly.sp: every
-       code's delay, monotonic, three corners).  The transistor bench stepping
-       the code under a running clock and the cocotb sequence check: not built
-       yet.
+     - The logic: the ``logic`` bench's r5_thermometer case (every thermometer change one
+       unit).  Transistors: the model's clock deck (benches/model/clk.sp, in every
+       ``blocks``, ``lane`` and ``echo`` run) steps the thermometer one unit at a
+       time on the running clock through all 16 codes and counts lost or extra
+       divider edges (blocks.div_edge_errors, 0 at tt, ss and ff).  Run in CI.
    * - R6
      - At ff the 1-UI delay span splits the eye across the sweep's ends; the
        widest-window rule picks a code 0.12..0.15 UI off.
      - Degrades timing margin at ff
      - codes_per_ui and a window joined across 15/0, centred modulo 1 UI.
        S2 below shows codes_per_ui must come from the sweep itself.
-     - Not built yet (the logic; pending).
+     - Superseded by T1/T2: no codes-per-UI figure and no window centring; the margin
+       scan picks the code.  The ``logic`` bench's t1_far_phase case covers sweeps
+       with one and two error regions at each stated model (model).  Codes 15 and 0
+       are not joined (doc/logic.md).
    * - R7
      - Main-vs-replica skew becomes a glitch at the summing node: ~8.6 ps,
        ~25 mV.
      - Breaks echo_residue with the DC residue
      - Matched predriver paths, pad-vs-rep skew at sum <= 2 ps, both edges,
        every corner; a switched-load trim as fallback.
-     - benches/drv_skew.sp, in the ``blocks`` bench (schematic): pad-vs-rep
-       skew at sum 0.3/-1.5 ps (rise/fall) at tt, 13.3/0.9 at ss, -4.2/-5.7 at
-       ff.  Met at tt only; still open at ss and ff (listed).
+     - benches/drv_skew.sp in the ``blocks`` bench at every corner (schematic): pad-vs-rep
+       skew at sum 0.72/1.98 ps (tt), 1.65/0.94 ps (ss), 0.98/-3.03 ps (ff),
+       rise/fall, after the third pass (doc/blocks/driver.md); the ff pad-fall edge
+       is over the 2 ps (listed, r7-skew-corners).  The ``echo`` bench at the model's
+       worst TX phase judges what the skew costs.
    * - R8
      - A slicer's reset kicks sum during a neighbour's aperture by 10..23 mV,
        depending on its last decision.
      - Degrades eye height at ss
      - Cross-coupled neutralising devices in slicer_sa make the kick the same
        for either decision (difference <= 2 mV).
-     - benches/slicer_kick.sp, in the ``blocks`` bench (schematic): the
-       difference of the kick at the neighbour's sampling instant is under
-       0.01 mV at every corner, and at most 1.6 mV from -30 to +100 ps.
+     - benches/slicer_kick.sp in the ``blocks`` bench (schematic): the difference of
+       the kick at the neighbour's sampling instant is under 0.01 mV at every
+       corner.  Run in CI.
    * - R9
      - The CPU tally left out the offset run, fault reruns and unseeded
        searches: CI near 60 min on 8 cores.
      - CI misses its 30-minute aim
      - Seeded searches, offset samples at typical only, faults on short
        benches.
-     - CI wall time on a clean clone, recorded in the README: 12 min 50 s on
-       8 cores for this first lane (no logic, model, offset run or faults
-       yet).
+     - Searches seeded, offset samples at typical only, faults aimed at the
+       ``blocks`` and ``logic`` benches; each bench's CPU seconds and the clean-clone
+       wall time are in the README.  The offset bench's first version cost
+       ~850 CPU s a sample; its second runs the logic's search on each sample's
+       measured decision function (doc/failures.md).
    * - S1
      - PRBS7 can't mark a 16-bit word's start: every rotation of the RX word
        checks clean, so prbs_chk may lock 5 UI off and mission words come out
@@ -109,7 +122,10 @@ fix, and the test or run that covers it, and says which have not run yet.
        all differ; rotation set from it after delay training, held in mission;
        tests with non-PRBS words.  The lane's own checkers compare bit streams
        against the known sent bits, so they are not fooled by this.
-     - Not built yet (the logic; pending).
+     - The logic's word step on the far training word 0x0F35 (16 different
+       rotations): the ``logic`` bench's s1_word_rotation case over all 16 divider
+       start states, then mission words that are not PRBS arrive intact (model).
+       Run in CI.
    * - S2
      - codes_per_ui loaded from the model for a corner the die's user does not
        know: a slow die loaded with typical's 10 centres at the edge of its eye.
@@ -117,7 +133,10 @@ fix, and the test or run that covers it, and says which have not run yet.
      - lane_seq derives codes per UI from the spacing of error regions in its
        own sweep, with a rule for a single region; every corner's model tested
        with the same register defaults.
-     - Not built yet (the logic; pending).
+     - No codes-per-UI figure at all (T1): the ``logic`` bench runs the slow,
+       typical and fast stated models with the same register defaults, and each
+       corner's training (``blocks``) runs the same logic on that corner's model
+       from block runs.  Run in CI.
    * - S3
      - rx_lat4to8 and rx_des both on rising ck300: the latch outputs change
        ~0.15 ns after the edge that reaches the RTL's flops 0.2..0.5 ns later,
@@ -126,6 +145,44 @@ fix, and the test or run that covers it, and says which have not run yet.
      - rx_lat4to8 launches q0..q7 on falling ck300; the RTL captures on
        rising.  The flow's input delays and the 300/150 MHz offset are to be
        taken from block simulations at each corner.
-     - rx_lat4to8 launches on falling ck300 (benches/rx_lat4to8.sp, three
-       corners); the lane's near checker reads q0..q7 at rising rck300.  The
-       flow's input delays: not built yet.
+     - rx_lat4to8 launches on falling ck300 (benches/rx_lat4to8.sp, three corners:
+       setup >= 1.31 ns, hold >= 1.79 ns); rx_des captures on rising ck300, and the
+       logic bench's stand-in launches on falling rx_ck300.  The flow's input delays
+       and the 300/150 MHz offset: not built (the flow; pending).
+   * - T1
+     - Centring the delay window by S2's rule trains to the wrong code: at ff 74%
+       of far-data phases show one error region and centring a clean piece lands
+       0.18 UI off; at tt the noiseless model's region falls between codes in 11%
+       of phases.
+     - Breaks eye_height, prbs_corners
+     - The delay is chosen by a margin scan: the largest smallest vertical margin
+       over the 16 codes.
+     - The ``logic`` bench's t1_far_phase case: the far-data phase stepped over
+       0, 0.25, 0.5 and 0.75 UI at each stated model; worst margin loss 1.07
+       reference counts against the model's optimum (model); and t1_no_error_region.
+       Each corner's training is checked against its model's optimum
+       (train_margin_loss_counts).  Run in CI.
+   * - T2
+     - The window centre is not where the eye is tallest (~0.26 UI off on this
+       channel; 121 mV at ss becomes ~92 mV).
+     - Breaks eye_height at ss
+     - As T1: the margin scan maximises the height.
+     - The trained code against the model's height maximum (train.py's checks, in
+       every corner's ``blocks`` bench); the eye rows at every corner on the
+       transistor lane.  Run in CI.
+   * - T3
+     - The CPU tally assumed 1 CPU s a bit; the lane measures 3.5.
+     - CI misses its 30-minute aim
+     - Per-corner training inside each corner's benches; the logic bench on stated
+       models; echo and offset timed before being sized.
+     - Each bench's CPU seconds and the clean-clone CI wall time in the README.
+       The 30-minute aim is not met (README).
+   * - T4
+     - The lane's "own edges on the sampling instants" is a mild phase; the skew
+       glitch peaks later.
+     - Breaks model_agreement at ss; echo and eye rows judged at a mild phase
+     - The model names the worst TX phase; lane and echo bench run there; the model
+       is evaluated at the lane's exact phase, bits and instants.
+     - LaneModel.worst_tx_phase at each corner (blocks.model_worst_tx_phase_ps);
+       the ``lane`` and ``echo`` benches run at that phase; lane.model_agreement_pct
+       at every corner.  Run in CI.
