@@ -247,42 +247,134 @@ def tx_bench(vdd, t_end, tx_phase, tl):
     return "\n".join(lines), nb, starts
 
 
-def start_state(vdd):
-    """Nodesets: Newton's first guess at t = 0, the same for any seeds.
+T0_LEVEL = re.compile(r"^V\S+\s+(\S+)s\s+0\s+PWL\(\s*0(?:\.0*)?(?:e[-+]?0+)?\s+([-+0-9.eE]+)", re.M)
+
+
+def bench_levels(bench, vdd):
+    """Logic level (0 or 1) at t = 0 of each net a bench source drives through its resistor (node 'Xs' drives 'X')."""
+    return {m.group(1): int(float(m.group(2)) > vdd / 2) for m in T0_LEVEL.finditer(bench)}
+
+
+def start_state(vdd, codes, bench, far_bit):
+    """Nodesets: Newton's first guess at t = 0, every node at the level its codes and inputs at t = 0 set.
 
     The forwarded-clock path has no DC state of its own: ckrx is AC-coupled and
     self-biased, so at DC its stages sit at their trip point, ck and ckb are
     both high and div2q rests at its balanced point until the clock arrives.
-    The guess puts those nodes there, every slicer in reset holding q low,
-    every static latch with x low and y high, every TX flop holding 0.
+    A latch that holds at t = 0 is guessed to hold what its input stage
+    holds, so no latch's guess fights its own input: the slicers in reset
+    hold 0 and the RX chain carries it; each TX flop holds its data input
+    where its master is open, else 0.  The MUX passes the data of the window
+    its phases open, the predrivers gate it by the codes, and the pad, the
+    replica and sum sit at the drivers' and the far source's divider.  The
+    delay line's loads and the reference selectors follow their codes.  The
+    reference ladder's own nodes get none: with KLU a nodeset needs a diagonal
+    element, and a node between two rppd resistors has none.
     """
-    hi, lo, trip, mid = f"{vdd:.4g}", "0", f"{0.51 * vdd:.4g}", f"{0.45 * vdd:.4g}"
+    lv = bench_levels(bench, vdd)
+    missing = [n for n in TX_CLOCKS + TX_DATA if n not in lv]
+    if missing:
+        raise spice.SimError(f"lane: start state: no level at t = 0 for {', '.join(missing)}")
+    v = lambda b: f"{vdd:.4g}" if b else "0"  # noqa: E731
+    trip, mid = f"{0.51 * vdd:.4g}", f"{0.45 * vdd:.4g}"
     ns = {}
+
+    # ---- forwarded clock, delay line, phases (no DC state of their own)
     for n in ("ip", "in", "ap1", "an1", "ap2", "an2"):
         ns[f"xip.xckrx.{n}"] = trip
-    ns.update({"xip.ck": hi, "xip.ckb": hi, "xip.ckd": hi, "xip.ckdb": hi})
+    ns.update({"xip.ck": v(1), "xip.ckb": v(1), "xip.ckd": v(1), "xip.ckdb": v(1)})
+    dly = int(codes["delay"])
     for c in "ab":
-        ns.update({f"xip.xdly.{c}{k}": (hi if k % 2 else lo) for k in range(16)})
-        ns.update({f"xip.xdly.{c}o": lo})
-    ns.update({f"xip.xdly.ac{k}": lo for k in range(15)})
+        ns.update({f"xip.xdly.{c}{k}": v(k % 2) for k in range(16)})
+        ns.update({f"xip.xdly.{c}o": v(0)})
+        # load k hangs on stage k + 1 (high at odd k + 1) through a switch on while k < delay
+        ns.update({f"xip.xdly.{c}c{k}": f"{(0.9 if k < dly else 0.2) * vdd:.4g}" if k % 2 == 0 else v(0)
+                   for k in range(15)})
     ns.update({f"xip.p{p}": mid for p in (0, 90, 180, 270)})
-    for k in range(4):
-        ns.update({f"xip.sck{k}": lo, f"xip.s{k}": lo, f"xip.s{k}b": hi})
-        ns.update({f"xip.xs{k}.{n}": hi for n in ("xp", "xn", "op", "on")})
+
+    # ---- slicers in reset hold 0; the RX chain carries it (latch: x = d, y = not d, z = d)
     rl = "xip.xrl48"
-    lat = [("xs0", f"{rl}.s0n", f"{rl}.s0d")]
-    lat += [(f"xa{k}", f"{rl}.a{k}n", f"{rl}.a{k}") for k in range(4)]
-    lat += [(f"xh{p}{k}", f"{rl}.h{p}{k}", f"{rl}.h{p}{k}z") for p in "ab" for k in range(4)]
-    lat += [(f"xq{k}", f"q{k}", f"{rl}.q{k}z") for k in range(8)]
-    for inst, y, z in lat:
-        ns.update({f"{rl}.{inst}.x": lo, y: hi, z: lo})
+    for k in range(4):
+        ns.update({f"xip.sck{k}": v(0), f"xip.s{k}": v(0), f"xip.s{k}b": v(1)})
+        ns.update({f"xip.xs{k}.{n}": v(1) for n in ("xp", "xn", "op", "on")})
+    lat = [("xs0", f"{rl}.s0n", f"{rl}.s0d", 0)]
+    lat += [(f"xa{k}", f"{rl}.a{k}n", f"{rl}.a{k}", 0) for k in range(4)]
+    lat += [(f"xh{p}{k}", f"{rl}.h{p}{k}", f"{rl}.h{p}{k}z", 0) for p in "ab" for k in range(4)]
+    lat += [(f"xq{k}", f"q{k}", f"{rl}.q{k}z", 1) for k in range(8)]
+    for inst, y, z, d in lat:
+        ns.update({f"{rl}.{inst}.x": v(d), y: v(1 - d), z: v(d)})
+
+    # ---- TX flops (master open while ck is low) and 2:1 muxes
     tx = "xip.xlat"
-    dff = [(f"xh{k}", f"{tx}.h{k}", f"{tx}.h{k}b") for k in range(4)] + [("xsd", f"{tx}.sel2", f"{tx}.sel2b")]
-    dff += [(f"xr{k}", f"xip.m{k}", f"{tx}.r{k}b") for k in range(4)]
-    for inst, q, qb in dff:
-        b = f"{tx}.{inst}"
-        ns.update({f"{b}.m": lo, f"{b}.mb": hi, f"{b}.mf": lo, f"{b}.s": hi, q: lo, qb: hi})
-    return wrap(".nodeset " + " ".join(f"v({n})={v}" for n, v in ns.items()))
+
+    def flop(inst, q, qb, d, ck):
+        m = d if not ck else 0
+        ns.update({f"{tx}.{inst}.m": v(m), f"{tx}.{inst}.mb": v(1 - m), f"{tx}.{inst}.mf": v(m),
+                   f"{tx}.{inst}.s": v(1 - m), q: v(m), qb: v(1 - m)})
+        return m
+
+    h = [flop(f"xh{k}", f"{tx}.h{k}", f"{tx}.h{k}b", lv[f"d{4 + k}"], lv["ck300b"]) for k in range(4)]
+    sel2 = flop("xsd", f"{tx}.sel2", f"{tx}.sel2b", lv["ck300"], lv["ck180"])
+    sel = [lv["ck300"], lv["ck300"], sel2, sel2]
+    mx = [lv[f"d{k}"] if sel[k] else h[k] for k in range(4)]
+    ns.update({f"{tx}.m{k}": v(mx[k]) for k in range(4)})
+    rck = ("ck180", "ck270", "ck0", "ck90")
+    m = [flop(f"xr{k}", f"xip.m{k}", f"{tx}.r{k}b", mx[k], lv[rck[k]]) for k in range(4)]
+
+    # ---- 4:1 MUX: window k open while ck_k and ck_k-90 are high and the other two low
+    ck = [lv[c] for c in TX_CLOCKS[:4]]
+    wn = [int(not (ck[(k + 1) % 4] or ck[(k + 2) % 4])) for k in range(4)]
+    wp = [int(not (ck[k] and ck[(k + 3) % 4])) for k in range(4)]
+    open_ = [k for k in range(4) if wn[k] and not wp[k]]
+    mo = m[open_[0]] if open_ else 0
+    mux = "xip.xmux"
+    ns.update({f"{mux}.wn{k}": v(wn[k]) for k in range(4)})
+    ns.update({f"{mux}.wp{k}": v(wp[k]) for k in range(4)})
+    ns.update({f"{mux}.x": v(1 - mo), f"{mux}.z": v(mo), f"{mux}.a": v(1 - mo), f"{mux}.b": v(mo),
+               "xip.mo": v(mo), "xip.mob": v(1 - mo)})
+
+    # ---- predrivers: leg i pulls up while in and pu_i, down while not in and pd_i (base leg: always)
+    pu = bits_of(codes["pu"], 6) + [1]
+    pd = bits_of(codes["pd"], 6) + [1]
+    for blk, gp, gn, b in (("xpd", "gp", "gn", mo), ("xpdr", "rgp", "rgn", 1 - mo)):
+        p = f"xip.{blk}"
+        ns.update({f"{p}.in0b": v(1 - b), f"{p}.b": v(b)})
+        ns.update({f"{p}.pdb{i}": v(1 - pd[i]) for i in range(6)})
+        for i in range(7):
+            x, y = 1 - (b and pu[i]), int(not b and pd[i])
+            ns.update({f"{p}.x{i}": v(x), f"{p}.z{i}": v(1 - x), f"xip.{gp}{i}": v(x),
+                       f"{p}.y{i}": v(y), f"{p}.w{i}": v(1 - y), f"xip.{gn}{i}": v(y)})
+
+    # ---- pad, replica and sum: the drivers' divider (tt leg conductances, far end 50 ohm and the channel)
+    g_code = lambda c: 10e-3 + 0.45e-3 * c  # noqa: E731
+    g_far, g_drv = 1 / 70.0, g_code(codes["pu"] if mo else codes["pd"])
+    pad = vdd * (far_bit * g_far + mo * g_drv) / (g_far + g_drv)
+    g_line, g_rep = g_far / 4, g_code(codes["pu"] if not mo else codes["pd"]) / 4
+    rep = vdd * (g_line + (1 - mo) * g_rep) / (g_line + g_rep)
+    ns.update({"pad": f"{pad:.4g}", "xip.padc": f"{pad:.4g}", "xip.rep": f"{rep:.4g}",
+               "xip.sum": f"{(pad + rep) / 2:.4g}"})
+    for drv, out, gp, gn in (("xdrv", pad, "gp", "gn"), ("xdrr", rep, "rgp", "rgn")):
+        for i in range(7):
+            on_up, on_dn = ns[f"xip.{gp}{i}"] == "0", ns[f"xip.{gn}{i}"] != "0"
+            ns[f"xip.{drv}.up{i}"] = f"{(vdd - 0.2 * (vdd - out)) if on_up else out:.4g}"
+            ns[f"xip.{drv}.dn{i}"] = f"{0.2 * out if on_dn else out:.4g}"
+    ns.update({f"xip.xrl.pub{i}": v(1 - pu[i]) for i in range(6)})
+
+    # ---- reference selectors: a tree of switches on the taps, bit 3 first; bits 0..2 step between its two ends
+    tap = lambda j: vdd * (0.45 + 0.0444 * j)  # noqa: E731
+    for k, c in enumerate(codes["ref"]):
+        p, b = f"xip.xref.xs{k}", bits_of(c, 6)
+        lo_ = [tap(j + b[3]) for j in range(0, 8, 2)]                   # n01 n23 n45 n67
+        hi_ = [tap(j + b[3]) for j in range(1, 9, 2)]                   # k12 k34 k56 k78
+        m_lo, m_hi = [lo_[j + b[4]] for j in (0, 2)], [hi_[j + b[4]] for j in (0, 2)]
+        bb, tb, ref = m_lo[b[5]], m_hi[b[5]], tap(c / 8)
+        ns.update({f"{p}.{n}": v(1 - b[i]) for i, n in enumerate(("f0b", "f1b", "f2b", "c0b", "c1b", "c2b"))})
+        lv_ = dict(zip(("n01", "n23", "n45", "n67", "k12", "k34", "k56", "k78"), lo_ + hi_))
+        lv_.update(m03=m_lo[0], m47=m_lo[1], j14=m_hi[0], j58=m_hi[1], bb=bb, tb=tb, x1=bb, x2=ref,
+                   y2=(ref + tb) / 2, y1=(ref + tb) / 2, y0=(ref + tb) / 2)
+        ns.update({f"{p}.{n}": f"{x:.4g}" for n, x in lv_.items()})
+        ns[f"xip.ref{k}"] = f"{ref:.4g}"
+    return wrap(".nodeset " + " ".join(f"v({n})={x}" for n, x in ns.items()))
 
 
 def run_and_write(tstep, t_end, probes, data):
@@ -321,9 +413,10 @@ def transistor_deck(codes, tx_phase, vdd, tl, tstep):
         "*------------------------------------------------------------------------------",
         wrap(ip),
         *[f"Cq{k}    q{k}  0  5f   $ RTL flop input and wire" for k in range(8)],
-        start_state(vdd),
+        start_state(vdd, codes, tx, tl.far_bits()[0]),
         ".option klu   $ sparse solver: about 1.6x faster on the whole lane (no .noise, no HBT here)",
         ".option gminfactor=3   $ gentler dynamic gmin steps: with KLU the default factor 10 failed at ss",
+        ".option itl1=400   $ DC Newton iterations before gmin stepping (100): a lane from a good guess needed more",
         run_and_write(tstep, t_end, probes, "lane.dat"),
     ])
     return deck, nb, probes
@@ -405,7 +498,7 @@ def check_nodesets(deck, log):
     """Every node a .nodeset names must be in the run's operating point table (a misspelt one does nothing)."""
     names = {n.lower() for line in deck.splitlines() if line.lstrip("+ ").startswith((".nodeset", "v("))
              for n in re.findall(r"v\(([^)]+)\)=", line)}
-    table = {m.group(1).lower() for m in re.finditer(r"^(\S+)\s+[-+0-9.eE]+\s*$", log, re.M)}
+    table = {m.group(1).lower() for m in re.finditer(r"^\s*(\S+)\s+[-+0-9.eE]+\s*$", log, re.M)}
     missing = sorted(names - table)
     if not names or missing:
         raise spice.SimError(f"lane: nodeset nodes not in the circuit: {', '.join(missing[:5]) or 'none set'}")

@@ -129,7 +129,7 @@ def test_seeds_change_the_bits_and_the_deck():
     da = lane.transistor_deck(CODES, 0.0, 1.2, lane.Timeline(n_prbs=30), 20e-12)[0]
     db = lane.transistor_deck(CODES, 0.0, 1.2, lane.Timeline(n_prbs=30, far_seed=0x11, near_seed=0x5A), 20e-12)[0]
     assert deck_pwls(da)["Vfar"] != deck_pwls(db)["Vfar"] and deck_pwls(da)["Vd0"] != deck_pwls(db)["Vd0"]
-    assert lane.start_state(1.2) in da and lane.start_state(1.2) in db
+    assert '.nodeset' in da and '.nodeset' in db
 
 
 def test_seed_reads_hex_and_decimal_and_refuses_zero():
@@ -201,6 +201,70 @@ def test_start_fails_on_a_fall_back_and_names_dynamic_gmin():
                  "Note: Starting source stepping\nNote: Source stepping completed\n"):
         with pytest.raises(spice.SimError):
             lane.check_start(text)
+
+
+def bench_at_t0(levels, vdd=1.2):
+    """Bench source lines holding each named net at its level (0 or 1) from t = 0."""
+    return "\n".join(f"V{n} {n}s 0 PWL(0.00000e+00 {b * vdd:.4g} 1.00000e-09 {b * vdd:.4g})" for n, b in levels.items())
+
+
+QUIET = {**{c: 0 for c in lane.TX_CLOCKS}, **{d: 0 for d in lane.TX_DATA}, "ck0": 1, "ck270": 1}
+
+
+def nodesets(text):
+    return dict(re.findall(r"v\(([^)]+)\)=([-0-9.eE]+)", text))
+
+
+def test_bench_levels_reads_the_level_at_t0():
+    lv = lane.bench_levels(bench_at_t0({"ck0": 1, "d3": 0}) + "\nVck90 ck90s 0 PWL(0 1.2 1e-9 0)", 1.2)
+    assert lv == {"ck0": 1, "d3": 0, "ck90": 1}
+
+
+def test_start_state_needs_every_tx_input_level():
+    with pytest.raises(spice.SimError, match="ck300"):
+        lane.start_state(1.2, CODES, bench_at_t0({k: v for k, v in QUIET.items() if k != "ck300"}), 1)
+
+
+def test_start_state_gates_the_legs_by_the_codes():
+    codes = dict(CODES, pu=0b101011, pd=0b101101)
+    ns = nodesets(lane.start_state(1.2, codes, bench_at_t0(QUIET), 1))
+    assert ns["xip.mo"] == "0" and ns["xip.mob"] == "1.2"
+    assert [ns[f"xip.gn{i}"] for i in range(7)] == ["1.2", "0", "1.2", "1.2", "0", "1.2", "1.2"]
+    assert all(ns[f"xip.gp{i}"] == "1.2" for i in range(7))
+    assert [ns[f"xip.rgp{i}"] for i in range(7)] == ["0", "0", "1.2", "0", "1.2", "0", "0"]
+    assert all(ns[f"xip.rgn{i}"] == "0" for i in range(7))
+    assert 0 < float(ns["pad"]) < 0.6 and float(ns["xip.rep"]) > 1.1
+
+
+def test_start_state_passes_the_open_window_and_flop():
+    # ck0 and ck270 high open window 0; ck300 high passes d0 to m0; ck180 low opens xr0's master
+    lv = dict(QUIET, ck300=1, d0=1, d6=1)
+    ns = nodesets(lane.start_state(1.2, CODES, bench_at_t0(lv), 0))
+    assert ns["xip.xlat.m0"] == "1.2" and ns["xip.m0"] == "1.2" and ns["xip.mo"] == "1.2"
+    assert ns["xip.xlat.h2"] == "1.2" and ns["xip.xlat.h2b"] == "0"
+    assert ns["xip.xlat.h0"] == "0"
+    assert ns["xip.xmux.wn0"] == "1.2" and ns["xip.xmux.wp0"] == "0" and ns["xip.xmux.wn1"] == "0"
+    assert float(ns["pad"]) > 0.6
+
+
+def test_start_state_rx_chain_follows_its_latches():
+    ns = nodesets(lane.start_state(1.2, CODES, bench_at_t0(QUIET), 1))
+    assert ns["xip.s0"] == "0" and ns["xip.xrl48.a0"] == "0" and ns["xip.xrl48.ha0"] == "1.2"
+    assert ns["q0"] == "0" and ns["xip.xrl48.q0z"] == "1.2" and ns["xip.xrl48.xq0.x"] == "1.2"
+
+
+def test_start_state_follows_the_reference_and_delay_codes():
+    tap = lambda j: 1.2 * (0.45 + 0.0444 * j)  # noqa: E731
+    codes = dict(CODES, ref=[50, 10, 0, 63], delay=7)
+    ns = {k: float(x) for k, x in nodesets(lane.start_state(1.2, codes, bench_at_t0(QUIET), 1)).items()}
+    assert ns["xip.xref.xs0.bb"] == pytest.approx(tap(6), abs=1e-3)
+    assert ns["xip.xref.xs0.tb"] == pytest.approx(tap(7), abs=1e-3)
+    assert ns["xip.xref.xs1.bb"] == pytest.approx(tap(1), abs=1e-3)
+    assert ns["xip.xref.xs1.n45"] == pytest.approx(tap(5), abs=1e-3)
+    assert ns["xip.ref0"] > ns["xip.ref1"] > ns["xip.ref2"] and ns["xip.ref3"] > ns["xip.ref0"]
+    assert ns["xip.xref.xs0.c0b"] == 1.2 and ns["xip.xref.xs0.c1b"] == 0
+    assert ns["xip.xdly.ac6"] == pytest.approx(1.08) and ns["xip.xdly.ac8"] == pytest.approx(0.24)
+    assert ns["xip.xdly.bc6"] == pytest.approx(1.08) and ns["xip.xdly.ac7"] == 0
 
 
 def test_nodesets_must_name_nodes_of_the_circuit():
