@@ -627,3 +627,20 @@ Schematic runs of the lane (benches/lane.py).
   for those bits.  Fix: pad edges measured over both parked windows.
 - **Clock-to-pad read as 74 ps at tt instead of 491 ps.**  Cause: taken
   within one UI.  Fix: each bit tied to its MUX branch's own phase clock.
+
+- The lane at ss_1v14_125c on trained codes (pu 43, pd 45, delay 2) fell back to true gmin,
+  then source stepping (benches/lane.py, schematic). Cause: the start guess was fixed for
+  all codes and inputs; it set latches against their own inputs, TX flops against their
+  data, and gave no guess for the predrivers and drivers, whose levels the pu/pd codes
+  set. Fix: `start_state` derives every guess from the codes and the bench's levels at
+  t = 0 (latch chains consistent, flops from their open masters, predriver and leg nodes
+  from pu/pd, delay loads from the delay code, reference selector trees tap by tap), plus
+  `.option itl1=400`; the operating point converges directly (plain Newton) at tt, ss and
+  ff for 19 code, phase and seed sets (`op` runs), and the whole ss lane ran so.
+- ngspice "doAnalyses: out of memory" after "needed element doesn't exist ... KLU mode
+  cannot create a new element". Cause: a `.nodeset` on a node between two rppd
+  resistors, which has no diagonal matrix element under KLU. Fix: no nodesets on the
+  reference ladder, hybrid or rep_line fit nodes.
+- With references at code 50 the lane fell through dynamic gmin to true gmin. Cause: the
+  reference selector's unselected branches were guessed at the selected tap, though their
+  first switch ties them to their own tap. Fix: the switch tree evaluated tap by tap.
