@@ -447,8 +447,11 @@ assumed rather than simulated. Its limits, stated plainly:
 The per-corner figures (extracted parameters, the logic's codes on each corner's
 model, and the model's eye width and height at 1e-12) are filled from the blocks
 bench's runs (`signoff sim signoff/lane.toml blocks --corner NAME`, which runs
-benches/blocks.py: extraction, training in Icarus, model eye). They are not written
-here yet. The two runs below are at tt only.
+benches/blocks.py: extraction, training in Icarus, model eye). The runs of
+2026-12-20 05:00 UTC at all three corners are in the datasheet, section 2, and the
+README's Results (codes, eye width and height at 1e-12, margins, model against the
+lane). The two runs below are earlier ones at tt (before the step responses took
+each corner's own codes).
 
 ### 6.1 Extraction at tt (schematic block runs)
 
