@@ -525,6 +525,44 @@ Schematic runs of the offset bench's first version.
 - **The first search took the 6th reversal's move; lane_seq stops before it.** Fix: the
   bench stops as lane_seq does.
 
+## Offset bench (benches/offset.py), second version: failures met
+
+Runs: `signoff sim signoff/lane.toml offset --corner tt_1v20_25c --samples 3`, schematic
+with the kit's mismatch models.
+
+- One sample cost 790..920 CPU s (about 16,000 s for the 20 samples CI runs). Cause:
+  about 70 transistor runs, each with its own operating point and one decision read,
+  and the channel's transmission lines in every run. Fix: a Thevenin pad arm (the pad
+  network solved at DC alone), decisions with a sum level per decision for all four
+  slicers at once, trip codes from operating points, and the sign-sign search in
+  Python on the measured decisions, as lane_seq does it; 284..385 CPU s a sample.
+  Still over the ~150 s aimed at (about 2.2 CPU s per simulated ns, refgen's 285
+  devices most of the matrix).
+- An operating point took about 10 s with the channel in the circuit against 2.5 s
+  with its DC resistance. Cause: the channel's T-line elements slow the DC solution
+  (gmin stepping). Fix: the pad network is solved alone in its own session.
+- A DC sweep of refgen codes on the whole bench took over 2 minutes for 253 points,
+  with singular-matrix warnings. Fix: operating points at the few codes the search
+  needs, stepping towards the trip and then bisecting.
+- Decision levels sat 107 ps off the slicer clock and the run failed its clock check.
+  Cause: the 1 kohm source plus ckbuf is about 165 ps at tt, not the 60 ps assumed.
+  Fix: T_BUF = 165 ps, and a run fails if a clock is more than UI/4 from its level's
+  centre (an ss delay above about 270 ps would fail rather than mis-read; the bench
+  runs at tt only).
+- With one decision per level, decisions alternated 0101 over a band of about 1..4.5 mV
+  at sum. Cause: a slicer's threshold depends on its last decision (the kick left on
+  its reference, up to +2.6 mV after a 1). Fix: decisions are filed by the one before,
+  the threshold is the mean of the two edges, the memory is printed, and a contrary
+  decision may lie up to 4 mV from an edge.
+- Each slicer's offset differs by 20..35 mV between the parked high (~845 mV) and low
+  (~595 mV) sum levels, so a midpoint prediction from their mean is good only to about
+  +-5 mV. Fix: none needed; the residual is measured on transistors at the centre codes
+  (the predicted figure is printed beside it).
+- A finding for the logic, not tested there: with a still, noise-free input, a code
+  inside the alternation band gives 4 ones of 8, a hold, which never counts a
+  reversal, so the search would end in its time-out (a defined state). Listed
+  (signoff/pending, ref-search-hold).
+
 ## Crossed corners: failures met
 
 Schematic runs of the block benches at the crossed corners (document "Crossed
