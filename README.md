@@ -99,10 +99,12 @@ at each corner (the same hour; schematic unless marked model):
 
 The statistical eye assumes 4 ps rms random jitter and 3 mV rms noise and treats
 the bits as random; a rate from the model is an estimate.  Offset with mismatch
-(bench `offset`, tt, the logic's reference search run on each sample): 3 samples
-of `signoff sim signoff/lane.toml offset --samples 3` gave a worst residual of
-4.79, 6.01 and 3.93 mV (schematic; row offset_residual, <= 15 mV over its 20
-samples, which `signoff run` runs: OFFSET20).  The logic bench (`python3
+(bench `offset`, tt, the logic's reference search run on each sample; the
+clean-clone CI run of 2026-12-20, schematic): 14 of the 20 samples were measured,
+worst residual 9.95 mV (sample 5; the others 1.6..7.2 mV) against the row's
+15 mV; 6 samples give no value, 5 of them through a bug in the bench's threshold
+scan and one through slicer memory beyond the bench's 4 mV, so the row
+offset_residual stands open (signoff/pending).  The logic bench (`python3
 benches/logic.py`, model, no circuit): 0 failures in 15 cases, 3 out-of-range
 cases reported, 0 unknown outputs after reset (doc/logic.md).
 
@@ -144,7 +146,12 @@ are checked):
     make test      # the project's tests, then signoff run on each configuration
 
 `make test` runs pytest, then `signoff run` on each configuration in
-`signoff/`; CI (`.ci/run`) calls it and prints `signoff/pending`.  CI_WALL_TIME
+`signoff/`; CI (`.ci/run`) calls it and prints `signoff/pending`.  In the
+clean-clone CI run of 2026-12-20 on this machine's 8 cores (empty HOME), signoff's
+spec check alone took 1847 s (31 min), over the specification's 30-minute aim,
+before the two faults' reruns (the logic bench and the blocks bench at three
+corners); the offset bench's 20 samples (~300 CPU s each) and each corner's
+model block runs in three benches are most of it (listed: ci-30-minutes).
 Other targets: `make blocks`, `make echo`, `make logic`, `make train`,
 `make lane-seeds`, `make crossed`, `make channel`, `make lane-behavioural`,
 `make lane-corners`, and one per block bench, `make bench-NAME CORNER=ss_1v14_125c`.

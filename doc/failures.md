@@ -563,6 +563,15 @@ with the kit's mismatch models.
   reversal, so the search would end in its time-out (a defined state). Listed
   (signoff/pending, ref-search-hold).
 
+- In the clean-clone CI run of 2026-12-20, 6 of the 20 samples gave no value. Samples 9,
+  13, 14, 17 and 18: "threshold: the levels do not cross the threshold". Cause: the
+  scan's bracket rule (split()) clamps a best split that falls at the end of the scanned
+  levels to the nearest interior one, so the scan counts the slicer as bracketed, while
+  the final threshold() rejects a split at the end. Fix: not made (the bracket should
+  stay open on that side so the scan moves on); the row stands open. Sample 19: "a
+  decision 4.10 mV from the threshold disagrees with it", slicer memory beyond the
+  bench's 4 mV allowance; not mended.
+
 ## Crossed corners: failures met
 
 Schematic runs of the block benches at the crossed corners (document "Crossed
