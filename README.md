@@ -147,10 +147,11 @@ are checked):
 
 `make test` runs pytest, then `signoff run` on each configuration in
 `signoff/`; CI (`.ci/run`) calls it and prints `signoff/pending`.  In the
-clean-clone CI run of 2026-12-20 on this machine's 8 cores (empty HOME), signoff's
-spec check alone took 1847 s (31 min), over the specification's 30-minute aim,
-before the two faults' reruns (the logic bench and the blocks bench at three
-corners); the offset bench's 20 samples (~300 CPU s each) and each corner's
+clean-clone CI runs of 2026-12-20 on this machine's 8 cores (empty HOME) the whole
+run took 51 min 21 s and 51 min 52 s (signoff's spec check 1847 s and 2178 s, the
+two faults' reruns 1202 s and 892 s; the second run shared the machine with the
+first's faults for its first quarter hour), over the specification's 30-minute
+aim; the offset bench's 20 samples (~300 CPU s each) and each corner's
 model block runs in three benches are most of it (listed: ci-30-minutes).
 Other targets: `make blocks`, `make echo`, `make logic`, `make train`,
 `make lane-seeds`, `make crossed`, `make channel`, `make lane-behavioural`,
