@@ -6,7 +6,7 @@ CORNER  ?= tt_1v20_25c
 STAMP   := build/.setup
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 
-.PHONY: all setup channel lane lane-behavioural lane-corners lane-seeds logic train blocks echo crossed test pytest signoff $(addprefix bench-,$(BLOCK_BENCHES)) clean
+.PHONY: all setup layout layout-plots channel lane lane-behavioural lane-corners lane-seeds logic train blocks echo crossed test pytest signoff $(addprefix bench-,$(BLOCK_BENCHES)) clean
 
 all: lane
 
@@ -22,6 +22,14 @@ $(STAMP): requirements.txt
 
 setup: $(STAMP)
 
+# The drawn cells: mux4_ea and predrv, GDS in build/gds (never committed), and their plots.
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+layout: $(STAMP)
+	$(KLAYOUT_PY) layout/mux4_predrv.py build/gds
+
+layout-plots: layout
+	for c in mux4_ea predrv; do $(KLAYOUT_PY) layout/plot.py build/gds/$$c.gds doc/plots/layout_$$c.png || exit 1; done
+
 # The channel model writes circuits/channel.sp and circuits/rep_line_fit.sp
 # (generated, committed with their generator) and the channel plots.
 channel: $(STAMP)
@@ -29,7 +37,7 @@ channel: $(STAMP)
 	$(PY) model/channel.py --check
 
 # The whole lane at one corner on transistors (default typical).
-lane: $(STAMP)
+lane: $(STAMP) layout
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
 # The lane with the behavioural near end (benches, checkers and measurements).
@@ -37,7 +45,7 @@ lane-behavioural: $(STAMP)
 	$(PY) benches/lane.py --behavioural
 
 # The lane at the slow and fast corners (printed, pending until the logic finds their codes).
-lane-corners: $(STAMP)
+lane-corners: $(STAMP) layout
 	signoff sim signoff/lane.toml lane --corner ss_1v14_125c
 	signoff sim signoff/lane.toml lane --corner ff_1v26_m40c
 
@@ -47,11 +55,11 @@ lane-seeds: $(STAMP)
 	$(PY) benches/lane.py --corner tt_1v20_25c --seeds 0x63 0x2B --workdir build/lane/seeds_632b
 
 # The own-echo bench at one corner.
-echo: $(STAMP)
+echo: $(STAMP) layout
 	signoff sim signoff/lane.toml echo --corner $(CORNER)
 
 # The blocks, the model and the logic's training at one corner.
-blocks: $(STAMP)
+blocks: $(STAMP) layout
 	signoff sim signoff/lane.toml blocks --corner $(CORNER)
 
 # The logic's self-checking bench around the model, and the reset test (Icarus).
@@ -75,7 +83,7 @@ pytest: $(STAMP)
 	$(PY) -m pytest -q tests
 
 # The README's test command: the project's tests, then signoff on each configuration.
-signoff: $(STAMP)
+signoff: $(STAMP) layout
 	@for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 test: pytest signoff

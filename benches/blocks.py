@@ -110,7 +110,7 @@ def main():
             from model import plots
             training.train.plot(t["training"], base / f"training_trace_{a.corner}.png")
             plots.bathtub(e, base / f"bathtub_{a.corner}.png",
-                          f"{a.corner}, benches/blocks.py, model from schematic block runs")
+                          f"{a.corner}, benches/blocks.py, model from block runs ({spice.netlist_kind(netlist)})")
     if failed:
         print(f"blocks: failed: {', '.join(failed)}", file=sys.stderr)
         sys.exit(1)

@@ -850,11 +850,11 @@ def plot_eye(aux, path, title):
 # ------------------------------------------------------------------------------
 # main
 # ------------------------------------------------------------------------------
-def write_model_inputs(path, model, corner, source):
+def write_model_inputs(path, model, corner, source, kind="schematic"):
     """What the model needs to be evaluated at this run's TX phase, bits and instants, as JSON."""
     import json
     out = {k: (v.tolist() if isinstance(v, np.ndarray) else v) for k, v in model.items()}
-    out.update(corner=corner, run=f"benches/lane.py, transistors (schematic), codes from {source}")
+    out.update(corner=corner, run=f"benches/lane.py, transistors ({kind}), codes from {source}")
     Path(path).write_text(json.dumps(out, indent=1) + "\n")
 
 
@@ -928,7 +928,8 @@ def main():
         print(f"lane: {type(err).__name__}: {err}", file=sys.stderr)
         sys.exit(1)
     figs["op_dynamic_gmin"] = int(op == "dynamic gmin")
-    kind = "behavioural" if a.behavioural else "transistors (schematic)"
+    circuit = spice.netlist_kind(netlist)
+    kind = "behavioural" if a.behavioural else f"transistors ({circuit})"
     print(f"* lane{' echo' if a.echo else ''} at {a.corner}, {kind}, codes and TX phase from {source}, "
           f"PRBS7 seeds far 0x{far_seed:02X} near 0x{near_seed:02X}")
     for k, v in figs.items():
@@ -937,10 +938,10 @@ def main():
     print(f"tx_phase_ps = {tx_phase_ps:.6g}")
     if not a.echo:
         for path in filter(None, [work / "eye_sum.png", a.plot]):
-            plot_eye(aux, path, f"lane eye at sum, {'behavioural' if a.behavioural else 'schematic'}, {a.corner}, "
+            plot_eye(aux, path, f"lane eye at sum, {'behavioural' if a.behavioural else circuit}, {a.corner}, "
                      f"benches/lane.py, {figs['bits']:.0f} bits")
     if "model" in aux:
-        write_model_inputs(work / "lane_model_inputs.json", aux["model"], a.corner, source)
+        write_model_inputs(work / "lane_model_inputs.json", aux["model"], a.corner, source, circuit)
     sim_bits = (tl.t_end() - T0) / UI
     print(f"simulated_bits = {sim_bits:.0f}")
     print(f"cpu_s = {c2 - c1:.4g}")

@@ -51,6 +51,8 @@ XD3   sd3 d3  vb  bench_inv  wp=2u wn=1u cw=8f
 * device under test and its next stages, every leg enabled
 *------------------------------------------------------------------------------
 Xm   d0 d1 d2 d3 c0 c1 c2 c3 om obm vm 0 mux4_ea
+Cw_om  om   0  5f                                 $ estimated wire MUX to predrv, as in the lane
+Cw_obm obm  0  5f                                 $ estimated wire MUX to predrv_rep, equal
 XPm  om  vb vb vb vb vb vb vb vb vb vb vb vb
 +    pm_gp0 pm_gp1 pm_gp2 pm_gp3 pm_gp4 pm_gp5 pm_gp6 pm_gn0 pm_gn1 pm_gn2 pm_gn3 pm_gn4 pm_gn5 pm_gn6
 +    vb 0 predrv

@@ -64,6 +64,13 @@ def cells_netlist(folder=ROOT / "circuits"):
     return "".join(f"* from {f.name}\n{f.read_text()}\n" for f in files)
 
 
+def netlist_kind(netlist_text):
+    """'schematic', or 'schematic, CELL and CELL extracted' for the cells that signoff
+    gives as extracted netlists (their subcircuit opens with Magic's comment)."""
+    cells = re.findall(r"^\*\s*(\S+), extracted by Magic", netlist_text, re.M)
+    return "schematic, " + " and ".join(cells) + " extracted" if cells else "schematic"
+
+
 def spiceinit():
     return "\n".join([
         "set num_threads=1",

@@ -69,6 +69,8 @@ Xdut d0 d1 d2 d3 d4 d5 d6 d7 ck300 ck300b ck0 ck90 ck180 ck270 q0 q1 q2 q3 vdd 0
 * its out/outb drive predriver input-stage stand-ins (inverters n 2u / p 4u)
 Vddm vddm 0 {vdd}
 Xmux q0 q1 q2 q3 ck0 ck90 ck180 ck270 mout moutb vddm 0 mux4_ea
+Cw_mout mout 0 5f     $ estimated wire MUX to predriver, as in the lane
+Cw_moutb moutb 0 5f   $ the same to the replica predriver
 Xlo mout nlo vddb 0 bench_inv wn=2u wp=4u
 Xlob moutb nlob vddb 0 bench_inv wn=2u wp=4u
 

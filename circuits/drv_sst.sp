@@ -51,4 +51,20 @@ XMP5 up5 gp5 vdd vdd sg13_lv_pmos w=164.72u l=0.13u ng=44 ad=31.2968p as=31.2968
 XRP5 up5 pad vss rsil w=5.76u l=44.51u b=0   $ pull-up rsil 56 ohm, 5.76 um wide
 XMN5 dn5 gn5 vss vss sg13_lv_nmos w=49.44u l=0.13u ng=16 ad=9.3936p as=9.3936p pd=55.520u ps=55.520u   $ pull-down switch: ~14 ohm
 XRN5 dn5 pad vss rsil w=5.76u l=44.51u b=0   $ pull-down rsil, same as the pull-up's
+* wire from the predriver's final stage to each leg's switch gates (estimated; predrv is drawn
+* and extracted up to its output ports, this is the route from its edge to the switches)
+Cw_gp6   gp6  vss   3.29f
+Cw_gn6   gn6  vss   1.69f
+Cw_gp0   gp0  vss   1.10f
+Cw_gn0   gn0  vss   1.03f
+Cw_gp1   gp1  vss   1.21f
+Cw_gn1   gn1  vss   1.06f
+Cw_gp2   gp2  vss   1.41f
+Cw_gn2   gn2  vss   1.12f
+Cw_gp3   gp3  vss   1.82f
+Cw_gn3   gn3  vss   1.25f
+Cw_gp4   gp4  vss   2.65f
+Cw_gn4   gn4  vss   1.49f
+Cw_gp5   gp5  vss   4.29f
+Cw_gn5   gn5  vss   1.99f
 .ends drv_sst

@@ -48,7 +48,7 @@
 .subckt mux4_ea d0 d1 d2 d3 ck0 ck90 ck180 ck270 out outb vdd vss
 * --- window pulses. NOR2 wn_k: series PMOS (ck_(k+1) at the rail, low 1 UI before; ck_(k+2), the
 * opening edge, next to the output). NAND2 wp_k: series NMOS (ck_(k+3) at the rail, ck_k next to the output).
-* Loads: wn_k ~4 fF (2u window NMOS + wire), wp_k ~6 fF (3u window PMOS + wire); edges ~25 ps at tt.
+* Loads: wn_k ~4 fF of window NMOS, wp_k ~6 fF of window PMOS, and ~21 fF of drawn wire each (extracted).
 XWN0a mn0 ck90 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1    $ wn0 = NOR(ck90, ck180); series pair 3u: rise ~ fall into ~4 fF
 XWN0b wn0 ck180 mn0 vdd sg13_lv_pmos w=3u l=0.13u ng=1   $ opening edge (ck180 falls)
 XWN0c wn0 ck90 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1  $ closing edge (ck90 rises), fast
@@ -81,15 +81,7 @@ XWP3a mp3 ck180 vss vss sg13_lv_nmos w=2u l=0.13u ng=1   $ wp3 = NAND(ck270, ck1
 XWP3b wp3 ck270 mp3 vss sg13_lv_nmos w=2u l=0.13u ng=1   $ as window 0
 XWP3c wp3 ck180 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ as window 0
 XWP3d wp3 ck270 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ as window 0
-Cw_wn0 wn0 vss 1f   $ estimated wire, window pulse to its branch (~10 um of M1)
-Cw_wn1 wn1 vss 1f   $ estimated wire
-Cw_wn2 wn2 vss 1f   $ estimated wire
-Cw_wn3 wn3 vss 1f   $ estimated wire
-Cw_wp0 wp0 vss 1f   $ estimated wire
-Cw_wp1 wp1 vss 1f   $ estimated wire
-Cw_wp2 wp2 vss 1f   $ estimated wire
-Cw_wp3 wp3 vss 1f   $ estimated wire
-* --- data branches, two high. x carries ~25 fF (eight window-device drains, the buffer's gate, wire).
+* --- data branches, two high. x carries ~25 fF of devices and ~27 fF of drawn wire (extracted).
 XN0a x wn0 n0 vss sg13_lv_nmos w=2u l=0.13u ng=1     $ window device; 2u: x falls in ~40 ps at tt
 XN0b n0 d0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1    $ data
 XP0a x wp0 p0 vdd sg13_lv_pmos w=4.5u l=0.13u ng=1   $ window device; 4.5u by a sweep (3u..5u): x rise ~ fall at ss (PMOS weakest there)
@@ -114,7 +106,6 @@ XP3a x wp3 p3 vdd sg13_lv_pmos w=4.5u l=0.13u ng=1     $ as branch 0
 XP3b p3 d3 vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1    $ as branch 0
 XA3 n3 d3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ as branch 0
 XB3 p3 d3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1   $ as branch 0
-Cw_x x vss 2f                                        $ estimated wire, the shared node across eight branches (~20 um of M1/M2)
 * --- buffer z = NOT x (= bit): x carries one small gate instead of the splitter, and the splitter sees a
 * sharp edge whatever x's slew (the splitter's two paths differ in how they follow a slow edge)
 XZp z x vdd vdd sg13_lv_pmos w=3.45u l=0.13u ng=1    $ buffer x -> z; P/N ratio 2.3 by a sweep (2..2.5): out's rise and fall delays within 3 ps
@@ -125,21 +116,16 @@ XZn z x vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1     $ buffer x -> z; fan-out ~3
 * larger output inverters and the NMOS of ia retrimmed 0.855u..1u): out-vs-outb skew within
 * +-1.3 ps at every corner with the real predriver loads (scratch sweeps; bench figures in the datasheet).
 XIAp a z vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1    $ inverter z -> a; a's load ~6 fF (out inverter + pair)
-XIAn a z vss vss sg13_lv_nmos w=0.95u l=0.13u ng=1   $ inverter z -> a; trims the out-rise skew (~0.5 ps per 10 nm at ss)
-XTGn z vdd b vss sg13_lv_nmos w=0.9u l=0.13u ng=1    $ pass gate z -> b
-XTGp z vss b vdd sg13_lv_pmos w=1.8u l=0.13u ng=1    $ pass gate z -> b
+XIAn a z vss vss sg13_lv_nmos w=1.08u l=0.13u ng=1   $ inverter z -> a; trims the out-rise skew; 1.08u sets the pad-vs-rep rise on the extracted layout
+XTGn z vdd b vss sg13_lv_nmos w=1.03u l=0.13u ng=1   $ pass gate z -> b; 1.15x by a sweep on the extracted layout (out-outb skew)
+XTGp z vss b vdd sg13_lv_pmos w=2.07u l=0.13u ng=1   $ pass gate z -> b; 1.15x, as the NMOS
 XKAp a b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1    $ weak cross-coupled pair a <-> b (1/8 of ia): pulls the crossings together
 XKAn a b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1   $ weak cross-coupled pair (minimum width)
 XKBp b a vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1    $ weak cross-coupled pair
 XKBn b a vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1   $ weak cross-coupled pair (minimum width)
-* --- output inverters, equal: each drives a predriver input stage (4.8u/2.8u, ~11 fF) plus 5 fF of wire
+* --- output inverters, equal: each drives a predriver input stage (4.8u/2.8u, ~11 fF), its wire and 5 fF between the cells
 XOp out a vdd vdd sg13_lv_pmos w=2.6u l=0.13u ng=1   $ out = NOT a = bit; fan-out ~4 into ~16 fF (1.6u gave 80 ps edges at ss)
 XOn out a vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1   $ fan-out ~4
 XObp outb b vdd vdd sg13_lv_pmos w=2.6u l=0.13u ng=1 $ outb = NOT b = complement; equal to the out inverter
 XObn outb b vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 $ equal to the out inverter
-Cw_z z vss 1f                                        $ estimated wire, buffer to splitter
-Cw_a a vss 1f                                        $ estimated wire, splitter node
-Cw_b b vss 1f                                        $ estimated wire, splitter node
-Cw_out out vss 5f                                    $ estimated wire to predrv's input (~50 um of M2)
-Cw_outb outb vss 5f                                  $ estimated wire to predrv_rep's input (~50 um of M2)
 .ends mux4_ea

@@ -91,8 +91,12 @@ that covers it, and says which have not run yet.
      - benches/drv_skew.sp in the ``blocks`` bench at every corner (schematic): pad-vs-rep
        skew at sum 0.72/1.98 ps (tt), 1.65/0.94 ps (ss), 0.98/-3.03 ps (ff),
        rise/fall, after the third pass (doc/blocks/driver.md); the ff pad-fall edge
-       is over the 2 ps (listed, r7-skew-corners).  The ``echo`` bench at the model's
-       worst TX phase judges what the skew costs.
+       is over the 2 ps (listed, r7-skew-corners).  With predrv drawn and extracted
+       (blocks runs of 2026-12-20, 10:28 UTC): -4.3/-2.4 ps (tt), 1.7/2.9 ps (ss),
+       -7.8/-10.7 ps (ff), set by input lags that do not scale with MOS speed.  The
+       ``echo`` bench at the model's worst TX phase judges what the skew costs:
+       30.5 / 28.9 / 33.2 mV against 30 with the MUX and predriver extracted, unmet
+       after six recorded attempts (doc/failures.md; lane:spec:echo_residue pending).
    * - R8
      - A slicer's reset kicks sum during a neighbour's aperture by 10..23 mV,
        depending on its last decision.

@@ -398,3 +398,10 @@ def test_blocks_keeps_figures_with_units_only():
     import blocks
     assert blocks.is_figure("skew_rise_ps") and blocks.is_figure("r_pu_code0_ohm")
     assert not blocks.is_figure("mr_t") and not blocks.is_figure("qa")
+
+
+def test_netlist_kind_names_extracted_cells():
+    import spice
+    assert spice.netlist_kind("* hybrid\n.subckt hybrid a\n.ends\n") == "schematic"
+    text = "* predrv, extracted by Magic\n.subckt predrv a\n.ends\n* mux4_ea, extracted by Magic\n"
+    assert spice.netlist_kind(text) == "schematic, predrv and mux4_ea extracted"

@@ -18,6 +18,8 @@ Xlat   d0 d1 d2 d3 d4 d5 d6 d7 ck300 ck300b ck0 ck90 ck180 ck270 m0 m1 m2 m3 vdd
 Xmux   m0 m1 m2 m3 ck0 ck90 ck180 ck270 mo mob vdd vss                              mux4_ea
 Xpd    mo pu0 pu1 pu2 pu3 pu4 pu5 pd0 pd1 pd2 pd3 pd4 pd5
 +      gp0 gp1 gp2 gp3 gp4 gp5 gp6 gn0 gn1 gn2 gn3 gn4 gn5 gn6 vdd vss               predrv
+Cw_mo  mo     vss  5f    $ estimated wire, MUX out to predrv's input (~50 um of M2, as mux4_ea drew it before)
+Cw_mob mob    vss  5f    $ estimated wire, MUX outb to predrv_rep's input, equal to out's
 Xdrv   gp0 gp1 gp2 gp3 gp4 gp5 gp6 gn0 gn1 gn2 gn3 gn4 gn5 gn6 padc vdd vss          drv_sst
 Xpad   pad padc vdd vss                                                             pad_io
 

@@ -12,9 +12,10 @@ The lane trains itself: the SystemVerilog logic (`rtl/`) calibrates the driver
 against a bench resistor and trains the receiver's references, echo trim, clock
 delay and word rotation on a model (`model/`) whose parameters come from block
 simulations at the same corner; the transistor lane then runs at every corner on
-the codes the logic found.  The layout (mux4_ea and predrv), the logic's flow and
-the datasheet's block-by-block reconciliation are not built yet;
-`signoff/pending` lists everything that is not met.
+the codes the logic found.  The edge-acceleration MUX and its predriver are drawn
+(`layout/mux4_predrv.py`, one klayout.db script) and every bench simulates them
+extracted.  The logic's flow and the datasheet's block-by-block reconciliation
+are not built yet; `signoff/pending` lists everything that is not met.
 
 ## Block diagram
 
@@ -42,60 +43,79 @@ the logic: `doc/logic.md`).
 ## Results
 
 Each figure names the run that made it and says whether it comes from the
-schematic (transistors, not extracted), an extracted layout, or the model.  No
-layout has been drawn, so no figure is extracted.
+schematic (transistors, not extracted), an extracted layout, or the model.
+mux4_ea and predrv are drawn (`layout/mux4_predrv.py`); every bench of
+`signoff/lane.toml` simulates them **extracted** (Magic, capacitance only) with
+every other block as schematic, so the lane, blocks and echo figures below are
+from that mix, marked *extracted MUX and predriver*.
 
 ### Lane at every corner, on the codes the logic found
 
 From `signoff sim signoff/lane.toml lane --corner C` at each corner (2026-12-20,
-05:00..05:15 UTC; the same bench that `signoff run` and CI run), bench `lane`
-(benches/lane.py): block runs and the model at the corner, the logic's training
-in Icarus on that model, then the whole lane on transistors (schematic), PRBS7
-both ways at once, 202 UI simulated, at the model's worst TX phase.  The
-operating point converged directly (plain Newton) at every corner.
+10:28..10:53 UTC, the committed circuits and layout; the same bench that
+`signoff run` and CI run), bench `lane` (benches/lane.py): block runs and the
+model at the corner, the logic's training in Icarus on that model, then the
+whole lane on transistors (*extracted MUX and predriver*, every other block
+schematic), PRBS7 both ways at once, 202 UI simulated, at the model's worst TX
+phase.  The operating point converged directly (plain Newton) at every corner.
 
 | figure | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | row (limit) |
 |---|---|---|---|---|
 | bit errors, near / far checker | **0** / 0 | **0** / 0 | **0** / 0 | prbs_typical, prbs_corners (0) |
-| bits compared, near / far | **140** / 183 | **140** / 183 | **140** / 183 | prbs_typical_bits, prbs_corners_bits (>= 127) |
-| eye height at sum at the sampling instants, mV | **177** | **166** | **173** | eye_height (>= 100) |
-| eye width at sum, UI | **0.86** | **0.91** | **0.88** | eye_width (>= 0.45) |
-| largest eye height at sum (any phase), mV | 187 | 169 | 192 | - |
-| model's eye height at the lane's phase, bits and instants, mV | 191 | 193 | 174 | - |
-| model against transistors on eye height, % | **7.6** | **15.8** | **0.5** | model_agreement (<= 20) |
-| energy, IP supply over 4.8 Gb/s, pJ/bit | **2.02** | 1.98 | 2.17 | energy (<= 8.0 at tt; stretch <= 5.0) |
-| bench TX clocks / data sources, apart, pJ/bit | 0.032 / 0.002 | 0.027 / 0.002 | 0.036 / 0.002 | not counted (from the bench) |
-| power, mW | 9.67 | 9.49 | 10.40 | - |
-| own echo in the lane's parked windows, mV | 20.5 | 14.8 | 18.6 | (the echo bench's row below) |
-| near TX phase (model's worst), bench ps / model ps | -129 / 121 | -4 / 246 | -12 / 238 | - |
+| bits compared, near / far | **140** / 183 | **140** / 183 | **140** / 184 | prbs_typical_bits, prbs_corners_bits (>= 127) |
+| eye height at sum at the sampling instants, mV | **171** | **136** | **156** | eye_height (>= 100) |
+| eye width at sum, UI | **0.82** | **0.87** | **0.85** | eye_width (>= 0.45) |
+| largest eye height at sum (any phase), mV | 181 | 145 | 209 | - |
+| model's eye height at the lane's phase, bits and instants, mV | 166 | 162 | 157 | - |
+| model against transistors on eye height, % | **2.7** | **18.5** | **1.1** | model_agreement (<= 20) |
+| energy, IP supply over 4.8 Gb/s, pJ/bit | **2.12** | 2.08 | 2.25 | energy (<= 8.0 at tt; stretch <= 5.0) |
+| bench TX clocks / data sources, apart, pJ/bit | 0.047 / 0.002 | 0.042 / 0.002 | 0.053 / 0.002 | not counted (from the bench) |
+| power, mW | 10.2 | 9.97 | 10.8 | - |
+| own echo in the lane's parked windows, mV | 34.2 | 37.2 | 30.3 | (the echo bench's row below) |
+| near TX clock to pad, ps | 803 | 1090 | 580 | - |
 
-The eye rows hold the schematic here; the specification holds them at the slow
-corner with the MUX extracted, which comes with the layout (pending).  The codes
-the logic found on each corner's model (the same in the `blocks`, `lane` and
-`echo` benches at that corner, each of which re-simulates its block runs):
+The specification holds the eye rows at the slow corner with the MUX extracted:
+136 mV and 0.87 UI there.  Before the layout (schematic, runs of 05:00..05:15
+UTC the same day) the lane gave 177 / 166 / 173 mV and 0.86 / 0.91 / 0.88 UI;
+the extracted MUX and predriver add ~180 ps at tt to the near clock-to-pad
+delay and, at the model's worst TX phase, put the own echo's edges nearer the
+sampling instants.  The codes the logic found on each corner's model (the same
+in the `blocks`, `lane` and `echo` benches at that corner, each of which
+re-simulates its block runs):
 
 | code | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c |
 |---|---|---|---|
 | pull-up / pull-down (0..63) | 21 / 22 | 43 / 45 | 8 / 11 |
-| echo trim (0..31) | 16 | 9 | 21 |
-| references, slicers 0..3 (0..63) | 27, 27, 28, 28 | 27, 27, 27, 27 | 28, 28, 28, 28 |
-| clock delay (0..15) | 9 | 5 | 11 |
-| smallest margin at those codes (model), mV | 93.8 | 92.7 | 100.0 |
+| echo trim (0..31) | 16 | 9 | 22 |
+| references, slicers 0..3 (0..63) | 28, 28, 28, 28 | 27, 28, 28, 27 | 27, 28, 27, 28 |
+| clock delay (0..15) | 9 | 5 | 8 |
+| smallest margin at those codes (model), mV | 99.0 | 81.2 | 89.4 |
 
 Blocks, echo and model, from `signoff sim signoff/lane.toml blocks` and `echo`
-at each corner (the same hour; schematic unless marked model):
+at each corner (the same hour; *extracted MUX and predriver*, the rest schematic,
+unless marked model):
 
 | figure | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | row (limit) |
 |---|---|---|---|---|
 | driver pull-up at the code found, ohm | **50.5** | **49.1** | **49.9** | driver_pull_up (45..55) |
 | driver pull-down at the code found, ohm | **50.8** | **49.1** | **48.8** | driver_pull_down (45..55) |
-| own-echo residue at the sampling instants, far parked high / low, mV | **17.8** / 14.7 | 14.0 / **19.2** | **20.6** / 18.8 | echo_residue (<= 30) |
-| statistical eye width at 1e-12, UI (model estimate) | **0.79** | **0.79** | **0.79** | model_eye_width (>= 0.25) |
-| statistical eye height at 1e-12, mV (model estimate) | 145 | 146 | 124 | - |
+| own-echo residue at the sampling instants, far parked high / low, mV | **30.5** / 17.4 | **28.9** / 22.9 | 9.7 / **33.2** | echo_residue (<= 30): **unmet** at tt and ff (pending) |
+| statistical eye width at 1e-12, UI (model estimate) | **0.77** | **0.78** | **0.80** | model_eye_width (>= 0.25) |
+| statistical eye height at 1e-12, mV (model estimate) | 124 | 118 | 112 | - |
 | delay span, UI | 1.58 | 2.25 | 1.07 | delay_span (>= 1.0) |
-| UI spread at the driver output, ps | 0.09 | 0.09 | 0.06 | ui_spread (stretch, <= 20) |
-| pad-vs-rep skew at sum, rise / fall, ps | 0.72 / 1.98 | 1.65 / 0.94 | 0.98 / -3.03 | (R7: 2 ps; ff fall pending) |
+| UI spread at the MUX output, ps | 4.1 | 6.5 | 3.0 | ui_spread (stretch, <= 20); mux4's own row (<= 20) |
+| pad-vs-rep skew at sum, rise / fall, ps | -4.3 / -2.4 | 1.7 / 2.9 | -7.8 / -10.7 | (R7: 2 ps; pending) |
+| MUX out-vs-outb skew, rise / fall, ps | -7.5 / 3.5 | -4.3 / 3.1 | -4.0 / 1.1 | - |
 | lost or extra divider edges, delay stepped one unit at a time on the running clock | 0 | 0 | 0 | (R5) |
+
+The own-echo residue was 17.8 / 19.2 / 20.6 mV on the schematic.  With the
+MUX and predriver extracted, six recorded attempts at the input lags and the
+MUX's splitter each traded one corner or parked state for another
+(doc/failures.md, layout item 9).  The row stands open in `signoff/pending`
+with the figures of the committed sizes above.  The MUX's drawn cells pass
+DRC and LVS (`signoff run signoff/mux4.toml`), and their row, the UI spread
+at out with the extracted MUX and predriver, is 4.1 / 6.5 / 3.0 ps against
+20 (bench `mux4`, the same deck as above).
 
 The statistical eye assumes 4 ps rms random jitter and 3 mV rms noise and treats
 the bits as random; a rate from the model is an estimate.  Offset with mismatch
@@ -111,9 +131,12 @@ cases reported, 0 unknown outputs after reset (doc/logic.md).
 A short run proves no low error rate: 140 bits each way were compared on
 transistors at each corner, and ngspice's devices are silent in transient.
 
-Plots: the eye at sum at each corner `doc/plots/eye_sum_{tt,ss,ff}.png` (lane
-runs above); the model's bathtub `doc/plots/bathtub_CORNER.png` and the training
-trace `doc/plots/training_trace_CORNER.png` at each corner (blocks runs above);
+Plots: the layout of each drawn cell `doc/plots/layout_{mux4_ea,predrv}.png`
+(`make layout-plots`); the eye at sum at each corner `doc/plots/eye_sum_{tt,ss,ff}.png`,
+the model's bathtub `doc/plots/bathtub_CORNER.png` and the training trace
+`doc/plots/training_trace_CORNER.png` are from the schematic runs of 05:00..05:15
+UTC, before the layout (their titles say so; each run of the benches above writes
+its own into its run folder);
 the training on the logic bench's stated models
 `doc/plots/training_trace_{slow,typical,fast}.png` (`make train`); the channel's
 loss and pulse `doc/plots/channel_loss.png`, `channel_pulse.png`.  Block figures
@@ -153,6 +176,10 @@ two faults' reruns 1202 s and 892 s; the second run shared the machine with the
 first's faults for its first quarter hour), over the specification's 30-minute
 aim; the offset bench's 20 samples (~300 CPU s each) and each corner's
 model block runs in three benches are most of it (listed: ci-30-minutes).
+`make layout` draws mux4_ea and predrv into build/gds (the signoff target runs
+it first), `make layout-plots` redraws doc/plots/layout_*.png from them, and
+`python3 layout/rep_loads.py` rewrites predrv_rep's wire loads from predrv's
+extraction after a layout change (CI checks them with `--check`).
 Other targets: `make blocks`, `make echo`, `make logic`, `make train`,
 `make lane-seeds`, `make crossed`, `make channel`, `make lane-behavioural`,
 `make lane-corners`, and one per block bench, `make bench-NAME CORNER=ss_1v14_125c`.
@@ -161,8 +188,12 @@ Other targets: `make blocks`, `make echo`, `make logic`, `make train`,
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`).
 It judges every locked row of the specification (`signoff/lane.limits.toml`, an
-equal copy of the locked limits) through `signoff/lane.toml`.  Only a last line
-of SIGNOFF PASS is signed off.  Until then `signoff/pending` lists, with a
+equal copy of the locked limits) through `signoff/lane.toml`.  The drawn MUX and
+predriver have a configuration of kind analog, `signoff/mux4.toml`: DRC with the
+kit's deck, LVS (Magic and netgen), their extraction, one row on the MUX alone
+(the spread of the four windows' UIs at out, at most 20 ps, from
+benches/mux4_ea.sp on the extracted netlist at the lock's three corners) and the
+layout fault.  Only a last line of SIGNOFF PASS is signed off.  Until then `signoff/pending` lists, with a
 reason each, every row that is not met and every row, cell and fault of the
 specification that is not built yet.
 

@@ -1,8 +1,13 @@
 # lean-duplex: datasheet
 
 Every figure here is from the **schematic** (hand-written SPICE with the kit's
-devices, junction areas and estimated wire loads; no layout is drawn, so none
-is extracted) unless it says **model**.  Each names the run that made it.  The
+devices, junction areas and estimated wire loads) unless it says **model** or
+**extracted**.  mux4_ea and predrv are drawn (layout/mux4_predrv.py); figures
+marked **extracted** simulate them from their extracted netlists, with every
+other block schematic.  Sections 1 and 2 keep the schematic lane of the morning
+runs; the README's tables hold the lane, blocks and echo with the MUX and
+predriver extracted (runs of 10:28..10:58 UTC).  Each figure names the run that
+made it.  The
 lane's codes are the ones the logic found on each corner's model (README,
 Codes).  The block-by-block reconciliation of swing, echo, reflection, ISI,
 offset, skew and jitter that the specification asks for is not written yet
@@ -60,8 +65,8 @@ its cases: `doc/logic.md`.
 |---|---|---|---|
 | drv_sst (far end parked low: an upper bound) | 7.36 | 5.0 | benches/drv_skew.sp, tt |
 | drv_rep + rep_line | 2.05 | 2.0 | benches/drv_skew.sp, tt |
-| predrv + predrv_rep | 2.25 | 1.5 with MUX and latches | benches/drv_skew.sp, tt (third pass) |
-| mux4_ea | 0.21 | (in the 1.5) | benches/mux4_ea.sp, tt |
+| predrv + predrv_rep | 2.25; **extracted** 2.50 | 1.5 with MUX and latches | benches/drv_skew.sp, tt (third pass; extracted: blocks run of 10:28 UTC) |
+| mux4_ea | 0.21; **extracted** 0.43 | (in the 1.5) | benches/mux4_ea.sp, tt (extracted: blocks run of 10:28 UTC) |
 | tx_lat8to4 | 0.06 | (in the 1.5) | benches/tx_lat8to4.sp, tt |
 | refgen | 0.11 | 0.7 with slicers and RX latches | benches/refgen.sp, tt (94.4 uA) |
 | slicer_sa x4 | 0.21 | (in the 0.7) | benches/slicer_sa.sp, tt (53 uW each) |
@@ -85,8 +90,12 @@ energy above is the one the specification's row reads.
 | drv_sst | pull-down at codes 0 / 63, ohm | 100.9 / 26.3 | 148.4 / 38.7 | 72.9 / 19.0 | benches/drv_sst.sp |
 | drv_sst | code for 50 ohm, pull-up / pull-down | 21 / 23 | 42 / 44 | 8 / 10 | benches/drv_sst.sp |
 | driver pair | pad-vs-rep skew at sum, rise / fall, ps | 0.72 / 1.98 | 1.65 / 0.94 | 0.98 / -3.03 | benches/drv_skew.sp, third pass (plan: 2 ps) |
+| driver pair | the same, **extracted** predrv, ps | -4.29 / -2.37 | 1.69 / 2.89 | -7.76 / -10.7 | benches/drv_skew.sp, blocks runs of 10:28 UTC |
 | mux4_ea | out vs outb skew, equal loads, worst, ps | 1.2 | 0.7 | 1.0 | benches/mux4_ea.sp |
 | mux4_ea | UI spread at out (stretch row: 20 ps), ps | 0.09 | 0.09 | 0.06 | benches/mux4_ea.sp (hand-written) |
+| mux4_ea | UI spread at out, **extracted** MUX and predrv (mux4's row: 20 ps), ps | 4.12 | 6.53 | 2.99 | benches/mux4_ea.sp, blocks runs of 10:28 UTC |
+| mux4_ea | out vs outb skew, rise / fall, **extracted**, ps | -7.53 / 3.52 | -4.30 / 3.11 | -3.96 / 1.10 | the same runs |
+| mux4_ea, predrv | drawn area, um2; extracted wiring, fF | 1295, 7289; 286, 593 | - | - | signoff run signoff/mux4.toml (figures area_um2, wiring_fF) |
 | slicer_sa | kick difference at the neighbour's instant, mV | 0.003 | 0.006 | 0.003 | benches/slicer_kick.sp |
 | slicer_sa | clock-to-q, +20 mV, ps | 232 | 321 | 170 | benches/slicer_sa.sp |
 | slicer_sa | offset sigma, 8 fixed-seed samples, mV | 12.4 | - | - | one-off runs at tt (doc/blocks/slicer_sa.md) |

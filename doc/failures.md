@@ -400,6 +400,82 @@ benches/run_block.py.
   1.6 ns (2.4 ns at ss). Noted because a perfectly symmetric load would leave
   a simulation there longer; a real divider leaves it by noise.
 
+## Layout of mux4_ea and predrv (layout/mux4_predrv.py): failures met
+
+Figures from `signoff sim signoff/mux4.toml mux4` (benches/mux4_ea.sp, the MUX and predrv extracted,
+predrv_rep schematic) unless named otherwise; wire capacitance per net from the extracted netlist,
+coupling counted on both nets.
+
+1. First floorplan (one slice, each window's gates beside its branch): x carried 36 fF of wire
+   (2 fF estimated), each clock ~25 fF; at tt x's edges were 126 ps (67 schematic), clock-to-out
+   374 ps (221), out-outb skew -7/-10 ps. Cause: x's track ran the whole cell, and every stub
+   crossed a 20-track channel. Fix: gates of the four windows on the left, the four branches
+   together in mirrored pairs, outputs at the right (x 24 fF).
+2. That floorplan gave a UI spread of 12.4 ps at tt and 19.5 ps at ss (schematic 0.09). Cause:
+   window pulse k ran from gate k to branch k, so the four had 9.5..14.6 fF. Fix: the eight
+   pulses length-matched (each track spans the group's whole range), between supply shields.
+3. With matched lengths but the pulses ordered wp0 wn2 wp1 wn3 ..., the spread grew to 21.6 /
+   36.7 / 14.1 ps (tt / ss / ff). Cause: some neighbours switch at the same instant in opposite
+   directions (wn2 rising and wp1 rising at one handover, for instance), so the coupling counted
+   double for some windows' opening edges and not for others. Fix: neighbours two windows apart
+   (wp0 wn2 wn0 wp2 | wp1 wn3 wn1 wp3), which never switch together; spread 9.4 / 15.3 / 7.1 ps.
+4. Pulses on rows nearer the PMOS row had shorter PMOS stubs (wp0 19.7 fF, wp3 21.7 fF). Fix: a
+   matched net's stubs all run to the far edge of the group's rows (21.0..22.3 fF). The spread
+   stayed at 10.2 / 16.6 / 7.4 ps: window 3 opened ~6 ps late at tt. Cause: each NOR2's clock
+   stub and drain stub run side by side in its slot, and how far depended on where that clock's
+   track lay (ck0 and ck90 above the pulses, ck180 and ck270 below), so the coupling of a pulse
+   to its own opening clock ran from 2.02 fF (wn1) to 2.51 fF (wn3), doubled on that edge. Fix:
+   the four clocks side by side between supply shields and matched like the pulses (clocks
+   23.3..23.6 fF, pulses 22.35..22.43 fF, each coupled 2.24..2.47 fF to its opening clock).
+5. out-outb skew -12.6 / -11.5 ps at tt (rise / fall; schematic -1.2 / -0.04). Cause: the splitter
+   was sized with 1 fF on a and b; the layout gives them 13.8 and 16.0 fF, the transmission gate's
+   side slower. Fix: the gate 1.15x (1.03u/2.07u, by a sweep of 1.0..2.2x on the extracted
+   layout at tt and ss, 1.15 and 1.3 at every corner) and ia's NMOS 1.05u.
+6. predrv's finger widths: the first script drew m = 4 units as fewer, wider fingers (up to 3 um),
+   and LVS matched on total width; but the replica draws one unit at its schematic width, and
+   narrow devices (0.18..0.28 um) are weaker per um than wide ones, so the pad path got faster than
+   the replica's. Fix: every device is drawn as the schematic's own fingers (ng x m of w/ng), and
+   the 53 widths that were off the kit's grid (0.1825u, 1.0925u ...) are rounded to it, in predrv
+   and predrv_rep alike (fingers under 0.3 um to 10 nm, the others to 5 nm).
+7. Pad-vs-rep skew at sum -58 / -33 ps at tt (bench drv_skew, rise / fall; schematic 0.72 / 1.98)
+   once predrv_rep carried a quarter of predrv's extracted wiring. Cause: the extracted predrv's
+   devices use the models' post-layout form (pre_layout=0: less gate overlap, the wiring comes
+   from extraction), predrv_rep's kept the pre-layout estimate and then also got the wiring.
+   Fix: predrv_rep's devices take pre_layout=0 too (the same drv_skew run then gave +5.7 / +34.2
+   ps; without the wiring, +106 / +120 ps).
+8. Pad-vs-rep skew after 6 and 7: +8.8 / +31.4 ps at tt, +11.4 / +26.4 at ss, +3.6 / +20.7 at ff
+   (drv_skew, rise / fall). Cause: the pad's fall (the main's gn-on path) against the replica's
+   rise (its gp-on path) lost the balance that the schematic sizes had. A lumped quarter of the
+   main's coupling also acts on the replica as grounded capacitance, while in the main some of it
+   lies between nets that switch oppositely. Fix: XRIN shortened from 9.205 um, and a lag
+   resistor in the replica's input stage (XRRN, rppd 4 um wide, on in0b's fall, the replica's
+   rise). A trial at 5.58 / 12.8 um gave -11.6 / -15.4 ps at tt and -3.3 / -3.7 ps at ss. At
+   7.64 / 8.58 um: -1.6 / +1.1 ps at tt, +3.5 / +5.0 at ss, -5.3 / -7.5 at ff.
+9. Own-echo residue at the model's worst TX phase (bench echo, limit 30 mV) rose from
+   17.8 / 19.2 / 20.6 mV (schematic, tt / ss / ff) to 30.7 / 32.2 / 27.5 mV on the extracted
+   MUX and predriver (attempt 1: XRIN 7.64 um, XRRN 8.58 um, ia's NMOS 1.05u). The residue is
+   half the spread of sum at the sampling instants in a parked window. A few instants lie ~55 mV
+   from the rest (tt: far parked high, 916..925 mV against 854..874 mV). The model's worst TX
+   phase puts the sampling instants 10..55 ps from the near pad's edges, so these instants see
+   the pad and replica mid-edge. There the shape mismatch (pad fall 62 ps, replica rise 98 ps,
+   20-80%) and the remaining skew show. The skew (MUX out-outb plus pad-vs-rep) changes between
+   attempts; the edge shapes do not.
+   - Attempt 2 (ia's NMOS 1.08u, XRIN 8.88 um, XRRN 8.81 um, for the summed rise skew):
+     32.0 / 34.3 / 23.3 mV.
+   - Attempt 3 (the clocks matched, item 4; MUX UI spread 4.1 / 6.5 / 3.0 ps):
+     35.1 / 36.2 / 25.4 mV.
+   - Attempt 4 (XRRN 12.0 um): 24.2 / 35.9 / 21.9 mV.
+   - Attempt 5 (XRIN 6.5 um): 31.9 / 27.6 / 33.8 mV.
+
+   The residue at far parked high and at far parked low move in opposite directions with each
+   lag, and each corner moves by a different amount: an RC lag does not scale with MOS speed.
+   Attempt 6 (XRIN 7.10 um, XRRN 9.45 um, interpolated from 3 to 5): 30.5 / 28.9 / 33.2 mV (the committed sizes).
+
+   Not met: each lag trades one corner or one parked state against another. A fix needs the
+   replica's edges to follow the pad's in shape, not only in delay. That could be a replica
+   driver whose switch-gate edges are scaled like the pad's, or a trim that tracks MOS speed.
+   Neither was tried. The row stands in signoff/pending with these six attempts.
+
 ## zq_rep and zq_cmp: failures met
 
 Schematic runs of benches/zq_rep.sp and benches/zq_cmp.sp through benches/run_block.py,

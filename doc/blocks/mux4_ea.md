@@ -38,14 +38,22 @@ edge passes one NMOS-driven and one PMOS-driven stage, so a P/N strength shift m
 - 16 in the branches (NMOS 2u, PMOS 4.5u);
 - 8 acceleration devices (PMOS 1u, NMOS 0.6u);
 - 2 in the buffer (3.45u/1.5u);
-- 8 in the splitter (inverter 2.4u/0.95u, gate 0.9u/1.8u, pair 0.3u/0.15u);
+- 8 in the splitter (inverter 2.4u/1.08u, gate 1.03u/2.07u, pair 0.3u/0.15u; the inverter's NMOS
+  and the gate were 0.95u and 0.9u/1.8u before the layout, see Layout);
 - 4 in the output inverters (2.6u/1.3u).
 
-Estimated wire: window pulses 1 fF each, x 2 fF, z/a/b 1 fF each, out and outb 5 fF each.
+Wire: drawn and extracted (Layout below). The schematic's estimates (window pulses 1 fF each, x 2 fF,
+z/a/b 1 fF each, out and outb 5 fF each) are gone from circuits/mux4_ea.sp; the 5 fF between the MUX
+and each predriver is now an estimate at the level above (circuits/top/lane_end.sp, Cw_mo and Cw_mob,
+and the same in benches/mux4_ea.sp and benches/tx_lat8to4.sp).
 
 ## Loads
 In the bench, out drives the real predrv and outb the real predrv_rep, both from circuits/. Their
-input stage is 4.8u/2.8u; predrv_rep keeps its input stage at full size, with a dummy load.
+input stage is 4.8u/2.8u; predrv_rep keeps its input stage at full size, with a dummy load. Under
+signoff (bench `mux4` of signoff/mux4.toml, and every bench of signoff/lane.toml) predrv is the
+extracted layout; predrv_rep stays schematic and carries on its input 3.6 fF, the wire of predrv's
+input as extracted (layout/rep_loads.py), so out and outb see the same load: one 4.8u/2.8u input
+stage, 3.6 fF inside the predriver and 5 fF between the cells.
 Every code leg is enabled. The switch gates carry only the predrivers' own wire estimates: drv_sst and
 drv_rep are not attached, and three inverter stages lie between them and the MUX.
 
@@ -118,6 +126,63 @@ because the buffer and output inverters set it. The copy without acceleration ha
 loads (input-stage copies instead of the whole predrivers), so its out-edge figures are the least
 comparable of this table. The hand-written bench has no such copy; this comparison was not rerun.
 
+## Layout (layout/mux4_predrv.py, drawn and extracted)
+Drawn by one klayout.db script with the kit's PCells (nmos, pmos, ntap1, ptap1) and hand-drawn
+wires; `make layout` writes build/gds/mux4_ea.gds (never committed), `make layout-plots` the plot
+doc/plots/layout_mux4_ea.png. signoff/mux4.toml (kind analog) holds its DRC (kit deck, 0 errors),
+LVS (Magic and netgen, unique match) and the row below; signoff/lane.toml simulates it extracted
+in every bench.
+
+- **Size:** 54.35 x 23.82 um, 1295 um2 (signoff figure mux4_ea.area_um2).
+- **Extracted wiring:** 286 fF in all (mux4_ea.wiring_fF; capacitance only).
+- **Floorplan:** one slice. The vdd rail with n-taps sits on top, the PMOS row below it, then a
+  routing channel of horizontal Metal3 tracks, the NMOS row, and the vss rail with p-taps. Each
+  column holds a PMOS over an NMOS: the four windows' NOR2 and NAND2 gates on the left, the four
+  branches in mirrored pairs (window devices on x side by side), then the buffer, splitter and
+  the two output inverters. A device's gate and drain bars face the channel and its source the
+  rail. A PMOS terminal drops to its net's track on Metal2, an NMOS terminal rises on Metal4.
+- **Window pulses:** the eight pulses are length-matched: each track spans the group's whole
+  range, and each stub runs to the group's far edge. They sit in two groups between supply
+  shields, with neighbours two windows apart, so no two neighbours switch at the same instant.
+  The four clocks lie side by side between shields (neighbours a quarter period apart) and are
+  matched the same way.
+- **Ports:** the clocks at the left edge, out and outb at the right edge on equal tracks from
+  equal inverters; d0..d3 are labelled on their tracks inside the cell.
+- **Largest nets, extracted fF (coupling counted on both nets):** x 26.0, clocks 23.3..23.6,
+  window pulses 22.35..22.43, b 16.3, a 14.3, z 12.1, d0..d3 7.8..8.1, out 4.3, outb 2.9.
+  The schematic's estimates were 1..5 fF.
+
+Changes that the layout forced:
+1. The Cw_ estimates are gone, because LVS refuses ideal elements.
+2. The transmission gate is 1.15x (1.03u/2.07u) and ia's NMOS 1.08u (was 0.9u/1.8u and 0.95u).
+   This re-balances out against outb with a and b at 14..16 fF, and sets the pad-vs-rep rise
+   together with predrv's lag. The sweeps are listed in doc/failures.md.
+
+Extracted against schematic. The extracted columns come from `signoff sim signoff/lane.toml blocks
+--corner C` (2026-12-20, 10:28..10:58 UTC): benches/mux4_ea.sp with the MUX and predrv extracted,
+predrv_rep schematic with its generated loads, and the committed sizes. The schematic columns are
+the three corner runs under Figures (before the layout, with the estimates):
+
+| figure | tt extracted | tt schematic | ss extracted | ss schematic | ff extracted | ff schematic |
+|---|---|---|---|---|---|---|
+| bit errors (52 bits) | 0 | 0 | 0 | 0 | 0 | 0 |
+| UI widths 0..3, ps | 416 / 417 / 419 / 415 | 416.7 x 4 | 416 / 417 / 420 / 414 | 416.7 x 4 | 416 / 417 / 419 / 416 | 416.7 x 4 |
+| per-window spread, ps (ui_spread_ps; mux4's row <= 20) | **4.12** | 0.086 | **6.53** | 0.088 | **2.99** | 0.058 |
+| every single width, p-p, ps | 9.43 | 4.11 | 30.5 | 4.81 | 7.19 | 0.58 |
+| out rise / fall, worst, ps | 58.4 / 54.0 | 37.2 / 33.7 | 81.4 / 78.7 | 51.0 / 48.0 | 42.2 / 40.5 | 27.2 / 26.0 |
+| outb rise / fall, worst, ps | 61.9 / 62.0 | 40.7 / 39.9 | 87.7 / 91.9 | 55.8 / 56.6 | 45.6 / 46.2 | 30.3 / 30.5 |
+| x rise / fall, worst, ps | 111 / 111 | 66.6 / 60.6 | 155 / 157 | 93.6 / 86.3 | 78.7 / 84.3 | 46.7 / 46.7 |
+| skew out-outb, out rising / falling, mean, ps | -7.53 / +3.52 | -1.18 / -0.04 | -4.30 / +3.11 | +0.71 / -0.13 | -3.96 / +1.10 | -1.01 / -0.31 |
+| glitch at out / at x, mV | 3.45 / 23.3 | 0.14 / 14.3 | 6.19 / 34.1 | 0.48 / 11.8 | 0.83 / 28.0 | 0.02 / 12.7 |
+| clock-to-out, mean, ps | 409 | 221 | 581 | 315 | 289 | 160 |
+| clock-to-out, pattern spread p-p, ps | 11.4 | 2.2 | 18.2 | 2.5 | 8.3 | 0.4 |
+| supply, PRBS section, uW | 434 | 213 | 394 | 191 | 476 | 240 |
+
+The wiring nearly doubles the MUX's delay and supply, and brings its edges to 40..90 ps.
+The UI spread stays well within the row. The out-outb skew on the rising edge is set so that
+the pad's and the replica's whole paths cancel at sum (doc/blocks/driver.md). It is therefore
+not zero at the MUX; its mismatch is the one accepted in the own-echo row, which is unmet.
+
 ## Not met, not run
 - Predrivers: the three corner runs above used one predriver version, the one committed before the
   03:51 change (input stage 4.8u/2.8u as ng=4). predrv and predrv_rep changed from 03:51 on (the input
@@ -137,7 +202,7 @@ comparable of this table. The hand-written bench has no such copy; this comparis
   generated bench, with a planted bug in a scratch copy of the deck outside the tree: d0 and d1
   swapped, at tt. The run printed bit_errors = 42 and exited with 1. Not repeated on the hand-written
   bench.
-- No separate test with a known answer for the bench's measurements. No mismatch run, no extracted
-  layout. Every figure is from the schematic with estimated wire loads.
+- No separate test with a known answer for the bench's measurements. No mismatch run. The figures
+  under Figures are from the schematic with estimated wire loads; those under Layout are extracted.
 - Bench: 70 MUX devices, two real predrivers and bench stand-ins, about 170..180 CPU s a corner on one
   thread.
