@@ -32,7 +32,19 @@ def is_figure(name):
     return name.endswith(UNITS)
 
 
-def run_decks(base, header, netlist, only):
+def drawn_loads(deck_text):
+    """The MUX deck with a second predrv in place of predrv_rep on outb: the same input
+    stage and input wire, so that the drawn block's own bench holds drawn cells only."""
+    lines = deck_text.splitlines(True)
+    hits = [i for i, ln in enumerate(lines) if ln.split()[-1:] == ["predrv_rep"] and not ln.startswith("*")]
+    if len(hits) != 1:
+        raise spice.SimError(f"blocks: expected one predrv_rep instance in the MUX deck, found {len(hits)}")
+    i = hits[0]
+    lines[i] = lines[i].rstrip("\n")[: -len("predrv_rep")] + "predrv\n"
+    return "".join(lines)
+
+
+def run_decks(base, header, netlist, only, drawn=False):
     """Each block deck in its own folder; returns the names of the decks that failed."""
     failed = []
     for deck, rows in DECKS.items():
@@ -43,7 +55,8 @@ def run_decks(base, header, netlist, only):
         try:
             if not path.exists():
                 raise spice.SimError(f"no bench deck {path}")
-            figs = spice.run(path.read_text(), work, name=deck)
+            text = path.read_text()
+            figs = spice.run(drawn_loads(text) if drawn and deck == "mux4_ea" else text, work, name=deck)
             if not figs:
                 raise spice.SimError(f"{deck}: the deck printed no figure")
         except spice.SimError as err:
@@ -88,6 +101,8 @@ def main():
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_1v20_25c"))
     ap.add_argument("--only", nargs="*", default=None, help="block decks to run (default all)")
     ap.add_argument("--no-model", action="store_true", help="block decks only")
+    ap.add_argument("--drawn-loads", action="store_true",
+                    help="the MUX deck with predrv on outb too (signoff/mux4.toml: drawn cells only)")
     a = ap.parse_args()
     if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
         base = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -99,7 +114,7 @@ def main():
         base = spice.ROOT / "build" / "blocks" / a.corner
         header, netlist = spice.corner_header(a.corner), spice.cells_netlist()
         vdd, temp = spice.CORNERS[a.corner]["vdd"], spice.CORNERS[a.corner]["temp"]
-    failed = run_decks(base, header, netlist, a.only)
+    failed = run_decks(base, header, netlist, a.only, a.drawn_loads)
     if not a.no_model:
         try:
             t, e = run_model(base, header, netlist, a.corner, vdd, temp)

@@ -405,3 +405,14 @@ def test_netlist_kind_names_extracted_cells():
     assert spice.netlist_kind("* hybrid\n.subckt hybrid a\n.ends\n") == "schematic"
     text = "* predrv, extracted by Magic\n.subckt predrv a\n.ends\n* mux4_ea, extracted by Magic\n"
     assert spice.netlist_kind(text) == "schematic, predrv and mux4_ea extracted"
+
+
+def test_drawn_loads_swaps_only_the_replica_instance():
+    import blocks
+    import pytest
+    deck = "* predrv_rep in a comment\nXPm om a\n+ vb 0 predrv\nXPr obm a\n+ vb 0 predrv_rep\n.end\n"
+    out = blocks.drawn_loads(deck)
+    assert out.count("vb 0 predrv\n") == 2 and "* predrv_rep in a comment" in out
+    for bad in ("XPm om a\n+ vb 0 predrv\n", deck + "XPq x\n+ vb 0 predrv_rep\n"):
+        with pytest.raises(Exception):
+            blocks.drawn_loads(bad)

@@ -192,8 +192,10 @@ equal copy of the locked limits) through `signoff/lane.toml`.  The drawn MUX and
 predriver have a configuration of kind analog, `signoff/mux4.toml`: DRC with the
 kit's deck, LVS (Magic and netgen), their extraction, one row on the MUX alone
 (the spread of the four windows' UIs at out, at most 20 ps, from
-benches/mux4_ea.sp on the extracted netlist at the lock's three corners) and the
-layout fault.  Only a last line of SIGNOFF PASS is signed off.  Until then `signoff/pending` lists, with a
+benches/mux4_ea.sp on the extracted netlist at the lock's three corners, with a
+second drawn predrv on outb in place of predrv_rep, whose input stage and input
+wire are the same, so that the bench holds drawn cells only) and the layout
+fault.  Only a last line of SIGNOFF PASS is signed off.  Until then `signoff/pending` lists, with a
 reason each, every row that is not met and every row, cell and fault of the
 specification that is not built yet.
 

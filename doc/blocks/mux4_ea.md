@@ -130,8 +130,10 @@ comparable of this table. The hand-written bench has no such copy; this comparis
 Drawn by one klayout.db script with the kit's PCells (nmos, pmos, ntap1, ptap1) and hand-drawn
 wires; `make layout` writes build/gds/mux4_ea.gds (never committed), `make layout-plots` the plot
 doc/plots/layout_mux4_ea.png. signoff/mux4.toml (kind analog) holds its DRC (kit deck, 0 errors),
-LVS (Magic and netgen, unique match) and the row below; signoff/lane.toml simulates it extracted
-in every bench.
+LVS (Magic and netgen, unique match) and its row: ui_spread_ps <= 20 from this bench with a second
+drawn predrv on outb in place of predrv_rep (`benches/blocks.py --drawn-loads`; the same input stage
+and input wire), so that the bench holds drawn cells only. signoff/lane.toml simulates it extracted
+in every bench, with predrv_rep on outb.
 
 - **Size:** 54.35 x 23.82 um, 1295 um2 (signoff figure mux4_ea.area_um2).
 - **Extracted wiring:** 286 fF in all (mux4_ea.wiring_fF; capacitance only).
