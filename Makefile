@@ -6,7 +6,7 @@ CORNER  ?= tt_1v20_25c
 STAMP   := build/.setup
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 
-.PHONY: all setup layout layout-plots channel lane lane-behavioural lane-corners lane-seeds logic train blocks echo crossed test pytest signoff $(addprefix bench-,$(BLOCK_BENCHES)) clean
+.PHONY: all setup layout layout-plots channel lane lane-behavioural lane-corners lane-ref lane-seeds lane-zq-step logic flow train blocks echo crossed test pytest signoff $(addprefix bench-,$(BLOCK_BENCHES)) clean
 
 all: lane
 
@@ -49,10 +49,27 @@ lane-corners: $(STAMP) layout
 	signoff sim signoff/lane.toml lane --corner ss_1v14_125c
 	signoff sim signoff/lane.toml lane --corner ff_1v26_m40c
 
+# The lane at tt as signoff runs it, kept in build/lane/ref: the reference for the runs
+# below and its netlist, with mux4_ea and predrv extracted.  benches/lane.py alone would
+# simulate predrv as schematic against predrv_rep's loads from predrv's extraction,
+# which shuts the eye; these runs take the reference's header and netlist instead.
+LANE_REF := build/lane/ref/spec/lane/tt_1v20_25c
+lane-ref: $(STAMP) layout
+	signoff sim signoff/lane.toml lane --corner tt_1v20_25c --out build/lane/ref
+
+ON_REF = SIGNOFF_HEADER=$(LANE_REF)/header.spice SIGNOFF_NETLIST=$(LANE_REF)/cells.spice
+
 # The lane at tt with two more PRBS seed pairs (far, near), outside CI; README records them.
-lane-seeds: $(STAMP)
-	$(PY) benches/lane.py --corner tt_1v20_25c --seeds 0x11 0x5A --workdir build/lane/seeds_115a
-	$(PY) benches/lane.py --corner tt_1v20_25c --seeds 0x63 0x2B --workdir build/lane/seeds_632b
+lane-seeds: lane-ref
+	mkdir -p build/lane/seeds_115a build/lane/seeds_632b
+	$(ON_REF) SIGNOFF_DIR=build/lane/seeds_115a $(PY) benches/lane.py --corner tt_1v20_25c --seeds 0x11 0x5A
+	$(ON_REF) SIGNOFF_DIR=build/lane/seeds_632b $(PY) benches/lane.py --corner tt_1v20_25c --seeds 0x63 0x2B
+
+# The lane at tt with pu and pd one LSB up and back on tx_ck150 edges during the PRBS
+# (design review R4), outside CI.
+lane-zq-step: lane-ref
+	mkdir -p build/lane/zq_step_tt
+	$(ON_REF) SIGNOFF_DIR=build/lane/zq_step_tt $(PY) benches/lane.py --corner tt_1v20_25c --zq-step
 
 # The own-echo bench at one corner.
 echo: $(STAMP) layout
@@ -65,6 +82,10 @@ blocks: $(STAMP) layout
 # The logic's self-checking bench around the model, and the reset test (Icarus).
 logic: $(STAMP)
 	$(PY) benches/logic.py
+
+# The logic through the kit's stock OpenROAD flow (build/flow), its figures and plot.
+flow: $(STAMP)
+	$(PY) flow/run.py --plot doc/plots/flow_lane_logic.png
 
 # The logic's training on the stated model sets, with its trace plots.
 train: $(STAMP)
@@ -83,8 +104,17 @@ pytest: $(STAMP)
 	$(PY) -m pytest -q tests
 
 # The README's test command: the project's tests, then signoff on each configuration.
+# The configurations run side by side (each log printed whole when all have ended);
+# any one that fails fails the target.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: $(STAMP) layout
-	@for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@mkdir -p build/logs && rm -f build/logs/signoff_*.log build/logs/signoff_*.rc
+	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  ( signoff run $$c > build/logs/signoff_$$n.log 2>&1; echo $$? > build/logs/signoff_$$n.rc ) & \
+	done; wait
+	@rc=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
+	  cat build/logs/signoff_$$n.log; r=$$(cat build/logs/signoff_$$n.rc 2>/dev/null || echo 1); \
+	  [ "$$r" = 0 ] || { echo "== signoff run $$c exited $$r"; rc=1; }; done; exit $$rc
 
 test: pytest signoff
 

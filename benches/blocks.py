@@ -4,6 +4,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -15,14 +16,17 @@ import training   # noqa: E402
 # zq_cmp's own deck (~340 CPU s) runs by hand (make bench-zq_cmp); the model's
 # extraction measures the comparator at every corner in each bench.
 # ------------------------------------------------------------------------------
+# Longest first (CPU s at tt, extracted MUX and predriver): drv_skew ~565, mux4_ea ~350,
+# ckdly ~160, the rest under 40 each.
 DECKS = {
-    "drv_sst":     {},
     "drv_skew":    {},
-    "slicer_kick": {},
-    "zq_rep":      {},
-    "ckdly":       {"delay_span_ui": "delay_span_ui"},
     "mux4_ea":     {"ui_spread_ps": "ui_spread_ps"},
+    "ckdly":       {"delay_span_ui": "delay_span_ui"},
+    "drv_sst":     {},
+    "zq_rep":      {},
+    "slicer_kick": {},
 }
+DECK_JOBS = 2
 
 # A deck's raw measures (times, levels) stay in its log; figures carry a unit in their name.
 UNITS = ("_ps", "_mv", "_ohm", "_pct", "_ui", "_mw", "_uw", "_code", "_steps", "_errors")
@@ -44,25 +48,38 @@ def drawn_loads(deck_text):
     return "".join(lines)
 
 
-def run_decks(base, header, netlist, only, drawn=False):
-    """Each block deck in its own folder; returns the names of the decks that failed."""
+def run_deck(deck, base, header, netlist, drawn):
+    """One block deck in its own folder: its figures, or the SimError that stopped it."""
+    path = spice.ROOT / "benches" / f"{deck}.sp"
+    work = spice.prepare(base / deck, header, netlist)
+    try:
+        if not path.exists():
+            raise spice.SimError(f"no bench deck {path}")
+        text = path.read_text()
+        figs = spice.run(drawn_loads(text) if drawn and deck == "mux4_ea" else text, work, name=deck)
+        if not figs:
+            raise spice.SimError(f"{deck}: the deck printed no figure")
+    except spice.SimError as err:
+        return err
+    return figs
+
+
+def start_decks(pool, base, header, netlist, only, drawn=False):
+    """Every block deck submitted to the pool, in DECKS order."""
+    return {deck: pool.submit(run_deck, deck, base, header, netlist, drawn)
+            for deck in DECKS if not only or deck in only}
+
+
+def print_decks(futures):
+    """Each deck's figures in DECKS order; returns the names of the decks that failed."""
     failed = []
-    for deck, rows in DECKS.items():
-        if only and deck not in only:
-            continue
-        path = spice.ROOT / "benches" / f"{deck}.sp"
-        work = spice.prepare(base / deck, header, netlist)
-        try:
-            if not path.exists():
-                raise spice.SimError(f"no bench deck {path}")
-            text = path.read_text()
-            figs = spice.run(drawn_loads(text) if drawn and deck == "mux4_ea" else text, work, name=deck)
-            if not figs:
-                raise spice.SimError(f"{deck}: the deck printed no figure")
-        except spice.SimError as err:
-            print(f"blocks: {err}", file=sys.stderr)
+    for deck, fut in futures.items():
+        figs = fut.result()
+        if isinstance(figs, spice.SimError):
+            print(f"blocks: {figs}", file=sys.stderr)
             failed.append(deck)
             continue
+        rows = DECKS[deck]
         for k, v in figs.items():
             if k in rows or is_figure(k):
                 print(f"{rows.get(k, deck + '_' + k)} = {v:.6g}")
@@ -114,7 +131,11 @@ def main():
         base = spice.ROOT / "build" / "blocks" / a.corner
         header, netlist = spice.corner_header(a.corner), spice.cells_netlist()
         vdd, temp = spice.CORNERS[a.corner]["vdd"], spice.CORNERS[a.corner]["temp"]
-    failed = run_decks(base, header, netlist, a.only, a.drawn_loads)
+    # The block decks run beside the model's own block runs: DECK_JOBS ngspice runs at
+    # a time, one thread each, plus the model's; figures print in a fixed order.
+    pool = ThreadPoolExecutor(max_workers=DECK_JOBS)
+    futures = start_decks(pool, base, header, netlist, a.only, a.drawn_loads)
+    failed = []
     if not a.no_model:
         try:
             t, e = run_model(base, header, netlist, a.corner, vdd, temp)
@@ -126,6 +147,8 @@ def main():
             training.train.plot(t["training"], base / f"training_trace_{a.corner}.png")
             plots.bathtub(e, base / f"bathtub_{a.corner}.png",
                           f"{a.corner}, benches/blocks.py, model from block runs ({spice.netlist_kind(netlist)})")
+    failed = print_decks(futures) + failed
+    pool.shutdown()
     if failed:
         print(f"blocks: failed: {', '.join(failed)}", file=sys.stderr)
         sys.exit(1)

@@ -128,6 +128,16 @@ let du300 = 100*(af1 - a1)/p300
 let du150 = 100*(hf1 - h1)/p150
 echo "duty_300_pct = $&du300"
 echo "duty_150_pct = $&du150"
+* ---- 300 to 150 MHz offset: the rising q300 before the first rising q150 (copy A)
+let tw3 = h1 - 3.33333e-9
+meas tran t3r when v(q300)=$&vmid rise=1 td=$&tw3
+if (t3r > tw3) & (t3r < h1)
+else
+  echo "error: the q300 edge before q150 was not found"
+  quit 1
+end
+let off150 = (h1 - t3r)*1e12
+echo "ck300_to_ck150_ps = $&off150"
 * ---- power over one 150 MHz period (16.7667..23.4333 ns), copy A
 meas tran i300 avg i(vd300) from=16.7667n to=23.4333n
 meas tran i150 avg i(vd150) from=16.7667n to=23.4333n

@@ -279,6 +279,16 @@ else
 end
 let dpq = (q1 - tpq)*1e12
 echo "p0_to_q300_ps = $&dpq"
+* rising q300 to the rising q150 after it (the 300 to 150 MHz offset)
+let tw3 = h1 - 3.33333e-9
+meas tran t3r when v(q300)=$&vmid rise=1 td=$&tw3
+if (t3r > tw3) & (t3r < h1)
+else
+  echo "error: the q300 edge before q150 was not found"
+  quit 1
+end
+let off150 = (h1 - t3r)*1e12
+echo "ck300_to_ck150_ps = $&off150"
 * ---- power, averaged over one 150 MHz period (13.3333..20 ns), copy A
 meas tran idq avg i(vdq) from=13.3333n to=20n
 meas tran ibuf avg i(vbuf) from=13.3333n to=20n

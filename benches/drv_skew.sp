@@ -12,32 +12,33 @@ drv_skew bench: pad-vs-rep skew at the summing node, driver edges, own-echo resi
 * Skew: each contribution at sum normalised between its value just before the edge and
 * 600 ps after the bench's input edge (before the far-end reflection returns, ~570 ps after the pad's edge), 50% crossing times;
 * skew_rise = pad rising minus rep falling (in rising), skew_fall = pad falling minus rep rising.
-* Codes: the nominal codes that benches/drv_sst.sp and benches/rep_line.sp find at the
-* corner, selected by the corner's supply: pu/pd/trim tt 21/23/16, ss 42/44/7, ff 8/10/22.
+* Codes: found at the corner before the transient, as calibration sets them, in a second,
+* DC-only circuit, so that the transient carries none of its devices: pu and pd the codes
+* nearest 50 ohm of drv_sst through its predriver, pad at VDD/2 (as benches/drv_sst.sp),
+* then trim the code nearest 278.6 ohm of rep_line at that pu, rep at VDD/2 (as
+* benches/rep_line.sp). At the locked corners: pu/pd/trim tt 21/23/16, ss 42/44/7, ff 8/10/22.
 .include header.spice
 .include cells.spice
-.param pucode = {vdd < 1.17 ? 42 : (vdd > 1.23 ? 8 : 21)}
-.param pdcode = {vdd < 1.17 ? 44 : (vdd > 1.23 ? 10 : 23)}
-.param tcode = {vdd < 1.17 ? 7 : (vdd > 1.23 ? 22 : 16)}
 vd vdd 0 {vdd}
 vs vss 0 0
-vpu0 pu0 0 {vdd*(floor(pucode/1+1e-3)-2*floor(pucode/2+1e-3))}
-vpd0 pd0 0 {vdd*(floor(pdcode/1+1e-3)-2*floor(pdcode/2+1e-3))}
-vpu1 pu1 0 {vdd*(floor(pucode/2+1e-3)-2*floor(pucode/4+1e-3))}
-vpd1 pd1 0 {vdd*(floor(pdcode/2+1e-3)-2*floor(pdcode/4+1e-3))}
-vpu2 pu2 0 {vdd*(floor(pucode/4+1e-3)-2*floor(pucode/8+1e-3))}
-vpd2 pd2 0 {vdd*(floor(pdcode/4+1e-3)-2*floor(pdcode/8+1e-3))}
-vpu3 pu3 0 {vdd*(floor(pucode/8+1e-3)-2*floor(pucode/16+1e-3))}
-vpd3 pd3 0 {vdd*(floor(pdcode/8+1e-3)-2*floor(pdcode/16+1e-3))}
-vpu4 pu4 0 {vdd*(floor(pucode/16+1e-3)-2*floor(pucode/32+1e-3))}
-vpd4 pd4 0 {vdd*(floor(pdcode/16+1e-3)-2*floor(pdcode/32+1e-3))}
-vpu5 pu5 0 {vdd*(floor(pucode/32+1e-3)-2*floor(pucode/64+1e-3))}
-vpd5 pd5 0 {vdd*(floor(pdcode/32+1e-3)-2*floor(pdcode/64+1e-3))}
-vt0 t0 0 {vdd*(floor(tcode/1+1e-3)-2*floor(tcode/2+1e-3))}
-vt1 t1 0 {vdd*(floor(tcode/2+1e-3)-2*floor(tcode/4+1e-3))}
-vt2 t2 0 {vdd*(floor(tcode/4+1e-3)-2*floor(tcode/8+1e-3))}
-vt3 t3 0 {vdd*(floor(tcode/8+1e-3)-2*floor(tcode/16+1e-3))}
-vt4 t4 0 {vdd*(floor(tcode/16+1e-3)-2*floor(tcode/32+1e-3))}
+* code bits: set by the code search in .control
+vpu0 pu0 0 0
+vpd0 pd0 0 0
+vpu1 pu1 0 0
+vpd1 pd1 0 0
+vpu2 pu2 0 0
+vpd2 pd2 0 0
+vpu3 pu3 0 0
+vpd3 pd3 0 0
+vpu4 pu4 0 0
+vpd4 pd4 0 0
+vpu5 pu5 0 0
+vpd5 pd5 0 0
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
 * ---- copy M
 vam sam 0 PWL(0.0p {vdd*1} 300.0p {vdd*1} 335.0p {vdd*0} 1900.0p {vdd*0} 1935.0p {vdd*1})   $ stand-in input = NOT in
 vbm sbm 0 PWL(0.0p {vdd*0})   $ stand-in input for outb = in
@@ -103,8 +104,133 @@ XHYb coreb repb sumb vdd vss hybrid
 XSLb vss sumb vss vss sg13_lv_nmos w=16u l=0.2u ng=8   $ stand-in: the four slicers' input gates (4 x 4u/0.2u)
 .tran 1p 13.1n 0 2p
 .control
+*------------------------------------------------------------------------------
+* code search: drv_sst pull-up and pull-down sides (drv_sst's bench), rep_line (its bench)
+*------------------------------------------------------------------------------
+circbyline drv_skew bench: code search
+circbyline .include header.spice
+circbyline .include cells.spice
+circbyline vd vdd 0 {vdd}
+circbyline vs vss 0 0
+circbyline vcode code 0 0
+circbyline Bc0 c0 0 V = {vdd}*(floor(V(code)/1+1e-3) - 2*floor(V(code)/2+1e-3))
+circbyline Bc1 c1 0 V = {vdd}*(floor(V(code)/2+1e-3) - 2*floor(V(code)/4+1e-3))
+circbyline Bc2 c2 0 V = {vdd}*(floor(V(code)/4+1e-3) - 2*floor(V(code)/8+1e-3))
+circbyline Bc3 c3 0 V = {vdd}*(floor(V(code)/8+1e-3) - 2*floor(V(code)/16+1e-3))
+circbyline Bc4 c4 0 V = {vdd}*(floor(V(code)/16+1e-3) - 2*floor(V(code)/32+1e-3))
+circbyline Bc5 c5 0 V = {vdd}*(floor(V(code)/32+1e-3) - 2*floor(V(code)/64+1e-3))
+circbyline XSPU inu vss vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+circbyline XSNU inu vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+circbyline XSPD ind vdd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+circbyline XSND ind vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+circbyline XPDU inu c0 c1 c2 c3 c4 c5 vss vss vss vss vss vss gpu0 gpu1 gpu2 gpu3 gpu4 gpu5 gpu6 gnu0 gnu1 gnu2 gnu3 gnu4 gnu5 gnu6 vdd vss predrv
+circbyline XDRU gpu0 gpu1 gpu2 gpu3 gpu4 gpu5 gpu6 gnu0 gnu1 gnu2 gnu3 gnu4 gnu5 gnu6 padu vdd vss drv_sst
+circbyline XPDD ind vss vss vss vss vss vss c0 c1 c2 c3 c4 c5 gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 gpd6 gnd0 gnd1 gnd2 gnd3 gnd4 gnd5 gnd6 vdd vss predrv
+circbyline XDRD gpd0 gpd1 gpd2 gpd3 gpd4 gpd5 gpd6 gnd0 gnd1 gnd2 gnd3 gnd4 gnd5 gnd6 padd vdd vss drv_sst
+circbyline vpadu padu 0 {vdd/2}
+circbyline vpadd padd 0 {vdd/2}
+circbyline vq0 q0 0 0
+circbyline vq1 q1 0 0
+circbyline vq2 q2 0 0
+circbyline vq3 q3 0 0
+circbyline vq4 q4 0 0
+circbyline vq5 q5 0 0
+circbyline vtc tcode 0 0
+circbyline Bt0 t0 0 V = {vdd}*(floor(V(tcode)/1+1e-3) - 2*floor(V(tcode)/2+1e-3))
+circbyline Bt1 t1 0 V = {vdd}*(floor(V(tcode)/2+1e-3) - 2*floor(V(tcode)/4+1e-3))
+circbyline Bt2 t2 0 V = {vdd}*(floor(V(tcode)/4+1e-3) - 2*floor(V(tcode)/8+1e-3))
+circbyline Bt3 t3 0 V = {vdd}*(floor(V(tcode)/8+1e-3) - 2*floor(V(tcode)/16+1e-3))
+circbyline Bt4 t4 0 V = {vdd}*(floor(V(tcode)/16+1e-3) - 2*floor(V(tcode)/32+1e-3))
+circbyline XRL rep t0 t1 t2 t3 t4 q0 q1 q2 q3 q4 q5 vdd vss rep_line
+circbyline vrep rep 0 {vdd/2}
+circbyline .end
+dc vcode 0 63 1
+let vdv = v(vdd)[0]
+* an `if` on a missing vector takes its else branch: the guard is written that way round
+if (vdv >= 1.0)
+  echo "code search: supply $&vdv V"
+else
+  echo "error: no supply in the code search"
+  quit 1
+end
+if (v(c5)[63] < 0.9*vdv) | (v(c0)[63] < 0.9*vdv) | (v(c5)[0] > 0.1) | (v(c3)[8] < 0.9*vdv) | (v(c2)[8] > 0.1)
+  echo "error: code search decode"
+  quit 1
+end
+let rpu = (vdv - v(padu))/i(vpadu)
+let rpd = v(padd)/(-i(vpadd))
+if (rpu[0] < 20) | (rpd[0] < 20) | (rpu[0] > 1000) | (rpd[0] > 1000) | (rpu[63] >= rpu[0]) | (rpd[63] >= rpd[0])
+  echo "error: code search: driver impedance out of sense (or not falling with the code)"
+  quit 1
+end
+let bpu = 0
+let bpd = 0
+let c = 0
+while c < 64
+  if abs(rpu[c] - 50) < abs(rpu[bpu] - 50)
+    let bpu = c
+  end
+  if abs(rpd[c] - 50) < abs(rpd[bpd] - 50)
+    let bpd = c
+  end
+  let c = c + 1
+end
+* a vector lives in its analysis' plot: the codes go on as variables
+set pu_used = "$&bpu"
+set pd_used = "$&bpd"
+let k = 0
+while k < 6
+  let b = vdv*(floor(bpu/(2^k)+1e-3) - 2*floor(bpu/(2^(k+1))+1e-3))
+  alter vq$&k dc = $&b
+  let k = k + 1
+end
+dc vtc 0 31 1
+let vdv = v(vdd)[0]
+if (v(t4)[31] < 0.9*vdv) | (v(t0)[30] > 0.1) | (v(t1)[2] < 0.9*vdv)
+  echo "error: code search trim decode"
+  quit 1
+end
+let rt = (vdv - v(rep))/i(vrep)
+if (rt[0] < 100) | (rt[0] > 1000) | (rt[31] <= rt[0])
+  echo "error: code search: rep_line resistance out of sense (or not rising with the trim code)"
+  quit 1
+end
+let bt = 0
+let c = 0
+while c < 32
+  if abs(rt[c] - 278.6) < abs(rt[bt] - 278.6)
+    let bt = c
+  end
+  let c = c + 1
+end
+set trim_used = "$&bt"
+let bpu = $pu_used
+let bpd = $pd_used
+setcirc 2
+let k = 0
+while k < 6
+  let b = vdv*(floor(bpu/(2^k)+1e-3) - 2*floor(bpu/(2^(k+1))+1e-3))
+  alter vpu$&k dc = $&b
+  let b = vdv*(floor(bpd/(2^k)+1e-3) - 2*floor(bpd/(2^(k+1))+1e-3))
+  alter vpd$&k dc = $&b
+  if k < 5
+    let b = vdv*(floor(bt/(2^k)+1e-3) - 2*floor(bt/(2^(k+1))+1e-3))
+    alter vt$&k dc = $&b
+  end
+  let k = k + 1
+end
+*------------------------------------------------------------------------------
+* transient at those codes
+*------------------------------------------------------------------------------
 run
 let vdv = v(vdd)[0]
+let cpu = (v(pu0)[0] + 2*v(pu1)[0] + 4*v(pu2)[0] + 8*v(pu3)[0] + 16*v(pu4)[0] + 32*v(pu5)[0])/vdv
+let cpd = (v(pd0)[0] + 2*v(pd1)[0] + 4*v(pd2)[0] + 8*v(pd3)[0] + 16*v(pd4)[0] + 32*v(pd5)[0])/vdv
+let ctr = (v(t0)[0] + 2*v(t1)[0] + 4*v(t2)[0] + 8*v(t3)[0] + 16*v(t4)[0])/vdv
+if (abs(cpu - $pu_used) > 0.01) | (abs(cpd - $pd_used) > 0.01) | (abs(ctr - $trim_used) > 0.01)
+  echo "error: the code nets do not hold the codes found"
+  quit 1
+end
 meas tran mr_a find v(summ) at=2.8e-10
 meas tran mr_b find v(summ) at=9e-10
 let mr_l = (mr_a + mr_b)/2
@@ -306,5 +432,8 @@ echo "p_replica_mw = $&prep"
 let ptot = ppre + pdrv + prep
 echo "p_total_mw = $&ptot"
 echo "prbs_bits = 24"
+echo "pu_code_used = $pu_used"
+echo "pd_code_used = $pd_used"
+echo "trim_code_used = $trim_used"
 .endc
 .end

@@ -17,7 +17,7 @@ import measure as M  # noqa: E402
 import spice  # noqa: E402
 import training  # noqa: E402
 
-USAGE = """python3 benches/lane.py [--corner C] [--seeds FAR NEAR] [--echo [--echo-bits N]] [--behavioural]
+USAGE = """python3 benches/lane.py [--corner C] [--seeds FAR NEAR] [--echo [--echo-bits N]] [--zq-step] [--behavioural]
 Under signoff it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST and works in $SIGNOFF_DIR; figures print as `name = number`."""
 
 ROOT = spice.ROOT
@@ -32,6 +32,8 @@ CK_EDGE = 30e-12            # bench TX phase and 300 MHz clock edges
 D_EDGE = 50e-12             # bench TX data edges
 D_DELAY = 100e-12           # TX word after rising ck300 (the RTL's flop and wire)
 SUM_RC_DELAY = 40e-12       # hybrid's 50% delay (1 kohm x ~60 fF x 0.69), own edge pad -> sum
+CK150_DELAY = 50e-12        # tx_ck150 after its rising ck300 (the divider, as in the logic's bench)
+CODE_DELAY = 100e-12        # driver codes after rising tx_ck150 (the logic's code flops and wire)
 FAR_SEED, NEAR_SEED = 0x2D, 0x7F
 
 
@@ -178,6 +180,104 @@ def model_agreement(t, codes, inputs):
 
 def bits_of(value, n):
     return [(int(value) >> i) & 1 for i in range(n)]
+
+
+# ------------------------------------------------------------------------------
+# code step in mission (R4): pu and pd one LSB away and back during the PRBS
+# ------------------------------------------------------------------------------
+def tx_ck150_rise(tx_phase, t):
+    """The first rising tx_ck150 at or after t: every other rising ck300 (tx_phase + 16 UI n) plus CK150_DELAY."""
+    t0 = tx_phase + CK150_DELAY
+    return t0 + np.ceil((t - t0) / (16 * UI) - 1e-9) * 16 * UI
+
+
+def zq_step_edges(tx_phase, tl):
+    """The tx_ck150 edges that load the stepped codes (a third into the PRBS) and the trained ones (two thirds)."""
+    t_prbs = T0 + (tl.n_hi + tl.n_lo) * UI
+    up = tx_ck150_rise(tx_phase, t_prbs + tl.n_prbs * UI / 3)
+    back = tx_ck150_rise(tx_phase, t_prbs + 2 * tl.n_prbs * UI / 3)
+    if back + CODE_DELAY + 16 * UI > t_prbs + tl.n_prbs * UI:
+        raise ValueError(f"zq step: {tl.n_prbs} PRBS bits leave no tx_ck150 word after the code comes back")
+    return float(up), float(back)
+
+
+def stepped(code):
+    """One LSB from the code: up, or down from the top code."""
+    return int(code) + 1 if int(code) < 63 else int(code) - 1
+
+
+def zq_step_bench(codes, tx_phase, vdd, t_end, tl):
+    """pu0..pu5 and pd0..pd5 from the logic's registers: the trained codes, one LSB away from the first
+    edge of zq_step_edges and back from the second, every bit CODE_DELAY after the edge.
+    Returns (text, edges)."""
+    up, back = zq_step_edges(tx_phase, tl)
+    lines = ["*------------------------------------------------------------------------------",
+             "* driver codes from the logic's registers (tx_ck150): one LSB away and back in the PRBS",
+             "*------------------------------------------------------------------------------"]
+    times = [0.0, up + CODE_DELAY, back + CODE_DELAY]
+    for name in ("pu", "pd"):
+        seq = [int(codes[name]), stepped(codes[name]), int(codes[name])]
+        for i in range(6):
+            lv = [((c >> i) & 1) * vdd for c in seq]
+            lines.append(wrap(f"V{name}{i} {name}{i}s 0 {pwl(times, lv, D_EDGE, t_end)}"))
+            lines.append(f"R{name}{i} {name}{i}s {name}{i} 200")
+    return "\n".join(lines), (up, back)
+
+
+CODE_PINS = tuple(f"{n}{i}" for n in ("pu", "pd") for i in range(6))
+
+
+def zq_step_check(w, vdd, codes, edges):
+    """The codes read back from pu0..pd5: trained, stepped, trained; returns the step's figures.
+
+    Read at each edge and 1 ns after the code's delay.  Every bit that moves
+    crosses mid-rail once within 1 ns of the edge's CODE_DELAY; the skew is
+    the spread of those crossings over both steps and both codes.  Raises
+    MeasureError on a code that is not the expected one or a bit that moves
+    more than once, late or not at all.
+    """
+    t = wave(w, "time")
+    bits = {p: wave(w, f"v({p})") for p in CODE_PINS}
+    up, back = edges
+
+    def code_at(name, tk):
+        return sum(int(M.sample(t, bits[f"{name}{i}"], [tk])[0] > vdd / 2) << i for i in range(6))
+
+    cross = []
+    for name in ("pu", "pd"):
+        expect = [int(codes[name]), stepped(codes[name]), stepped(codes[name]), int(codes[name])]
+        got = [code_at(name, tk) for tk in (up, up + CODE_DELAY + 1e-9, back, back + CODE_DELAY + 1e-9)]
+        if got != expect:
+            raise M.MeasureError(f"zq step: {name} reads {got} at the edges, not {expect}")
+        for i in range(6):
+            v = bits[f"{name}{i}"]
+            xs = np.sort(np.concatenate([M.crossings(t, v, vdd / 2, True), M.crossings(t, v, vdd / 2, False)]))
+            moves = ((expect[0] >> i) ^ (expect[1] >> i)) & 1
+            for edge in (up, back):
+                near = xs[(xs > edge) & (xs < edge + CODE_DELAY + 1e-9)]
+                if near.size != moves:
+                    raise M.MeasureError(f"zq step: {name}{i} crosses mid-rail {near.size} times at the edge "
+                                         f"{edge * 1e9:.3f} ns, not {moves}")
+                cross += near.tolist()
+            if xs.size != 2 * moves:
+                raise M.MeasureError(f"zq step: {name}{i} crosses mid-rail {xs.size} times in the run, not {2 * moves}")
+    cross = np.array(cross)
+    up_x, back_x = cross[cross < back], cross[cross > back]
+    skew = max(np.ptp(up_x), np.ptp(back_x))
+    return dict(zq_step_up_ps=up * 1e12, zq_step_back_ps=back * 1e12, zq_step_bit_skew_ps=skew * 1e12,
+                pu_code_stepped=stepped(codes["pu"]), pd_code_stepped=stepped(codes["pd"]))
+
+
+def zq_step_eyes(aux, edges):
+    """The eye at sum before the step, with the stepped codes, and after they are back: height and width."""
+    t, v, ts, lab = aux["t"], aux["v_sum"], np.asarray(aux["ts"]), np.asarray(aux["lab"])
+    a, b = edges[0] + CODE_DELAY, edges[1] + CODE_DELAY
+    figs = {}
+    for name, sel in (("before_step", ts < a), ("stepped", (ts >= a) & (ts < b)), ("after_step", ts >= b)):
+        e = M.eye(t, v, ts[sel], lab[sel])
+        figs[f"eye_height_{name}_mv"] = e["height"] * 1e3
+        figs[f"eye_width_{name}_ui"] = e["width_ui"]
+    return figs
 
 
 # ------------------------------------------------------------------------------
@@ -385,8 +485,8 @@ def run_and_write(tstep, t_end, probes, data):
         wrap(f"wrdata {data} " + " ".join(probes)), ".endc", ".end"])
 
 
-def transistor_deck(codes, tx_phase, vdd, tl, tstep):
-    """The whole lane on transistors; returns (deck, near bits, probes)."""
+def transistor_deck(codes, tx_phase, vdd, tl, tstep, zq_step=False):
+    """The whole lane on transistors; returns (deck, near bits, probes).  zq_step: pu and pd from zq_step_bench."""
     t_end = tl.t_end()
     tx, nb, _ = tx_bench(vdd, t_end, tx_phase, tl)
     pu, pd, trim = bits_of(codes["pu"], 6), bits_of(codes["pd"], 6), bits_of(codes["trim"], 5)
@@ -394,12 +494,16 @@ def transistor_deck(codes, tx_phase, vdd, tl, tstep):
     dly = int(codes["delay"])
     therm = [1 if i < dly else 0 for i in range(15)]
     tie = lambda b: "vdd_ip" if b else "0"  # noqa: E731
-    code_nets = [tie(b) for b in pu + pd + trim] + [tie(b) for r in refs for b in r] + [tie(b) for b in therm]
+    step = zq_step_bench(codes, tx_phase, vdd, t_end, tl)[0] if zq_step else None
+    pupd = list(CODE_PINS) if zq_step else [tie(b) for b in pu + pd]
+    code_nets = pupd + [tie(b) for b in trim] + [tie(b) for r in refs for b in r] + [tie(b) for b in therm]
     ip = ("Xip pad ckpad_p ckpad_n d0 d1 d2 d3 d4 d5 d6 d7 ck300 ck300b ck0 ck90 ck180 ck270 "
           + " ".join(code_nets) + " q0 q1 q2 q3 q4 q5 q6 q7 rck300 rck150 vdd_ip 0 lane_end")
     probes = ["v(pad)", "v(xip.padc)", "v(xip.rep)", "v(xip.sum)", "v(farpad)", "v(farcopy)",
               "v(xip.sck0)", "v(xip.sck1)", "v(xip.sck2)", "v(xip.sck3)", "v(rck300)"] + \
              [f"v(q{k})" for k in range(8)] + ["i(vip)"] + [f"i(v{s})" for s in TX_CLOCKS + TX_DATA]
+    if zq_step:
+        probes += [f"v({p})" for p in CODE_PINS]
     deck = "\n".join([
         "* lean-duplex lane: one end on transistors, far die bench, 40 mm channel",
         ".include header.spice",
@@ -408,6 +512,7 @@ def transistor_deck(codes, tx_phase, vdd, tl, tstep):
         "Vip    vdd_ip  0  {vdd}",
         far_bench(vdd, t_end, tl),
         tx,
+        *([step] if step else []),
         "*------------------------------------------------------------------------------",
         "* the IP, codes tied to its supply",
         "*------------------------------------------------------------------------------",
@@ -870,6 +975,8 @@ def main():
     ap.add_argument("--nominal", action="store_true", help="hand-set codes and TX phase of codes/nominal.toml, no training")
     ap.add_argument("--echo", action="store_true", help="far end parked high then low, no PRBS: the echo residue")
     ap.add_argument("--echo-bits", type=int, default=32, help="bits in each parked segment of --echo")
+    ap.add_argument("--zq-step", action="store_true",
+                    help="pu and pd one LSB away on a tx_ck150 edge a third into the PRBS, back at two thirds (R4)")
     ap.add_argument("--seeds", nargs=2, type=seed, default=(FAR_SEED, NEAR_SEED), metavar=("FAR", "NEAR"),
                     help="PRBS7 seeds, hex or decimal")
     ap.add_argument("--tstep", type=float, default=20e-12, help="largest time step, s")
@@ -879,6 +986,8 @@ def main():
     a = ap.parse_args()
     if a.echo and a.behavioural:
         ap.error("--echo runs the transistor lane only")
+    if a.zq_step and (a.echo or a.behavioural):
+        ap.error("--zq-step runs the transistor lane with PRBS only")
     far_seed, near_seed = a.seeds
     if a.echo:
         tl = echo_timeline(a.echo_bits, far_seed, near_seed)
@@ -894,6 +1003,7 @@ def main():
         temp = float(os.environ.get("SIGNOFF_TEMP", spice.CORNERS[a.corner]["temp"]))
     else:
         mode = "behavioural" if a.behavioural else ("echo_" + a.corner if a.echo else a.corner)
+        mode = "zq_step_" + a.corner if a.zq_step else mode
         work = Path(a.workdir) if a.workdir else ROOT / "build" / "lane" / mode
         header, netlist = spice.corner_header(a.corner), spice.cells_netlist()
         vdd, temp = spice.CORNERS[a.corner]["vdd"], spice.CORNERS[a.corner]["temp"]
@@ -909,7 +1019,7 @@ def main():
         build = behavioural_deck if a.behavioural else transistor_deck
         c0 = cpu_s()
         tau_a = 0.0 if a.behavioural else aperture(work, header, netlist, vdd)
-        deck, nb, _ = build(codes, tx_phase, vdd, tl, a.tstep)
+        deck, nb, _ = build(codes, tx_phase, vdd, tl, a.tstep, **({"zq_step": True} if a.zq_step else {}))
         c1 = cpu_s()
         spice.run(deck, work, name="lane", timeout=3 * 3600)
         c2 = cpu_s()
@@ -922,7 +1032,11 @@ def main():
             figs, aux = measure_echo(w, vdd, nb, tau_a, tl, tx_phase)
         else:
             figs, aux = measure_lane(w, vdd, nb, a.behavioural, tau_a, tl, None if a.behavioural else tx_phase)
-        if trained is not None and not a.echo:
+        if a.zq_step:
+            edges = zq_step_edges(tx_phase, tl)
+            figs.update(zq_step_check(w, vdd, codes, edges))
+            figs.update(zq_step_eyes(aux, edges))
+        elif trained is not None and not a.echo:
             figs.update(model_agreement(trained, codes, aux["model"]))
     except (spice.SimError, M.MeasureError, ValueError, training.TrainingError) as err:
         print(f"lane: {type(err).__name__}: {err}", file=sys.stderr)
@@ -932,6 +1046,9 @@ def main():
     kind = "behavioural" if a.behavioural else f"transistors ({circuit})"
     print(f"* lane{' echo' if a.echo else ''} at {a.corner}, {kind}, codes and TX phase from {source}, "
           f"PRBS7 seeds far 0x{far_seed:02X} near 0x{near_seed:02X}")
+    if a.zq_step:
+        print("* pu and pd one LSB away and back on tx_ck150 edges during the PRBS; the model's agreement is not "
+              "computed (the model holds the codes)")
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
     print(f"slicer_delay_ps = {tau_a * 1e12:.6g}")

@@ -25,8 +25,8 @@ RTL = ["prbs_gen", "prbs_chk", "tx_ser", "rx_des", "tx_fifo", "rx_meas", "lane_r
        "lane_logic"]
 CASES = ["reset_no_unknown", "close_slow", "close_typical", "close_fast", "oor_bench_resistor_high",
          "oor_bench_resistor_low", "oor_comparator_stuck", "timeout_far_silent", "timeout_step_limit",
-         "r4_temperature_ramp", "s1_word_rotation", "t1_far_phase", "t1_no_error_region", "r5_thermometer",
-         "tx_fifo_order"]
+         "ref_hold_band", "ref_between_codes", "r4_temperature_ramp", "s1_word_rotation", "t1_far_phase",
+         "t1_no_error_region", "r5_thermometer", "tx_fifo_order", "zq_enable", "zq_band_centre"]
 OOR_CASES = ["oor_bench_resistor_high", "oor_bench_resistor_low", "oor_comparator_stuck"]
 
 
@@ -117,6 +117,20 @@ def figures(res, cases):
     r5 = res.get("r5_thermometer")
     if r5:
         fig["r5_thermometer_bad_steps"] = r5["therm_bad"]
+    for c in ("ref_hold_band", "ref_between_codes"):
+        r = res.get(c)
+        if r:
+            fig[f"{c}_words"] = r["outcome"]["words"]
+    zb = res.get("zq_band_centre")
+    if zb:
+        fig["zq_band_centres_exact"] = sum(1 for row in zb["rows"] if row["ok"])
+    zq = res.get("zq_enable")
+    if zq:
+        fig["zq_strobes"] = zq["zq_strobes"]
+        fig["zq_strobes_without_enable"] = zq["zq_strobes_off"]
+        if zq["zq_settle_min"] is not None:
+            fig["zq_enable_to_strobe_min_cycles"] = zq["zq_settle_min"]
+        fig["zq_mission_enable_duty"] = zq["mission_duty"]
     return fig, failed, missing
 
 

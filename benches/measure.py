@@ -201,8 +201,11 @@ def eye(t, v, t_samples, labels, period=UI, step=1e-12):
     ok = (grid[:, 0] >= t[0]) & (grid[:, -1] <= t[-1])
     if ok.sum() < 4:
         raise MeasureError("eye: sampling instants too close to the ends of the run")
-    vals = np.interp(grid[ok], t, v)
-    lab = lab[ok]
+    return eye_of_grid(np.interp(grid[ok], t, v), lab[ok], offs, period, step)
+
+
+def eye_of_grid(vals, lab, offs, period=UI, step=1e-12):
+    """eye()'s figures from the samples vals[instant, offset] and each instant's sent bit (0 or 1)."""
     upper = vals[lab == 1].min(axis=0)
     lower = vals[lab == 0].max(axis=0)
     i0 = int(np.argmin(np.abs(offs)))

@@ -32,10 +32,14 @@ RESOLUTION = 1.0e-3         # bracket of each edge at the check (their mean: 0.5
 RES_PARKED = 3e-3           # bracket of each edge at the parked levels (their mean: 1.5 mV), V at sum
 SPAN_PARKED = 36e-3         # first scan about a parked level, V at sum
 SPAN_CHECK = 8e-3           # scan about the predicted threshold, V at sum
-N_PARKED = 6                # levels a slicer and scan at a parked level
-N_CHECK = 9                 # levels a slicer and scan at the centre codes
-MAX_SCANS = 8               # scans for one set of thresholds
-SPREAD = 4e-3               # decisions that disagree with a threshold lie this near it, V at sum
+N_PARKED = 6                # staircase levels a slicer and scan at a parked level, after its anchor
+N_CHECK = 9                 # staircase levels a slicer and scan at the centre codes, after its anchor
+WARM = 1                    # decisions at a run's first level, not read: the first follows the operating point
+CHECK_GROUPS = [[0, 1], [2, 3]]  # slicers scanned together at the check: never k with k + 2
+ANCHOR_GAP = 6e-3           # a staircase's anchor beyond its window and both edges, at least, V at sum
+HOLD_GAP = 10e-3            # a held slicer's level beyond both its edges, at first, V at sum
+MAX_RESETS = 2              # an edge's wide conflicts settled by its last scan alone
+MAX_SCANS = 24              # scans for one set of thresholds and group (both edges; room to widen over the range)
 
 
 class OffsetError(RuntimeError):
@@ -50,7 +54,8 @@ def sign_sign(decide, n_slicers=N_SLICERS, start=START_CODE, n_dec=N_DECISIONS,
     """Each slicer's code after `reversals` direction reversals, and the steps taken.
 
     decide(codes) returns each slicer's count of ones in n_dec decisions at
-    those codes.  More ones than zeros: code + 1; fewer: code - 1; equal: hold.
+    those codes.  More ones than zeros: code + 1; fewer: code - 1; equal: hold, counted
+    as a reversal (as lane_seq).
     A search stops at the code where its last reversal is seen (as lane_seq);
     a move past code 0 or 63 fails.  A slicer that has stopped keeps its code.
     """
@@ -69,12 +74,12 @@ def sign_sign(decide, n_slicers=N_SLICERS, start=START_CODE, n_dec=N_DECISIONS,
             if not (0 <= n1 <= n_dec) or int(n1) != n1:
                 raise OffsetError(f"search: slicer {k} count {n1!r} is not 0..{n_dec}")
             move = (2 * n1 > n_dec) - (2 * n1 < n_dec)
-            if move == 0:
-                continue
-            if last[k] and move != last[k]:
-                flips[k] += 1
+            if move == 0 or (last[k] and move != last[k]):
+                flips[k] += 1                            # a hold (balanced count) counts as a reversal
                 if flips[k] == reversals:
-                    done[k] = True                       # the last reversal is seen, not taken
+                    done[k] = True                       # the last reversal or hold is seen, not taken
+                    continue
+                if move == 0:
                     continue
             if not 0 <= codes[k] + move < n_codes:
                 raise OffsetError(f"search: slicer {k} runs out of codes at {codes[k]}")
@@ -92,37 +97,33 @@ def centre_code(hi, lo):
 
 
 # ------------------------------------------------------------------------------
-# threshold from decisions at rising sum levels
+# an edge from one staircase: rising from a run of 0s, falling from a run of 1s
 # ------------------------------------------------------------------------------
-def threshold(levels, decisions, spread=SPREAD):
-    """The sum level at which decisions turn from 0 to 1 as the level rises.
+def approach(levels, decisions, rising):
+    """The bracket (lo, hi) of the level where the decisions first turn.
 
-    The split that disagrees with the fewest decisions; the threshold is the
-    midpoint of the two levels either side of it.  Fails when the scan does not
-    cross the threshold or when a decision that disagrees lies further than
-    spread from it.
+    A rising staircase starts among 0s: the edge lies between the last 0 and
+    the first 1.  A falling one starts among 1s: between the first 0 and the
+    last 1.  Decisions after the first turn are not read (a slicer with memory
+    may alternate there).  A side is -inf or +inf when the edge lies at or
+    beyond that end of the staircase.
     """
     x = np.asarray(levels, dtype=float)
     d = np.asarray(decisions)
     if x.ndim != 1 or d.shape != x.shape or x.size < 2:
-        raise OffsetError("threshold: levels and decisions must be equal 1-D arrays of 2 or more")
-    if not np.all(np.isfinite(x)) or np.any(np.diff(x) <= 0):
-        raise OffsetError("threshold: the levels must be finite and rising")
+        raise OffsetError("approach: levels and decisions must be equal 1-D arrays of 2 or more")
+    step = np.diff(x) if rising else -np.diff(x)
+    if not np.all(np.isfinite(x)) or np.any(step < 0) or not np.sum(step) > 0:
+        raise OffsetError(f"approach: the levels must be finite and {'rising' if rising else 'falling'}")
     if not np.all((d == 0) | (d == 1)):
-        raise OffsetError("threshold: decisions must be 0 or 1")
-    d = d.astype(int)
-    ones_before = np.concatenate([[0], np.cumsum(d)])
-    zeros_after = np.concatenate([np.cumsum((1 - d)[::-1])[::-1], [0]])
-    wrong = ones_before + zeros_after
-    i = int(np.argmin(wrong))
-    if i == 0 or i == x.size:
-        raise OffsetError("threshold: the levels do not cross the threshold")
-    t = 0.5 * (x[i - 1] + x[i])
-    bad = np.concatenate([x[:i][d[:i] == 1], x[i:][d[i:] == 0]])
-    if bad.size and np.max(np.abs(bad - t)) > spread:
-        raise OffsetError(f"threshold: a decision {np.max(np.abs(bad - t)) * 1e3:.2f} mV from the threshold "
-                          f"disagrees with it")
-    return t
+        raise OffsetError("approach: decisions must be 0 or 1")
+    turned = np.nonzero(d.astype(int) == (1 if rising else 0))[0]
+    if turned.size == 0:
+        return (x[-1], np.inf) if rising else (-np.inf, x[-1])
+    j = int(turned[0])
+    if j == 0:
+        return (-np.inf, x[0]) if rising else (x[0], np.inf)
+    return (x[j - 1], x[j]) if rising else (x[j], x[j - 1])
 
 
 def worst(values):
@@ -396,110 +397,144 @@ def trip_codes(refs, targets, first, lsb, max_ops=16):
 
 
 # ------------------------------------------------------------------------------
-# thresholds by scans of the sum level, all slicers in each run
+# thresholds by staircases of the sum level, all slicers in each run
 # ------------------------------------------------------------------------------
-def scan_thresholds(probe, guess, span, n, resolution, max_scans=MAX_SCANS):
-    """Each slicer's threshold in sum level, by scans of n levels a run, and its memory.
+def scan_thresholds(probe, guess, span, n, resolution, limits, groups=None, max_scans=None, anchor_gap=ANCHOR_GAP,
+                    hold_gap=HOLD_GAP, first_rising=True):
+    """Each slicer's threshold in sum level, its memory, the widest conflict, and the scans taken.
 
-    probe(levels) takes each slicer's n sum levels and returns its n
-    decisions and the decision before each.  A slicer's threshold depends on
-    its last decision (the kick it left on its reference): the decisions that
-    follow a 0 give one edge, those that follow a 1 the other.  The first
-    scan spans guess +- span/2; while a slicer's decisions do not cross, its
-    scan moves a span on; then each scan puts n levels inside the bracket of
-    both edges, rising and falling in turn.  Returns the mean of the two
-    edges, the second less the first, and the scans.
+    probe(levels) takes each slicer's n + 2 sum levels, held one decision
+    each, and returns its n + 2 decisions.  A slicer's threshold depends on
+    its last decisions (the kick they left on its reference, larger the
+    further the level was from it), so each edge is found on its own, by a
+    slow approach: rising staircases from a run of 0s give the edge after
+    0s, falling ones from a run of 1s the edge after 1s, in alternate scans.
+    A staircase opens with two decisions at an anchor, anchor_gap beyond its
+    window and both edges as far as known, which set the run; an anchor that
+    does not decide as the run twice is moved out twice as far.  Each edge keeps the furthest level
+    still decided in the run and the nearest level where the run first
+    turned, over all its scans; the next window lies about them, or, with no
+    turn yet, past the window's end (its width, then twice the last).  The
+    edge is their midpoint once they lie within resolution, or once they
+    conflict (a turn seen nearer than a level held elsewhere: the kick
+    depends on how the run was approached) by no more than resolution; a
+    wider conflict keeps the last scan's levels alone, up to MAX_RESETS
+    times, and is then taken as it is.  The widest conflict is returned.
+    Only an anchor or a window at an end of limits (the input range) that
+    sees no turn fails.  The threshold is the mean of the two edges, the
+    memory the edge after 1s less the edge after 0s.
+
+    groups (default: all slicers at once) are scanned in turn, the slicers
+    outside the group held hold_gap beyond both their edges as far as known,
+    so that a slicer's neighbour stays in the same run while it crosses (a
+    slicer's reset kicks the sum in the aperture of the slicer two UI later).
+    A scan in which a held slicer leaves its run is not read, and that slicer
+    is held twice as far out.
     """
     m = len(guess)
-    seen = [[] for _ in range(m)]
-    win = [(g - span / 2, g + span / 2, True) for g in guess]
-    done = [False] * m
+    lo_lim, hi_lim = limits
+    if not lo_lim < hi_lim or any(not lo_lim <= g <= hi_lim for g in guess):
+        raise OffsetError(f"scan: guesses {guess} outside the input range {limits}")
+    groups = [list(range(m))] if groups is None else [list(g) for g in groups]
+    if sorted(k for g in groups for k in g) != list(range(m)):
+        raise OffsetError(f"scan: groups {groups} do not hold each of {m} slicers once")
+    max_scans = MAX_SCANS * len(groups) if max_scans is None else max_scans
+    plan = [(d, g) for d in (first_rising, not first_rising) for g in groups]
+
+    def centred(c, w):
+        return max(c - w / 2, lo_lim), min(c + w / 2, hi_lim)
+
+    # an edge's levels in the run's own sense: y = x rising, y = -x falling
+    win = {up: [centred(g, span) for g in guess] for up in (True, False)}
+    held_y = {up: [-np.inf] * m for up in (True, False)}    # the furthest level still in the run
+    turn_y = {up: [np.inf] * m for up in (True, False)}     # the nearest level where the run turned
+    edge = {up: [None] * m for up in (True, False)}
+    conflict = [0.0] * m
+    moves = {up: [0] * m for up in (True, False)}
+    reach = {up: [1] * m for up in (True, False)}           # the anchor's distance beyond, in steps, if over the gap
+    resets = {up: [0] * m for up in (True, False)}
+    hold = {up: [hold_gap] * m for up in (True, False)}
+    near = [None] * m                                        # the last turn's level, either edge
+    turn = 0
     for scans in range(1, max_scans + 1):
+        for _ in plan:                                       # the next direction and group with an edge open
+            up, group = plan[turn % len(plan)]
+            turn += 1
+            if any(edge[up][k] is None for k in group):
+                break
         levels = []
         for k in range(m):
-            if win[k][2] is True:
-                x = np.linspace(win[k][0], win[k][1], n)
-            elif win[k][2] is False:
-                x = win[k][0] + (win[k][1] - win[k][0]) * np.arange(1, n + 1) / (n + 1)
-            else:                                                # half the levels inside each edge's bracket
-                (a0, b0), (a1, b1) = win[k][2]
-                x = np.sort(np.concatenate([a0 + (b0 - a0) * np.arange(1, n // 2 + 1) / (n // 2 + 1),
-                                            a1 + (b1 - a1) * np.arange(1, n - n // 2 + 1) / (n - n // 2 + 1)]))
-            levels.append([float(v) for v in (x if scans % 2 else x[::-1])])
-        dec, prev = probe(levels)
-        if len(dec) != m or len(prev) != m or any(len(d) != n or len(p) != n for d, p in zip(dec, prev)):
-            raise OffsetError(f"scan: decisions for {len(dec)} slicers, not {m} of {n}")
-        for k in range(m):
-            if done[k]:
-                continue
-            for x, p, d in zip(levels[k], prev[k], dec[k]):
-                if d not in (0, 1) or p not in (0, 1):
-                    raise OffsetError(f"scan: slicer {k} decision {d!r} after {p!r} is not 0 or 1")
-                seen[k].append((x, p, d))
-            xs = [x for x, _, _ in seen[k]]
-            ds = [d for _, _, d in seen[k]]
-            if not any(ds):
-                win[k] = (max(xs), max(xs) + span, True)
-                continue
-            if all(ds):
-                win[k] = (min(xs) - span, min(xs), True)
-                continue
-            edges = [bracket([(x, d) for x, p, d in seen[k] if p == c]) for c in (0, 1)]
-            lo, hi = bracket([(x, d) for x, _, d in seen[k]])
-            w = hi - lo
-            for a, b in edges:                                   # an open edge: a bracket's width beyond
-                lo = min(lo, a if np.isfinite(a) else lo - w)
-                hi = max(hi, b if np.isfinite(b) else hi + w)
-            done[k] = all(np.isfinite(a) and np.isfinite(b) and b - a <= resolution * (1 + 1e-9) for a, b in edges)
-            if all(np.isfinite(e).all() for e in edges):
-                win[k] = (lo, hi, edges)
+            a, b = win[up][k]
+            fresh = held_y[up][k] == -np.inf and turn_y[up][k] == np.inf
+            if k in group and fresh and near[k] is not None and not a <= near[k] <= b:
+                win[up][k] = centred(near[k], span)          # the other edge's turn, not the guess
+                a, b = win[up][k]
+            x, step = np.linspace(a, b, n), (b - a) / (n - 1)
+            known = [v for v in (held_y[True][k], turn_y[True][k], -held_y[False][k], -turn_y[False][k])
+                     if np.isfinite(v)]
+            if k not in group:                               # beyond both edges as far as known
+                held = min([a] + known) - hold[up][k] if up else max([b] + known) + hold[up][k]
+                row = [held] * (n + 2)
+            elif up:
+                row = [min([a] + known) - max(reach[up][k] * step, anchor_gap)] * 2 + list(x)
             else:
-                win[k] = (lo, hi, False)
-        if all(done):
-            thr, mem = [], []
-            for k in range(m):
-                t = [edge([(x, d) for x, p, d in seen[k] if p == c]) for c in (0, 1)]
-                thr.append(0.5 * (t[0] + t[1]))
-                mem.append(t[1] - t[0])
-            return thr, mem, scans
-    stuck = [k for k in range(m) if not done[k]]
+                row = [max([b] + known) + max(reach[up][k] * step, anchor_gap)] * 2 + list(x[::-1])
+            levels.append([float(min(max(v, lo_lim), hi_lim)) for v in row])
+        dec = probe(levels)
+        if len(dec) != m or any(len(d) != n + 2 for d in dec):
+            raise OffsetError(f"scan: decisions for {len(dec)} slicers, not {m} of {n + 2}")
+        for k in range(m):
+            if any(d not in (0, 1) for d in dec[k]):
+                raise OffsetError(f"scan: slicer {k}'s decisions {dec[k]!r} are not all 0 or 1")
+        run = int(not up)
+        broke = [k for k in range(m) if k not in group and any(d != run for d in dec[k])]
+        for k in broke:                                      # a held slicer left its run: hold it further out
+            hold[up][k] *= 2
+        if broke:
+            turn -= 1
+            continue
+        sense = 1 if up else -1
+        for k in group:
+            if edge[up][k] is not None:
+                continue
+            a, b = win[up][k]
+            anchor = levels[k][0]
+            if dec[k][0] != run or dec[k][1] != run:         # no run at the anchor: move it out
+                if anchor <= lo_lim or anchor >= hi_lim:
+                    raise OffsetError(f"scan: slicer {k}'s {'rising' if up else 'falling'} anchor at "
+                                      f"{anchor:.4f} V, the end of its input range, does not decide {run}")
+                reach[up][k] = 2 * max(reach[up][k], int(np.ceil(anchor_gap * (n - 1) / max(b - a, 1e-12))))
+                continue
+            lo, hi = approach(levels[k][1:], dec[k][1:], up)
+            y_held, y_turn = (lo, hi) if up else (-hi, -lo)
+            L, H = max(held_y[up][k], y_held), min(turn_y[up][k], y_turn)
+            if L - H > resolution and resets[up][k] < MAX_RESETS:   # a wide conflict: this scan's alone
+                L, H = y_held, y_turn
+                resets[up][k] += 1
+            held_y[up][k], turn_y[up][k], reach[up][k] = L, H, 1
+            if np.isfinite(H):
+                near[k] = sense * H
+            if H - L <= resolution * (1 + 1e-9):              # within resolution, or a conflict
+                edge[up][k] = sense * 0.5 * (L + H)
+                conflict[k] = max(conflict[k], L - H)
+            elif np.isfinite(H):                             # a quarter of the gap either side
+                q = (H - L) / 4
+                win[up][k] = tuple(sorted((sense * (L - q), sense * (H + q))))
+                win[up][k] = (max(win[up][k][0], lo_lim), min(win[up][k][1], hi_lim))
+            else:                                            # no turn yet: on past the window's end
+                w = (b - a) * (2 if moves[up][k] else 1)     # the first move keeps the width, later ones double it
+                moves[up][k] += 1
+                if (b >= hi_lim) if up else (a <= lo_lim):
+                    raise OffsetError(f"scan: slicer {k}'s {'rising' if up else 'falling'} decisions do not "
+                                      f"turn anywhere {'up' if up else 'down'} to "
+                                      f"{hi_lim if up else lo_lim:.4f} V, the end of its input range")
+                win[up][k] = (b, min(b + w, hi_lim)) if up else (max(a - w, lo_lim), a)
+        if all(e is not None for e in edge[True] + edge[False]):
+            thr = [0.5 * (edge[True][k] + edge[False][k]) for k in range(m)]
+            mem = [edge[False][k] - edge[True][k] for k in range(m)]
+            return thr, mem, conflict, scans
+    stuck = [k for k in range(m) if edge[True][k] is None or edge[False][k] is None]
     raise OffsetError(f"scan: slicers {stuck} not bracketed to {resolution * 1e3:.2f} mV in {max_scans} scans")
-
-
-def merged(pts):
-    """(level, decision) pairs by level; a level seen with both decisions is dropped."""
-    by = {}
-    for x, d in pts:
-        by.setdefault(x, set()).add(d)
-    return sorted((x, ds.pop()) for x, ds in by.items() if len(ds) == 1)
-
-
-def bracket(pts):
-    """The levels either side of the split of (level, decision) pairs; +-inf where a side is empty."""
-    pts = merged(pts)
-    if not pts:
-        return -np.inf, np.inf
-    xs, ds = [p[0] for p in pts], [p[1] for p in pts]
-    if not any(ds):
-        return xs[-1], np.inf
-    if all(ds):
-        return -np.inf, xs[0]
-    i = split(xs, ds)
-    return xs[i - 1], xs[i]
-
-
-def edge(pts):
-    """The threshold of (level, decision) pairs."""
-    pts = merged(pts)
-    return threshold([p[0] for p in pts], [p[1] for p in pts])
-
-
-def split(xs, ds):
-    """Index of the first level above the split that disagrees with the fewest decisions."""
-    d = np.asarray(ds, dtype=int)
-    wrong = np.concatenate([[0], np.cumsum(d)]) + np.concatenate([np.cumsum((1 - d)[::-1])[::-1], [0]])
-    i = int(np.argmin(wrong))
-    return min(max(i, 1), len(xs) - 1)
 
 
 # ------------------------------------------------------------------------------
@@ -541,19 +576,19 @@ def sample(bench, pad, vdd):
         # sum levels to pad levels through the DC gain, checked at each run's first level
         def probe(levels):
             pad = [[voc_lo + (s - s_lo) / gain for s in row] for row in levels]
-            warm = [[row[0]] + row for row in pad]                # the first decision warms the slicer up
+            warm = [[row[0]] * WARM + row for row in pad]
             dec, s0 = bench.run(codes, warm)
             err = s0 - levels[0][0]
             if abs(err) > 0.2e-3:
                 raise OffsetError(f"sum at t = 0 is {s0:.6f} V, {err * 1e3:.2f} mV off the DC gain's level")
-            return [row[1:] for row in dec], [row[:-1] for row in dec]
+            return [row[WARM:] for row in dec]
         return probe
 
     offs, mems, trips, scans = {}, {}, {}, 0
     for tag, level in (("hi", s_hi), ("lo", s_lo)):
         codes = [nearest_code(r0[k], r63[k], level) for k in range(N_SLICERS)]
         ref = bench.refs(codes)
-        thr, mems[tag], n = scan_thresholds(probe_at(codes), ref, SPAN_PARKED, N_PARKED, RES_PARKED)
+        thr, mems[tag], _, n = scan_thresholds(probe_at(codes), ref, SPAN_PARKED, N_PARKED, RES_PARKED, (0.0, vdd))
         offs[tag] = [thr[k] - ref[k] for k in range(N_SLICERS)]
         target = [level - o for o in offs[tag]]
         trips[tag] = trip_codes(bench.refs, target,
@@ -566,7 +601,8 @@ def sample(bench, pad, vdd):
     ref_c = bench.refs(centre)
     os_mid = [0.5 * (a + b) for a, b in zip(offs["hi"], offs["lo"])]
     predicted = [ref_c[k] + os_mid[k] for k in range(N_SLICERS)]
-    thr, mems["mid"], n = scan_thresholds(probe_at(centre), predicted, SPAN_CHECK, N_CHECK, RESOLUTION)
+    thr, mems["mid"], conflict, n = scan_thresholds(probe_at(centre), predicted, SPAN_CHECK, N_CHECK, RESOLUTION,
+                                                    (0.0, vdd), groups=CHECK_GROUPS)
     scans += n
 
     for k in range(N_SLICERS):
@@ -586,6 +622,8 @@ def sample(bench, pad, vdd):
         figs[f"memory_s{k}_mv"] = mems["mid"][k] * 1e3
     w, _ = worst([figs[f"residual_s{k}_mv"] for k in range(N_SLICERS)])
     figs["residual_mv"] = abs(w)
+    figs["memory_mv"], _ = worst([figs[f"memory_s{k}_mv"] for k in range(N_SLICERS)])
+    figs["conflict_mv"] = 1e3 * max(conflict)
     figs["sum_high_mv"] = s_hi * 1e3
     figs["sum_low_mv"] = s_lo * 1e3
     figs["pad_high_mv"] = voc_hi * 1e3

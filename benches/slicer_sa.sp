@@ -141,11 +141,18 @@ while k lt 3
     let hi = vddv*0.9
     let lo = vddv*0.1
     let res = 1000
+    * q is held by the SR latch: a cycle counts as decided only if q starts at the other
+    * level, so that its edge exists; when the cycle before was not resolved, q may already
+    * sit at this cycle's level and shows no decision.
     meas tran tc3 when v(clk0)=$&half rise=4
     let tw3 = tc3 - 30p
     let te3 = tc3 + 0.9*1.66667e-09
+    meas tran qw3 find v(q0) at=$&tw3
     meas tran qe3 find v(q0) at=$&te3
-    let ok3 = (qe3 gt hi)
+    let ok3 = (qw3 lt lo) and (qe3 gt hi)
+    if (qw3 gt hi)
+      echo "note: +20 mV cycle: q already high before the clock, no edge: not resolved"
+    end
     let d3 = 1
     if ok3
       meas tran tq3 when v(q0)=$&half rise=1 td=$&tw3
@@ -155,8 +162,12 @@ while k lt 3
     meas tran tc4 when v(clk0)=$&half rise=5
     let tw4 = tc4 - 30p
     let te4 = tc4 + 0.9*1.66667e-09
+    meas tran qw4 find v(q0) at=$&tw4
     meas tran qe4 find v(q0) at=$&te4
-    let ok4 = (qe4 lt lo)
+    let ok4 = (qw4 gt hi) and (qe4 lt lo)
+    if (qw4 lt lo)
+      echo "note: -20 mV cycle: q already low before the clock, no edge: not resolved"
+    end
     let d4 = 1
     if ok4
       meas tran tq4 when v(q0)=$&half fall=1 td=$&tw4
@@ -166,8 +177,12 @@ while k lt 3
     meas tran tc5 when v(clk0)=$&half rise=6
     let tw5 = tc5 - 30p
     let te5 = tc5 + 0.9*1.66667e-09
+    meas tran qw5 find v(q0) at=$&tw5
     meas tran qe5 find v(q0) at=$&te5
-    let ok5 = (qe5 gt hi)
+    let ok5 = (qw5 lt lo) and (qe5 gt hi)
+    if (qw5 gt hi)
+      echo "note: +20 mV cycle: q already high before the clock, no edge: not resolved"
+    end
     let d5 = 1
     if ok5
       meas tran tq5 when v(q0)=$&half rise=1 td=$&tw5
@@ -177,8 +192,12 @@ while k lt 3
     meas tran tc6 when v(clk0)=$&half rise=7
     let tw6 = tc6 - 30p
     let te6 = tc6 + 0.9*1.66667e-09
+    meas tran qw6 find v(q0) at=$&tw6
     meas tran qe6 find v(q0) at=$&te6
-    let ok6 = (qe6 lt lo)
+    let ok6 = (qw6 gt hi) and (qe6 lt lo)
+    if (qw6 lt lo)
+      echo "note: -20 mV cycle: q already low before the clock, no edge: not resolved"
+    end
     let d6 = 1
     if ok6
       meas tran tq6 when v(q0)=$&half fall=1 td=$&tw6
@@ -188,8 +207,12 @@ while k lt 3
     meas tran tc7 when v(clk0)=$&half rise=8
     let tw7 = tc7 - 30p
     let te7 = tc7 + 0.9*1.66667e-09
+    meas tran qw7 find v(q0) at=$&tw7
     meas tran qe7 find v(q0) at=$&te7
-    let ok7 = (qe7 gt hi)
+    let ok7 = (qw7 lt lo) and (qe7 gt hi)
+    if (qw7 gt hi)
+      echo "note: +5 mV cycle: q already high before the clock, no edge: not resolved"
+    end
     let d7 = 1
     if ok7
       meas tran tq7 when v(q0)=$&half rise=1 td=$&tw7
@@ -199,8 +222,12 @@ while k lt 3
     meas tran tc8 when v(clk0)=$&half rise=9
     let tw8 = tc8 - 30p
     let te8 = tc8 + 0.9*1.66667e-09
+    meas tran qw8 find v(q0) at=$&tw8
     meas tran qe8 find v(q0) at=$&te8
-    let ok8 = (qe8 lt lo)
+    let ok8 = (qw8 gt hi) and (qe8 lt lo)
+    if (qw8 lt lo)
+      echo "note: -5 mV cycle: q already low before the clock, no edge: not resolved"
+    end
     let d8 = 1
     if ok8
       meas tran tq8 when v(q0)=$&half fall=1 td=$&tw8
@@ -210,8 +237,12 @@ while k lt 3
     meas tran tc9 when v(clk0)=$&half rise=10
     let tw9 = tc9 - 30p
     let te9 = tc9 + 0.9*1.66667e-09
+    meas tran qw9 find v(q0) at=$&tw9
     meas tran qe9 find v(q0) at=$&te9
-    let ok9 = (qe9 gt hi)
+    let ok9 = (qw9 lt lo) and (qe9 gt hi)
+    if (qw9 gt hi)
+      echo "note: +10 mV cycle: q already high before the clock, no edge: not resolved"
+    end
     let d9 = 1
     if ok9
       meas tran tq9 when v(q0)=$&half rise=1 td=$&tw9
@@ -221,8 +252,12 @@ while k lt 3
     meas tran tc10 when v(clk0)=$&half rise=11
     let tw10 = tc10 - 30p
     let te10 = tc10 + 0.9*1.66667e-09
+    meas tran qw10 find v(q0) at=$&tw10
     meas tran qe10 find v(q0) at=$&te10
-    let ok10 = (qe10 lt lo)
+    let ok10 = (qw10 gt hi) and (qe10 lt lo)
+    if (qw10 lt lo)
+      echo "note: -10 mV cycle: q already low before the clock, no edge: not resolved"
+    end
     let d10 = 1
     if ok10
       meas tran tq10 when v(q0)=$&half fall=1 td=$&tw10
@@ -232,8 +267,12 @@ while k lt 3
     meas tran tc11 when v(clk0)=$&half rise=12
     let tw11 = tc11 - 30p
     let te11 = tc11 + 0.9*1.66667e-09
+    meas tran qw11 find v(q0) at=$&tw11
     meas tran qe11 find v(q0) at=$&te11
-    let ok11 = (qe11 gt hi)
+    let ok11 = (qw11 lt lo) and (qe11 gt hi)
+    if (qw11 gt hi)
+      echo "note: +2 mV cycle: q already high before the clock, no edge: not resolved"
+    end
     let d11 = 1
     if ok11
       meas tran tq11 when v(q0)=$&half rise=1 td=$&tw11
@@ -243,8 +282,12 @@ while k lt 3
     meas tran tc12 when v(clk0)=$&half rise=13
     let tw12 = tc12 - 30p
     let te12 = tc12 + 0.9*1.66667e-09
+    meas tran qw12 find v(q0) at=$&tw12
     meas tran qe12 find v(q0) at=$&te12
-    let ok12 = (qe12 lt lo)
+    let ok12 = (qw12 gt hi) and (qe12 lt lo)
+    if (qw12 lt lo)
+      echo "note: -2 mV cycle: q already low before the clock, no edge: not resolved"
+    end
     let d12 = 1
     if ok12
       meas tran tq12 when v(q0)=$&half fall=1 td=$&tw12
@@ -254,8 +297,12 @@ while k lt 3
     meas tran tc13 when v(clk0)=$&half rise=14
     let tw13 = tc13 - 30p
     let te13 = tc13 + 0.9*1.66667e-09
+    meas tran qw13 find v(q0) at=$&tw13
     meas tran qe13 find v(q0) at=$&te13
-    let ok13 = (qe13 gt hi)
+    let ok13 = (qw13 lt lo) and (qe13 gt hi)
+    if (qw13 gt hi)
+      echo "note: +1 mV cycle: q already high before the clock, no edge: not resolved"
+    end
     let d13 = 1
     if ok13
       meas tran tq13 when v(q0)=$&half rise=1 td=$&tw13
@@ -265,8 +312,12 @@ while k lt 3
     meas tran tc14 when v(clk0)=$&half rise=15
     let tw14 = tc14 - 30p
     let te14 = tc14 + 0.9*1.66667e-09
+    meas tran qw14 find v(q0) at=$&tw14
     meas tran qe14 find v(q0) at=$&te14
-    let ok14 = (qe14 lt lo)
+    let ok14 = (qw14 gt hi) and (qe14 lt lo)
+    if (qw14 lt lo)
+      echo "note: -1 mV cycle: q already low before the clock, no edge: not resolved"
+    end
     let d14 = 1
     if ok14
       meas tran tq14 when v(q0)=$&half fall=1 td=$&tw14
@@ -289,18 +340,16 @@ while k lt 3
       echo "error: a +-5 mV input (about the trip point) was decided wrong or late"
       quit 1
     end
+    * the smallest amplitude with every larger one resolved (10 mV lies above 5 mV)
     if ok9 and ok10
-      if 10 lt res
-        let res = 10
-      end
+      let res = 5
+    else
+      echo "error: a +-10 mV input (about the trip point) was decided wrong or late"
+      quit 1
     end
     if ok11 and ok12
-      if 2 lt res
-        let res = 2
-      end
-    end
-    if ok13 and ok14
-      if 1 lt res
+      let res = 2
+      if ok13 and ok14
         let res = 1
       end
     end

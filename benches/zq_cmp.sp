@@ -43,16 +43,20 @@ Vck  cks 0 PULSE(0 {vdd} {tcy/2} {tck} {tck} {tcy/2-tck} {tcy})
 Rck  cks clk 200
 Cw_clk clk 0 10f                $ estimated wire, the logic's clock line
 Vsel sel 0 0
+* the logic's zq_en: up at T/8, 10 ns before the first strobe, then held
+Ven  ens 0 PULSE(0 {vdd} {tcy/8} {tr} {tr} {80*tcy} {160*tcy})
+Ren0 ens en0 1k
+Ren1 ens en1 1k
 
 *------------------------------------------------------------------------------
 * calibration pins: zq_rep, the pad, the bench resistor, the comparator
 *------------------------------------------------------------------------------
-XZ0  zq0 zqm0 u0 u1 u2 u3 u4 u5 d0 d1 d2 d3 d4 d5 vdd vss zq_rep
+XZ0  zq0 zqm0 u0 u1 u2 u3 u4 u5 d0 d1 d2 d3 d4 d5 en0 vdd vss zq_rep
 XP0  zq0 zqc0 vdd vss pad_io
 Rb0  zq0 0 200                  $ off-die bench resistor, 4 x 50 ohm
 XC0  zqc0 zqm0 sel vss clk q0 vdd vss zq_cmp
 Cw_q0 q0 0 5f                   $ the logic's input and wire
-XZ1  zq1 zqm1 u0 u1 u2 u3 u4 u5 d0 d1 d2 d3 d4 d5 vdd vss zq_rep
+XZ1  zq1 zqm1 u0 u1 u2 u3 u4 u5 d0 d1 d2 d3 d4 d5 en1 vdd vss zq_rep
 XP1  zq1 zqc1 vdd vss pad_io
 Rb1  zq1 0 200
 XC1  zqc1 zqm1 sel vdd clk q1 vdd vss zq_cmp

@@ -9,6 +9,9 @@
 vd    vdd  0  {vdd}
 vs    vss  0  0
 vzs   zsv  0  0                 $ zq_rep's own ground: the pull-down copy's current
+* the logic's zq_en, high for calibration (DC here: the edges are zq_cmp's bench's)
+ven   ens  0  {vdd}
+Ren   ens  en  1k                $ a register's output
 
 *------------------------------------------------------------------------------
 * code: one swept bench source, decoded to six static code nets
@@ -47,10 +50,47 @@ vpadd padd 0 {vdd/2}
 *------------------------------------------------------------------------------
 * zq_rep at pu = pd = code, loaded by zq_cmp
 *------------------------------------------------------------------------------
-XZQ  zq zqm k0 k1 k2 k3 k4 k5 k0 k1 k2 k3 k4 k5 vdd zsv zq_rep
+XZQ  zq zqm k0 k1 k2 k3 k4 k5 k0 k1 k2 k3 k4 k5 en vdd zsv zq_rep
 XCMP zq zqm vss vss vss q vdd vss zq_cmp
 vzq  zq  0 {vdd/2}
 vzqm zqm 0 {vdd/2}
+
+*------------------------------------------------------------------------------
+* a second zq_rep as in calibration, at the trip codes: its own supply, en high then low
+*------------------------------------------------------------------------------
+vmu   mcu  0  0                  $ pull-up code, set to the trip code after the sweep
+vmd   mcd  0  0                  $ pull-down code, likewise
+Bu0  mu0s 0 V = {vdd}*(floor(V(mcu)/1+1e-3)  - 2*floor(V(mcu)/2+1e-3))
+Bu1  mu1s 0 V = {vdd}*(floor(V(mcu)/2+1e-3)  - 2*floor(V(mcu)/4+1e-3))
+Bu2  mu2s 0 V = {vdd}*(floor(V(mcu)/4+1e-3)  - 2*floor(V(mcu)/8+1e-3))
+Bu3  mu3s 0 V = {vdd}*(floor(V(mcu)/8+1e-3)  - 2*floor(V(mcu)/16+1e-3))
+Bu4  mu4s 0 V = {vdd}*(floor(V(mcu)/16+1e-3) - 2*floor(V(mcu)/32+1e-3))
+Bu5  mu5s 0 V = {vdd}*(floor(V(mcu)/32+1e-3) - 2*floor(V(mcu)/64+1e-3))
+Bd0  md0s 0 V = {vdd}*(floor(V(mcd)/1+1e-3)  - 2*floor(V(mcd)/2+1e-3))
+Bd1  md1s 0 V = {vdd}*(floor(V(mcd)/2+1e-3)  - 2*floor(V(mcd)/4+1e-3))
+Bd2  md2s 0 V = {vdd}*(floor(V(mcd)/4+1e-3)  - 2*floor(V(mcd)/8+1e-3))
+Bd3  md3s 0 V = {vdd}*(floor(V(mcd)/8+1e-3)  - 2*floor(V(mcd)/16+1e-3))
+Bd4  md4s 0 V = {vdd}*(floor(V(mcd)/16+1e-3) - 2*floor(V(mcd)/32+1e-3))
+Bd5  md5s 0 V = {vdd}*(floor(V(mcd)/32+1e-3) - 2*floor(V(mcd)/64+1e-3))
+Rmu0 mu0s mu0 1k
+Rmu1 mu1s mu1 1k
+Rmu2 mu2s mu2 1k
+Rmu3 mu3s mu3 1k
+Rmu4 mu4s mu4 1k
+Rmu5 mu5s mu5 1k
+Rmd0 md0s md0 1k
+Rmd1 md1s md1 1k
+Rmd2 md2s md2 1k
+Rmd3 md3s md3 1k
+Rmd4 md4s md4 1k
+Rmd5 md5s md5 1k
+venm  enms 0  {vdd}
+Renm  enms enm 1k
+vdm   mvd  0  {vdd}              $ this zq_rep's own supply: its power
+XZM  mzq mzqm mu0 mu1 mu2 mu3 mu4 mu5 md0 md1 md2 md3 md4 md5 enm mvd vss zq_rep
+XPM  mzq mzqc vdd vss pad_io
+Rbm  mzq 0 200                   $ off-die bench resistor, 4 x 50 ohm
+XCM  mzqc mzqm vss vss vss qm vdd vss zq_cmp
 
 .control
 dc vcode 0 63 1
@@ -160,6 +200,33 @@ let r1 = rdu[tc]
 echo "zq_dc_drv_r_pu_ohm = $&r1"
 let r1 = rdd[tdc]
 echo "zq_dc_drv_r_pd_ohm = $&r1"
+let r1 = rzu[tc]
+echo "zq_r_pu_trip_ohm = $&r1"
+let r1 = rzd[tdc]
+echo "zq_r_pd_trip_ohm = $&r1"
 print rzu rzd
+
+* the second zq_rep at the trip codes: power from its own supply, en high, then en low
+alter vmu dc = $&tc
+alter vmd dc = $&tdc
+op
+let mv = v(mvd)
+let ph = -1e3*mv*i(vdm)
+let vpin = 1e3*v(mzq)
+if (ph < 1) | (vpin < 400*mv) | (vpin > 600*mv)
+  echo "error: en high: the copy at the trip code is not on the calibration pin"
+  quit 1
+end
+echo "zq_power_en_high_mw = $&ph"
+echo "zq_pin_en_high_mv = $&vpin"
+let ph_hold = ph
+alter venm dc = 0
+op
+let pl = -1e6*v(mvd)*i(vdm)
+if pl > 10*op1.ph_hold
+  echo "error: en low: the copies still draw current"
+  quit 1
+end
+echo "zq_power_en_low_uw = $&pl"
 .endc
 .end

@@ -3,10 +3,12 @@
 # ==============================================================================
 # Run with $PYTHON_EXE (klayout module):
 #   $PYTHON_EXE layout/plot.py build/gds/mux4_ea.gds doc/plots/layout_mux4_ea.png
+#   $PYTHON_EXE layout/plot.py IN.gds OUT.png --by "routed by ..." --width 700 --hide 189/0
 # Draws the GDS's top cell, all hierarchy levels, with the kit's layer colours
 # (sg13g2.lyp) and a title line above the cell.  Prints the cell's size in um
 # and a caption line to stdout.  Exits non-zero with a one-line message if the
 # GDS or the layer properties are missing or unreadable, or the top cell is empty.
+import argparse
 import os
 import sys
 
@@ -44,10 +46,24 @@ def fail(msg):
     sys.exit(1)
 
 
+def layer_pair(text):
+    layer, _, datatype = text.partition("/")
+    try:
+        return int(layer), int(datatype or 0)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a layer/datatype: {text!r}") from None
+
+
 def main(argv):
-    if len(argv) != 3:
-        fail("usage: plot.py IN.gds OUT.png")
-    gds, png = argv[1], argv[2]
+    ap = argparse.ArgumentParser(prog="plot.py", description="one GDS's top cell to one PNG")
+    ap.add_argument("gds")
+    ap.add_argument("png")
+    ap.add_argument("--by", default="drawn by layout/mux4_predrv.py, no extraction", help="the title's last words")
+    ap.add_argument("--width", type=int, default=WIDTH, help="image width, px")
+    ap.add_argument("--hide", type=layer_pair, nargs="*", default=[], help="more layers hidden, L/D")
+    a = ap.parse_args(argv[1:])
+    gds, png = a.gds, a.png
+    hide = set(HIDE) | set(a.hide)
     if not os.path.isfile(gds):
         fail(f"GDS not found: {gds}")
     if not os.path.isfile(LYP):
@@ -64,7 +80,7 @@ def main(argv):
         fail(f"{gds}: expected one top cell, found {len(tops)}")
     top = tops[0]
     shown = [li for li in layout.layer_indexes()
-             if (layout.get_info(li).layer, layout.get_info(li).datatype) not in HIDE]
+             if (layout.get_info(li).layer, layout.get_info(li).datatype) not in hide]
     if top.bbox().empty() or all(top.begin_shapes_rec(li).at_end() for li in shown):
         fail(f"{gds}: top cell {top.name} has no shapes on the layers drawn")
     box = top.dbbox()
@@ -72,7 +88,7 @@ def main(argv):
     print(f"{top.name}: {w_um:.3f} x {h_um:.3f} um (bbox {box})")
 
     # -- title text on its own layer, just above the cell's top left corner
-    title = f"{top.name}  {w_um:.2f} x {h_um:.2f} um  drawn by layout/mux4_predrv.py, no extraction"
+    title = f"{top.name}  {w_um:.2f} x {h_um:.2f} um  {a.by}"
     if layout.find_layer(*TITLE_LAYER) is not None:
         fail(f"{gds}: layer {TITLE_LAYER[0]}/{TITLE_LAYER[1]} already used, cannot place the title")
     tli = layout.layer(db.LayerInfo(*TITLE_LAYER, "title"))
@@ -90,7 +106,7 @@ def main(argv):
     if not view.load_layer_props(LYP):
         fail(f"cannot load layer properties: {LYP}")
     for lp in view.each_layer():
-        if (lp.source_layer, lp.source_datatype) in HIDE:
+        if (lp.source_layer, lp.source_datatype) in hide:
             lp.visible = False
     tp = lay.LayerProperties()
     tp.source = f"{TITLE_LAYER[0]}/{TITLE_LAYER[1]}@1"
@@ -106,8 +122,8 @@ def main(argv):
     full = top.dbbox()
     pad = MARGIN * max(full.width(), full.height())
     full = full.enlarged(pad, pad)
-    wpx = WIDTH
-    hpx = round(WIDTH * full.height() / full.width())
+    wpx = a.width
+    hpx = round(a.width * full.height() / full.width())
     if hpx > MAX_HEIGHT:
         wpx, hpx = round(MAX_HEIGHT * full.width() / full.height()), MAX_HEIGHT
     os.makedirs(os.path.dirname(os.path.abspath(png)), exist_ok=True)

@@ -415,7 +415,7 @@ def extract(workdir, header_text, netlist_text, corner, vdd, temp, figures=None)
         raise ExtractError("the netlist has no zq_rep or zq_cmp: the ZQ parameters can't be simulated")
     p.update(zq(work, header_text, netlist_text, vdd))
     p["r_bench_ohm"] = R_BENCH
-    p["run"] = (f"model/extract.py at {corner}, schematic (transistors, not extracted), "
+    p["run"] = (f"model/extract.py at {corner}, {spice.netlist_kind(netlist_text)}, "
                 f"benches/model decks; step responses at pu {codes['pu']} pd {codes['pd']} "
                 f"trim {codes['trim']} (this corner's sweep: nearest 50 ohm, trim nulling the DC echo); "
                 f"rep_line trim sweep at pu "

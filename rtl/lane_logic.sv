@@ -37,6 +37,7 @@ module lane_logic #(
   output logic [5:0]  zq_pd,
   output logic        zq_sel,
   output logic        zq_swap,
+  output logic        zq_en,      // zq_rep's legs powered
   output logic        zq_clk,
   input  logic        zq_q,
   // the far end's mode, obeyed by the bench
@@ -68,6 +69,7 @@ module lane_logic #(
   logic [5:0]  step_en, init_pu, init_pd, init_ref, meas_words, hold_words, dly_score;
   logic [1:0]  far_mission;
   logic [15:0] to_steps, to_cycles, zq_period;
+  logic [7:0]  zq_settle;
   logic [4:0]  init_trim;
   logic [3:0]  init_delay, init_rot, st_step, delay, rot;
   logic [7:0]  step_done, step_fail;
@@ -95,6 +97,7 @@ module lane_logic #(
     .start      (start),       .step_en    (step_en),     .far_mission(far_mission),
     .tx_fifo    (tx_fifo_en),  .tx_train   (tx_train),
     .to_steps   (to_steps),    .to_cycles  (to_cycles),   .zq_period  (zq_period),
+    .zq_settle  (zq_settle),
     .init_pu    (init_pu),     .init_pd    (init_pd),     .init_trim  (init_trim),
     .init_ref   (init_ref),    .init_delay (init_delay),  .init_rot   (init_rot),
     .meas_words (meas_words),  .hold_words (hold_words),
@@ -112,6 +115,7 @@ module lane_logic #(
     .start      (start),       .step_en    (step_en),     .far_mission(far_mission),
     .tx_fifo    (tx_fifo_en),  .tx_train   (tx_train),
     .to_steps   (to_steps),    .to_cycles  (to_cycles),   .zq_period  (zq_period),
+    .zq_settle  (zq_settle),
     .init_pu    (init_pu),     .init_pd    (init_pd),     .init_trim  (init_trim),
     .init_ref   (init_ref),    .init_delay (init_delay),  .init_rot   (init_rot),
     .meas_words (meas_words),  .hold_words (hold_words),
@@ -119,6 +123,7 @@ module lane_logic #(
     .st_fail    (st_fail),     .st_timeout (st_timeout),  .st_oor     (st_oor),
     .step_done  (step_done),   .step_fail  (step_fail),   .flag_set   (flag_set),
     .dly_score  (dly_score),   .err_add_v  (err_add_v),   .err_add    (err_add),
+    .zq_en      (zq_en),
     .zq_clk     (zq_clk),      .zq_sel     (zq_sel),      .zq_swap    (zq_swap),
     .zq_pu      (zq_pu),       .zq_pd      (zq_pd),       .zq_q       (zq_q),
     .cal_pu     (cal_pu),      .cal_pd     (cal_pd),      .cal_tgl    (cal_tgl),

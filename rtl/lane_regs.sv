@@ -18,6 +18,7 @@ module lane_regs (
   output logic [15:0] to_steps,
   output logic [15:0] to_cycles,
   output logic [15:0] zq_period,
+  output logic [7:0]  zq_settle,
   output logic [5:0]  init_pu,
   output logic [5:0]  init_pd,
   output logic [4:0]  init_trim,
@@ -63,7 +64,7 @@ module lane_regs (
                          A_TRIM      = 6'h12, A_REF0      = 6'h13, A_REF1      = 6'h14,
                          A_REF2      = 6'h15, A_REF3      = 6'h16, A_DELAY     = 6'h17,
                          A_ROT       = 6'h18, A_DLY_SCORE = 6'h19, A_ERR_COUNT = 6'h1A,
-                         A_TX_DATA   = 6'h1B, A_FIFO      = 6'h1C;
+                         A_TX_DATA   = 6'h1B, A_FIFO      = 6'h1C, A_ZQ_SETTLE = 6'h1D;
 
   //----------------------------------------------------------------------------
   // writable registers
@@ -89,6 +90,7 @@ module lane_regs (
       to_steps    <= 16'd4000;
       to_cycles   <= 16'd4000;
       zq_period   <= 16'd2000;
+      zq_settle   <= 8'd16;       // zq_rep's legs after zq_en rises
       init_pu     <= 6'd32;
       init_pd     <= 6'd32;
       init_trim   <= 5'd16;
@@ -109,6 +111,7 @@ module lane_regs (
           A_TO_STEPS:  to_steps    <= wdata;
           A_TO_CYCLES: to_cycles   <= wdata;
           A_ZQ_PERIOD: zq_period   <= wdata;
+          A_ZQ_SETTLE: zq_settle   <= wdata[7:0];
           A_INIT_PU:   init_pu     <= wdata[5:0];
           A_INIT_PD:   init_pd     <= wdata[5:0];
           A_INIT_TRIM: init_trim   <= wdata[4:0];
@@ -155,6 +158,7 @@ module lane_regs (
       A_DLY_SCORE: rdata = {10'd0, dly_score};
       A_ERR_COUNT: rdata = err_count_q;
       A_FIFO:      rdata = {15'd0, fifo_full};
+      A_ZQ_SETTLE: rdata = {8'd0, zq_settle};
       default:     rdata = 16'd0;
     endcase
 

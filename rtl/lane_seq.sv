@@ -13,6 +13,7 @@ module lane_seq (
   input  logic [15:0] to_steps,
   input  logic [15:0] to_cycles,
   input  logic [15:0] zq_period,
+  input  logic [7:0]  zq_settle,  // clk_cfg cycles from zq_en's rise to the first comparator pair
   input  logic [5:0]  init_pu,
   input  logic [5:0]  init_pd,
   input  logic [4:0]  init_trim,
@@ -35,6 +36,7 @@ module lane_seq (
   output logic        err_add_v,
   output logic [11:0] err_add,
   // calibration comparator (zq_rep, zq_cmp)
+  output logic        zq_en,      // zq_rep's legs powered: each ZQ step and periodic update
   output logic        zq_clk,
   output logic        zq_sel,     // 0 pull-up copy vs bench resistor, 1 pull-down vs pull-up copy
   output logic        zq_swap,
@@ -77,6 +79,10 @@ module lane_seq (
   localparam logic [5:0] SS_WORDS  = 6'd2;     // 8 decisions of each slicer a step
   localparam logic [5:0] WORD_N    = 6'd8;     // words that must all show one rotation
   localparam logic [5:0] MIS_N     = 6'd16;    // words per mission error count
+  localparam int         ZQ_PAIRS_LG = 4;    // ZQ edge scan: 16 comparator pairs a code
+  localparam int         ZQ_PAIRS    = 1 << ZQ_PAIRS_LG;
+  localparam logic [ZQ_PAIRS_LG:0] ZQ_HALF = 1 << ZQ_PAIRS_LG;    // half a code, in 2 * ZQ_PAIRS
+  localparam logic [5:0] ZQ_MARGIN   = 6'd2;  // ZQ edge scan: codes beyond the walk's definite ones
 
   // step numbers (status)
   localparam logic [2:0] P_ZQPU = 3'd0, P_ZQPD = 3'd1, P_REF = 3'd2, P_TRIM = 3'd3,
@@ -87,7 +93,7 @@ module lane_seq (
 
   typedef enum logic [5:0] {
     S_IDLE, S_START,
-    S_ZQ_GO, S_ZQ_PU, S_ZQ_PU_D, S_ZQ_PD_GO, S_ZQ_PD, S_ZQ_PD_D,
+    S_ZQ_GO, S_ZQ_PU, S_ZQ_PU_D, S_ZQ_PD_GO, S_ZQ_PD, S_ZQ_PD_D, S_ZF, S_ZF_D,
     S_REF_GO, S_REF_LO, S_REF_C,
     S_TRIM_GO, S_TRIM_1, S_TRIM_0, S_TRIM_A, S_TRIM_D,
     S_DLY_GO, S_DLY_WALK, S_DLY_T0, S_DLY_T0_D, S_DLY_UP, S_DLY_UP_D, S_DLY_DN, S_DLY_DN_D,
@@ -95,7 +101,7 @@ module lane_seq (
     S_WORD_GO, S_WORD, S_WORD_D, S_WORD_END,
     S_MIS_GO, S_MIS, S_MIS_E, S_PZQ_PU, S_PZQ_PU_D, S_PZQ_PD, S_PZQ_PD_D,
     S_FAIL,
-    S_ZC, S_MEAS, S_SS, S_SS_D
+    S_ZEN, S_ZC, S_MEAS, S_SS, S_SS_D
   } st_t;
 
   //----------------------------------------------------------------------------
@@ -112,6 +118,9 @@ module lane_seq (
   logic        ack_s1, ack_s2;          // meas_ack synchroniser
   logic [1:0]  zq_dir_q, pzq_prev_q;
   logic [5:0]  zq_def_q;                // code of the last definite decision
+  logic [5:0]  zq_hi_q;                 // edge scan: its last code
+  logic [ZQ_PAIRS_LG-1:0] zq_n_q;       // edge scan: pairs at this code
+  logic signed [12:0] zq_acc_q;         // edge scan: 2 * ZQ_PAIRS * centre
   logic [5:0]  pu_q, pd_q;
   logic [5:0]  ss_code [4];
   logic [1:0]  ss_dir  [4];
@@ -167,6 +176,19 @@ module lane_seq (
     else                                    return S_MIS_GO;
   endfunction
 
+  // zq_rep powered in the ZQ steps and the periodic updates only (a flop: no glitch to the legs)
+  logic zq_on;
+  always_comb
+    case (state_q)
+      S_ZQ_GO, S_ZQ_PU, S_ZQ_PU_D, S_ZQ_PD_GO, S_ZQ_PD, S_ZQ_PD_D, S_ZF, S_ZF_D,
+      S_PZQ_PU_D, S_PZQ_PD, S_PZQ_PD_D, S_ZEN, S_ZC: zq_on = 1'b1;
+      default:                                       zq_on = 1'b0;
+    endcase
+
+  // a periodic update is due
+  logic pzq_go;
+  assign pzq_go = (state_q == S_MIS) && step_en[5] && (pzq_t_q >= zq_period);
+
   assign st_step   = (state_q == S_IDLE) ? 4'hF : {1'b0, step_q};
   assign st_busy   = (state_q != S_IDLE) && (state_q != S_FAIL) && (step_q != P_MIS);
   assign zq_pu     = pu_q;
@@ -191,6 +213,34 @@ module lane_seq (
     ppd_end  = (ppd_dir == D_UP && pd_q == 6'd63) || (ppd_dir == D_DOWN && pd_q == 6'd0);
     ppd_next = (ppd_dir != D_NONE && ppd_dir == zq_dir_q && !ppd_end)
              ? ((ppd_dir == D_UP) ? pd_q + 6'd1 : pd_q - 6'd1) : pd_q;
+  end
+
+  // ZQ edge scan: ZQ_PAIRS pairs at each code lo..hi, ZQ_MARGIN beyond the walk's last
+  // definite codes either side. With both edges of the band inside, swap 0's ones average
+  // ZQ_PAIRS * (hi - e0 + 1/2) and swap 1's ZQ_PAIRS * (e1 - lo + 1/2), e0 and e1 the codes
+  // where each decision is 1 half the time, so
+  //   2 * ZQ_PAIRS * centre = ZQ_PAIRS * (lo + hi) + ones(swap 1) - ones(swap 0),
+  // the pull-down's with the other sign; to the nearest code, a half to the even one.
+  logic [5:0]         zw_code, zw_lo, zw_hi, zw_min, zw_max;
+  logic signed [12:0] zw_acc0, zf_acc, zf_q, zf_c;
+  logic [ZQ_PAIRS_LG:0] zf_r;
+  logic [5:0]         zf_ctr;
+  logic               zf_up;
+
+  always_comb begin
+    zw_code = zq_sel ? pd_q : pu_q;
+    zw_min  = (zq_def_q < zw_code) ? zq_def_q : zw_code;
+    zw_max  = (zq_def_q < zw_code) ? zw_code  : zq_def_q;
+    zw_lo   = (zw_min < ZQ_MARGIN)          ? 6'd0  : zw_min - ZQ_MARGIN;
+    zw_hi   = (zw_max > 6'd63 - ZQ_MARGIN)  ? 6'd63 : zw_max + ZQ_MARGIN;
+    zw_acc0 = 13'(ZQ_PAIRS) * (13'(zw_lo) + 13'(zw_hi));
+    zf_acc  = zq_acc_q;
+    if (q0_q != q1_q) zf_acc = (q1_q ^ zq_sel) ? zq_acc_q + 13'sd1 : zq_acc_q - 13'sd1;
+    zf_q    = zf_acc >>> (ZQ_PAIRS_LG + 1);
+    zf_r    = zf_acc[ZQ_PAIRS_LG:0];
+    zf_up   = (zf_r > ZQ_HALF) || (zf_r == ZQ_HALF && zf_q[0]);
+    zf_c    = zf_up ? zf_q + 13'sd1 : zf_q;
+    zf_ctr  = (zf_c < 13'sd0) ? 6'd0 : (zf_c > 13'sd63) ? 6'd63 : zf_c[5:0];
   end
 
   // echo trim: the difference (one or two measurements), its sign and size
@@ -219,25 +269,28 @@ module lane_seq (
     end
   end
 
-  // sign-sign: more ones than zeros of 8 decisions, code up; fewer, down; equal, hold
+  // sign-sign: more ones than zeros of 8 decisions, code up; fewer, down; equal, hold.
+  // A balanced count puts the reference at the threshold: the hold counts as a reversal, so a
+  // slicer whose memory alternates its decisions there still stops.
   logic [1:0] ss_dirn [4];
   logic [3:0] ss_revn, ss_move, done_n, oor_n;
 
   always_comb
     for (int k = 0; k < 4; k++) begin
       ss_dirn[k] = (m_ones[k] > 8'd4) ? D_UP : (m_ones[k] < 8'd4) ? D_DOWN : D_NONE;
-      ss_revn[k] = (ss_dirn[k] != D_NONE) && (ss_dir[k] != D_NONE) && (ss_dirn[k] != ss_dir[k]);
+      ss_revn[k] = (ss_dirn[k] == D_NONE)
+                || ((ss_dir[k] != D_NONE) && (ss_dirn[k] != ss_dir[k]));
       done_n[k]  = ss_done[k];
       oor_n[k]   = ss_oor[k];
       ss_move[k] = 1'b0;
-      if (!ss_done[k] && ss_dirn[k] != D_NONE) begin
+      if (!ss_done[k]) begin
         if (ss_revn[k] && ss_rev[k] == REVERSALS - 3'd1)
           done_n[k] = 1'b1;
         else if ((ss_dirn[k] == D_UP && ss_code[k] == 6'd63) || (ss_dirn[k] == D_DOWN && ss_code[k] == 6'd0)) begin
           done_n[k] = 1'b1;
           oor_n[k]  = 1'b1;
         end else
-          ss_move[k] = 1'b1;
+          ss_move[k] = (ss_dirn[k] != D_NONE);
       end
     end
 
@@ -293,6 +346,9 @@ module lane_seq (
       q1_q        <= 1'b0;
       zq_dir_q    <= D_NONE;
       zq_def_q    <= 6'd32;
+      zq_hi_q     <= 6'd32;
+      zq_n_q      <= '0;
+      zq_acc_q    <= '0;
       pzq_prev_q  <= D_NONE;
       pu_q        <= 6'd32;
       pd_q        <= 6'd32;
@@ -304,6 +360,7 @@ module lane_seq (
       rot         <= 4'd0;
       far_mode    <= FAR_HIGH;
       tx_mode     <= TX_PRBS;
+      zq_en       <= 1'b0;
       zq_clk      <= 1'b0;
       zq_sel      <= 1'b0;
       zq_swap     <= 1'b0;
@@ -352,6 +409,7 @@ module lane_seq (
     end else begin
       flag_set  <= '0;
       err_add_v <= 1'b0;
+      zq_en     <= zq_on;
 
       // a time-out on every step
       if (n_step_q > to_steps && state_q != S_FAIL && state_q != S_IDLE && step_q != P_MIS) begin
@@ -401,8 +459,9 @@ module lane_seq (
           zq_def_q <= pu_q;
           zq_sel   <= 1'b0;
           zc_q     <= '0;
+          n_cyc_q  <= '0;
           ret_q    <= S_ZQ_PU_D;
-          state_q  <= S_ZC;
+          state_q  <= S_ZEN;
         end
         S_ZQ_PU: begin
           zc_q    <= '0;
@@ -411,10 +470,12 @@ module lane_seq (
         end
         S_ZQ_PU_D: begin
           if ((above || below) && zq_dir_q != D_NONE && zpu_dir != zq_dir_q) begin
-            // the trip lies between the last definite decisions either side
-            pu_q <= 6'(({1'b0, zq_def_q} + {1'b0, pu_q} + 7'd1) >> 1);
-            step_done[P_ZQPU] <= 1'b1;
-            state_q           <= S_ZQ_PD_GO;
+            // the band lies between the last definite decisions either side: scan its edges
+            pu_q     <= zw_lo;
+            zq_hi_q  <= zw_hi;
+            zq_acc_q <= zw_acc0;
+            zq_n_q   <= '0;
+            state_q  <= S_ZF;
           end else if ((zpu_dir == D_UP && pu_q == 6'd63) || (zpu_dir == D_DOWN && pu_q == 6'd0))
             `SEQ_FAIL(F_PU, 1'b0)
           else begin
@@ -446,13 +507,11 @@ module lane_seq (
         end
         S_ZQ_PD_D: begin
           if ((above || below) && zq_dir_q != D_NONE && zpd_dir != zq_dir_q) begin
-            // the trip lies between the last definite decisions either side
-            pd_q <= 6'(({1'b0, zq_def_q} + {1'b0, pd_q} + 7'd1) >> 1);
-            step_done[P_ZQPD] <= 1'b1;
-            cal_pu            <= pu_q;
-            cal_pd            <= 6'(({1'b0, zq_def_q} + {1'b0, pd_q} + 7'd1) >> 1);
-            cal_tgl           <= ~cal_tgl;
-            state_q           <= step_entry(P_REF, step_en[4:0]);
+            pd_q     <= zw_lo;
+            zq_hi_q  <= zw_hi;
+            zq_acc_q <= zw_acc0;
+            zq_n_q   <= '0;
+            state_q  <= S_ZF;
           end else if ((zpd_dir == D_UP && pd_q == 6'd63) || (zpd_dir == D_DOWN && pd_q == 6'd0))
             `SEQ_FAIL(F_PD, 1'b0)
           else begin
@@ -461,6 +520,39 @@ module lane_seq (
             if (above || below) zq_def_q <= pd_q;
             `SEQ_ITER
             state_q  <= S_ZQ_PD;
+          end
+        end
+
+        //----------------------------------------------------------------------
+        // ZQ edge scan, pu (zq_sel 0) or pd (zq_sel 1): lo..hi, ZQ_PAIRS pairs a code
+        //----------------------------------------------------------------------
+        S_ZF: begin
+          zc_q    <= '0;
+          ret_q   <= S_ZF_D;
+          state_q <= S_ZC;
+        end
+        S_ZF_D: begin
+          zq_acc_q <= zf_acc;
+          zq_n_q   <= zq_n_q + 1'b1;
+          state_q  <= S_ZF;
+          if (zq_n_q == '1 && zw_code == zq_hi_q) begin
+            if (!zq_sel) begin
+              pu_q              <= zf_ctr;
+              step_done[P_ZQPU] <= 1'b1;
+              state_q           <= S_ZQ_PD_GO;
+            end else begin
+              // both codes to driver, replica and rep_line on one tx_ck150 edge
+              pd_q              <= zf_ctr;
+              step_done[P_ZQPD] <= 1'b1;
+              cal_pu            <= pu_q;
+              cal_pd            <= zf_ctr;
+              cal_tgl           <= ~cal_tgl;
+              state_q           <= step_entry(P_REF, step_en[4:0]);
+            end
+          end else if (zq_n_q == '1) begin
+            if (!zq_sel) pu_q <= pu_q + 6'd1;
+            else         pd_q <= pd_q + 6'd1;
+            `SEQ_ITER
           end
         end
 
@@ -694,12 +786,12 @@ module lane_seq (
           `SEQ_MEAS(M_WAIT, hold_words, 2'd2, S_MIS)
         end
         S_MIS:
-          if (step_en[5] && pzq_t_q >= zq_period) begin
-            pzq_t_q <= '0;
+          if (pzq_go) begin
             zq_sel  <= 1'b0;
             zc_q    <= '0;
+            n_cyc_q <= '0;
             ret_q   <= S_PZQ_PU_D;
-            state_q <= S_ZC;
+            state_q <= S_ZEN;
           end else
             `SEQ_MEAS(M_ERRS, MIS_N, 2'd0, S_MIS_E)
         S_MIS_E: begin
@@ -745,6 +837,14 @@ module lane_seq (
         end
 
         //----------------------------------------------------------------------
+        // subroutine: zq_rep settles after zq_en rises, then the first pair
+        //----------------------------------------------------------------------
+        S_ZEN: begin
+          n_cyc_q <= n_cyc_q + 16'd1;
+          if (n_cyc_q >= {8'd0, zq_settle}) state_q <= S_ZC;
+        end
+
+        //----------------------------------------------------------------------
         // subroutine: comparator pair, swap 0 then swap 1
         //----------------------------------------------------------------------
         S_ZC: begin
@@ -784,13 +884,14 @@ module lane_seq (
           `SEQ_MEAS(M_ONES, SS_WORDS, 2'd1, S_SS_D)
         end
         S_SS_D: begin
-          for (int k = 0; k < 4; k++)
+          for (int k = 0; k < 4; k++) begin
             if (ss_move[k]) begin
               ss_code[k] <= (ss_dirn[k] == D_UP) ? ss_code[k] + 6'd1 : ss_code[k] - 6'd1;
               ref_o[k]   <= (ss_dirn[k] == D_UP) ? ss_code[k] + 6'd1 : ss_code[k] - 6'd1;
               ss_dir[k]  <= ss_dirn[k];
-              if (ss_revn[k]) ss_rev[k] <= ss_rev[k] + 3'd1;
             end
+            if (!ss_done[k] && !done_n[k] && ss_revn[k]) ss_rev[k] <= ss_rev[k] + 3'd1;
+          end
           ss_done <= done_n;
           ss_oor  <= oor_n;
           `SEQ_ITER
@@ -815,8 +916,9 @@ module lane_seq (
         n_step_q <= '0;
       end
 
-      // periodic ZQ timer
-      if (step_q == P_MIS && pzq_t_q != 16'hFFFF) pzq_t_q <= pzq_t_q + 16'd1;
+      // periodic ZQ timer, from one update's start to the next
+      if (pzq_go)                                      pzq_t_q <= '0;
+      else if (step_q == P_MIS && pzq_t_q != 16'hFFFF) pzq_t_q <= pzq_t_q + 16'd1;
     end
 
   `undef SEQ_FAIL

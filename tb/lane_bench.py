@@ -8,7 +8,8 @@ import cocotb
 import numpy as np
 from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer
 
-from model.lane_model import LaneModel, TRAIN_WORD
+from model import params as P
+from model.lane_model import FAR_MODES as MODEL_FAR_MODES, LaneModel, ModelError, TRAIN_WORD, check_codes
 
 FAR_MODES = ("high", "low", "prbs", "word")
 
@@ -19,8 +20,9 @@ A = dict(CTRL=0x00, STATUS=0x01, FLAGS=0x02, STEP_DONE=0x03, STEP_FAIL=0x04, TO_
          TO_CYCLES=0x06, ZQ_PERIOD=0x07, INIT_PU=0x08, INIT_PD=0x09, INIT_TRIM=0x0A,
          INIT_REF=0x0B, INIT_DLY=0x0C, INIT_ROT=0x0D, MEAS_WORDS=0x0E, HOLD_WORDS=0x0F,
          PU=0x10, PD=0x11, TRIM=0x12, REF0=0x13, DELAY=0x17, ROT=0x18, DLY_SCORE=0x19,
-         ERR_COUNT=0x1A, TX_DATA=0x1B, FIFO=0x1C)
+         ERR_COUNT=0x1A, TX_DATA=0x1B, FIFO=0x1C, ZQ_SETTLE=0x1D)
 CTRL_DEFAULT = 0x027E
+ZQ_SETTLE_DEFAULT = 16
 EN_ZQ, EN_REF, EN_TRIM, EN_DLY, EN_WORD, EN_PZQ = (1 << b for b in range(1, 7))
 ST_DONE, ST_FAIL, ST_TIMEOUT, ST_OOR = 1 << 5, 1 << 6, 1 << 7, 1 << 8
 FLAG_NAMES = ("pu", "pd", "trim", "ref0", "ref1", "ref2", "ref3", "delay", "word", "timeout")
@@ -154,6 +156,130 @@ class Bench:
 
 
 # ------------------------------------------------------------------------------
+# still slicers: a noise-free stand-in with each slicer's memory
+# ------------------------------------------------------------------------------
+KICKS_V = (1.0e-3, 2.5e-3, 3.5e-3, 4.5e-3)     # alternation bands, the offset bench's 1..4.5 mV
+
+
+class StillSlicers:
+    """The four slicers on a still sum, noise-free; the own bits are ignored.
+
+    Slicer k decides 1 when level > vref[ref_k] - offset_k + kick_k * (its last decision):
+    after a 1 its threshold stands kick_k higher, so a level less than kick_k above the
+    threshold alternates 1, 0, 1, 0 (the alternation band).  The far end's PRBS and
+    training word are a still level midway between the parked ones."""
+
+    def __init__(self, params, level_high, level_low, kicks=KICKS_V):
+        self.vref = np.asarray(params["vref_v"], float)
+        self.off = np.asarray(params["slicer_offset_v"], float)
+        self.kick = np.asarray(kicks, float)
+        hi, lo = np.asarray(level_high, float), np.asarray(level_low, float)
+        for name, a in (("level_high", hi), ("level_low", lo), ("kicks", self.kick)):
+            if a.shape != (4,) or not np.all(np.isfinite(a)):
+                raise ModelError(f"StillSlicers: {name} needs four finite values")
+        if np.any(self.kick < 0):
+            raise ModelError("StillSlicers: a kick is negative")
+        mid = 0.5 * (hi + lo)
+        self.level = dict(high=hi, low=lo, prbs=mid, word=mid)
+        self.last = np.zeros(4, int)
+
+    def threshold(self, k, code):
+        return self.vref[code] - self.off[k]
+
+    @classmethod
+    def placed(cls, params, trips_high, trips_low, where, kicks=KICKS_V):
+        """Levels that put slicer k's trip at code trips_*[k]: `band`, the level in the middle
+        of that code's alternation band; `between`, halfway from the top of that band to the
+        next code's threshold."""
+        m = cls(params, [0.0] * 4, [0.0] * 4, kicks)
+        if where not in ("band", "between"):
+            raise ModelError(f"StillSlicers.placed: {where!r} is not 'band' or 'between'")
+        lsb = np.diff(m.vref)
+        if where == "between" and np.any(m.kick >= lsb.min()):
+            raise ModelError("StillSlicers.placed: a band as wide as a code leaves no gap between codes")
+
+        def level(k, c):
+            if not 0 <= c < m.vref.size - 1:
+                raise ModelError(f"StillSlicers.placed: trip code {c!r} has no code above it")
+            t = m.threshold(k, c)
+            return t + 0.5 * m.kick[k] if where == "band" else 0.5 * (t + m.kick[k] + m.threshold(k, c + 1))
+
+        hi = [level(k, c) for k, c in enumerate(trips_high)]
+        lo = [level(k, c) for k, c in enumerate(trips_low)]
+        return cls(params, hi, lo, kicks)
+
+    def rx_word(self, codes, far_mode, tx_word):
+        """16 decisions, bit i by slicer i mod 4, bit 0 earliest."""
+        if far_mode not in MODEL_FAR_MODES:
+            raise ModelError(f"rx_word: far_mode {far_mode!r} is not one of {', '.join(MODEL_FAR_MODES)}")
+        check_codes(codes, ("ref",))
+        v = self.level[far_mode]
+        word = 0
+        for i in range(16):
+            k = i % 4
+            d = int(v[k] > self.threshold(k, codes["ref"][k]) + self.kick[k] * self.last[k])
+            self.last[k] = d
+            word |= d << i
+        return word
+
+    def zq_compare(self, target, pu, pd, swap):
+        raise ModelError("StillSlicers: no calibration comparator (run the reference step alone)")
+
+
+# ------------------------------------------------------------------------------
+# a ZQ comparator with a placed offset band: known centres
+# ------------------------------------------------------------------------------
+class BandComparator:
+    """A noise-free ZQ comparator whose offset band is placed in codes; RX words are 0.
+
+    For each target ("pu", "pd") a band (lo, hi, frac): inside lo..hi both decisions of a pair
+    are 0.  pu: swap 0 reads 1 above hi (the pin high), swap 1 below lo; pd the other way round
+    (a stronger pull-down lowers the node).  At hi + 1 the side whose 1s lie above hi reads 1 in
+    frac of its decisions, deterministically: 1 when the count of its calls at that code, mod 4,
+    is below 4 * frac.  The edge's centre then stands at hi + 1.5 - frac, so the band's centre
+    is (lo - 0.5 + hi + 1.5 - frac) / 2."""
+
+    def __init__(self, pu=(19, 23, 1.0), pd=(40, 43, 1.0)):
+        self.band = {}
+        for name, b in (("pu", pu), ("pd", pd)):
+            if len(b) != 3:
+                raise ModelError(f"BandComparator: {name} needs (lo, hi, frac)")
+            lo, hi, frac = b
+            if not (isinstance(lo, int) and isinstance(hi, int) and 0 < lo <= hi < P.N_CODE - 2):
+                raise ModelError(f"BandComparator: {name} band {lo!r}..{hi!r} is not inside the codes")
+            if frac not in (0.25, 0.5, 0.75, 1.0):
+                raise ModelError(f"BandComparator: {name} frac {frac!r} is not 0.25, 0.5, 0.75 or 1")
+            self.band[name] = (lo, hi, frac)
+        self.calls = {}
+
+    def centre(self, target):
+        lo, hi, frac = self.band[target]
+        return (lo - 0.5 + hi + 1.5 - frac) / 2
+
+    def zq_compare(self, target, pu, pd, swap):
+        if target not in self.band:
+            raise ModelError(f"zq_compare: target {target!r} is not 'pu' or 'pd'")
+        if swap not in (0, 1):
+            raise ModelError(f"zq_compare: swap {swap!r} is not 0 or 1")
+        code = pu if target == "pu" else pd
+        lo, hi, frac = self.band[target]
+        upper = 0 if target == "pu" else 1           # the swap whose 1s lie above the band
+        if swap == upper:
+            if code == hi + 1:
+                n = self.calls.get((target, swap), 0)
+                self.calls[(target, swap)] = n + 1
+                return int(n % 4 < 4 * frac)
+            return int(code > hi)
+        return int(code < lo)
+
+    def rx_word(self, codes, far_mode, tx_word):
+        return 0
+
+    def optimum(self):
+        raise ModelError("BandComparator: no optimum (the ZQ steps alone)")
+
+
+# ------------------------------------------------------------------------------
 # checks against the model
 # ------------------------------------------------------------------------------
 TOL = dict(pu=1, pd=1, ref=3, margin_counts=3)   # doc/logic.md, section 5
@@ -218,11 +344,12 @@ def _plain(o):
 _running = []
 
 
-async def bench_for(dut, params, **kw):
-    """A fresh model behind the reset DUT; the previous bench's loops end."""
+async def bench_for(dut, params, model=None, **kw):
+    """A fresh model (LaneModel(params), or `model`) behind the reset DUT; the previous bench's
+    loops end."""
     while _running:
         _running.pop().cancel()
-    b = Bench(dut, LaneModel(params, seed=1, **kw))
+    b = Bench(dut, model if model is not None else LaneModel(params, seed=1, **kw))
     await b.reset()
     _running.extend([cocotb.start_soon(b.words()), cocotb.start_soon(b.zq())])
     return b
@@ -255,6 +382,42 @@ async def train(dut, params):
     return dict(outcome=out, optimum=opt, checks=chk, trace=b.trace), ok
 
 
-__all__ = ["Bench", "LaneModel", "TRAIN_WORD", "A", "CTRL_DEFAULT", "checks", "record", "margin_mv",
+# ------------------------------------------------------------------------------
+# ZQ enable: comparator strobes against zq_en
+# ------------------------------------------------------------------------------
+def zq_strobes(dut):
+    """Comparator strobes in every run so far: all, those with zq_en low, and the fewest clk_cfg
+    cycles from zq_en's rise to a strobe (None before the first)."""
+    n = int(dut.zq_strobes.value)
+    return dict(zq_strobes=n, zq_strobes_off=int(dut.zq_strobes_off.value),
+                zq_settle_min=int(dut.zq_settle_min.value) if n else None)
+
+
+async def zq_watch(dut, log):
+    """zq_en and zq_clk at each falling clk_cfg edge, into log as (en, clk) pairs, until cancelled."""
+    while True:
+        await FallingEdge(dut.clk_cfg)
+        log.append((int(dut.zq_en.value), int(dut.zq_clk.value)))
+
+
+def zq_runs(log):
+    """Runs of zq_en in (en, clk) samples: dicts of en, start, cycles, strobes (zq_clk rises) and
+    first (samples from the run's start to its first strobe, None without one)."""
+    runs = []
+    prev_clk = 0
+    for i, (en, clk) in enumerate(log):
+        if not runs or runs[-1]["en"] != en:
+            runs.append(dict(en=en, start=i, cycles=0, strobes=0, first=None))
+        r = runs[-1]
+        r["cycles"] += 1
+        if clk and not prev_clk:
+            r["strobes"] += 1
+            if r["first"] is None:
+                r["first"] = i - r["start"]
+        prev_clk = clk
+    return runs
+
+
+__all__ = ["Bench", "BandComparator", "LaneModel", "StillSlicers", "TRAIN_WORD", "A", "CTRL_DEFAULT", "checks", "record", "margin_mv",
            "EN_ZQ", "EN_REF", "EN_TRIM", "EN_DLY", "EN_WORD", "EN_PZQ", "STEP_NAMES", "bench_for", "train", "error_regions",
-           "thermometer"]
+           "thermometer", "zq_strobes", "zq_watch", "zq_runs", "ZQ_SETTLE_DEFAULT"]

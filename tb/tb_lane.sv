@@ -56,7 +56,7 @@ module tb_lane;
   // the logic
   //----------------------------------------------------------------------------
   logic [15:0] reg_rdata, rx_data;
-  logic        cal_done, cal_fail, zq_sel, zq_swap, zq_clk;
+  logic        cal_done, cal_fail, zq_sel, zq_swap, zq_en, zq_clk;
   logic [7:0]  tx_q;
   logic [5:0]  pu, pd, ref0, ref1, ref2, ref3, zq_pu, zq_pd;
   logic [4:0]  trim;
@@ -73,7 +73,7 @@ module tb_lane;
     .ref0     (ref0),      .ref1     (ref1),     .ref2      (ref2),      .ref3      (ref3),
     .dly_therm(dly_therm),
     .zq_pu    (zq_pu),     .zq_pd    (zq_pd),    .zq_sel    (zq_sel),    .zq_swap   (zq_swap),
-    .zq_clk   (zq_clk),    .zq_q     (zq_q),     .far_mode  (far_mode)
+    .zq_en    (zq_en),     .zq_clk   (zq_clk),   .zq_q      (zq_q),      .far_mode  (far_mode)
   );
 
   // codes as one vector for the bench: one read a word
@@ -93,7 +93,7 @@ module tb_lane;
   end
 
   //----------------------------------------------------------------------------
-  // monitors: thermometer steps (R5), driver code steps (R4)
+  // monitors: thermometer steps (R5), driver code steps (R4), strobes against zq_en
   //----------------------------------------------------------------------------
   int          therm_bad = 0, therm_steps = 0, code_jumps = 0, code_steps = 0;
   logic [14:0] therm_last = '0;
@@ -123,5 +123,17 @@ module tb_lane;
     pu_last = pu;
     pd_last = pd;
   end
+
+  // clk_cfg edges since zq_en rose, counted at each strobe
+  int zq_on_cyc = 0, zq_strobes = 0, zq_strobes_off = 0, zq_settle_min = 32'h7FFF_FFFF;
+
+  always @(posedge clk_cfg) zq_on_cyc = (zq_en === 1'b1) ? zq_on_cyc + 1 : 0;
+
+  always @(posedge zq_clk)
+    if (rst_n) begin
+      zq_strobes++;
+      if (zq_en !== 1'b1)                  zq_strobes_off++;
+      else if (zq_on_cyc < zq_settle_min)  zq_settle_min = zq_on_cyc;
+    end
 
 endmodule

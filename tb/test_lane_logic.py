@@ -4,22 +4,24 @@
 import copy
 
 import cocotb
-from cocotb.triggers import Timer
+from cocotb.triggers import ClockCycles, Timer
 
-from lane_bench import (LaneModel, TRAIN_WORD, EN_ZQ, EN_REF, EN_DLY, EN_WORD, EN_PZQ, bench_for,
-                        checks, error_regions, record, thermometer, train)
+from lane_bench import (BandComparator, LaneModel, StillSlicers, TRAIN_WORD, EN_ZQ, EN_REF, EN_DLY, EN_WORD, EN_PZQ,
+                        ZQ_SETTLE_DEFAULT, bench_for, checks, error_regions, record, thermometer, train,
+                        zq_runs, zq_strobes, zq_watch)
 from model.stated import stated_params
 from model.params import UI
 
 KINDS = ("slow", "typical", "fast")
 FAR_WORD_MISSION = 3 << 8
+FAR_PRBS_MISSION = 2 << 8
 TX_FIFO = 1 << 10
 T1_PHASES = (0.0, 0.25, 0.5, 0.75)          # UI
 S1_ROTATIONS = range(16)
 RAMP = (1.0, 1.066, 12)                     # r_scale from, to, steps: 20 K at 0.33 %/K (R4)
 RAMP_STEP_US, RAMP_SETTLE_US = 2.5, 6.0
 OUTPUTS = ("reg_rdata", "cal_done", "cal_fail", "tx_q", "rx_data", "pu", "pd", "trim", "ref0", "ref1",
-           "ref2", "ref3", "dly_therm", "zq_pu", "zq_pd", "zq_sel", "zq_swap", "zq_clk", "far_mode")
+           "ref2", "ref3", "dly_therm", "zq_pu", "zq_pd", "zq_sel", "zq_swap", "zq_en", "zq_clk", "far_mode")
 
 
 def preload(codes):
@@ -86,6 +88,35 @@ async def close_fast(dut):
 
 
 # ------------------------------------------------------------------------------
+# ZQ: the centre of a placed offset band, both steps
+# ------------------------------------------------------------------------------
+# (pu band, pd band, pu, pd): bands (lo, hi, frac) as BandComparator; centres 21, 41.5;
+# 21.5, 42.5 (halves to the even code, one up, one down); 21.375, 41.875 (a partial edge)
+ZQ_BANDS = (((19, 23, 1.0), (40, 43, 1.0), 21, 42),
+            ((20, 23, 1.0), (41, 44, 1.0), 22, 42),
+            ((20, 22, 0.25), (40, 43, 0.25), 21, 42))
+
+
+@cocotb.test()
+async def zq_band_centre(dut):
+    """The ZQ steps alone (INIT_PU, INIT_PD 32) on a noise-free comparator with placed bands."""
+    rows, ok_all = [], True
+    for pu_band, pd_band, want_pu, want_pd in ZQ_BANDS:
+        cmp = BandComparator(pu=pu_band, pd=pd_band)
+        b = await bench_for(dut, stated_params("typical"), model=cmp)
+        out = await b.run(ctrl=EN_ZQ)
+        c = out["codes"]
+        ok = (out["done"] and not out["fail"] and not out["hung"] and out["step_done"] & 3 == 3
+              and c["pu"] == want_pu and c["pd"] == want_pd)
+        rows.append(dict(pu_band=pu_band, pd_band=pd_band, pu=c["pu"], pd=c["pd"], want_pu=want_pu,
+                         want_pd=want_pd, centre_pu=cmp.centre("pu"), centre_pd=cmp.centre("pd"),
+                         pairs=b.n_zq // 2, ok=ok))
+        ok_all &= ok
+    record("zq_band_centre", ok_all, rows=rows)
+    assert ok_all, rows
+
+
+# ------------------------------------------------------------------------------
 # calibration that can't succeed: reported, never a hang
 # ------------------------------------------------------------------------------
 async def out_of_range(dut, name, r_bench=None, stuck=None, flag="pu"):
@@ -142,6 +173,40 @@ async def timeout_step_limit(dut):
     ok = out["done"] and out["fail"] and out["timeout"] and out["step"] == 0 and not out["out_of_range"]
     record("timeout_step_limit", ok, outcome=out)
     assert ok, out
+
+
+# ------------------------------------------------------------------------------
+# the reference search on still, noise-free slicers with memory
+# ------------------------------------------------------------------------------
+TRIPS_HIGH = (44, 40, 47, 42)               # trip codes, far parked high, slicers 0..3
+TRIPS_LOW = (26, 18, 30, 20)                # far parked low: centres 35, 29, 39, 31
+
+
+async def ref_still(dut, name, where):
+    """The reference step alone with the register defaults (INIT_REF 32, TO_STEPS 4000).
+    `band`: each trip code's threshold lies inside that slicer's alternation band, so it reads
+    4 ones of 8 there; `between`: the level lies between two codes, outside both bands."""
+    p = stated_params("typical")
+    b = await bench_for(dut, p, model=StillSlicers.placed(p, TRIPS_HIGH, TRIPS_LOW, where))
+    out = await b.run(ctrl=EN_REF)
+    # centre = floor((high + low + 1) / 2); between codes either code of the pair may end a search
+    lo = [(h + l + 1) // 2 for h, l in zip(TRIPS_HIGH, TRIPS_LOW)]
+    hi = lo if where == "band" else [(h + l + 3) // 2 for h, l in zip(TRIPS_HIGH, TRIPS_LOW)]
+    ref = out["codes"]["ref"]
+    ok = (out["done"] and not out["fail"] and not out["hung"] and bool(out["step_done"] >> 2 & 1)
+          and all(a <= r <= z for a, r, z in zip(lo, ref, hi)))
+    record(name, ok, outcome=out, ref=ref, want_min=lo, want_max=hi)
+    assert ok, (out, lo, hi)
+
+
+@cocotb.test()
+async def ref_hold_band(dut):
+    await ref_still(dut, "ref_hold_band", "band")
+
+
+@cocotb.test()
+async def ref_between_codes(dut):
+    await ref_still(dut, "ref_between_codes", "between")
 
 
 # ------------------------------------------------------------------------------
@@ -280,3 +345,57 @@ async def tx_fifo_order(dut):
     ok = full == 1 and bits.count(want) == 1
     record("tx_fifo_order", ok, full=full, words=len(b.tx_log))
     assert ok, (full, [hex(w) for w in b.tx_log])
+
+
+# ------------------------------------------------------------------------------
+# ZQ enable: zq_rep powered in the ZQ steps and periodic updates only
+# ------------------------------------------------------------------------------
+ZQ_CASE_SETTLE, ZQ_CASE_PERIOD, ZQ_CASE_UPDATES = 40, 400, 4     # clk_cfg cycles; updates watched
+ZQ_PAIR_CYCLES = 32                         # one comparator pair (lane_seq)
+ZQ_FIRST_LATE = 12                          # the first strobe at most this long after the settling
+
+
+@cocotb.test()
+async def zq_enable(dut):
+    """ZQ, then mission with periodic ZQ at ZQ_SETTLE 40 and ZQ_PERIOD 400; then periodic ZQ off.
+    Also judges the strobes of every run above against zq_en (the register default, 16)."""
+    b = await bench_for(dut, stated_params("typical"))
+    log = []
+    watch = cocotb.start_soon(zq_watch(dut, log))
+    out = await b.run(regs=(("ZQ_SETTLE", ZQ_CASE_SETTLE), ("ZQ_PERIOD", ZQ_CASE_PERIOD)),
+                      ctrl=EN_ZQ | EN_PZQ | FAR_PRBS_MISSION)
+    i_mis = len(log)
+    await ClockCycles(dut.clk_cfg, ZQ_CASE_UPDATES * ZQ_CASE_PERIOD + 200)
+    i_off = len(log)
+    await b.write("CTRL", EN_ZQ | FAR_PRBS_MISSION)              # periodic ZQ off, no start
+    await ClockCycles(dut.clk_cfg, 2 * ZQ_PAIR_CYCLES + ZQ_CASE_SETTLE + 20)
+    i_quiet = len(log)
+    await ClockCycles(dut.clk_cfg, 3 * ZQ_CASE_PERIOD)
+    watch.cancel()
+    runs = zq_runs(log)
+    high = [r for r in runs if r["en"]]
+    first = [r for r in high if r["start"] < i_mis]
+    mis = [r for r in high if i_mis <= r["start"] < i_off]
+    gaps = [r["first"] for r in high if r["first"] is not None]
+    longest = ZQ_CASE_SETTLE + 2 * ZQ_PAIR_CYCLES + 2 * ZQ_FIRST_LATE
+    # low runs in mission between two updates
+    lows = [r["cycles"] for r in runs
+            if not r["en"] and mis and mis[0]["start"] < r["start"] and r["start"] + r["cycles"] < i_off]
+    quiet = sum(en for en, _ in log[i_quiet:])
+    duty = sum(en for en, _ in log[i_mis:i_off]) / max(1, i_off - i_mis)
+    st = zq_strobes(dut)
+    ok = (out["done"] and not out["fail"]
+          and len(first) == 1 and first[0]["strobes"] >= 4 and first[0]["strobes"] % 2 == 0
+          and ZQ_CASE_UPDATES <= len(mis) <= ZQ_CASE_UPDATES + 1
+          and all(r["strobes"] == 4 and r["cycles"] <= longest for r in mis)
+          and all(ZQ_CASE_SETTLE <= g <= ZQ_CASE_SETTLE + ZQ_FIRST_LATE for g in gaps)
+          and len(lows) >= ZQ_CASE_UPDATES - 1 and min(lows) >= ZQ_CASE_PERIOD - longest
+          and quiet == 0
+          and st["zq_strobes_off"] == 0 and st["zq_settle_min"] is not None
+          and st["zq_settle_min"] >= ZQ_SETTLE_DEFAULT)
+    record("zq_enable", ok, outcome=out,
+           first_step=dict(strobes=first[0]["strobes"], cycles=first[0]["cycles"]) if first else None,
+           mission_updates=len(mis), mission_high_cycles=[r["cycles"] for r in mis], first_strobe_cycles=gaps,
+           mission_low_cycles_min=min(lows) if lows else None, mission_duty=duty, quiet_high_cycles=quiet, **st)
+    assert ok, (out, runs, st)
+

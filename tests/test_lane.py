@@ -416,3 +416,133 @@ def test_drawn_loads_swaps_only_the_replica_instance():
     for bad in ("XPm om a\n+ vb 0 predrv\n", deck + "XPq x\n+ vb 0 predrv_rep\n"):
         with pytest.raises(Exception):
             blocks.drawn_loads(bad)
+
+
+# ------------------------------------------------------------------------------
+# code step in mission (R4)
+# ------------------------------------------------------------------------------
+def code_at(srcs, name, tk):
+    """The code that a deck's V<name>0..5 sources hold at tk."""
+    return sum(int(np.interp(tk, *zip(*srcs[f"V{name}{i}"])) > 0.6) << i for i in range(6))
+
+
+def step_deck(codes, phase=-225e-12, tl=None):
+    tl = tl or lane.Timeline()
+    return lane.transistor_deck(codes, phase, 1.2, tl, 20e-12, zq_step=True)[0], tl
+
+
+def test_zq_step_falls_on_tx_ck150_edges_a_third_and_two_thirds_into_the_prbs():
+    for phase in (-225e-12, -50e-12):
+        deck, tl = step_deck(CODES, phase)
+        up, back = lane.zq_step_edges(phase, tl)
+        t_prbs = lane.T0 + (tl.n_hi + tl.n_lo) * UI
+        for edge, frac in ((up, 1 / 3), (back, 2 / 3)):
+            # a rising ck300 of the deck's own source, CK150_DELAY before, on every other one (16 UI)
+            ck = deck_pwls(deck)["Vck300"]
+            rises = [a for (a, va), (b, vb) in zip(ck, ck[1:]) if va == 0 and vb > 0]
+            assert any(abs(r - (edge - lane.CK150_DELAY)) < 1e-15 for r in rises)
+            assert ((edge - lane.CK150_DELAY - phase) / (16 * UI)) == pytest.approx(
+                round((edge - lane.CK150_DELAY - phase) / (16 * UI)), abs=1e-9)
+            target = t_prbs + frac * tl.n_prbs * UI
+            assert target <= edge < target + 16 * UI
+        for name in ("pu", "pd"):
+            for i in range(6):
+                pts = deck_pwls(deck)[f"V{name}{i}"]
+                starts = [a for (a, va), (b, vb) in zip(pts, pts[1:]) if va != vb]
+                assert all(s in (up + lane.CODE_DELAY, back + lane.CODE_DELAY) for s in starts)
+
+
+def test_zq_step_moves_each_code_one_lsb_and_back_on_the_pins_in_port_order():
+    deck, tl = step_deck(CODES)
+    up, back = lane.zq_step_edges(-225e-12, tl)
+    srcs = deck_pwls(deck)
+    d = lane.CODE_DELAY + lane.D_EDGE + 1e-12
+    for name, c in (("pu", 21), ("pd", 23)):
+        got = [code_at(srcs, name, tk) for tk in (0.0, up, up + d, back, back + d, tl.t_end())]
+        assert got == [c, c, c + 1, c + 1, c, c]
+    xip = " ".join(l.lstrip("+ ") for l in re.sub(r"\n\+ ", " ", deck).splitlines() if l.startswith("Xip")).split()
+    i = xip.index("ck270") + 1
+    assert xip[i:i + 12] == [f"pu{k}" for k in range(6)] + [f"pd{k}" for k in range(6)]
+    assert xip[i + 12:i + 17] == ["0", "0", "0", "0", "vdd_ip"]           # trim 16 still tied
+    assert re.search(r"^Rpu0\s+pu0s\s+pu0\s+200$", deck, re.M) and "v(pd5)" in deck
+
+
+def test_zq_step_switches_every_bit_of_a_carry_on_the_same_edge():
+    codes = dict(CODES, pu=31, pd=63)
+    deck, tl = step_deck(codes)
+    up, back = lane.zq_step_edges(-225e-12, tl)
+    srcs = deck_pwls(deck)
+    for i in range(6):                                     # 31 -> 32 -> 31: all six bits, both edges
+        pts = srcs[f"Vpu{i}"]
+        starts = [a for (a, va), (b, vb) in zip(pts, pts[1:]) if va != vb]
+        assert starts == [up + lane.CODE_DELAY, back + lane.CODE_DELAY]
+    d = lane.CODE_DELAY + lane.D_EDGE + 1e-12
+    assert [code_at(srcs, "pd", tk) for tk in (up, up + d, back + d)] == [63, 62, 63]   # the top code steps down
+
+
+def test_zq_step_needs_prbs_after_the_code_comes_back():
+    with pytest.raises(ValueError):
+        lane.zq_step_edges(-225e-12, lane.Timeline(n_prbs=30))
+
+
+def code_waves(codes, tl, skew=0.0, stuck=None, phase=-225e-12):
+    """Code pin waves from the deck's own sources; bit pu2 `skew` late; `stuck` a pin held at its start."""
+    deck, _ = step_deck(codes, phase, tl)
+    srcs = deck_pwls(deck)
+    t = np.linspace(0, tl.t_end(), 200001)
+    w = {"time": t}
+    for p in lane.CODE_PINS:
+        ts, vs = zip(*srcs[f"V{p}"])
+        w[f"v({p})"] = np.interp(t - (skew if p == "pu2" else 0.0), ts, vs)
+        if p == stuck:
+            w[f"v({p})"] = np.full_like(t, vs[0])
+    return w
+
+
+def test_zq_step_check_reads_the_codes_and_the_bit_skew():
+    tl = lane.Timeline()
+    edges = lane.zq_step_edges(-225e-12, tl)
+    codes = dict(CODES, pu=31, pd=23)
+    figs = lane.zq_step_check(code_waves(codes, tl), 1.2, codes, edges)
+    assert figs["zq_step_bit_skew_ps"] == pytest.approx(0.0, abs=0.5)
+    assert figs["pu_code_stepped"] == 32 and figs["pd_code_stepped"] == 24
+    assert figs["zq_step_up_ps"] == pytest.approx(edges[0] * 1e12)
+    late = lane.zq_step_check(code_waves(codes, tl, skew=200e-12), 1.2, codes, edges)
+    assert late["zq_step_bit_skew_ps"] == pytest.approx(200.0, abs=1.0)
+
+
+def test_zq_step_check_fails_on_a_stuck_bit_or_a_missing_pin():
+    tl = lane.Timeline()
+    edges = lane.zq_step_edges(-225e-12, tl)
+    codes = dict(CODES, pu=31)
+    with pytest.raises(M.MeasureError):
+        lane.zq_step_check(code_waves(codes, tl, stuck="pu5"), 1.2, codes, edges)
+    w = code_waves(codes, tl)
+    del w["v(pd3)"]
+    with pytest.raises(M.MeasureError):
+        lane.zq_step_check(w, 1.2, codes, edges)
+    with pytest.raises(M.MeasureError):                    # the codes of another run
+        lane.zq_step_check(code_waves(codes, tl), 1.2, dict(codes, pu=30), edges)
+
+
+def test_zq_step_eyes_known_answer_both_orders():
+    edges = (40e-9, 80e-9)
+    t = np.linspace(0, 120e-9, 120001)
+    ts = np.arange(5e-9, 115e-9, UI)
+    lab = (np.arange(ts.size) * 7 % 3 == 0).astype(int)
+    for a in ((0.10, 0.05, 0.075), (0.05, 0.10, 0.075)):
+        half = np.select([t < edges[0] + lane.CODE_DELAY, t < edges[1] + lane.CODE_DELAY], a[:2], a[2]) / 2
+        nearest = lab[np.clip(np.round((t - ts[0]) / UI).astype(int), 0, ts.size - 1)]
+        v = 0.6 + np.where(nearest == 1, half, -half)
+        figs = lane.zq_step_eyes(dict(t=t, v_sum=v, ts=ts, lab=lab), edges)
+        assert figs["eye_height_before_step_mv"] == pytest.approx(a[0] * 1e3, abs=0.5)
+        assert figs["eye_height_stepped_mv"] == pytest.approx(a[1] * 1e3, abs=0.5)
+        assert figs["eye_height_after_step_mv"] == pytest.approx(a[2] * 1e3, abs=0.5)
+
+
+def test_zq_step_eyes_fail_when_a_segment_has_no_instants():
+    t = np.linspace(0, 120e-9, 12001)
+    ts = np.arange(5e-9, 60e-9, UI)
+    lab = (np.arange(ts.size) % 2).astype(int)
+    with pytest.raises(M.MeasureError):
+        lane.zq_step_eyes(dict(t=t, v_sum=np.full_like(t, 0.6), ts=ts, lab=lab), (40e-9, 80e-9))

@@ -151,3 +151,149 @@ def test_t1_figure_is_the_worst_in_both_orders():
         fig, _, _ = logic.figures({**rec("t1_far_phase", True, rows=rows)}, ["t1_far_phase"])
         assert fig["t1_worst_margin_loss_counts"] == 2.5
         assert fig["t1_runs_with_1_error_regions"] == 2
+
+
+# ------------------------------------------------------------------------------
+# the still-slicer stand-in: alternation inside a band, clean decisions outside
+# ------------------------------------------------------------------------------
+def still(where, trips_high=(40, 41, 42, 43), trips_low=(20, 21, 22, 23)):
+    import lane_bench as LB
+    from model.stated import stated_params
+    p = stated_params("typical")
+    return LB.StillSlicers.placed(p, trips_high, trips_low, where), p
+
+
+def ones_of_8(m, ref, far="high"):
+    """Ones of each slicer in two words at these reference codes."""
+    codes = dict(ref=list(ref))
+    w = [m.rx_word(codes, far, 0) for _ in range(2)]
+    return [sum((x >> i) & 1 for x in w for i in range(k, 16, 4)) for k in range(4)]
+
+
+def test_still_band_alternates_at_the_trip_code_only():
+    m, _ = still("band")
+    assert ones_of_8(m, (40, 41, 42, 43)) == [4] * 4
+    assert ones_of_8(m, (39, 40, 41, 42)) == [8] * 4
+    assert ones_of_8(m, (41, 42, 43, 44)) == [0] * 4
+    assert ones_of_8(m, (20, 21, 22, 23), far="low") == [4] * 4
+    # unequal codes: each slicer reads its own code
+    assert ones_of_8(m, (40, 42, 41, 43)) == [4, 0, 8, 4]
+
+
+def test_still_between_codes_never_balances():
+    m, _ = still("between")
+    assert ones_of_8(m, (40, 41, 42, 43)) == [8] * 4
+    assert ones_of_8(m, (41, 42, 43, 44)) == [0] * 4
+
+
+def test_still_band_needs_the_memory():
+    import lane_bench as LB
+    from model.stated import stated_params
+    p = stated_params("typical")
+    m = LB.StillSlicers.placed(p, (40,) * 4, (20,) * 4, "band")
+    # the same levels with no memory: one side of the threshold, never 4 of 8
+    flat = LB.StillSlicers(p, m.level["high"], m.level["low"], kicks=(0.0,) * 4)
+    assert ones_of_8(flat, (40,) * 4) == [8] * 4
+
+
+def test_still_refuses_garbled_input():
+    import lane_bench as LB
+    from model.lane_model import ModelError
+    m, p = still("band")
+    with pytest.raises(ModelError):
+        m.rx_word(dict(ref=[40, 41, 42]), "high", 0)
+    with pytest.raises(ModelError):
+        m.rx_word(dict(ref=[40, 41, 42, 64]), "high", 0)
+    with pytest.raises(ModelError):
+        m.rx_word(dict(ref=[40, 41, 42, 43]), "parked", 0)
+    with pytest.raises(ModelError):
+        LB.StillSlicers.placed(p, (40,) * 4, (20,) * 4, "inside")
+    with pytest.raises(ModelError):
+        LB.StillSlicers.placed(p, (63,) * 4, (20,) * 4, "band")
+    with pytest.raises(ModelError):
+        LB.StillSlicers.placed(p, (40,) * 4, (20,) * 4, "between", kicks=(7e-3,) * 4)
+    with pytest.raises(ModelError):
+        LB.StillSlicers(p, [0.7] * 3, [0.6] * 4)
+
+
+# ------------------------------------------------------------------------------
+# zq_en runs from (zq_en, zq_clk) samples
+# ------------------------------------------------------------------------------
+def test_zq_runs_counts_strobes_and_the_first_offset():
+    import lane_bench as LB
+    log = [(0, 0)] * 3 + [(1, 0)] * 5 + [(1, 1), (1, 1), (1, 0), (1, 1)] + [(0, 0)] * 4 + [(1, 0), (1, 1)]
+    runs = LB.zq_runs(log)
+    assert [r["en"] for r in runs] == [0, 1, 0, 1]
+    assert runs[1] == dict(en=1, start=3, cycles=9, strobes=2, first=5)
+    assert runs[2]["cycles"] == 4 and runs[2]["strobes"] == 0 and runs[2]["first"] is None
+    assert runs[3]["strobes"] == 1 and runs[3]["first"] == 1
+    # a strobe while low is counted in the low run
+    runs = LB.zq_runs([(0, 0), (0, 1), (1, 1), (1, 0)])
+    assert runs[0]["strobes"] == 1 and runs[1]["strobes"] == 0
+
+
+def test_figures_zq_enable():
+    zq = dict(zq_strobes=10, zq_strobes_off=2, zq_settle_min=25, mission_duty=0.24)
+    fig, _, _ = logic.figures({**rec("zq_enable", False, **zq)}, ["zq_enable"])
+    assert fig["zq_strobes_without_enable"] == 2 and fig["zq_enable_to_strobe_min_cycles"] == 25
+    assert fig["failures"] == 1
+
+
+# ------------------------------------------------------------------------------
+# the ZQ comparator with a placed band
+# ------------------------------------------------------------------------------
+def pairs(m, target, code, n=1):
+    """Ones of swap 0 and of swap 1 in n pairs at this code (the other code 32)."""
+    pu, pd = (code, 32) if target == "pu" else (32, code)
+    return (sum(m.zq_compare(target, pu, pd, 0) for _ in range(n)),
+            sum(m.zq_compare(target, pu, pd, 1) for _ in range(n)))
+
+
+def test_band_comparator_reads_its_band_both_ways():
+    import lane_bench as LB
+    m = LB.BandComparator(pu=(19, 23, 1.0), pd=(40, 43, 1.0))
+    assert [pairs(m, "pu", c) for c in (18, 19, 23, 24)] == [(0, 1), (0, 0), (0, 0), (1, 0)]
+    # a stronger pull-down lowers the node: swap 0 reads 1 below the band
+    assert [pairs(m, "pd", c) for c in (39, 40, 43, 44)] == [(1, 0), (0, 0), (0, 0), (0, 1)]
+    assert m.centre("pu") == 21.0 and m.centre("pd") == 41.5
+
+
+def test_band_comparator_partial_edge():
+    import lane_bench as LB
+    m = LB.BandComparator(pu=(20, 22, 0.25), pd=(40, 43, 0.75))
+    assert pairs(m, "pu", 23, 16) == (4, 0)
+    assert pairs(m, "pd", 44, 16) == (0, 12)
+    assert pairs(m, "pu", 24, 16) == (16, 0)
+    assert m.centre("pu") == 21.375 and m.centre("pd") == 41.625
+
+
+def test_zq_band_case_wants_the_nearest_code_a_half_to_even():
+    import lane_bench as LB
+    import test_lane_logic as T
+    for pu, pd, want_pu, want_pd in T.ZQ_BANDS:
+        m = LB.BandComparator(pu=pu, pd=pd)
+        assert (round(m.centre("pu")), round(m.centre("pd"))) == (want_pu, want_pd)
+    # halves both ways, so a rule that always rounds one way fails a row
+    centres = [LB.BandComparator(pu=pu, pd=pd).centre(t) for pu, pd, _, _ in T.ZQ_BANDS for t in ("pu", "pd")]
+    halves = [c for c in centres if c % 1 == 0.5]
+    assert any(round(c) > c for c in halves) and any(round(c) < c for c in halves)
+
+
+def test_band_comparator_refuses_garbled_input():
+    import lane_bench as LB
+    from model.lane_model import ModelError
+    for kw in (dict(pu=(23, 19, 1.0)), dict(pu=(0, 5, 1.0)), dict(pd=(40, 62, 1.0)), dict(pd=(40, 43, 0.3)),
+               dict(pu=(19, 23)), dict(pu=(19.0, 23, 1.0))):
+        with pytest.raises(ModelError):
+            LB.BandComparator(**kw)
+    m = LB.BandComparator()
+    with pytest.raises(ModelError):
+        m.zq_compare("pull", 20, 32, 0)
+    with pytest.raises(ModelError):
+        m.zq_compare("pu", 20, 32, 2)
+
+
+def test_figures_zq_band_centre():
+    rows = [dict(ok=True), dict(ok=False), dict(ok=True)]
+    fig, failed, _ = logic.figures({**rec("zq_band_centre", False, rows=rows)}, ["zq_band_centre"])
+    assert fig["zq_band_centres_exact"] == 2 and failed == ["zq_band_centre"]

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_offset.py  the offset bench's search, threshold and readers
+# test_offset.py  the offset bench's search, staircases and readers
 # ==============================================================================
 import sys
 from pathlib import Path
@@ -79,7 +79,22 @@ def test_search_that_runs_out_of_codes_fails():
 
 def test_search_that_never_stops_fails():
     with pytest.raises(O.OffsetError):
-        O.sign_sign(lambda codes: [4, 4, 4, 4])             # holds for ever
+        O.sign_sign(lambda codes: [8, 8, 8, 8], max_steps=5)  # still walking up after 5 steps
+
+
+def test_balanced_counts_count_as_reversals():
+    # A still slicer at its threshold: 4 ones of 8 every time.  As lane_seq, each hold is a
+    # reversal, so the search ends at its start code after REVERSALS steps, not in a time-out.
+    codes, steps = O.sign_sign(lambda codes: [4, 4, 4, 4])
+    assert codes == [O.START_CODE] * 4 and steps == O.REVERSALS
+    # One up move, then holds: the code stays one above the start.
+    seen = []
+
+    def decide(codes):
+        seen.append(list(codes))
+        return [8, 8, 8, 8] if len(seen) == 1 else [4, 4, 4, 4]
+    codes, steps = O.sign_sign(decide)
+    assert codes == [O.START_CODE + 1] * 4 and steps == O.REVERSALS + 1
 
 
 def test_garbled_counts_fail():
@@ -96,50 +111,42 @@ def test_centre_code_rounds_as_the_logic():
 
 
 # ------------------------------------------------------------------------------
-# threshold
+# an edge from one staircase
 # ------------------------------------------------------------------------------
-def test_threshold_of_a_known_scan():
+def test_approach_of_a_known_staircase_rising_and_falling():
     x = 0.700 + 0.0005 * np.arange(60)
     d = (x > 0.7123).astype(int)
-    assert O.threshold(x, d) == pytest.approx(0.7123, abs=0.00025)
+    assert O.approach(x, d, True) == pytest.approx((0.7120, 0.7125))
+    assert O.approach(x[::-1], d[::-1], False) == pytest.approx((0.7120, 0.7125))
 
 
-def test_threshold_outvotes_a_near_contrary_decision_and_rejects_a_far_one():
-    x = 0.700 + 0.0005 * np.arange(60)
-    d = (x > 0.7123).astype(int)
-    d[np.argmin(np.abs(x - 0.7138))] = 0                    # 1.5 mV above
-    assert O.threshold(x, d) == pytest.approx(0.7123, abs=0.00025)
-    d[np.argmin(np.abs(x - 0.7183))] = 0                    # 6 mV above
-    with pytest.raises(O.OffsetError):
-        O.threshold(x, d)
+def test_approach_reads_only_the_first_turn():
+    x = 0.700 + 0.001 * np.arange(6)
+    assert O.approach(x, [0, 0, 1, 0, 1, 1], True) == pytest.approx((0.701, 0.702))
+    assert O.approach(x[::-1], [1, 1, 0, 1, 0, 0], False) == pytest.approx((0.703, 0.704))
 
 
-def test_threshold_rejects_a_falling_or_uncrossed_scan():
-    x = 0.700 + 0.0005 * np.arange(60)
-    with pytest.raises(O.OffsetError):
-        O.threshold(x, (x < 0.7123).astype(int))            # swapped sense
-    with pytest.raises(O.OffsetError):
-        O.threshold(x, np.zeros(60, int))
-    with pytest.raises(O.OffsetError):
-        O.threshold(x, np.ones(60, int))
+def test_approach_at_and_beyond_the_ends():
+    x = 0.700 + 0.001 * np.arange(6)
+    assert O.approach(x, [0] * 6, True) == (pytest.approx(0.705), np.inf)
+    assert O.approach(x, [1, 0, 0, 1, 1, 1], True) == (-np.inf, pytest.approx(0.700))
+    assert O.approach(x[::-1], [1] * 6, False) == (-np.inf, pytest.approx(0.700))
+    assert O.approach(x[::-1], [0, 1, 1, 0, 0, 0], False) == (pytest.approx(0.705), np.inf)
 
 
-def test_threshold_rejects_garbled_input():
-    x = 0.700 + 0.0005 * np.arange(10)
-    d = (x > 0.702).astype(int)
-    with pytest.raises(O.OffsetError):
-        O.threshold(x[::-1], d)                              # not rising
-    with pytest.raises(O.OffsetError):
-        O.threshold(np.where(np.arange(10) == 3, np.nan, x), d)
-    with pytest.raises(O.OffsetError):
-        O.threshold(x, d[:-1])
-    with pytest.raises(O.OffsetError):
-        O.threshold(x, np.where(d == 1, 2, 0))
-    with pytest.raises(O.OffsetError):
-        O.threshold(x, [0, 1, 0, 1, 0, 1, 0, 1, 0, 1], spread=1e-3)    # no single threshold
-    x = 0.700 + 0.0005 * np.arange(24)
-    with pytest.raises(O.OffsetError):
-        O.threshold(x, [0, 1] * 12)                          # alternating over 12 mV
+def test_approach_rejects_garbled_input():
+    x = 0.700 + 0.001 * np.arange(6)
+    d = [0, 0, 1, 1, 1, 1]
+    for bad in (lambda: O.approach(x[::-1], d, True),                  # falling levels for a rising edge
+                lambda: O.approach(x, d[::-1], False),
+                lambda: O.approach(np.where(np.arange(6) == 3, np.nan, x), d, True),
+                lambda: O.approach(x, d[:-1], True),
+                lambda: O.approach(x, [0, 0, 2, 1, 1, 1], True),
+                lambda: O.approach(x, [0, 0, None, 1, 1, 1], True),
+                lambda: O.approach([0.7] * 6, d, True),                 # no rise at all
+                lambda: O.approach(x[:1], d[:1], True)):
+        with pytest.raises(O.OffsetError):
+            bad()
 
 
 def test_worst_in_both_orders():
@@ -155,95 +162,204 @@ def test_worst_in_both_orders():
 # ------------------------------------------------------------------------------
 # scans of the sum level
 # ------------------------------------------------------------------------------
-def slicers(true, band=0.0, flip=None):
-    """probe() of slicers with thresholds true, each decision's edge moved by
-    +-band/2 after a 0 / a 1 (the kick its last decision left); counts the scans."""
+RANGE = (0.0, 1.2)
+
+
+def slicers(true, band=0.0, carry=0.0, flip=None, partner=0.0, overdrive=None, first=None):
+    """probe() of slicers with thresholds true whose last decisions kick the
+    threshold: band/2 up after a 1, down after a 0, each kick keeping carry of
+    the one before (and, given overdrive, scaled by |level - threshold| /
+    overdrive up to 1); and partner/2 up or down by the last decision of the
+    slicer two UI before (k - 2, taken round).  Decisions are made in time
+    order, slicer 0 to 3 then the next; the first level is decided once more
+    and dropped, as the bench's warm-up decision (given first, that decision
+    is first, as an operating point may leave it).  Counts the scans."""
     calls = []
+    m = len(true)
+    bands = band if isinstance(band, (list, tuple)) else [band] * m
 
     def probe(levels):
         calls.append(levels)
-        dec, prev = [], []
-        for k, (row, t) in enumerate(zip(levels, true)):
-            p, d_row, p_row = 0, [], []
-            for x in row:
-                d = int(x > t + (band / 2 if p else -band / 2))
-                if flip and flip(k, x, t):
+        rows = [[row[0]] * O.WARM + list(row) for row in levels]
+        kick, last, dec = [0.0] * m, [0] * m, [[] for _ in range(m)]
+        for i in range(len(rows[0])):
+            for k in range(m):
+                x = rows[k][i]
+                p = (last[(k - 2) % m] - 0.5) * partner
+                d = int(x > true[k] + kick[k] + p)
+                if flip and i >= O.WARM and flip(k, x, true[k], len(calls)):
                     d = 1 - d
-                d_row.append(d)
-                p_row.append(p)
-                p = d
-            dec.append(d_row)
-            prev.append(p_row)
-        return dec, prev
+                if first is not None and i < O.WARM:
+                    d = first
+                size = 1.0 if overdrive is None else min(1.0, abs(x - true[k]) / overdrive)
+                kick[k] = carry * kick[k] + (1 - carry) * size * (bands[k] / 2 if d else -bands[k] / 2)
+                last[k] = d
+                dec[k].append(d)
+        return [d[O.WARM:] for d in dec]
     return probe, calls
 
 
+TRUE = [0.7000, 0.7123, 0.6910, 0.7301]
+
+
 def test_scan_finds_each_slicer_to_the_resolution():
-    true = [0.7000, 0.7123, 0.6910, 0.7301]
-    probe, calls = slicers(true)
-    got, mem, scans = O.scan_thresholds(probe, [0.705] * 4, 36e-3, 6, 3e-3)
-    for g, t, m in zip(got, true, mem):
+    probe, calls = slicers(TRUE)
+    got, mem, _, scans = O.scan_thresholds(probe, [0.705] * 4, 36e-3, 6, 3e-3, RANGE)
+    for g, t, m in zip(got, TRUE, mem):
         assert g == pytest.approx(t, abs=1.5e-3)
         assert abs(m) <= 3e-3
-    assert scans == len(calls) <= 4
-
-
-def test_scan_finds_the_centre_and_width_of_an_alternating_band():
-    true = [0.7000, 0.7123, 0.6910, 0.7301]
-    probe, _ = slicers(true, band=4e-3)
-    got, mem, _ = O.scan_thresholds(probe, [0.705] * 4, 36e-3, 6, 1e-3)
-    for g, t, m in zip(got, true, mem):
+    assert scans == len(calls) <= 6
+    probe, calls = slicers(TRUE)
+    got, mem, _, scans = O.scan_thresholds(probe, [0.705] * 4, 8e-3, 9, 1e-3, RANGE)
+    for g, t, m in zip(got, TRUE, mem):
         assert g == pytest.approx(t, abs=0.5e-3)
-        assert m == pytest.approx(4e-3, abs=1e-3)
+        assert abs(m) <= 1e-3
 
 
-def test_scan_finds_the_centre_of_a_hysteresis_band():
-    true = [0.7000, 0.7123, 0.6910, 0.7301]
-    probe, _ = slicers(true, band=-3e-3)
-    got, mem, _ = O.scan_thresholds(probe, [0.705] * 4, 36e-3, 6, 1e-3)
-    for g, t, m in zip(got, true, mem):
+def test_scan_finds_the_centre_and_width_of_an_alternating_band_and_a_hysteresis_band():
+    bands = [4e-3, -3e-3, 8e-3, -6e-3]                      # after a 1 the threshold is higher / lower
+    for first in (True, False):
+        for order in (1, -1):
+            true, band = TRUE[::order], bands[::order]
+            probe, _ = slicers(true, band=band)
+            got, mem, _, _ = O.scan_thresholds(probe, [0.705] * 4, 8e-3, 9, 1e-3, RANGE, first_rising=first)
+            for g, t, m, b in zip(got, true, mem, band):
+                assert g == pytest.approx(t, abs=0.5e-3)
+                assert m == pytest.approx(b, abs=1e-3)
+
+
+def test_scan_measures_memory_over_more_than_one_decision():
+    # the kick keeps 30 % of the one before (about 1.4 ns on the reference against 1.67 ns a period);
+    # 4.1 mV of memory stopped the bench's first scan
+    probe, _ = slicers(TRUE, band=4.1e-3, carry=0.3)
+    got, mem, _, _ = O.scan_thresholds(probe, [0.705] * 4, 8e-3, 9, 1e-3, RANGE)
+    for g, t, m in zip(got, TRUE, mem):
+        assert g == pytest.approx(t, abs=0.501e-3)             # each edge's 1 mV bracket
+        assert m == pytest.approx(4.1e-3, abs=1e-3)
+
+
+def test_scan_in_groups_holds_the_neighbour_in_the_run():
+    # a slicer's threshold also moves 3 mV with the last decision of the slicer two UI before
+    probe, calls = slicers(TRUE, band=[2e-3, -2e-3, 3e-3, 1e-3], partner=3e-3)
+    got, mem, _, scans = O.scan_thresholds(probe, [0.705] * 4, 8e-3, 9, 1e-3, RANGE, groups=[[0, 1], [2, 3]])
+    for g, t, m, b in zip(got, TRUE, mem, [2e-3, -2e-3, 3e-3, 1e-3]):
         assert g == pytest.approx(t, abs=0.5e-3)
-        assert m == pytest.approx(-3e-3, abs=1e-3)
+        assert m == pytest.approx(b + 3e-3, abs=1e-3)
+    for lv in calls:                                          # one group moves, the other is held
+        moving = [k for k in range(4) if max(lv[k]) > min(lv[k])]
+        assert moving in ([0, 1], [2, 3])
+    assert scans == len(calls) <= 24
 
 
-def test_scan_moves_on_when_a_slicer_does_not_cross_either_way():
-    true = [0.760, 0.650, 0.705, 0.705]                     # above, below and inside the first span
-    probe, calls = slicers(true)
-    got, _, _ = O.scan_thresholds(probe, [0.705] * 4, 36e-3, 7, 1e-3)
-    for g, t in zip(got, true):
+def test_scan_of_slicers_whose_kick_grows_with_the_overdrive_settles_on_the_centre():
+    # decisions far from the threshold kick harder than those near it, so a level decided after a far
+    # anchor and the same level reached slowly can differ: the scan must not swing between the two
+    probe, calls = slicers(TRUE, band=3e-3, carry=0.3, partner=1.5e-3, overdrive=4e-3)
+    got, mem, _, scans = O.scan_thresholds(probe, [0.702, 0.714, 0.689, 0.733], 8e-3, 9, 1e-3, RANGE,
+                                        groups=[[0, 1], [2, 3]])
+    for g, t, m in zip(got, TRUE, mem):
         assert g == pytest.approx(t, abs=0.5e-3)
-    assert max(calls[1][0]) > 0.723 and min(calls[1][1]) < 0.687
+        assert 0 <= m <= 4.5e-3
+    assert scans <= 16
 
 
-def test_scan_that_never_brackets_fails():
-    probe, _ = slicers([5.0, 0.7, 0.7, 0.7])
-    with pytest.raises(O.OffsetError):
-        O.scan_thresholds(probe, [0.705] * 4, 36e-3, 7, 1e-3)
+def test_scan_sets_the_run_at_an_anchor_inside_the_alternating_band():
+    # the anchor half a millivolt below the threshold, inside a 4 mV band where the decisions alternate:
+    # after a warm-up decision of 1 it decides 0 then 1, which is no run of 0s
+    for first in (0, 1):
+        probe, _ = slicers(TRUE, band=4e-3, first=first)
+        got, mem, _, _ = O.scan_thresholds(probe, [t + 4.5e-3 for t in TRUE], 8e-3, 9, 1e-3, RANGE)
+        for g, t, m in zip(got, TRUE, mem):
+            assert g == pytest.approx(t, abs=0.5e-3)
+            assert m == pytest.approx(4e-3, abs=1e-3)
 
 
-def test_scan_rejects_garbled_decisions():
-    for bad in (lambda lv: ([[0] * 7] * 3, [[0] * 7] * 3),
-                lambda lv: ([[0] * 6] * 4, [[0] * 6] * 4),
-                lambda lv: ([[2] * 7] * 4, [[0] * 7] * 4),
-                lambda lv: ([[0] * 7] * 4, [[0] * 6] * 4)):
+def test_scan_groups_must_hold_each_slicer_once():
+    probe, _ = slicers(TRUE)
+    for bad in ([[0, 1], [2]], [[0, 1], [1, 2, 3]], [[0, 1, 2, 3, 4]]):
         with pytest.raises(O.OffsetError):
-            O.scan_thresholds(bad, [0.705] * 4, 36e-3, 7, 1e-3)
+            O.scan_thresholds(probe, [0.705] * 4, 8e-3, 9, 1e-3, RANGE, groups=bad)
 
 
-def test_scan_outvotes_one_contrary_decision_near_the_threshold():
-    true = [0.7000, 0.7123, 0.6910, 0.7301]
+def test_scan_finds_a_crossing_at_or_just_beyond_the_scans_end():
+    g, span, n = 0.705, 8e-3, 9
+    ends = [g + span / 2, g - span / 2, g + span / 2 + 0.2e-3, g - span / 2 - 0.2e-3]
+    for band in (0.0, 3e-3, -3e-3):
+        probe, calls = slicers(ends, band=band)
+        got, mem, _, scans = O.scan_thresholds(probe, [g] * 4, span, n, 1e-3, RANGE)
+        for x, e in zip(got, ends):
+            assert x == pytest.approx(e, abs=0.501e-3)         # half the 1 mV bracket
+        for m in mem:
+            assert m == pytest.approx(band, abs=1e-3)
+        assert scans <= 8
+
+
+def test_scan_moves_on_to_a_far_crossing():
+    true = [0.300, 1.100, 0.705, 0.0105]
+    probe, _ = slicers(true, band=2e-3)
+    got, mem, _, _ = O.scan_thresholds(probe, [0.705] * 4, 36e-3, 6, 1e-3, RANGE)
+    for g, t, m in zip(got, true, mem):
+        assert g == pytest.approx(t, abs=0.5e-3)
+        assert m == pytest.approx(2e-3, abs=1e-3)
+
+
+def test_scan_fails_only_when_no_crossing_lies_in_the_input_range():
+    probe, calls = slicers([1.3, 0.7, 0.7, 0.7])
+    with pytest.raises(O.OffsetError, match="up to 1.2000 V, the end of its input range"):
+        O.scan_thresholds(probe, [0.705] * 4, 36e-3, 6, 1e-3, RANGE)
+    assert max(max(c[0]) for c in calls) == pytest.approx(1.2)
+    probe, calls = slicers([0.7, 0.7, 0.7, -0.01])
+    with pytest.raises(O.OffsetError, match="0.0000 V, the end of its input range"):
+        O.scan_thresholds(probe, [0.705] * 4, 36e-3, 6, 1e-3, RANGE)
+    assert min(min(c[3]) for c in calls) == pytest.approx(0.0)
+    probe, _ = slicers([1.19, 0.7, 0.7, 0.01])                      # just inside: found
+    got, _, _, _ = O.scan_thresholds(probe, [0.705] * 4, 36e-3, 6, 1e-3, RANGE)
+    assert got[0] == pytest.approx(1.19, abs=0.5e-3) and got[3] == pytest.approx(0.01, abs=0.5e-3)
+
+
+def test_scan_of_a_slicer_of_the_wrong_sense_fails():
+    def probe(levels):
+        return [[int(x < 0.7) for x in row] for row in levels]      # 1 below its threshold
+    with pytest.raises(O.OffsetError):
+        O.scan_thresholds(probe, [0.705] * 4, 36e-3, 6, 1e-3, RANGE)
+
+
+def test_scan_that_never_settles_fails():
+    calls = []
+
+    def probe(levels):                                                 # a slicer whose crossing runs away
+        calls.append(levels)
+        return [[int(x > 0.7 + 0.05 * len(calls) * (-1) ** len(calls)) for x in row] for row in levels]
+    with pytest.raises(O.OffsetError):
+        O.scan_thresholds(probe, [0.705] * 4, 36e-3, 6, 1e-3, RANGE)
+    assert len(calls) <= O.MAX_SCANS
+
+
+def test_scan_rejects_garbled_decisions_and_guesses():
+    for bad in (lambda lv: [[0] * 8] * 3,
+                lambda lv: [[0] * 7] * 4,
+                lambda lv: [[2] * 8] * 4,
+                lambda lv: [[0, 0, 0, 0, None, 1, 1, 1]] * 4,
+                lambda lv: [[2, 0, 0, 0, 0, 1, 1, 1]] * 4):
+        with pytest.raises(O.OffsetError):
+            O.scan_thresholds(bad, [0.705] * 4, 36e-3, 6, 1e-3, RANGE)
+    probe, _ = slicers(TRUE)
+    with pytest.raises(O.OffsetError):
+        O.scan_thresholds(probe, [0.705, 0.705, 0.705, 1.5], 36e-3, 6, 1e-3, RANGE)
+
+
+def test_scan_recovers_from_one_contrary_decision_before_the_edge():
     hits = []
 
-    def flip(k, x, t):
-        if k == 1 and 0 < x - t < 1.5e-3 and not hits:
+    def flip(k, x, t, scan):
+        if k == 1 and scan == 1 and -4e-3 < x - t < -2e-3 and not hits:
             hits.append(x)
             return True
         return False
-    probe, _ = slicers(true, flip=flip)
-    got, _, _ = O.scan_thresholds(probe, [0.705] * 4, 36e-3, 7, 1e-3)
+    probe, _ = slicers(TRUE, flip=flip)
+    got, _, _, _ = O.scan_thresholds(probe, [0.705] * 4, 36e-3, 6, 1e-3, RANGE)
     assert hits
-    assert got[1] == pytest.approx(true[1], abs=2e-3)
-    for g, t in zip(got[:1] + got[2:], true[:1] + true[2:]):
+    for g, t in zip(got, TRUE):
         assert g == pytest.approx(t, abs=0.5e-3)
 
 

@@ -22,9 +22,11 @@ Bc5  c5  0  V = {vdd}*(floor(V(code)/32+1e-3) - 2*floor(V(code)/64+1e-3))
 *------------------------------------------------------------------------------
 * zq carries the pull-up copy alone; zqm the pull-down copy and a second pull-up
 * copy at the same code, whose current equals zq's.
-XZQ    zq zqm  c0 c1 c2 c3 c4 c5  c0 c1 c2 c3 c4 c5  vdd vss  zq_rep
+XZQ    zq zqm  c0 c1 c2 c3 c4 c5  c0 c1 c2 c3 c4 c5  zq_en vdd vss  zq_rep
 vzq    zq   0  {vdd/2}
 vzqm   zqm  0  {vdd/2}
+Ven    ens  0  {vdd}
+Ren    ens  zq_en  1k                     $ the logic's zq_en, high for calibration
 
 .control
 dc vcode 0 63 1

@@ -1,0 +1,420 @@
+# ==============================================================================
+# test_bench_decks.py  slicer_sa, rep_line and drv_skew measures, known answers
+# ==============================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import spice  # noqa: E402
+
+BENCHES = ROOT / "benches"
+
+
+# ------------------------------------------------------------------------------
+# deck text and runs
+# ------------------------------------------------------------------------------
+def deck_lines(name):
+    return (BENCHES / name).read_text().splitlines()
+
+
+def find_once(lines, marker, start=0):
+    """Index of the one line (from start) whose stripped text is marker."""
+    hits = [i for i in range(start, len(lines)) if lines[i].strip() == marker]
+    assert len(hits) == 1, f"marker {marker!r}: {len(hits)} lines, not one"
+    return hits[0]
+
+
+def cut(lines, first, last, start=0):
+    """Lines from the marker first to the marker last, both kept."""
+    i0 = find_once(lines, first, start)
+    i1 = find_once(lines, last, i0)
+    return lines[i0:i1 + 1]
+
+
+def drop_once(lines, text):
+    """A copy of lines without the one line whose stripped text is text."""
+    i = find_once(lines, text)
+    return lines[:i] + lines[i + 1:]
+
+
+def ngspice(tmp_path, deck_text, name="deck"):
+    """Run a deck in tmp_path, one thread, with the project's runner.
+    Returns (figures or None, SimError or None, log text)."""
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    figs, err = None, None
+    try:
+        figs = spice.run(deck_text, tmp_path, name=name, timeout=120)
+    except spice.SimError as e:
+        err = e
+    log = "".join((tmp_path / f"{name}.{ext}").read_text(errors="replace") for ext in ("log", "err"))
+    return figs, err, log
+
+
+def passes(run):
+    figs, err, log = run
+    assert err is None, f"{err}\n{log[-2000:]}"
+    return figs
+
+
+def stops(run, message):
+    """The deck itself stopped (quit 1) with message."""
+    figs, err, log = run
+    assert err is not None and "exited 1" in str(err), f"the deck did not stop: {err}\n{log[-2000:]}"
+    assert message in log, f"no {message!r}\n{log[-2000:]}"
+
+
+def fails(run, reason):
+    """The runner refused the run (non-zero exit or an error in the log), for reason."""
+    figs, err, log = run
+    assert err is not None, f"the run gave figures {figs}"
+    assert reason in log, f"no {reason!r}\n{log[-2000:]}"
+
+
+# ------------------------------------------------------------------------------
+# slicer_sa: clock-to-q and resolution on synthetic clk0 and q0
+# ------------------------------------------------------------------------------
+# XS0's clock rises 4..15 carry +20 -20 +20 -20 +5 -5 +10 -10 +2 -2 +1 -1 mV; the
+# figures are read on rises 6..15.
+T_CK = 1666.667e-12
+T_CK0 = 1015e-12                                        # clk0's first 50% rise
+VDD = 1.2
+SIGN = {4: 1, 5: 0, 6: 1, 7: 0, 8: 1, 9: 0, 10: 1, 11: 0, 12: 1, 13: 0, 14: 1, 15: 0}
+FIGURE_RISE = {"p20": 6, "m20": 7, "p5": 8, "m5": 9, "p10": 10, "m10": 11,
+               "p2": 12, "m2": 13, "p1": 14, "m1": 15}
+# Each rise has its own delay, so that a swapped edge or a figure read on the wrong
+# cycle shows; all are short, so that a window opened after the clock shows too.
+DELAY = {n: d * 1e-12 for n, d in {4: 130, 5: 170, 6: 60, 7: 190, 8: 110, 9: 230, 10: 90,
+                                    11: 250, 12: 150, 13: 270, 14: 80, 15: 210}.items()}
+
+
+def slicer_measure(patch=None):
+    lines = deck_lines("slicer_sa.sp")
+    if patch:
+        lines = patch(lines)
+    body = cut(lines, "tran 1p 26.0000n 0 2p", 'echo "resolution_mv = $&res"')
+    return "\n".join(body)
+
+
+def q_pwl(decide):
+    """q0 from decide[rise] = (level, delay); q holds when a rise is missing or
+    asks for the level q already has.  20 ps edges centred on the delay."""
+    pts, lev = [(0.0, 0.0)], 0
+    for n in range(1, 16):
+        d = decide.get(n)
+        if d is None or d[0] == lev:
+            continue
+        tq = T_CK0 + (n - 1) * T_CK + d[1]
+        pts += [(tq - 10e-12, lev * VDD), (tq + 10e-12, d[0] * VDD)]
+        lev = d[0]
+    return " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in pts)
+
+
+def slicer_run(tmp_path, decide, q_net="q0"):
+    deck = ["slicer_sa measure on synthetic waveforms",
+            f"Vdd vdd 0 {VDD}",
+            "Vclk clk0 0 PULSE(0 1.2 1000p 30p 30p 803.333p 1666.667p)",
+            f"Vq {q_net} 0 PWL({q_pwl(decide)})",
+            ".control", slicer_measure(), "quit 0", ".endc", ".end"]
+    return ngspice(tmp_path, "\n".join(deck) + "\n", "slicer_sa_measure")
+
+
+def all_resolved():
+    return {n: (SIGN[n], DELAY[n]) for n in SIGN}
+
+
+def test_slicer_all_resolved(tmp_path):
+    figs = passes(slicer_run(tmp_path, all_resolved()))
+    assert figs["resolution_mv"] == 1
+    for name, n in FIGURE_RISE.items():
+        assert figs[f"tclkq_{name}_ps"] == pytest.approx(DELAY[n] * 1e12, abs=0.5), name
+
+
+def test_slicer_plus2_plus1_unresolved(tmp_path):
+    # q stays low on +2 and +1: the -2 and -1 cycles then show no edge (the case
+    # that stopped the old deck with a measure error)
+    d = all_resolved()
+    d[12] = (0, 0)
+    d[14] = (0, 0)
+    figs, err, log = run = slicer_run(tmp_path, d)
+    figs = passes(run)
+    assert figs["resolution_mv"] == 5
+    for name in ("p2", "m2", "p1", "m1"):
+        assert f"tclkq_{name}_ps" not in figs
+    for name in ("p20", "m20", "p5", "m5", "p10", "m10"):
+        assert figs[f"tclkq_{name}_ps"] == pytest.approx(DELAY[FIGURE_RISE[name]] * 1e12, abs=0.5)
+    assert "-2 mV cycle: q already low" in log and "-1 mV cycle: q already low" in log
+
+
+def test_slicer_minus1_unresolved(tmp_path):
+    # the other order: q stays high on -1, +1 is resolved
+    d = all_resolved()
+    d[15] = (1, 0)
+    figs = passes(slicer_run(tmp_path, d))
+    assert figs["resolution_mv"] == 2
+    assert "tclkq_p1_ps" in figs and "tclkq_m1_ps" not in figs
+
+
+# The resolution is the smallest amplitude with every larger one resolved.
+def test_slicer_plus2_unresolved_plus1_resolved_gives_5mv(tmp_path):
+    d = all_resolved()
+    d[12] = (0, 0)
+    d[13] = (0, 0)
+    figs = passes(slicer_run(tmp_path, d))
+    assert figs["resolution_mv"] == 5
+
+
+def test_slicer_minus10_wrong_gives_nothing_finer(tmp_path):
+    # q stays high on -10 (and so shows no edge on +2)
+    d = all_resolved()
+    d[11] = (1, 0)
+    figs, err, log = slicer_run(tmp_path, d)
+    if err is None:
+        assert figs["resolution_mv"] >= 10, f"resolution_mv = {figs['resolution_mv']}"
+    else:
+        assert "exited 1" in str(err) and "\nerror: " in log, f"{err}\n{log[-2000:]}"
+
+
+def test_slicer_late_decision_accepted_below_0p9_period(tmp_path):
+    d = all_resolved()
+    d[6] = (1, 1400e-12)
+    figs = passes(slicer_run(tmp_path, d))
+    assert figs["tclkq_p20_ps"] == pytest.approx(1400, abs=0.5)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({6: (1, 1600e-12)}, "a +-20 mV input (about the trip point) was decided wrong or late"),
+    ({8: (0, 0)}, "a +-5 mV input (about the trip point) was decided wrong or late"),
+    ({9: (1, 0)}, "a +-5 mV input (about the trip point) was decided wrong or late"),
+], ids=["plus20_late", "plus5_wrong", "minus5_wrong"])
+def test_slicer_wrong_or_late_stops(tmp_path, change, message):
+    d = all_resolved()
+    d.update(change)
+    stops(slicer_run(tmp_path, d), message)
+
+
+def test_slicer_q_stuck_low_stops(tmp_path):
+    stops(slicer_run(tmp_path, {}), "decided wrong or late")
+
+
+def test_slicer_swapped_decisions_stop(tmp_path):
+    d = {n: (1 - SIGN[n], DELAY[n]) for n in SIGN}
+    stops(slicer_run(tmp_path, d), "decided wrong or late")
+
+
+def test_slicer_missing_q_fails(tmp_path):
+    fails(slicer_run(tmp_path, all_resolved(), q_net="qx"), "find v(q0) at=")
+
+
+# ------------------------------------------------------------------------------
+# stand-in cells for the code searches
+# ------------------------------------------------------------------------------
+# Pull-up conductance (code + pu_base)*G_LEG, pull-down (code + pd_base)*G_LEG: with
+# the bases below, 50 ohm falls at code 21.4 on the pull-up side (21 nearest, 22 the
+# first below) and 23.6 on the pull-down side (24 nearest, 23 the last above).
+# rep_line: 88.6 ohm of line from rep to b, legs from b to VDD of r_legs0 + 3 ohm a
+# trim step + 1 ohm a pull-up step, 4 ohm lower at trim 8 alone (one non-monotonic
+# step). At pull-up 21 and r_legs0 119.8, 278.6 ohm falls at trim 16.4 (16 nearest,
+# 17 the first above); at pull-up 24 at 15.4, at pull-up 0 at 23.4.
+G_LEG = 0.000625
+PU_BASE = 10.6
+PD_BASE = 8.4
+R_LINE = 88.6
+R_LEGS0 = 119.8
+
+
+def bits(prefix, n, scale="V(vdd)"):
+    return " + ".join(f"{2 ** k}*u(V({prefix}{k}) - {scale}/2)" for k in range(n))
+
+
+def standin_cells(pu_base=PU_BASE, pd_base=PD_BASE, r_legs0=R_LEGS0, trim_step=3.0, pu_falling=True,
+                  with_driver=True):
+    """Behavioural stand-ins with the real blocks' ports; sg13_lv_* are switches."""
+    gp = " ".join(f"gp{k}" for k in range(7))
+    gn = " ".join(f"gn{k}" for k in range(7))
+    pu = " ".join(f"pu{k}" for k in range(6))
+    pd = " ".join(f"pd{k}" for k in range(6))
+    on_hi = "u(V(in) - V(vdd)/2)"
+    on_lo = "u(V(vdd)/2 - V(in))"
+    c = [".subckt sg13_lv_pmos d g s b w=1u l=0.13u ng=1",
+         "B1 s d I = V(s,d)*(1m*u(V(s,g) - 0.6) + 1n)",
+         ".ends",
+         ".subckt sg13_lv_nmos d g s b w=1u l=0.13u ng=1",
+         "B1 d s I = V(d,s)*(1m*u(V(g,s) - 0.6) + 1n)",
+         ".ends",
+         f".subckt predrv in {pu} {pd} {gp} {gn} vdd vss"]
+    c += [f"Bp{k} gp{k} vss V = V(vdd)*{on_hi}*u(V(pu{k}) - V(vdd)/2)" for k in range(6)]
+    c += [f"Bn{k} gn{k} vss V = V(vdd)*{on_lo}*u(V(pd{k}) - V(vdd)/2)" for k in range(6)]
+    c += [f"Bp6 gp6 vss V = V(vdd)*{on_hi}", f"Bn6 gn6 vss V = V(vdd)*{on_lo}", ".ends"]
+    pu_legs = bits("gp", 6) if pu_falling else f"63 - ({bits('gp', 6)})"
+    if with_driver:
+        c += [f".subckt drv_sst {gp} {gn} pad vdd vss",
+              f"Bu vdd pad I = V(vdd,pad)*{G_LEG}*({pu_legs} + {pu_base}*u(V(gp6) - V(vdd)/2))",
+              f"Bd pad vss I = V(pad,vss)*{G_LEG}*({bits('gn', 6)} + {pd_base}*u(V(gn6) - V(vdd)/2))",
+              ".ends"]
+    tcode = bits("t", 5)
+    pcode = bits("pu", 6)
+    c += [f".subckt rep_line rep t0 t1 t2 t3 t4 {pu} vdd vss",
+          f"Rline rep b {R_LINE}",
+          f"Bl vdd b I = V(vdd,b)/({r_legs0} + {trim_step}*({tcode}) + ({pcode})"
+          " - 4*u(V(t3) - V(vdd)/2)*u(V(vdd)/2 - V(t4))*u(V(vdd)/2 - V(t2))"
+          "*u(V(vdd)/2 - V(t1))*u(V(vdd)/2 - V(t0)))",
+          ".ends"]
+    return "\n".join(c) + "\n"
+
+
+def test_standin_ports_match_the_blocks():
+    blocks = "".join(f.read_text() for f in sorted((ROOT / "circuits").glob("*.sp")))
+    for name in ("predrv", "drv_sst", "rep_line"):
+        real = [l.split() for l in blocks.splitlines() if l.startswith(f".subckt {name} ")]
+        mine = [l.split() for l in standin_cells().splitlines() if l.startswith(f".subckt {name} ")]
+        assert len(real) == 1 and len(mine) == 1, name
+        assert mine[0] == real[0], name
+
+
+def standin_folder(tmp_path, **kw):
+    (tmp_path / "header.spice").write_text("* stand-in corner\n.param vdd=1.2\n")
+    (tmp_path / "cells.spice").write_text(standin_cells(**kw))
+
+
+def r_rep(trim, pu, r_legs0=R_LEGS0):
+    return R_LINE + r_legs0 + 3.0 * trim + pu - (4.0 if trim == 8 else 0.0)
+
+
+# ------------------------------------------------------------------------------
+# rep_line: the whole deck on the stand-ins
+# ------------------------------------------------------------------------------
+def rep_line_deck(patch=None):
+    """The whole deck: its pull-up search and its trim sweep."""
+    lines = deck_lines("rep_line.sp")
+    if patch:
+        lines = patch(lines)
+    find_once(lines, "* pull-up code search: a second, DC-only circuit (drv_sst's bench, pull-up side)")
+    find_once(lines, "* trim sweep at that code")
+    return "\n".join(lines) + "\n"
+
+
+# The nearest code on either side of the target: pull-up 21.4 -> 21 and trim 16.4 -> 16;
+# pull-up 21.6 -> 22 (pu_base 10.4) and trim 16.6 -> 17 (r_legs0 118.2).
+@pytest.mark.parametrize("pu_base, r_legs0, pu, trim, r_ohm", [
+    (10.6, 119.8, 21, 16, 277.4),
+    (10.4, 118.2, 22, 17, 279.8),
+], ids=["codes_below_crossing", "codes_above_crossing"])
+def test_rep_line_search_and_trim(tmp_path, pu_base, r_legs0, pu, trim, r_ohm):
+    standin_folder(tmp_path, pu_base=pu_base, r_legs0=r_legs0)
+    figs, err, log = run = ngspice(tmp_path, rep_line_deck(), "rep_line")
+    figs = passes(run)
+    assert f"code search: pull-up code {pu}," in log
+    r = [r_rep(t, pu, r_legs0) for t in range(32)]
+    rl = [x - R_LINE for x in r]
+    steps = [(r[t + 1] - r[t]) / r[t] for t in range(31)]
+    assert figs["pu_code"] == pytest.approx(pu, abs=1e-3)
+    assert figs["trim_code"] == trim
+    assert figs["r_rep_line_ohm"] == pytest.approx(r_ohm, abs=0.01)
+    assert figs["r_legs_ohm"] == pytest.approx(r_ohm - R_LINE, abs=0.01)
+    assert figs["r_rep_line_t0_ohm"] == pytest.approx(r[0], abs=0.01)
+    assert figs["r_rep_line_t31_ohm"] == pytest.approx(r[31], abs=0.01)
+    assert figs["legs_g_t0_pct"] == pytest.approx(100 * (rl[15] / rl[0] - 1), abs=0.01)
+    assert figs["legs_g_t31_pct"] == pytest.approx(100 * (rl[15] / rl[31] - 1), abs=0.01)
+    assert figs["trim_step_max_pct"] == pytest.approx(100 * max(steps), abs=0.01)   # ~2.8, 8 to 9
+    assert figs["trim_nonmonotonic_steps"] == 1
+
+
+def test_rep_line_pull_up_nets_unset_stops(tmp_path):
+    def planted(lines):
+        # deliberate test bug: the found pull-up code is never set on the pull-up nets
+        lines = drop_once(lines, "alter vpu$&k dc = $&b")
+        return lines[:1] + ["* deliberate test bug: pull-up code nets left unset"] + lines[1:]
+    standin_folder(tmp_path)
+    stops(ngspice(tmp_path, rep_line_deck(planted), "rep_line"),
+          "error: the pull-up code nets do not hold the code found")
+
+
+def test_rep_line_driver_rising_with_code_stops(tmp_path):
+    standin_folder(tmp_path, pu_falling=False)
+    stops(ngspice(tmp_path, rep_line_deck(), "rep_line"),
+          "error: code search: pull-up impedance out of sense")
+
+
+def test_rep_line_trim_falling_stops(tmp_path):
+    standin_folder(tmp_path, trim_step=-3.0)
+    stops(ngspice(tmp_path, rep_line_deck(), "rep_line"),
+          "error: rep_line resistance out of sense")
+
+
+def test_rep_line_missing_driver_fails(tmp_path):
+    standin_folder(tmp_path, with_driver=False)
+    # The deck itself runs on to its end here (an ngspice `if` whose vector is missing
+    # takes its else branch); the runner's log scan is what stops it.
+    fails(ngspice(tmp_path, rep_line_deck(), "rep_line"), "unknown subckt")
+
+
+# ------------------------------------------------------------------------------
+# drv_skew: the code search and its net check, cut out, on the stand-ins
+# ------------------------------------------------------------------------------
+DRV_SEARCH_FIRST = ("* code search: drv_sst pull-up and pull-down sides (drv_sst's bench),"
+                    " rep_line (its bench)")
+DRV_CHECK_LAST = 'echo "error: the code nets do not hold the codes found"'
+
+
+def drv_skew_search_deck(patch=None):
+    """The deck's code bit sources, its search and its net check after `run`, on a
+    main circuit of those sources alone."""
+    lines = deck_lines("drv_skew.sp")
+    if patch:
+        lines = patch(lines)
+    sources = cut(lines, "* code bits: set by the code search in .control", "vt4 t4 0 0")
+    i0 = find_once(lines, DRV_SEARCH_FIRST)
+    i1 = find_once(lines, DRV_CHECK_LAST, i0)
+    assert [l.strip() for l in lines[i1 + 1:i1 + 3]] == ["quit 1", "end"]
+    search = lines[i0:i1 + 3]
+    assert "run" in [l.strip() for l in search]
+    echoes = [lines[find_once(lines, f'echo "{n}_code_used = ${n}_used"')] for n in ("pu", "pd", "trim")]
+    deck = ["drv_skew code search on stand-ins", ".include header.spice", ".include cells.spice",
+            "vd vdd 0 {vdd}", "vs vss 0 0", *sources, ".tran 1p 2p", ".control",
+            *search, *echoes, "quit 0", ".endc", ".end"]
+    return "\n".join(deck) + "\n"
+
+
+# pull-up 21 (nearest above 50 ohm), pull-down 24 (nearest below); the trim is searched
+# at the pull-up code: 16.4 -> 16, or 16.6 -> 17 (r_legs0 119.2); at the pull-down
+# code it would be 15, at no code 23.
+@pytest.mark.parametrize("r_legs0, trim", [(119.8, 16), (119.2, 17)],
+                         ids=["trim_below_crossing", "trim_above_crossing"])
+def test_drv_skew_search_picks(tmp_path, r_legs0, trim):
+    standin_folder(tmp_path, r_legs0=r_legs0)
+    figs = passes(ngspice(tmp_path, drv_skew_search_deck(), "drv_skew_search"))
+    assert figs["pu_code_used"] == 21
+    assert figs["pd_code_used"] == 24
+    assert figs["trim_code_used"] == trim
+
+
+@pytest.mark.parametrize("line", ["alter vt$&k dc = $&b", "alter vpu$&k dc = $&b", "alter vpd$&k dc = $&b"],
+                         ids=["trim", "pull_up", "pull_down"])
+def test_drv_skew_code_nets_unset_stop(tmp_path, line):
+    def planted(lines):
+        # deliberate test bug: one group of code nets is never set to the code found
+        lines = drop_once(lines, line)
+        return lines[:1] + [f"* deliberate test bug: {line!r} removed"] + lines[1:]
+    standin_folder(tmp_path)
+    stops(ngspice(tmp_path, drv_skew_search_deck(planted), "drv_skew_search"),
+          "error: the code nets do not hold the codes found")
+
+
+def test_drv_skew_trim_falling_stops(tmp_path):
+    standin_folder(tmp_path, trim_step=-3.0)
+    stops(ngspice(tmp_path, drv_skew_search_deck(), "drv_skew_search"),
+          "error: code search: rep_line resistance out of sense")
+
+
+@pytest.mark.parametrize("cutter, marker", [
+    (slicer_measure, 'echo "resolution_mv = $&res"'),
+    (rep_line_deck, "* trim sweep at that code"),
+    (drv_skew_search_deck, DRV_SEARCH_FIRST),
+    (drv_skew_search_deck, DRV_CHECK_LAST),
+], ids=["slicer_sa", "rep_line", "drv_skew_search", "drv_skew_check"])
+def test_missing_marker_fails(cutter, marker):
+    with pytest.raises(AssertionError, match="marker"):
+        cutter(lambda lines: drop_once(lines, marker))

@@ -1,0 +1,43 @@
+# ==============================================================================
+# test_blocks.py  the blocks bench's deck pool: order, failures, rows
+# ==============================================================================
+import sys
+from concurrent.futures import Future
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import blocks   # noqa: E402
+import spice    # noqa: E402
+
+
+def done(value):
+    f = Future()
+    f.set_result(value)
+    return f
+
+
+def test_figures_print_in_deck_order_whatever_ends_first(capsys):
+    # mux4_ea is submitted after drv_skew; the printed order follows DECKS, not completion.
+    futures = {"drv_skew": done({"skew_rise_ps": -4.3}), "mux4_ea": done({"ui_spread_ps": 4.1, "t_a": 1e-9})}
+    assert blocks.print_decks(futures) == []
+    out = capsys.readouterr().out.splitlines()
+    assert out == ["drv_skew_skew_rise_ps = -4.3", "ui_spread_ps = 4.1"]
+
+
+def test_a_failed_deck_is_named_and_the_others_still_print(capsys):
+    futures = {"drv_skew": done(spice.SimError("drv_skew: ngspice exited 1")), "ckdly": done({"delay_span_ui": 1.58})}
+    assert blocks.print_decks(futures) == ["drv_skew"]
+    cap = capsys.readouterr()
+    assert "delay_span_ui = 1.58" in cap.out and "ngspice exited 1" in cap.err
+
+
+def test_a_deck_that_prints_nothing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda *a, **k: {})
+    err = blocks.run_deck("ckdly", tmp_path, "* header\n", "* cells\n", False)
+    assert isinstance(err, spice.SimError) and "printed no figure" in str(err)
+
+
+def test_a_missing_deck_fails(tmp_path, monkeypatch):
+    monkeypatch.setitem(blocks.DECKS, "absent_deck", {})
+    err = blocks.run_deck("absent_deck", tmp_path, "* header\n", "* cells\n", False)
+    assert isinstance(err, spice.SimError) and "no bench deck" in str(err)

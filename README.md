@@ -14,8 +14,9 @@ delay and word rotation on a model (`model/`) whose parameters come from block
 simulations at the same corner; the transistor lane then runs at every corner on
 the codes the logic found.  The edge-acceleration MUX and its predriver are drawn
 (`layout/mux4_predrv.py`, one klayout.db script) and every bench simulates them
-extracted.  The logic's flow and the datasheet's block-by-block reconciliation
-are not built yet; `signoff/pending` lists everything that is not met.
+extracted.  The logic goes through the kit's stock OpenROAD flow (`flow/run.py`,
+`doc/flow.md`), and the datasheet reconciles the eye and the energy block by
+block (`doc/datasheet.md`); `signoff/pending` lists everything that is not met.
 
 ## Block diagram
 
@@ -51,82 +52,101 @@ from that mix, marked *extracted MUX and predriver*.
 
 ### Lane at every corner, on the codes the logic found
 
-From `signoff sim signoff/lane.toml lane --corner C` at each corner (2026-12-20,
-10:28..10:53 UTC, the committed circuits and layout; the same bench that
-`signoff run` and CI run), bench `lane` (benches/lane.py): block runs and the
-model at the corner, the logic's training in Icarus on that model, then the
-whole lane on transistors (*extracted MUX and predriver*, every other block
-schematic), PRBS7 both ways at once, 202 UI simulated, at the model's worst TX
-phase.  The operating point converged directly (plain Newton) at every corner.
+From `signoff run signoff/lane.toml --only spec` on the work tree of 2026-12-20
+(15:45..16:42 UTC, the circuits, benches, logic and layout of this commit: the
+same benches that `signoff run` and CI run; called "the spec run" below).  Bench
+`lane` (benches/lane.py): block runs and the model at the corner, the logic's
+training in Icarus on that model, then the whole lane on transistors
+(*extracted MUX and predriver*, every other block schematic), PRBS7 both ways at
+once, 202 UI simulated, at the model's worst TX phase.  The operating point
+converged directly (plain Newton) at every corner.
 
 | figure | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | row (limit) |
 |---|---|---|---|---|
-| bit errors, near / far checker | **0** / 0 | **0** / 0 | **0** / 0 | prbs_typical, prbs_corners (0) |
-| bits compared, near / far | **140** / 183 | **140** / 183 | **140** / 184 | prbs_typical_bits, prbs_corners_bits (>= 127) |
-| eye height at sum at the sampling instants, mV | **171** | **136** | **156** | eye_height (>= 100) |
-| eye width at sum, UI | **0.82** | **0.87** | **0.85** | eye_width (>= 0.45) |
-| largest eye height at sum (any phase), mV | 181 | 145 | 209 | - |
-| model's eye height at the lane's phase, bits and instants, mV | 166 | 162 | 157 | - |
-| model against transistors on eye height, % | **2.7** | **18.5** | **1.1** | model_agreement (<= 20) |
-| energy, IP supply over 4.8 Gb/s, pJ/bit | **2.12** | 2.08 | 2.25 | energy (<= 8.0 at tt; stretch <= 5.0) |
+| bit errors, near / far checker | **0** / 0 | **0** / 0 | **0** / 0 | prbs_typical, prbs_corners (0): met |
+| bits compared, near / far | **140** / 184 | **140** / 183 | **140** / 184 | prbs_typical_bits, prbs_corners_bits (>= 127): met |
+| eye height at sum at the sampling instants, mV | **174** | **138** | **157** | eye_height (>= 100): met |
+| eye width at sum, UI | **0.81** | **0.88** | **0.85** | eye_width (>= 0.45): met |
+| largest eye height at sum (any phase), mV | 186 | 144 | 208 | - |
+| model's eye height at the lane's phase, bits and instants, mV | 168 | 164 | 159 | - |
+| model against transistors on eye height, % | **2.9** | **19.3** | **1.5** | model_agreement (<= 20): met |
+| energy, IP supply over 4.8 Gb/s, pJ/bit | **2.06** | 2.05 | 2.23 | energy (<= 8.0 at tt), energy_stretch (<= 5.0): met |
 | bench TX clocks / data sources, apart, pJ/bit | 0.047 / 0.002 | 0.042 / 0.002 | 0.053 / 0.002 | not counted (from the bench) |
-| power, mW | 10.2 | 9.97 | 10.8 | - |
-| own echo in the lane's parked windows, mV | 34.2 | 37.2 | 30.3 | (the echo bench's row below) |
-| near TX clock to pad, ps | 803 | 1090 | 580 | - |
+| power, mW | 9.90 | 9.82 | 10.7 | - |
+| own echo in the lane's parked windows, high / low, mV | 32.9 / 15.9 | 35.5 / 19.4 | 11.3 / 29.9 | (the echo bench's row below) |
+| near TX clock to pad, ps | 803 | 1087 | 579 | - |
+| CPU of the bench, s | 883 | 804 | 983 | - |
 
-The specification holds the eye rows at the slow corner with the MUX extracted:
-136 mV and 0.87 UI there.  Before the layout (schematic, runs of 05:00..05:15
-UTC the same day) the lane gave 177 / 166 / 173 mV and 0.86 / 0.91 / 0.88 UI;
-the extracted MUX and predriver add ~180 ps at tt to the near clock-to-pad
-delay and, at the model's worst TX phase, put the own echo's edges nearer the
-sampling instants.  The codes the logic found on each corner's model (the same
-in the `blocks`, `lane` and `echo` benches at that corner, each of which
-re-simulates its block runs):
+The model's agreement at ss, 19.3 %, is within 0.7 % of its limit; the
+datasheet (section 3.1) sets out what no run splits in it.  The codes the logic
+found on each corner's model (the same in the `blocks`, `lane` and `echo`
+benches at that corner, each of which re-simulates its block runs):
 
 | code | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c |
 |---|---|---|---|
-| pull-up / pull-down (0..63) | 21 / 22 | 43 / 45 | 8 / 11 |
-| echo trim (0..31) | 16 | 9 | 22 |
-| references, slicers 0..3 (0..63) | 28, 28, 28, 28 | 27, 28, 28, 27 | 27, 28, 27, 28 |
-| clock delay (0..15) | 9 | 5 | 8 |
-| smallest margin at those codes (model), mV | 99.0 | 81.2 | 89.4 |
+| pull-up / pull-down (0..63) | 21 / 22 | 42 / 44 | 8 / 10 |
+| echo trim (0..31) | 16 | 7 | 23 |
+| references, slicers 0..3 (0..63) | 27, 27, 28, 28 | 27, 28, 28, 28 | 28, 28, 29, 29 |
+| clock delay (0..15) | 0 | 5 | 8 |
+| smallest margin at those codes (model), mV | 100.8 | 83.8 | 88.7 |
 
-Blocks, echo and model, from `signoff sim signoff/lane.toml blocks` and `echo`
-at each corner (the same hour; *extracted MUX and predriver*, the rest schematic,
-unless marked model):
+At tt the delay code is 0 where the run of ca979ca trained 9: with 1.58 UI over
+15 steps, code 0 lies about one UI before code 9, the same phase in the UI, and
+the margin scan found them within 1.8 mV of each other (the logic's ZQ search
+changed since, and with it the model's noise draws).
+
+Blocks, echo and model, from the same spec run's `blocks` and `echo` benches
+(*extracted MUX and predriver*, the rest schematic, unless marked model):
 
 | figure | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | row (limit) |
 |---|---|---|---|---|
-| driver pull-up at the code found, ohm | **50.5** | **49.1** | **49.9** | driver_pull_up (45..55) |
-| driver pull-down at the code found, ohm | **50.8** | **49.1** | **48.8** | driver_pull_down (45..55) |
-| own-echo residue at the sampling instants, far parked high / low, mV | **30.5** / 17.4 | **28.9** / 22.9 | 9.7 / **33.2** | echo_residue (<= 30): **unmet** at tt and ff (pending) |
-| statistical eye width at 1e-12, UI (model estimate) | **0.77** | **0.78** | **0.80** | model_eye_width (>= 0.25) |
-| statistical eye height at 1e-12, mV (model estimate) | 124 | 118 | 112 | - |
-| delay span, UI | 1.58 | 2.25 | 1.07 | delay_span (>= 1.0) |
+| driver pull-up at the code found, ohm | **50.5** | **49.9** | **49.9** | driver_pull_up (45..55): met |
+| driver pull-down at the code found, ohm | **50.8** | **49.8** | **50.3** | driver_pull_down (45..55): met |
+| own-echo residue at the sampling instants, far parked high / low, mV | **29.7** / 18.4 | **28.2** / 23.8 | 11.3 / **32.9** | echo_residue (<= 30): **unmet at ff** (pending) |
+| statistical eye width at 1e-12, UI (model estimate) | **0.76** | **0.78** | **0.79** | model_eye_width (>= 0.25): met |
+| statistical eye height at 1e-12, mV (model estimate) | 126 | 120 | 114 | - |
+| delay span, UI | **1.58** | **2.25** | **1.07** | delay_span (>= 1.0): met |
 | UI spread at the MUX output, ps | 4.1 | 6.5 | 3.0 | ui_spread (stretch, <= 20); mux4's own row (<= 20) |
 | pad-vs-rep skew at sum, rise / fall, ps | -4.3 / -2.4 | 1.7 / 2.9 | -7.8 / -10.7 | (R7: 2 ps; pending) |
 | MUX out-vs-outb skew, rise / fall, ps | -7.5 / 3.5 | -4.3 / 3.1 | -4.0 / 1.1 | - |
 | lost or extra divider edges, delay stepped one unit at a time on the running clock | 0 | 0 | 0 | (R5) |
 
 The own-echo residue was 17.8 / 19.2 / 20.6 mV on the schematic.  With the
-MUX and predriver extracted, six recorded attempts at the input lags and the
-MUX's splitter each traded one corner or parked state for another
-(doc/failures.md, layout item 9).  The row stands open in `signoff/pending`
-with the figures of the committed sizes above.  The MUX's drawn cells pass
-DRC and LVS (`signoff run signoff/mux4.toml`), and their row, the UI spread
-at out with the extracted MUX and predriver, is 4.1 / 6.5 / 3.0 ps against
-20 (bench `mux4`, the same deck as above).
+MUX and predriver extracted it is met at tt and ss and missed at ff, by 2.9 mV
+with the far end parked low.  Eleven recorded attempts at the replica path
+(doc/failures.md, layout item 9) each traded far end parked high against low
+or one corner against another: on the extracted cells the pad's own edge at the
+model's worst TX phase moves ~22 ps with the far end's level, and the replica
+cannot see the far end.  The row stands open in `signoff/pending`.  The
+MUX's drawn cells pass DRC and LVS (`signoff run signoff/mux4.toml`), and
+their row, the UI spread at out with the extracted MUX and predriver, is
+4.1 / 6.5 / 3.0 ps against 20 (bench `mux4`, the same deck as above).
 
 The statistical eye assumes 4 ps rms random jitter and 3 mV rms noise and treats
 the bits as random; a rate from the model is an estimate.  Offset with mismatch
-(bench `offset`, tt, the logic's reference search run on each sample; the
-clean-clone CI run of 2026-12-20, schematic): 14 of the 20 samples were measured,
-worst residual 9.95 mV (sample 5; the others 1.6..7.2 mV) against the row's
-15 mV; 6 samples give no value, 5 of them through a bug in the bench's threshold
-scan and one through slicer memory beyond the bench's 4 mV, so the row
-offset_residual stands open (signoff/pending).  The logic bench (`python3
-benches/logic.py`, model, no circuit): 0 failures in 15 cases, 3 out-of-range
-cases reported, 0 unknown outputs after reset (doc/logic.md).
+(bench `offset`, tt, 20 fixed-seed samples, the logic's reference search run on
+each, schematic; the spec run): every sample measured, residual 2.07..9.90 mV
+(worst sample 3) against the row's 15 mV (offset_residual: met); the slicers'
+memory (the edge after 1s less the edge after 0s) up to 4.64 mV.  The bench
+finds each edge by a slow approach from a run of decisions and takes their
+midpoint (doc/failures.md, bench measurements), 495..779 CPU s a sample.
+
+The logic bench (`python3 benches/logic.py`, model, no circuit; the spec run's
+`logic` bench): 0 failures in 19 cases, 3 out-of-range cases reported, 0
+unknown outputs after reset (doc/logic.md).  The logic's stock OpenROAD flow
+(`python3 flow/run.py`, 2026-12-20 15:08..15:53 UTC, the routed layout at the kit's slow
+and fast Liberty corners with a 5% derate; doc/flow.md): setup slack **-0.170
+ns** at the slow corner on tx_q[0..7] alone (row flow_setup, **unmet**, pending),
+hold slack 0.047 ns (flow_hold: met), 0 detailed-route violations (flow_routed:
+met), 7,793 cells, 123,307 um2 of cells on a 532.8 x 532.8 um die.
+
+The R4 code step in mission, run as `make lane-zq-step` runs it but on the spec run's tt
+lane netlist and header, `benches/lane.py --corner tt_1v20_25c --zq-step`
+(2026-12-20 16:17..16:44 UTC, *extracted MUX and predriver*, codes from its own
+training on the tt model): pu 21 -> 22 and pd 22 -> 23 on the tx_ck150 edge at
+39.70 ns and back at 59.70 ns, the twelve code bits within 4.6 ps of each other;
+0 errors near and far (140 / 184 bits compared), eye at sum before / during /
+after the step 180.4 / 183.8 / 173.8 mV and 0.83 / 0.82 / 0.82 UI.
 
 A short run proves no low error rate: 140 bits each way were compared on
 transistors at each corner, and ngspice's devices are silent in transient.
@@ -134,9 +154,9 @@ transistors at each corner, and ngspice's devices are silent in transient.
 Plots: the layout of each drawn cell `doc/plots/layout_{mux4_ea,predrv}.png`
 (`make layout-plots`); the eye at sum at each corner `doc/plots/eye_sum_{tt,ss,ff}.png`,
 the model's bathtub `doc/plots/bathtub_CORNER.png` and the training trace
-`doc/plots/training_trace_CORNER.png` are from the schematic runs of 05:00..05:15
-UTC, before the layout (their titles say so; each run of the benches above writes
-its own into its run folder);
+`doc/plots/training_trace_CORNER.png`, copied from the spec run's lane and blocks
+run folders (*extracted MUX and predriver*; their titles say so); the routed logic
+`doc/plots/flow_lane_logic.png` (`make flow`);
 the training on the logic bench's stated models
 `doc/plots/training_trace_{slow,typical,fast}.png` (`make train`); the channel's
 loss and pulse `doc/plots/channel_loss.png`, `channel_pulse.png`.  Block figures
@@ -151,12 +171,15 @@ PRBS7 seed pairs (far/near; `make lane-seeds` runs the two extra pairs), runs of
 0 errors, eye 136.7 mV / 0.93 UI; 0x11/0x5A 0 errors, 138.6 mV / 0.94 UI;
 0x63/0x2B 0 errors, 138.1 mV / 0.95 UI; each 706..756 CPU s of lane.
 
-Benchmarks (not tests), ngspice 45, KLU, one thread, from the runs above: the
-transistor lane costs 2.7..3.1 CPU s per simulated bit (579, 544, 630 CPU s for
-202 UI at tt, ss, ff) plus ~40 s for the slicer step scan; the model's block
-runs (model/extract.py) ~220 CPU s a corner in each of the blocks, lane and echo
-benches; the logic's training ~5 CPU s; the echo run 197..213 CPU s for 70 UI;
-an offset sample 284..385 CPU s; the logic bench ~60 CPU s.
+Benchmarks (not tests), ngspice 45, KLU, one thread.  From the spec run (MUX
+and predriver extracted, a machine loaded ~10 deep): the lane bench 883 / 804 /
+983 CPU s at tt / ss / ff, of which the transistor lane ~4.4 CPU s per simulated
+bit; the model's block runs (model/extract.py) ~350 CPU s a corner in each of
+the blocks, lane and echo benches; the logic's training ~9 CPU s; an offset
+sample 608..848 CPU s (the six samples of benches/offset.py's second
+measurement, run by hand on the CI run's netlists); the logic bench ~74 CPU s;
+the flow 4,829 CPU s on two threads (doc/flow.md).  From the seed runs above
+(schematic): 2.7..3.1 CPU s per simulated bit.
 
 ## Set-up and use
 
@@ -169,20 +192,32 @@ are checked):
     make test      # the project's tests, then signoff run on each configuration
 
 `make test` runs pytest, then `signoff run` on each configuration in
-`signoff/`; CI (`.ci/run`) calls it and prints `signoff/pending`.  In the
-clean-clone CI runs of 2026-12-20 on this machine's 8 cores (empty HOME) the whole
-run took 51 min 21 s and 51 min 52 s (signoff's spec check 1847 s and 2178 s, the
-two faults' reruns 1202 s and 892 s; the second run shared the machine with the
-first's faults for its first quarter hour), over the specification's 30-minute
-aim; the offset bench's 20 samples (~300 CPU s each) and each corner's
-model block runs in three benches are most of it (listed: ci-30-minutes).
+`signoff/`, the configurations side by side (each one's log is printed whole
+when both have ended); CI (`.ci/run`) calls it and prints `signoff/pending`.
+The last clean-clone CI run with its time in this file, of commit ca979ca on
+this machine's 8 cores (empty HOME), took 71 min 36 s (the spec check 2085 s,
+the circuit fault's rerun of the blocks bench 1466 s, then mux4.toml 685 s),
+over the specification's 30-minute aim; since then the flow (~4,800 CPU s),
+the offset bench's second measurement (~700 CPU s a sample, 20 samples) and a
+second circuit fault on the blocks bench add work, and the blocks bench runs
+its decks two at a time (listed: ci-30-minutes; doc/failures.md, CI wall
+time).
 `make layout` draws mux4_ea and predrv into build/gds (the signoff target runs
 it first), `make layout-plots` redraws doc/plots/layout_*.png from them, and
 `python3 layout/rep_loads.py` rewrites predrv_rep's wire loads from predrv's
 extraction after a layout change (CI checks them with `--check`).
 Other targets: `make blocks`, `make echo`, `make logic`, `make train`,
-`make lane-seeds`, `make crossed`, `make channel`, `make lane-behavioural`,
+`make flow` (the logic through the stock OpenROAD flow, ~45 min on two threads,
+and its plot), `make crossed`, `make channel`, `make lane-behavioural`,
 `make lane-corners`, and one per block bench, `make bench-NAME CORNER=ss_1v14_125c`.
+`make lane-ref` runs the lane at tt as signoff does and keeps its netlist (mux4_ea
+and predrv extracted) in build/lane/ref; `make lane-seeds` (two more PRBS seed
+pairs) and `make lane-zq-step` (pu and pd one LSB away and back during the PRBS,
+design review R4) run benches/lane.py on it.  Run alone, benches/lane.py and the
+block benches that hold predrv and predrv_rep together (drv_skew) simulate predrv
+as schematic against predrv_rep's loads from predrv's extraction, which puts the
+replica ~60 ps behind the pad: their figures then mean nothing
+(listed: schematic-replica-runs).
 
 ## Sign-off
 
@@ -195,9 +230,18 @@ kit's deck, LVS (Magic and netgen), their extraction, one row on the MUX alone
 benches/mux4_ea.sp on the extracted netlist at the lock's three corners, with a
 second drawn predrv on outb in place of predrv_rep, whose input stage and input
 wire are the same, so that the bench holds drawn cells only) and the layout
-fault.  Only a last line of SIGNOFF PASS is signed off.  Until then `signoff/pending` lists, with a
-reason each, every row that is not met and every row, cell and fault of the
-specification that is not built yet.
+fault.  The four planted faults, each a patch that signoff applies to a copy:
+in the logic, the ZQ pull-up search reading the comparator swapped
+(tests/faults/logic_zq_sense.patch, caught by the logic bench); in circuits, the
+summing node's wire estimate typed 15p for 15f (circuit_sum_wire_cap.patch,
+caught by the model's eye width) and drv_sst's base-leg pull-up rsil drawn at the
+binary legs' 2 um width (circuit_drv_base_leg.patch, caught by the driver's
+pull-up row: 65.3 ohm at tt in a blocks run of 2026-12-20 13:51..14:09 UTC on a
+patched copy); in the layout, the MUX's stub pitch tightened below the pads'
+spacing (layout_stub_pitch.patch, caught by DRC in mux4.toml).  Only a last
+line of SIGNOFF PASS is signed off.  Until then `signoff/pending` lists, with a
+reason each, every row that is not met and every finding of a review that is not
+met; nothing of the specification is left unbuilt.
 
 ## Codes
 

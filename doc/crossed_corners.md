@@ -5,8 +5,9 @@ passives (ss_1v14_125c), and fast MOS with a cold junction, high supply and
 best-case passives (ff_1v26_m40c). The specification's ranges (supply 1.2 V within
 5%, junction -40 to 125 C) allow other crossings. This document gives each block's
 shortest bench at four of them. Every figure is from the schematic (kit devices,
-estimated wire loads); none is from an extracted layout. These runs are outside CI:
-nothing here gates, and the locked corners and limits are unchanged.
+estimated wire loads), apart from drv_skew's first table (4.5), which runs on sign-off's
+netlist with the predriver and the MUX extracted from their layout. These runs are
+outside CI: nothing here gates, and the locked corners and limits are unchanged.
 
 ## 1. Corners
 
@@ -41,26 +42,21 @@ every file in circuits/ as it stood when the run started, one thread, at most tw
 a time. Run folders are under build/crossed/. The runs were made between 02:40 and
 04:10 UTC on 20 December.
 
-The benches are the blocks' own (benches/*.sp), unchanged, with one exception. drv_skew
-and rep_line choose their driver and trim codes from the supply (1.14 V: the slow
-corner's codes; 1.26 V: the fast corner's; otherwise typical). At a crossed corner those
-are not the corner's codes: at x_ss_1v14_m40c the drv_sst bench finds pull-up code 20,
-while the rule gives 42. So:
-- rep_line ran twice at each crossed corner: as it stands (codes by supply), and in a
-  copy whose pull-up code is the one drv_sst's bench found at that corner;
-- drv_skew ran only in a copy that sets pull-up and pull-down codes from drv_sst's bench
-  at that corner and the trim code from that rep_line copy.
-
-Each copy differs from the bench only in its `.param pucode`, `pdcode` and `tcode`
-lines (build/crossed/var/). In the lane, the logic's calibration sets these codes, so
-the copies show the block as calibrated.
+The benches are the blocks' own (benches/*.sp). In these first runs drv_skew and
+rep_line chose their driver and trim codes from the supply (1.14 V: the slow corner's
+codes; 1.26 V: the fast corner's; otherwise typical), which is right only at the locked
+corners, so they also ran in copies with the corner's codes (build/crossed/var/). Both
+benches now find their codes at the corner themselves; they and slicer_sa (whose
+measure failed at x_ss_rbcs_1v20_25c) were mended and rerun (section 2.1). The figures
+of rep_line, drv_skew and slicer_sa in this document are from those reruns.
 
 circuits/predrv.sp and circuits/predrv_rep.sp changed at 03:51 UTC, in their input
 stage and elsewhere, while these runs went on. Two crossed runs that include the
 predrivers started after that and used the new version: drv_skew and mux4_ea at
 x_ff_rwcs_1v20_25c. Every other run that includes the predrivers (drv_sst at all four
 corners, drv_skew and mux4_ea at the other three, and the locked mux4_ea runs) used the
-version before it.
+version before it. drv_skew's figures in this document are now those of the reruns
+(section 2.1).
 
 Some locked-corner figures come from runs of the same benches made at the same time:
 ckrx at all three locked corners, refgen at ss_1v14_125c, and mux4_ea (the new
@@ -70,25 +66,59 @@ circuits; they were not rerun here for lack of time. In the tables, "-" means th
 ran but printed no such figure. "fails" means the bench stopped with an error and gives
 no figure at that corner.
 
+### 2.1 The reruns of rep_line, drv_skew and slicer_sa
+
+The mended benches ran on 20 December between 13:59 and 15:14 UTC with
+`python3 benches/run_block.py benches/BENCH.sp --corner CORNER` (schematic, run folders
+build/bench/BENCH/CORNER): rep_line and slicer_sa at all seven corners, drv_skew at five
+(4.5 gives the other two, and drv_skew's runs on sign-off's netlist). At most three runs
+went at a time, on a shared machine. circuits/zq_rep.sp and, from 14:43 UTC,
+circuits/predrv_rep.sp were being edited while they ran; no bench here includes zq_rep,
+and only drv_skew includes predrv_rep. Every drv_skew run used predrv_rep as committed:
+the schematic runs started before 14:43, and the runs on sign-off's netlist (4.5) use the
+netlist of the sign-off run of 11:20 UTC. Every other file in circuits/ was as committed.
+
+- rep_line and drv_skew first find the codes at the corner, as calibration sets them, in
+  a second, DC-only circuit built in the deck's .control, so that the transient carries
+  none of its devices. Pull-up and pull-down: the codes of drv_sst, through its
+  predriver with the pad held at VDD/2, nearest 50 ohm (drv_sst's own bench and its
+  nominal code). Trim (drv_skew): the code of rep_line at that pull-up, nearest
+  278.6 ohm (rep_line's bench). At the locked corners this gives the codes the benches
+  used before (pull-up / pull-down / trim tt 21 / 23 / 16, ss 42 / 44 / 7, ff 8 / 10 /
+  22), and the figures are unchanged: rep_line's at all three, drv_skew's at tt on both
+  netlists to the last digit; at ss and ff the search gives the same codes, so
+  drv_skew's transient is the same. Once the main analysis has run, a check stops the
+  deck if the code nets do not hold the codes found. The benches take the nearest code;
+  the logic's ZQ search can land a code high where the trip lies near a half code (The
+  logic, section 7), and the comparator's DC trip is the first code below 200 ohm on the
+  copy, 22 at tt (zq_rep and zq_cmp, section 4).
+- slicer_sa: q is held by the slicer's SR latch, so a cycle whose q already sits at the
+  expected level before the clock shows no edge. The -2 mV cycle at x_ss_rbcs_1v20_25c was
+  such a cycle and its edge measure failed (section 5, case 7). A cycle now counts as
+  decided only when q starts at the other level, ends at the expected one within
+  0.9 x 4 UI, and crosses mid-supply on the way; otherwise the log notes it and the pair
+  is not resolved. Where every cycle toggles, the figures are those of the old measure.
+
 ## 3. Summary
 
 Two blocks stopped working or missed their own limit at a crossed corner where they
 met it at every locked one: ckrx (no clock at x_ss_1v14_m40c; mended since, see 4.10 and
 case 1 of section 5) and refgen (settling 20.37 ns against 20 ns, at the same corner;
-listed). The other misses in this table are rows that the
-locked corners already miss, or the benches' own code rule. The table gives each
-block's result at each crossed corner; "met" means that every row with a limit or
-target in section 4 is met, apart from plan targets that the locked corners already
-miss (named where they apply).
+listed). The other misses in this table are rows that the locked corners already miss,
+and slicer_sa's resolution, which has no limit. The benches' own faults (rep_line's and
+drv_skew's codes by supply, slicer_sa's measure) are mended and the three benches rerun
+(section 2.1). The table gives each block's result at each crossed corner; "met" means
+that every row with a limit or target in section 4 is met, apart from plan targets that
+the locked corners already miss (named where they apply).
 
 | block | x_ss_1v14_m40c | x_ff_1v14_125c | x_ss_rbcs_1v20_25c | x_ff_rwcs_1v20_25c |
 |---|---|---|---|---|
 | tx_lat8to4 | met | met | met | met |
 | mux4_ea | met (skew 1.96 ps against the 2 ps aim) | met | met | met (predrivers of 03:51) |
 | drv_sst | met (codes 20 / 21) | met (25 / 30) | met (18 / 19) | met (24 / 27) |
-| rep_line | trim at its end with the bench's code rule; met with the corner's code | trim at its end with the bench's code rule; met with the corner's code | met | met |
-| drv_skew (corner's codes) | skew 7.9 / 5.4 ps, gate edge 47.3 ps: miss, as at the locked slow corner | skew 7.1 / -8.5 ps, gate edge 42.4 ps: miss | skew 4.9 ps, gate edge 44.8 ps: miss | skew 8.2 ps, gate edge 42.6 ps: miss (run with the predrivers of 03:51, section 2) |
-| slicer_sa | runs; +-1 mV not resolved in 0.9 x 4 UI (no limit) | runs | bench fails (ngspice measure error at the -2 mV cycle) | runs |
+| rep_line | met (pu 20, trim 15) | met (pu 25, trim 17) | met (pu 18, trim 19) | met (pu 24, trim 13) |
+| drv_skew (extracted predriver, 4.5) | skew -13.6 / 1.6 ps, gate edge 62.8 ps: miss | skew -3.5 / -6.6 ps, gate edge 52.1 ps: miss | skew -10.4 / 4.3 ps, gate edge 59.5 ps: miss | skew -1.2 / -12.1 ps, gate edge 43.3 ps: miss |
+| slicer_sa | runs; +-1 mV not resolved in 0.9 x 4 UI (no limit) | runs | runs (mended measure); +-2 and +-1 mV not resolved (no limit) | runs |
 | slicer_kick | met | met | met | met |
 | refgen | **settling 20.37 ns, limit 20: miss**; DNL 2.27 LSB | met | met (DNL 0.82 LSB) | met |
 | rx_lat4to8 | met | met | met | met |
@@ -152,54 +182,121 @@ drv_sst (benches/drv_sst.sp) reaches 50 ohm within the code range at every cross
 
 ### 4.4 rep_line
 
-rep_line (benches/rep_line.sp) as it stands, then in the copy with the corner's own pull-up code (section 2):
+rep_line (benches/rep_line.sp) with the pull-up code it finds at the corner (section 2.1)
+trims to its target mid-range at every corner. Runs of 15:06..15:07 UTC on 20 December
+(the final deck; its first runs at 13:59..14:00 gave the same figures), schematic:
 
 | figure | limit or target | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | x_ss_1v14_m40c | x_ff_1v14_125c | x_ss_rbcs_1v20_25c | x_ff_rwcs_1v20_25c |
 |---|---|---|---|---|---|---|---|---|
-| pu code used (by supply) |  | 21 (d) | 42 (d) | 8 (d) | 42 | 42 | 21 | 21 |
-| nominal trim code | inside 1..30 | 16 (d) | 7 (d) | 22 (d) | 31 | 31 | 22 | 9 |
-| r_rep_line at it (ohm) | 278.6 | 278.6 (d) | 278.4 (d) | 279 (d) | 257.4 | 265 | 277.3 | 277.8 |
-| at T = 0 (ohm) |  | 240.4 (d) | 265.7 (d) | 212.8 (d) | 208.4 | 209.4 | 223.3 | 257 |
-| at T = 31 (ohm) |  | 337.8 (d) | 340.6 (d) | 331.3 (d) | 257.4 | 265 | 313.9 | 361 |
-| worst trim step (%) |  | 1.54 (d) | 1.02 (d) | 2.24 (d) | 0.8867 | 0.9813 | 1.549 | 1.531 |
-| non-monotonic steps | 0 | 0 (d) | 0 (d) | 0 (d) | 0 | 0 | 0 | 0 |
-| pu code used (the corner's drv_sst code) |  | (as above) | (as above) | (as above) | 20 | 25 | 18 | 24 |
-| nominal trim code with it | inside 1..30 | (as above) | (as above) | (as above) | 15 | 17 | 19 | 13 |
-| r_rep_line at it (ohm) | 278.6 | (as above) | (as above) | (as above) | 278.8 | 277.5 | 278.6 | 279.5 |
-| at T = 0 (ohm) |  | (as above) | (as above) | (as above) | 243.5 | 237.8 | 229.5 | 250.4 |
-| at T = 31 (ohm) |  | (as above) | (as above) | (as above) | 340.8 | 329.8 | 331.2 | 343.8 |
+| pu code found |  | 21 | 42 | 8 | 20 | 25 | 18 | 24 |
+| drv_sst pull-up at it (ohm) | 45..55 | 50.47 | 49.9 | 49.95 | 49.88 | 50.33 | 50.54 | 50.39 |
+| nominal trim code | inside 1..30 | 16 | 7 | 22 | 15 | 17 | 19 | 13 |
+| r_rep_line at it (ohm) | 278.6 | 278.6 | 278.4 | 279 | 278.8 | 277.5 | 278.6 | 279.5 |
+| at T = 0 (ohm) |  | 240.4 | 265.7 | 212.8 | 243.5 | 237.8 | 229.5 | 250.4 |
+| at T = 31 (ohm) |  | 337.8 | 340.6 | 331.3 | 340.8 | 329.8 | 331.2 | 343.8 |
+| legs alone at it (ohm) |  | 189.3 | 184.6 | 194.3 | 182.3 | 195.8 | 195.2 | 184.2 |
+| worst trim step (%) |  | 1.539 | 1.024 | 2.236 | 1.538 | 1.442 | 1.696 | 1.406 |
+| non-monotonic steps | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+At the locked corners every figure equals the one the bench gave with its old rule (codes
+by supply), run at 13:59 UTC the same day. At the crossed corners the old rule gave pull-up
+42, 42, 21, 21 and trim codes 31 (the end, 257.4 ohm), 31 (265.0 ohm), 22 and 9; the codes
+found now are those of the copies of section 2, and so are the figures. The search adds
+about 3 CPU s to the bench's 1 s.
 
 ### 4.5 drv_skew
 
-drv_skew ran in the copy with the corner's own codes at the crossed corners (section 2); the locked columns use the bench's own codes:
+drv_skew (benches/drv_skew.sp) with the codes it finds at the corner (section 2.1). As
+committed at 11:00 UTC on 20 December, predrv_rep carries the wire loads of predrv's
+extraction and a ~630 ohm rppd that delays its input stage, matched to the extracted
+predrv, which every sign-off bench uses (predrv_rep is being changed again; these runs
+do not include that change). On the schematic predrv the replica path therefore lags the
+pad path by 38..68 ps, and the schematic figures (second table) say nothing about R7 or
+the echo.
+The first table is the bench on sign-off's netlist: predrv and mux4_ea extracted from
+their layout (the extraction of the sign-off run of 11:20 UTC, unchanged since), every
+other block schematic. Its tt column and the crossed columns are runs made here between
+14:25 and 15:20 UTC with the mended deck; the ss and ff columns, marked (s), are the
+sign-off run of 11:21..11:31 UTC with the deck before the mend, at the same codes (at tt
+the two decks give the same figures to the last digit on both netlists):
 
 | figure | limit or target | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | x_ss_1v14_m40c | x_ff_1v14_125c | x_ss_rbcs_1v20_25c | x_ff_rwcs_1v20_25c |
 |---|---|---|---|---|---|---|---|---|
-| skew_rise_ps | <= 2 | 0.3 (d) | 13.3 (d) | -4.2 (d) | 7.937 | 7.073 | 4.91 | 8.202 |
-| skew_fall_ps | <= 2 | -1.5 (d) | 0.9 (d) | -5.7 (d) | 5.382 | -8.548 | 1.784 | -1.847 |
-| gate_edge_10_90_max_ps | <= 40 | 39.5 (d) | 54.6 (d) | 29.9 (d) | 47.34 | 42.37 | 44.84 | 42.59 |
-| pad rise 20-80% (ps) |  | 49.4 (d) | 44 (d) | 53.8 (d) | 46.91 | 49.97 | 49.01 | 55.77 |
-| pad fall 20-80% (ps) |  | 68.5 (d) | 78.4 (d) | 64.9 (d) | 63.58 | 74.03 | 64.83 | 53.71 |
-| own-echo DC at sum (mV) |  | 8 (d) | 10.1 (d) | 11.9 (d) | 9.373 | 9.993 | 10.57 | 8.004 |
-| own-echo glitch, rise (mV) |  | 27.9 (d) | 51.5 (d) | 23.9 (d) | 35.61 | 41.24 | 39.28 | 36.55 |
-| own-echo glitch, fall (mV) |  | 34.7 (d) | 29.9 (d) | 41.8 (d) | 35.59 | 35.3 | 35.28 | 34.01 |
-| power, total (mW) |  | 11.53 (d) | 11.06 (d) | 12.18 (d) | 10.1 | 10.82 | 11.13 | 11.41 |
+| pu / pd / trim code found |  | 21 / 23 / 16 | 42 / 44 / 7 (s) | 8 / 10 / 22 (s) | 20 / 21 / 15 | 25 / 30 / 17 | 18 / 19 / 19 | 24 / 27 / 13 |
+| skew_rise_ps | <= 2 | -4.292 | 1.693 (s) | -7.76 (s) | -13.57 | -3.543 | -10.41 | -1.184 |
+| skew_fall_ps | <= 2 | -2.372 | 2.887 (s) | -10.67 (s) | 1.623 | -6.572 | 4.343 | -12.08 |
+| gate_edge_10_90_max_ps | <= 40 | 51.24 | 72.02 (s) | 37.45 (s) | 62.78 | 52.09 | 59.49 | 43.31 |
+| pad rise 20-80% (ps) |  | 81.93 | 77.87 (s) | 64.38 (s) | 79.83 | 77.12 | 87.7 | 67.02 |
+| pad fall 20-80% (ps) |  | 62.17 | 55.56 (s) | 57.87 (s) | 72.95 | 60.4 | 68.22 | 55.78 |
+| own-echo DC at sum (mV) |  | 8.564 | 11.18 (s) | 12.27 (s) | 10.46 | 10.46 | 11.36 | 8.207 |
+| own-echo glitch, rise (mV) |  | 13.97 | 15.26 (s) | 25.82 (s) | 31.43 | 13.85 | 37.6 | 13.42 |
+| own-echo glitch, fall (mV) |  | 37.46 | 45.03 (s) | 52.31 (s) | 36.06 | 31.95 | 33.53 | 53.2 |
+| power, predrivers (mW) |  | 2.498 | 2.86 (s) | 2.09 (s) | 2.072 | 2.621 | 2.222 | 2.693 |
+| power, total (mW) |  | 11.72 | 11.25 (s) | 12.31 (s) | 10.22 | 11.06 | 11.32 | 11.99 |
+
+The same bench on the schematic predrv (`python3 benches/run_block.py benches/drv_skew.sp
+--corner C`, 14:18..14:50 UTC). The ss and ff columns, marked (o), are the deck before the
+mend (13:50..13:58 UTC, predrv_rep as committed), at the codes that the mended deck's
+search also finds there (a copy of the mended deck that stops after the search and its
+check, 15:07..15:08 UTC); predrv_rep was being changed by the time the mended deck could
+have run there:
+
+| figure | limit or target | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | x_ss_1v14_m40c | x_ff_1v14_125c | x_ss_rbcs_1v20_25c | x_ff_rwcs_1v20_25c |
+|---|---|---|---|---|---|---|---|---|
+| pu / pd / trim code found |  | 21 / 23 / 16 | 42 / 44 / 7 (o) | 8 / 10 / 22 (o) | 20 / 21 / 15 | 25 / 30 / 17 | 18 / 19 / 19 | 24 / 27 / 13 |
+| skew_rise_ps | <= 2 | -56.94 | -39.27 (o) | -39.24 (o) | -60.66 | -45.87 | -68.29 | -37.89 |
+| skew_fall_ps | <= 2 | -58.45 | -48.51 (o) | -48.25 (o) | -56.26 | -56.6 | -57.44 | -54.68 |
+| gate_edge_10_90_max_ps | <= 40 | 52.93 | 72.98 (o) | 39.15 (o) | 63.74 | 54.22 | 60.64 | 45.25 |
+| pad rise 20-80% (ps) |  | 61.14 | 77.72 (o) | 59.82 (o) | 62.19 | 60.62 | 64.62 | 58.94 |
+| pad fall 20-80% (ps) |  | 49.38 | 47.87 (o) | 53.83 (o) | 48.18 | 53.02 | 47.12 | 52.84 |
+| own-echo DC at sum (mV) |  | 8.274 | 10.75 (o) | 12.11 (o) | 9.979 | 10.24 | 10.97 | 8.007 |
+| own-echo glitch, rise (mV) |  | 124 | 108.3 (o) | 90.92 (o) | 164 | 99.59 | 169 | 78.75 |
+| own-echo glitch, fall (mV) |  | 154.5 | 157.1 (o) | 137.8 (o) | 176 | 132.9 | 168.5 | 137.7 |
+| power, predrivers (mW) |  | 2.296 | 2.714 (o) | 1.966 (o) | 1.919 | 2.483 | 2.042 | 2.559 |
+| power, total (mW) |  | 11.58 | 11.16 (o) | 12.24 (o) | 10.12 | 10.94 | 11.21 | 11.9 |
+
+The codes found are drv_sst's nominal codes at every corner (4.3) and rep_line's trim
+codes (4.4). The search runs on a DC-only circuit before the transient and carries none
+of its devices into it. CPU at tt on sign-off's netlist: 682 s with the deck before the
+mend and 655 s with the mended one, run one after the other on the same loaded machine
+(about 565 s is the figure known for the sign-off run; not measured here). A copy of the
+mended deck that stops after the search and its check took 19..24 CPU s at tt, ss and ff,
+parsing of both circuits and a 2 ps transient included, so the search costs well under
+5% of the bench. The crossed runs took 667..734 CPU s. On the schematic, 249 s before and
+292 s after at tt; the difference is the machine's load, since the transient is the
+same.
 
 ### 4.6 slicer_sa
 
-slicer_sa (benches/slicer_sa.sp); a clock-to-q figure is missing where that input was not resolved within 0.9 x 4 UI:
+slicer_sa (benches/slicer_sa.sp, mended measure, section 2.1) at all seven corners,
+`python3 benches/run_block.py benches/slicer_sa.sp --corner C` between 14:09 and
+15:14 UTC, schematic. A clock-to-q figure is missing ("-") where that input was not
+resolved within 0.9 x 4 UI:
 
 | figure | limit or target | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | x_ss_1v14_m40c | x_ff_1v14_125c | x_ss_rbcs_1v20_25c | x_ff_rwcs_1v20_25c |
 |---|---|---|---|---|---|---|---|---|
-| offset, CM 0.75 V (mV) |  | -1 (d) | 5 (d) | -5 (d) | -5 | 9 | fails | 3 |
-| offset, CM 0.55 V (mV) |  | -11 (d) | -9 (d) | -15 (d) | 9 | -11 | fails | -15 |
-| offset, CM 0.95 V (mV) |  | 25 (d) | 25 (d) | 25 (d) | 17 | 31 | fails | 29 |
-| clk-to-q +20 mV (ps) | ~150 (plan) | 232 (d) | 321 (d) | 170 (d) | 338.3 | 210.2 | fails | 185.7 |
-| clk-to-q -20 mV (ps) | ~150 (plan) | 285 (d) | 402 (d) | 212 (d) | 397.8 | 264.8 | fails | 232.1 |
-| clk-to-q +1 mV (ps) |  | 330 (d) | 425 (d) | 221 (d) | - | 269 | fails | 239.6 |
-| clk-to-q -1 mV (ps) |  | 361 (d) | 502 (d) | 270 (d) | - | 327.5 | fails | 294.1 |
-| smallest input resolved (mV) |  | 1 (d) | 1 (d) | 1 (d) | 2 | 1 | fails | 1 |
-| power (uW) |  | 53 (d) | 48.3 (d) | 59.3 (d) | 45.18 | 53.27 | fails | 55.41 |
+| offset, CM 0.75 V (mV) |  | -1 | 5 | -5 | -5 | 9 | -5 | 3 |
+| offset, CM 0.55 V (mV) |  | -11 | -9 | -15 | 9 | -11 | -5 | -15 |
+| offset, CM 0.95 V (mV) |  | 25 | 25 | 25 | 17 | 31 | 21 | 29 |
+| clk-to-q +20 mV (ps) | ~150 (plan) | 231.5 | 321.4 | 169.8 | 338.3 | 210.2 | 294.8 | 185.7 |
+| clk-to-q -20 mV (ps) | ~150 (plan) | 285.1 | 402.3 | 212.4 | 397.8 | 264.8 | 354.2 | 232.1 |
+| clk-to-q +5 mV (ps) |  | 276.3 | 384.4 | 198 | 479.6 | 242 | 388.6 | 215.4 |
+| clk-to-q -5 mV (ps) |  | 326 | 460 | 241.5 | 459.7 | 299.2 | 404.3 | 264 |
+| clk-to-q +2 mV (ps) |  | 304.8 | 430.6 | 212.7 | 543.7 | 258.9 | - | 230.9 |
+| clk-to-q -2 mV (ps) |  | 347.9 | 484.4 | 259.6 | 615.2 | 317.9 | - | 283.1 |
+| clk-to-q +1 mV (ps) |  | 330.1 | 425.4 | 220.9 | - | 269 | - | 239.6 |
+| clk-to-q -1 mV (ps) |  | 361.3 | 502 | 270.5 | - | 327.5 | - | 294.1 |
+| smallest input resolved (mV) |  | 1 | 1 | 1 | 2 | 1 | 5 | 1 |
+| power (uW) |  | 52.95 | 48.3 | 59.31 | 45.18 | 53.27 | 50.81 | 55.41 |
+| input capacitance, mean (fF) |  | 11.14 | 10.64 | 11.65 | 10.88 | 11.4 | 10.76 | 11.53 |
+
+The locked columns equal the block's own document (slicer_sa, Figures), made with the
+measure before the mend, wherever it gives the figure. The logs note the cycles that
+start with q already at their level: at x_ss_1v14_m40c the -1 mV cycle, at
+x_ss_rbcs_1v20_25c the -2 and -1 mV cycles (the +2 and +1 mV cycles before them left q
+low), and at x_ff_rwcs_1v20_25c the first +20 mV cycle, a warm-up that no figure uses
+(the 0 mV cycle before it decided high). The old measure would have stopped on that
+last one too.
 
 ### 4.7 slicer_kick
 
@@ -349,60 +446,90 @@ need. No circuit was changed for this document.
    checked at this corner and at the locked ones, with the supply current (<= 120 uA)
    and the output capacitance unchanged.
 
-3. **drv_skew: pad-vs-rep skew and driver gate edges miss at every crossed corner.**
-   Skew (limit 2 ps, design review R7) at the corner's own codes, rise / fall:
-   7.9 / 5.4 ps at x_ss_1v14_m40c, 7.1 / -8.5 ps at x_ff_1v14_125c, 4.9 / 1.8 ps at
-   x_ss_rbcs_1v20_25c and 8.2 / -1.8 ps at x_ff_rwcs_1v20_25c. Gate edges (plan 40 ps):
-   47.3, 42.4, 44.8 and 42.6 ps in the same order (drv_skew copies at the corners' codes,
-   schematic). The locked corners already miss the skew at ss and ff and the edges at ss
-   (the pending list's r7-skew-corners and predrv-edges-ss). New here: the edges miss at
-   fast-MOS corners too (x_ff_1v14_125c, 42.4 ps), so low supply, or a hot junction,
-   slows the predriver even with fast MOS. The x_ff_rwcs_1v20_25c run used the
-   predrivers as changed at 03:51 (section 2). The mend is the one those rows need: a
-   predriver edge that holds at low supply and high temperature, and the replica
-   predriver's matching checked at all seven corners.
+3. **drv_skew: pad-vs-rep skew and driver gate edges miss at every crossed corner, as
+   at the locked ones.** On sign-off's netlist (extracted predriver and MUX, 4.5), at the
+   codes the bench finds, skew (limit 2 ps, design review R7) rise / fall: -13.6 / 1.6 ps
+   at x_ss_1v14_m40c, -3.5 / -6.6 ps at x_ff_1v14_125c, -10.4 / 4.3 ps at
+   x_ss_rbcs_1v20_25c and -1.2 / -12.1 ps at x_ff_rwcs_1v20_25c. Gate edges (plan 40 ps):
+   62.8, 52.1, 59.5 and 43.3 ps in the same order (runs of 14:49..15:20 UTC). The
+   locked corners on the same netlist miss too: skew -4.3 / -2.4 ps at tt, 1.7 / 2.9 ps at
+   ss, -7.8 / -10.7 ps at ff, and edges of 51.2 ps at tt and 72.0 ps at ss (the pending
+   list's r7-skew-corners and predrv-edges). New here: the pad rising edge leads the
+   replica by 13.6 ps at slow MOS and cold junction, more than at any locked corner, and
+   by 10.4 ps at slow MOS with best-case resistors, and the pad falling edge leads by
+   12.1 ps at fast MOS with worst-case resistors. The likely cause, not confirmed by a
+   run: the replica's lag is an rppd resistor set against MOS stages, and the two move
+   apart when MOS and passives, or MOS and temperature, are crossed. The own-echo glitch
+   at rise grows to 31..38 mV at the two slow-MOS crossings (14..26 mV at the locked
+   corners). The mend is the one those rows need: a replica
+   lag that follows the predriver over MOS, resistor and temperature corners, checked at
+   all seven corners on the extracted predriver. On the schematic predriver the skew is
+   -38..-68 ps at every corner (4.5), which shows only that the committed replica is set
+   against the extracted predriver.
 
-4. **rep_line's trim runs out at the crossed low-supply corners with the bench's own
-   code rule.** At x_ss_1v14_m40c and x_ff_1v14_125c the bench takes the slow corner's
-   pull-up code (42) because the supply is 1.14 V. The trim then ends at code 31 with
-   257.4 and 265.0 ohm against the 278.6 ohm target. With the pull-up code that drv_sst
-   finds at the corner (20 and 25), the trim lands mid-range (codes 15 and 17, 278.8 and
-   277.5 ohm). The block is fine. The bench's rule (codes by supply) does not carry over
-   to other corners. A mend of the bench would read the pull-up code from drv_sst's
-   figures at the same corner, or, in the lane, from the logic's calibration.
+4. **rep_line's trim ran out at the crossed low-supply corners with the bench's old code
+   rule (mended in the bench).** At x_ss_1v14_m40c and x_ff_1v14_125c the bench took the
+   slow corner's pull-up code (42) because the supply is 1.14 V, and the trim ended at
+   code 31 with 257.4 and 265.0 ohm against the 278.6 ohm target. The block was fine; the
+   rule did not carry over to other corners. The bench now finds the pull-up code at the
+   corner (section 2.1): 20 and 25 there, and the trim lands at codes 15 and 17 with 278.8
+   and 277.5 ohm (4.4).
 
-5. **slicer_sa resolves 2 mV, not 1 mV, at x_ss_1v14_m40c.** +-1 mV was not resolved
-   within 0.9 x 4 UI, and +-2 mV took 544 / 615 ps (benches/slicer_sa.sp at
-   x_ss_1v14_m40c, schematic). The block's document gives no limit for this figure. At
-   every locked corner 1 mV resolves. A slower regeneration at slow, cold MOS widens the
-   metastable window. That matters only for the error rate near zero input, which the
-   model's statistical eye must carry. Clock-to-q at 20 mV (338 / 398 ps) misses the
-   plan's ~150 ps, as it does at every locked corner (pending: slicer-clk-to-q).
+5. **slicer_sa resolves 2 mV, not 1 mV, at x_ss_1v14_m40c.** The +1 mV cycle left q low,
+   so the -1 mV cycle shows no decision, and +-2 mV took 544 / 615 ps (benches/slicer_sa.sp
+   at x_ss_1v14_m40c, schematic, 14:36 UTC). The block's document gives no limit for this
+   figure. At every locked corner 1 mV resolves. A slower regeneration at slow, cold MOS
+   widens the metastable window. That matters only for the error rate near zero input,
+   which the model's statistical eye must carry. Clock-to-q at 20 mV (338 / 398 ps)
+   misses the plan's ~150 ps, as it does at every locked corner (pending:
+   slicer-clk-to-q).
 
 6. **ckdly's duty error at code 15 is 2.82% at x_ss_1v14_m40c**, between the tt (2.29%)
    and locked-ss (4.65%) figures. This is already listed as unmet in the pending list
    (ckdly-duty), and nothing new is needed here.
 
-7. **slicer_sa's bench fails at x_ss_rbcs_1v20_25c.** ngspice stopped the run's
-   figures with "measure tq12 when: out of interval": the -2 mV cycle found no falling q
-   because the +2 mV cycle before it had not resolved high (q stayed low). Under the
-   runner's rules an error line fails the run, so this corner gives no slicer_sa
-   figure. Before that line the deck printed a resolution of 5 mV and a clock-to-q of
-   295 / 354 ps at 20 mV, which are not taken as figures. Whether the block resolves less
-   well here, or the offset search's trip point is off by 2 mV or more, is not known. A
-   mend of the bench (not of the block) needs the -x mV cycle to check for its own edge,
-   not just the level, and to report an unresolved pair as unresolved. The block must
-   then be rerun at this corner.
+7. **slicer_sa's bench failed at x_ss_rbcs_1v20_25c (mended in the bench); the block
+   resolves 5 mV there, not 2 or 1.** With the old measure ngspice stopped with "measure
+   tq12 when: out of interval" (rerun at 13:59 UTC, the log in
+   build/bench/slicer_sa_orig/x_ss_rbcs_1v20_25c/). The +2 mV cycle did not resolve:
+   q stayed low. The -2 mV cycle then passed the level check (q low at its end), but
+   there was no falling edge to time. The same happened at -1 mV. The mended measure
+   counts a cycle only when q starts at the other level (section 2.1). At this corner it
+   now gives a resolution of 5 mV (+-5 and +-10 mV resolved, +-2 and +-1 mV not),
+   clock-to-q 295 / 354 ps at 20 mV, 50.8 uW (14:09 UTC, schematic). The offset search
+   with the input held finds -5 mV at CM 0.75 V to within 1 mV, yet +2 mV about it
+   (-3 mV) still decides low in the running sequence: the trip point in the sequence
+   differs from the held-input one by more than 1 mV here. The block's document gives no
+   limit for the resolution. The lane model's slicer decides on its input plus a fixed
+   offset measured with the input held (The lane model, section 2.1), so a dead band of
+   this size is not in the model's statistical eye; it is not known whether it matters
+   at the lane's error-rate target.
 
 ## 6. Not run
 
 - zq_rep and zq_cmp: being written while these runs were made, so not run.
 - The lane, echo and offset benches: not run at crossed corners.
-- No mismatch run at a crossed corner, and no extracted layout.
+- No mismatch run at a crossed corner. The only extracted layout run here is drv_skew's
+  first table (4.5), with the extracted predriver and MUX.
+- drv_skew with the mended deck on the schematic at ss_1v14_125c and ff_1v26_m40c: not
+  run, since predrv_rep was being changed by then. Those columns are the deck before the
+  mend at the same codes (4.5). drv_skew on sign-off's netlist at ss_1v14_125c and
+  ff_1v26_m40c: not rerun; those columns are the sign-off run of 11:21 UTC.
+- No test in tests/ covers the mended code search or measure yet. They were checked in
+  scratch copies only: the search against two planted faults (drv_skew's trim nets and
+  rep_line's pull-up nets left unset: each deck stops with its error) and by its codes,
+  which equal drv_sst's and rep_line's at all seven corners; slicer_sa's measure on
+  synthetic q and clock waveforms (all cycles decided; +2 and +1 mV left undecided; q
+  stuck; a late and a wrong decision; no q), in decks built from the bench's own measure
+  lines. The old measure stops with ngspice's error on the second case and the mended
+  one resolves 5 mV there; both give the known clock-to-q figures (200 / 300 ps, and
+  400 / 500 ps at 1 mV) on the first and fail the last four.
 - Other crossings were not run: sf/fs MOS, high supply with slow MOS, and the other
   supply and temperature pairs. Four corners do not cover the whole space, so a block
   met here may still miss elsewhere.
-- The locked corners were rerun only for ckrx, refgen (ss_1v14_125c) and mux4_ea. The
-  other locked columns are the block documents' figures, marked (d).
+- The locked corners were rerun only for ckrx, refgen (ss_1v14_125c), mux4_ea, rep_line,
+  drv_skew and slicer_sa. The other locked columns are the block documents' figures,
+  marked (d). slicer_sa's old measure was not rerun at the locked corners; its figures
+  there are compared with the block's document (4.6).
 - A bench that failed gives no figure at that corner. Its table says "fails" and
   section 5 says how it failed.

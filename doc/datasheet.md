@@ -1,17 +1,30 @@
 # lean-duplex: datasheet
 
-Every figure here is from the **schematic** (hand-written SPICE with the kit's
-devices, junction areas and estimated wire loads) unless it says **model** or
-**extracted**.  mux4_ea and predrv are drawn (layout/mux4_predrv.py); figures
-marked **extracted** simulate them from their extracted netlists, with every
-other block schematic.  Sections 1 and 2 keep the schematic lane of the morning
-runs; the README's tables hold the lane, blocks and echo with the MUX and
-predriver extracted (runs of 10:28..10:58 UTC).  Each figure names the run that
-made it.  The
-lane's codes are the ones the logic found on each corner's model (README,
-Codes).  The block-by-block reconciliation of swing, echo, reflection, ISI,
-offset, skew and jitter that the specification asks for is not written yet
-(`signoff/pending`, datasheet).
+Every figure here says whether it comes from the **model** (model/*.py, no
+transistor), the **schematic** (hand-written SPICE with the kit's devices,
+junction areas and estimated wire loads) or the **extracted** layout.  mux4_ea
+and predrv are drawn (layout/mux4_predrv.py); a run marked extracted simulates
+those two from their extracted netlists with every other block schematic.  An
+unmarked figure in sections 1, 2 and 5 is schematic.  Each figure names the
+run that made it.
+
+- Sections 1 and 2 keep the schematic lane of the morning runs (05:00..05:15
+  UTC); the README's Results hold the lane, blocks and echo with the MUX and
+  predriver extracted.
+- Sections 3 and 4, the reconciliation of the eye and of the energy block by
+  block, are from the clean-clone CI run of 2026-12-20 at commit ca979ca, whose
+  lane, blocks and echo benches simulate mux4_ea and predrv extracted and the
+  rest schematic, and whose offset bench is schematic.  The benches' logs
+  are stamped 11:31..11:47 UTC.  Circuits and benches changed after that
+  commit are not in these figures.
+- The eye at sum `doc/plots/eye_sum_{tt,ss,ff}.png`, the model's bathtub
+  `doc/plots/bathtub_CORNER.png` and the training trace
+  `doc/plots/training_trace_CORNER.png` are from the spec run of the work
+  tree of 2026-12-20 15:45 UTC (README, Results), with the MUX and predriver
+  extracted; each run of the benches writes its own into its run folder.
+
+The lane's codes are the ones the logic found on each corner's model (README,
+Codes).
 
 ## 1. Lane
 
@@ -59,27 +72,238 @@ bits taken as random, 1e-12).
 The model, its parameters and its limits: `doc/blocks/model.md`.  The logic and
 its cases: `doc/logic.md`.
 
-## 3. Power by block at tt (block benches)
+## 3. The eye at the summing node, block by block
+
+The eye at sum is split into the terms that make it at each locked corner,
+for the clean-clone CI run of 2026-12-20 at commit ca979ca.  The runs, each
+named by a letter in the tables:
+
+- **L**, lane: `signoff sim signoff/lane.toml lane --corner C` in that run
+  (benches/lane.py): block runs and the model at the corner, the logic's
+  training on that model, then the lane on transistors (**extracted** MUX and
+  predriver, the rest schematic), PRBS7 both ways, 202 UI, 140 bits compared,
+  at the model's worst TX phase.
+- **E**, echo: the same run's `echo` bench (benches/lane.py --echo: 70 UI, far
+  end parked high then low), the same netlist.
+- **K**, blocks: the same run's `blocks` bench (benches/blocks.py), the same
+  netlist.
+- **O**, offset: the same run's `offset` bench (benches/offset.py, tt, 20
+  fixed-seed mismatch samples), **schematic**.
+- **B**, budget: `python3 model/budget.py LANE --echo ECHO` on run L's and run
+  E's folders at each corner, 2026-12-20 13:58 UTC, 9..11 CPU s a corner:
+  **model**.  It reads the parameter set that run L's own block runs made
+  (model/extract.py on the lane's netlist, so the MUX and predriver are
+  extracted there too), the codes the logic found, and the lane's bits, TX
+  phase and sampling instants (lane_model_inputs.json), and evaluates
+  lane_model.py's equations there.  The parameter set's own `run` text says
+  "schematic (transistors, not extracted)"; for this run it is the lane's
+  netlist, with the two drawn cells extracted.
+
+### 3.1 Swing, loss, ISI, reflection and echo
+
+The model's sum is `v00 + b·F + a·O + c·O·F + G` (The lane model, 3.2).
+budget.py takes it at the lane's own 138 sampling instants of the PRBS segment
+with the lane's labels, and takes the eye height as the lane does: the lowest 1
+less the highest 0 at the instants.  The terms go in one at a time in the order
+of the table, so each line is what that term costs with the ones above it in.
+With all of them in, the figure is run L's model_eye_height_mv, which budget.py
+repeats to its last digit.
+
+The eye height at sum, term by term, at the lane's bits and instants, is this
+(mV unless stated).
+
+| term | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | from |
+|---|---|---|---|---|
+| far swing at the pad, far bit 0 -> 1, own bit low / high (DC) | 502 / 501 | 468 / 469 | 515 / 522 | B: the DC network of run L's block runs |
+| far swing at sum (DC, b) | 253.6 | 236.1 | 260.6 | B |
+| channel loss: the far pulse's main cursor at the instants short of b | 19.8 | 18.9 | 31.7 | B: the far step of run L's block runs (step.sp) |
+| ISI: the main cursor less the far bits' own eye, on the run's bits | 18.2 | 17.2 | 28.7 | B |
+| eye of the far bits alone | 215.7 | 200.0 | 200.2 | B |
+| the same for the worst pattern (main cursor less all others) | 214.1 | 198.2 | 197.3 | B |
+| reflection | not separated | not separated | not separated | (below) |
+| own echo, DC part at the trained codes, far end low / high (a, a + c) | 1.81 / 0.99 | -0.40 / -0.31 | -1.89 / 1.45 | B |
+| eye it costs | 1.2 | -0.4 | -1.7 | B |
+| own echo, edge part (G): half its spread at the instants | 27.2 | 21.6 | 25.5 | B: the own step of run L's block runs |
+| eye it costs | 48.5 | 38.8 | 44.7 | B |
+| **model's eye** at the lane's instants | **166.0** | **161.5** | **157.3** | B (run L prints the same) |
+| **lane's eye** at the sampling instants | **170.6** | **136.3** | **155.5** | L: transistors, **extracted** MUX and predriver |
+| left: lane less model | +4.6 | -25.2 | -1.7 | |
+| eye width at the lane's level, model / lane, UI | 0.92 / 0.82 | 0.95 / 0.87 | 0.95 / 0.85 | B / L |
+| left: lane less model, UI | -0.10 | -0.08 | -0.10 | |
+
+A negative cost opens the eye on these bits: at ss and ff the run's highest
+zero falls with the own bit high, where the DC part (a < 0) lowers it.  The
+edge part G is the own step less its 60 ps settling: the pad-vs-rep skew
+glitch, the two edges' mismatch and rep_line's fit residue in one step
+response.  No run separates those three.
+
+**Reflection.**  The far step is one transistor run of the channel between the
+far bench (50 ohm // 200 fF) and the near pad.  It holds the near pad's
+reflection and its return from the far pad, 2 x 260 ps = 520 ps (1.25 UI)
+after the edge, inside the first post-cursor.  No run gives the step with a
+matched end, so the reflection is **not separated**: it is inside the channel
+loss and ISI rows.  The far step's slope shows a small ripple at that delay;
+its size was not measured.
+
+**What is left.**  At tt and ff the model is within 4.6 mV of the lane (the
+model_agreement row: 2.7 % and 1.1 %).  At ss the lane's eye is 25.2 mV below
+the model's (18.5 %, inside the row's 20 %).  No run splits that 25 mV.  What
+the model leaves out is listed in The lane model, section 5: its own step is
+the rising one mirrored, while the driver bench's glitch at sum is larger on
+the falling edge (section 3.4); its glitch does not depend on the far level,
+while the transistors' does; and it has no slicer kick and no aperture.  The
+lane's eye is 0.08..0.10 UI narrower than the model's at every corner, for
+reasons no run separates.
+
+### 3.2 Sampling phase, skew and jitter
+
+The lane's sampling instants are set against the model's, and the table gives
+what they cost in the model's eye at the lane's bits.
+
+| term | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | from |
+|---|---|---|---|---|
+| instants, lane less model at the trained delay code (modulo 1 UI), ps | 7.9 | 11.3 | 6.4 | B, from run L's instants |
+| of which the slicer's delay, lane's step scan less the model's, ps | 5.3 | 9.3 | 3.3 | L (43.3 / 66.4 / 30.5) and B's parameters (38.0 / 57.1 / 27.2) |
+| jitter: each instant against its slicer's mean, worst slicer rms / pk-pk, ps | 1.1 / 4.5 | 0.8 / 3.2 | 1.4 / 6.3 | L: transistors, deterministic (no noise in transient) |
+| eye the jitter costs, mV | -0.1 | 0.3 | 0.4 | B |
+| skew: the four slicers' mean phases against 1 UI spacing, pk-pk / worst, ps | 3.2 / -1.7 | 3.8 / -2.1 | 1.8 / -1.0 | L |
+| eye the skew costs, mV | < 0.1 | < 0.1 | < 0.1 | B |
+| phase: the instants, without jitter and skew, after the model's best common phase, ps | 58 | -20 | -119 | B |
+| eye the phase costs (model), mV | 29.5 | 7.2 | 57.3 | B |
+| the same on transistors: largest eye at any phase less the eye at the instants, mV | 10.6 | 8.2 | 53.0 | L |
+| random jitter 4 ps rms and noise 3 mV rms at 1e-12: eye height with / without them, mV | 123.7 / 140.5 | 117.7 / 135.1 | 111.5 / 129.7 | B: **model estimate**, the model's own instants and worst TX phase |
+| the same for the eye width, UI | 0.77 / 0.86 | 0.78 / 0.88 | 0.80 / 0.90 | B: model estimate |
+
+The lane's own phase_spacing_spread_ps (11.4 / 11.6 / 8.9 ps, run L) is the
+spread of the gaps between consecutive instants, jitter and skew together.  The
+logic picks the delay code by a margin scan on the model (The logic, section
+4), not by eye height: at ff the instants sit 119 ps before the model's
+highest eye, which costs 57 mV in the model and 53 mV on transistors, and the
+eye rows are met all the same.  The statistical eye's "without" column keeps a
+1.5 mV density smoothing (three voltage bins).  Transient runs are noise-free,
+so random jitter and noise appear only in the model estimate.
+
+### 3.3 Offset, reference step and the threshold
+
+The slicers' threshold (reference less offset) is set against the middle of
+the eye at sum.
+
+| term | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | from |
+|---|---|---|---|---|
+| one refgen step (LSB) at the trained reference codes, mV | 6.58 | 6.55 | 7.33 | B's parameters: ref.sp, run L's block runs |
+| slicers' systematic offset, worst of four (no mismatch), mV | -1.5 | +2.5 | +5.5 | B's parameters: slicer_ofs.sp, run L's block runs |
+| slicer offset after the reference trim, with mismatch: worst of 14 samples, mV | 9.95 | not run | not run | O: schematic, tt only |
+| slicer kick difference at the neighbour's instant, window worst, mV | 1.15 | 0.74 | 1.57 | K: benches/slicer_kick.sp |
+| eye middle less the threshold, model's eye, worst slicer, mV | -5.5 | -5.2 | +4.5 | B |
+| eye middle less the threshold, lane's eye, worst slicer, mV | +18.8 | -18.9 | +26.2 | L's level (748.5 / 673.2 / 778.8 mV), B's threshold |
+| half the lane's eye less that distance, mV | 66.5 | 49.2 | 51.6 | L and B |
+
+The training leaves the threshold within one refgen step of the model's eye
+middle, which is how the reference step enters the budget.  The model's DC
+level at sum is 23 mV below the lane's at tt, 14 mV above at ss and 22 mV below
+at ff (725 / 687 / 757 mV against 749 / 673 / 779 mV), so on the lane the
+trained threshold sits 19..26 mV from the eye's middle, three to four refgen
+steps.  On silicon the logic's reference search runs on the slicers themselves;
+what it leaves with mismatch is run O's residual: 9.95 mV worst (sample 5,
+slicer 1) of the 14 samples measured, 1.6..7.2 mV in the others.  Six samples
+gave no value in run O through the bench's threshold scan; with the bench's
+second measurement, the spec run of 2026-12-20 15:45 UTC measured all 20:
+2.07..9.90 mV (README, Results).
+
+What is left at the slicer at tt, an estimate that adds a transistor, a
+schematic and a model figure: 66.5 mV less the 9.95 mV mismatch residual less
+8.4 mV (half the model's 16.8 mV height lost to 1e-12 jitter and noise) =
+48 mV.  At ss and ff, without mismatch (not run): 49.2 - 8.7 = 40.5 mV and
+51.6 - 9.1 = 42.5 mV.
+
+### 3.4 The own echo: model against the echo bench
+
+The model's own-echo residue at run E's parked instants is set against the
+transistors'; both are half the spread of sum in each parked window (mV).
+
+| term | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | from |
+|---|---|---|---|---|
+| far end parked high, model / transistors | 25.1 / **30.5** | 18.6 / **28.9** | 24.0 / 9.7 | B / E |
+| far end parked low, model / transistors | 25.7 / 17.4 | 20.6 / 22.9 | 23.2 / **33.2** | B / E |
+| driver pair, glitch at sum, rising / falling own edge | 14.0 / 37.5 | 15.3 / 45.0 | 25.8 / 52.3 | K: benches/drv_skew.sp, **extracted** predrv, the bench's codes |
+| driver pair, pad-vs-rep skew at sum, rising / falling, ps | -4.3 / -2.4 | 1.7 / 2.9 | -7.8 / -10.7 | K, the same |
+
+The model's residue moves by under 2.1 mV between the far end high and low,
+the transistors' by 13.1 / 6.0 / 23.5 mV.  The echo_residue row (30 mV) is
+unmet at tt and ff (README, Results).
+
+### 3.5 Not separated, not run
+
+- The reflection, and the three parts of the own echo's edge term (skew
+  glitch, edge mismatch, rep_line fit residue): one step response each in the
+  model, no run that separates them.
+- What is left of the eye at each corner (3.1): no run splits it.
+- Slicer offset with mismatch at ss and ff: not run (the row's samples are at
+  tt); at tt run O left 6 of 20 samples without a value, the spec run none.
+- Bit error rate: 140 bits each way were compared on transistors at each
+  corner; the 1e-12 figures are model estimates with the stated jitter and
+  noise.
+
+## 4. Power by block against the lane's energy per bit
+
+### 4.1 Power by block at tt
+
+Each block's power at tt comes from its own bench: the driver, replica,
+predrivers, MUX and delay line from run K (commit ca979ca), the rest from
+their block pages' schematic runs, which were not rerun at that commit.
 
 | block | power, mW | plan's budget, mW | run |
 |---|---|---|---|
-| drv_sst (far end parked low: an upper bound) | 7.36 | 5.0 | benches/drv_skew.sp, tt |
-| drv_rep + rep_line | 2.05 | 2.0 | benches/drv_skew.sp, tt |
-| predrv + predrv_rep | 2.25; **extracted** 2.50 | 1.5 with MUX and latches | benches/drv_skew.sp, tt (third pass; extracted: blocks run of 10:28 UTC) |
-| mux4_ea | 0.21; **extracted** 0.43 | (in the 1.5) | benches/mux4_ea.sp, tt (extracted: blocks run of 10:28 UTC) |
-| tx_lat8to4 | 0.06 | (in the 1.5) | benches/tx_lat8to4.sp, tt |
-| refgen | 0.11 | 0.7 with slicers and RX latches | benches/refgen.sp, tt (94.4 uA) |
-| slicer_sa x4 | 0.21 | (in the 0.7) | benches/slicer_sa.sp, tt (53 uW each) |
-| rx_lat4to8 | 0.09 | (in the 0.7) | benches/rx_lat4to8.sp, tt |
-| ckrx | 0.32 | 2.5 | benches/ckrx.sp, tt (first stage three units) |
-| ckdly (code 0 / 15) | 0.51 / 0.97 | 3.0 | benches/ckdly.sp, tt |
-| div2q + 4 ckbuf + 2 div2 | 0.82 | 2.5 | benches/div2q.sp, tt |
+| drv_sst (far end parked low: an upper bound) | 7.19 | 5.0 | K: benches/drv_skew.sp |
+| drv_rep + rep_line | 2.03 | 2.0 | K: benches/drv_skew.sp |
+| predrv + predrv_rep | **extracted** predrv 2.50 (schematic, third pass: 2.25) | 1.5 with MUX and latches | K: benches/drv_skew.sp |
+| mux4_ea | **extracted** 0.43 (schematic: 0.21) | (in the 1.5) | K: benches/mux4_ea.sp |
+| tx_lat8to4 | 0.06 | (in the 1.5) | benches/tx_lat8to4.sp (Latch arrays) |
+| refgen | 0.11 | 0.7 with slicers and RX latches | benches/refgen.sp (94.4 uA) |
+| slicer_sa x4 | 0.21 | (in the 0.7) | benches/slicer_sa.sp (53 uW each) |
+| rx_lat4to8 | 0.09 | (in the 0.7) | benches/rx_lat4to8.sp (Latch arrays) |
+| ckrx | 0.32 | 2.5 | benches/ckrx.sp (first stage three units) |
+| ckdly, code 0 / 15 | 0.51 / 0.97 | 3.0 | K: benches/ckdly.sp |
+| div2q + 4 ckbuf + 2 div2 | 0.82 | 2.5 | benches/div2q.sp |
+| **sum** | **14.27..14.73** | 17.2 | ckdly from code 0 to 15 |
 
-The block benches load each block differently from the lane (the driver's with
-the far end parked low), so their sum is not the lane's figure; the lane's
-energy above is the one the specification's row reads.
+zq_rep and zq_cmp are not in the lane (circuits/top/lane_end.sp) nor in the
+sum.  At commit ca979ca zq_rep had no enable (its copies' ~7 mW was computed,
+not measured).  It has one now, driven by the logic's zq_en: 7.35 / 6.54 /
+8.03 mW with en high and 0.006 / 0.061 / 0.003 uW with en low at tt / ss / ff
+(`python3 benches/run_block.py benches/zq_rep.sp --corner C`, 2026-12-20
+14:01..14:02 UTC, schematic); in mission zq_en is high only during the
+periodic updates (doc/logic.md), so the lane's energy, which does not hold
+zq_rep, leaves out that duty-cycled share.
 
-## 4. Blocks
+### 4.2 The blocks' sum against the lane
+
+The sum of the block benches is set against the lane's measured energy at tt,
+at 4.8 Gb/s through one end.
+
+| figure | mW | pJ/bit | from |
+|---|---|---|---|
+| blocks' sum | 14.27..14.73 | 2.97..3.07 | 4.1; the lane's delay code is 9, between codes 0 and 15 |
+| driver with the far end sending PRBS less parked low (DC) | -2.98 | -0.62 | B: **model**, 6.01 -> 3.03 mW at the trained codes |
+| blocks' sum with the far end as in the lane | 11.30..11.76 | 2.35..2.45 | |
+| **lane**, the IP's own supply | **10.18** | **2.12** | L: transistors, **extracted** MUX and predriver |
+| left: blocks less lane | 1.11..1.57 | 0.23..0.33 | not explained |
+
+The driver bench parks the far end low, so the driver sources current to it
+whenever its own bit is high; in the lane it does so only while the far bit is
+low.  The model's DC network gives that part (budget.py's
+drv_dc_power_far_low_mw and drv_dc_power_far_prbs_mw, own bits taken high half
+the time): the bench's 7.19 mW holds 6.01 mW of DC, the replica's 2.03 mW
+holds 1.61 mW.  The 1.1..1.6 mW left is **not explained**: the lane has one
+supply, so no run splits the lane's power by block, and the block benches load
+each block with their own stand-ins (the driver's with 24 PRBS bits and the
+bench's codes).  The lane's energy leaves out the bench's TX clocks and data
+(0.047 and 0.002 pJ/bit, run L, printed apart).
+
+## 5. Blocks
+
+Each block's figures at the three corners come from its own bench, schematic
+unless marked.
 
 | block | figure | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -108,3 +332,26 @@ energy above is the one the specification's row reads.
 
 Each block's own page under `doc/blocks/` has its full table and what was not
 run.
+
+## 6. The logic, placed and routed
+
+The logic (rtl/, top lane_logic) through the kit's stock OpenROAD flow, from
+`python3 flow/run.py --plot doc/plots/flow_lane_logic.png` (2026-12-20, 15:08..15:53
+UTC; doc/flow.md has the settings, the SDC's derivation and every figure), timed on
+the flow's extraction of the routed layout at the kit's slow and fast Liberty
+corners with a 5% derate.
+
+| figure | value | row (limit) |
+|---|---|---|
+| setup slack, worst of slow / fast, ns | **-0.170** (slow, tx_q[0..7] only; fast 0.225) | flow_setup (>= 0): **unmet** |
+| hold slack, worst of slow / fast, ns | **0.047** (fast; slow 0.191) | flow_hold (>= 0) |
+| detailed-route violations | **0** | flow_routed (0) |
+| standard cells (no fill) / flip-flops after synthesis | 7,793 / 954 | - |
+| cell area / core / die | 123,307 um2 / 246,243 um2 / 532.8 x 532.8 um | - |
+| flow CPU | 4,829 s (two threads) | - |
+
+![routed lane_logic](plots/flow_lane_logic.png)
+
+The setup miss is the TX hand-over: tx_q leaves 0.695 ns after rising tx_ck300
+against the 0.525 ns that tx_lat8to4's window allows; launching tx_q on falling
+tx_ck300 would meet it (doc/flow.md, section 4), and is not made.

@@ -471,10 +471,46 @@ coupling counted on both nets.
    lag, and each corner moves by a different amount: an RC lag does not scale with MOS speed.
    Attempt 6 (XRIN 7.10 um, XRRN 9.45 um, interpolated from 3 to 5): 30.5 / 28.9 / 33.2 mV (the committed sizes).
 
-   Not met: each lag trades one corner or one parked state against another. A fix needs the
-   replica's edges to follow the pad's in shape, not only in delay. That could be a replica
-   driver whose switch-gate edges are scaled like the pad's, or a trim that tracks MOS speed.
-   Neither was tried. The row stands in signoff/pending with these six attempts.
+   Each lag traded one corner or one parked state against another. The next attempts went
+   at the replica's edge shape and at MOS lags that track process, supply and temperature.
+   "High / low" is the far end parked high / low. A quick deck (two copies of the near end,
+   stand-in MUX inverters with 35 ps edges, extracted predriver, 27 bits, far end high and
+   low) read half the spread of sum at the phases where each corner's instants fall; for the
+   committed replica it gave 36 / 22, 38 / 29 and 13 / 33 mV (tt, ss, ff).
+   - Attempt 7 (quick deck, tt): predrv_rep's final inverters 1.6x, the others 1.2x. rep got
+     ~6 ps later on both edges and its 20-80% edge no shorter: 28 / 35 mV. rep's edge is set
+     at the rep node, not by how fast its gates switch.
+   - Measured then (AC at tt, 2.4 GHz): rep carries 459 fF against 213 fF for a quarter of
+     the pad side; drv_rep 212 against 154 fF (drv_sst / 4), rep_line 244 against 62 fF
+     (pad_io and channel / 4). rep_line's legs on node b add ~147 fF, its 50 fF pad copy most
+     of the rest. And the pad's own edge moves with the far end: on the pad's fall, rep's 50%
+     point is 10.7 ps before the pad's with the far end high and 11.5 ps after it with the far
+     end low, so a replica that cannot see the far end can only centre the two.
+   - Attempt 8 (quick deck): a charge boost in drv_rep (a split inverter on gp6/gn6 into a
+     200 or 300 fF MIM capacitor at rep). Low better (tt 22 -> 18, ff 33 -> 19 mV), high worse
+     (tt 36 -> 48, ff 24 -> 38 mV): rep's 80% point came 35..45 ps earlier, past the pad's.
+   - Attempt 9 (quick deck): a smaller boost (121 fF): 40 / 16, 51 / 24, 26 / 22 mV. High
+     worse at tt and ss.
+   - Attempt 10 (echo bench, 14:48..15:06 UTC): predrv_rep's rppd lag XRRN replaced by
+     always-on MOS at the input stage's sources (NMOS 2.8 um, PMOS 25 um): 31.07 / 28.08 /
+     33.47 mV (high / low 31.1 / 22.4, 23.1 / 28.1, 14.1 / 33.5). The MOS lag on the
+     replica's rise grows at ss, where that rise was already late with the far end low.
+   - Attempt 11 (echo bench, 15:06..15:28 UTC): XRRN back, only the PMOS lag: ss 27.08, ff
+     39.79 mV (high / low 9.1 / 27.1, 16.9 / 39.8); at tt the bench stopped ("near launch: no
+     clock edge lines up the pad's edges with the near bits (best 0.89)", in a tree carrying
+     other uncommitted bench edits); lane.py's functions on its waveform gave 30.1 mV.
+   - Diagnostic (scratch lane decks at the CI codes): rep_line's 50 fF pad copy cut to ~0:
+     32.5 / 32.9 / 26.0 mV (high 32.5 / 32.9 / 7.8, low 15.1 / 19.6 / 26.0). A faster rep
+     helps with the far end low and hurts with it high.
+
+   Not met after eleven attempts; predrv_rep and drv_rep stay at their committed sizes (the
+   figures of attempt 6). Analysis: the residue is the worse of far end high and low, and on
+   the extracted MUX and predriver the pad's own edge at the worst TX phase differs between
+   the two by ~22 ps (the far end's level loads the pad), which the replica cannot follow;
+   every change to the replica's speed moved one parked state against the other. Not tried:
+   a rep_line refit that moves its legs' ~150 fF off node b together with a new lag, and a
+   TX phase rule that keeps the sampling instants off the near pad's edges. The row stands
+   in signoff/pending with these attempts.
 
 ## zq_rep and zq_cmp: failures met
 
@@ -767,3 +803,143 @@ Schematic runs of the lane (benches/lane.py).
 - With references at code 50 the lane fell through dynamic gmin to true gmin. Cause: the
   reference selector's unselected branches were guessed at the selected tap, though their
   first switch ties them to their own tap. Fix: the switch tree evaluated tap by tap.
+
+## Closing the specification: logic, ZQ enable, bench measurements, faults and CI time
+
+Runs of 2026-12-20 (model runs of the logic, schematic block runs, and runs on the
+clean-clone CI run's netlists of commit ca979ca with mux4_ea and predrv extracted).
+
+### Logic (rtl/lane_seq.sv, the logic bench)
+
+- **The reference search held at a balanced count.**  Still, noise-free slicers whose
+  trip code lies inside their alternation band read 4 ones of 8 there for ever; the
+  search timed out in step 2 after 36,812 RX words (a finding of the offset bench, not
+  seen by the logic bench's noisy model).  Cause: an equal count held the code and never
+  counted towards the 6-reversal stop.  Fix: a hold counts as a reversal; the new case
+  ref_hold_band ends in 389 words with the exact centres.  benches/offset.py's mirror of
+  the search follows it.
+- **Periodic ZQ ran back to back.**  With ZQ_PERIOD 400, 13 updates in 1,800 mission
+  cycles, zq_en low for as little as 1 cycle between them.  Cause: the timer's restart
+  in the mission state was overwritten by its own increment later in the same
+  always_ff block (the last non-blocking assignment wins).  Fix: the restart moved into
+  the timer statement; 4 updates, at least 310 cycles apart.
+- **close_typical: pd 2 codes high once the zq_en settling wait was added** (pu 22,
+  pd 24 against the optimum 21, 22; limit 1 code).  Cause: the ZQ walk took the mean of
+  its last definite codes either side, rounded up, from single noisy comparator pairs;
+  the pull-down step compares against the pull-up copy at that pu, so pd inherited the
+  error.  The earlier RTL failed the same case at model seeds 3 and 6 of 1..6: the wait
+  only moved the noise draw.  Fix: after the walk an edge scan counts 16 pairs at each
+  code across the band +-2 codes, and the centre is (16 (lo + hi) + ones(swap 1) -
+  ones(swap 0)) / 32 to the nearest code, halves to even; close cases within 1 code in
+  60 of 60 runs at seeds 1..20 (49 of 60 before).  The ZQ steps are ~11 times longer
+  (10,139 clk_cfg cycles).
+
+### zq_rep's enable and the R4 lane run
+
+- **The R4 lane run shut its eye outside signoff** (25 and 18 near errors, own echo
+  ~123 mV before the step).  Cause: benches/lane.py alone simulates predrv as schematic,
+  while predrv_rep carries wire loads from predrv's extraction, so the replica lags the
+  pad by 56..69 ps.  (The first run also trained on RTL that was being edited.)  Fix:
+  `make lane-ref` runs the lane as signoff does and keeps its netlist;
+  `make lane-zq-step` and `make lane-seeds` run benches/lane.py on it.
+- **The ZQ deck of the model's extraction was patched as text** to add zq_rep's en pin.
+  Fix: benches/model/zq_r.sp drives en itself, and the text patch is gone.
+
+### Bench measurements
+
+- **Offset bench, CI samples 9, 13, 14, 17, 18: "the levels do not cross the
+  threshold".**  Cause: the best split at an end of the scanned levels was clamped to an
+  interior one, which the threshold then rejected.  Fix: each edge is a staircase
+  approached from a run of decisions whose bracket stays open at an end; the window
+  moves past it, failing only at the end of the slicer's input range.
+- **Offset bench, CI sample 19: "a decision 4.10 mV from the threshold disagrees".**
+  Cause: about 30% of the decision before last carries over through the reference, and
+  the slicer two UI before kicks the sum, spreading one threshold over ~4 mV.  Fix: each
+  edge by a slow approach from a run; the midpoint is the offset and the gap the
+  memory, printed as memory_mv; no spread limit.  The six samples measure 2.07..8.41 mV.
+- **Offset bench: the check scan swung between two windows** (sample 9, stopped after
+  16 scans).  Cause: slicer 1 decided 1 at a level reached from a far anchor and 0 at
+  the same level reached slowly; its kick grows with the overdrive before.  Fix: each
+  edge keeps the furthest held level and the nearest turn over all scans; conflicts
+  within 1 mV are split and printed as conflict_mv.
+- **Offset bench: an anchor inside the alternation band** decided 1 then 0 and the 0 was
+  read as a run (residual 4.78 against 3.05 mV).  Fix: two anchor decisions at least
+  6 mV beyond the window and both known edges; the first decision after the operating
+  point (always 0) is never read.
+- **Offset bench cost: 608..848 CPU s a sample** against 217..361 before (15..21
+  scans).  Not mended: a shorter scan plan moved the figure by up to 0.54 mV, and each
+  change needs the 20 samples run again.  The bench's time-out is 30 minutes.
+- **rep_line and drv_skew picked their driver codes by supply**
+  (`{vdd < 1.17 ? 42 : ...}`), right only at the locked corners; rep_line's trim ran out
+  at code 31 at the 1.14 V crossed corners.  Fix: both decks search the codes at the
+  corner in a DC-only second circuit, then check that the code nets hold them.
+- **slicer_sa: "measure tq12 when: out of interval" at x_ss_rbcs_1v20_25c.**  Cause: the
+  SR latch holds q; the +2 mV cycle did not resolve, so the -2 mV cycle had no falling
+  edge to time.  Fix: a cycle counts only when q starts at the other level.
+- **slicer_sa: a resolution finer than an amplitude that failed** (1 mV with -10 mV
+  decided wrong, found by tests/test_bench_decks.py).  Cause: the resolution was the
+  smallest resolved pair.  Fix: the smallest amplitude with every larger one resolved;
+  +-10 mV decided wrong stops the deck like +-20 and +-5.
+- **ngspice `if` on a missing vector takes its else branch**: a rep_line copy with no
+  drv_sst ran to its end and printed pull-up code 0.  Fix: the supply guard is written
+  `if (good) ... else error`.
+- **drv_skew's first mend: `RHS "(vdv - v(rep))/i(vrep)" invalid` after an 11-minute
+  run.**  Cause: `let` vectors live in their analysis's plot, and ngspice carries on
+  after a control error.  Fix: vdv re-read after each analysis, the codes carried as
+  `set` variables, and the code-net check after the transient.
+
+### Datasheet reconciliation (model/budget.py)
+
+- **The trained threshold sits 19..26 mV from the lane's eye middle** while the model
+  puts it within 5.5 mV.  Cause: the model's DC level at sum is 23 mV low, 14 mV high and
+  22 mV low at tt, ss and ff (one linear DC network with resistances at VDD/2).  Not
+  mended: on silicon the reference search runs on the slicers themselves.
+- **The blocks' powers summed to 14.3..14.7 mW against the lane's 10.2 mW.**  Cause: the
+  driver bench parks the far end low (6.0 mW of driver DC in the model, 3.0 mW with the
+  far end sending PRBS).  Corrected in the datasheet with the model; 1.1..1.6 mW stays
+  unexplained (the lane has one supply).
+
+### The logic's flow (flow/, doc/flow.md)
+
+Runs of `python3 flow/run.py` and trial runs of the stock ORFS flow on lane_logic.
+
+- **Setup at tx_q: -0.170 ns at the slow corner** (-0.192 after the clock tree, -0.216
+  after global routing, repair stuck).  Cause: the tx_ck300 tree 0.26 ns + the
+  flip-flop's clock to q 0.27 ns + the port buffer 0.12 ns, against 1.5 UI less 0.10 ns
+  of uncertainty = 0.525 ns that tx_lat8to4's window allows after the launching edge.
+  Three attempts in a trial run after the clock tree (tx_q[1] at -0.1206 ns there): the
+  launching flop at sg13g2_dfrbpq_2, -0.1356 ns; the port buffer at buf_8, -0.1430 ns,
+  and at buf_4, -0.1548 ns (more load on the tree and the flop each time).  Not met.
+  The fix found and not made: tx_ser launches tx_q on falling tx_ck300 from one more
+  register bank (a copy of the RTL so changed, to the clock tree on placement
+  parasitics: +0.256 ns setup at slow, +0.057 ns hold at fast), with the lane bench's
+  TX word timing and the logic bench's sampling of tx_q moved with it.
+- **STA-1010, "no common period" between ck300 and ck150.**  Cause: 8 UI and 16 UI
+  each rounded to 4 decimals (3.3333, 6.6667).  Fix: ck150 written as twice the rounded
+  ck300 (6.6666 ns).
+- **The first trial stuck at -0.920 ns on u_seq.n_cyc_q (142 endpoints).**  Cause: every
+  clk_cfg <-> ck150 crossing bounded at 3.0 ns, while lane_seq reads rx_meas's held
+  results through ~4 ns of logic a handshake later.  Fix: each crossing bounded by the
+  shorter period, 6.6666 ns; the routed slack there is ~0.9 ns.
+- **zq_en untimed** (check_setup: no output delay), the port being new.  Fix: added to the
+  clk_cfg outputs; flow/run.py fails on any check_setup finding.
+
+### CI wall time (the specification's 30-minute aim)
+
+- **71 min 36 s in the clean-clone CI run of ca979ca.**  Spec 2085 s (the blocks bench
+  1466 s a corner, of which drv_skew ~565 s, mux4_ea ~350 s, ckdly ~160 s and the model's
+  block runs ~330 s, one after another), the circuit fault's rerun of the blocks bench
+  1466 s, mux4.toml 685 s after it.  CPU of the spec phase ~15,500 s on 8 cores.
+  - Attempt 1: the blocks bench runs its decks two at a time beside the model's block
+    runs (benches/blocks.py, DECK_JOBS = 2); the same bench under the planted
+    driver fault at tt took ~1,060 s on a machine loaded ~12 deep, against 1466 s.
+  - Attempt 2: the configurations run side by side (Makefile, target signoff), so
+    mux4.toml's 685 s no longer follows lane.toml's.
+  - Attempt 3: the second circuit fault aims at the blocks bench, the shortest bench
+    with a met circuit row (the echo and offset rows are open, the lane bench is
+    longer).
+  Not met: the work is CPU-bound.  Benches share no results, so the model's block runs
+  repeat in the blocks, lane and echo benches (9 x ~330 CPU s); the offset bench's 20
+  samples now cost ~14,000 CPU s (above); with two circuit faults rerunning the blocks
+  bench at three corners, the whole run needs ~30,000 CPU s, over 60 minutes on 8 cores
+  before any wait.  The aim stays in signoff/pending.

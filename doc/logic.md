@@ -2,13 +2,14 @@
 
 Synthesisable SystemVerilog under `rtl/`, one module a file, compiled by Icarus 13
 (`iverilog -g2012`), clean under `verilator --lint-only -Wall` (5.046) and read by
-yosys through read_slang (`synth` gives 5,790 generic cells, 920 flip-flops, no
-warning). The stock OpenROAD flow is not run yet. Every
-figure below comes from the **model** (model/lane_model.py on the parameter sets of
-model/stated.py); the logic bench simulates no circuit. Figures are from the run
-`python3 benches/logic.py` of 2026-12-20 03:09 UTC (Icarus 13, cocotb 2.1, 56 to 62
-CPU s; `signoff sim signoff/lane.toml logic` printed the same figures and met the rows
-logic_bench, logic_out_of_range and logic_reset) unless a section names another.
+yosys through read_slang (`synth -top lane_logic` gives 6,190 generic cells, 954
+flip-flops, no warning; run of 2026-12-20 14:22 UTC). The stock OpenROAD flow on it
+is in doc/flow.md. Every figure below comes from the **model** (model/lane_model.py on the
+parameter sets of model/stated.py) or the bench's still-slicer stand-in (section 5);
+the logic bench simulates no circuit. Figures are from the run `python3
+benches/logic.py` of 2026-12-20 14:37 UTC (Icarus 13, cocotb 2.1, 74 CPU s; 19 of 19
+cases pass) unless a section names another. The signoff rows logic_bench,
+logic_out_of_range and logic_reset were not run on this version.
 
 ## 1. Modules and clocks
 
@@ -53,6 +54,7 @@ The ports of lane_logic, toward the analog side and the user, are these.
 | ref0..ref3[5:0] | out | clk_cfg | refgen |
 | dly_therm[14:0] | out | clk_cfg | ckdly, 15-unit thermometer, one register bank (R5) |
 | zq_pu[5:0], zq_pd[5:0], zq_sel, zq_swap, zq_clk | out | clk_cfg | zq_rep codes; zq_cmp input select (0: pin, 1: pd node), swap, strobe |
+| zq_en | out | clk_cfg | zq_rep's en: its legs powered in each ZQ step and periodic update only, ZQ_SETTLE cycles ahead of the first pair (section 4); low after reset |
 | zq_q | in | async | zq_cmp decision, two flops |
 | far_mode[1:0] | out | clk_cfg | the far end's mode, which the bench obeys: 0 parked high, 1 parked low, 2 PRBS, 3 training word |
 
@@ -78,6 +80,7 @@ Addresses are 6 bits, data 16; reset values are the defaults every case runs wit
 | 0x1A | ERR_COUNT | r, w clears | 0 | mission PRBS errors, saturating |
 | 0x1B | TX_DATA | w | - | pushes a word into the TX FIFO |
 | 0x1C | FIFO | r | - | [0] full |
+| 0x1D | ZQ_SETTLE | rw | 16 | [7:0] clk_cfg cycles from zq_en's rise to the first comparator pair of a ZQ step or update |
 
 There is no codes-per-UI register (S2): the delay is chosen by a margin scan.
 
@@ -90,20 +93,40 @@ disabled step is skipped with its INIT code; the delay always walks to INIT_DLY 
 unit at a time first.
 
 1. **ZQ pull-up.** zq_rep's pull-up copy at code pu against the off-die bench
-   resistor. Each decision is a pair: zq_cmp strobed with swap 0, then swap 1 (8 cycles
-   to settle, 4 high, 4 low, the decision through two flops). Pin above VDD/2 in both:
-   code down; below in both: code up; the pair disagreeing (inside the comparator's
-   offset band) keeps the direction. The search stops at the first change of direction
-   and takes the mean of the last definite codes either side, rounded up.
+   resistor. zq_en rises as the step begins and the first pair starts ZQ_SETTLE cycles
+   later (its strobe 8 cycles after that). Each decision is a pair: zq_cmp strobed with
+   swap 0, then swap 1 (8 cycles to settle, 4 high, 4 low, the decision through two
+   flops). Pin above VDD/2 in both: code down; below in both: code up; the pair
+   disagreeing (inside the comparator's offset band) keeps the direction. The walk
+   stops at the first change of direction, past the band. An edge scan follows: every
+   code from lo, 2 below the lower of the last definite codes either side, to hi, 2
+   above the higher (clipped to 0..63), gets 16 pairs, and the band's centre is placed
+   from the counts of ones. Over a window that holds both edges whole, the ones of swap
+   0 count 16 (hi - e0 + 1/2) on average and those of swap 1 16 (e1 - lo + 1/2), e0 and
+   e1 being the codes at which each decision is 1 half the time, so
+
+   32 x centre = 16 (lo + hi) + ones(swap 1) - ones(swap 0),
+
+   rounded to the nearest code, a half to the even code. The comparator's noise spreads
+   each edge over a code or two and the counts place it to a fraction of a code; the
+   result does not depend on where the window's ends fall, and no rounding leans one
+   way. A time-out iteration is one walk step or one scanned code.
 2. **ZQ pull-down.** The pull-down copy at pd under a pull-up copy at the calibrated
-   pu; node above VDD/2: code up. Same rule. Both codes then go to driver, replica and
-   rep_line together on one tx_ck150 edge.
+   pu; node above VDD/2: code up. The same walk and scan, the counts with the other
+   sign (swap 0 reads 1 below the band here). Both codes then go to driver, replica and
+   rep_line together on one tx_ck150 edge, and zq_en falls; it stays high from the
+   pull-up step's start to here, and falls at once on a failure or time-out.
 3. **References.** Far parked high, near TX sending PRBS7; the four slicers' references
    are searched at once, each from INIT_REF (32): each step reads 2 RX words, 8
    decisions of each slicer (RX word bit i is slicer i mod 4); more ones than zeros: code
-   +1, fewer: code -1, equal: hold. A slicer stops on its 6th change of direction,
-   without moving, and its result is the code then. Far parked low, the same. Centre =
-   floor((high + low + 1) / 2). benches/offset.py mirrors this search.
+   +1, fewer: code -1, equal: hold. A balanced count puts the reference at the
+   threshold, so a hold counts as a change of direction. A slicer stops on its 6th
+   change of direction or hold, without moving, and its result is the code then. Far
+   parked low, the same. Centre = floor((high + low + 1) / 2). Without the count of
+   holds a still, noise-free input whose trip code lies in a slicer's alternation band
+   (its threshold moves up after a 1, so the decisions alternate: 4 ones of 8, section
+   5) held the search until its time-out. benches/offset.py mirrored the search before
+   this rule and does not count holds yet.
 4. **Echo trim (R2).** Far parked low, then high; at each the four trips are searched
    (as above, starting from that level's trips) with the own bit held high, then low.
    The difference d is the sum over both levels and four slicers of (trip with own high
@@ -131,10 +154,12 @@ unit at a time first.
    holds. Repeats until found or time-out.
 8. **Mission.** Far mode from CTRL[9:8]; TX from PRBS, the FIFO or the training word.
    The first words after the change are not counted; then PRBS errors are counted over
-   16-word measurements into ERR_COUNT. Every ZQ_PERIOD cycles one decision pair for pu,
-   then for pd: a code moves one LSB only on two equal decisions in a row, both codes go
+   16-word measurements into ERR_COUNT. Every ZQ_PERIOD cycles (from one update's start
+   to the next) an update raises zq_en, waits ZQ_SETTLE cycles, makes one decision pair
+   for pu, then one for pd, and lowers zq_en (108 cycles high at ZQ_SETTLE 40, 84 at the
+   default 16): a code moves one LSB only on two equal decisions in a row, both codes go
    out together on one tx_ck150 edge (R4). A code at its end sets its sticky flag and
-   stays.
+   stays. Between updates, and in every state outside the ZQ steps, zq_en is low.
 
 Every step has a time-out (TO_STEPS iterations; TO_CYCLES for each RX measurement),
 which ends in the fail state with STATUS[7] and flag 9. A code pinned at its end
@@ -149,7 +174,9 @@ in one Icarus simulation (tb/tb_lane.sv around lane_logic, tb/test_lane_logic.py
 LaneModel) and prints `failures`, `out_of_range_reported`, `unknown_outputs` and the
 figures in the table. The bench stands in for rx_lat4to8 (bytes launched on falling
 rx_ck300), calls `LaneModel.rx_word` once a word with the codes on the ports and the
-TX word, and `zq_compare` on each zq_clk edge. Checks against `LaneModel.optimum()`:
+TX word, and `zq_compare` on each zq_clk edge; tb_lane.sv counts every zq_clk rise
+with zq_en low and the fewest clk_cfg edges from zq_en's rise to a strobe. Checks
+against `LaneModel.optimum()`:
 pu and pd within 1 code; the trained codes' echo DC (model, worst of far parked low
 and high) within one reference LSB; each reference within 3 counts; the trained
 codes' smallest margin (model, noise-free, PRBS7) within 3 reference counts of the
@@ -159,21 +186,55 @@ The cases and their results, from the run named at the top, are these.
 
 | case | what | result |
 |---|---|---|
-| reset_no_unknown | every output bit x/z during reset and 1 us after it | 0 unknown bits: pass |
-| close_slow | both loops, slow model, register defaults; then 600 mission words | pu 42, pd 44 (optimum 42, 44), trim 8 (7), delay 2 (9); echo 0.59 mV; margin 84.3 mV against 92.6 (1.32 counts); 0 errors: pass |
-| close_typical | the same, typical model | pu 22, pd 23 (21, 22), trim 19 (18), delay 8 (8); echo 0.93 mV; margin 98.7 against 101.5 mV (0.42 counts); 0 errors: pass |
-| close_fast | the same, fast model | pu 8, pd 11 (8, 10), trim 22 (24), delay 11 (11); echo 3.68 mV; margin 97.8 against 102.4 mV (0.66 counts); 0 errors: pass |
+| reset_no_unknown | every output bit, zq_en included, x/z during reset and 1 us after it | 0 unknown bits: pass |
+| close_slow | both loops, slow model, register defaults; then 600 mission words | pu 42, pd 44 (optimum 42, 44), trim 8 (7), delay 2 (9); echo 0.59 mV; margin 77.9 mV against 92.6 (2.32 counts); 18,635 RX words to mission; 0 errors: pass |
+| close_typical | the same, typical model | pu 21, pd 22 (21, 22), trim 17 (18), delay 8 (8); echo 1.12 mV; margin 90.3 against 101.5 mV (1.67 counts); 14,522 words; 0 errors: pass (a listed miss before the ZQ edge scan: pd 24) |
+| close_fast | the same, fast model | pu 8, pd 10 (8, 10), trim 24 (24), delay 7 (11); echo 1.05 mV; margin 98.8 against 102.4 mV (0.52 counts); 16,255 words; 0 errors: pass |
 | oor_bench_resistor_high | bench resistor 1 kohm: pu pins at 0 | reported (fail, out of range, flag pu), no hang: pass |
 | oor_bench_resistor_low | bench resistor 60 ohm: pu pins at 63 | reported: pass |
 | oor_comparator_stuck | zq_q stuck at 0, a comparator that never trips | reported as pu out of range: pass |
+| zq_band_centre | ZQ steps alone (INIT_PU, INIT_PD 32) on a noise-free stand-in comparator with placed offset bands (pu, pd as lo..hi, and the fraction of 1s at the code above hi): 19..23 and 40..43; 20..23 and 41..44; 20..22 with 1/4 and 40..43 with 1/4 | centres 21, 41.5; 21.5, 42.5; 21.375, 41.875: pu, pd 21, 42; 22, 42; 21, 42, exactly those wanted (the halves to the even code, one up and one down); 331 to 364 pairs a run: pass |
 | timeout_far_silent | the far end's clock stops before the reference step | time-out in step 2 after TO_CYCLES: pass |
 | timeout_step_limit | TO_STEPS = 4 | time-out in step 0, not out of range: pass |
-| r4_temperature_ramp | mission, r_scale 1.0 -> 1.066 in 12 steps of 2.5 us, ZQ_PERIOD 150 | pu 23 -> 24, pd 25 -> 25 (optimum at the end 24, 25); 7 code updates, no step over 1 LSB; 0 PRBS errors: pass |
+| ref_hold_band | reference step alone, register defaults, on still slicers: each trip code's threshold inside that slicer's alternation band (4 ones of 8 there); trips 44, 40, 47, 42 (parked high) and 26, 18, 30, 20 (low) | centres 35, 29, 39, 31, exactly those expected, in 389 RX words: pass (in a copy with the search's previous rule, run of 14:09 UTC: time-out in step 2 after 36,812 words) |
+| ref_between_codes | the same with each level between two codes, above one code's band and below the next code's threshold | centres 36, 30, 39, 32 (35..36, 29..30, 39..40, 31..32 allowed: either code of a pair may end a search), 398 words: pass, as before the change |
+| r4_temperature_ramp | mission, r_scale 1.0 -> 1.066 in 12 steps of 2.5 us, ZQ_PERIOD 150 | pu 21 -> 24, pd 22 -> 24 (optimum at the end 24, 25); 6 code updates, no step over 1 LSB; 0 PRBS errors: pass |
 | s1_word_rotation | LaneModel rotation 0..15; word step alone, then the training word in mission | 16 different rotations found; 32 mission words each equal to 0x0F35: pass |
-| t1_far_phase | far phase 0, 0.25, 0.5, 0.75 UI at each model; references and delay | worst margin loss 1.07 counts (fast, 0.75 UI); 12 of 12 within 3; 8 sweeps with one error region, 4 with two: pass |
-| t1_no_error_region | typical model, the 16 delay codes squeezed into 0.3 UI (0.25 UI before the optimum's instants to 0.05 after): no code shuts the eye | delay 9 (optimum 12), margin 96.3 against 101.7 mV (0.82 counts): pass |
-| r5_thermometer | every dly_therm change in all the runs above | 536 changes, each one unit of a thermometer: pass |
+| t1_far_phase | far phase 0, 0.25, 0.5, 0.75 UI at each model; references and delay | worst margin loss 1.51 counts (slow, 0.75 UI); 12 of 12 within 3; 7 sweeps with one error region, 5 with two: pass |
+| t1_no_error_region | typical model, the 16 delay codes squeezed into 0.3 UI (0.25 UI before the optimum's instants to 0.05 after): no code shuts the eye | delay 10 (optimum 12), margin 98.0 against 101.7 mV (0.56 counts): pass |
+| r5_thermometer | every dly_therm change in all the runs above | 517 changes, each one unit of a thermometer: pass |
 | tx_fifo_order | 4 words written before start (FIFO full), then TX from the FIFO | the 64 bits leave in order, once: pass |
+| zq_enable | ZQ, then mission with periodic ZQ at ZQ_SETTLE 40 and ZQ_PERIOD 400; then periodic ZQ off (CTRL[6] cleared, no start); and every strobe of the runs above | one zq_en pulse over both ZQ steps (10,139 cycles, 594 strobes); 4 updates in 1,800 mission cycles, each 108 cycles high with 4 strobes, at least 310 cycles low between; first strobe 49 or 50 cycles after zq_en's rise (40..52 allowed); no zq_en in 1,200 cycles with periodic ZQ off; 5,366 strobes in all, none with zq_en low, the earliest 25 cycles after its rise at the default 16: pass |
+
+The still slicers (tb/lane_bench.py, `StillSlicers`) stand in for the model in the two
+reference cases: a still, noise-free sum at each parked level, and a slicer whose
+threshold stands kick_k higher after a 1, kick 1.0, 2.5, 3.5 and 4.5 mV for slicers 0..3
+(the offset bench's alternation band, 1..4.5 mV at sum); the own bits play no part.
+
+The ZQ steps were checked over noise draws outside the bench's seed: the close
+cases' calibration (register defaults, no mission words) at LaneModel seeds 1..20 at
+each model, in one Icarus simulation of a scratch copy of the bench (model; runs of
+2026-12-20 14:18 UTC with the RTL before the edge scan and 14:21 UTC with it). The
+table gives the runs with pu and pd both within 1 code of the optimum.
+
+| model | walk only, mean rounded up | walk and edge scan |
+|---|---|---|
+| slow | 20 of 20 | 20 of 20 (all on the optimum's codes) |
+| typical | 12 of 20 (pd 2 codes high in 8) | 20 of 20 (14 on the optimum's codes, 6 with pu and pd 1 high) |
+| fast | 17 of 20 (pd 2 codes high in 3) | 20 of 20 (all on the optimum's codes) |
+
+With the edge scan every other check of those 60 runs passed too; before it, 48 of
+60 (a fast run also lost more than 3 counts of margin). Typical is the hard case: the
+model's pull-up trip lies at code 21.43, so 21 and 22 are nearly as good, and pd
+follows pu through copy B. A Python mirror of both searches on
+`LaneModel.zq_compare` (a scratch script, not kept; it leaves out the bench's timing)
+over seeds 1..400 gave pu and pd within 1 code in 94.3 %, 67.5 % and 87.7 % of them at
+slow, typical and fast with the walk alone, and in 100 % at all three with the edge
+scan as built (16 pairs a code, 2 codes beyond the walk's definite decisions); 8
+pairs a code gave 99.3 % at typical (model). close_typical was a listed miss before
+the edge scan (pu 22, pd 24 in the run of 14:10 UTC): the walk's rule, the mean of the
+last definite codes either side rounded up, read pu a code high at typical, and the
+pull-down step then compared against copy B at that pu.
 
 T1 in detail: delay trained / model optimum, margin trained / optimum in mV, and the
 error regions of the sweep (codes where the model's eye at the trained references is
@@ -181,21 +242,24 @@ shut, not joined across 15/0).
 
 | model | 0 UI | 0.25 UI | 0.5 UI | 0.75 UI |
 |---|---|---|---|---|
-| slow | 9/9, 87.4/92.6, 2 | 1/1, 88.1/93.2, 1 | 6/6, 90.7/92.7, 1 | 4/11, 90.4/93.1, 1 |
-| typical | 8/8, 98.5/101.5, 2 | 4/5, 95.3/101.1, 1 | 3/3, 98.7/101.7, 2 | 0/10, 97.6/101.4, 2 |
-| fast | 7/11, 97.8/102.4, 1 | 4/4, 96.7/100.1, 1 | 4/4, 98.8/99.5, 1 | 0/11, 92.8/100.3, 1 |
+| slow | 9/9, 87.4/92.6, 2 | 7/1, 86.1/93.2, 1 | 6/6, 88.1/92.7, 2 | 3/11, 83.6/93.1, 1 |
+| typical | 7/8, 95.5/101.5, 2 | 5/5, 95.8/101.1, 1 | 12/3, 100.4/101.7, 2 | 9/10, 95.9/101.4, 2 |
+| fast | 11/11, 97.8/102.4, 1 | 2/4, 91.1/100.1, 1 | 1/4, 92.9/99.5, 1 | 0/11, 92.8/100.3, 1 |
 
 Where the delay differs from the optimum's by many codes the eye spans more than one
 UI of the sweep or is flat across it: the margin, which is what the check judges,
-stays within 1.1 counts. The model adds 3 mV rms noise to each decision; the margin
+stays within 1.6 counts. The model adds 3 mV rms noise to each decision; the margin
 scan reads 16 decisions of each slicer a test, so these are short runs and no error
 rate is claimed.
 
 The planted fault `tests/faults/logic_zq_sense.patch` (the ZQ pull-up search moving
-the wrong way) was applied to a copy of the project (build/logic/copy): the bench
-there printed failures = 4 (the three close cases and the R4 ramp). The reset test
-was checked the same way: a copy whose tx_ser leaves q out of its reset printed
-unknown_outputs = 8 (tx_q, during reset).
+the wrong way) was applied with `patch -p1` to a copy of the project: the bench
+there printed failures = 6 (the three close cases, the R4 ramp, zq_enable and
+zq_band_centre, whose ZQ steps fail; runs of 2026-12-20 14:29 UTC, and 14:40 UTC
+with the patch's context moved to the present line numbers). The reset test
+was checked the same way in the run of 2026-12-20 03:09 UTC, not repeated: a copy
+whose tx_ser leaves q out of its reset printed unknown_outputs = 8 (tx_q, during
+reset).
 
 ## 6. The training runner
 
@@ -206,20 +270,38 @@ the trace of codes against RX words, the model's optimum and the checks above; i
 raises TrainingError when the parameters are missing or garbled or the simulation
 leaves no result. `doc/plots/training_trace_{slow,typical,fast}.png` were made by
 `python3 benches/train.py --stated KIND --plot doc/plots/training_trace_KIND.png`
-(model). A training takes 5,700 to 8,000 RX words (38 to 54 us simulated), 6 to 8
-CPU s; run by hand on 2026-12-20: slow pu 42, pd 44, trim 7, delay 9, margin 90.6 mV
-against 92.6; typical 22, 23, 18, 7, 97.5 against 101.5; fast 8, 11, 22, 11, 96.5
-against 102.4; no check failed, no mission error in 600 words.
+(model), before the ZQ edge scan; they have not been made again, and their ZQ part
+is now longer. A training takes 13,900 to 18,800 RX words (93 to 125 us simulated),
+20 to 24 CPU s, most of it the ZQ edge scan; run by hand on 2026-12-20 14:31 UTC
+(`--stated KIND --workdir DIR`): slow pu 42, pd 44, trim 6, delay 9, margin 85.3 mV
+against 92.6; typical 21, 22, 17, 8, 91.8 against 101.5; fast 8, 10, 24, 8, 93.9
+against 102.4; pu and pd on the optimum's codes in all three, no check failed, no
+mission error in 600 words.
 
 ## 7. Not done, and limits
 
-- The stock OpenROAD flow has not been run on this RTL; the flow's input delays for
-  q0..q7 and the 300/150 MHz offset (S3) are not written.
+- The stock OpenROAD flow (doc/flow.md, run of 2026-12-20 15:08..15:53 UTC): routed
+  with 0 violations, hold met at both corners, setup unmet at the slow corner by
+  0.170 ns on tx_q[0..7] alone; the fix found (tx_ser launching tx_q on falling
+  tx_ck300, with the lane bench's TX word timing and the logic bench's sampling moved
+  with it) is not made.
 - The delay window is not joined across codes 15/0 (R6's rule for the old
   window-centring; the margin scan replaced it).
-- ZQ rounds a band's centre up: pu and pd read one code above the optimum at typical
-  (within the 1-code check).
-- Periodic ZQ in mission is noisy near a trip: in the R4 case pu stepped down once
-  (23 -> 22) before following the ramp up; no step exceeded one LSB.
+- The ZQ edge scan makes the ZQ steps about 11 times longer than the walk alone
+  (10,139 clk_cfg cycles with zq_en high for both steps in zq_enable, 71 us at 142.9
+  MHz, against 891 before), and the logic bench's CPU time grew from 63 to 74 s. Its
+  16 pairs a code and 2-code margin are set from the model's 3 mV rms comparator noise
+  and offset band (2.2 to 3.5 codes wide); a comparator noisier than that spreads the
+  edges past the window, which is not checked in hardware. Where the window is clipped
+  at code 0 or 63 an edge beyond it is not counted whole.
+- pd is searched under copy B at the calibrated integer pu, so an error of pu carries
+  into pd; where the model's pull-up trip lies near a half code (typical, 21.43) pu
+  and pd both land a code high in some noise draws (section 5).
+- Periodic ZQ in mission follows slowly at ZQ_PERIOD 150: in the R4 case pd stayed at
+  24 while the optimum moved to 25 (within the 1-code check); no step exceeded one LSB.
+- ZQ_SETTLE's default, 16 cycles (112 ns at the bench's 142.9 MHz clk_cfg), is not
+  taken from a simulation of zq_rep switched by its en pin; a longer settling only
+  needs the register raised.
+- benches/offset.py mirrors the reference search without the count of holds.
 - The mission error count leaves out the few words of each request/acknowledge round.
 - The training word is fixed by a parameter (0x0F35, model.lane_model.TRAIN_WORD).

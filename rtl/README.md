@@ -3,13 +3,13 @@
 Synthesisable SystemVerilog, one module a file; Icarus 13 (`iverilog -g2012`) compiles
 it and yosys reads it through read_slang. The register map, the ports, the sequence,
 the states and status bits and the logic bench's cases and results are in
-`doc/logic.md`. The stock OpenROAD flow has not been run on it yet (`signoff/pending`).
+`doc/logic.md`. The stock OpenROAD flow on it (`flow/run.py`) is in `doc/flow.md`.
 
 | module | clock | function |
 |---|---|---|
 | lane_logic | all | top: reset release per clock, TX word source, driver codes on tx_ck150 |
-| lane_regs | clk_cfg | codes, mode, status, error counts, time-out limits, sticky out-of-range flags |
-| lane_seq | clk_cfg | reset -> ZQ pull-up (bench resistor) -> ZQ pull-down (calibrated pull-up copy) -> references (far parked high, then low; sign-sign from start code 32, 6 reversals) -> echo trim (far parked low and high; own bit high, then low) -> references again -> delay (far PRBS; margin scan at each of the 16 codes) -> word rotation (far training word) -> mission with periodic ZQ. Every step has a time-out and a done/fail status; a code pinned at its end is reported out of range |
+| lane_regs | clk_cfg | codes, mode, status, error counts, time-out limits, ZQ settling count, sticky out-of-range flags |
+| lane_seq | clk_cfg | reset -> ZQ pull-up (bench resistor) -> ZQ pull-down (calibrated pull-up copy), each a walk past the comparator's offset band, then 16 comparator pairs at each code across it and the band's centre from the counts -> references (far parked high, then low; sign-sign from start code 32, 6 reversals or balanced holds) -> echo trim (far parked low and high; own bit high, then low) -> references again -> delay (far PRBS; margin scan at each of the 16 codes) -> word rotation (far training word) -> mission with periodic ZQ. zq_en powers zq_rep in the ZQ steps and each periodic update only, ZQ_SETTLE cycles ahead of the first pair. Every step has a time-out and a done/fail status; a code pinned at its end is reported out of range |
 | rx_meas | rx_ck150 | RX measurements for lane_seq by request/acknowledge: ones by slicer, PRBS errors, the training word's rotation |
 | prbs_gen | tx_ck150 | PRBS7, 16 bits a word; the fixed training word |
 | prbs_chk | rx_ck150 | self-synchronising PRBS7 check of the RX stream |
@@ -33,3 +33,12 @@ Rules the RTL keeps:
    after each step.
 5. **Code updates in mission (R4).** pu and pd move one LSB at a time and reach driver,
    replica and rep_line together on one tx_ck150 edge.
+6. **zq_rep powered only while calibrating (R4).** zq_en is high in the ZQ steps and
+   in each periodic update, rises ZQ_SETTLE clk_cfg cycles before the first pair, and is
+   low otherwise, in mission between updates too; the logic bench checks every strobe
+   against it.
+7. **ZQ centre from counted edges.** Each ZQ step counts the ones of 16 comparator
+   pairs at every code across the offset band and takes the centre between the two
+   edges to the nearest code, a half to the even one: no rounding leans one way, so
+   the pull-down step, which compares against the pull-up copy at the calibrated pu,
+   inherits no bias.

@@ -259,6 +259,62 @@ tt / ss / ff: XRIN +3.1 / +3.0 / +2.8 and +0.3 / +0.4 / +0.2; XRIP +0.8 / +1.0 /
 -2.3; NAND pull-down -5.9 / -7.1 / -5.0 and +4.5 / +5.1 / +3.7. A linear solve over these
 (steps of 2 to 3 x 20%) missed by 10 to 20 ps; the rows above were found by smaller steps.
 
+## The replica's edge against the pad's (own-echo residue)
+
+The own-echo residue at the model's worst TX phase (row echo_residue, 30 mV) is missed on the
+extracted MUX and predriver: 30.5 / 28.9 / 33.2 mV at tt / ss / ff with the committed sizes
+(`signoff sim signoff/lane.toml echo`, clean-clone CI run of ca979ca, 2026-12-20). Read from
+those runs' waveforms (the sum at each sampling instant, sorted by the own edge before it):
+
+1. **The instants sit on the own edges.** At tt they fall at the start of the pad's edge
+   (0..20 ps after its 50% crossing); at ss and ff 40..115 ps after it, on the tail. So tt
+   sees the edges' starts and ss and ff their ends.
+2. **The pad's edge depends on the far end; the replica's cannot.** At tt, rep's 50% point on
+   the pad-fall edge is 10.7 ps before the pad's with the far end parked high and 11.5 ps after
+   it with the far end parked low (pad levels 0.50..1.24 V against 0.00..0.72 V). A delay in
+   the replica moves one parked window's residue against the other's, as the six recorded
+   attempts did.
+3. **rep's edges are slower than the pad's.** 20-80%: rep's rise 97..101 ps against the pad's
+   fall 65..74 ps, rep's fall 93..96 ps against the pad's rise 86..89 ps (tt). At ff rep reaches
+   80% of its edge 19..42 ps after the pad.
+4. **rep carries 1.4x (1 GHz) to 2.2x (2.4 GHz) a quarter of the pad's capacitance, and most of
+   the excess is in rep_line.** The table gives the effective capacitance Im(Y)/omega seen at
+   the pad's core node and at rep, the drivers parked (pad high, rep low, codes 21 / 22 / 16),
+   from an ngspice .ac run of a scratch deck at tt_1v20_25c (2026-12-20, 14:25 UTC; drv_sst,
+   drv_rep, rep_line, pad_io, the channel and predrv_rep from the schematic, predrv extracted
+   and static; the deck is not in the tree). The pad side is given at a quarter, as the replica
+   copies it.
+
+| part, fF | 1 GHz | 2.4 GHz |
+|---|---|---|
+| pad's core node, all (a quarter) | 364 | 213 |
+| rep, all | 526 | 459 |
+| drv_sst alone (a quarter) | 163 | 154 |
+| drv_rep alone | 233 | 212 |
+| pad_io and channel (a quarter) | 204 | 62 |
+| rep_line alone | 292 | 244 |
+
+   At 2.4 GHz, drv_rep is 58 fF over its quarter (mainly rsil's perimeter capacitance, which does
+   not scale with width; see "Skew: causes found", item 3), and rep_line is 182 fF over.
+   In the same deck (diagnostics only), rep_line with its legs replaced by a bench 200 ohm gives
+   97 fF, and without its 50 fF copy of the pad 195 fF: its legs' rsil and switches on b add
+   ~147 fF, reaching rep through the fit's 2 pF branch at these frequencies. rep_line_fit was
+   fitted with ideal R and C, and the pad copy subtracts nothing for the legs. predrv_rep's gate
+   edges do not set rep's edge: its final inverters at 1.2..1.6x made rep later by ~6 ps, not
+   sharper (scratch deck with stand-in MUX inverters, tt).
+
+A faster rep alone does not meet the row. With rep_line's 50 fF pad copy cut to ~0 (a
+diagnostic: the CI run's lane decks and codes, committed replica; scratch ngspice runs,
+2026-12-20 15:30..15:42 UTC, MUX and predrv extracted), the residue went to 32.5 / 32.9 / 26.0 mV
+at tt / ss / ff (far parked high 32.5 / 32.9 / 7.8, low 15.1 / 19.6 / 26.0): the far-low windows
+improve and the far-high windows get worse, as item 2 predicts.
+
+What this leaves: rep's edge shape is set at rep, three quarters of its excess capacitance in
+rep_line, which is not a part of the replica driver; and the pad's own edge moves with the far
+end by about as much as the replica's lags and edges can trade. The attempts on predrv_rep's
+lags and on a charge boost in drv_rep are recorded in Design failures, "Layout of mux4_ea and
+predrv", item 9.
+
 ## Not met, not run
 
 - **Skew (R7): met at tt and ss, not at ff on the pad-fall edge.** tt 0.72 / 1.98 ps, ss 1.65 / 0.94 ps,
@@ -286,7 +342,9 @@ tt / ss / ff: XRIN +3.1 / +3.0 / +2.8 and +0.3 / +0.4 / +0.2; XRIP +0.8 / +1.0 /
 - The own-echo glitch at tt dropped from 81 / 102 mV (first pass) to 28 / 35 mV (second pass) and
   14 / 30 mV (skew pass). What remains
   is the edge-shape mismatch between pad and rep: rep's 20-80% edges are ~90 ps against the
-  pad's 50..70 ps, and rep_line_fit's fit error is 9.4%. The DC echo (8..10 mV) was measured
+  pad's 50..70 ps, and rep_line_fit's fit error is 9.4%. The residue at the model's worst TX
+  phase is missed on the extracted MUX and predriver; its causes are under "The replica's edge
+  against the pad's". The DC echo (8..10 mV) was measured
   with the nominal trim from benches/rep_line.sp, not with a trim searched on this bench.
 - The sizing was tuned with a scratch copy of this bench (copies M and R only, 2.6 ns), which
   is not in the tree; the tree's bench gives the table above. The own-echo residue at the

@@ -32,7 +32,7 @@ Ports (fixed; other blocks' decks are written against them):
 
 | block | ports | meaning |
 |---|---|---|
-| zq_rep | `zq zqm pu0..pu5 pd0..pd5 vdd vss` | copy A from vdd to zq at code pu; copy B from vdd to zqm at pu; pull-down copy from zqm to vss at pd; bit 0 the LSB; static CMOS code inputs |
+| zq_rep | `zq zqm pu0..pu5 pd0..pd5 en vdd vss` | copy A from vdd to zq at code pu; copy B from vdd to zqm at pu; pull-down copy from zqm to vss at pd; bit 0 the LSB; static CMOS code inputs; en (the logic's zq_en) high: the copies at their codes, low: every leg off |
 | zq_cmp | `zq zqm sel swap clk q vdd vss` | input zq (sel = 0) or zqm (sel = 1) against VDD/2; swap = 1 exchanges the comparator's inputs, so q's sense inverts and its offset's sign flips; q = 1 when the input is above VDD/2 with swap = 0; evaluates on clk rising; q held by the SR latch until the next rise |
 
 The calibration pin is a pad: the top level puts pad_io on zq (the benches do).
@@ -46,12 +46,23 @@ Every leg of the three copies is drv_rep's leg, device for device: drv_sst's swi
 shared-drain values) and its rsil at 1/4 of the width and the same length, 1.5% longer
 on the narrow legs for exactly 4x the resistance. The switch is 20% of a leg's
 resistance and the rsil 80%, so a copy follows drv_sst over code and corner as drv_rep
-does. The base leg is always on (PMOS gate at vss, NMOS gate at vdd), as drv_sst's is.
+does. The base leg is on whenever en is high (PMOS gate at vss, NMOS gate at vdd), as
+drv_sst's is always.
 
 There is no predriver: the code is static, so the gates only need to sit at the rails,
-as predrv holds drv_sst's gates in DC. The pull-up gates are pu_i inverted by one
-minimum inverter (shared by copies A and B); the pull-down gates are pd_i through two
-minimum inverters. Each code pin therefore loads the logic with one minimum gate.
+as predrv holds drv_sst's gates in DC. The pull-up gates are NAND(pu_i, en), one
+minimum NAND shared by copies A and B; the pull-down gates are NAND(pd_i, en) followed
+by a minimum inverter. en passes two inverters (0.3/0.15 um, then 0.6/0.3 um) to the
+twelve NANDs and the pull-down base leg's gate, and a third (1.2/0.6 um) to the two
+pull-up base legs' gates (57 um of PMOS). Each code pin and en load the logic with one
+minimum gate.
+
+The enable gates the code, not the copies' supply. With en low every leg's gate sits at
+its off rail, so no DC path is left from vdd to zq, to zqm or to vss; with en high every
+gate sits at the rail it sat at before the enable existed, so the legs' resistance, which
+sets the calibrated code, is unchanged (Section 4: within 5 ppm at every code and corner,
+where one code step is 1.7..3.9%). A header or footer switch would instead add a
+resistance of its own, which moves with the corner, in series with every copy.
 
 ### 2.2 zq_cmp
 
@@ -86,7 +97,7 @@ gates at each evaluation and return at each reset (the kick):
 
 | block | MOS | rsil | rppd | cap_cmim | estimated wire C |
 |---|---|---|---|---|---|
-| zq_rep | 57 (21 leg switches, 36 in 18 code inverters) | 21 | 0 | 0 | 2 |
+| zq_rep | 87 (21 leg switches; 48 in 12 code NANDs, 12 in 6 code inverters, 6 in 3 en inverters) | 21 | 0 | 0 | 2 |
 | zq_cmp | 43 (22 own + slicer_sa's 21, of which 2 dummies) | 0 | 8 | 3 | 6 own + slicer_sa's 4 |
 
 ## 3. Benches
@@ -100,8 +111,17 @@ sum of the zqm source's and the ground's currents. The driver at the same code i
 drv_sst bench's arrangement (predrv with its input static, drv_sst, pad held at VDD/2).
 Ratio error = R_copy / (4 x R_drv) - 1. It also gives the DC trip codes: the first pu
 code with R_pu < 200 ohm, and the first pd code with R_pd below copy B at that pu. It
-prints drv_sst's impedance at those codes. A missing or swapped side or a wrong decode
-aborts the run.
+prints drv_sst's impedance at those codes and the copies' at them. A missing or swapped
+side or a wrong decode aborts the run. zq_rep's en is held high from a source through
+1 kohm (the logic's register).
+
+The same deck holds a second zq_rep as in calibration: zq through pad_io to the 200 ohm
+bench resistor, zqm on a zq_cmp, its codes from two more decoded sources through 1 kohm,
+en from its own source through 1 kohm, and its own supply source. After the sweep its
+codes are set to the DC trip codes and two operating points are solved, en high then en
+low; zq_rep's power is read from its own supply. With en high the run aborts when the
+power is below 1 mW or the pin is outside 40..60% of VDD (the copy is not on the pin);
+with en low when the power is above 1% of that with en high.
 
 **benches/zq_cmp.sp** (transient). The logic's registers are bench counters, one code a
 comparator cycle at 37.5 MHz: 100 ps edges through 1 kohm, and the code changes at
@@ -109,7 +129,8 @@ k x T. The clock is a 50 ps-edge source through 200 ohm with 10 fF of wire and r
 k x T + T/2. q is read at k x T + 0.95 T.
 
 - Two calibration pins (zq_rep, pad_io, 200 ohm bench resistor, zq_cmp with swap 0 and
-  swap 1).
+  swap 1). The logic's zq_en is one source through 1 kohm to each zq_rep's en: low at
+  the start, up with a 100 ps edge at T/8 (10 ns before the first strobe), then high.
 - Run 1: sel = 0, pu counts 0..63. The trip code is the code at which q last changes.
   q must start at 0 and end at 1 (swap 0), or start at 1 and end at 0 (swap 1), else
   the run aborts.
@@ -130,10 +151,22 @@ k x T + T/2. q is read at k x T + 0.95 T.
   a 1 mV decision is at the simulator's accuracy: the ramp's trip wandered over a 3 mV
   zone at ss, against 0.5 mV with 1e-4 or 1e-5 (scratch ramp deck, ss_1v14_125c).
 
+**The model's extraction** (model/extract.py) runs zq_rep in the zq_r deck of
+benches/model. That deck's instance has no en: the extraction adds the pin, driven high
+from a source through 1 kohm (the logic's register), before the run, and leaves a deck
+that drives en itself as it is. Run at tt on 2026-12-20 (build/h4/after/extract_tt,
+13:55 UTC), its ZQ part gave the copies' resistance at every code within 30 ppm of the
+same run before the enable (build/h4/before/extract_tt) and the same comparator offset,
+-1.0 mV; the whole extraction then ran at tt inside the lane run of Section 6.
+
 ## 4. Figures
 
-zq_rep, benches/zq_rep.sp, schematic, run in build/zq/zq_rep/CORNER (CPU 16 s tt,
-67 s ss, 13 s ff):
+zq_rep with its enable, benches/zq_rep.sp, schematic, `python3 benches/run_block.py
+benches/zq_rep.sp --corner CORNER` on 2026-12-20 14:01..14:02 UTC, run folder
+build/bench/zq_rep/CORNER (24 s tt, 19 s ss, 23 s ff, one thread). The rows down to the
+drv_sst row are those of the same deck before the enable (build/zq/zq_rep/CORNER) to the
+digits shown; the change row compares the printed R_pu and R_pd at all 64 codes with a
+run of the deck before the enable made the same day (build/h4/before/zq_rep/CORNER).
 
 | figure | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c |
 |---|---|---|---|
@@ -142,19 +175,34 @@ zq_rep, benches/zq_rep.sp, schematic, run in build/zq/zq_rep/CORNER (CPU 16 s tt
 | ratio error pu at code 0 / 32 / 63, % | -0.57 / -0.47 / -0.64 | -0.58 / -0.48 / -0.65 | -0.57 / -0.46 / -0.64 |
 | ratio error pd at code 0 / 32 / 63, % | -0.54 / -0.44 / -0.60 | -0.55 / -0.45 / -0.61 | -0.51 / -0.42 / -0.57 |
 | zq_ratio_err_max_pct (both copies, 64 codes) | -0.79 | -0.81 | -0.79 |
-| copy B against copy A, worst, % | 0.0001 | 0.0000 | 0.0001 |
+| copy B against copy A, worst, % | 0.0001 | 0.0001 | 0.0001 |
 | non-monotonic steps, pu / pd | 0 / 0 | 0 / 0 | 0 / 0 |
 | DC trip code pu / pd | 22 / 24 | 42 / 44 | 8 / 11 |
 | drv_sst at the DC trip codes, pull-up / pull-down, ohm | 49.33 / 48.43 | 49.90 / 49.80 | 49.95 / 48.83 |
+| zq_r_pu_trip_ohm / zq_r_pd_trip_ohm (copies at the DC trip codes, en high) | 195.9 / 192.4 | 198.4 / 198.1 | 198.4 / 194.0 |
+| largest change of R_pu / R_pd over 64 codes from before the enable, ppm | 1.0 / 4.7 | 0.7 / 1.1 | 1.0 / 1.0 |
+| zq_power_en_high_mw (in calibration, at the DC trip codes) | 7.35 | 6.54 | 8.03 |
+| zq_pin_en_high_mv (the pin in that arrangement) | 606.3 | 572.3 | 632.6 |
+| zq_power_en_low_uw | 0.006 | 0.061 | 0.003 |
+
+With en high the copies draw 6.5..8.0 mW in calibration (copy A with the bench resistor and
+copy B over the pull-down copy, each about VDD/400 ohm), as the resistances predicted;
+with en low 3..61 nW, leakage only. The copies' resistance with en high is that of the
+copies before the enable within 5 ppm at every code, against a code step of 1.7..3.9%.
 
 The copies track 4 x drv_sst within -0.42..-0.81% over all codes at every corner, inside
 the +-2% quarter-scale budget. The error is systematic and the same at every corner.
 It sets the driver 0.6% above the target at the calibrated code. It was not trimmed out,
 so that every leg stays device for device drv_rep's.
 
-zq_cmp, benches/zq_cmp.sp, schematic, run in build/zq/zq_cmpv2/CORNER (CPU 341 s tt,
-325 s ss, 342 s ff, one thread; three figures renamed since, and the tt rerun with the
-new names, build/zq/zq_cmpv3/tt_1v20_25c, gave the same values):
+zq_cmp, benches/zq_cmp.sp, schematic, first run in build/zq/zq_cmpv2/CORNER (CPU 341 s
+tt, 325 s ss, 342 s ff, one thread; three figures renamed since, and the tt rerun with the
+new names, build/zq/zq_cmpv3/tt_1v20_25c, gave the same values). Run again with
+zq_rep's enable on 2026-12-20, en rising 10 ns before the first strobe: ss and ff by
+`python3 benches/run_block.py benches/zq_cmp.sp --corner CORNER` (build/bench/zq_cmp/CORNER,
+14:06..14:18 UTC, 333 s and 355 s), tt by the same deck on a copy of circuits/ equal to
+it file for file (build/h4/after/zq_cmp/tt_1v20_25c, 13:56..14:01 UTC, 328 s). Every
+figure of the table came out the same as in the first run:
 
 | figure | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c |
 |---|---|---|---|
@@ -210,16 +258,64 @@ budget. Four draws are a small sample: the residual's spread is not established.
 - **Mismatch: four draws at tt only**, from a scratch deck that is not in the tree
   (Section 4). None at ss or ff. zq_rep's copies were not run with mismatch against
   drv_sst.
-- **The copies draw current whenever they are powered.** There is no enable port: the
-  base legs are always on, so copy A into the bench resistor and copy B over the
-  pull-down each draw ~VDD/400 ohm at the calibrated codes. That is ~3 mA each, ~7 mW
-  in all at 1.2 V (computed from the resistances above; not measured on a supply). For
-  periodic calibration in mission (R4) the copies need an enable, or a switched supply
-  at the top level. This is a port change and is not made here.
+- **The enable's settling is not measured apart.** en is checked in DC (power with en
+  high and low, resistance with en high) and in zq_cmp's bench, where it rises 10 ns
+  before the first strobe and every decision came out as before. The time from en's
+  rise to a settled pin, against the logic's settling count before its first
+  comparator sample, was not run as a figure of its own.
 - The toggling zone: near its trip the comparator's decision can alternate from cycle
   to cycle over <= 1 mV (tt 0, ss 0, ff 1.0 mV). The bench records it rather than
   failing. The logic sees it as a one-code dither at most when the pin lies within it.
 - The decision at +-2 mV is also read from the ramp, at cycles 28 and 36. A wrong
   decision there is printed, not an error.
 - Only the systematic figures at 37.5 MHz were run; no other clock rate.
-- Periodic calibration with code updates during PRBS (R4) is the lane's, not run here.
+- A code update during PRBS (R4) is the lane's: Section 6.
+
+## 6. Code update in mission (R4): the lane
+
+`benches/lane.py --zq-step` drives the lane's code pins pu0..pu5 and pd0..pd5 from
+bench sources through 200 ohm (the logic's code registers) with 50 ps edges, in place of
+the ties to the supply. Both codes move one LSB (up; down from 63) on the first rising
+tx_ck150 at or after a third of the PRBS, and back on the first at or after two thirds;
+tx_ck150 is every other rising ck300 of the bench plus 50 ps (the divider, as in the
+logic's bench), and every bit of both codes moves 100 ps after that edge (the flops and
+wire), so the pins reach driver, replica and rep_line together, as the logic loads them.
+Besides the lane's own figures the run prints the code read back from the pins at each
+edge and 1 ns after it (an unexpected code, a bit that moves twice or not at all fails
+the run), the spread of the moving bits' mid-rail crossings, and the eye at sum over the
+instants before the step, with the stepped codes, and after the codes are back.
+
+Run of 2026-12-20 14:49..15:04 UTC at tt_1v20_25c, build/h4/zq_step_ext (823.8 CPU s for
+the transient, one thread): the transistor lane of `python3 benches/lane.py --zq-step`
+(its deck, sources and measurements) on the netlist and header of the committed tree's
+CI lane run at tt (build/ci_ca979ca, *extracted MUX and predriver*, every other block
+schematic), at that run's codes and TX phase: pu 21, pd 22, trim 16, references 28,
+delay 9, bench TX phase -374.9 ps (the model's worst). The training was not re-run for
+it (the logic was being edited). The codes stepped to pu 22 and pd 23 at 39.675 ns and
+back at 59.675 ns; 202 UI simulated. The no-step column is the same CI run (no code
+step, the same codes, phase, bits and netlist) cut at the same instants.
+
+| figure | with the step | no step (CI run) |
+|---|---|---|
+| bit errors, near / far checker | **0** / 0 | 0 / 0 |
+| bits compared, near / far | 140 / 183 | 140 / 183 |
+| eye height at sum before the step / stepped / after, mV | 176.8 / 181.8 / 170.5 | 176.3 / 180.1 / 170.6 |
+| eye width at sum before the step / stepped / after, UI | 0.840 / 0.818 / 0.816 | 0.838 / 0.818 / 0.818 |
+| eye height / width at sum, whole PRBS, mV / UI | 170.5 / 0.80 | 170.6 / 0.82 |
+| own echo in the parked windows, mV | 34.2 | 34.2 |
+| spread of the moving bits' crossings at the pins, ps | 4.6 | - |
+
+A one-LSB update of both codes on one tx_ck150 edge in the middle of PRBS gives no bit
+error in 140 bits (near) and 183 (far), and moves the eye by less than 2 mV. 140 bits
+show the absence of a gross disturbance, not a low error rate. Only the step 21 -> 22
+(pull-up, two bits) and 22 -> 23 (pull-down, one bit) ran on transistors; a step across
+a binary carry (31 -> 32, all six bits) is tested in the stimulus only
+(tests/test_lane.py). Not run at ss or ff.
+
+Outside signoff `benches/lane.py` takes every block from circuits/, the MUX and predriver
+included. predrv_rep's wire loads come from predrv's extraction, so that lane has the
+replica ~60 ps behind the pad: the same step run that way (build/h4/zq_step_readme, the
+same codes, the model's worst phase, 14:37..14:48 UTC) gave an own echo of 123 mV, eyes
+of -21 / -17 / -18 mV before the step / stepped / after, and 18 errors in 140 bits: the
+eye was shut before the codes moved. The figures above are therefore from the extracted
+MUX and predriver.
