@@ -3,6 +3,7 @@
 # ==============================================================================
 import argparse
 import os
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,10 +17,9 @@ import training   # noqa: E402
 # zq_cmp's own deck (~340 CPU s) runs by hand (make bench-zq_cmp); the model's
 # extraction measures the comparator at every corner in each bench.
 # ------------------------------------------------------------------------------
-# Longest first (CPU s at tt, extracted MUX and predriver): drv_skew ~565, mux4_ea ~350,
-# ckdly ~160, the rest under 40 each.
+# Longest first.  drv_skew (R7's pad-vs-rep skew, gate edges, transmit power) runs in the
+# echo bench (benches/lane.py --echo), where the skew matters.
 DECKS = {
-    "drv_skew":    {},
     "mux4_ea":     {"ui_spread_ps": "ui_spread_ps"},
     "ckdly":       {"delay_span_ui": "delay_span_ui"},
     "drv_sst":     {},
@@ -79,7 +79,7 @@ def print_decks(futures):
             print(f"blocks: {figs}", file=sys.stderr)
             failed.append(deck)
             continue
-        rows = DECKS[deck]
+        rows = DECKS.get(deck, {})              # a deck of another bench (drv_skew): figures only
         for k, v in figs.items():
             if k in rows or is_figure(k):
                 print(f"{rows.get(k, deck + '_' + k)} = {v:.6g}")
@@ -149,6 +149,8 @@ def main():
                           f"{a.corner}, benches/blocks.py, model from block runs ({spice.netlist_kind(netlist)})")
     failed = print_decks(futures) + failed
     pool.shutdown()
+    ru, rs = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {ru.ru_utime + ru.ru_stime + rs.ru_utime + rs.ru_stime:.4g}")
     if failed:
         print(f"blocks: failed: {', '.join(failed)}", file=sys.stderr)
         sys.exit(1)

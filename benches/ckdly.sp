@@ -70,6 +70,8 @@ XLPB lb ckb_d vld vld sg13_lv_pmos w=2u l=0.13u
 Cla2 la 0 2f
 Clb2 lb 0 2f
 
+* time step: 10 ps cap, KLU (doc/blocks/clock_rx.md, time step)
+.option klu
 .control
 set num_threads=1
 let ncode = 16
@@ -80,7 +82,7 @@ let c = 0
 while c < ncode
   alterparam code = $&c
   reset
-  tran 4p 9.6n
+  tran 10p 9.6n 0 10p
   let vmid = v(vdd)[0] / 2
   * known answer on the bench's own input: period 833.3 ps and 50% duty
   meas tran ti5 when v(ck)=$&vmid rise=8 > /dev/null

@@ -102,7 +102,9 @@ Cfarb farb 0 200f   $ far die's pad (bench)
 Rfarb farb 0 50   $ far die's source, parked low (bench)
 XHYb coreb repb sumb vdd vss hybrid
 XSLb vss sumb vss vss sg13_lv_nmos w=16u l=0.2u ng=8   $ stand-in: the four slicers' input gates (4 x 4u/0.2u)
-.tran 1p 13.1n 0 2p
+* time step: 10 ps cap, KLU (doc/blocks/driver.md, time step)
+.option klu
+.tran 10p 13.1n 0 10p
 .control
 *------------------------------------------------------------------------------
 * code search: drv_sst pull-up and pull-down sides (drv_sst's bench), rep_line (its bench)

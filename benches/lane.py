@@ -7,6 +7,7 @@ import re
 import resource
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -651,7 +652,7 @@ def aperture(work, header, netlist, vdd):
     steps = t_clk + np.arange(0, 850e-12, 50e-12)
     for rnd in range(2):
         sub = spice.prepare(work / f"aperture{rnd}", header, netlist)
-        spice.run(aperture_deck(vdd, steps, t_clk), sub, name="aperture")
+        spice.run(aperture_deck(vdd, steps, t_clk), sub, name="aperture", cpu=RUN_CPU)
         w = spice.read_wrdata(sub / "ap.dat")
         t = wave(w, "time")
         bits, cross = [], []
@@ -963,9 +964,18 @@ def write_model_inputs(path, model, corner, source, kind="schematic"):
     Path(path).write_text(json.dumps(out, indent=1) + "\n")
 
 
-def cpu_s():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
+RUN_CPU = {}                # CPU seconds of this bench's own ngspice runs by name (aperture, lane)
+
+
+def cpu_total_s():
+    """This bench's CPU: its own and every child's (ngspice, Icarus)."""
+    r, s = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    return r.ru_utime + r.ru_stime + s.ru_utime + s.ru_stime
+
+
+# The echo bench's block deck, beside the model's block runs: drv_skew's pad-vs-rep skew
+# at sum (R7), driver gate edges and the transmit path's power, where the skew matters.
+ECHO_DECKS = ("drv_skew",)
 
 
 def main():
@@ -1007,9 +1017,14 @@ def main():
         work = Path(a.workdir) if a.workdir else ROOT / "build" / "lane" / mode
         header, netlist = spice.corner_header(a.corner), spice.cells_netlist()
         vdd, temp = spice.CORNERS[a.corner]["vdd"], spice.CORNERS[a.corner]["temp"]
+    pool, decks = None, {}
     try:
         netlist = unique_subckts(netlist)
         spice.prepare(work, header, netlist)
+        if a.echo:
+            import blocks
+            pool = ThreadPoolExecutor(max_workers=1)
+            decks = {d: pool.submit(blocks.run_deck, d, work / "decks", header, netlist, False) for d in ECHO_DECKS}
         if a.nominal or a.behavioural:
             codes, tx_phase_ps, source = nominal_codes(a.corner)
             trained = None
@@ -1017,12 +1032,9 @@ def main():
             codes, tx_phase_ps, source, trained = lane_codes(a.corner, work, header, netlist, vdd, temp)
         tx_phase = tx_phase_ps * 1e-12
         build = behavioural_deck if a.behavioural else transistor_deck
-        c0 = cpu_s()
         tau_a = 0.0 if a.behavioural else aperture(work, header, netlist, vdd)
         deck, nb, _ = build(codes, tx_phase, vdd, tl, a.tstep, **({"zq_step": True} if a.zq_step else {}))
-        c1 = cpu_s()
-        spice.run(deck, work, name="lane", timeout=3 * 3600)
-        c2 = cpu_s()
+        spice.run(deck, work, name="lane", timeout=3 * 3600, cpu=RUN_CPU)
         log = run_log(work, "lane")
         op = check_start(log)
         if not a.behavioural:
@@ -1040,6 +1052,8 @@ def main():
             figs.update(model_agreement(trained, codes, aux["model"]))
     except (spice.SimError, M.MeasureError, ValueError, training.TrainingError) as err:
         print(f"lane: {type(err).__name__}: {err}", file=sys.stderr)
+        if pool:
+            pool.shutdown(cancel_futures=True)
         sys.exit(1)
     figs["op_dynamic_gmin"] = int(op == "dynamic gmin")
     circuit = spice.netlist_kind(netlist)
@@ -1061,9 +1075,19 @@ def main():
         write_model_inputs(work / "lane_model_inputs.json", aux["model"], a.corner, source, circuit)
     sim_bits = (tl.t_end() - T0) / UI
     print(f"simulated_bits = {sim_bits:.0f}")
-    print(f"cpu_s = {c2 - c1:.4g}")
-    print(f"cpu_s_per_bit = {(c2 - c1) / sim_bits:.4g}")
-    print(f"cpu_s_before_lane = {c1 - c0:.4g}")
+    failed = []
+    if decks:
+        import blocks
+        print(f"* {', '.join(decks)} beside the model's block runs ({circuit})")
+        failed = blocks.print_decks(decks)
+        pool.shutdown()
+    print(f"cpu_lane_s = {RUN_CPU['lane']:.4g}")
+    print(f"cpu_lane_s_per_bit = {RUN_CPU['lane'] / sim_bits:.4g}")
+    print(f"cpu_aperture_s = {RUN_CPU.get('aperture', 0.0):.4g}")
+    print(f"cpu_s = {cpu_total_s():.4g}")
+    if failed:
+        print(f"lane: failed: {', '.join(failed)}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -60,7 +60,9 @@ XPr  obm vb vb vb vb vb vb vb vb vb vb vb vb
 +    pr_gp0 pr_gp1 pr_gp2 pr_gp3 pr_gp4 pr_gp5 pr_gp6 pr_gn0 pr_gn1 pr_gn2 pr_gn3 pr_gn4 pr_gn5 pr_gn6
 +    vb 0 predrv_rep
 
-.tran 2p 24750p
+* time step: 10 ps cap, KLU (doc/blocks/mux4_ea.md, time step)
+.option klu
+.tran 10p 24750p 0 10p
 
 .control
 set noaskquit

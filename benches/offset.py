@@ -24,16 +24,20 @@ N_DECISIONS = 8             # decisions read for one step of the search
 REVERSALS = 6               # a search stops after this many direction reversals
 MAX_STEPS = 100             # a search that has not stopped by then did not finish
 T_CK = 0.2e-9               # slicer 0's phase crosses 50 % here (offset.sp's Vp0)
-T_BUF = 165e-12             # 1 kohm source and ckbuf to the slicer clock (tt): levels centre on it
-READ_AFTER = 2 * UI         # q is read this long after its clock's rising 50 % crossing
+T_BUF = 165e-12             # clock path delay (1 kohm, ckbuf) of a sample's first run (tt); later runs measure it
+READ_AFTER = 3.5 * UI       # q is read this long after its clock's rising 50 % crossing, half a UI before its next
 EDGE = 40e-12               # pad source's step between two decisions' levels
 I_TEST = 0.3e-3             # test current into the pad for the Thevenin impedance
-RESOLUTION = 1.0e-3         # bracket of each edge at the check (their mean: 0.5 mV), V at sum
+RESOLUTION = 2.0e-3         # bracket of each edge at the check (their mean: 1 mV), V at sum
 RES_PARKED = 3e-3           # bracket of each edge at the parked levels (their mean: 1.5 mV), V at sum
 SPAN_PARKED = 36e-3         # first scan about a parked level, V at sum
-SPAN_CHECK = 8e-3           # scan about the predicted threshold, V at sum
-N_PARKED = 6                # staircase levels a slicer and scan at a parked level, after its anchor
-N_CHECK = 9                 # staircase levels a slicer and scan at the centre codes, after its anchor
+SPAN_CHECK = 12e-3          # first scan about the predicted threshold, V at sum
+N_PARKED = 13               # staircase levels a slicer and scan at a parked level, after its anchor: RES_PARKED apart
+N_CHECK = 7                 # staircase levels a slicer and scan at the centre codes, after its anchor: RESOLUTION apart
+NEAR_PARKED = (12e-3, 5)    # an edge's window about the other edge's turn, and its levels, at a parked level
+NEAR_CHECK = (10e-3, 6)     # the same at the centre codes
+PARKED_SHIFT = {"hi": 7e-3, "lo": -15e-3}   # first scan's centre, ref + this, V at sum (12 samples' mean offsets)
+CHECK_SHIFT = -3e-3         # first check scan's centre, the prediction + this, V at sum (12 samples' mean miss)
 WARM = 1                    # decisions at a run's first level, not read: the first follows the operating point
 CHECK_GROUPS = [[0, 1], [2, 3]]  # slicers scanned together at the check: never k with k + 2
 ANCHOR_GAP = 6e-3           # a staircase's anchor beyond its window and both edges, at least, V at sum
@@ -139,7 +143,7 @@ def worst(values):
 # codes
 # ------------------------------------------------------------------------------
 def load_codes(corner, path=ROOT / "codes" / "nominal.toml"):
-    """The driver and trim codes the bench holds."""
+    """The driver and trim codes the bench holds: the corner's own section."""
     path = Path(path)
     if not path.exists():
         raise OffsetError(f"no codes file {path}")
@@ -147,7 +151,7 @@ def load_codes(corner, path=ROOT / "codes" / "nominal.toml"):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as e:
         raise OffsetError(f"{path}: {e}") from e
-    key = corner if corner in data else "tt_1v20_25c"
+    key = corner
     if key not in data:
         raise OffsetError(f"no codes for {corner} in {path}")
     c = data[key]
@@ -164,12 +168,12 @@ def bits(value, n):
 # ------------------------------------------------------------------------------
 # pad source: one level a decision, slicer k's decisions 1 UI after slicer k-1's
 # ------------------------------------------------------------------------------
-def clock_time(k, n):
-    """Nominal rising 50 % crossing of slicer k's clock, decision n (0 first)."""
-    return T_CK + k * UI + n * PERIOD + T_BUF
+def clock_time(k, n, t_buf=T_BUF):
+    """Rising 50 % crossing of slicer k's clock, decision n (0 first), for a clock path delay t_buf."""
+    return T_CK + k * UI + n * PERIOD + t_buf
 
 
-def pad_pwl(pad_levels):
+def pad_pwl(pad_levels, t_buf=T_BUF):
     """PWL points (t, v) holding pad_levels[k][n] for 1 UI about slicer k's clock n."""
     n_dec = len(pad_levels[0])
     if any(len(p) != n_dec for p in pad_levels) or len(pad_levels) != N_SLICERS:
@@ -177,22 +181,24 @@ def pad_pwl(pad_levels):
     pts = [(0.0, pad_levels[0][0])]
     for n in range(n_dec):
         for k in range(N_SLICERS):
-            t0 = clock_time(k, n) - UI / 2
+            t0 = clock_time(k, n, t_buf) - UI / 2
             pts += [(t0, pts[-1][1]), (t0 + EDGE, pad_levels[k][n])]
     return pts
 
 
-def t_end(n_dec):
-    return clock_time(N_SLICERS - 1, n_dec - 1) + READ_AFTER + 0.1e-9
+def t_end(n_dec, t_buf=T_BUF):
+    return clock_time(N_SLICERS - 1, n_dec - 1, t_buf) + READ_AFTER + 0.1e-9
 
 
-def read_decisions(w, vdd, n_dec):
-    """Each slicer's n_dec decisions, read READ_AFTER past its clock's rising 50 % crossings."""
+def read_decisions(w, vdd, n_dec, t_buf=T_BUF):
+    """Each slicer's n_dec decisions, read READ_AFTER past its clock's rising 50 % crossings,
+    and the clock path's delay each slicer's first clock shows.  Every clock must lie
+    within UI/4 of its level's centre as planned (t_buf)."""
     for name in ["time", "v(sum)"] + [f"v({s}{k})" for s in ("sck", "q") for k in range(N_SLICERS)]:
         if name not in w:
             raise OffsetError(f"run: the waveform {name} was not written")
     t = w["time"]
-    dec = []
+    dec, delay = [], []
     for k in range(N_SLICERS):
         ck = w[f"v(sck{k})"]
         up = np.nonzero((ck[:-1] < vdd / 2) & (ck[1:] >= vdd / 2))[0]
@@ -201,7 +207,9 @@ def read_decisions(w, vdd, n_dec):
         row = []
         for n, i in enumerate(up[:n_dec]):
             t50 = t[i] + (vdd / 2 - ck[i]) * (t[i + 1] - t[i]) / (ck[i + 1] - ck[i])
-            if abs(t50 - clock_time(k, n)) > UI / 4:
+            if n == 0:
+                delay.append(float(t50 - clock_time(k, 0, 0.0)))
+            if abs(t50 - clock_time(k, n, t_buf)) > UI / 4:
                 raise OffsetError(f"run: slicer {k}'s clock {n} at {t50 * 1e12:.0f} ps, "
                                   f"not within UI/4 of its level's centre")
             if t50 + READ_AFTER > t[-1]:
@@ -211,7 +219,7 @@ def read_decisions(w, vdd, n_dec):
                 raise OffsetError(f"run: slicer {k} undecided ({q:.3f} V) {READ_AFTER * 1e12:.0f} ps after its clock")
             row.append(int(q > vdd / 2))
         dec.append(row)
-    return dec
+    return dec, delay
 
 
 # ------------------------------------------------------------------------------
@@ -222,6 +230,7 @@ class Bench:
 
     def __init__(self, work, vdd, nominal, padnet=False):
         self.work, self.vdd, self.n = Path(work), vdd, 0
+        self.t_buf, self.runs, self.sim_ns = T_BUF, 0, 0.0
         self.name = "offset_pad" if padnet else "offset"
         deck = (ROOT / "benches" / "offset.sp").read_text()
         if padnet:
@@ -311,15 +320,20 @@ class Bench:
             if not 0 <= code < N_CODES:
                 raise OffsetError(f"reference code {code} out of range")
         n_dec = len(pad_levels[0])
-        pwl = " ".join(f"{t:.5e} {v:.7f}" for t, v in pad_pwl(pad_levels))
+        t_buf = self.t_buf
+        pwl = " ".join(f"{t:.5e} {v:.7f}" for t, v in pad_pwl(pad_levels, t_buf))
         data = f"run{self.n + 1}.dat"
         probes = ["v(sum)"] + [f"v(sck{k})" for k in range(N_SLICERS)] + [f"v(q{k})" for k in range(N_SLICERS)]
+        end = t_end(n_dec, t_buf)
         self.command([f"alter vr{k} {c}" for k, c in enumerate(codes)]
                      + [f"alter vpad dc {pad_levels[0][0]:.7f}", f"alter @vpad[pwl] = [ {pwl} ]",
-                        f"tran 5p {t_end(n_dec):.5e} 0 50p", f"wrdata {data} " + " ".join(probes), "destroy all"])
+                        f"tran 5p {end:.5e} 0 50p", f"wrdata {data} " + " ".join(probes), "destroy all"])
         w = spice.read_wrdata(self.work / data)
+        self.runs += 1
+        self.sim_ns += end * 1e9
+        dec, delay = read_decisions(w, self.vdd, n_dec, t_buf)    # a run that fails its reading keeps its waveforms
         (self.work / data).unlink()
-        dec = read_decisions(w, self.vdd, n_dec)
+        self.t_buf = float(np.mean(delay))                         # the next run's levels centre on the measured clocks
         with open(self.work / f"{self.name}_trace.txt", "a") as f:
             for k in range(N_SLICERS):
                 f.write(f"slicer {k} code {codes[k]:2d}  pad " + " ".join(f"{v:.6f}" for v in pad_levels[k])
@@ -400,7 +414,7 @@ def trip_codes(refs, targets, first, lsb, max_ops=16):
 # thresholds by staircases of the sum level, all slicers in each run
 # ------------------------------------------------------------------------------
 def scan_thresholds(probe, guess, span, n, resolution, limits, groups=None, max_scans=None, anchor_gap=ANCHOR_GAP,
-                    hold_gap=HOLD_GAP, first_rising=True):
+                    hold_gap=HOLD_GAP, first_rising=True, near_span=None, near_n=None):
     """Each slicer's threshold in sum level, its memory, the widest conflict, and the scans taken.
 
     probe(levels) takes each slicer's n + 2 sum levels, held one decision
@@ -430,6 +444,10 @@ def scan_thresholds(probe, guess, span, n, resolution, limits, groups=None, max_
     slicer's reset kicks the sum in the aperture of the slicer two UI later).
     A scan in which a held slicer leaves its run is not read, and that slicer
     is held twice as far out.
+
+    Given near_span and near_n, an edge whose slicer has turned at the other
+    edge starts in a window of near_span about that turn, and a scan whose
+    open windows all lie within near_span has near_n levels, not n.
     """
     m = len(guess)
     lo_lim, hi_lim = limits
@@ -455,6 +473,8 @@ def scan_thresholds(probe, guess, span, n, resolution, limits, groups=None, max_
     resets = {up: [0] * m for up in (True, False)}
     hold = {up: [hold_gap] * m for up in (True, False)}
     near = [None] * m                                        # the last turn's level, either edge
+    if (near_span is None) != (near_n is None) or (near_n is not None and not 2 <= near_n <= n):
+        raise OffsetError(f"scan: near_span {near_span} and near_n {near_n}: both or neither, 2 <= near_n <= {n}")
     turn = 0
     for scans in range(1, max_scans + 1):
         for _ in plan:                                       # the next direction and group with an edge open
@@ -462,27 +482,34 @@ def scan_thresholds(probe, guess, span, n, resolution, limits, groups=None, max_
             turn += 1
             if any(edge[up][k] is None for k in group):
                 break
+        for k in group:
+            a, b = win[up][k]
+            fresh = held_y[up][k] == -np.inf and turn_y[up][k] == np.inf
+            if fresh and near[k] is not None and near_span is not None:
+                win[up][k] = centred(near[k], near_span)     # the other edge's turn, a narrow window
+            elif fresh and near[k] is not None and not a <= near[k] <= b:
+                win[up][k] = centred(near[k], span)          # the other edge's turn, not the guess
+        ns = n
+        if near_span is not None and all(win[up][k][1] - win[up][k][0] <= near_span * (1 + 1e-9)
+                                         for k in group if edge[up][k] is None):
+            ns = near_n
         levels = []
         for k in range(m):
             a, b = win[up][k]
-            fresh = held_y[up][k] == -np.inf and turn_y[up][k] == np.inf
-            if k in group and fresh and near[k] is not None and not a <= near[k] <= b:
-                win[up][k] = centred(near[k], span)          # the other edge's turn, not the guess
-                a, b = win[up][k]
-            x, step = np.linspace(a, b, n), (b - a) / (n - 1)
+            x, step = np.linspace(a, b, ns), (b - a) / (ns - 1)
             known = [v for v in (held_y[True][k], turn_y[True][k], -held_y[False][k], -turn_y[False][k])
                      if np.isfinite(v)]
             if k not in group:                               # beyond both edges as far as known
                 held = min([a] + known) - hold[up][k] if up else max([b] + known) + hold[up][k]
-                row = [held] * (n + 2)
+                row = [held] * (ns + 2)
             elif up:
                 row = [min([a] + known) - max(reach[up][k] * step, anchor_gap)] * 2 + list(x)
             else:
                 row = [max([b] + known) + max(reach[up][k] * step, anchor_gap)] * 2 + list(x[::-1])
             levels.append([float(min(max(v, lo_lim), hi_lim)) for v in row])
         dec = probe(levels)
-        if len(dec) != m or any(len(d) != n + 2 for d in dec):
-            raise OffsetError(f"scan: decisions for {len(dec)} slicers, not {m} of {n + 2}")
+        if len(dec) != m or any(len(d) != ns + 2 for d in dec):
+            raise OffsetError(f"scan: decisions for {len(dec)} slicers, not {m} of {ns + 2}")
         for k in range(m):
             if any(d not in (0, 1) for d in dec[k]):
                 raise OffsetError(f"scan: slicer {k}'s decisions {dec[k]!r} are not all 0 or 1")
@@ -503,7 +530,7 @@ def scan_thresholds(probe, guess, span, n, resolution, limits, groups=None, max_
                 if anchor <= lo_lim or anchor >= hi_lim:
                     raise OffsetError(f"scan: slicer {k}'s {'rising' if up else 'falling'} anchor at "
                                       f"{anchor:.4f} V, the end of its input range, does not decide {run}")
-                reach[up][k] = 2 * max(reach[up][k], int(np.ceil(anchor_gap * (n - 1) / max(b - a, 1e-12))))
+                reach[up][k] = 2 * max(reach[up][k], int(np.ceil(anchor_gap * (ns - 1) / max(b - a, 1e-12))))
                 continue
             lo, hi = approach(levels[k][1:], dec[k][1:], up)
             y_held, y_turn = (lo, hi) if up else (-hi, -lo)
@@ -556,10 +583,8 @@ def nearest_code(v0, v63, level):
 # ------------------------------------------------------------------------------
 # one sample
 # ------------------------------------------------------------------------------
-def sample(bench, pad, vdd):
+def sample(bench, net, vdd):
     figs = {}
-    net = pad.pad_network()
-    pad.close()
     (voc_hi, r_hi), (voc_lo, r_lo) = net["hi"], net["lo"]
     rth = 0.5 * (r_hi + r_lo)
     bench.command([f"alter rth {rth:.6g}"])
@@ -588,7 +613,9 @@ def sample(bench, pad, vdd):
     for tag, level in (("hi", s_hi), ("lo", s_lo)):
         codes = [nearest_code(r0[k], r63[k], level) for k in range(N_SLICERS)]
         ref = bench.refs(codes)
-        thr, mems[tag], _, n = scan_thresholds(probe_at(codes), ref, SPAN_PARKED, N_PARKED, RES_PARKED, (0.0, vdd))
+        guess = [r + PARKED_SHIFT[tag] for r in ref]
+        thr, mems[tag], _, n = scan_thresholds(probe_at(codes), guess, SPAN_PARKED, N_PARKED, RES_PARKED, (0.0, vdd),
+                                               near_span=NEAR_PARKED[0], near_n=NEAR_PARKED[1])
         offs[tag] = [thr[k] - ref[k] for k in range(N_SLICERS)]
         target = [level - o for o in offs[tag]]
         trips[tag] = trip_codes(bench.refs, target,
@@ -601,8 +628,10 @@ def sample(bench, pad, vdd):
     ref_c = bench.refs(centre)
     os_mid = [0.5 * (a + b) for a, b in zip(offs["hi"], offs["lo"])]
     predicted = [ref_c[k] + os_mid[k] for k in range(N_SLICERS)]
-    thr, mems["mid"], conflict, n = scan_thresholds(probe_at(centre), predicted, SPAN_CHECK, N_CHECK, RESOLUTION,
-                                                    (0.0, vdd), groups=CHECK_GROUPS)
+    guess = [p + CHECK_SHIFT for p in predicted]
+    thr, mems["mid"], conflict, n = scan_thresholds(probe_at(centre), guess, SPAN_CHECK, N_CHECK, RESOLUTION,
+                                                    (0.0, vdd), groups=CHECK_GROUPS,
+                                                    near_span=NEAR_CHECK[0], near_n=NEAR_CHECK[1])
     scans += n
 
     for k in range(N_SLICERS):
@@ -632,6 +661,9 @@ def sample(bench, pad, vdd):
     figs["lsb_mv"] = 1e3 * sum(lsb) / N_SLICERS
     figs["search_steps"] = steps_hi + steps_lo
     figs["threshold_scans"] = scans
+    figs["clock_delay_ps"] = 1e12 * bench.t_buf
+    figs["transients"] = bench.runs
+    figs["simulated_ns"] = bench.sim_ns
     return figs
 
 
@@ -669,13 +701,14 @@ def main():
         spice.prepare(work, header, netlist)
         pad = Bench(work, vdd, nominal, padnet=True)
         try:
-            bench = Bench(work, vdd, nominal)
-            try:
-                figs = sample(bench, pad, vdd)
-            finally:
-                bench.close()
+            net = pad.pad_network()
         finally:
             pad.close()
+        bench = Bench(work, vdd, nominal)                        # after the pad's session: one ngspice at a time
+        try:
+            figs = sample(bench, net, vdd)
+        finally:
+            bench.close()
     except (spice.SimError, OffsetError) as err:
         print(f"offset: {err}", file=sys.stderr)
         sys.exit(1)

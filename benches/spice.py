@@ -15,6 +15,7 @@ SimError: a check that can't run never gives a figure.
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -91,11 +92,13 @@ def prepare(workdir, header_text, netlist_text):
     return workdir
 
 
-def run(deck_text, workdir, name="deck", timeout=3600):
+def run(deck_text, workdir, name="deck", timeout=3600, cpu=None):
     """Run one deck in a prepared folder; return the figures it printed as a dict.
 
     Raises SimError when ngspice exits non-zero, times out, or its log shows an
-    error.  The deck's own `name = value` lines are the figures.
+    error.  The deck's own `name = value` lines are the figures.  With a dict
+    `cpu`, the run's own CPU seconds (user + system of this ngspice alone, so
+    runs in parallel threads don't mix) are added to cpu[name].
     """
     workdir = Path(workdir)
     deck = workdir / f"{name}.sp"
@@ -105,12 +108,15 @@ def run(deck_text, workdir, name="deck", timeout=3600):
     try:
         # Output goes straight to files, so a long run's progress can be read while it runs.
         with open(log, "w") as out, open(err, "w") as errf:
-            rc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out, stderr=errf,
-                                timeout=timeout).returncode
+            rc, used = wait_cpu(subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, stdout=out,
+                                                 stderr=errf), timeout)
     except FileNotFoundError as e:
         raise SimError("ngspice is not installed") from e
     except subprocess.TimeoutExpired as e:
         raise SimError(f"{deck}: ngspice ran past {timeout} s") from e
+    if cpu is not None:
+        with CPU_LOCK:
+            cpu[name] = cpu.get(name, 0.0) + used
     stdout, stderr = log.read_text(errors="replace"), err.read_text(errors="replace")
     if rc != 0:
         raise SimError(f"{deck}: ngspice exited {rc}; see {log}")
@@ -118,6 +124,29 @@ def run(deck_text, workdir, name="deck", timeout=3600):
     if bad:
         raise SimError(f"{deck}: {bad[0].strip()} (see {log})")
     return parse_figures(stdout)
+
+
+CPU_LOCK = threading.Lock()
+
+
+def wait_cpu(proc, timeout):
+    """Wait for a child: (exit code, its user + system CPU seconds); kill it past timeout s."""
+    killed = threading.Event()
+
+    def kill():
+        killed.set()
+        proc.kill()
+
+    timer = threading.Timer(timeout, kill)
+    timer.start()
+    try:
+        _, status, ru = os.wait4(proc.pid, 0)
+    finally:
+        timer.cancel()
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    if killed.is_set():
+        raise subprocess.TimeoutExpired(proc.args, timeout)
+    return proc.returncode, ru.ru_utime + ru.ru_stime
 
 
 def parse_figures(text):

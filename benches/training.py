@@ -30,11 +30,12 @@ def cpu_children():
 def train_at_corner(work, header, netlist, corner, vdd, temp):
     """Codes found by the logic on this corner's model, the model's worst TX phase, and the model."""
     work = Path(work)
-    c0 = cpu_children()
     checks = {}
     prm = extract.extract(work / "extract", header, netlist, corner, vdd, temp, figures=checks)
     P.validate(prm)
     P.save(prm, work / "params.json")
+    # cpu_training_s: this process and its children between the marks; where a bench runs
+    # block decks beside the training, a deck that ends in between counts here too.
     c1 = cpu_children()
     res = train.run_training(prm, work / "train")
     c2 = cpu_children()
@@ -42,7 +43,7 @@ def train_at_corner(work, header, netlist, corner, vdd, temp):
     model = LaneModel(prm)
     tx_phase_s = float(model.worst_tx_phase(codes))
     return dict(params=prm, model=model, codes=codes, training=res, tx_phase_s=tx_phase_s,
-                cpu_extract_s=c1 - c0, cpu_training_s=c2 - c1, extract_checks=checks)
+                cpu_extract_s=checks.pop("cpu_s"), cpu_training_s=c2 - c1, extract_checks=checks)
 
 
 def code_figures(codes):

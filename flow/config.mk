@@ -28,7 +28,18 @@ export TNS_END_PERCENT    = 100
 #------------------------------------------------------------------------------
 export CORE_UTILIZATION   = 45
 export PLACE_DENSITY      = 0.60
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 export MAKE_TRACKS        = $(FLOW_DIR)/make_tracks.tcl
+
+# Pins on the top and bottom edges only: on the left and right every row's
+# Metal1 rail meets the ring through a via stack, and a Metal3 pin beside one
+# kept detailed routing on a single spacing violation for ~220 CPU s.
+export PLACE_PINS_ARGS    = -exclude left:* -exclude right:*
+
+#------------------------------------------------------------------------------
+# routing
+#------------------------------------------------------------------------------
 export FASTROUTE_TCL      = $(FLOW_DIR)/fastroute.tcl
 
 #------------------------------------------------------------------------------

@@ -3,8 +3,8 @@
 # ==============================================================================
 import argparse
 import re
-import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -62,15 +62,12 @@ def table(path, names):
 
 
 CPU = {}                             # CPU seconds of ngspice by deck name, this process
+JOBS = 4                             # block runs at a time: the longest chain (drv_r, dc, steps) sets the wall time
 
 
 def run(text, sub, name):
-    """spice.run, with ngspice's CPU seconds added to CPU[name]."""
-    c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figs = spice.run(text, sub, name)
-    c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    CPU[name] = CPU.get(name, 0.0) + (c1.ru_utime + c1.ru_stime) - (c0.ru_utime + c0.ru_stime)
-    return figs
+    """spice.run, with this ngspice's own CPU seconds added to CPU[name]."""
+    return spice.run(text, sub, name, cpu=CPU)
 
 
 def figure(figs, name, deck):
@@ -338,16 +335,21 @@ def step_deck(vdd, codes, own):
     return deck_text("step", **subs)
 
 
+def one_step(work, header, netlist, vdd, codes, name, own):
+    sub = spice.prepare(work / name, header, netlist)
+    figs = run(step_deck(vdd, codes, own), sub, "step")
+    tf = figure(figs, "tf_s", "step")
+    tab = table(sub / "step.dat", ["time", "v(sum)"])
+    n = int(round(STEP_LEN / STEP_DT))
+    return [float(x) for x in step_response(tab["time"], tab["v(sum)"], tf, STEP_DT, n)]
+
+
 def steps(work, header, netlist, vdd, codes):
-    out = {}
-    for name, own in (("far_step_v", False), ("own_step_v", True)):
-        sub = spice.prepare(work / name, header, netlist)
-        figs = run(step_deck(vdd, codes, own), sub, "step")
-        tf = figure(figs, "tf_s", "step")
-        tab = table(sub / "step.dat", ["time", "v(sum)"])
-        n = int(round(STEP_LEN / STEP_DT))
-        out[name] = [float(x) for x in step_response(tab["time"], tab["v(sum)"], tf, STEP_DT, n)]
-    return out
+    """The far and own step responses at sum, the two runs side by side."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(one_step, work, header, netlist, vdd, codes, name, own)
+                for name, own in (("far_step_v", False), ("own_step_v", True))}
+        return {name: job.result() for name, job in jobs.items()}
 
 
 # ------------------------------------------------------------------------------
@@ -371,12 +373,9 @@ def zq_present(netlist_text):
     return all(re.search(rf"^\s*\.subckt\s+{n}\b", netlist_text, re.M | re.I) for n in ("zq_rep", "zq_cmp"))
 
 
-def extract(workdir, header_text, netlist_text, corner, vdd, temp, figures=None):
-    """The corner's parameter set, validated; `figures`, when a dict, gets the checks' own figures."""
-    figures = {} if figures is None else figures
-    work = Path(workdir)
-    p = dict(corner=corner, vdd=float(vdd), temp=float(temp), ui_s=UI)
-
+def driver_chain(work, header_text, netlist_text, base):
+    """Driver sweep, then the DC network at the code nearest 50 ohm, then the step responses there."""
+    p, vdd = dict(base), base["vdd"]
     sub = spice.prepare(work / "drv_r", header_text, netlist_text)
     run(deck_text("drv_r"), sub, "drv_r")
     p.update(drv_resistances(table(sub / "drv_r.dat", ["v-sweep", "bits", "r_pu", "r_pd", "r_rpu", "r_rpd"])))
@@ -390,30 +389,74 @@ def extract(workdir, header_text, netlist_text, corner, vdd, temp, figures=None)
                          table(sub / "dc_trim.dat", ["v-sweep", "tbits", "pbits", "g_all"]), int(codes["pu"])))
     codes["trim"] = null_trim(p, codes["pu"], codes["pd"])
 
+    p["step_dt_s"] = STEP_DT
+    p.update(steps(work, header_text, netlist_text, vdd, codes))
+    return p, codes
+
+
+def references(work, header_text, netlist_text):
     sub = spice.prepare(work / "ref", header_text, netlist_text)
     run(deck_text("ref"), sub, "ref")
-    p["vref_v"] = vref_codes(table(sub / "dc_ref.dat", ["v-sweep", "rbits"] + [f"v(ref{k})" for k in range(4)]))
+    return vref_codes(table(sub / "dc_ref.dat", ["v-sweep", "rbits"] + [f"v(ref{k})" for k in range(4)]))
 
-    p["slicer_delay_s"] = slicer_delay(work, header_text, netlist_text, vdd)
-    p["slicer_offset_v"] = slicer_offsets(work, header_text, netlist_text, vdd)
 
+def clock_run(work, header_text, netlist_text):
     sub = spice.prepare(work / "clk", header_text, netlist_text)
     figs = run(deck_text("clk"), sub, "clk")
     tab = table(sub / "clk.dat", ["time", "v(ckd)"] + [f"v(sck{k})" for k in range(4)])
+    return tab, figs
+
+
+def extract(workdir, header_text, netlist_text, corner, vdd, temp, figures=None):
+    """The corner's parameter set, validated; `figures`, when a dict, gets the checks' own figures.
+
+    The independent chains of block runs go side by side, JOBS at a time: the driver
+    (sweep, DC network, steps), references, slicer aperture, slicer offsets, clock
+    path and ZQ.  A chain that fails fails the set; figures["cpu_s"] is the CPU of
+    this set's ngspice runs alone.
+    """
+    figures = {} if figures is None else figures
+    work = Path(workdir)
+    if not zq_present(netlist_text):
+        raise ExtractError("the netlist has no zq_rep or zq_cmp: the ZQ parameters can't be simulated")
+    p = dict(corner=corner, vdd=float(vdd), temp=float(temp), ui_s=UI)
+    cpu0 = dict(CPU)
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        jobs = dict(
+            driver=pool.submit(driver_chain, work, header_text, netlist_text, dict(p)),
+            clk=pool.submit(clock_run, work, header_text, netlist_text),
+            offset=pool.submit(slicer_offsets, work, header_text, netlist_text, vdd),
+            delay=pool.submit(slicer_delay, work, header_text, netlist_text, vdd),
+            zq=pool.submit(zq, work, header_text, netlist_text, vdd),
+            ref=pool.submit(references, work, header_text, netlist_text),
+        )
+        # every chain ends before the first failure (in this fixed order) is raised
+        done = {}
+        errors = []
+        for name, job in jobs.items():
+            try:
+                done[name] = job.result()
+            except Exception as err:          # re-raised below, after the pool has drained
+                errors.append(err)
+    figures["cpu_s"] = sum(CPU.get(k, 0.0) - cpu0.get(k, 0.0) for k in CPU)
+    if errors:
+        raise errors[0]
+    drv, codes = done["driver"]
+    p.update(drv)
+    p["vref_v"] = done["ref"]
+    p["slicer_delay_s"] = done["delay"]
+    p["slicer_offset_v"] = done["offset"]
+
+    tab, figs = done["clk"]
     ts, bad, drift = sampling_instants(tab, vdd, figure(figs, "tf_s", "clk"), figure(figs, "ts0_s", "clk"),
-                                figure(figs, "tc_s", "clk"), p["slicer_delay_s"])
+                                       figure(figs, "tc_s", "clk"), p["slicer_delay_s"])
     figures["div_edge_errors"] = bad
     figures["clk_start_drift_ps"] = round(drift * 1e12, 2)
     if bad:
         raise ExtractError(f"clock: {bad} lost or extra divider edges")
     p["t_sample_s"] = ts.tolist()
 
-    p["step_dt_s"] = STEP_DT
-    p.update(steps(work, header_text, netlist_text, vdd, codes))
-
-    if not zq_present(netlist_text):
-        raise ExtractError("the netlist has no zq_rep or zq_cmp: the ZQ parameters can't be simulated")
-    p.update(zq(work, header_text, netlist_text, vdd))
+    p.update(done["zq"])
     p["r_bench_ohm"] = R_BENCH
     p["run"] = (f"model/extract.py at {corner}, {spice.netlist_kind(netlist_text)}, "
                 f"benches/model decks; step responses at pu {codes['pu']} pd {codes['pd']} "
@@ -488,20 +531,17 @@ def main():
     a = ap.parse_args()
     c = spice.CORNERS[a.corner]
     work = Path(a.workdir) if a.workdir else ROOT / "build" / "extract" / a.corner
-    c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     figs = {}
     try:
         p = extract(work, spice.corner_header(a.corner), spice.cells_netlist(), a.corner, c["vdd"], c["temp"], figs)
     except (spice.SimError, ExtractError, params.ParamsError) as err:
         print(f"extract: {err}", file=sys.stderr)
         sys.exit(1)
-    c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(summary(p))
     for k, v in figs.items():
         print(f"{k} = {v}")
     for k, v in CPU.items():
         print(f"cpu_s_{k} = {v:.1f}")
-    print(f"cpu_s = {(c1.ru_utime + c1.ru_stime) - (c0.ru_utime + c0.ru_stime):.1f}")
     if a.out:
         params.save(p, a.out)
         print(f"written {a.out}")

@@ -17,11 +17,18 @@ def done(value):
 
 
 def test_figures_print_in_deck_order_whatever_ends_first(capsys):
-    # mux4_ea is submitted after drv_skew; the printed order follows DECKS, not completion.
-    futures = {"drv_skew": done({"skew_rise_ps": -4.3}), "mux4_ea": done({"ui_spread_ps": 4.1, "t_a": 1e-9})}
+    # ckdly is submitted after mux4_ea; the printed order follows submission, not completion.
+    futures = {"mux4_ea": done({"ui_spread_ps": 4.1, "t_a": 1e-9}), "ckdly": done({"delay_span_ui": 1.58})}
     assert blocks.print_decks(futures) == []
     out = capsys.readouterr().out.splitlines()
-    assert out == ["drv_skew_skew_rise_ps = -4.3", "ui_spread_ps = 4.1"]
+    assert out == ["ui_spread_ps = 4.1", "delay_span_ui = 1.58"]
+
+
+def test_a_deck_of_the_echo_bench_prints_its_figures_under_its_name(capsys):
+    # drv_skew runs in the echo bench (benches/lane.py --echo): not a row of DECKS, figures prefixed.
+    assert "drv_skew" not in blocks.DECKS
+    assert blocks.print_decks({"drv_skew": done({"skew_rise_ps": -4.3, "t_pad": 2e-10})}) == []
+    assert capsys.readouterr().out.splitlines() == ["drv_skew_skew_rise_ps = -4.3"]
 
 
 def test_a_failed_deck_is_named_and_the_others_still_print(capsys):

@@ -348,6 +348,53 @@ def test_scan_rejects_garbled_decisions_and_guesses():
         O.scan_thresholds(probe, [0.705, 0.705, 0.705, 1.5], 36e-3, 6, 1e-3, RANGE)
 
 
+def test_scan_as_the_bench_plans_it_at_a_parked_level():
+    # 13 levels 3 mV apart, then 5 about the first edge's turn: one scan a direction
+    bands = [2e-3, -3e-3, 4e-3, 0.0]
+    true = [0.705 + d for d in (-14e-3, 15e-3, 0.4e-3, 9.7e-3)]
+    for order in (1, -1):
+        t, b = true[::order], bands[::order]
+        probe, calls = slicers(t, band=b, carry=0.3)
+        got, mem, _, scans = O.scan_thresholds(probe, [0.705] * 4, O.SPAN_PARKED, O.N_PARKED, O.RES_PARKED, RANGE,
+                                               near_span=O.NEAR_PARKED[0], near_n=O.NEAR_PARKED[1])
+        for g, x, m, bb in zip(got, t, mem, b):
+            assert g == pytest.approx(x, abs=1.5e-3)
+            assert m == pytest.approx(bb, abs=3e-3)
+        assert scans == len(calls) == 2
+        assert [len(c[0]) for c in calls] == [O.N_PARKED + 2, O.NEAR_PARKED[1] + 2]
+
+
+def test_scan_as_the_bench_plans_it_at_the_centre_codes():
+    bands = [2e-3, -2e-3, 3e-3, 1e-3]
+    probe, calls = slicers(TRUE, band=bands, partner=3e-3)
+    guess = [t + d for t, d in zip(TRUE, (-4.5e-3, 3e-3, 4.5e-3, -2e-3))]   # within half the first window
+    got, mem, _, scans = O.scan_thresholds(probe, guess, O.SPAN_CHECK, O.N_CHECK, O.RESOLUTION, RANGE,
+                                           groups=O.CHECK_GROUPS, near_span=O.NEAR_CHECK[0], near_n=O.NEAR_CHECK[1])
+    for g, t, m, b in zip(got, TRUE, mem, bands):
+        assert g == pytest.approx(t, abs=1e-3)
+        assert m == pytest.approx(b + 3e-3, abs=2e-3)
+    assert scans == len(calls) <= 5                          # slicer 2's 6 mV of memory lies past the narrow window
+    assert [len(c[0]) for c in calls[:4]] == [O.N_CHECK + 2] * 2 + [O.NEAR_CHECK[1] + 2] * 2
+
+
+def test_scan_moves_on_from_a_narrow_window_that_misses_the_other_edge():
+    # 10 mV of memory: the falling edge lies beyond the 12 mV window about the rising turn
+    for band in (10e-3, -10e-3):
+        probe, calls = slicers(TRUE, band=band)
+        got, mem, _, scans = O.scan_thresholds(probe, [0.705] * 4, 36e-3, 13, 3e-3, RANGE, near_span=12e-3, near_n=5)
+        for g, t, m in zip(got, TRUE, mem):
+            assert g == pytest.approx(t, abs=1.5e-3)
+            assert m == pytest.approx(band, abs=3e-3)
+        assert scans == len(calls) > 2
+
+
+def test_scan_near_window_needs_both_and_no_more_levels():
+    probe, _ = slicers(TRUE)
+    for span, n in ((12e-3, None), (None, 5), (12e-3, 14), (12e-3, 1)):
+        with pytest.raises(O.OffsetError):
+            O.scan_thresholds(probe, [0.705] * 4, 36e-3, 13, 3e-3, RANGE, near_span=span, near_n=n)
+
+
 def test_scan_recovers_from_one_contrary_decision_before_the_edge():
     hits = []
 
@@ -435,14 +482,18 @@ def test_nearest_code():
 # ------------------------------------------------------------------------------
 def test_pad_pwl_holds_each_level_about_its_slicers_clock():
     lv = [[0.1 * k + 0.01 * n for n in range(3)] for k in range(4)]
-    pts = O.pad_pwl(lv)
-    t = np.array([p[0] for p in pts])
-    v = np.array([p[1] for p in pts])
-    assert np.all(np.diff(t) >= 0)
-    for k in range(4):
-        for n in range(3):
-            assert np.interp(O.clock_time(k, n), t, v) == pytest.approx(lv[k][n])
-            assert np.interp(O.clock_time(k, n) + O.UI / 2 - 1e-12, t, v) == pytest.approx(lv[k][n])
+    for t_buf in (O.T_BUF, 240e-12):
+        pts = O.pad_pwl(lv, t_buf)
+        t = np.array([p[0] for p in pts])
+        v = np.array([p[1] for p in pts])
+        assert np.all(np.diff(t) >= 0)
+        for k in range(4):
+            for n in range(3):
+                c = O.clock_time(k, n, t_buf)
+                assert c == pytest.approx(O.T_CK + k * O.UI + n * O.PERIOD + t_buf)
+                assert np.interp(c, t, v) == pytest.approx(lv[k][n])
+                assert np.interp(c + O.UI / 2 - 1e-12, t, v) == pytest.approx(lv[k][n])
+                assert np.interp(c - O.UI / 2 + O.EDGE + 1e-12, t, v) == pytest.approx(lv[k][n])
     with pytest.raises(O.OffsetError):
         O.pad_pwl(lv[:3])
     with pytest.raises(O.OffsetError):
@@ -464,7 +515,21 @@ def fake_run(qs, n_dec=3, dt=1e-12, t_ck=O.T_CK + O.T_BUF):
 
 def test_read_decisions_in_order():
     qs = [[1, 0, 0], [0, 1, 1], [0, 0, 1], [1, 1, 0]]
-    assert O.read_decisions(fake_run(qs), VDD, 3) == qs
+    dec, delay = O.read_decisions(fake_run(qs), VDD, 3)
+    assert dec == qs
+    assert delay == pytest.approx([O.T_BUF] * 4, abs=1e-12)
+
+
+def test_read_decisions_measures_the_clock_delay_and_checks_it_against_the_plan():
+    qs = [[1, 0, 0], [0, 1, 1], [0, 0, 1], [1, 1, 0]]
+    slow = 245e-12                                            # an ss-like clock path, 80 ps past the first guess
+    w = fake_run(qs, t_ck=O.T_CK + slow)
+    dec, delay = O.read_decisions(w, VDD, 3, t_buf=slow)
+    assert dec == qs and delay == pytest.approx([slow] * 4, abs=1e-12)
+    dec, delay = O.read_decisions(w, VDD, 3)                  # within UI/4 of the first guess: read, and measured
+    assert delay == pytest.approx([slow] * 4, abs=1e-12)
+    with pytest.raises(O.OffsetError):
+        O.read_decisions(fake_run(qs, t_ck=O.T_CK + slow + 30e-12), VDD, 3)   # 110 ps > UI/4 past the plan
 
 
 def test_read_decisions_rejects_missing_undecided_short_and_late_clocks():
@@ -511,3 +576,12 @@ def test_codes_missing_or_garbled_fail(tmp_path):
     good = tmp_path / "good.toml"
     good.write_text("[tt_1v20_25c]\npu = 21\npd = 23\ntrim = 16\n")
     assert O.load_codes("tt_1v20_25c", good)[0]["pu"] == 21
+    with pytest.raises(O.OffsetError):                      # no section of its own: never tt's
+        O.load_codes("ss_1v14_125c", good)
+
+
+def test_codes_are_the_corners_own():
+    # the codes the logic trained at each corner in the spec run (README)
+    for corner, want in (("tt_1v20_25c", (21, 23, 16)), ("ss_1v14_125c", (42, 44, 7)), ("ff_1v26_m40c", (8, 10, 23))):
+        c, key = O.load_codes(corner)
+        assert key == corner and (c["pu"], c["pd"], c["trim"]) == want

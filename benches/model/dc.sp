@@ -57,6 +57,7 @@ vci   ci   0  0.1
 vco   co   0  0
 XCH   ci  co  vss  channel
 
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames

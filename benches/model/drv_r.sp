@@ -53,6 +53,7 @@ XRDD  rd0 rd1 rd2 rd3 rd4 rd5 rd6  sd0 sd1 sd2 sd3 sd4 sd5 sd6  repd  vdd vss  d
 vrepu  repu  0  {vdd/2}
 vrepd  repd  0  {vdd/2}
 
+.option klu
 .control
 dc vcode 0 63 0.5
 let vdv   = v(vdd)[0]

@@ -112,12 +112,13 @@ Xs11  in11 rf11 sck11  q11 qb11  vdd vss  slicer_sa
 Cq11  q11   vss  5f
 
 .ic v(q0)=0 v(qb0)={vdd} v(q1)=0 v(qb1)={vdd} v(q2)=0 v(qb2)={vdd} v(q3)=0 v(qb3)={vdd} v(q4)=0 v(qb4)={vdd} v(q5)=0 v(qb5)={vdd} v(q6)=0 v(qb6)={vdd} v(q7)=0 v(qb7)={vdd} v(q8)=0 v(qb8)={vdd} v(q9)=0 v(qb9)={vdd} v(q10)=0 v(qb10)={vdd} v(q11)=0 v(qb11)={vdd}
+* time step: 4 ps cap (doc/blocks/model.md, 2.4)
 .option klu
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 2p 1n 0 2p
+tran 4p 1n 0 4p
 wrdata ap.dat v(sck0) v(q0) v(sck1) v(q1) v(sck2) v(q2) v(sck3) v(q3) v(sck4) v(q4) v(sck5) v(q5) v(sck6) v(q6) v(sck7) v(q7) v(sck8) v(q8) v(sck9) v(q9) v(sck10) v(q10) v(sck11) v(q11)
 echo "tclk_s = $&tclk"
 .endc

@@ -83,12 +83,13 @@ Vfar   fsrc  0  @FAR@
 Rfar   fsrc  farpad  50
 Cfar   farpad  0  200f
 
+* time step: 10 ps cap (doc/blocks/model.md, 2.4)
 .option klu
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 4p $&tend 0 4p
+tran 10p $&tend 0 10p
 wrdata step.dat v(sum) v(padc) v(rep)
 echo "tf_s = $&tf"
 .endc

@@ -56,12 +56,13 @@ XC7    zc7   vss  vss vss  clk  q7  vdd vss  zq_cmp
 Cq7    q7    vss  5f                 $ the logic's input and wire
 
 .ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0
+* time step: 10 ps cap (doc/blocks/model.md, 2.4)
 .option klu
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 5p 1.6n 0 5p
+tran 10p 1.6n 0 10p
 wrdata zq_ofs.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 echo "tclk_s = $&tclk"
 .endc

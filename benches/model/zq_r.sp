@@ -28,6 +28,7 @@ vzqm   zqm  0  {vdd/2}
 Ven    ens  0  {vdd}
 Ren    ens  zq_en  1k                     $ the logic's zq_en, high for calibration
 
+.option klu
 .control
 dc vcode 0 63 1
 let vdv  = v(vdd)[0]

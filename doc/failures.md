@@ -943,3 +943,122 @@ Runs of `python3 flow/run.py` and trial runs of the stock ORFS flow on lane_logi
   samples now cost ~14,000 CPU s (above); with two circuit faults rerunning the blocks
   bench at three corners, the whole run needs ~30,000 CPU s, over 60 minutes on 8 cores
   before any wait.  The aim stays in signoff/pending.
+
+### CI within 30 minutes: the CPU cut where it is spent
+
+Runs of 2026-12-20/21 on this machine's 8 cores, shared by four agents' runs (load 4 to
+16): CPU seconds move by up to ~25 % with the load, so each figure names its run.  The
+netlists are signoff's (build/nets/CORNER: mux4_ea and predrv extracted, every other
+block schematic) unless a line says otherwise.  The starting point: the clean-clone run
+of 9be5f16, 7,023 s and 43,145 CPU s, with the offset row drawn at tt only.
+
+- **Time steps far below what the figures need.**  Each deck was run before and after
+  at all three corners (tables with tolerances: doc/blocks/model.md 2.4,
+  doc/blocks/mux4_ea.md, driver.md, clock_rx.md).  Kept: mux4_ea 2 -> 10 ps and KLU
+  (377 -> 123 CPU s at tt, ui_spread within 0.14 ps), drv_skew 2 -> 10 ps and KLU
+  (682 -> 213, skews within 0.37 ps), ckdly 4 -> 10 ps and KLU (171 -> 108, span within
+  1.0 ps), the model's step deck 4 -> 10 ps (120 -> 63 for both steps, 1.3 mV at most),
+  slicer_ap 2 -> 4 ps, zq_ofs 5 -> 10 ps, KLU on the DC decks (drv_r 61 -> 41); the
+  model's extraction 362 -> 247 CPU s at tt, the trained codes the same at every corner.
+  Tried and not kept:
+  - clk.sp at 20 ps (from 10): the sampling instants moved 4.9 to 9.6 ps at tt and the
+    trained codes with them (trim 16 -> 17, delay 0 -> 9).  Cause: a coarse step's timing
+    error adds up along ckrx, ckdly's 18 inversions, div2q and ckbuf.  Kept at 10 ps.
+  - slicer_ofs.sp at 10 ps (from 5): three of four offsets moved one 1 mV bracket at tt,
+    which alone moved the trained trim 16 -> 17 and two references.  Cause: a decision on
+    a sub-mV input depends on the integration error at the clock edge.  Kept at 5 ps.
+  - mux4_ea.sp at 20 ps: tr_out +2.7 ps, tf_outb +3.0 ps against the 2 ps run at tt, over
+    the 2 ps tolerance.  Kept at 10 ps.
+  - slicer_kick.sp at 10 ps: the kick moved 0.55 mV (7 %); the deck costs 4 CPU s and
+    keeps 2 ps.  KLU on drv_sst.sp and zq_rep.sp: the same figures, no gain beyond the
+    load's noise; not kept.
+- **The model's 17 block runs one after another** (~375 CPU s and as long in wall time,
+  in each of nine bench runs).  Fix: model/extract.py runs six independent chains four
+  runs at a time (doc/blocks/model.md 2.3); each run's CPU is read from its own process
+  (benches/spice.py), since parallel runs mix in RUSAGE_CHILDREN.  At tt on the
+  committed decks: 354.6 CPU s in 173.6 s of wall time on a machine loaded ~12 deep
+  (2026-12-20 23:44 UTC).  The first try failed at once: the driver chain's trim
+  search needs the set's vdd, which the chain had not been given.
+- **drv_skew in the blocks bench** (682 CPU s a corner before the step cap) serves no row
+  of that bench.  Fix: it runs in the echo bench beside the model's block runs (R7's
+  skew is the echo's), printed as drv_skew_*; the echo bench at tt (`signoff sim
+  signoff/lane.toml echo --corner tt_1v20_25c`, 2026-12-20 23:49..00:08 UTC, drv_skew
+  still at its old cap): the same drv_skew figures as the blocks bench's, cpu_s 1,404.
+- **Two circuit faults rerunning the blocks bench at three corners** (~10,700 CPU s in
+  the run of 9be5f16).  Fix: circuit_sum_wire_cap stays on the blocks row
+  model_eye_width (it must move a row of the model); circuit_drv_base_leg becomes a
+  command fault, the zq_rep bench at tt with its driver pull-up at the ZQ trip code held
+  to 45..55 ohm (benches/run_block.py --within, tests/test_run_block.py): 63.4 ohm on a
+  patched copy, 49.3 ohm without (2026-12-21 00:40 UTC, schematic), ~60 CPU s each.
+- **The offset bench at ~700 CPU s a sample, now drawn at three corners** (60 runs,
+  ~42,000 CPU s: more than the whole CI's time).  The aim was 60 CPU s a sample; the
+  bench keeps its method (replica, hybrid, refgen and the four slicers with mismatch,
+  the pad network's Thevenin source, parked thresholds -> trip codes -> the logic's
+  sign-sign search -> centre codes -> the residual on transistors).  Cost model: ~1.6 to
+  2.1 CPU s a simulated ns (~100 time points a ns, ~380 PSP devices, refgen 220), ~1.8 s
+  an operating point; a threshold with memory needs both edges, each from its own run.
+  - Attempt 1, each decision read as the latch's internal difference and fitted per
+    slicer (outside signoff, tt sample 1, 00:10..00:15 UTC): fits of one slicer scattered
+    1 to 2 mV between runs and slicer 2 was not measured in 5 runs.  Cause: a slicer's
+    threshold moves with every other slicer's last decision (shared sum and refgen), not
+    only its own and its partner's.  Not kept.
+  - Attempt 2, the references by DC sweeps through a code-set selector (tt samples 1..4,
+    00:18..00:52 UTC): sample 1 stopped in "dc simulation(s) aborted"; a DC point costs
+    as much as an operating point; sample 3 moved 9.90 -> 3.62 mV with the changed deck.
+    Not kept.  Looser tolerances (reltol 3e-3: -12 %, decisions not checked) and slower
+    pad steps (120 ps: no gain) not kept either.
+  - At ss, decisions read 2 UI after the clock were undecided (0.756 and 0.724 V on q at
+    833 ps; 2026-12-21 00:46 UTC).  Fix: q read 3.5 UI after its clock, half a UI before
+    the slicer's next evaluation; the clock path's delay (tt 164..166, ss 222..225, ff
+    125..126 ps) is measured from each run's clock crossings, not assumed; each corner
+    takes its own driver codes (codes/nominal.toml).
+  - Attempt 3, kept: fewer decisions where the figure does not need them
+    (doc/blocks/offset.md): one 13-level staircase 3 mV apart brackets a parked edge,
+    centred where the parked offsets of 12 earlier sample runs lay (+7 mV high, -15 mV
+    low); the check at 2 mV (was 1 mV: the figure repeats to about +-2 mV) with 7 levels
+    centred 3 mV below the prediction; a slicer's second edge in a narrow window about
+    its first.  8 transients and 155 ns a sample against 15 to 20 and 280 to 354 ns:
+    281..429 CPU s (`signoff sim signoff/lane.toml offset --samples 4`, 01:35..01:49 UTC).
+    tt samples 1..4 against the committed bench: 7.210 (7.413), 6.143 (4.508), 10.085
+    (9.902), 1.394 (2.079) mV, so samples 2 (+1.64 mV) and 4 (-0.69 mV) differ by more
+    than 0.5 mV at unchanged centre codes.  Cause: the check's 2 mV step changes the
+    decisions before an edge (sample 2, slicer 1: a level decided 1 in the 2 mV
+    staircase, 0 in the 1 mV one).  ss 1, 2: 5.066, 3.728 mV; ff 1, 2: 5.869, 4.059 mV;
+    at ss 2 and ff 1 one trip code moved by one against the previous plan (a parked
+    offset within ~3.5 mV of a code boundary).
+  - Check without the neighbour hold (tt samples 1..4, outside signoff): 22 % fewer ns,
+    the same CPU (a transient costs more a ns when all four slicers decide near their
+    thresholds), the figure moved -1.5..+1.0 mV.  Not kept.
+  Not met: 281..429 CPU s a sample against 60; about 20,000 CPU s for the 60 runs.  Left
+  untried: one transient for both check groups (~17 s a sample), one anchor decision
+  (~22 s, weakens the anchor's check).
+- **The flow at 4,536..4,829 CPU s.**  Detailed routing rips up the whole die three
+  times whatever the violation count; fewer violations make each pass cheaper.  Kept:
+  two sites of cell padding, the global-route adjustment 0.8 on Metal2, 0.4 on Metal3
+  and 0.1 on Metal4-5 (routed Metal2 78 mm and Metal4 87 mm against 130 and 25), pins on
+  the top and bottom edges only (on the left and right a Metal3 pin beside a rail's via
+  stack held detailed routing on one spacing violation for ~220 CPU s), two threads
+  (four cost ~25 % more CPU for the same routing: 1,507 against 1,203 s); first-pass
+  violations 1,453 against 2,895, detailed routing 987 CPU s against 3,775.  Tried and
+  not kept: via-in-pin on Metal1 (DRT-0073: no access point on sg13g2_nand4_1 A); a
+  smaller die (55 %, density 0.65: the first two passes 643 / 483 CPU s against
+  566 / 458).  A diode placed after routing forces a second route (~270..370 CPU s; two
+  trials); none did in the kept runs.
+- **The setup fix at tx_q (tx_ser launching on falling tx_ck300) broke hold at fast.**
+  The window is 1.5..5.5 UI after the falling edge: at least 0.675 ns at fast, at most
+  2.192 ns at slow, a ratio the path's ~2.7x slow/fast spread leaves almost no room in.
+  Routed runs of the falling launch (2026-12-20 23:40 to 12-21 01:43 UTC, flow/run.py or the
+  same make): no change to the hold repair, setup 0.314 / hold -0.0905 ns; hold aimed
+  0.20 ns further, 0.196 / -0.082; aimed 0.05 further with dlygate4sd3 barred in global
+  routing, 0.0088 / -0.0398; buf_1 padding only, -0.544 / 0.025; dlygate4sd1 only,
+  -0.268 / -0.034.  Each traded setup at slow against hold at fast: a fix at the wrong
+  depth, and flow_hold was met.  The falling launch is not kept (the RTL, SDC, logic
+  bench and lane bench's TX timing are as before); flow_setup stays open.  The cause
+  left: the flow's estimate of the padded path moved by up to 0.1 ns between global
+  route and the routed extraction; what would fix it (a hold repair on the routed
+  extraction, or the eight launch flops placed beside their port buffers so that the
+  paths are alike) is not tried.
+- **A finding on the training**: with the falling launch in the logic, the training on
+  the same tt parameter set found delay code 9 and references 28 28 28 28 where the
+  committed logic finds 0 and 27 27 28 28 (the delay code sits in a flat optimum).  Gone
+  with the falling launch.

@@ -8,10 +8,9 @@ by `flow/sdc.py` from block bench figures at the slow and fast corners. Slack is
 from the flow's own extraction of the routed layout (OpenRCX), timed against the
 kit's Liberty; nothing here simulates a circuit.
 
-Figures below are from the run `python3 flow/run.py --plot doc/plots/flow_lane_logic.png`
-of 2026-12-20, 15:08 to 15:53 UTC (OpenROAD 26Q2, yosys 0.69, two threads), with
-the committed SDC, on the RTL as it stood then in the working tree (with zq_en),
-unless a section names another run.
+Figures below are from the run `python3 flow/run.py` of 2026-12-21, 02:03 to 02:22 UTC
+(OpenROAD 26Q2, yosys 0.69, two threads), on a copy of the work tree with the
+committed RTL and SDC and the settings below, unless a section names another run.
 
 ## 1. How the flow is set
 
@@ -26,13 +25,15 @@ the platform's defaults are these.
 | ABC_CLOCK_PERIOD_IN_PS | 3333 | synthesis aims at the fastest clock (the platform would take the SDC's first, clk_cfg) |
 | CORNERS | slow fast | the flow repairs both Liberty corners together (SLOW_LIB_FILES, FAST_LIB_FILES: the platform's 1.08 V 125 C and 1.32 V -40 C views) |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.05 ns | repair past zero, so the routed design keeps some margin |
-| CORE_UTILIZATION, PLACE_DENSITY | 45%, 0.60 | |
+| CORE_UTILIZATION, PLACE_DENSITY | 45%, 0.60 | 55% and 0.65 routed no faster (doc/failures.md, CI within 30 minutes) |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 2, 2 | two free sites beside each cell: every pin is reached by a Via1 onto Metal2, and most of detailed routing's first-pass violations were Metal2 shorts and spacing |
+| PLACE_PINS_ARGS | -exclude left:* -exclude right:* | pins on the top and bottom edges: on the left and right every row's Metal1 rail meets the ring through a via stack, and a Metal3 pin beside one held detailed routing on one spacing violation for ~220 CPU s |
 | MAKE_TRACKS | flow/make_tracks.tcl | Metal1 to Metal5 tracks at 0.48 um in x and 0.42 um in y, on the cells' grid |
-| FASTROUTE_TCL | flow/fastroute.tcl | layer adjustment 0.3 on Metal2 to Metal5 |
+| FASTROUTE_TCL | flow/fastroute.tcl | layer adjustment 0.8 on Metal2, 0.4 on Metal3, 0.1 on Metal4 and Metal5: Metal2 kept for pin access, vertical wires up to Metal4 (routed Metal2 78 mm and Metal4 87 mm in a trial, against 130 and 25 mm) |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 binds the tree's leaves; the root needs a buffer distance |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | after the tree: the SDC read again with propagated clocks, then repair_timing and detailed placement |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells |
-| NUM_CORES | 2 | |
+| NUM_CORES | 2 (flow/run.py) | CPU binds CI on 8 cores: the same detailed routing took 1,203 CPU s on two threads and 1,507 on four |
 
 The flow's `make lvs` fails as installed and is not run. Nothing in the flow
 depends on wall time.
@@ -131,55 +132,56 @@ nominal RC at both corners).
 
 | corner | setup slack, ns | worst setup endpoint | hold slack, ns | worst hold endpoint |
 |---|---|---|---|---|
-| slow (1.08 V, 125 C) | **-0.1701** | tx_q[1] (8 endpoints fail, TNS -1.25 ns) | 0.1911 | u_fifo.rgray_w2[0] |
-| fast (1.32 V, -40 C) | 0.2252 | tx_q | **0.0473** | u_fifo.rgray_w2[0] |
+| slow (1.08 V, 125 C) | **-0.2397** | tx_q[5] (tx_q[6] and [3] -0.198; reg_rdata[2], [14], [3] -0.056..-0.023) | 0.2185 | |
+| fast (1.32 V, -40 C) | 0.1992 | | **0.0632** | u_seq.zq_s2 |
 
-Without tx_q, the slow corner's next setup slack is reg_rdata[5] at 0.0757 ns. The rest
-of the run is this.
+The rest of the run is this.
 
 | figure | value |
 |---|---|
-| setup_slack_ns (worst of both) | -0.1701 (row flow_setup, min 0: not met) |
-| hold_slack_ns (worst of both) | 0.0473 (row flow_hold, min 0: met) |
-| route_violations | 0 (row flow_routed, max 0: met; 2,895 after the first detailed-route pass) |
-| cells (no fill) | 7,793 (synthesis: 7,624 cells, 954 flip-flops) |
-| fill cells | 35,033 |
-| cell area | 123,307 um2 |
+| setup_slack_ns (worst of both) | -0.2397 (row flow_setup, min 0: not met) |
+| hold_slack_ns (worst of both) | 0.0632 (row flow_hold, min 0: met) |
+| route_violations | 0 (row flow_routed, max 0: met; 1,460, 143, 90 and 0 after the passes, 8 after the fill's repair, then 0) |
+| cells (no fill) | 7,882 |
+| fill cells | 34,568 |
+| cell area | 125,083 um2 |
 | core area, die | 246,243 um2; 532.8 x 532.8 um (283,849 um2) |
 | check_setup_warnings | 0 |
-| flow_cpu_s | 4,829 CPU s (45 min wall on two threads; detailed routing 35 min of it) |
+| flow_cpu_s | 1,786 CPU s (19 min wall on two threads, on a machine shared with other runs; the same settings with tx_q launched on falling tx_ck300 gave 1,537 and 1,699 CPU s in two runs of one netlist) |
 
-The plot `doc/plots/flow_lane_logic.png` shows the routed block (6_final.gds, kit
-layer colours, drawn by layout/plot.py from that run's GDS). The routed design's two hand-overs at the slow corner read as
-follows: rx_q reaches rx_des's flops 2.15 ns after rising rx_ck300 against 3.29 ns
-required (1.15 ns of setup slack), and tx_q leaves 0.695 ns after rising tx_ck300
-against 0.525 ns allowed. That arrival is the tx_ck300 tree (0.26 ns, a root and a
-leaf buf_16), the flip-flop's clock to q (0.27 ns) and the port buffer (0.12 ns),
-with the 5% late derate.
+Against the run of 2026-12-20 (15:08 to 15:53 UTC, the former settings): setup
+-0.1701 ns (tx_q[1]; reg_rdata[5] next at +0.0757), hold 0.0473 ns, 7,793 cells,
+4,829 CPU s of which detailed routing 3,775 (2,895 violations after its first pass).
+The padding lengthens the wires: besides tx_q, three reg_rdata outputs now miss at slow
+by up to 0.056 ns.
+
+The plot `doc/plots/flow_lane_logic.png` is still that of the run of 2026-12-20 (the
+former settings); it was not drawn again. There, tx_q left 0.695 ns after rising
+tx_ck300 against 0.525 ns allowed at slow: the tx_ck300 tree (0.26 ns, a root and a
+leaf buf_16), the flip-flop's clock to q (0.27 ns) and the port buffer (0.12 ns), with
+the 5% late derate.
 
 ## 4. Not met, not done, and limits
 
 What the run leaves open, and what the figures rest on, is listed here.
 
-- **Setup at tx_q is not met (flow_setup): -0.1701 ns at the slow corner.** The
+- **Setup at tx_q is not met (flow_setup): -0.2397 ns at the slow corner.** The
   SDC was checked against the architecture: tx_lat8to4 and the logic's port see
   the same bench ck300, and tx_lat8to4's window ends 1.5 UI after the launching
   edge. Sizing does not help: in an earlier trial run after the clock tree
   (placement parasitics, slow corner), where tx_q[1] stood at -0.1206 ns, the
   launching flip-flop at sg13g2_dfrbpq_2 gave -0.1356 ns, and the port buffer at
   buf_8 and buf_4 (with it) -0.1430 and -0.1548 ns: more load on the tree and the
-  flip-flop. A tree without its root buffer (0.13 ns) would still arrive at about
-  0.57 ns against 0.525 (an estimate, not a run). The fix is in the RTL (tx_ser, not changed here): launch tx_q on falling
-  tx_ck300 from one more register bank, so that a byte changes 1.5 to 5.5 UI after
-  the falling edge before the rising edge that owns it. The SDC's tx_q delays then
-  become -max -0.6250 and -min -2.2917 ns (the same window, counted from that
-  falling edge), and the flow pads the fast corner's path to the window's early
-  end. A copy of the RTL with that change (build/flow/try_negq, not committed),
-  taken through the same flow to the clock tree (`make ... cts`, 2026-12-20
-  15:03 to 15:07 UTC) and timed on placement parasitics, gave at tx_q a setup slack
-  of 0.2559 ns at slow and a hold slack of 0.0566 ns at fast, the whole design's
-  worst 0.2559 and 0.0561 ns; it was not routed. The logic bench samples tx_q on
-  falling tx_ck300 and would move to rising.
+  flip-flop. Launching tx_q on falling tx_ck300 from one more register bank (the
+  SDC's tx_q delays then -max -0.6250 and -min -2.2916 ns, the same window counted
+  from the falling edge) missed hold at the fast corner or setup at the slow one in
+  each of five routed runs: the window's 0.675 ns at fast and 2.192 ns at slow leave
+  almost no room for the path's slow/fast spread, and the flow's estimate of the
+  padded path moved by up to 0.1 ns between global routing and the routed
+  extraction (doc/failures.md, CI within 30 minutes). flow_hold was met, so that
+  trade is not kept: the RTL launches tx_q on rising tx_ck300 as before. Left
+  untried: a hold repair on the routed extraction, or the eight launch flops placed
+  beside their port buffers so that the eight paths are alike.
 - An earlier run (14:16 to 15:03 UTC) had an SDC that left the new port zq_en
   out; check_setup found it, and the committed SDC constrains it with the other
   clk_cfg outputs. That run gave -0.1722 / 0.0647 ns, 0 violations, 7,598 cells;
@@ -196,8 +198,10 @@ What the run leaves open, and what the figures rest on, is listed here.
 - The rx_lat4to8 bench puts rising ck300 75 ps after rising p0; the dividers' own
   bench puts the 300 MHz div2's output 163 to 313 ps after p0 (ff to ss). The rx_q
   delays are the bench's as it stands.
-- The flow takes 45 min on two threads (4,829 CPU s), against the architecture's
-  tally of ~300 s; detailed routing is 35 min of it.
+- The flow takes ~19 min on two threads (1,786 CPU s in the run above, 1,537..1,699
+  in the falling-launch runs), against the architecture's tally of ~300 s and CI's
+  1,500; detailed routing rips up the whole die three times (~880 CPU s) unless its
+  first pass is clean.
 - Not run: the flow's `make lvs` (fails as installed), a KLayout DRC of the GDS,
   signoff's own timing check (the logic has no configuration of kind block), and
   `signoff sim` of the command bench (added to signoff/lane.toml after this run;

@@ -167,6 +167,38 @@ Start-up: at high codes the first clock pulses after a static start are
 swallowed (at ss_1v14_125c, code 15, ck_d first toggles ~5.6 ns after the clock
 starts); steady state is reached after that.
 
+## ckdly: time step (benches/ckdly.sp)
+
+Each code's run is under KLU with a 10 ps cap on the step. It was 4 ps under Sparse.
+Before and after ran on the signoff netlists, build/nets/CORNER (mux4_ea and predrv
+extracted, the rest schematic). Each deck ran as its own ngspice process through
+benches/spice.py (prepare, run), one thread, beside other runs on the machine. The UTC
+start times are below the table.
+
+The row is delay_span (min 1.0 UI), and 1.07 UI (ff) to 2.25 UI (ss) is found. ff has 0.07
+UI (29 ps) of margin, and the span gets 0.005 UI (2 ps), 7 % of that. The code steps get 1
+ps against steps of 23 ps and more, and duty gets 0.2 points. Power gets 1 %. The absolute
+delays get 1 %: no row reads them, and the model's sampling instants come from its own
+clock-path deck (model, 2.4). Every figure stays within its tolerance. The absolute delay
+moves most: code 0 is 2.5 ps later at tt and 3.3 ps later at ff (0.6 %). The error of a
+longer step adds up along the 18 inversions. The span moves 1.0 ps at most (ff).
+
+| figure (bench name) | tolerance | tt_1v20_25c before / after | ss_1v14_125c before / after | ff_1v26_m40c before / after |
+|---|---|---|---|---|
+| delay_code00_ps | 1 % | 731.69 / 734.22 | 1046.4 / 1048.1 | 520.22 / 523.47 |
+| delay_code15_ps | 1 % | 1392.1 / 1393.8 | 1983 / 1984.1 | 967.03 / 969.26 |
+| delay_span_ps | 2 | 660.39 / 659.59 | 936.62 / 936 | 446.81 / 445.79 |
+| delay_span_ui | 0.005 | 1.5849 / 1.583 | 2.2479 / 2.2464 | 1.0723 / 1.0699 |
+| delay_step_max_ps | 1 | 56.204 / 56.289 | 83.044 / 82.841 | 37.458 / 37.147 |
+| delay_step_min_ps | 1 | 34.159 / 34.124 | 45.955 / 45.923 | 23.383 / 23.324 |
+| monotonic | equal | 1 / 1 | 1 / 1 | 1 / 1 |
+| duty_err_worst_pct | 0.2 | 2.2927 / 2.3144 | 4.6528 / 4.6661 | 1.3459 / 1.379 |
+| power_code0_mw | 1 % | 0.51001 / 0.51002 | 0.4537 / 0.45407 | 0.57457 / 0.57584 |
+| power_code15_mw | 1 % | 0.97058 / 0.97105 | 0.84538 / 0.84522 | 1.0783 / 1.0793 |
+| CPU s | | 171 / 108 | 161 / 110 | 176 / 131 |
+
+Runs (UTC): before tt 2026-12-21 00:19, ss 00:22, ff 00:22; after tt 2026-12-20 23:52, ss 00:32, ff 00:34.
+
 ## Not run / not met
 - ckrx's three-unit first stage (20 December) changed its delay (tt 231 -> 155 ps,
   ss 372 -> 227 ps, ff 146 -> 105 ps) and power (tt 0.26 -> 0.32 mW). The model's

@@ -315,6 +315,43 @@ end by about as much as the replica's lags and edges can trade. The attempts on 
 lags and on a charge boost in drv_rep are recorded in Design failures, "Layout of mux4_ea and
 predrv", item 9.
 
+## Time step (benches/drv_skew.sp)
+
+The deck's transient runs under KLU with a 10 ps cap on the step. It was 1 ps steps with a
+2 ps cap, under Sparse. The code search, a DC sweep, is unchanged. Before and after ran on
+the signoff netlists, build/nets/CORNER (mux4_ea and predrv extracted, the rest
+schematic). Each deck ran as its own ngspice process through benches/spice.py (prepare,
+run), one thread, beside other runs on the machine. The UTC start times are below the
+table.
+
+No locked row reads this deck. It measures design review R7's skew target of 2 ps, and the
+extracted skews already miss it (section above). The skews get 0.5 ps, a quarter of the
+target. The 20-80 % and 10-90 % edges (37 to 98 ps) get 2 ps. The echo levels, 8 to 52 mV,
+get 0.2 mV at DC and 1 mV for the glitches. Power gets 1 %, and the codes must be equal.
+Every figure stays within its tolerance. The largest move is skew_fall at ss, +0.37 ps.
+
+| figure (bench name) | tolerance | tt_1v20_25c before / after | ss_1v14_125c before / after | ff_1v26_m40c before / after |
+|---|---|---|---|---|
+| skew_rise_ps | 0.5 | -4.2921 / -4.4296 | 1.6934 / 1.6698 | -7.7601 / -7.6988 |
+| skew_fall_ps | 0.5 | -2.372 / -2.384 | 2.887 / 3.254 | -10.671 / -10.861 |
+| pad_swing_at_sum_mv | 1 | 307.55 / 307.6 | 162.61 / 163.01 | 354.26 / 354.23 |
+| rep_swing_at_sum_mv | 1 | 314.46 / 314.51 | 185.99 / 186.08 | 352.85 / 352.84 |
+| pad_rise_20_80_ps | 2 | 81.932 / 81.678 | 77.869 / 77.552 | 64.384 / 64.406 |
+| pad_fall_20_80_ps | 2 | 62.175 / 62.608 | 55.56 / 56.119 | 57.871 / 58.136 |
+| rep_fall_20_80_ps | 2 | 90.071 / 90.167 | 73.46 / 73.478 | 96.213 / 96.196 |
+| rep_rise_20_80_ps | 2 | 97.554 / 97.392 | 97.833 / 97.284 | 93.351 / 93.496 |
+| gate_edge_10_90_max_ps | 2 | 51.24 / 52.158 | 72.019 / 72.834 | 37.445 / 38.498 |
+| echo_dc_mv | 0.2 | 8.5638 / 8.5696 | 11.183 / 11.17 | 12.266 / 12.271 |
+| echo_glitch_rise_mv | 1 | 13.966 / 14.038 | 15.257 / 14.951 | 25.817 / 25.89 |
+| echo_glitch_fall_mv | 1 | 37.464 / 37.439 | 45.027 / 44.917 | 52.307 / 52.724 |
+| p_total_mw | 1 % | 11.719 / 11.724 | 11.253 / 11.254 | 12.312 / 12.319 |
+| pu_code_used | equal | 21 / 21 | 42 / 42 | 8 / 8 |
+| pd_code_used | equal | 23 / 23 | 44 / 44 | 10 / 10 |
+| trim_code_used | equal | 16 / 16 | 7 / 7 | 22 / 22 |
+| CPU s | | 682 / 213 | 682 / 209 | 608 / 212 |
+
+Runs (UTC): before tt 2026-12-20 23:48, ss 23:52, ff 2026-12-21 00:05; after tt 00:30, ss 00:23, ff 00:27.
+
 ## Not met, not run
 
 - **Skew (R7): met at tt and ss, not at ff on the pad-fall edge.** tt 0.72 / 1.98 ps, ss 1.65 / 0.94 ps,

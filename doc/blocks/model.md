@@ -128,6 +128,74 @@ its blocks as transistors. The table says what stands around them and what is re
 | zq_r.sp | zq_rep with zq and zqm held at VDD/2, pu = pd swept 0..63 | R_pu from zq's current, R_pd from the difference of zq's and zqm's |
 | zq_ofs.sp | eight zq_cmp copies (sel 0, swap 0), each pin at VDD/2 + v_i from 100 ohm through pad_io, clock from 200 ohm with 10 fF; rounds of 8 mV and then 1 mV | the pin level where q turns from 0 to 1; offset = -turn |
 
+extract.py runs the decks in six independent chains, four ngspice runs at a time
+(model/extract.py, JOBS): the driver chain (drv_r, then dc at the code nearest 50 ohm,
+then the far and own steps side by side at that code and the trim that nulls the DC
+echo), the clock path (clk), the slicer offsets (six slicer_ofs rounds), the slicer
+aperture (two slicer_ap rounds), ZQ (zq_r, two zq_ofs rounds) and the references (ref).
+A chain that fails fails the set, after every chain has ended. The CPU figure of the
+set (cpu_extract_s in the benches) is the sum of its ngspice runs' own CPU seconds,
+each read from the run's process alone, so runs side by side don't mix. Nothing is
+shared between benches or cached: each bench runs the whole set again.
+
+### 2.4 Time steps
+
+Each transient deck caps ngspice's step at what its reads need; the DC decks run
+under KLU. Two caps stay where they were: a coarser step moved the figures that
+training reads (the table's last column).
+
+| deck | cap, ps (was) | solver | why this cap |
+|---|---|---|---|
+| step.sp | 10 (4) | KLU | the steps' largest change is 1.3 mV, on the far step's edge (284 ps); 0.1 mV rms |
+| slicer_ap.sp | 4 (2) | KLU | the fine scan is 4 ps; the delay moved 0.04 ps at most |
+| zq_ofs.sp | 10 (5) | KLU | q is read at the end, 1.1 ns after the clock; the offset did not move |
+| clk.sp | 10 (10) | KLU | at 20 ps the sampling instants moved 4.9 to 9.6 ps at tt, and the trained codes with them |
+| slicer_ofs.sp | 5 (5) | KLU | at 10 ps three offsets moved one 1 mV bracket at tt, and the trained trim and refs with them |
+| drv_r.sp, dc.sp, zq_r.sp | DC | KLU (was Sparse) | every resistance and conductance as before, within 0.00001 ohm |
+| ref.sp | DC | KLU | unchanged |
+
+Before and after ran on the signoff netlists of build/nets/CORNER (mux4_ea and predrv
+extracted, the rest schematic). The extraction ran one deck at a time, with the
+committed model/extract.py, and training ran the logic of the same commit in Icarus.
+Before: tt and ss 2026-12-20 23:40 UTC (training again at 23:52), ff 2026-12-21 00:02
+UTC. After: tt 00:09, ss 00:13, ff 00:18 UTC. A tolerance is what a parameter may move
+while the trained codes stay the same and the model eye stays within 0.01 UI and 2 mV.
+model_eye_width needs 0.25 UI, and 0.76 to 0.79 UI is found.
+
+| parameter (model, extracted + schematic blocks) | tolerance | tt before / after | ss before / after | ff before / after |
+|---|---|---|---|---|
+| r_pu, r_pd, r_rep_pu, r_rep_pd, r_zq_pu, r_zq_pd, all codes, largest change, ohm | 0.01 | 0.000006 | 0 | 0 |
+| g_leg, g_trim, r_fit, R_p, R_r, R_line, vref, largest change | equal | 0 | 0 | 0 |
+| slicer delay, ps | 1 | 38.00 / 38.01 | 57.07 / 57.10 | 27.17 / 27.13 |
+| slicer offsets 0..3, mV | equal | -0.5 -1.5 -0.5 -0.5, equal | 1.5 1.5 2.5 1.5, equal | 3.5 5.5 5.5 5.5, equal |
+| zq_cmp offset, mV | equal | -1.0 / -1.0 | 0.0 / 0.0 | 0.0 / 0.0 |
+| sampling instants, 16 codes x 4, largest change, ps | 1 | 0.007 | 0.034 | 0.040 |
+| far step, largest change / rms, mV | 2 / 0.5 | 1.21 / 0.09 | 1.12 / 0.08 | 1.28 / 0.10 |
+| own step, largest change / rms, mV | 2 / 0.5 | 0.87 / 0.06 | 0.58 / 0.05 | 0.57 / 0.04 |
+| far step final, mV | 0.1 | 244.22 / 244.22 | 232.18 / 232.18 | 258.51 / 258.51 |
+| own step largest magnitude, mV | 1 | 27.14 / 26.83 | 12.84 / 12.83 | 29.68 / 29.73 |
+| divider edge errors; start drift, ps | equal; 0.1 | 0; 0.10 / 0.10 | 0; 0.23 / 0.23 | 0; 0.58 / 0.58 |
+| trained pu, pd, trim | equal | 21, 22, 16 both | 42, 44, 7 both | 8, 10, 23 both |
+| trained refs; delay code | equal | 27 27 28 28; 0 both | 27 28 28 28; 5 both | 28 28 29 29; 8 both |
+| model eye width, UI | 0.01 | 0.7584 / 0.7584 | 0.7824 / 0.7824 | 0.7872 / 0.7896 |
+| model eye height, mV | 2 | 126.35 / 127.06 | 120.01 / 120.48 | 114.13 / 113.98 |
+| training margin, mV | 1 | 100.83 / 100.86 | 83.77 / 83.73 | 88.66 / 88.70 |
+| extraction CPU s (ngspice, one thread) | | 362 / 247 | 361 / 252 | 359 / 259 |
+
+CPU s by deck, before / after. The runs shared the machine with other ngspice runs.
+clk.sp and slicer_ofs.sp did not change, and their CPU moved by up to 23 %: that is the
+noise of the load, not of the decks.
+
+| deck | tt | ss | ff |
+|---|---|---|---|
+| step.sp (far and own) | 120 / 63 | 121 / 57 | 118 / 61 |
+| clk.sp (unchanged) | 100 / 78 | 97 / 84 | 101 / 95 |
+| drv_r.sp | 61 / 41 | 60 / 44 | 60 / 42 |
+| slicer_ofs.sp, 6 rounds (unchanged) | 45 / 38 | 45 / 40 | 43 / 37 |
+| slicer_ap.sp, 2 rounds | 16 / 11 | 17 / 12 | 17 / 9 |
+| zq_ofs.sp, 2 rounds | 10 / 7 | 11 / 6 | 10 / 6 |
+| dc.sp, ref.sp, zq_r.sp | 10 / 9 | 9 / 9 | 12 / 8 |
+
 ## 3. Equations
 
 ### 3.1 DC network

@@ -185,6 +185,44 @@ The UI spread stays well within the row. The out-outb skew on the rising edge is
 the pad's and the replica's whole paths cancel at sum (doc/blocks/driver.md). It is therefore
 not zero at the MUX; its mismatch is the one accepted in the own-echo row, which is unmet.
 
+## Time step (benches/mux4_ea.sp)
+
+The deck runs under KLU with a 10 ps cap on the step. It was 2 ps under Sparse. Before and
+after ran on the signoff netlists, build/nets/CORNER (mux4_ea and predrv extracted, the
+rest schematic). Each deck ran as its own ngspice process through benches/spice.py
+(prepare, run), one thread, beside other runs on the machine. The UTC start times are
+below the table.
+
+A tolerance is what the figure may move against its row and margin. ui_spread is a stretch
+row (max 20 ps) and 3.0 to 6.5 ps is found: 0.5 ps, 2.5 % of the limit. The 20-80 % edges
+(40 to 160 ps), clock-to-out and skew get 0.5 to 3 ps, and the bit check must be
+unchanged. Every figure stays within its tolerance. The edges move most, +0.5 to +1.3 ps.
+A 20 ps cap at tt moved tr_out by +2.7 ps and tf_outb by +3.0 ps against the 2 ps run (CPU
+79 s): not taken.
+
+| figure (bench name) | tolerance | tt_1v20_25c before / after | ss_1v14_125c before / after | ff_1v26_m40c before / after |
+|---|---|---|---|---|
+| bit_errors | equal | 0 / 0 | 0 / 0 | 0 / 0 |
+| bits_checked | equal | 52 / 52 | 52 / 52 | 52 / 52 |
+| tr_out_ps | 2 | 58.367 / 59.182 | 81.437 / 82.072 | 42.206 / 43.32 |
+| tf_out_ps | 2 | 54 / 54.668 | 78.733 / 79.259 | 40.471 / 41.59 |
+| tr_outb_ps | 2 | 61.922 / 62.665 | 87.748 / 88.362 | 45.643 / 46.966 |
+| tf_outb_ps | 2 | 62.01 / 62.846 | 91.878 / 92.459 | 46.167 / 47.424 |
+| tr_x_ps | 3 | 111.49 / 111.7 | 155.44 / 155.53 | 78.678 / 78.917 |
+| tf_x_ps | 3 | 111.14 / 111.22 | 157.37 / 157.47 | 84.293 / 84.388 |
+| ui_spread_ps | 0.5 | 4.1165 / 4.104 | 6.5267 / 6.5375 | 2.9865 / 2.8523 |
+| ui_width_pp_ps | 1 | 9.432 / 9.386 | 30.5 / 30.64 | 7.188 / 6.778 |
+| skew_out_rise_ps | 0.5 | -7.5324 / -7.4 | -4.3013 / -4.1702 | -3.9644 / -3.6797 |
+| skew_out_fall_ps | 0.5 | 3.5165 / 3.5765 | 3.1083 / 3.1431 | 1.0987 / 1.2316 |
+| glitch_out_mv | 1 | 3.453 / 3.242 | 6.192 / 6.178 | 0.834 / 0.825 |
+| glitch_x_mv | 2 | 23.32 / 23.348 | 34.104 / 32.443 | 27.998 / 27.781 |
+| ck_to_out_ps | 2 | 408.66 / 408.75 | 581.47 / 581.55 | 289.03 / 289.41 |
+| ck_to_out_pp_ps | 1 | 11.418 / 11.407 | 18.25 / 18.26 | 8.292 / 8.282 |
+| supply_prbs_uw | 1 % | 434.18 / 434.54 | 394.12 / 394.5 | 475.62 / 476.22 |
+| CPU s | | 377 / 123 | 375 / 101 | 367 / 102 |
+
+Runs (UTC): before tt 2026-12-21 00:06, ss 00:13, ff 00:15; after tt 00:32, ss 00:30, ff 00:30.
+
 ## Not met, not run
 - Predrivers: the three corner runs above used one predriver version, the one committed before the
   03:51 change (input stage 4.8u/2.8u as ng=4). predrv and predrv_rep changed from 03:51 on (the input
