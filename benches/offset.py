@@ -231,6 +231,7 @@ class Bench:
     def __init__(self, work, vdd, nominal, padnet=False):
         self.work, self.vdd, self.n = Path(work), vdd, 0
         self.t_buf, self.runs, self.sim_ns = T_BUF, 0, 0.0
+        self.err_seen, self.gear_retries = 0, 0
         self.name = "offset_pad" if padnet else "offset"
         deck = (ROOT / "benches" / "offset.sp").read_text()
         if padnet:
@@ -279,8 +280,8 @@ class Bench:
                 break
             out.append(line)
         self.log.flush()
-        errs = (self.work / f"{self.name}.err").read_text(errors="replace")
-        bad = [l for l in out + errs.splitlines() if spice.ERROR.search(l) and "warning" not in l.lower()]
+        bad, self.err_seen = fresh_errors(out, (self.work / f"{self.name}.err").read_text(errors="replace"),
+                                          self.err_seen)
         if bad:
             raise spice.SimError(f"ngspice: {bad[0].strip()} (see {self.work})")
         return out
@@ -325,9 +326,23 @@ class Bench:
         data = f"run{self.n + 1}.dat"
         probes = ["v(sum)"] + [f"v(sck{k})" for k in range(N_SLICERS)] + [f"v(q{k})" for k in range(N_SLICERS)]
         end = t_end(n_dec, t_buf)
-        self.command([f"alter vr{k} {c}" for k, c in enumerate(codes)]
-                     + [f"alter vpad dc {pad_levels[0][0]:.7f}", f"alter @vpad[pwl] = [ {pwl} ]",
-                        f"tran 5p {end:.5e} 0 50p", f"wrdata {data} " + " ".join(probes), "destroy all"])
+        lines = ([f"alter vr{k} {c}" for k, c in enumerate(codes)]
+                 + [f"alter vpad dc {pad_levels[0][0]:.7f}", f"alter @vpad[pwl] = [ {pwl} ]",
+                    f"tran 5p {end:.5e} 0 50p", f"wrdata {data} " + " ".join(probes), "destroy all"])
+        try:
+            self.command(lines)
+        except spice.SimError as err:
+            # A transient that stops on "timestep too small" is run once more with Gear
+            # integration (counted, printed as gear_retries); any other failure, or a
+            # second one, stops the sample.
+            if not step_failure(err):
+                raise
+            self.gear_retries += 1
+            self.command(["destroy all", "option method=gear"])
+            try:
+                self.command(lines)
+            finally:
+                self.command(["option method=trap"])
         w = spice.read_wrdata(self.work / data)
         self.runs += 1
         self.sim_ns += end * 1e9
@@ -347,6 +362,20 @@ class Bench:
             self.p.wait()
         self.err.close()
         self.log.close()
+
+
+def fresh_errors(out, err_text, seen):
+    """ngspice's complaints in a command's output and in the error log past `seen`
+    characters: (bad lines, the log's new length).  An old complaint is not read twice."""
+    if not 0 <= seen <= len(err_text):
+        raise OffsetError(f"error log: {seen} characters read of {len(err_text)}")
+    lines = list(out) + err_text[seen:].splitlines()
+    return [l for l in lines if spice.ERROR.search(l) and "warning" not in l.lower()], len(err_text)
+
+
+def step_failure(err):
+    """A transient that stopped because its time step collapsed."""
+    return "Timestep too small" in str(err)
 
 
 def read_op(path):
@@ -663,6 +692,7 @@ def sample(bench, net, vdd):
     figs["threshold_scans"] = scans
     figs["clock_delay_ps"] = 1e12 * bench.t_buf
     figs["transients"] = bench.runs
+    figs["gear_retries"] = bench.gear_retries
     figs["simulated_ns"] = bench.sim_ns
     return figs
 

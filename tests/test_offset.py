@@ -585,3 +585,25 @@ def test_codes_are_the_corners_own():
     for corner, want in (("tt_1v20_25c", (21, 23, 16)), ("ss_1v14_125c", (42, 44, 7)), ("ff_1v26_m40c", (8, 10, 23))):
         c, key = O.load_codes(corner)
         assert key == corner and (c["pu"], c["pd"], c["trim"]) == want
+
+
+def test_fresh_errors_reads_only_what_the_log_added():
+    log = "Note: gmin stepping\ndoAnalyses: TRAN:  Timestep too small; time = 5.9e-09\n"
+    bad, seen = O.fresh_errors([], log, 0)
+    assert len(bad) == 1 and "Timestep too small" in bad[0] and seen == len(log)
+    more = log + "Warning: singular matrix:  check node x\n"
+    bad, seen2 = O.fresh_errors(["offset_done_3"], more, seen)
+    assert bad == [] and seen2 == len(more)                  # the old complaint is not read again
+    bad, _ = O.fresh_errors(["Error: no such vector v(q9)"], more, seen2)
+    assert len(bad) == 1 and "no such vector" in bad[0]
+
+
+def test_fresh_errors_garbled_position_fails():
+    with pytest.raises(O.OffsetError):
+        O.fresh_errors([], "short", 99)
+
+
+def test_step_failure_is_the_collapsed_step_alone():
+    assert O.step_failure(O.spice.SimError("ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.88e-09"))
+    assert not O.step_failure(O.spice.SimError("ngspice: Error: singular matrix"))
+    assert not O.step_failure(O.OffsetError("run: slicer 1 undecided (0.756 V)"))

@@ -53,7 +53,7 @@ from that mix, marked *extracted MUX and predriver*.
 ### Lane at every corner, on the codes the logic found
 
 From `signoff run signoff/lane.toml --only spec` on the work tree of 2026-12-20
-(15:45..16:42 UTC, the circuits, benches, logic and layout of this commit: the
+(15:45..16:42 UTC, the circuits, benches, logic and layout of commit 9be5f16: the
 same benches that `signoff run` and CI run; called "the spec run" below).  Bench
 `lane` (benches/lane.py): block runs and the model at the corner, the logic's
 training in Icarus on that model, then the whole lane on transistors
@@ -124,21 +124,24 @@ their row, the UI spread at out with the extracted MUX and predriver, is
 
 The statistical eye assumes 4 ps rms random jitter and 3 mV rms noise and treats
 the bits as random; a rate from the model is an estimate.  Offset with mismatch
-(bench `offset`, tt, 20 fixed-seed samples, the logic's reference search run on
-each, schematic; the spec run): every sample measured, residual 2.07..9.90 mV
-(worst sample 3) against the row's 15 mV (offset_residual: met); the slicers'
-memory (the edge after 1s less the edge after 0s) up to 4.64 mV.  The bench
-finds each edge by a slow approach from a run of decisions and takes their
-midpoint (doc/failures.md, bench measurements), 495..779 CPU s a sample.
+(bench `offset`, 20 fixed-seed samples at each of the three corners, the logic's
+reference search run on each, schematic; the clean-clone CI run of a146d54,
+2026-12-21 02:24..03:47 UTC): residual 1.39..10.09 mV at tt (worst sample 3),
+1.64..7.96 mV at ss (sample 17), 1.81..7.75 mV at ff (sample 3; 19 samples, sample
+4 stopped on a collapsed time step and gave 5.03 mV when rerun with the Gear retry
+that benches/offset.py now has) against the row's 15 mV (offset_residual: met at
+the samples measured).  The bench brackets each parked edge to 3 mV and each edge at
+the centre codes to 2 mV (doc/blocks/offset.md), 309..657 CPU s a sample.
 
 The logic bench (`python3 benches/logic.py`, model, no circuit; the spec run's
 `logic` bench): 0 failures in 19 cases, 3 out-of-range cases reported, 0
 unknown outputs after reset (doc/logic.md).  The logic's stock OpenROAD flow
-(`python3 flow/run.py`, 2026-12-20 15:08..15:53 UTC, the routed layout at the kit's slow
-and fast Liberty corners with a 5% derate; doc/flow.md): setup slack **-0.170
-ns** at the slow corner on tx_q[0..7] alone (row flow_setup, **unmet**, pending),
-hold slack 0.047 ns (flow_hold: met), 0 detailed-route violations (flow_routed:
-met), 7,793 cells, 123,307 um2 of cells on a 532.8 x 532.8 um die.
+(`python3 flow/run.py`, the flow bench of the CI run of a146d54, the routed layout at
+the kit's slow and fast Liberty corners with a 5% derate; doc/flow.md): setup slack
+**-0.240 ns** at the slow corner on tx_q[0..7] and three reg_rdata outputs (row
+flow_setup, **unmet**, pending), hold slack 0.063 ns (flow_hold: met), 0
+detailed-route violations (flow_routed: met), 7,882 cells, 125,083 um2 of cells on a
+532.8 x 532.8 um die, 1,949 CPU s on two threads.
 
 The R4 code step in mission, run as `make lane-zq-step` runs it but on the spec run's tt
 lane netlist and header, `benches/lane.py --corner tt_1v20_25c --zq-step`
@@ -171,15 +174,41 @@ PRBS7 seed pairs (far/near; `make lane-seeds` runs the two extra pairs), runs of
 0 errors, eye 136.7 mV / 0.93 UI; 0x11/0x5A 0 errors, 138.6 mV / 0.94 UI;
 0x63/0x2B 0 errors, 138.1 mV / 0.95 UI; each 706..756 CPU s of lane.
 
-Benchmarks (not tests), ngspice 45, KLU, one thread.  From the spec run (MUX
-and predriver extracted, a machine loaded ~10 deep): the lane bench 883 / 804 /
-983 CPU s at tt / ss / ff, of which the transistor lane ~4.4 CPU s per simulated
-bit; the model's block runs (model/extract.py) ~350 CPU s a corner in each of
-the blocks, lane and echo benches; the logic's training ~9 CPU s; an offset
-sample 608..848 CPU s (the six samples of benches/offset.py's second
-measurement, run by hand on the CI run's netlists); the logic bench ~74 CPU s;
-the flow 4,829 CPU s on two threads (doc/flow.md).  From the seed runs above
-(schematic): 2.7..3.1 CPU s per simulated bit.
+### CPU budget of CI
+
+Benchmarks, not tests: each bench prints cpu_s (its own and its children's CPU,
+ngspice one thread a run), read from the clean-clone CI run of a146d54 (2026-12-21
+02:24..03:47 UTC, this machine's 8 cores, `signoff run` with its default 8 slots,
+mux4.toml beside lane.toml).  CPU seconds move by up to ~25 % with the machine's load.
+
+| bench | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | of which |
+|---|---|---|---|---|
+| lane | 1,301 | 1,201 | 1,387 | the model's block runs 311 / 311 / 319, the 202-UI transient 930 / 824 / 1,003 |
+| blocks | 682 | 652 | 701 | the model's block runs 312 / 303 / 315 |
+| echo | 897 | 810 | 870 | the model's block runs 312 / 304 / 303, the transient 299 / 236 / 298, drv_skew beside them |
+| offset, 20 samples each | 7,666 | 8,266 | 7,610 (19) | 309..657 a sample |
+| flow (no corners) | 1,949 | | | two threads |
+| logic (no corners) | 100 | | | |
+
+The faults ran after the spec check in 390 s of wall time: circuit_sum_wire_cap
+reruns the blocks bench at three corners, circuit_drv_base_leg runs the zq_rep
+bench at tt on a clean and a patched copy, logic_zq_sense reruns the logic bench.
+The spec check took 4,506 s and the whole `.ci/run` 4,969 s (83 min), against
+7,023 s for the run of 9be5f16, which drew the offset at tt only (43,145 CPU s).
+That is over the specification's 30-minute aim (listed: ci-30-minutes): the offset
+bench alone is ~24,000 CPU s, ~50 minutes of the 8 cores.  `signoff run -j N` is
+signoff's own option; the benches already run their ngspice processes side by side
+(the model's block runs four at a time), so more slots than cores only stretch each
+run's wall time against its bench's time-out.  Wall time is recorded here, never
+tested.
+
+The same run's rows, for comparison with the spec run above (extracted MUX and
+predriver, the rest schematic): 0 errors at every corner (140 / 184, 140 / 183,
+140 / 184 bits near / far), eye at sum 174.0 / 136.9 / 155.7 mV and 0.81 / 0.88 /
+0.85 UI, model agreement 3.6 / 19.8 / 2.1 %, energy 2.06 pJ/bit at tt, echo
+residue 29.9 / 28.1 / 32.9 mV (ff unmet, pending), r_pu 50.5 / 49.9 / 49.9 and
+r_pd 50.8 / 49.8 / 50.3 ohm, model eye width 0.76 / 0.78 / 0.79 UI, delay span
+1.58 / 2.25 / 1.07 UI, with the same codes as the spec run at every corner.
 
 ## Set-up and use
 
@@ -194,20 +223,17 @@ are checked):
 `make test` runs pytest, then `signoff run` on each configuration in
 `signoff/`, the configurations side by side (each one's log is printed whole
 when both have ended); CI (`.ci/run`) calls it and prints `signoff/pending`.
-The last clean-clone CI run with its time in this file, of commit ca979ca on
-this machine's 8 cores (empty HOME), took 71 min 36 s (the spec check 2085 s,
-the circuit fault's rerun of the blocks bench 1466 s, then mux4.toml 685 s),
-over the specification's 30-minute aim; since then the flow (~4,800 CPU s),
-the offset bench's second measurement (~700 CPU s a sample, 20 samples) and a
-second circuit fault on the blocks bench add work, and the blocks bench runs
-its decks two at a time (listed: ci-30-minutes; doc/failures.md, CI wall
-time).
+The last clean-clone CI run with its time in this file, of commit a146d54 on this
+machine's 8 cores (empty HOME), took 83 min (4,969 s; section CPU budget of CI)
+and ended on one offset sample (ff sample 4) stopped by a collapsed time step,
+which the bench now retries once with Gear integration (doc/failures.md, CI within
+30 minutes); that fix has not yet been through a whole CI run.
 `make layout` draws mux4_ea and predrv into build/gds (the signoff target runs
 it first), `make layout-plots` redraws doc/plots/layout_*.png from them, and
 `python3 layout/rep_loads.py` rewrites predrv_rep's wire loads from predrv's
 extraction after a layout change (CI checks them with `--check`).
 Other targets: `make blocks`, `make echo`, `make logic`, `make train`,
-`make flow` (the logic through the stock OpenROAD flow, ~45 min on two threads,
+`make flow` (the logic through the stock OpenROAD flow, ~20 min on two threads,
 and its plot), `make crossed`, `make channel`, `make lane-behavioural`,
 `make lane-corners`, and one per block bench, `make bench-NAME CORNER=ss_1v14_125c`.
 `make lane-ref` runs the lane at tt as signoff does and keeps its netlist (mux4_ea
@@ -235,9 +261,11 @@ in the logic, the ZQ pull-up search reading the comparator swapped
 (tests/faults/logic_zq_sense.patch, caught by the logic bench); in circuits, the
 summing node's wire estimate typed 15p for 15f (circuit_sum_wire_cap.patch,
 caught by the model's eye width) and drv_sst's base-leg pull-up rsil drawn at the
-binary legs' 2 um width (circuit_drv_base_leg.patch, caught by the driver's
-pull-up row: 65.3 ohm at tt in a blocks run of 2026-12-20 13:51..14:09 UTC on a
-patched copy); in the layout, the MUX's stub pitch tightened below the pads'
+binary legs' 2 um width (circuit_drv_base_leg.patch, a command fault: the zq_rep
+bench at tt, `benches/run_block.py benches/zq_rep.sp --within zq_dc_drv_r_pu_ohm 45
+55`, prints the driver's pull-up at the ZQ trip code, 63.4 ohm on a patched copy and
+49.3 ohm without, schematic, 2026-12-21 00:40 UTC; the blocks bench's driver pull-up
+row read 65.3 ohm at tt on a patched copy, 2026-12-20 13:51..14:09 UTC); in the layout, the MUX's stub pitch tightened below the pads'
 spacing (layout_stub_pitch.patch, caught by DRC in mux4.toml).  Only a last
 line of SIGNOFF PASS is signed off.  Until then `signoff/pending` lists, with a
 reason each, every row that is not met and every finding of a review that is not

@@ -336,22 +336,26 @@ run.
 ## 6. The logic, placed and routed
 
 The logic (rtl/, top lane_logic) through the kit's stock OpenROAD flow, from
-`python3 flow/run.py --plot doc/plots/flow_lane_logic.png` (2026-12-20, 15:08..15:53
-UTC; doc/flow.md has the settings, the SDC's derivation and every figure), timed on
-the flow's extraction of the routed layout at the kit's slow and fast Liberty
-corners with a 5% derate.
+`python3 flow/run.py` on a copy of the work tree with the committed RTL, SDC and flow
+settings (2026-12-21, 02:03..02:22 UTC; doc/flow.md has the settings, the SDC's
+derivation and every figure), timed on the flow's extraction of the routed layout at
+the kit's slow and fast Liberty corners with a 5% derate.
 
 | figure | value | row (limit) |
 |---|---|---|
-| setup slack, worst of slow / fast, ns | **-0.170** (slow, tx_q[0..7] only; fast 0.225) | flow_setup (>= 0): **unmet** |
-| hold slack, worst of slow / fast, ns | **0.047** (fast; slow 0.191) | flow_hold (>= 0) |
+| setup slack, worst of slow / fast, ns | **-0.240** (slow, tx_q[0..7], and reg_rdata[2,14,3] by up to 0.056; fast 0.199) | flow_setup (>= 0): **unmet** |
+| hold slack, worst of slow / fast, ns | **0.063** (fast; slow 0.219) | flow_hold (>= 0) |
 | detailed-route violations | **0** | flow_routed (0) |
-| standard cells (no fill) / flip-flops after synthesis | 7,793 / 954 | - |
-| cell area / core / die | 123,307 um2 / 246,243 um2 / 532.8 x 532.8 um | - |
-| flow CPU | 4,829 s (two threads) | - |
+| standard cells (no fill) | 7,882 | - |
+| cell area / core / die | 125,083 um2 / 246,243 um2 / 532.8 x 532.8 um | - |
+| flow CPU | 1,786 s (two threads) | - |
+
+The plot is of the run of 2026-12-20 (15:08..15:53 UTC, the former routing settings:
+7,793 cells, setup -0.170 ns, hold 0.047 ns); it was not drawn again.
 
 ![routed lane_logic](plots/flow_lane_logic.png)
 
-The setup miss is the TX hand-over: tx_q leaves 0.695 ns after rising tx_ck300
-against the 0.525 ns that tx_lat8to4's window allows; launching tx_q on falling
-tx_ck300 would meet it (doc/flow.md, section 4), and is not made.
+The setup miss is the TX hand-over: tx_q leaves about 0.7 ns after rising tx_ck300
+against the 0.525 ns that tx_lat8to4's window allows. Launching tx_q on falling
+tx_ck300 met setup but missed hold at the fast corner, or the reverse, in five routed
+runs (doc/flow.md, section 4), and is not kept.

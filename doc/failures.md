@@ -1062,3 +1062,20 @@ of 9be5f16, 7,023 s and 43,145 CPU s, with the offset row drawn at tt only.
   the same tt parameter set found delay code 9 and references 28 28 28 28 where the
   committed logic finds 0 and 27 27 28 28 (the delay code sits in a flat optimum).  Gone
   with the falling launch.
+- **The clean-clone CI run of a146d54 (2026-12-21 02:24..03:47 UTC) failed on one offset
+  sample: ff sample 4 stopped in "Timestep too small ... trouble with node padc" in its
+  eighth transient** (5.88 ns; the other 59 samples, every other row and the three
+  faults passed).  Cause: not found; the step collapsed at one pad step while the
+  slicers regenerated, the same on a rerun of that sample's header and netlist.  Fix: a
+  transient that stops on a collapsed step runs once more with Gear integration,
+  counted and printed as gear_retries (benches/offset.py; any other failure, or a
+  second one, still stops the sample): that sample then gave 5.03 mV, 8 transients, one
+  retry, 357 CPU s (outside signoff on the CI run's sample-4 header and netlist,
+  03:46..03:52 UTC).  Not seen in a whole CI run before the commit that carries it.
+- **That CI run took 4,969 s (83 min)**: the spec check 4,506 s, the faults 390 s
+  (3 of 3 caught), mux4.toml beside it.  CPU by bench (sum of each run's cpu_s): offset
+  ~23,900 (59 samples measured, 309..657 a sample), lane 3,889, echo 2,576, blocks
+  2,036, flow 1,949, logic 100; against 43,145 CPU s and 7,023 s for the run of 9be5f16
+  with the offset at tt only.  Not met: the specification's 30 minutes, and the 60
+  aimed at if 30 could not be reached; the offset bench alone is ~50 minutes of the
+  machine's 8 cores.

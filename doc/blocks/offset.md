@@ -37,7 +37,10 @@ corner without one fails).  The clock path's delay (1 kohm and ckbuf) is measure
 each run's clocks; the first run of a sample assumes 165 ps and every later run centres
 its levels on the delay measured.  A clock more than UI/4 from its level's centre fails.
 Each decision is read 3.5 UI after its clock, half a UI before that slicer's next
-evaluation; an undecided q there fails the run.
+evaluation; an undecided q there fails the run.  A transient whose time step collapses ("Timestep
+too small") runs once more with Gear integration, counted as gear_retries; any other
+failure, or a second one, fails the sample (ff sample 4 of the CI run of 2026-12-21
+02:24 UTC needed it once).
 
 ## 2. Cost
 
