@@ -26,19 +26,21 @@ MAX_STEPS = 100             # a search that has not stopped by then did not fini
 T_CK = 0.2e-9               # slicer 0's phase crosses 50 % here (offset.sp's Vp0)
 T_BUF = 165e-12             # clock path delay (1 kohm, ckbuf) of a sample's first run (tt); later runs measure it
 READ_AFTER = 3.5 * UI       # q is read this long after its clock's rising 50 % crossing, half a UI before its next
-EDGE = 40e-12               # pad source's step between two decisions' levels
+EDGE = 32e-12               # pad source's step between two decisions' levels, 10-90 % (tanh)
+STEP_AT = UI / 2 - 20e-12   # a level's step is centred this long before its slicer's clock
 I_TEST = 0.3e-3             # test current into the pad for the Thevenin impedance
 RESOLUTION = 2.0e-3         # bracket of each edge at the check (their mean: 1 mV), V at sum
-RES_PARKED = 3e-3           # bracket of each edge at the parked levels (their mean: 1.5 mV), V at sum
-SPAN_PARKED = 36e-3         # first scan about a parked level, V at sum
+SPAN_PARKED = 36e-3         # the parked sum levels at least 4 times this apart
 SPAN_CHECK = 12e-3          # first scan about the predicted threshold, V at sum
-N_PARKED = 13               # staircase levels a slicer and scan at a parked level, after its anchor: RES_PARKED apart
+N_HOLD = 2                  # decisions read at a held code and parked level, after WARM
+MAX_PROBES = 12             # runs at one parked level, at most
+MAX_BAND = 6                # codes a slicer may alternate over or keep its run in, at a parked level (~42 mV)
 N_CHECK = 7                 # staircase levels a slicer and scan at the centre codes, after its anchor: RESOLUTION apart
-NEAR_PARKED = (12e-3, 5)    # an edge's window about the other edge's turn, and its levels, at a parked level
-NEAR_CHECK = (10e-3, 6)     # the same at the centre codes
-PARKED_SHIFT = {"hi": 7e-3, "lo": -15e-3}   # first scan's centre, ref + this, V at sum (12 samples' mean offsets)
-CHECK_SHIFT = -3e-3         # first check scan's centre, the prediction + this, V at sum (12 samples' mean miss)
+NEAR_CHECK = (10e-3, 6)     # an edge's window about the other edge's turn, and its levels
+PARKED_SHIFT = {"hi": 7e-3, "lo": -15e-3}   # first code's reference: the level less this, V at sum (12 samples' mean offsets)
+CHECK_SHIFT = 0.0           # first check scan's centre, the prediction + this, V at sum
 WARM = 1                    # decisions at a run's first level, not read: the first follows the operating point
+MAX_DEC = WARM + 4 * (2 + N_CHECK)    # decisions a slicer in one run, at most: warm, four scans of anchor and staircase
 CHECK_GROUPS = [[0, 1], [2, 3]]  # slicers scanned together at the check: never k with k + 2
 ANCHOR_GAP = 6e-3           # a staircase's anchor beyond its window and both edges, at least, V at sum
 HOLD_GAP = 10e-3            # a held slicer's level beyond both its edges, at first, V at sum
@@ -173,17 +175,49 @@ def clock_time(k, n, t_buf=T_BUF):
     return T_CK + k * UI + n * PERIOD + t_buf
 
 
-def pad_pwl(pad_levels, t_buf=T_BUF):
-    """PWL points (t, v) holding pad_levels[k][n] for 1 UI about slicer k's clock n."""
+def pad_steps(pad_levels):
+    """The pad source's first level and its MAX_DEC * N_SLICERS - 1 steps (zeros past
+    the run), holding pad_levels[k][n] for 1 UI about slicer k's clock n."""
     n_dec = len(pad_levels[0])
     if any(len(p) != n_dec for p in pad_levels) or len(pad_levels) != N_SLICERS:
         raise OffsetError("pad levels: every slicer needs the same count of decisions")
-    pts = [(0.0, pad_levels[0][0])]
-    for n in range(n_dec):
-        for k in range(N_SLICERS):
-            t0 = clock_time(k, n, t_buf) - UI / 2
-            pts += [(t0, pts[-1][1]), (t0 + EDGE, pad_levels[k][n])]
-    return pts
+    if not 1 <= n_dec <= MAX_DEC:
+        raise OffsetError(f"pad levels: {n_dec} decisions a slicer, not 1..{MAX_DEC}")
+    flat = [pad_levels[k][n] for n in range(n_dec) for k in range(N_SLICERS)]
+    steps = [b - a for a, b in zip(flat, flat[1:])]
+    return flat[0], steps + [0.0] * (MAX_DEC * N_SLICERS - 1 - len(steps))
+
+
+def step_time(i, t_buf=T_BUF):
+    """Centre of the pad source's step i (1 first), into decision n = i // 4 of slicer k = i % 4."""
+    return clock_time(i % N_SLICERS, i // N_SLICERS, t_buf) - STEP_AT
+
+
+TAU = EDGE / (2 * np.arctanh(0.8))       # tanh time constant of a step
+
+
+def pad_source_spice():
+    """padsrc.spice: the pad source of offset.sp, a smooth step a decision."""
+    n = MAX_DEC * N_SLICERS
+    t1 = step_time(1, 0.0) - UI                          # step i's centre: t1 + i UI + the clock delay
+    lines = ["* padsrc.spice  written by benches/offset.py: the pad's open-circuit level",
+             f"* first level, {n - 1} steps (V) and the clock path's delay (ps), each altered for a run",
+             "Vpl0  pl0  0  0",
+             f"Vptd  ptd  0  {T_BUF * 1e12:.1f}"]
+    lines += [f"Vpd{i}  pd{i}  0  0" for i in range(1, n)]
+    lines.append("Bpad  psrc  0  V = V(pl0)")
+    lines += [f"+ + V(pd{i})*0.5*(1 + tanh((time - {t1 + i * UI:.6e} - V(ptd)*1e-12)/{TAU:.5e}))"
+              for i in range(1, n)]
+    return "\n".join(lines) + "\n"
+
+
+def pad_level(t, first, steps, t_buf=T_BUF):
+    """The level padsrc.spice gives at times t (as the deck evaluates it)."""
+    t = np.asarray(t, dtype=float)
+    v = np.full_like(t, first)
+    for i, d in enumerate(steps, start=1):
+        v += d * 0.5 * (1 + np.tanh((t - step_time(i, t_buf)) / TAU))
+    return v
 
 
 def t_end(n_dec, t_buf=T_BUF):
@@ -239,6 +273,7 @@ class Bench:
                 raise OffsetError("offset.sp: no '.param padnet=0' line")
             deck = deck.replace(".param padnet=0", ".param padnet=1")
         (self.work / f"{self.name}.sp").write_text(deck)
+        (self.work / "padsrc.spice").write_text(pad_source_spice())
         (self.work / f"{self.name}_trace.txt").write_text("")
         self.err = open(self.work / f"{self.name}.err", "w")
         self.log = open(self.work / f"{self.name}.log", "w")
@@ -259,7 +294,9 @@ class Bench:
                 ties[f"vrgn{i}"] = 0                             # rep's pull-downs off
             ties.update({f"vpu{i}": pu[i] for i in range(6)})
             ties.update({f"vtr{i}": trim[i] for i in range(5)})
-        self.command(["set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
+        # noopiter: every operating point of this deck fails its first 100 Newton
+        # iterations from zero and converges by gmin stepping; skip the attempt
+        self.command(["set wr_singlescale", "set wr_vecnames", "option numdgt=8", "option noopiter"]
                      + [f"alter {name} {b * vdd:.6f}" for name, b in ties.items()])
 
     def command(self, lines):
@@ -322,13 +359,14 @@ class Bench:
                 raise OffsetError(f"reference code {code} out of range")
         n_dec = len(pad_levels[0])
         t_buf = self.t_buf
-        pwl = " ".join(f"{t:.5e} {v:.7f}" for t, v in pad_pwl(pad_levels, t_buf))
+        first, steps = pad_steps(pad_levels)
         data = f"run{self.n + 1}.dat"
         probes = ["v(sum)"] + [f"v(sck{k})" for k in range(N_SLICERS)] + [f"v(q{k})" for k in range(N_SLICERS)]
         end = t_end(n_dec, t_buf)
         lines = ([f"alter vr{k} {c}" for k, c in enumerate(codes)]
-                 + [f"alter vpad dc {pad_levels[0][0]:.7f}", f"alter @vpad[pwl] = [ {pwl} ]",
-                    f"tran 5p {end:.5e} 0 50p", f"wrdata {data} " + " ".join(probes), "destroy all"])
+                 + [f"alter vpl0 {first:.7f}", f"alter vptd {t_buf * 1e12:.3f}"]
+                 + [f"alter vpd{i} {d:.7f}" for i, d in enumerate(steps, start=1)]
+                 + [                    f"tran 5p {end:.5e} 0 50p", f"wrdata {data} " + " ".join(probes), "destroy all"])
         try:
             self.command(lines)
         except spice.SimError as err:
@@ -396,54 +434,86 @@ def read_op(path):
 
 
 # ------------------------------------------------------------------------------
-# trip codes from references at operating points
+# trip codes from decisions at a parked level, all slicers at once
 # ------------------------------------------------------------------------------
-def trip_codes(refs, targets, first, lsb, max_ops=16):
-    """Each slicer's lowest code whose reference reaches its target (64: none does).
+def trip_bands(probe, guess, n_read=N_HOLD, max_probes=MAX_PROBES, n_codes=N_CODES, max_band=MAX_BAND):
+    """Each slicer's band (t0, t1) of codes at a parked level, and the runs taken.
 
-    refs(codes) returns each slicer's reference at those codes; the codes
-    start at first and jump towards the target by lsb (V a code), then
-    bisect its bracket.
+    probe(codes) returns each slicer's count of ones in n_read decisions with
+    its reference at that code and the sum held.  Away from its threshold a
+    slicer decides all ones (low codes) or none (high codes); near it, one
+    with memory may alternate, or keep the run its first decision set, so the
+    counts there need not fall with the code.  The band holds every code from
+    the lowest seen short of n_read ones (t0) to the highest seen with any
+    ones (t1 - 1), and needs the codes just outside it seen: all ones at
+    t0 - 1 (or t0 = 0), none at t1 (or t1 = 64); t1 == t0 where no code is
+    between.  Each slicer starts at its guess and moves out 1, 2, 4 .. codes
+    until it sees both sides (1 from a code where it alternates), then
+    bisects.  A band wider than max_band codes fails.
     """
-    m = len(targets)
+    m = len(guess)
     known = [dict() for _ in range(m)]
-    cur = [min(max(int(c), 0), N_CODES - 1) for c in first]
-    trips = [None] * m
-    for _ in range(max_ops):
-        v = refs(list(cur))
-        if len(v) != m or not np.all(np.isfinite(v)):
-            raise OffsetError(f"references: {v!r} for {m} slicers")
+    cur = [min(max(int(g), 0), n_codes - 1) for g in guess]
+    out = [1] * m                                        # the next move's length, out of the known codes
+    bands = [None] * m
+    for runs in range(1, max_probes + 1):
+        counts = list(probe(list(cur)))
+        if len(counts) != m:
+            raise OffsetError(f"trip bands: {len(counts)} counts for {m} slicers")
         for k in range(m):
-            if trips[k] is not None:
+            if bands[k] is not None:
                 continue
-            known[k][cur[k]] = v[k]
-            cs = sorted(known[k])
-            if np.any(np.diff([known[k][c] for c in cs]) <= 0):
-                raise OffsetError(f"references: slicer {k}'s does not rise with the code ({known[k]})")
-            up = [c for c in cs if known[k][c] >= targets[k]]
-            dn = [c for c in cs if known[k][c] < targets[k]]
-            if up and (up[0] == 0 or (dn and dn[-1] == up[0] - 1)):
-                trips[k] = up[0]
-            elif dn and dn[-1] == N_CODES - 1:
-                trips[k] = N_CODES
-            elif not up:
-                jump = max(1, int(np.ceil((targets[k] - known[k][dn[-1]]) / lsb[k])))
-                cur[k] = min(dn[-1] + jump, N_CODES - 1)
-            elif not dn:
-                jump = max(1, int(np.ceil((known[k][up[0]] - targets[k]) / lsb[k])))
-                cur[k] = max(up[0] - jump, 0)
-            else:
-                cur[k] = (dn[-1] + up[0]) // 2
-        if all(t is not None for t in trips):
-            return trips
-    raise OffsetError(f"references: trip codes not found in {max_ops} operating points ({trips})")
+            n1 = counts[k]
+            if not (0 <= n1 <= n_read) or int(n1) != n1:
+                raise OffsetError(f"trip bands: slicer {k} count {n1!r} is not 0..{n_read}")
+            seen = known[k]
+            seen[cur[k]] = int(n1)
+            cs = sorted(seen)
+            short = [c for c in cs if seen[c] < n_read]     # short of all ones
+            some = [c for c in cs if seen[c] > 0]           # with any ones
+            if not short:                                   # all ones so far: up
+                if cs[-1] == n_codes - 1:
+                    bands[k] = (n_codes, n_codes)
+                    continue
+                cur[k], out[k] = min(cs[-1] + out[k], n_codes - 1), 2 * out[k]
+                continue
+            if not some:                                    # none so far: down
+                if cs[0] == 0:
+                    bands[k] = (0, 0)
+                    continue
+                cur[k], out[k] = max(cs[0] - out[k], 0), 2 * out[k]
+                continue
+            t0, t1 = short[0], some[-1] + 1
+            below = [c for c in cs if c < t0]               # all ones, by t0's choice
+            above = [c for c in cs if c >= t1]              # none, by t1's choice
+            if t1 - t0 > max_band:
+                raise OffsetError(f"trip bands: slicer {k}'s band {t0}..{t1 - 1} is wider than {max_band} codes "
+                                  f"({dict(sorted(seen.items()))})")
+            lo_done = t0 == 0 or (below and below[-1] == t0 - 1)
+            hi_done = t1 == n_codes or (above and above[0] == t1)
+            if lo_done and hi_done:
+                bands[k] = (t0, t1)
+            elif not below and t0 > 0:                      # none of all ones seen: down
+                step = 1 if seen[t0] > 0 else out[k]
+                cur[k], out[k] = max(t0 - step, 0), out[k] * (1 if seen[t0] > 0 else 2)
+            elif not above and t1 < n_codes:                # none without ones seen: up
+                step = 1 if seen[t1 - 1] < n_read else out[k]
+                cur[k], out[k] = min(t1 - 1 + step, n_codes - 1), out[k] * (1 if seen[t1 - 1] < n_read else 2)
+            elif not lo_done:                               # between the last of all ones and the band
+                cur[k] = (below[-1] + t0) // 2
+            else:                                           # between the band and the first without ones
+                cur[k] = (t1 - 1 + above[0]) // 2
+        if all(b is not None for b in bands):
+            return bands, runs
+    stuck = [k for k in range(m) if bands[k] is None]
+    raise OffsetError(f"trip bands: slicers {stuck} not settled in {max_probes} runs ({known})")
 
 
 # ------------------------------------------------------------------------------
 # thresholds by staircases of the sum level, all slicers in each run
 # ------------------------------------------------------------------------------
 def scan_thresholds(probe, guess, span, n, resolution, limits, groups=None, max_scans=None, anchor_gap=ANCHOR_GAP,
-                    hold_gap=HOLD_GAP, first_rising=True, near_span=None, near_n=None):
+                    hold_gap=HOLD_GAP, first_rising=True, near_span=None, near_n=None, batch=False):
     """Each slicer's threshold in sum level, its memory, the widest conflict, and the scans taken.
 
     probe(levels) takes each slicer's n + 2 sum levels, held one decision
@@ -477,6 +547,11 @@ def scan_thresholds(probe, guess, span, n, resolution, limits, groups=None, max_
     Given near_span and near_n, an edge whose slicer has turned at the other
     edge starts in a window of near_span about that turn, and a scan whose
     open windows all lie within near_span has near_n levels, not n.
+
+    With batch, each round takes every direction and group with an edge open,
+    in turn, in one call: probe([levels, levels, ..]) returns their decisions
+    in order, the scans run one after another; each scan is planned from what
+    was known before the round.
     """
     m = len(guess)
     lo_lim, hi_lim = limits
@@ -504,13 +579,9 @@ def scan_thresholds(probe, guess, span, n, resolution, limits, groups=None, max_
     near = [None] * m                                        # the last turn's level, either edge
     if (near_span is None) != (near_n is None) or (near_n is not None and not 2 <= near_n <= n):
         raise OffsetError(f"scan: near_span {near_span} and near_n {near_n}: both or neither, 2 <= near_n <= {n}")
-    turn = 0
-    for scans in range(1, max_scans + 1):
-        for _ in plan:                                       # the next direction and group with an edge open
-            up, group = plan[turn % len(plan)]
-            turn += 1
-            if any(edge[up][k] is None for k in group):
-                break
+    turn, scans = 0, 0
+
+    def plan_scan(up, group):
         for k in group:
             a, b = win[up][k]
             fresh = held_y[up][k] == -np.inf and turn_y[up][k] == np.inf
@@ -536,7 +607,10 @@ def scan_thresholds(probe, guess, span, n, resolution, limits, groups=None, max_
             else:
                 row = [max([b] + known) + max(reach[up][k] * step, anchor_gap)] * 2 + list(x[::-1])
             levels.append([float(min(max(v, lo_lim), hi_lim)) for v in row])
-        dec = probe(levels)
+        return levels, ns
+
+    def read_scan(up, group, levels, ns, dec):
+        """False when a held slicer left its run (the scan is not read)."""
         if len(dec) != m or any(len(d) != ns + 2 for d in dec):
             raise OffsetError(f"scan: decisions for {len(dec)} slicers, not {m} of {ns + 2}")
         for k in range(m):
@@ -547,8 +621,7 @@ def scan_thresholds(probe, guess, span, n, resolution, limits, groups=None, max_
         for k in broke:                                      # a held slicer left its run: hold it further out
             hold[up][k] *= 2
         if broke:
-            turn -= 1
-            continue
+            return False
         sense = 1 if up else -1
         for k in group:
             if edge[up][k] is not None:
@@ -585,6 +658,29 @@ def scan_thresholds(probe, guess, span, n, resolution, limits, groups=None, max_
                                       f"turn anywhere {'up' if up else 'down'} to "
                                       f"{hi_lim if up else lo_lim:.4f} V, the end of its input range")
                 win[up][k] = (b, min(b + w, hi_lim)) if up else (max(a - w, lo_lim), a)
+        return True
+
+    while scans < max_scans:
+        if batch:                                            # every direction and group with an edge open
+            todo = [(up, g) for up, g in plan if any(edge[up][k] is None for k in g)][:max_scans - scans]
+        else:                                                # the next one, in turn
+            for _ in plan:
+                up, group = plan[turn % len(plan)]
+                turn += 1
+                if any(edge[up][k] is None for k in group):
+                    break
+            todo = [(up, group)]
+        planned = [(up, g) + plan_scan(up, g) for up, g in todo]
+        if batch:
+            decs = probe([lv for _, _, lv, _ in planned])
+            if len(decs) != len(planned):
+                raise OffsetError(f"scan: decisions for {len(decs)} scans, not {len(planned)}")
+        else:
+            decs = [probe(planned[0][2])]
+        for (up, g, lv, ns), dec in zip(planned, decs):
+            scans += 1
+            if not read_scan(up, g, lv, ns, dec) and not batch:
+                turn -= 1                                    # the same scan again
         if all(e is not None for e in edge[True] + edge[False]):
             thr = [0.5 * (edge[True][k] + edge[False][k]) for k in range(m)]
             mem = [edge[False][k] - edge[True][k] for k in range(m)]
@@ -596,11 +692,14 @@ def scan_thresholds(probe, guess, span, n, resolution, limits, groups=None, max_
 # ------------------------------------------------------------------------------
 # decision function and the search on it
 # ------------------------------------------------------------------------------
-def decide_trips(trips, n_dec=N_DECISIONS):
-    """Ones in n_dec decisions: slicer k decides 1 below its trip code, where
-    level > vref[k][code] + offset[k] (its reference rising with the code)."""
+def decide_bands(bands, n_dec=N_DECISIONS):
+    """Ones in n_dec decisions: slicer k decides 1 below t0 of its band (t0, t1),
+    alternates within it (n_dec / 2), 0 from t1 on."""
+    if any(not 0 <= t0 <= t1 <= N_CODES for t0, t1 in bands):
+        raise OffsetError(f"bands {bands}: not 0 <= t0 <= t1 <= {N_CODES}")
+
     def decide(codes):
-        return [n_dec * int(c < t) for c, t in zip(codes, trips)]
+        return [n_dec if c < t0 else (n_dec // 2 if c < t1 else 0) for c, (t0, t1) in zip(codes, bands)]
     return decide
 
 
@@ -617,8 +716,8 @@ def sample(bench, net, vdd):
     (voc_hi, r_hi), (voc_lo, r_lo) = net["hi"], net["lo"]
     rth = 0.5 * (r_hi + r_lo)
     bench.command([f"alter rth {rth:.6g}"])
-    s_hi = bench.op({"vpad": voc_hi}, ["v(sum)"])["v(sum)"]
-    s_lo = bench.op({"vpad": voc_lo}, ["v(sum)"])["v(sum)"]
+    s_hi = bench.op({"vpl0": voc_hi}, ["v(sum)"])["v(sum)"]
+    s_lo = bench.op({"vpl0": voc_lo}, ["v(sum)"])["v(sum)"]
     gain = (s_hi - s_lo) / (voc_hi - voc_lo)
     if not 0.1 < gain < 1 or s_hi - s_lo < 4 * SPAN_PARKED:
         raise OffsetError(f"parked sum levels {s_lo:.4f} and {s_hi:.4f} V: too close, or swapped")
@@ -638,31 +737,48 @@ def sample(bench, net, vdd):
             return [row[WARM:] for row in dec]
         return probe
 
-    offs, mems, trips, scans = {}, {}, {}, 0
-    for tag, level in (("hi", s_hi), ("lo", s_lo)):
-        codes = [nearest_code(r0[k], r63[k], level) for k in range(N_SLICERS)]
-        ref = bench.refs(codes)
-        guess = [r + PARKED_SHIFT[tag] for r in ref]
-        thr, mems[tag], _, n = scan_thresholds(probe_at(codes), guess, SPAN_PARKED, N_PARKED, RES_PARKED, (0.0, vdd),
-                                               near_span=NEAR_PARKED[0], near_n=NEAR_PARKED[1])
-        offs[tag] = [thr[k] - ref[k] for k in range(N_SLICERS)]
-        target = [level - o for o in offs[tag]]
-        trips[tag] = trip_codes(bench.refs, target,
-                                [c + int(np.ceil((t - r) / q)) for c, t, r, q in zip(codes, target, ref, lsb)], lsb)
-        scans += n
+    def batch_at(codes):
+        # scans one after another in one run, WARM at its start only
+        def probe(scans):
+            rows = probe_at(codes)([sum((sc[k] for sc in scans), []) for k in range(N_SLICERS)])
+            out, i = [], 0
+            for sc in scans:
+                n = len(sc[0])
+                out.append([row[i:i + n] for row in rows])
+                i += n
+            return out
+        return probe
 
-    hi, steps_hi = sign_sign(decide_trips(trips["hi"]))
-    lo, steps_lo = sign_sign(decide_trips(trips["lo"]))
+    def held(level):
+        # each slicer's ones in N_HOLD decisions at its code, the sum held at a parked level
+        def probe(codes):
+            return [sum(row) for row in probe_at(codes)([[level] * N_HOLD] * N_SLICERS)]
+        return probe
+
+    offs, bands, runs = {}, {}, {}
+    for tag, level in (("hi", s_hi), ("lo", s_lo)):
+        # the low level's first codes from the high level's offsets: a slicer's own offset is most of both
+        shift = PARKED_SHIFT[tag] if tag == "hi" else [o + PARKED_SHIFT["lo"] - PARKED_SHIFT["hi"] for o in offs["hi"]]
+        guess = [nearest_code(r0[k], r63[k], level - (shift if tag == "hi" else shift[k])) for k in range(N_SLICERS)]
+        bands[tag], runs[tag] = trip_bands(held(level), guess)
+        # the offset the band brackets, to half a code: reference at the band's middle, on the line of codes 0 and 63
+        offs[tag] = [level - (r0[k] + lsb[k] * 0.5 * (t0 + t1 - 1)) for k, (t0, t1) in enumerate(bands[tag])]
+
+    hi, steps_hi = sign_sign(decide_bands(bands["hi"]))
+    lo, steps_lo = sign_sign(decide_bands(bands["lo"]))
     centre = [centre_code(h, l) for h, l in zip(hi, lo)]
     ref_c = bench.refs(centre)
     os_mid = [0.5 * (a + b) for a, b in zip(offs["hi"], offs["lo"])]
     predicted = [ref_c[k] + os_mid[k] for k in range(N_SLICERS)]
     guess = [p + CHECK_SHIFT for p in predicted]
-    thr, mems["mid"], conflict, n = scan_thresholds(probe_at(centre), guess, SPAN_CHECK, N_CHECK, RESOLUTION,
-                                                    (0.0, vdd), groups=CHECK_GROUPS,
-                                                    near_span=NEAR_CHECK[0], near_n=NEAR_CHECK[1])
-    scans += n
+    thr, memory, conflict, scans = scan_thresholds(batch_at(centre), guess, SPAN_CHECK, N_CHECK, RESOLUTION,
+                                                   (0.0, vdd), groups=CHECK_GROUPS,
+                                                   near_span=NEAR_CHECK[0], near_n=NEAR_CHECK[1], batch=True)
 
+    for k in range(N_SLICERS):
+        for tag in ("hi", "lo"):
+            figs[f"band_{tag}_s{k}_code"] = bands[tag][k][0]
+            figs[f"band_{tag}_s{k}_width"] = bands[tag][k][1] - bands[tag][k][0]
     for k in range(N_SLICERS):
         figs[f"trip_hi_s{k}_code"] = hi[k]
         figs[f"trip_lo_s{k}_code"] = lo[k]
@@ -677,7 +793,7 @@ def sample(bench, net, vdd):
         figs[f"offset_hi_s{k}_mv"] = offs["hi"][k] * 1e3
         figs[f"offset_lo_s{k}_mv"] = offs["lo"][k] * 1e3
     for k in range(N_SLICERS):
-        figs[f"memory_s{k}_mv"] = mems["mid"][k] * 1e3
+        figs[f"memory_s{k}_mv"] = memory[k] * 1e3
     w, _ = worst([figs[f"residual_s{k}_mv"] for k in range(N_SLICERS)])
     figs["residual_mv"] = abs(w)
     figs["memory_mv"], _ = worst([figs[f"memory_s{k}_mv"] for k in range(N_SLICERS)])
@@ -689,6 +805,7 @@ def sample(bench, net, vdd):
     figs["pad_source_ohm"] = rth
     figs["lsb_mv"] = 1e3 * sum(lsb) / N_SLICERS
     figs["search_steps"] = steps_hi + steps_lo
+    figs["parked_runs"] = runs["hi"] + runs["lo"]
     figs["threshold_scans"] = scans
     figs["clock_delay_ps"] = 1e12 * bench.t_buf
     figs["transients"] = bench.runs

@@ -63,7 +63,11 @@ Rgn6  gn6s   gn6    100
 *------------------------------------------------------------------------------
 * pad arm: the network above as its Thevenin source
 *------------------------------------------------------------------------------
-Vpad    psrc    0       DC 0 PWL(0 0 1n 0)        $ open-circuit pad level, one per decision (altered)
+* padsrc.spice, written by benches/offset.py into the run folder: the pad's
+* open-circuit level, one smooth step a decision, each step's size a DC
+* source and the clock path's delay a DC source (altered).  A smooth source
+* sets no breakpoints, so the solver's step is set by the circuit alone.
+.include padsrc.spice
 Rth     psrc    padc    25                        $ drv_sst || line, far parked (altered to the measured value)
 Cpad    padc    0       200f                      $ pad_io's pad, diodes and metal
 
@@ -189,12 +193,19 @@ Xref c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 c1_0 c1_1 c1_2 c1_3 c1_4 c1_5
 +    ref0 ref1 ref2 ref3 vdd_ip 0 refgen
 
 *------------------------------------------------------------------------------
-* slicer clocks: div2q phases 1 UI apart, 60 ps edges, into the lane's ckbuf
+* slicer clocks: div2q phases 1 UI apart, into the lane's ckbuf
 *------------------------------------------------------------------------------
-Vp0   p0s  0  PULSE(0 {vdd} 170p   60p 60p 773.3p 1666.67p)
-Vp1   p1s  0  PULSE(0 {vdd} 586.7p 60p 60p 773.3p 1666.67p)
-Vp2   p2s  0  PULSE(0 {vdd} 1003.3p 60p 60p 773.3p 1666.67p)
-Vp3   p3s  0  PULSE(0 {vdd} 1420p  60p 60p 773.3p 1666.67p)
+* Smooth edges (tanh), so that the sources set no breakpoints; each phase is
+* held low until half a low time before its first rise.
+.param per  = 1666.67e-12                         $ a slicer's period, 4 UI
+.param thi  = 833.33e-12                          $ high, 50 % to 50 %
+.param tck  = 21.85e-12                           $ 48 ps 10-90 % edges, as div2q's latch node
+.func ckx(t, ton) = t - ton - per*floor((t - ton + (per - thi)/2)/per)
+.func ckw(t, ton) = 0.25*(tanh(ckx(t, ton)/tck) - tanh((ckx(t, ton) - thi)/tck))*(1 + tanh((t - ton + (per - thi)/2)/tck))
+Bp0   p0s  0  V = {vdd}*ckw(time, 200e-12)        $ slicer 0 rises at 200 ps (T_CK)
+Bp1   p1s  0  V = {vdd}*ckw(time, 616.67e-12)
+Bp2   p2s  0  V = {vdd}*ckw(time, 1033.33e-12)
+Bp3   p3s  0  V = {vdd}*ckw(time, 1450e-12)
 Rp0   p0s  p0  1k                                 $ div2q latch node
 Rp1   p1s  p1  1k
 Rp2   p2s  p2  1k

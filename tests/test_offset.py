@@ -4,6 +4,8 @@
 import sys
 from pathlib import Path
 
+import re
+
 import numpy as np
 import pytest
 
@@ -348,23 +350,23 @@ def test_scan_rejects_garbled_decisions_and_guesses():
         O.scan_thresholds(probe, [0.705, 0.705, 0.705, 1.5], 36e-3, 6, 1e-3, RANGE)
 
 
-def test_scan_as_the_bench_plans_it_at_a_parked_level():
+def test_scan_with_a_wide_first_window_then_a_narrow_one():
     # 13 levels 3 mV apart, then 5 about the first edge's turn: one scan a direction
     bands = [2e-3, -3e-3, 4e-3, 0.0]
     true = [0.705 + d for d in (-14e-3, 15e-3, 0.4e-3, 9.7e-3)]
     for order in (1, -1):
         t, b = true[::order], bands[::order]
         probe, calls = slicers(t, band=b, carry=0.3)
-        got, mem, _, scans = O.scan_thresholds(probe, [0.705] * 4, O.SPAN_PARKED, O.N_PARKED, O.RES_PARKED, RANGE,
-                                               near_span=O.NEAR_PARKED[0], near_n=O.NEAR_PARKED[1])
+        got, mem, _, scans = O.scan_thresholds(probe, [0.705] * 4, 36e-3, 13, 3e-3, RANGE,
+                                               near_span=12e-3, near_n=5)
         for g, x, m, bb in zip(got, t, mem, b):
             assert g == pytest.approx(x, abs=1.5e-3)
             assert m == pytest.approx(bb, abs=3e-3)
         assert scans == len(calls) == 2
-        assert [len(c[0]) for c in calls] == [O.N_PARKED + 2, O.NEAR_PARKED[1] + 2]
+        assert [len(c[0]) for c in calls] == [13 + 2, 5 + 2]
 
 
-def test_scan_as_the_bench_plans_it_at_the_centre_codes():
+def test_scan_in_groups_one_scan_at_a_time_then_narrow_windows():
     bands = [2e-3, -2e-3, 3e-3, 1e-3]
     probe, calls = slicers(TRUE, band=bands, partner=3e-3)
     guess = [t + d for t, d in zip(TRUE, (-4.5e-3, 3e-3, 4.5e-3, -2e-3))]   # within half the first window
@@ -375,6 +377,60 @@ def test_scan_as_the_bench_plans_it_at_the_centre_codes():
         assert m == pytest.approx(b + 3e-3, abs=2e-3)
     assert scans == len(calls) <= 5                          # slicer 2's 6 mV of memory lies past the narrow window
     assert [len(c[0]) for c in calls[:4]] == [O.N_CHECK + 2] * 2 + [O.NEAR_CHECK[1] + 2] * 2
+
+
+def batched(true, **kw):
+    """The slicers above, each call a batch of scans run one after another in one
+    run (the warm-up decision at its start only).  Counts the scans of each call."""
+    probe, _ = slicers(true, **kw)
+    runs = []
+
+    def probe_batch(scans):
+        runs.append([len(sc[0]) for sc in scans])
+        rows = probe([sum((sc[k] for sc in scans), []) for k in range(len(true))])
+        out, i = [], 0
+        for sc in scans:
+            n = len(sc[0])
+            out.append([r[i:i + n] for r in rows])
+            i += n
+        return out
+    return probe_batch, runs
+
+
+def test_scan_as_the_bench_plans_it_at_the_centre_codes():
+    # both directions of both groups in one run, then the edges still open in the next
+    bands = [2e-3, -2e-3, 3e-3, 1e-3]
+    for order in (1, -1):
+        t, b = TRUE[::order], bands[::order]
+        probe, runs = batched(t, band=b, partner=3e-3)
+        guess = [x + d for x, d in zip(t, (-4.5e-3, 3e-3, 4.5e-3, -2e-3))]   # within half the first window
+        got, mem, _, scans = O.scan_thresholds(probe, guess, O.SPAN_CHECK, O.N_CHECK, O.RESOLUTION, RANGE,
+                                               groups=O.CHECK_GROUPS, near_span=O.NEAR_CHECK[0],
+                                               near_n=O.NEAR_CHECK[1], batch=True)
+        for g, x, m, bb in zip(got, t, mem, b):
+            assert g == pytest.approx(x, abs=1e-3)
+            assert m == pytest.approx(bb + 3e-3, abs=2e-3)
+        assert runs[0] == [O.N_CHECK + 2] * 4
+        assert scans == sum(len(r) for r in runs) and len(runs) <= 3
+        assert O.MAX_DEC >= O.WARM + sum(runs[0])                  # a first batch fits one run
+
+
+def test_scan_in_batches_finds_what_one_at_a_time_finds():
+    bands = [2e-3, -1e-3, 1e-3, 0.0]
+    one, _ = slicers(TRUE, band=bands)
+    many, runs = batched(TRUE, band=bands)
+    a = O.scan_thresholds(one, [0.705] * 4, 36e-3, 13, 3e-3, RANGE, groups=[[0, 1], [2, 3]])
+    b = O.scan_thresholds(many, [0.705] * 4, 36e-3, 13, 3e-3, RANGE, groups=[[0, 1], [2, 3]], batch=True)
+    for x, y, t in zip(a[0], b[0], TRUE):
+        assert x == pytest.approx(t, abs=1.5e-3) and y == pytest.approx(t, abs=1.5e-3)
+    assert len(runs) < b[3]
+
+
+def test_scan_in_batches_rejects_a_batch_of_the_wrong_size():
+    probe, _ = batched(TRUE)
+    with pytest.raises(O.OffsetError):
+        O.scan_thresholds(lambda scans: probe(scans)[:-1], [0.705] * 4, 12e-3, 7, 2e-3, RANGE,
+                          groups=[[0, 1], [2, 3]], batch=True)
 
 
 def test_scan_moves_on_from_a_narrow_window_that_misses_the_other_edge():
@@ -416,54 +472,122 @@ def test_scan_recovers_from_one_contrary_decision_before_the_edge():
 VREF = [[0.54 + c * LSB + 0.3e-3 * k for c in range(64)] for k in range(4)]
 
 
-def model_trips(os, level):
-    """Trip codes of slicers with input offsets os at level, from the VREF table."""
-    targets = [level - o for o in os]
-    ops = []
+def held_slicers(level, os, band=None, n_read=2):
+    """Ones in n_read decisions of slicers with input offsets os, the sum held at
+    level, each reference the VREF table's; band[k] codes above the last with all
+    ones alternate (n_read // 2 ones).  The codes probed are kept in calls."""
+    calls = []
+    band = band or [0] * len(os)
 
-    def refs(codes):
-        ops.append(list(codes))
-        return [VREF[k][c] for k, c in enumerate(codes)]
-    return O.trip_codes(refs, targets, [32] * 4, [LSB] * 4), ops
-
-
-def test_trip_codes_find_the_lowest_code_at_or_above_each_target():
-    trips, ops = model_trips([0, 10e-3, -10e-3, 0], 0.7401)
-    for k, t in enumerate(trips):
-        target = 0.7401 - [0, 10e-3, -10e-3, 0][k]
-        assert VREF[k][t] >= target > VREF[k][t - 1]
-    assert trips[1] < trips[0] < trips[2]
-    assert len(ops) <= 4
+    def probe(codes):
+        calls.append(list(codes))
+        out = []
+        for k, c in enumerate(codes):
+            t0 = next((j for j in range(64) if not level - os[k] > VREF[k][j]), 64)
+            out.append(n_read if c < t0 else (n_read // 2 if c < t0 + band[k] else 0))
+        return out
+    return probe, calls
 
 
-def test_trip_codes_at_the_ends_of_the_range():
-    def refs(codes):
-        return [VREF[k][c] for k, c in enumerate(codes)]
-    assert O.trip_codes(refs, [0.3, 2.0, 0.3, 2.0], [5, 60, 1, 62], [LSB] * 4) == [0, 64, 0, 64]
+def band_of(level, os, k):
+    """The lowest code whose reference reaches level - os (64: none does)."""
+    return next((j for j in range(64) if VREF[k][j] >= level - os), 64)
 
 
-def test_trip_codes_reject_a_falling_or_garbled_reference():
-    with pytest.raises(O.OffsetError):
-        O.trip_codes(lambda codes: [1.0 - 0.01 * c for c in codes], [0.7] * 4, [32] * 4, [LSB] * 4)
-    with pytest.raises(O.OffsetError):
-        O.trip_codes(lambda codes: [0.7, 0.7, 0.7], [0.7] * 4, [32] * 4, [LSB] * 4)
-    with pytest.raises(O.OffsetError):
-        O.trip_codes(lambda codes: [np.nan] * 4, [0.7] * 4, [32] * 4, [LSB] * 4)
-
-
-def test_search_on_trip_codes_ends_within_one_code_of_the_trip():
+def test_trip_bands_find_the_lowest_code_whose_reference_reaches_each_target():
     os = [0, 10e-3, -10e-3, 0]
-    trips, _ = model_trips(os, 0.7401)
-    codes, _ = O.sign_sign(O.decide_trips(trips))
+    for guess in ([32] * 4, [20, 40, 25, 29], [28, 28, 31, 28]):
+        probe, calls = held_slicers(0.7401, os)
+        bands, runs = O.trip_bands(probe, guess)
+        for k, (t0, t1) in enumerate(bands):
+            assert t0 == t1 == band_of(0.7401, os[k], k)
+            assert VREF[k][t0] >= 0.7401 - os[k] > VREF[k][t0 - 1]
+        assert bands[1][0] < bands[0][0] < bands[2][0]
+        assert runs == len(calls)
+    # from a guess one code off, two runs: the guess and its neighbour
+    probe, calls = held_slicers(0.7401, [0] * 4)
+    t = band_of(0.7401, 0, 0)
+    bands, runs = O.trip_bands(probe, [t - 1, t, t - 1, t])
+    assert runs == 2 and [b[0] for b in bands] == [band_of(0.7401, 0, k) for k in range(4)]
+
+
+def test_trip_bands_step_by_one_from_a_code_where_the_slicer_alternates():
+    # the guess lies in a band of one code: one run either side, not a gallop
+    t0 = band_of(0.7401, 0, 0)
+    probe, calls = held_slicers(0.7401, [0] * 4, band=[1] * 4)
+    bands, runs = O.trip_bands(probe, [t0] * 4)
+    assert bands == [(band_of(0.7401, 0, k), band_of(0.7401, 0, k) + 1) for k in range(4)]
+    assert [c[0] for c in calls] == [t0, t0 - 1, t0 + 1] and runs == 3
+
+
+def test_trip_bands_see_an_alternating_band_of_one_and_of_three_codes():
+    probe, _ = held_slicers(0.7401, [0, 0, 5e-3, -5e-3], band=[1, 3, 0, 2])
+    bands, _ = O.trip_bands(probe, [32] * 4)
+    for k, w in enumerate([1, 3, 0, 2]):
+        t0 = band_of(0.7401, [0, 0, 5e-3, -5e-3][k], k)
+        assert bands[k] == (t0, t0 + w)
+
+
+def test_trip_bands_take_a_slicer_that_keeps_its_first_run_into_the_band():
+    # ff sample 15 of 2026-12-21 06:25, slicer 2: none at 44 (its run of 0s kept), one of two at 45
+    counts = {43: 2, 44: 0, 45: 1, 46: 0}
+    for guess, band in ((45, (44, 46)), (46, (44, 46)), (44, (44, 44)), (43, (44, 44))):
+        # a search that never holds it at 45 does not see it alternate there
+        bands, _ = O.trip_bands(lambda codes: [counts.get(c, 2 if c < 43 else 0) for c in codes], [guess] * 4)
+        assert bands == [band] * 4
+    d = O.decide_bands([(44, 46)] * 4)
+    assert d([43, 44, 45, 46]) == [8, 4, 4, 0]
+
+
+def test_trip_bands_at_the_ends_of_the_range():
+    probe, _ = held_slicers(0.7, [0.5, -0.8, 0.5, -0.8])
+    assert O.trip_bands(probe, [5, 60, 1, 62]) == ([(0, 0), (64, 64), (0, 0), (64, 64)], O.trip_bands(probe, [5, 60, 1, 62])[1])
+
+
+def test_trip_bands_reject_rising_garbled_and_unsettled_counts():
+    with pytest.raises(O.OffsetError, match="wider than"):   # ones at every code from 30 up, but 31 and 32
+        O.trip_bands(lambda codes: [1 if c == 32 else (0 if c == 31 else 2) for c in codes], [32] * 4)
+    with pytest.raises(O.OffsetError):
+        O.trip_bands(lambda codes: [2, 2, 2], [32] * 4)
+    with pytest.raises(O.OffsetError):
+        O.trip_bands(lambda codes: [3] * 4, [32] * 4)
+    with pytest.raises(O.OffsetError):
+        O.trip_bands(lambda codes: [0.5] * 4, [32] * 4)
+    probe, _ = held_slicers(0.7401, [0] * 4)
+    with pytest.raises(O.OffsetError):                 # too few runs to settle
+        O.trip_bands(probe, [0, 63, 0, 63], max_probes=2)
+
+
+def test_decide_bands_as_the_counts_and_garbled_bands_fail():
+    d = O.decide_bands([(30, 30), (30, 31), (10, 13), (0, 64)])
+    assert d([29, 29, 9, 40]) == [8, 8, 8, 4]
+    assert d([30, 30, 12, 0]) == [0, 4, 4, 4]
+    assert d([31, 31, 13, 63]) == [0, 0, 0, 4]
+    for bad in ([(31, 30)] * 4, [(-1, 3)] * 4, [(10, 65)] * 4):
+        with pytest.raises(O.OffsetError):
+            O.decide_bands(bad)
+
+
+def test_search_on_bands_ends_within_one_code_of_the_trip():
+    os = [0, 10e-3, -10e-3, 0]
+    bands, _ = O.trip_bands(held_slicers(0.7401, os)[0], [32] * 4)
+    codes, _ = O.sign_sign(O.decide_bands(bands))
     for k in range(4):
         assert abs(codes[k] - trip(0.7401, os[k])) <= 1.0
     assert codes[1] < codes[0] < codes[2]
 
 
-def test_centre_of_searches_on_trip_codes_cancels_the_offset():
+def test_search_on_an_alternating_band_stops_inside_it():
+    bands = [(30, 32), (30, 31), (40, 43), (20, 20)]
+    codes, _ = O.sign_sign(O.decide_bands(bands))
+    assert 30 <= codes[0] <= 32 and 30 <= codes[1] <= 31 and 40 <= codes[2] <= 43
+    assert codes[3] in (19, 20)
+
+
+def test_centre_of_searches_on_bands_cancels_the_offset():
     os = [12e-3, -9e-3, 3e-3, 0]
-    hi, _ = O.sign_sign(O.decide_trips(model_trips(os, 0.85)[0]))
-    lo, _ = O.sign_sign(O.decide_trips(model_trips(os, 0.60)[0]))
+    hi, _ = O.sign_sign(O.decide_bands(O.trip_bands(held_slicers(0.85, os)[0], [32] * 4)[0]))
+    lo, _ = O.sign_sign(O.decide_bands(O.trip_bands(held_slicers(0.60, os)[0], [32] * 4)[0]))
     for k in range(4):
         c = O.centre_code(hi[k], lo[k])
         assert abs(VREF[k][c] + os[k] - 0.725) <= LSB
@@ -480,24 +604,75 @@ def test_nearest_code():
 # ------------------------------------------------------------------------------
 # pad source and readers
 # ------------------------------------------------------------------------------
-def test_pad_pwl_holds_each_level_about_its_slicers_clock():
+def test_pad_source_holds_each_level_about_its_slicers_clock():
     lv = [[0.1 * k + 0.01 * n for n in range(3)] for k in range(4)]
+    first, steps = O.pad_steps(lv)
+    assert first == lv[0][0] and len(steps) == O.MAX_DEC * 4 - 1
+    assert all(d == 0 for d in steps[11:])
     for t_buf in (O.T_BUF, 240e-12):
-        pts = O.pad_pwl(lv, t_buf)
-        t = np.array([p[0] for p in pts])
-        v = np.array([p[1] for p in pts])
-        assert np.all(np.diff(t) >= 0)
         for k in range(4):
             for n in range(3):
                 c = O.clock_time(k, n, t_buf)
                 assert c == pytest.approx(O.T_CK + k * O.UI + n * O.PERIOD + t_buf)
-                assert np.interp(c, t, v) == pytest.approx(lv[k][n])
-                assert np.interp(c + O.UI / 2 - 1e-12, t, v) == pytest.approx(lv[k][n])
-                assert np.interp(c - O.UI / 2 + O.EDGE + 1e-12, t, v) == pytest.approx(lv[k][n])
+                for dt in (-O.UI / 2 + 150e-12, 0.0, O.UI / 2 - 110e-12):
+                    assert O.pad_level([c + dt], first, steps, t_buf)[0] == pytest.approx(lv[k][n], abs=1e-6)
+                # half-way through its step into this level (the first level has none)
+                if (k, n) != (0, 0):
+                    prev = lv[k - 1][n] if k else lv[3][n - 1]
+                    mid = O.pad_level([c - O.STEP_AT], first, steps, t_buf)[0]
+                    assert mid == pytest.approx(0.5 * (prev + lv[k][n]), abs=1e-9)
     with pytest.raises(O.OffsetError):
-        O.pad_pwl(lv[:3])
+        O.pad_steps(lv[:3])
     with pytest.raises(O.OffsetError):
-        O.pad_pwl([lv[0][:2]] + lv[1:])
+        O.pad_steps([lv[0][:2]] + lv[1:])
+    with pytest.raises(O.OffsetError):
+        O.pad_steps([[0.5] * (O.MAX_DEC + 1)] * 4)
+
+
+def test_pad_source_spice_is_the_level_the_bench_reads():
+    """padsrc.spice's step times, less the clock delay, as pad_level's; its step
+    edges 10-90 % in EDGE."""
+    text = O.pad_source_spice()
+    terms = re.findall(r"^\+ \+ V\(pd(\d+)\)\*0\.5\*\(1 \+ tanh\(\(time - ([-0-9.e+]+) - V\(ptd\)\*1e-12\)/([-0-9.e+]+)\)\)$",
+                       text, re.M)
+    assert [int(i) for i, _, _ in terms] == list(range(1, O.MAX_DEC * 4))
+    for t_buf in (O.T_BUF, 240e-12):
+        for i, c, tau in terms:
+            assert float(c) + t_buf == pytest.approx(O.step_time(int(i), t_buf), abs=1e-14)
+            assert float(tau) == pytest.approx(O.TAU, rel=1e-4)
+    assert 2 * np.arctanh(0.8) * O.TAU == pytest.approx(O.EDGE)
+    assert len(re.findall(r"^Vpd\d+ ", text, re.M)) == O.MAX_DEC * 4 - 1
+    assert re.search(r"^Vpl0 ", text, re.M) and re.search(r"^Vptd ", text, re.M)
+
+
+def deck_clock(k, t):
+    """Slicer k's clock source of offset.sp, its .param and .func lines evaluated here."""
+    deck = (O.ROOT / "benches" / "offset.sp").read_text()
+    env = {"tanh": np.tanh, "floor": np.floor, "np": np}
+    for name, val in re.findall(r"^\.param (per|thi|tck)\s*=\s*(\S+)", deck, re.M):
+        env[name] = float(val)
+    for name, args, body in re.findall(r"^\.func (\w+)\(([^)]*)\) = (.*)$", deck, re.M):
+        if name in ("ckx", "ckw"):
+            exec(f"def {name}({args}): return {body}", env)
+    ton = re.search(rf"^Bp{k}\s+p{k}s\s+0\s+V = \{{vdd\}}\*ckw\(time, ([-0-9.e]+)\)", deck, re.M)
+    assert ton, f"offset.sp: no clock source Bp{k}"
+    return VDD * env["ckw"](np.asarray(t, dtype=float), float(ton.group(1)))
+
+
+def test_deck_clocks_rise_1_ui_apart_high_half_a_period_and_low_from_the_start():
+    t = np.arange(0.0, 12e-9, 0.1e-12)
+    for k in range(4):
+        v = deck_clock(k, t)
+        up = t[1:][(v[:-1] < VDD / 2) & (v[1:] >= VDD / 2)]
+        dn = t[1:][(v[:-1] >= VDD / 2) & (v[1:] < VDD / 2)]
+        assert up[0] == pytest.approx(O.T_CK + k * O.UI, abs=0.2e-12)
+        assert np.diff(up) == pytest.approx(O.PERIOD, abs=0.2e-12)
+        assert dn[0] - up[0] == pytest.approx(O.PERIOD / 2, abs=0.2e-12)
+        assert np.all(v[t < up[0] - 150e-12] < 1e-3 * VDD)          # low from t = 0 to its first edge
+        r = t[(t > up[0] - 60e-12) & (t < up[0] + 60e-12)]
+        vr = v[(t > up[0] - 60e-12) & (t < up[0] + 60e-12)]
+        t10, t90 = np.interp([0.1 * VDD, 0.9 * VDD], vr, r)
+        assert t90 - t10 == pytest.approx(48e-12, abs=1e-12)
 
 
 def fake_run(qs, n_dec=3, dt=1e-12, t_ck=O.T_CK + O.T_BUF):

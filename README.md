@@ -125,13 +125,13 @@ their row, the UI spread at out with the extracted MUX and predriver, is
 The statistical eye assumes 4 ps rms random jitter and 3 mV rms noise and treats
 the bits as random; a rate from the model is an estimate.  Offset with mismatch
 (bench `offset`, 20 fixed-seed samples at each of the three corners, the logic's
-reference search run on each, schematic; the clean-clone CI run of a146d54,
-2026-12-21 02:24..03:47 UTC): residual 1.39..10.09 mV at tt (worst sample 3),
-1.64..7.96 mV at ss (sample 17), 1.81..7.75 mV at ff (sample 3; 19 samples, sample
-4 stopped on a collapsed time step and gave 5.03 mV when rerun with the Gear retry
-that benches/offset.py now has) against the row's 15 mV (offset_residual: met at
-the samples measured).  The bench brackets each parked edge to 3 mV and each edge at
-the centre codes to 2 mV (doc/blocks/offset.md), 309..657 CPU s a sample.
+reference search run on each, schematic; `signoff sim signoff/lane.toml offset
+--samples 20`, 2026-12-21 06:03..06:25 UTC, build/offset5, ff sample 15 run again
+by hand after a mended band rule): residual 2.63..8.90 mV at tt (worst sample 4),
+0.85..7.18 mV at ss (sample 2), 3.37..11.04 mV at ff (sample 16) against the row's
+15 mV (offset_residual: met).  The bench finds each slicer's trip codes from its
+decisions at a held parked level and code, and each edge at the centre codes to
+2 mV (doc/blocks/offset.md), 96..230 CPU s a sample.
 
 The logic bench (`python3 benches/logic.py`, model, no circuit; the spec run's
 `logic` bench): 0 failures in 19 cases, 3 out-of-range cases reported, 0
@@ -186,7 +186,7 @@ mux4.toml beside lane.toml).  CPU seconds move by up to ~25 % with the machine's
 | lane | 1,301 | 1,201 | 1,387 | the model's block runs 311 / 311 / 319, the 202-UI transient 930 / 824 / 1,003 |
 | blocks | 682 | 652 | 701 | the model's block runs 312 / 303 / 315 |
 | echo | 897 | 810 | 870 | the model's block runs 312 / 304 / 303, the transient 299 / 236 / 298, drv_skew beside them |
-| offset, 20 samples each | 7,666 | 8,266 | 7,610 (19) | 309..657 a sample |
+| offset, 20 samples each | 2,873 | 2,542 | 3,452 | 96..230 a sample: build/offset5, 8 at once, not a CI run; 7,666 / 8,266 / 7,610 (19) in the CI run of a146d54 |
 | flow (no corners) | 1,949 | | | two threads |
 | logic (no corners) | 100 | | | |
 
@@ -196,7 +196,11 @@ bench at tt on a clean and a patched copy, logic_zq_sense reruns the logic bench
 The spec check took 4,506 s and the whole `.ci/run` 4,969 s (83 min), against
 7,023 s for the run of 9be5f16, which drew the offset at tt only (43,145 CPU s).
 That is over the specification's 30-minute aim (listed: ci-30-minutes): the offset
-bench alone is ~24,000 CPU s, ~50 minutes of the 8 cores.  `signoff run -j N` is
+bench alone was ~24,000 CPU s, ~50 minutes of the 8 cores.  Its cut (smooth sources,
+trip codes from decisions at a held level and code, the check's first round in one
+run; doc/blocks/offset.md) brings it to ~8,900 CPU s in build/offset5, which with
+the other benches as above and mux4.toml's beside them (~2,000) is ~21,400 CPU s,
+about 45 minutes of the 8 cores before the faults (an estimate, not a run).  `signoff run -j N` is
 signoff's own option; the benches already run their ngspice processes side by side
 (the model's block runs four at a time), so more slots than cores only stretch each
 run's wall time against its bench's time-out.  Wall time is recorded here, never
@@ -227,7 +231,10 @@ The last clean-clone CI run with its time in this file, of commit a146d54 on thi
 machine's 8 cores (empty HOME), took 83 min (4,969 s; section CPU budget of CI)
 and ended on one offset sample (ff sample 4) stopped by a collapsed time step,
 which the bench now retries once with Gear integration (doc/failures.md, CI within
-30 minutes); that fix has not yet been through a whole CI run.
+30 minutes).  The landing CI of commit 571d862, which carried that retry, passed in
+4,561 s (76 min; its logs were not kept).  The offset bench has since been cut to
+about a third (section CPU budget of CI); no whole CI run of that cut is recorded
+here.
 `make layout` draws mux4_ea and predrv into build/gds (the signoff target runs
 it first), `make layout-plots` redraws doc/plots/layout_*.png from them, and
 `python3 layout/rep_loads.py` rewrites predrv_rep's wire loads from predrv's

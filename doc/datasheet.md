@@ -192,7 +192,7 @@ the eye at sum.
 |---|---|---|---|---|
 | one refgen step (LSB) at the trained reference codes, mV | 6.58 | 6.55 | 7.33 | B's parameters: ref.sp, run L's block runs |
 | slicers' systematic offset, worst of four (no mismatch), mV | -1.5 | +2.5 | +5.5 | B's parameters: slicer_ofs.sp, run L's block runs |
-| slicer offset after the reference trim, with mismatch: worst of 14 samples, mV | 9.95 | not run | not run | O: schematic, tt only |
+| slicer offset after the reference trim, with mismatch: worst of 20 samples, mV | 8.90 | 7.18 | 11.04 | `signoff sim signoff/lane.toml offset --samples 20`, 2026-12-21 06:03 UTC (build/offset5; ff sample 15 by hand): schematic, the bench of doc/blocks/offset.md |
 | slicer kick difference at the neighbour's instant, window worst, mV | 1.15 | 0.74 | 1.57 | K: benches/slicer_kick.sp |
 | eye middle less the threshold, model's eye, worst slicer, mV | -5.5 | -5.2 | +4.5 | B |
 | eye middle less the threshold, lane's eye, worst slicer, mV | +18.8 | -18.9 | +26.2 | L's level (748.5 / 673.2 / 778.8 mV), B's threshold |
@@ -238,8 +238,9 @@ unmet at tt and ff (README, Results).
   glitch, edge mismatch, rep_line fit residue): one step response each in the
   model, no run that separates them.
 - What is left of the eye at each corner (3.1): no run splits it.
-- Slicer offset with mismatch at ss and ff: not run (the row's samples are at
-  tt); at tt run O left 6 of 20 samples without a value, the spec run none.
+- Slicer offset with mismatch: run O (tt only) left 6 of 20 samples without a
+  value; the figures in 3.3 are from a later run of the bench at all three
+  corners (doc/blocks/offset.md), not from run O.
 - Bit error rate: 140 bits each way were compared on transistors at each
   corner; the 1e-12 figures are model estimates with the stated jitter and
   noise.

@@ -1079,3 +1079,49 @@ of 9be5f16, 7,023 s and 43,145 CPU s, with the offset row drawn at tt only.
   with the offset at tt only.  Not met: the specification's 30 minutes, and the 60
   aimed at if 30 could not be reached; the offset bench alone is ~50 minutes of the
   machine's 8 cores.
+- **The offset bench, round two (2026-12-21 05:20..06:35 UTC): 281..657 CPU s a sample
+  against 60.**  Profile first (a 28 ns transient, tt, mismatch sample 1, outside
+  signoff, ngspice `rusage all`): 3,040 time points, 9,900 Newton iterations, 48.7 of
+  56.4 s in device evaluation (382 PSP MOS and 118 r3_cmc resistors, 1,981
+  equations, ~5 ms an iteration); every operating point fails 100 Newton iterations
+  from zero and then takes ~300 of gmin stepping (1.3..2.2 s).
+  - Attempt 4, kept: the PULSE clocks and the PWL pad source set 24 breakpoints a slicer
+    period, after each of which the solver restarts with a small step.  Smooth sources
+    (tanh edges, the pad source a sum of steps sized by DC sources the bench alters):
+    1,011 points and 5,241 iterations in that run, 33 against 47 CPU s; `option
+    noopiter` saves the failing 100 iterations of each operating point (~25 % of it).
+    tt samples 1..4: 193, 211, 262, 189 CPU s (by hand, 7 runs at once), residual 8.21,
+    6.14, 3.10, 3.14 mV against 7.21, 6.14, 10.09, 1.39 (sample 3's slicer 0 trip code
+    moved by one, as between two earlier versions).  About -32 %: not enough.
+  - Tried on top, not kept: `option trtol=14`, -20 % CPU but tt samples 1..4 moved to
+    6.51, 5.06, 4.87, 6.74 mV (up to 3.6 mV); reltol 2e-3, -26 %, a 1.2 mV DC error at
+    the sum; abstol 1e-10 or 1e-9 and vntol 1e-5, no change in iterations; Gear, +50 %;
+    a max step of 20 or 100 ps (from 50), no gain.
+  - Attempt 5, kept: the parked levels read as the logic reads them.  In place of two
+    staircases of the sum a level (rising and falling edges, then the trip codes by
+    operating points of refgen), each run holds the sum at the parked level and each
+    slicer at its own code for a warm-up and two read decisions; `trip_bands` gallops
+    and bisects every slicer at once to the band where its count of ones turns, and the
+    sign-sign search runs on the bands.  5..10 runs of 6.6 ns a sample against four of
+    about 15..28 ns and about seven operating points (tt sample 1's log).  At tt sample 1 it put slicer 2's high trip code
+    at 43 where the staircase threshold gave 41 (the mean of two edges against the
+    count at a held level).
+  - Attempt 6, kept: the check's scans of a round one after another in one run
+    (`scan_thresholds(batch=True)`, the warm-up decision at the run's start only):
+    one run of 37 decisions a slicer for the first round's four scans, against four
+    runs.  Attempts 4..6 at tt samples 1..4: 105, 123, 153, 103 CPU s (by hand, 4 at
+    once, 05:53 UTC); then the whole row, `signoff sim ... offset --samples 20`,
+    06:03..06:25 UTC (build/offset5): 96..230 CPU s a sample, 8,867 for the 60 runs,
+    residual 2.63..8.90 / 0.85..7.18 / 3.37..11.04 mV at tt / ss / ff.
+  - Failure met on the way: ff sample 15 stopped in `trip_bands` ("slicer 2's ones rise
+    with the code", none of two at code 44, one of two at 45).  Cause: near its
+    threshold a slicer with memory (ff: 2..14 mV) may keep the run its first decision
+    set, so the counts need not fall with the code there.  Fix: the band holds every
+    code from the lowest short of all ones to the highest with any, and fails only
+    above 6 codes; where the counts fall with the code the runs are unchanged (20,000
+    random bands and guesses, build/me/eq.py against the rule before), so only ff
+    sample 15 ran again: 8.67 mV, band 44..45.
+  Not met: 96..230 CPU s a sample against 60.  Left untried: one continuous run a code
+  set with ngspice's stop and resume (on a toy deck an alter between `stop when time =
+  T` and `resume` took effect), which would save each parked run's operating point and
+  let a scan end at its turn: estimated -20..30 %, still over 60 CPU s a sample.

@@ -2,7 +2,7 @@
 
 Figures are from `signoff sim signoff/lane.toml offset --corner CORNER --samples N`
 (schematic of every block in the bench, the kit's mismatch models, samples drawn with
-signoff's seeds 1..N), runs of 2026-12-20/21 UTC named in each table.  Nothing here is
+signoff's seeds 1..N), runs of 2026-12-21 UTC named in each table.  Nothing here is
 extracted: the deck instantiates neither mux4_ea nor predrv.
 
 ## 1. What the bench measures
@@ -16,101 +16,125 @@ One sample (`benches/offset.py`, `benches/offset.sp`) runs, in two ngspice sessi
    Thevenin resistance about each (four operating points).
 2. The bench deck: that Thevenin source into pad_io's 200 fF, drv_rep and rep_line at
    the corner's pull-up and trim codes, the hybrid, refgen, four slicer_sa on ckbuf
-   clocks, each slicer loaded by a rx_lat4to8 input.  The pad source steps once a
-   decision, so that each slicer decides its own level.
-3. At each parked level, the thresholds: staircases of the sum level, each edge
-   approached from a run of decisions, all slicers at once.  The first staircase has
-   13 levels 3 mV apart over 36 mV (centred 7 mV above the reference at the high level,
-   15 mV below it at the low level, where the parked offsets of 2026-12-20/21 lay); the
-   other edge's staircase has 5 levels 3 mV apart about the first edge's turn.  Each
-   edge is bracketed to 3 mV, most in one staircase a direction.
-4. The trip codes from operating points of refgen, the logic's sign-sign search
-   (`sign_sign`, as `rtl/lane_seq.sv`) on them from code 32 with six reversals, and the
-   centre codes.
-5. At the centre codes, the thresholds again (2 mV brackets, slicers 0, 1 and then
-   2, 3, the others held in the run): 7 levels 2 mV apart about the prediction less
-   3 mV, then 6 levels 2 mV apart about the first edge's turn.  `residual_mv` is the
-   largest |threshold - mid|.
+   clocks, each slicer loaded by a rx_lat4to8 input.  The pad source is a sum of smooth
+   steps (tanh, 32 ps 10-90 %), one a decision, each step's size a DC source that the
+   bench alters (`padsrc.spice`, written into the run folder); the slicer clocks are
+   smooth too (48 ps 10-90 %).  Neither sets a breakpoint, so the solver's step follows
+   the circuit alone.
+3. At each parked level (the pad source held at that level's open-circuit voltage),
+   the logic's view of a slicer: its decisions at a code, the sum held.  A run holds
+   each slicer at its own code for one warm-up decision and two read decisions; their
+   count of ones (2, 1 or 0) falls as the code rises.  `trip_bands` finds, for every
+   slicer at once, the band (t0, t1): all ones below t0, none from t1, alternating in
+   between (t1 = t0 where no code alternates).  The first codes are the reference's
+   code at the level less the mean offsets of earlier samples (+7 mV high) and, at the
+   low level, less that slicer's high-level offset and -22 mV; a slicer then moves out
+   1, 2, 4 .. codes until it sees both sides (1 from a code where it alternates) and
+   bisects.
+4. The logic's sign-sign search (`sign_sign`, as `rtl/lane_seq.sv`) from code 32 with
+   six reversals, on each band (`decide_bands`: 8 ones below t0, 4 within the band, a
+   hold; 0 from t1), at both levels, and the centre codes.
+5. At the centre codes, the thresholds in sum level: staircases of the sum, each edge
+   approached from a run of decisions, slicers 0, 1 and then 2, 3 (the other pair held
+   in the run), 7 levels 2 mV apart about the prediction (the centre code's reference
+   plus the mean of the two offsets the bands bracket), then 6 levels 2 mV apart about
+   the first edge's turn.  The scans of a round run one after another in one transient
+   (`scan_thresholds(batch=True)`): the first round holds all four (both directions,
+   both pairs).  `residual_mv` is the largest |threshold - mid|.
 
 The driver and trim codes are the corner's own section of `codes/nominal.toml` (a
 corner without one fails).  The clock path's delay (1 kohm and ckbuf) is measured on
 each run's clocks; the first run of a sample assumes 165 ps and every later run centres
 its levels on the delay measured.  A clock more than UI/4 from its level's centre fails.
 Each decision is read 3.5 UI after its clock, half a UI before that slicer's next
-evaluation; an undecided q there fails the run.  A transient whose time step collapses ("Timestep
-too small") runs once more with Gear integration, counted as gear_retries; any other
-failure, or a second one, fails the sample (ff sample 4 of the CI run of 2026-12-21
-02:24 UTC needed it once).
+evaluation; an undecided q there fails the run.  A transient whose time step collapses
+("Timestep too small") runs once more with Gear integration, counted as gear_retries;
+any other failure, or a second one, fails the sample.  Every operating point of the
+deck fails its first 100 Newton iterations from zero and converges by gmin stepping, so
+the session skips the attempt (`option noopiter`).
+
+Printed besides residual_mv: each slicer's band at both levels (band_hi_s0_code, its
+width), the trip and centre codes, the offset each band brackets (offset_hi_s0_mv,
+good to half a code, 3.3 mV), the predicted and measured residual, the memory (the
+edge after 1s less the edge after 0s), parked_runs, threshold_scans, transients,
+gear_retries, simulated_ns and cpu_s.
 
 ## 2. Cost
 
-A sample is 8 transients when every edge turns in its first window: at each parked level
-one staircase of 16 decisions a slicer and one of 8, at the centre codes two of 10 and
-two of 9 (155 ns simulated), and 16 operating points besides each transient's own.  An
-edge beyond its first window adds a transient or two (tt sample 3: 11, 228 ns).  At tt
-a simulated ns costs about 1.6..2.1 CPU s (one thread, KLU, with load), an operating
-point about 1.8 s.  2026-12-21 01:35..02:07 UTC, machine load 4..10:
+Where the time goes, on a 28 ns transient of the deck with the earlier sources (PULSE
+clocks, a PWL pad source; 2026-12-21 05:25 UTC, tt, mismatch sample 1, outside signoff,
+ngspice `rusage all`): 3,040 time points, 9,900 Newton iterations, 48.7 of 56.4 s in
+device evaluation (382 PSP MOS devices and 118 r3_cmc resistors, 1,981 equations), one
+iteration ~5 ms.  The PULSE and PWL corners are breakpoints, 24 a slicer period, and
+after each the step restarts small.  With smooth sources the same run took 1,011 time
+points and 5,241 iterations, 33 against 47 CPU s (the same 64 decisions, all 1: that
+staircase lay above the thresholds, so it shows the cost, not the thresholds).
 
-| corner | CPU s a sample | transients | simulated ns |
+| version (tt, mismatch samples 1..4, schematic) | CPU s a sample | runs | simulated ns |
 |---|---|---|---|
-| tt_1v20_25c, samples 1..4 | 281..410 | 8..11 | 155..228 |
-| tt_1v20_25c, seed 2, samples 20001..20004 | 324..429 | 8..10 | 155..212 |
-| ss_1v14_125c, samples 1, 2 | 305, 335 | 8, 9 | 156, 171 |
-| ff_1v26_m40c, samples 1, 2 | 356, 317 | 9, 8 | 170, 155 |
+| parked staircases, PULSE and PWL sources (2026-12-21 01:35 UTC, `-j 4`) | 281..410 | 8..11 | 155..228 |
+| the same, smooth sources (05:38 UTC, by hand, 7 runs at once) | 189..262 | 8..10 | 155 (sample 1; the others' not kept) |
+| parked code runs, one run for the check's first round (06:03 UTC, build/offset5, 8 at once) | 118..168 | 6..11 | 96..138 |
 
-The bench before (1 mV brackets at the check, 6-level staircases at the parked levels,
-every first window centred on the reference or the prediction) cost 486..776 CPU s a
-sample in 15..20 transients.  20 samples at three corners now cost about 20,000 CPU s
-(the 12 runs' mean, 333 s, 60 times), about 42 minutes of 8 cores.
-
-Where the time goes, on a 30.9 ns transient of the deck (2026-12-21 00:05, tt, mismatch
-sample 1, outside signoff):
-
-- time points cluster where the pad source steps: 30 % of all points lie in the 21 ps
-  after each 40 ps step; 120 ps steps gave as many points (3110 against 3080), so the
-  step's speed is not the cause;
-- refgen is 220 of the bench's ~380 MOS devices and is evaluated at every point, though
-  its outputs stay at DC but for the slicers' kicks.
-- a decision near its threshold resolves slowly and takes many points: the check with
-  all four slicers scanned at once (tt samples 1..4, 2026-12-21 01:49..01:57, outside
-  signoff) simulated 22 % fewer ns in 6 transients against 8 and cost the same CPU
-  (2.3 against 1.8 CPU s a ns).
+A sample now takes 5..10 parked runs (each an operating point and three decisions a
+slicer, 6.6 ns) and one or two check runs (the first round's four scans, 37 decisions
+a slicer, 64 ns), plus five operating points (the sum levels, codes 0 and 63, the
+centre codes).  At ~1.0..1.3 CPU s a simulated ns the check's first round is about
+half of a sample.  Tried and not kept (doc/failures.md, CI within 30 minutes):
+`option trtol=14` (-20 % CPU, but tt samples 1..4 moved by up to 3.6 mV), reltol 2e-3
+(-26 %, a DC error of 1.2 mV at the sum), abstol and vntol (no change), Gear
+integration (+50 %), a max step of 20 or 100 ps (no gain).
 
 ## 3. Repeatability
 
-The figure moves with the numerics of a run.  On tt samples 3 and 4, a deck that set the
-codes through one more B-source (same codes, same levels) flipped single decisions
-near a threshold in the first scans, which then took other windows.
-Sample 3: slicer 0's parked-high offset moved from 35.64 to 35.01 mV, its trip code from
-39 to 40, its centre code from 24 to 25, and residual_mv from 9.90 to 3.62 mV.  At an
-unchanged centre code, slicer 3's residual moved from -2.88 to -1.06 mV.  A figure of
-this bench is therefore good to about +-2 mV at a given centre code, and a trip code
-within about 1.5 mV of a code boundary may land either side.
+The figure moves with the numerics of a run, through single decisions near a threshold.
+A trip code within about a mV of a code boundary may land either side, which moves the
+centre code by one and the residual by up to about half a code (3.3 mV).  Between the
+versions above, at tt samples 1..4: 7.21, 6.14, 10.09, 1.39 mV (parked staircases,
+PULSE and PWL), 8.21, 6.14, 3.10, 3.14 (the same, smooth sources), 4.44, 8.60, 7.22,
+8.90 mV (now).  Sample 3 moved 10.09 -> 3.10 with the smooth sources alone (slicer 0's
+trip code, as it did between two earlier versions: 9.90 -> 3.62).  The parked code runs
+also read a different thing from the staircases: the slicer's count at a held level and
+code, as the logic's search sees it, where the staircases took the mean of a rising and
+a falling edge.  At tt sample 1 the bands put slicer 2's high trip code at 43 where the
+staircase's threshold gave 41, and its centre code moved 25 -> 26.
 
-The staircase's step moves an edge as well.  tt sample 2, slicer 1, at the same centre
-code 28: with 2 mV steps at the check the falling staircase decided 1 at a pad level
-(0.23683 V) where the 1 mV staircase had decided 0, its falling edge came out 1.5 mV
-lower at sum, and residual_s1_mv moved from -3.63 to -6.14 mV (2026-12-21 01:43 against
-2026-12-20 23:52).  The parked offsets moved by up to 3.5 mV between the 6-level and the
-13-level staircases (ss sample 2, slicer 2: -2.52 -> -6.00 mV at the low level), enough
-to move a trip code by one where it lay near a boundary (ss sample 2, slicer 3: trip_lo
-12 -> 11, centre 30 -> 29, residual 7.07 -> 0.76 mV).
+Near its threshold a slicer with memory may keep the run its first decision set:
+ff sample 15, slicer 2, decided none of two at code 44 (after a first 1) and one of two
+at 45 (2026-12-21 06:25 UTC).  Such codes are part of the band (the logic holds there,
+as within an alternating band); `trip_bands` is unchanged where the counts fall with
+the code (20,000 random bands and guesses, the same runs as before, build/me/eq.py of
+06:27 UTC), so of that run only ff sample 15 was run again.
+
+The prediction (the centre code's reference plus the mean of the two band offsets) missed
+the measured threshold by 0.35 +- 1.94 mV at tt, 0.55 +- 2.16 at ss, 1.68 +- 2.06 at ff
+(mean +- sd over 80 slicers; -5.0 .. +6.1 mV), inside the first scan's 12 mV window.
 
 ## 4. Figures
 
-The bench as described, 2026-12-21, from `signoff sim signoff/lane.toml offset --corner
-C --samples N -j 4 --out build/offset3/sim_tt` (tt, 01:35..01:43 UTC) and
-`--corner ss_1v14_125c,ff_1v26_m40c --samples 2 --out build/offset3/sim_ssff` (01:43..01:49):
+`signoff sim signoff/lane.toml offset --corner tt_1v20_25c,ss_1v14_125c,ff_1v26_m40c
+--samples 20 -j 8 --out build/offset5` (2026-12-21 06:03..06:25 UTC, 59 samples; ff
+sample 15 stopped in `trip_bands` and ran again by hand after the band rule above,
+`python3 benches/offset.py --corner ff_1v26_m40c --seed 15`, 06:28 UTC, the same seed's
+mismatch: tt samples 1..4 gave the same figures both ways).  Schematic.
 
 | figure | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c |
 |---|---|---|---|
-| residual_mv, samples 1, 2, 3, 4 | 7.21, 6.14, 10.09, 1.39 | 5.07, 3.73 | 5.87, 4.06 |
-| worst slicer | 2, 1, 0, 3 | 2, 0 | 2, 0 |
-| clock path delay, ps | 164..166 | 222..225 | 125..126 |
+| residual_mv, 20 samples | 2.63..8.90 | 0.85..7.18 | 3.37..11.04 |
+| worst sample (slicer) | 4 (2) | 2 (3) | 16 (0) |
+| mean of the 20 | 5.83 | 4.92 | 6.64 |
+| row's limit | 15 | 15 | 15 |
+| clock path delay, ps | 167..178 | 221..231 | 123..139 |
 | sum levels parked low / high, mV (sample 1) | 594 / 845 | 564 / 803 | 623 / 888 |
-| transients a sample | 8, 8, 11, 8 | 8, 9 | 9, 8 |
-| CPU s a sample | 285, 285, 410, 281 | 305, 335 | 356, 317 |
+| a code's step (lsb_mv) | 6.66..6.70 | 6.31..6.34 | 7.00..7.04 |
+| memory_mv (worst slicer a sample) | 2..6 | -4..8 | 2..14 |
+| band widths at the parked levels, codes | 0..1 | 0..2 | 0..3 |
+| parked runs a sample | 5..10 | 6..10 | 7..10 |
+| check scans a sample | 4..5 | 4..5 | 4..7 |
+| gear_retries (samples with one) | 1 (13) | 3 (2, 4, 12) | 1 (17) |
+| CPU s a sample (8 at once) | 118..228 | 96..212 | 141..230 |
+| CPU s, 20 samples | 2,873 | 2,542 | 3,452 (sample 15 alone) |
 
-The bench before (2026-12-20/21, build/notes/offset.md): tt 6.87, 4.51, 9.90, 1.63;
-ss 5.76, 7.07, 7.54; ff 4.32, 3.40.  Every tt sample kept its four centre codes.
-20 samples a corner were not run.  The row's limit is 15 mV.
+The bench before, in the clean-clone CI run of a146d54 (2026-12-21 02:24..03:47 UTC):
+tt 1.39..10.09, ss 1.64..7.96, ff 1.81..7.75 mV (19 samples), 309..657 CPU s a sample,
+~23,900 in all.
