@@ -32,6 +32,7 @@ EDGE = 30e-12               # far bench edges (specification)
 CK_EDGE = 30e-12            # bench TX phase and 300 MHz clock edges
 D_EDGE = 50e-12             # bench TX data edges
 D_DELAY = 100e-12           # TX word after rising ck300 (the RTL's flop and wire)
+D_FALLING = (0,)            # bits the logic launches on falling ck300, 4 UI earlier (rtl/tx_ser.sv)
 SUM_RC_DELAY = 40e-12       # hybrid's 50% delay (1 kohm x ~60 fF x 0.69), own edge pad -> sum
 CK150_DELAY = 50e-12        # tx_ck150 after its rising ck300 (the divider, as in the logic's bench)
 CODE_DELAY = 100e-12        # driver codes after rising tx_ck150 (the logic's code flops and wire)
@@ -326,7 +327,8 @@ def tx_bench(vdd, t_end, tx_phase, tl):
 
     ck_k rises at tx_phase + k*UI (+ n*4 UI); ck300 rises with every other
     rising ck0 (tx_lat8to4's stated relation); d0..d7 change D_DELAY after
-    rising ck300.  Returns (text, near bits, word start times).
+    rising ck300, the bits of D_FALLING D_DELAY after the falling ck300 before it.
+    Returns (text, near bits, word start times).
     """
     lines = ["*------------------------------------------------------------------------------",
              "* near TX bench inputs (their energy is printed apart from the IP's)",
@@ -343,7 +345,8 @@ def tx_bench(vdd, t_end, tx_phase, tl):
     nb = tl.near_bits(8 * nw)
     starts = td300 + D_DELAY + 8 * UI * np.arange(nw)      # word w presented after the w-th rising ck300
     for k in range(8):
-        lines.append(wrap(f"Vd{k} d{k}s 0 {pwl(starts - 8 * UI, nb[k::8][:nw] * vdd, D_EDGE, t_end)}"))
+        lead = 4 * UI if k in D_FALLING else 0.0
+        lines.append(wrap(f"Vd{k} d{k}s 0 {pwl(starts - 8 * UI - lead, nb[k::8][:nw] * vdd, D_EDGE, t_end)}"))
         lines.append(f"Rd{k} d{k}s d{k} 200")
     return "\n".join(lines), nb, starts
 

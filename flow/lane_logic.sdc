@@ -44,10 +44,27 @@ set_input_delay -clock rx_ck300 -min 1.7948 [get_ports {rx_q[*]}]  ;# rx_lat4to8
 set_input_delay -clock rx_ck300 -max 2.0177 [get_ports {rx_q[*]}]  ;# 3.3333 ns less rx_lat4to8 setup_min_ps = 1315.56 at ss_1v14_125c, run 2026-12-20T13:53 UTC
 
 #------------------------------------------------------------------------------
-# tx_q: tx_lat8to4 takes a change from R - 2.5 UI to R + 1.5 UI (its header)
+# tx_q: tx_lat8to4 takes d_k at R + S_k UI after the rising ck300 R that launches
+# the word; d_k may change from S_k - 8 + 0.5 to S_k - 0.5 UI about R (its header).
+# Rising launch at R: setup against R + 8 UI, hold against R.  Falling launch at
+# R - 4 UI: setup against R, hold against R - 8 UI.
 #------------------------------------------------------------------------------
-set_output_delay -clock tx_ck300 -max 2.7083 [get_ports {tx_q[*]}]
-set_output_delay -clock tx_ck300 -min 1.0417 [get_ports {tx_q[*]}]
+set_output_delay -clock tx_ck300 -max -0.6250 [get_ports {tx_q[0]}]  ;# taken at R + 2 UI, falling launch
+set_output_delay -clock tx_ck300 -min -1.0417 [get_ports {tx_q[0]}]
+set_output_delay -clock tx_ck300 -max 2.2916 [get_ports {tx_q[1]}]  ;# taken at R + 3 UI, rising launch
+set_output_delay -clock tx_ck300 -min 1.8750 [get_ports {tx_q[1]}]
+set_output_delay -clock tx_ck300 -max 1.8750 [get_ports {tx_q[2]}]  ;# taken at R + 4 UI, rising launch
+set_output_delay -clock tx_ck300 -min 1.4583 [get_ports {tx_q[2]}]
+set_output_delay -clock tx_ck300 -max 1.4583 [get_ports {tx_q[3]}]  ;# taken at R + 5 UI, rising launch
+set_output_delay -clock tx_ck300 -min 1.0417 [get_ports {tx_q[3]}]
+set_output_delay -clock tx_ck300 -max 1.8750 [get_ports {tx_q[4]}]  ;# taken at R + 4 UI, rising launch
+set_output_delay -clock tx_ck300 -min 1.4583 [get_ports {tx_q[4]}]
+set_output_delay -clock tx_ck300 -max 1.8750 [get_ports {tx_q[5]}]  ;# taken at R + 4 UI, rising launch
+set_output_delay -clock tx_ck300 -min 1.4583 [get_ports {tx_q[5]}]
+set_output_delay -clock tx_ck300 -max 1.8750 [get_ports {tx_q[6]}]  ;# taken at R + 4 UI, rising launch
+set_output_delay -clock tx_ck300 -min 1.4583 [get_ports {tx_q[6]}]
+set_output_delay -clock tx_ck300 -max 1.8750 [get_ports {tx_q[7]}]  ;# taken at R + 4 UI, rising launch
+set_output_delay -clock tx_ck300 -min 1.4583 [get_ports {tx_q[7]}]
 
 #------------------------------------------------------------------------------
 # user and code ports: 30% of the period outside

@@ -43,8 +43,12 @@ UI_NS      = 1.0 / 2.4            # 2.4 Gb/s
 T300_NS    = round(8 * UI_NS, 4)  # quarter rate, then two dividers
 T150_NS    = 2 * T300_NS          # an exact multiple, or the timer finds no common period
 TCFG_NS    = 7.0                  # the logic bench's clk_cfg, 142.9 MHz
-TXQ_EARLY_UI = 2.5                # tx_lat8to4: d may change from R - 2.5 UI ...
-TXQ_LATE_UI  = 1.5                # ... to R + 1.5 UI after the rising ck300 R
+# tx_lat8to4 (its header, by construction): d_k of the word launched at rising ck300 R is
+# taken at R + 2 + k UI (k = 0..3, on ck_(k+2)) or at R + 4 UI (k = 4..7, falling ck300);
+# the header's window keeps 0.5 UI from each (d0..d7 may all change from R - 2.5 to R + 1.5 UI).
+TXQ_TAKEN_UI  = (2, 3, 4, 5, 4, 4, 4, 4)
+TXQ_MARGIN_UI = 0.5
+TXQ_FALLING   = (0,)              # bits tx_ser launches on falling tx_ck300, 4 UI before R
 PORT_PCT   = 30                   # user ports: budget outside, % of the period
 ASYNC_NS   = T300_NS              # bound on asynchronous inputs: the fastest clock they reach
 UNC_SETUP  = 0.10
@@ -138,12 +142,28 @@ def derive(figs):
 # ------------------------------------------------------------------------------
 # the SDC
 # ------------------------------------------------------------------------------
+def txq_window(k):
+    """tx_q[k]'s output delays (-max, -min), ns, against rising tx_ck300."""
+    late = TXQ_TAKEN_UI[k] - TXQ_MARGIN_UI            # UI after R, at the latest
+    early = TXQ_TAKEN_UI[k] - 8 + TXQ_MARGIN_UI       # UI after R, at the earliest
+    if k in TXQ_FALLING:
+        return -late * UI_NS, -(8 + early) * UI_NS
+    return T300_NS - late * UI_NS, -early * UI_NS
+
+
+def txq_line(k, f):
+    hi, lo = txq_window(k)
+    edge = "falling" if k in TXQ_FALLING else "rising"
+    return (f"set_output_delay -clock tx_ck300 -max {f(hi)} [get_ports {{tx_q[{k}]}}]  ;# taken at R + "
+            f"{TXQ_TAKEN_UI[k]} UI, {edge} launch\n"
+            f"set_output_delay -clock tx_ck300 -min {f(lo)} [get_ports {{tx_q[{k}]}}]")
+
+
 def write_sdc(d):
     f = lambda x: f"{x:.4f}"
     cfg_in = TCFG_NS * PORT_PCT / 100
     t150_io = T150_NS * PORT_PCT / 100
-    txq_max = T300_NS - TXQ_LATE_UI * UI_NS
-    txq_min = TXQ_EARLY_UI * UI_NS
+    txq = "\n".join(txq_line(k, f) for k in range(8))
     return f"""#==============================================================================
 # lane_logic.sdc  clocks and port timing of the lane's logic
 #==============================================================================
@@ -190,10 +210,12 @@ set_input_delay -clock rx_ck300 -min {f(d['rx_q_min'][0])} [get_ports {{rx_q[*]}
 set_input_delay -clock rx_ck300 -max {f(d['rx_q_max'][0])} [get_ports {{rx_q[*]}}]  ;# {d['rx_q_max'][1]}
 
 #------------------------------------------------------------------------------
-# tx_q: tx_lat8to4 takes a change from R - {TXQ_EARLY_UI} UI to R + {TXQ_LATE_UI} UI (its header)
+# tx_q: tx_lat8to4 takes d_k at R + S_k UI after the rising ck300 R that launches
+# the word; d_k may change from S_k - 8 + {TXQ_MARGIN_UI} to S_k - {TXQ_MARGIN_UI} UI about R (its header).
+# Rising launch at R: setup against R + 8 UI, hold against R.  Falling launch at
+# R - 4 UI: setup against R, hold against R - 8 UI.
 #------------------------------------------------------------------------------
-set_output_delay -clock tx_ck300 -max {f(txq_max)} [get_ports {{tx_q[*]}}]
-set_output_delay -clock tx_ck300 -min {f(txq_min)} [get_ports {{tx_q[*]}}]
+{txq}
 
 #------------------------------------------------------------------------------
 # user and code ports: {PORT_PCT}% of the period outside

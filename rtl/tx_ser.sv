@@ -30,20 +30,31 @@ module tx_ser (
   //----------------------------------------------------------------------------
   logic       tgl_seen_q;
   logic [7:0] hi_q;
+  logic [7:0] q_r;
+  logic [7:0] q_next;
+  logic       q0_f;
+
+  always_comb q_next = (tgl_q != tgl_seen_q) ? word_q[7:0] : hi_q;
 
   always_ff @(posedge ck300 or negedge rst300_n)
     if (!rst300_n) begin
       tgl_seen_q <= 1'b0;
       hi_q       <= '0;
-      q          <= '0;
+      q_r        <= '0;
     end else begin
       tgl_seen_q <= tgl_q;
-      if (tgl_q != tgl_seen_q) begin
-        q    <= word_q[7:0];
+      if (tgl_q != tgl_seen_q)
         hi_q <= word_q[15:8];
-      end else begin
-        q    <= hi_q;
-      end
+      q_r <= q_next;
     end
+
+  // Bit 0 is sampled first, 2 UI after the rising ck300 that launches the word
+  // (tx_lat8to4): it leaves on the falling ck300 before, with the value q_r takes
+  // at that rising edge, half a ck300 period early.
+  always_ff @(negedge ck300 or negedge rst300_n)
+    if (!rst300_n) q0_f <= 1'b0;
+    else           q0_f <= q_next[0];
+
+  assign q = {q_r[7:1], q0_f};
 
 endmodule

@@ -101,6 +101,28 @@ def test_tx_phase_sets_the_phase_clocks():
             assert rise[0] == pytest.approx(phase + k * UI, abs=1e-14)
 
 
+def test_tx_words_hold_each_bit_where_tx_lat8to4_takes_it():
+    # bit 0 leaves on the falling ck300 4 UI before its word's rising ck300 R, the others
+    # D_DELAY after R; each holds its word's bit at R + 2 + k UI (k < 4) or R + 4 UI
+    tl = lane.Timeline(n_hi=6, n_lo=4, n_prbs=40, n_tail=3)
+    taken = (2, 3, 4, 5, 4, 4, 4, 4)
+    for phase in (100e-12, 250e-12):
+        txt, nb, starts = lane.tx_bench(1.2, 40e-9, phase, tl)
+        srcs = deck_pwls(txt)
+        r = starts - lane.D_DELAY - 8 * UI                 # the rising ck300 that launches each word
+        for k in range(8):
+            t = np.array([a for a, _ in srcs[f"Vd{k}"]])
+            v = np.array([b for _, b in srcs[f"Vd{k}"]])
+            moves = [a for (a, va), (b, vb) in zip(srcs[f"Vd{k}"], srcs[f"Vd{k}"][1:]) if va != vb]
+            lead = 4 * UI if k == 0 else 0.0
+            for m in moves:                                # every change D_DELAY after its edge
+                assert min(abs(m - (r - lead + lane.D_DELAY))) < 0.1e-12   # printed to 5 digits
+            for w in range(2, len(r) - 1):
+                if r[w] + taken[k] * UI < 40e-9:
+                    assert np.interp(r[w] + taken[k] * UI, t, v) == pytest.approx(1.2 * nb[8 * w + k])
+    assert lane.D_FALLING == (0,)
+
+
 def test_far_bench_swings_rail_to_rail_through_50_ohm():
     txt = lane.far_bench(1.2, 10e-9, lane.Timeline())
     assert re.search(r"Rfar\s+fsrc\s+farpad\s+50", txt) and re.search(r"Cfar\s+farpad\s+0\s+200f", txt)

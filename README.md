@@ -129,19 +129,21 @@ reference search run on each, schematic; `signoff sim signoff/lane.toml offset
 --samples 20`, 2026-12-21 06:03..06:25 UTC, build/offset5, ff sample 15 run again
 by hand after a mended band rule): residual 2.63..8.90 mV at tt (worst sample 4),
 0.85..7.18 mV at ss (sample 2), 3.37..11.04 mV at ff (sample 16) against the row's
-15 mV (offset_residual: met).  The bench finds each slicer's trip codes from its
-decisions at a held parked level and code, and each edge at the centre codes to
-2 mV (doc/blocks/offset.md), 96..230 CPU s a sample.
+15 mV (offset_residual: met; the clean-clone CI run of d75c5bf gave the same 60
+figures).  The bench finds each slicer's trip codes from its decisions at a held
+parked level and code, and each edge at the centre codes to 2 mV
+(doc/blocks/offset.md), 126..266 CPU s a sample in that CI run.
 
 The logic bench (`python3 benches/logic.py`, model, no circuit; the spec run's
 `logic` bench): 0 failures in 19 cases, 3 out-of-range cases reported, 0
 unknown outputs after reset (doc/logic.md).  The logic's stock OpenROAD flow
-(`python3 flow/run.py`, the flow bench of the CI run of a146d54, the routed layout at
-the kit's slow and fast Liberty corners with a 5% derate; doc/flow.md): setup slack
-**-0.240 ns** at the slow corner on tx_q[0..7] and three reg_rdata outputs (row
-flow_setup, **unmet**, pending), hold slack 0.063 ns (flow_hold: met), 0
-detailed-route violations (flow_routed: met), 7,882 cells, 125,083 um2 of cells on a
-532.8 x 532.8 um die, 1,949 CPU s on two threads.
+(`python3 flow/run.py` on a copy of the work tree, 2026-12-21 07:42..08:03 UTC, the
+routed layout at the kit's slow and fast Liberty corners with a 5% derate;
+doc/flow.md): setup slack 0.053 ns at the slow corner (flow_setup: met, with tx_q[0]
+launched on falling tx_ck300 and each tx_q bit timed against tx_lat8to4's own taking
+instant; -0.240 ns before, in the CI run of d75c5bf), hold slack 0.057 ns
+(flow_hold: met), 0 detailed-route violations (flow_routed: met), 7,899 cells,
+125,195 um2 of cells on a 533.3 x 533.3 um die, 1,782 CPU s on two threads.
 
 The R4 code step in mission, run as `make lane-zq-step` runs it but on the spec run's tt
 lane netlist and header, `benches/lane.py --corner tt_1v20_25c --zq-step`
@@ -177,42 +179,45 @@ PRBS7 seed pairs (far/near; `make lane-seeds` runs the two extra pairs), runs of
 ### CPU budget of CI
 
 Benchmarks, not tests: each bench prints cpu_s (its own and its children's CPU,
-ngspice one thread a run), read from the clean-clone CI run of a146d54 (2026-12-21
-02:24..03:47 UTC, this machine's 8 cores, `signoff run` with its default 8 slots,
-mux4.toml beside lane.toml).  CPU seconds move by up to ~25 % with the machine's load.
+ngspice one thread a run), read from the clean-clone CI run of d75c5bf (2026-12-21
+06:37..07:36 UTC, this machine's 8 cores, `signoff run` with its default 8 slots,
+mux4.toml beside lane.toml, empty HOME).  CPU seconds move by up to ~25 % with the
+machine's load.
 
 | bench | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | of which |
 |---|---|---|---|---|
-| lane | 1,301 | 1,201 | 1,387 | the model's block runs 311 / 311 / 319, the 202-UI transient 930 / 824 / 1,003 |
-| blocks | 682 | 652 | 701 | the model's block runs 312 / 303 / 315 |
-| echo | 897 | 810 | 870 | the model's block runs 312 / 304 / 303, the transient 299 / 236 / 298, drv_skew beside them |
-| offset, 20 samples each | 2,873 | 2,542 | 3,452 | 96..230 a sample: build/offset5, 8 at once, not a CI run; 7,666 / 8,266 / 7,610 (19) in the CI run of a146d54 |
-| flow (no corners) | 1,949 | | | two threads |
-| logic (no corners) | 100 | | | |
+| lane | 1,408 | 1,307 | 1,506 | the model's block runs 328 / 324 / 334, the 202-UI transient 1,015 / 916 / 1,104 |
+| blocks | 716 | 688 | 736 | the model's block runs 330 / 322 / 331 |
+| echo | 982 | 946 | 1,025 | the model's block runs 329 / 337 / 340, the transient 341 / 296 / 371, drv_skew beside them |
+| offset, 20 samples each | 3,147 | 2,985 | 4,078 | 126..266 a sample |
+| flow (no corners) | 2,130 | | | two threads, 33 min of wall time |
+| logic (no corners) | 106 | | | |
+| mux4.toml's MUX bench | 190..197 a corner | | | beside lane.toml, with its DRC (114 s) and LVS |
 
-The faults ran after the spec check in 390 s of wall time: circuit_sum_wire_cap
-reruns the blocks bench at three corners, circuit_drv_base_leg runs the zq_rep
-bench at tt on a clean and a patched copy, logic_zq_sense reruns the logic bench.
-The spec check took 4,506 s and the whole `.ci/run` 4,969 s (83 min), against
-7,023 s for the run of 9be5f16, which drew the offset at tt only (43,145 CPU s).
-That is over the specification's 30-minute aim (listed: ci-30-minutes): the offset
-bench alone was ~24,000 CPU s, ~50 minutes of the 8 cores.  Its cut (smooth sources,
-trip codes from decisions at a held level and code, the check's first round in one
-run; doc/blocks/offset.md) brings it to ~8,900 CPU s in build/offset5, which with
-the other benches as above and mux4.toml's beside them (~2,000) is ~21,400 CPU s,
-about 45 minutes of the 8 cores before the faults (an estimate, not a run).  `signoff run -j N` is
-signoff's own option; the benches already run their ngspice processes side by side
-(the model's block runs four at a time), so more slots than cores only stretch each
-run's wall time against its bench's time-out.  Wall time is recorded here, never
-tested.
+The spec check took 3,011 s (the last offset sample ended 50 minutes after the first
+run began; lane.toml's runs and the flow add up to ~21,800 CPU s, mux4.toml's ~600
+more, so the 8 cores were busy throughout), the faults after it 421 s
+(circuit_sum_wire_cap reruns the blocks bench at three corners, circuit_drv_base_leg
+runs the zq_rep bench at tt on a clean and a patched copy, logic_zq_sense reruns the
+logic bench), and the whole `.ci/run` 3,498 s (58 min), green.  The runs before:
+4,969 s (83 min) for a146d54, with the offset bench at ~23,900 CPU s (309..657 a
+sample), and 4,561 s (76 min) for the landing CI of 571d862.  That is still over
+the specification's 30-minute aim (listed: ci-30-minutes) and inside the 60 minutes
+aimed at if 30 could not be reached, by 2 minutes: the offset bench is ~10,200 CPU s
+(~21 minutes of the 8 cores) against the 3,600 that 60 CPU s a sample would take
+(doc/failures.md, CI within 30 minutes).  `signoff run -j N` is signoff's own
+option; the benches already run their ngspice processes side by side (the model's
+block runs four at a time), so more slots than cores only stretch each run's wall
+time against its bench's time-out.  Wall time is recorded here, never tested.
 
 The same run's rows, for comparison with the spec run above (extracted MUX and
-predriver, the rest schematic): 0 errors at every corner (140 / 184, 140 / 183,
-140 / 184 bits near / far), eye at sum 174.0 / 136.9 / 155.7 mV and 0.81 / 0.88 /
-0.85 UI, model agreement 3.6 / 19.8 / 2.1 %, energy 2.06 pJ/bit at tt, echo
-residue 29.9 / 28.1 / 32.9 mV (ff unmet, pending), r_pu 50.5 / 49.9 / 49.9 and
-r_pd 50.8 / 49.8 / 50.3 ohm, model eye width 0.76 / 0.78 / 0.79 UI, delay span
-1.58 / 2.25 / 1.07 UI, with the same codes as the spec run at every corner.
+predriver, the rest schematic), as in the run of a146d54: 0 errors at every corner
+(140 bits compared or more), eye at sum 174.0 / 136.9 / 155.7 mV and 0.81 / 0.88 /
+0.85 UI, model agreement 19.8 % at ss (2.1 % the least), energy 2.06 pJ/bit at tt,
+echo residue 28.1..32.9 mV (ff unmet, pending), r_pu 49.9..50.5 and r_pd 49.8..50.8
+ohm, model eye width 0.76..0.79 UI, delay span 1.07..2.25 UI, offset residual
+0.85..11.04 mV (ff sample 16), flow setup -0.240 ns (then pending; met since by the
+change above) and hold 0.063 ns.
 
 ## Set-up and use
 
@@ -227,14 +232,8 @@ are checked):
 `make test` runs pytest, then `signoff run` on each configuration in
 `signoff/`, the configurations side by side (each one's log is printed whole
 when both have ended); CI (`.ci/run`) calls it and prints `signoff/pending`.
-The last clean-clone CI run with its time in this file, of commit a146d54 on this
-machine's 8 cores (empty HOME), took 83 min (4,969 s; section CPU budget of CI)
-and ended on one offset sample (ff sample 4) stopped by a collapsed time step,
-which the bench now retries once with Gear integration (doc/failures.md, CI within
-30 minutes).  The landing CI of commit 571d862, which carried that retry, passed in
-4,561 s (76 min; its logs were not kept).  The offset bench has since been cut to
-about a third (section CPU budget of CI); no whole CI run of that cut is recorded
-here.
+The last clean-clone CI run with its time in this file, of commit d75c5bf on this
+machine's 8 cores (empty HOME), took 58 min (3,498 s; section CPU budget of CI).
 `make layout` draws mux4_ea and predrv into build/gds (the signoff target runs
 it first), `make layout-plots` redraws doc/plots/layout_*.png from them, and
 `python3 layout/rep_loads.py` rewrites predrv_rep's wire loads from predrv's

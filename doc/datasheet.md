@@ -338,25 +338,26 @@ run.
 
 The logic (rtl/, top lane_logic) through the kit's stock OpenROAD flow, from
 `python3 flow/run.py` on a copy of the work tree with the committed RTL, SDC and flow
-settings (2026-12-21, 02:03..02:22 UTC; doc/flow.md has the settings, the SDC's
+settings (2026-12-21, 07:42..08:03 UTC; doc/flow.md has the settings, the SDC's
 derivation and every figure), timed on the flow's extraction of the routed layout at
 the kit's slow and fast Liberty corners with a 5% derate.
 
 | figure | value | row (limit) |
 |---|---|---|
-| setup slack, worst of slow / fast, ns | **-0.240** (slow, tx_q[0..7], and reg_rdata[2,14,3] by up to 0.056; fast 0.199) | flow_setup (>= 0): **unmet** |
-| hold slack, worst of slow / fast, ns | **0.063** (fast; slow 0.219) | flow_hold (>= 0) |
+| setup slack, worst of slow / fast, ns | **0.053** (slow, into tx_ser from tx_ck150 and into bit 0's falling-edge flip-flop; fast 0.590) | flow_setup (>= 0) |
+| hold slack, worst of slow / fast, ns | **0.057** (fast; slow 0.210) | flow_hold (>= 0) |
 | detailed-route violations | **0** | flow_routed (0) |
-| standard cells (no fill) | 7,882 | - |
-| cell area / core / die | 125,083 um2 / 246,243 um2 / 532.8 x 532.8 um | - |
-| flow CPU | 1,786 s (two threads) | - |
+| standard cells (no fill) | 7,899 | - |
+| cell area / core / die | 125,195 um2 / 246,481 um2 / 533.3 x 533.3 um | - |
+| flow CPU | 1,782 s (two threads) | - |
 
-The plot is of the run of 2026-12-20 (15:08..15:53 UTC, the former routing settings:
-7,793 cells, setup -0.170 ns, hold 0.047 ns); it was not drawn again.
+The plot is of that run.
 
 ![routed lane_logic](plots/flow_lane_logic.png)
 
-The setup miss is the TX hand-over: tx_q leaves about 0.7 ns after rising tx_ck300
-against the 0.525 ns that tx_lat8to4's window allows. Launching tx_q on falling
-tx_ck300 met setup but missed hold at the fast corner, or the reverse, in five routed
-runs (doc/flow.md, section 4), and is not kept.
+The TX hand-over sets the margin: tx_lat8to4 takes bit 0 first, 2 UI after the
+rising tx_ck300 that launches the word, so each tx_q bit is timed against its own
+taking instant, and tx_ser launches bit 0 on the falling tx_ck300 before (doc/flow.md,
+section 2.3).  With every bit launched on the rising edge against the common window
+the run before missed by 0.240 ns; the margin left, 0.053 ns, is on a half-period
+path (doc/flow.md, section 4).

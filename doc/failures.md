@@ -1125,3 +1125,39 @@ of 9be5f16, 7,023 s and 43,145 CPU s, with the offset row drawn at tt only.
   set with ngspice's stop and resume (on a toy deck an alter between `stop when time =
   T` and `resume` took effect), which would save each parked run's operating point and
   let a scan end at its turn: estimated -20..30 %, still over 60 CPU s a sample.
+- **The clean-clone CI run of d75c5bf (2026-12-21 06:37..07:36 UTC, empty HOME) took
+  3,498 s (58 min), green**: the spec check 3,011 s, the faults 421 s (3 of 3 caught),
+  mux4.toml beside it (SIGNOFF PASS); the 60 offset figures as in build/offset5 and
+  ff sample 15's rerun.  CPU by bench (sum of each run's cpu_s): offset 10,209 (126..266
+  a sample, 1.15 times build/offset5's under CI's load), lane 4,221, echo 2,953, blocks
+  2,140, flow 2,130 (33 min of wall time on two threads), logic 106; lane.toml and the
+  flow ~21,800 CPU s in the spec check's 50 minutes of runs, so the 8 cores were busy
+  throughout and only less CPU shortens it.  Not met: the specification's 30 minutes.
+  Met, by 2 minutes: the 60 aimed at if 30 could not be reached.
+
+### The logic's flow: setup at tx_q met (2026-12-21 06:40..08:05 UTC)
+
+- **Setup at tx_q missed by 0.240 ns at slow, and by more with every bit launched on
+  falling tx_ck300 against hold at fast** (above).  Cause: the SDC held all eight
+  bits to the header's common window, R - 2.5 UI .. R + 1.5 UI, but tx_lat8to4 takes
+  d_k at R + 2 + k UI (k < 4) or R + 4 UI (its hi bank on falling ck300): only bit 0
+  needs the change by R + 1.5 UI, and only bit 3 needs it no earlier than R - 2.5 UI.
+  The falling launch of all eight failed because it put bit 3's early bound and bit
+  0's late one on the same flip-flops.  Fix: each bit's own window (flow/sdc.py,
+  `txq_window`, 0.5 UI kept from its taking instant as the header keeps), and tx_ser
+  launches bit 0 alone on the falling tx_ck300 before R with the value its rising
+  bank takes at R (rtl/tx_ser.sv, `q0_f`); the lane bench's TX words move bit 0 the
+  same way (benches/lane.py, D_FALLING).  Routed, `python3 flow/run.py` on a copy of
+  the work tree (07:42..08:03 UTC): setup 0.0527 ns at slow, hold 0.0570 ns at fast,
+  0 violations, 7,899 cells; the logic bench failures = 0 (`python3
+  benches/logic.py`, ended 06:48 UTC); the lane at tt (`signoff sim
+  signoff/lane.toml lane --corner tt_1v20_25c`, 07:45..08:05 UTC): 0
+  errors, 140 bits, eye 174.03 mV and 0.811 UI, agreement 3.66 %, 2.063 pJ/bit, against
+  173.96 mV, 0.814 UI, 3.6 % and 2.063 in the CI run of d75c5bf; at ss (08:05..08:25
+  UTC) 0 errors, 136.90 mV, 0.878 UI, agreement 19.78 % against 136.88 mV, 0.878 UI
+  and 19.85 %.  The lane at ff was not run before the commit (CI runs it).
+- Tried beside it, not kept: the same RTL and SDC with SETUP_SLACK_MARGIN 0.15 ns
+  (from 0.05), so that global routing's repair would leave more room for detailed
+  routing: setup -0.141 ns at slow, on the new half-period path into q0_f, where that
+  repair had put two buffers (1,762 CPU s).  The kept run's 0.053 ns on that path
+  rests on one routed run.

@@ -8,7 +8,7 @@ by `flow/sdc.py` from block bench figures at the slow and fast corners. Slack is
 from the flow's own extraction of the routed layout (OpenRCX), timed against the
 kit's Liberty; nothing here simulates a circuit.
 
-Figures below are from the run `python3 flow/run.py` of 2026-12-21, 02:03 to 02:22 UTC
+Figures below are from the run `python3 flow/run.py` of 2026-12-21, 07:42 to 08:03 UTC
 (OpenROAD 26Q2, yosys 0.69, two threads), on a copy of the work tree with the
 committed RTL and SDC and the settings below, unless a section names another run.
 
@@ -87,11 +87,29 @@ timer adds.
 
 ### 2.3 The TX hand-over
 
-tx_lat8to4 takes a change of d0..d7 from R - 2.5 UI to R + 1.5 UI about the rising
-ck300 R that launched the word (its header: by construction, the lo half samples
-d_k at R + 2 + k UI, the hi half on falling ck300). tx_lat8to4 and the logic's
-tx_ck300 port see the same bench clock, so tx_q's output delay is -max = period -
-1.5 UI = 2.7083 ns and -min = 2.5 UI = 1.0417 ns, against the port's clock.
+tx_lat8to4 takes d_k of the word launched at rising ck300 R at R + 2 + k UI for
+k = 0..3 (its lo half, on rising ck_(k+2)) and at R + 4 UI for k = 4..7 (its hi
+bank, on falling ck300), by construction (its header). Keeping its header's 0.5 UI
+from each, d_k may change from S_k - 7.5 UI to S_k - 0.5 UI about R, S_k being its
+taking instant: bit 0 by R + 1.5 UI, bit 1 by R + 2.5 UI, bits 2 and 4..7 by R + 3.5
+UI, bit 3 by R + 4.5 UI; the header's common window, R - 2.5 UI to R + 1.5 UI, is
+what all eight share. tx_lat8to4 and the logic's tx_ck300 port see the same bench
+clock, so each bit's output delays come from its own window (flow/sdc.py,
+`txq_window`):
+
+| tx_q | launched by tx_ser on | window about R, UI | -max, ns | -min, ns |
+|---|---|---|---|---|
+| [0] | falling tx_ck300, 4 UI before R | -5.5 .. +1.5 | -0.6250 (setup against R) | -1.0417 (hold against R - 8 UI) |
+| [1] | rising tx_ck300, R | -4.5 .. +2.5 | 2.2916 | 1.8750 |
+| [2], [4..7] | rising tx_ck300, R | -3.5 .. +3.5 | 1.8750 | 1.4583 |
+| [3] | rising tx_ck300, R | -2.5 .. +4.5 | 1.4583 | 1.0417 |
+
+Bit 0 is the one taken first: from the rising edge it would have 1.5 UI (0.625 ns)
+for the tree, the flip-flop and the port buffer, which the slow corner does not give
+(section 3, the run before). tx_ser therefore launches it on the falling tx_ck300
+before R, with the value its rising-edge register takes at R (`q0_f`); the lane
+bench's TX words move bit 0 the same way (benches/lane.py, D_FALLING), and the logic
+bench, which samples tx_q on falling tx_ck300, reads the value before that edge.
 
 ### 2.4 The other ports
 
@@ -132,56 +150,51 @@ nominal RC at both corners).
 
 | corner | setup slack, ns | worst setup endpoint | hold slack, ns | worst hold endpoint |
 |---|---|---|---|---|
-| slow (1.08 V, 125 C) | **-0.2397** | tx_q[5] (tx_q[6] and [3] -0.198; reg_rdata[2], [14], [3] -0.056..-0.023) | 0.2185 | |
-| fast (1.32 V, -40 C) | 0.1992 | | **0.0632** | u_seq.zq_s2 |
+| slow (1.08 V, 125 C) | **0.0527** | u_tx_ser.q_r[1]/D from tx_ck150 (u_tx_ser.q0_f/D, half a tx_ck300 period, 0.0528; q_r[3]/D 0.0986) | 0.2103 | |
+| fast (1.32 V, -40 C) | 0.5901 | tx_q[1] | **0.0570** | |
 
 The rest of the run is this.
 
 | figure | value |
 |---|---|
-| setup_slack_ns (worst of both) | -0.2397 (row flow_setup, min 0: not met) |
-| hold_slack_ns (worst of both) | 0.0632 (row flow_hold, min 0: met) |
-| route_violations | 0 (row flow_routed, max 0: met; 1,460, 143, 90 and 0 after the passes, 8 after the fill's repair, then 0) |
-| cells (no fill) | 7,882 |
-| fill cells | 34,568 |
-| cell area | 125,083 um2 |
-| core area, die | 246,243 um2; 532.8 x 532.8 um (283,849 um2) |
+| setup_slack_ns (worst of both) | 0.0527 (row flow_setup, min 0: met) |
+| hold_slack_ns (worst of both) | 0.0570 (row flow_hold, min 0: met) |
+| route_violations | 0 (row flow_routed, max 0: met) |
+| cells (no fill) | 7,899 |
+| fill cells | 34,583 |
+| cell area | 125,195 um2 |
+| core area, die | 246,481 um2; 533.3 x 533.3 um (284,446 um2) |
 | check_setup_warnings | 0 |
-| flow_cpu_s | 1,786 CPU s (19 min wall on two threads, on a machine shared with other runs; the same settings with tx_q launched on falling tx_ck300 gave 1,537 and 1,699 CPU s in two runs of one netlist) |
+| flow_cpu_s | 1,782 CPU s (21 min wall on two threads, beside another flow run and a lane run) |
 
-Against the run of 2026-12-20 (15:08 to 15:53 UTC, the former settings): setup
--0.1701 ns (tx_q[1]; reg_rdata[5] next at +0.0757), hold 0.0473 ns, 7,793 cells,
-4,829 CPU s of which detailed routing 3,775 (2,895 violations after its first pass).
-The padding lengthens the wires: besides tx_q, three reg_rdata outputs now miss at slow
-by up to 0.056 ns.
+Against the run before (2026-12-21 02:03..02:22 UTC, every tx_q bit launched on
+rising tx_ck300 against the header's common window, and repeated to the digit by the
+flow bench of the clean-clone CI run of d75c5bf): setup -0.2397 ns at tx_q[5] (the
+common window's 1.5 UI) and reg_rdata[2] at -0.0564, hold 0.0632 ns, 7,882 cells.
+reg_rdata now meets at slow (every endpoint has 0.0527 ns or more); its path, reg_addr
+through the read mux to the port, came out faster in this placement, and nothing was
+changed for it.
 
-The plot `doc/plots/flow_lane_logic.png` is still that of the run of 2026-12-20 (the
-former settings); it was not drawn again. There, tx_q left 0.695 ns after rising
-tx_ck300 against 0.525 ns allowed at slow: the tx_ck300 tree (0.26 ns, a root and a
-leaf buf_16), the flip-flop's clock to q (0.27 ns) and the port buffer (0.12 ns), with
-the 5% late derate.
+The plot `doc/plots/flow_lane_logic.png` is of this run (make flow's --plot, drawn
+from its GDS).
 
 ## 4. Not met, not done, and limits
 
 What the run leaves open, and what the figures rest on, is listed here.
 
-- **Setup at tx_q is not met (flow_setup): -0.2397 ns at the slow corner.** The
-  SDC was checked against the architecture: tx_lat8to4 and the logic's port see
-  the same bench ck300, and tx_lat8to4's window ends 1.5 UI after the launching
-  edge. Sizing does not help: in an earlier trial run after the clock tree
-  (placement parasitics, slow corner), where tx_q[1] stood at -0.1206 ns, the
-  launching flip-flop at sg13g2_dfrbpq_2 gave -0.1356 ns, and the port buffer at
-  buf_8 and buf_4 (with it) -0.1430 and -0.1548 ns: more load on the tree and the
-  flip-flop. Launching tx_q on falling tx_ck300 from one more register bank (the
-  SDC's tx_q delays then -max -0.6250 and -min -2.2916 ns, the same window counted
-  from the falling edge) missed hold at the fast corner or setup at the slow one in
-  each of five routed runs: the window's 0.675 ns at fast and 2.192 ns at slow leave
-  almost no room for the path's slow/fast spread, and the flow's estimate of the
-  padded path moved by up to 0.1 ns between global routing and the routed
-  extraction (doc/failures.md, CI within 30 minutes). flow_hold was met, so that
-  trade is not kept: the RTL launches tx_q on rising tx_ck300 as before. Left
-  untried: a hold repair on the routed extraction, or the eight launch flops placed
-  beside their port buffers so that the eight paths are alike.
+- **Setup is met by 0.053 ns at the slow corner, on two paths into tx_ser.**  One is
+  the word clock's crossing into the rising bank (tx_ck150's source latency and
+  tree, then the toggle compare and the select); the other is new, the same logic
+  into q0_f, bit 0's falling-edge flip-flop, in half a tx_ck300 period (in the trial
+  below: tx_ck150's latency 0.748 ns, the toggle's clock to q 0.319, the compare and
+  two buffers 0.526, the select 0.286, against 1.667 + 0.346 - 0.100 - 0.175 ns).  The same RTL and SDC with SETUP_SLACK_MARGIN 0.15 ns (from 0.05; a trial
+  of 07:42..08:03 UTC beside this run) missed by 0.141 ns on that half-period path:
+  global routing's repair put two buffers on it.  The figure rests on one routed run;
+  the half-period path is the one to watch.  Sizing alone did not help tx_q before
+  (the launching flip-flop at dfrbpq_2, the port buffer at buf_8 or buf_4: -0.136 to
+  -0.155 ns in an earlier trial); launching all eight bits on falling tx_ck300 against
+  the common window missed hold at fast or setup at slow in five routed runs
+  (doc/failures.md, CI within 30 minutes).
 - An earlier run (14:16 to 15:03 UTC) had an SDC that left the new port zq_en
   out; check_setup found it, and the committed SDC constrains it with the other
   clk_cfg outputs. That run gave -0.1722 / 0.0647 ns, 0 violations, 7,598 cells;
@@ -198,11 +211,11 @@ What the run leaves open, and what the figures rest on, is listed here.
 - The rx_lat4to8 bench puts rising ck300 75 ps after rising p0; the dividers' own
   bench puts the 300 MHz div2's output 163 to 313 ps after p0 (ff to ss). The rx_q
   delays are the bench's as it stands.
-- The flow takes ~19 min on two threads (1,786 CPU s in the run above, 1,537..1,699
-  in the falling-launch runs), against the architecture's tally of ~300 s and CI's
-  1,500; detailed routing rips up the whole die three times (~880 CPU s) unless its
-  first pass is clean.
+- The flow takes ~21 min on two threads (1,782 CPU s in the run above; 2,130 CPU s
+  and 33 min under the load of the CI run of d75c5bf), against the architecture's
+  tally of ~300 s and CI's 1,500; detailed routing rips up the whole die three times
+  unless its first pass is clean.
 - Not run: the flow's `make lvs` (fails as installed), a KLayout DRC of the GDS,
   signoff's own timing check (the logic has no configuration of kind block), and
-  `signoff sim` of the command bench (added to signoff/lane.toml after this run;
-  CI runs it). The tests in tests/test_flow.py were run (17 passed).
+  `signoff sim` of the command bench (CI runs it through signoff/lane.toml). The
+  tests in tests/test_flow.py were run (18 passed).

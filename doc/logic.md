@@ -23,7 +23,7 @@ The logic is nine modules; the table gives each one's clock and job.
 | rx_meas | rx_ck150 | RX measurements for lane_seq, by request and acknowledge |
 | prbs_gen | tx_ck150 | PRBS7 (x^7 + x^6 + 1), 16 bits a word, bit 0 first; the training word |
 | prbs_chk | rx_ck150 | self-synchronising PRBS7 check of the RX stream |
-| tx_ser | tx_ck150 -> tx_ck300 | 16 bits to 8, low byte first |
+| tx_ser | tx_ck150 -> tx_ck300 | 16 bits to 8, low byte first; bit 0 of each byte leaves on the falling tx_ck300 before the rest (tx_lat8to4 takes it first; doc/flow.md 2.3) |
 | rx_des | rx_ck300 -> rx_ck150 | 8 bits to 16; captures rx_lat4to8's falling-ck300 launch on rising ck300 (S3); word rotation |
 | tx_fifo | clk_cfg -> tx_ck150 | 4 words, Gray pointers, two-flop synchronisers |
 
@@ -280,11 +280,11 @@ mission error in 600 words.
 
 ## 7. Not done, and limits
 
-- The stock OpenROAD flow (doc/flow.md, run of 2026-12-20 15:08..15:53 UTC): routed
-  with 0 violations, hold met at both corners, setup unmet at the slow corner by
-  0.170 ns on tx_q[0..7] alone; the fix found (tx_ser launching tx_q on falling
-  tx_ck300, with the lane bench's TX word timing and the logic bench's sampling moved
-  with it) is not made.
+- The stock OpenROAD flow (doc/flow.md, run of 2026-12-21 07:42..08:03 UTC): routed
+  with 0 violations, setup met by 0.053 ns at the slow corner and hold by 0.057 ns at
+  the fast one, with tx_q[0] launched on falling tx_ck300 and each tx_q bit timed
+  against tx_lat8to4's own taking instant; the logic bench (failures = 0) and the
+  lane bench's TX words (bit 0 moved with it) were run after the change.
 - The delay window is not joined across codes 15/0 (R6's rule for the old
   window-centring; the margin scan replaced it).
 - The ZQ edge scan makes the ZQ steps about 11 times longer than the walk alone
