@@ -113,7 +113,10 @@ Blocks, echo and model, from the same spec run's `blocks` and `echo` benches
 
 The own-echo residue was 17.8 / 19.2 / 20.6 mV on the schematic.  With the
 MUX and predriver extracted it is met at tt and ss and missed at ff, by 2.9 mV
-with the far end parked low.  Eleven recorded attempts at the replica path
+with the far end parked low (the table's run).  In the clean-clone CI run of
+d0234eb it is 30.27 / 28.16 / 32.72 mV, missed at tt too, by 0.27 mV with the far
+end parked high: that commit moved the bench's TX bit 0 four UI earlier (with
+tx_ser, doc/flow.md 2.3), a change of the stimulus's timing only.  Eleven recorded attempts at the replica path
 (doc/failures.md, layout item 9) each traded far end parked high against low
 or one corner against another: on the extracted cells the pad's own edge at the
 model's worst TX phase moves ~22 ps with the far end's level, and the replica
@@ -210,6 +213,11 @@ option; the benches already run their ngspice processes side by side (the model'
 block runs four at a time), so more slots than cores only stretch each run's wall
 time against its bench's time-out.  Wall time is recorded here, never tested.
 
+The next clean-clone CI run, of d0234eb (the flow's change; 2026-12-21 08:26..09:19
+UTC), was green in 3,171 s (53 min): the spec check 2,645 s, the faults 456 s; offset
+9,538 CPU s, lane 1,310 / 1,200 / 1,393, blocks 696 / 674 / 711, echo 912 / 813 /
+869, flow 1,628.
+
 The same run's rows, for comparison with the spec run above (extracted MUX and
 predriver, the rest schematic), as in the run of a146d54: 0 errors at every corner
 (140 bits compared or more), eye at sum 174.0 / 136.9 / 155.7 mV and 0.81 / 0.88 /
@@ -232,8 +240,8 @@ are checked):
 `make test` runs pytest, then `signoff run` on each configuration in
 `signoff/`, the configurations side by side (each one's log is printed whole
 when both have ended); CI (`.ci/run`) calls it and prints `signoff/pending`.
-The last clean-clone CI run with its time in this file, of commit d75c5bf on this
-machine's 8 cores (empty HOME), took 58 min (3,498 s; section CPU budget of CI).
+The last clean-clone CI run with its time in this file, of commit d0234eb on this
+machine's 8 cores (empty HOME), took 53 min (3,171 s; section CPU budget of CI).
 `make layout` draws mux4_ea and predrv into build/gds (the signoff target runs
 it first), `make layout-plots` redraws doc/plots/layout_*.png from them, and
 `python3 layout/rep_loads.py` rewrites predrv_rep's wire loads from predrv's

@@ -1161,3 +1161,12 @@ of 9be5f16, 7,023 s and 43,145 CPU s, with the offset row drawn at tt only.
   routing: setup -0.141 ns at slow, on the new half-period path into q0_f, where that
   repair had put two buffers (1,762 CPU s).  The kept run's 0.053 ns on that path
   rests on one routed run.
+- **The clean-clone CI run of d0234eb (2026-12-21 08:26..09:19 UTC) was green in 3,171 s
+  (53 min)**, the flow's figures repeated to the digit (setup 0.0527, hold 0.057 ns,
+  0 violations).  A finding: the own-echo residue at tt rose from 29.87 to 30.27 mV
+  (far end parked high), over the row's 30, and at ff fell from 32.93 to 32.72 mV.
+  What changed: the bench's TX bit 0 now changes four UI earlier (D_FALLING), while
+  tx_lat8to4's mux passes its hi bank, so the MUX's data is the same; how the earlier
+  edge reaches the residue (coupling into the near end is the likely path) was not
+  run down.  The echo row was already open; its pending reason now gives these
+  figures.  Not mended here.
