@@ -689,6 +689,18 @@ def scan_thresholds(probe, guess, span, n, resolution, limits, groups=None, max_
     raise OffsetError(f"scan: slicers {stuck} not bracketed to {resolution * 1e3:.2f} mV in {max_scans} scans")
 
 
+def run_batch(probe, scans):
+    """Scans one after another in one call of probe: each slicer's levels joined, its
+    decisions split back by scan."""
+    rows = probe([sum((sc[k] for sc in scans), []) for k in range(len(scans[0]))])
+    out, i = [], 0
+    for sc in scans:
+        n = len(sc[0])
+        out.append([row[i:i + n] for row in rows])
+        i += n
+    return out
+
+
 # ------------------------------------------------------------------------------
 # decision function and the search on it
 # ------------------------------------------------------------------------------
@@ -739,15 +751,7 @@ def sample(bench, net, vdd):
 
     def batch_at(codes):
         # scans one after another in one run, WARM at its start only
-        def probe(scans):
-            rows = probe_at(codes)([sum((sc[k] for sc in scans), []) for k in range(N_SLICERS)])
-            out, i = [], 0
-            for sc in scans:
-                n = len(sc[0])
-                out.append([row[i:i + n] for row in rows])
-                i += n
-            return out
-        return probe
+        return lambda scans: run_batch(probe_at(codes), scans)
 
     def held(level):
         # each slicer's ones in N_HOLD decisions at its code, the sum held at a parked level

@@ -387,13 +387,7 @@ def batched(true, **kw):
 
     def probe_batch(scans):
         runs.append([len(sc[0]) for sc in scans])
-        rows = probe([sum((sc[k] for sc in scans), []) for k in range(len(true))])
-        out, i = [], 0
-        for sc in scans:
-            n = len(sc[0])
-            out.append([r[i:i + n] for r in rows])
-            i += n
-        return out
+        return O.run_batch(probe, scans)
     return probe_batch, runs
 
 
