@@ -60,7 +60,12 @@ class Timeline:
         return T0 + (self.n_hi + self.n_lo + self.n_prbs + self.n_tail) * UI
 
 
-def echo_timeline(n, far_seed=FAR_SEED, near_seed=NEAR_SEED):
+ECHO_SETTLE_UI = 20         # an echo window starts this long after the far step (the line's tail, E3)
+ECHO_MIN_INSTANTS = 64      # sampling instants in each echo window, at least: 16 a slicer
+ECHO_BITS = ECHO_SETTLE_UI + ECHO_MIN_INSTANTS + 2      # bits in each parked segment of --echo
+
+
+def echo_timeline(n=ECHO_BITS, far_seed=FAR_SEED, near_seed=NEAR_SEED):
     """Far end parked high n bits then low n bits, no PRBS; a short tail for the sum's latency."""
     return Timeline(n_hi=n, n_lo=n, n_prbs=0, n_tail=6, far_seed=far_seed, near_seed=near_seed)
 
@@ -775,13 +780,28 @@ def source_energy(t, i_src, vdd, t_from, t_to, bitrate=M.BITRATE_ONE_END):
     return vdd * q / (t_to - t_from) / bitrate
 
 
-def echo_windows(ts, idx, n_hi, n_lo):
-    """The parked windows' instants: the settled end of the high segment and of the low segment."""
-    hi = (idx >= max(n_hi - 14, 8)) & (idx < n_hi - 2)
-    lo = (idx >= n_hi + 6) & (idx < n_hi + n_lo - 2)
-    if hi.sum() < 4 or lo.sum() < 4:
-        raise M.MeasureError(f"echo: too few instants in the parked windows ({hi.sum()} high, {lo.sum()} low)")
-    return [(ts[hi].min(), ts[hi].max()), (ts[lo].min(), ts[lo].max())]
+def echo_windows(ts, idx, hi_bits, lo_bits, min_count=4):
+    """The parked windows' spans of time: the instants that see far bits hi_bits = (from, to) and lo_bits.
+
+    Each window must hold at least min_count instants, or the residue is not measured.
+    """
+    sel = [(idx >= a) & (idx < b) for a, b in (hi_bits, lo_bits)]
+    counts = [int(s.sum()) for s in sel]
+    if min(counts) < min_count:
+        raise M.MeasureError(f"echo: too few instants in the parked windows ({counts[0]} high, {counts[1]} low; "
+                             f"{min_count} needed)")
+    return [(ts[s].min(), ts[s].max()) for s in sel]
+
+
+def lane_windows(n_hi, n_lo):
+    """The lane bench's short parked windows (far bits, high then low): a figure beside its eye."""
+    return (max(n_hi - 14, 8), n_hi - 2), (n_hi + 6, n_hi + n_lo - 2)
+
+
+def echo_bench_windows(n_hi, n_lo):
+    """The echo bench's windows: each from ECHO_SETTLE_UI after the far end's step (or the run's start) to 2 bits
+    before the next."""
+    return (ECHO_SETTLE_UI, n_hi - 2), (n_hi + ECHO_SETTLE_UI, n_hi + n_lo - 2)
 
 
 def step_latency(t, v, ts, n_hi):
@@ -843,7 +863,7 @@ def measure_lane(w, vdd, nb, behavioural, tau_a=0.0, tl=None, tx_phase=None):
     figs["eye_level_mv"] = e["level"] * 1e3
     figs["sum_latency_ui"] = lat
     # echo: far parked high, then low
-    win = echo_windows(ts, idx, tl.n_hi, tl.n_lo)
+    win = echo_windows(ts, idx, *lane_windows(tl.n_hi, tl.n_lo))
     worst, per = M.echo_residue(t, v_sum, ts, win)
     figs["echo_mv"] = worst * 1e3
     figs["echo_high_mv"] = per[0] * 1e3
@@ -913,10 +933,15 @@ def measure_echo(w, vdd, nb, tau_a, tl, tx_phase=None):
     ts, kk = slicer_instants(w, vdd, tau_a, 4e-9, t_end - 0.1e-9)
     lat = step_latency(t, v_sum, ts, tl.n_hi)
     idx = np.floor((ts - T0) / UI).astype(int) - lat
-    win = echo_windows(ts, idx, tl.n_hi, tl.n_lo)
+    spans = echo_bench_windows(tl.n_hi, tl.n_lo)
+    win = echo_windows(ts, idx, *spans, min_count=ECHO_MIN_INSTANTS)
     worst, per = M.echo_residue(t, v_sum, ts, win)
     figs = dict(residue_mv=worst * 1e3, residue_high_mv=per[0] * 1e3, residue_low_mv=per[1] * 1e3,
                 sum_latency_ui=lat)
+    for name, (a, b) in zip(("high", "low"), spans):
+        inw = (idx >= a) & (idx < b)
+        figs[f"instants_{name}"] = int(inw.sum())
+        figs[f"instants_{name}_per_slicer_min"] = int(min(np.sum(inw & (kk == k)) for k in range(4)))
     figs["tx_edge_offset_ps"] = own_edge_offset(t, wave(w, "v(xip.padc)"), ts, win) * 1e12
     aux = dict(t=t, v_sum=v_sum)
     if tx_phase is not None:
@@ -987,7 +1012,7 @@ def main():
     ap.add_argument("--behavioural", action="store_true")
     ap.add_argument("--nominal", action="store_true", help="hand-set codes and TX phase of codes/nominal.toml, no training")
     ap.add_argument("--echo", action="store_true", help="far end parked high then low, no PRBS: the echo residue")
-    ap.add_argument("--echo-bits", type=int, default=32, help="bits in each parked segment of --echo")
+    ap.add_argument("--echo-bits", type=int, default=ECHO_BITS, help="bits in each parked segment of --echo")
     ap.add_argument("--zq-step", action="store_true",
                     help="pu and pd one LSB away on a tx_ck150 edge a third into the PRBS, back at two thirds (R4)")
     ap.add_argument("--seeds", nargs=2, type=seed, default=(FAR_SEED, NEAR_SEED), metavar=("FAR", "NEAR"),

@@ -141,6 +141,7 @@ def test_echo_sequence_parks_high_then_low_only():
     tl = lane.echo_timeline(24)
     fb = tl.far_bits()
     assert fb.size == 48 and fb[:24].all() and not fb[24:].any()
+    assert lane.echo_timeline().n_hi == lane.echo_timeline().n_lo == 86
 
 
 def test_seeds_change_the_bits_and_the_deck():
@@ -312,23 +313,46 @@ def ramp_wave(t, times, levels, start, edge):
     return v
 
 
-def echo_waves(a_hi, a_lo, j0=3, d=150e-12, tx_phase=-225e-12, tau=10e-12):
-    """A parked-far run with known residues: sum = far level +- a at every sampling instant."""
-    tl = lane.echo_timeline(24)
+def echo_waves(a_hi, a_lo, j0=3, d=150e-12, tx_phase=-225e-12, tau=10e-12, n=lane.ECHO_BITS, tail_lo=0.0):
+    """A parked-far run with known residues: sum = far level +- a at every sampling instant.
+
+    tail_lo adds that much to sum over the first 19 UI after the far step (the line's
+    tail), which the echo bench's low window must not see.
+    """
+    tl = lane.echo_timeline(n)
     t = np.arange(0, tl.t_end() + 1e-15, 1e-12)
     w = {"time": t}
+    n_ck = int(tl.t_end() / (4 * UI)) + 2
     for k in range(4):
-        rises = 0.2e-9 + k * UI + 4 * UI * np.arange(40)
+        rises = 0.2e-9 + k * UI + 4 * UI * np.arange(n_ck)
         ev = np.sort(np.concatenate([rises, rises + 2 * UI]))
         w[f"v(xip.sck{k})"] = ramp_wave(t, ev, np.isin(ev, rises) * 1.2, 0.0, 20e-12)
     t_step = lane.T0 + tl.n_hi * UI
     far = np.where(t < t_step + 1.3 * UI, 0.8, 0.4)
     sign = np.where(np.floor(t / UI) % 3 == 0, 1.0, -1.0)
-    w["v(xip.sum)"] = far + sign * np.where(t < t_step + 1.3 * UI, a_hi, a_lo)
-    nb = tl.near_bits(80)
+    tail = np.where((t > t_step + 1.3 * UI) & (t < t_step + 1.3 * UI + 19 * UI), tail_lo, 0.0)
+    w["v(xip.sum)"] = far + tail + sign * np.where(t < t_step + 1.3 * UI, a_hi, a_lo)
+    nb = tl.near_bits(2 * n + 16)
     launch = tx_phase + (np.arange(nb.size) + j0) * UI + d
     w["v(xip.padc)"] = ramp_wave(t, launch, 0.3 + 0.6 * nb, 0.3 + 0.6 * nb[0], 20e-12)
     return w, nb, tl
+
+
+def test_echo_windows_hold_64_instants_16_a_slicer_from_20_ui_after_the_step():
+    w, nb, tl = echo_waves(0.01, 0.01)
+    figs, _ = lane.measure_echo(w, 1.2, nb, 10e-12, tl, -225e-12)
+    assert figs["instants_high"] == figs["instants_low"] == 64
+    assert figs["instants_high_per_slicer_min"] == figs["instants_low_per_slicer_min"] == 16
+    # the line's tail in the first 19 UI after the step is outside the low window
+    w, nb, tl = echo_waves(0.01, 0.01, tail_lo=0.05)
+    figs, _ = lane.measure_echo(w, 1.2, nb, 10e-12, tl, -225e-12)
+    assert figs["residue_low_mv"] == pytest.approx(10.0, abs=0.05)
+
+
+def test_echo_refuses_windows_short_of_64_instants():
+    w, nb, tl = echo_waves(0.01, 0.01, n=60)
+    with pytest.raises(M.MeasureError, match="too few instants"):
+        lane.measure_echo(w, 1.2, nb, 10e-12, tl, -225e-12)
 
 
 def test_echo_residue_high_and_low_known_answer_both_orders():
