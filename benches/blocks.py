@@ -25,11 +25,12 @@ DECKS = {
     "drv_sst":     {},
     "zq_rep":      {},
     "slicer_kick": {},
+    "pad_io":      {},
 }
 DECK_JOBS = 2
 
 # A deck's raw measures (times, levels) stay in its log; figures carry a unit in their name.
-UNITS = ("_ps", "_mv", "_ohm", "_pct", "_ui", "_mw", "_uw", "_code", "_steps", "_errors")
+UNITS = ("_ps", "_mv", "_ohm", "_pct", "_ui", "_mw", "_uw", "_ff", "_code", "_steps", "_errors")
 
 
 def is_figure(name):

@@ -1,6 +1,7 @@
 # ==============================================================================
-# test_bench_decks.py  slicer_sa, rep_line and drv_skew measures, known answers
+# test_bench_decks.py  slicer_sa, rep_line, drv_skew and pad_io measures, known answers
 # ==============================================================================
+import math
 import sys
 from pathlib import Path
 
@@ -418,3 +419,100 @@ def test_drv_skew_trim_falling_stops(tmp_path):
 def test_missing_marker_fails(cutter, marker):
     with pytest.raises(AssertionError, match="marker"):
         cutter(lambda lines: drop_once(lines, marker))
+
+
+# ------------------------------------------------------------------------------
+# pad_io: capacitance from the AC admittance, on stand-in pads
+# ------------------------------------------------------------------------------
+PAD_AC = "ac lin 24 100meg 2.4g"
+
+
+def pad_io_deck(patch=None):
+    """The whole deck; patch may replace its AC sweep, which must be there first."""
+    lines = deck_lines("pad_io.sp")
+    find_once(lines, PAD_AC)
+    if patch:
+        lines = patch(lines)
+    return "\n".join(lines) + "\n"
+
+
+def pad_io_folder(tmp_path, pad_io, diodes=((), ())):
+    """Stand-in kit diodes and pad_io, with the kit's and the block's ports."""
+    cells = [".subckt diodevdd_2kv VDD PAD VSS", *diodes[0], ".ends",
+             ".subckt diodevss_2kv VDD PAD VSS", *diodes[1], ".ends",
+             ".subckt pad_io pad core vdd vss", *pad_io, "Rw pad core 0.3", ".ends"]
+    (tmp_path / "header.spice").write_text("* stand-in corner\n.param vdd=1.2\n")
+    (tmp_path / "cells.spice").write_text("\n".join(cells) + "\n")
+
+
+def test_pad_io_standin_ports_match_the_block():
+    real = [l.split() for l in (ROOT / "circuits" / "pad_io.sp").read_text().splitlines()
+            if l.startswith(".subckt pad_io ")]
+    assert real == [".subckt pad_io pad core vdd vss".split()]
+
+
+def pad_io_run(tmp_path, pad_io, diodes=((), ()), patch=None):
+    pad_io_folder(tmp_path, pad_io, diodes)
+    return ngspice(tmp_path, pad_io_deck(patch), "pad_io")
+
+
+PAD_DIODES = ["XDP vdd pad vss diodevdd_2kv", "XDN vdd pad vss diodevss_2kv"]
+
+
+# A plain capacitor reads as itself at every frequency and bias, with no diodes' share;
+# twice the capacitor reads twice (a factor of 2 or a swapped sign shows).
+@pytest.mark.parametrize("c_ff", [200.0, 400.0])
+def test_pad_io_plain_capacitor(tmp_path, c_ff):
+    figs = passes(pad_io_run(tmp_path, [f"Cpad pad vss {c_ff}f"]))
+    for name in ("pad_c_ff", "pad_c_100mhz_ff", "pad_c_2400mhz_ff", "metal_c_ff",
+                 "pad_c_at_vss_ff", "pad_c_at_vdd_ff"):
+        assert figs[name] == pytest.approx(c_ff, abs=1.0), name
+    assert figs["diodes_c_ff"] == pytest.approx(0.0, abs=0.01)
+    assert figs["pad_bias_mv"] == pytest.approx(600.0, abs=1.0)
+
+
+# Junction stand-ins, C = Cj0/sqrt(1 + Vr/0.6 V): 100 fF from pad to vss, 40 fF from pad
+# to vdd, 100 fF of metal.  Mid-rail 199.0 (diodes 99.0), at vss 223.1, at vdd 197.7.
+def cj(cj0_ff, vr):
+    return cj0_ff / (1 + vr / 0.6) ** 0.5
+
+
+def test_pad_io_diodes_share_and_rails(tmp_path):
+    diodes = (["D1 PAD VDD djp", ".model djp d is=1e-18 cjo=40f vj=0.6 m=0.5"],
+              ["D1 VSS PAD djn", ".model djn d is=1e-18 cjo=100f vj=0.6 m=0.5"])
+    figs = passes(pad_io_run(tmp_path, PAD_DIODES + ["Cpad pad vss 100f"], diodes))
+    dio = cj(100, 0.6) + cj(40, 0.6)
+    assert figs["pad_c_ff"] == pytest.approx(100 + dio, abs=0.2)
+    assert figs["diodes_c_ff"] == pytest.approx(dio, abs=0.2)
+    assert figs["metal_c_ff"] == pytest.approx(100, abs=0.2)
+    assert figs["diodes_share_pct"] == pytest.approx(100 * dio / (100 + dio), abs=0.1)
+    assert figs["pad_c_at_vss_ff"] == pytest.approx(100 + cj(100, 0) + cj(40, 1.2), abs=0.2)
+    assert figs["pad_c_at_vdd_ff"] == pytest.approx(100 + cj(100, 1.2) + cj(40, 0), abs=0.2)
+
+
+# 200 fF behind 300 ohm: C_eff = C/(1 + (2 pi f R C)^2), 199.7 / 166.0 / 110.0 fF at
+# 0.1 / 1.2 / 2.4 GHz, so that a figure read at the wrong frequency shows.
+def test_pad_io_each_figure_at_its_frequency(tmp_path):
+    figs = passes(pad_io_run(tmp_path, ["Cpad pad x 200f", "Rx x vss 300"]))
+    for name, f in (("pad_c_100mhz_ff", 0.1e9), ("pad_c_ff", 1.2e9), ("pad_c_2400mhz_ff", 2.4e9)):
+        wrc = 2 * math.pi * f * 300 * 200e-15
+        assert figs[name] == pytest.approx(200 / (1 + wrc ** 2), abs=0.2), name
+
+
+def test_pad_io_sweep_short_of_nyquist_stops(tmp_path):
+    def planted(lines):
+        # deliberate test bug: the sweep ends below 1.2 GHz, so the measures there fail
+        return [("ac lin 10 100meg 1g" if l.strip() == PAD_AC else l) for l in lines]
+    stops(pad_io_run(tmp_path, ["Cpad pad vss 200f"], patch=planted),
+          "error: a pad capacitance measure failed")
+
+
+def test_pad_io_without_its_metal_capacitor_stops(tmp_path):
+    stops(pad_io_run(tmp_path, ["Cmetal pad vss 200f"]),
+          "error: pad_io's metal capacitor Cpad not found or not set to zero")
+
+
+def test_pad_io_missing_block_fails(tmp_path):
+    (tmp_path / "header.spice").write_text("* stand-in corner\n.param vdd=1.2\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    fails(ngspice(tmp_path, pad_io_deck(), "pad_io"), "unknown subckt: xpad")

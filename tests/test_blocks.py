@@ -48,3 +48,10 @@ def test_a_missing_deck_fails(tmp_path, monkeypatch):
     monkeypatch.setitem(blocks.DECKS, "absent_deck", {})
     err = blocks.run_deck("absent_deck", tmp_path, "* header\n", "* cells\n", False)
     assert isinstance(err, spice.SimError) and "no bench deck" in str(err)
+
+
+def test_the_pad_deck_prints_its_capacitance_under_its_name(capsys):
+    # pad_io's deck is a row of DECKS; its figures end in _ff, a unit of the bench.
+    assert "pad_io" in blocks.DECKS and blocks.is_figure("pad_c_ff")
+    assert blocks.print_decks({"pad_io": done({"pad_c_ff": 199.985, "c_1g2": 2e-13})}) == []
+    assert capsys.readouterr().out.splitlines() == ["pad_io_pad_c_ff = 199.985"]
