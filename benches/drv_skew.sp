@@ -1,17 +1,23 @@
-drv_skew bench: pad-vs-rep skew at the summing node, driver edges, own-echo residue, supply power
+drv_skew bench: pad-vs-rep skew at sum with the far end high and low, edges, power
 * Three copies of the near end's transmit and hybrid path, each with the real blocks:
 * stand-in MUX output inverters (Wp=4u/Wn=2u, the plan's stand-in; driven by bench PWL
 * sources with 35 ps edges) -> predrv/predrv_rep -> drv_sst/drv_rep -> pad_io, channel
-* (circuits/channel.sp) to the far pad (bench: 200 fF, 50 ohm to vss = far end parked
-* low, quiet), rep_line (with its generated rep_line_fit) at rep, hybrid to sum, sum loaded
+* (circuits/channel.sp) to the far pad (bench: 200 fF, the far die's 50 ohm source to its
+* rail), rep_line (with its generated rep_line_fit) at rep, hybrid to sum, sum loaded
 * by a stand-in of the four slicers' input gates.
 *   copy M: only the main path switches (outb held): sum's pad contribution;
 *   copy R: only the replica switches (out held): sum's rep contribution;
 *   copy B: both switch (the lane's case): own-echo residue at sum, then 24 PRBS7 bits
 *           at 2.4 Gb/s for the supply power of predrivers, driver and replica+rep_line.
+* Far end of M and R parked low for their edges at 0.3 and 1.9 ns, then its rail steps
+* high at 2.5 ns and the same edges come again at 10.85 and 12.45 ns, 20 UI after; B's far
+* end stays low. One transient.
 * Skew: each contribution at sum normalised between its value just before the edge and
-* 600 ps after the bench's input edge (before the far-end reflection returns, ~570 ps after the pad's edge), 50% crossing times;
-* skew_rise = pad rising minus rep falling (in rising), skew_fall = pad falling minus rep rising.
+* 600 ps after the bench's input edge (before the far-end reflection returns, ~570 ps
+* after the pad's edge), 50% crossing times, in each far state;
+* skew_rise = pad rising minus rep falling (in rising), skew_fall = pad falling minus rep
+* rising; skew_rise_ps and skew_fall_ps are the far-low ones. pad_shift: the pad's own
+* 50% crossing (normalised alike) far high minus far low, per edge.
 * Codes: found at the corner before the transient, as calibration sets them, in a second,
 * DC-only circuit, so that the transient carries none of its devices: pu and pd the codes
 * nearest 50 ohm of drv_sst through its predriver, pad at VDD/2 (as benches/drv_sst.sp),
@@ -40,7 +46,7 @@ vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
 * ---- copy M
-vam sam 0 PWL(0.0p {vdd*1} 300.0p {vdd*1} 335.0p {vdd*0} 1900.0p {vdd*0} 1935.0p {vdd*1})   $ stand-in input = NOT in
+vam sam 0 PWL(0.0p {vdd*1} 300.0p {vdd*1} 335.0p {vdd*0} 1900.0p {vdd*0} 1935.0p {vdd*1} 10850.0p {vdd*1} 10885.0p {vdd*0} 12450.0p {vdd*0} 12485.0p {vdd*1})   $ stand-in input = NOT in
 vbm sbm 0 PWL(0.0p {vdd*0})   $ stand-in input for outb = in
 XSAPm inm sam vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1   $ stand-in MUX out inverter
 XSANm inm sam vss vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -56,12 +62,12 @@ XRLm repm t0 t1 t2 t3 t4 pu0 pu1 pu2 pu3 pu4 pu5 vdd vss rep_line
 XPADm padm corem vdd vss pad_io
 XCHm padm farm vss channel
 Cfarm farm 0 200f   $ far die's pad (bench)
-Rfarm farm 0 50   $ far die's source, parked low (bench)
+Rfarm farm farsrc 50   $ far die's source (bench)
 XHYm corem repm summ vdd vss hybrid
 XSLm vss summ vss vss sg13_lv_nmos w=16u l=0.2u ng=8   $ stand-in: the four slicers' input gates (4 x 4u/0.2u)
 * ---- copy R
 var sar 0 PWL(0.0p {vdd*1})   $ stand-in input = NOT in
-vbr sbr 0 PWL(0.0p {vdd*0} 300.0p {vdd*0} 335.0p {vdd*1} 1900.0p {vdd*1} 1935.0p {vdd*0})   $ stand-in input for outb = in
+vbr sbr 0 PWL(0.0p {vdd*0} 300.0p {vdd*0} 335.0p {vdd*1} 1900.0p {vdd*1} 1935.0p {vdd*0} 10850.0p {vdd*0} 10885.0p {vdd*1} 12450.0p {vdd*1} 12485.0p {vdd*0})   $ stand-in input for outb = in
 XSAPr inr sar vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1   $ stand-in MUX out inverter
 XSANr inr sar vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XSBPr inrr sbr vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1   $ stand-in MUX outb inverter
@@ -76,9 +82,10 @@ XRLr repr t0 t1 t2 t3 t4 pu0 pu1 pu2 pu3 pu4 pu5 vdd vss rep_line
 XPADr padr corer vdd vss pad_io
 XCHr padr farr vss channel
 Cfarr farr 0 200f   $ far die's pad (bench)
-Rfarr farr 0 50   $ far die's source, parked low (bench)
+Rfarr farr farsrc 50   $ far die's source (bench)
 XHYr corer repr sumr vdd vss hybrid
 XSLr vss sumr vss vss sg13_lv_nmos w=16u l=0.2u ng=8   $ stand-in: the four slicers' input gates (4 x 4u/0.2u)
+vfar farsrc 0 PWL(0.0p 0 2500.0p 0 2535.0p {vdd})   $ far die's rail behind copies M and R: its driver turns high after the far-low edges
 * ---- copy B
 vddpreb vddpreb 0 {vdd}   $ predrv + predrv_rep supply (ammeter)
 vdddrvb vdddrvb 0 {vdd}   $ drv_sst supply
@@ -222,57 +229,22 @@ while k < 6
   let k = k + 1
 end
 *------------------------------------------------------------------------------
-* transient at those codes
+* far end parked low: the first transient, at those codes
 *------------------------------------------------------------------------------
 run
 let vdv = v(vdd)[0]
 let cpu = (v(pu0)[0] + 2*v(pu1)[0] + 4*v(pu2)[0] + 8*v(pu3)[0] + 16*v(pu4)[0] + 32*v(pu5)[0])/vdv
 let cpd = (v(pd0)[0] + 2*v(pd1)[0] + 4*v(pd2)[0] + 8*v(pd3)[0] + 16*v(pd4)[0] + 32*v(pd5)[0])/vdv
 let ctr = (v(t0)[0] + 2*v(t1)[0] + 4*v(t2)[0] + 8*v(t3)[0] + 16*v(t4)[0])/vdv
-if (abs(cpu - $pu_used) > 0.01) | (abs(cpd - $pd_used) > 0.01) | (abs(ctr - $trim_used) > 0.01)
+* every guard below is written so that a missing vector (a failed measure) takes the error branch
+if (abs(cpu - $pu_used) < 0.01) & (abs(cpd - $pd_used) < 0.01) & (abs(ctr - $trim_used) < 0.01)
+else
   echo "error: the code nets do not hold the codes found"
   quit 1
 end
-meas tran mr_a find v(summ) at=2.8e-10
-meas tran mr_b find v(summ) at=9e-10
-let mr_l = (mr_a + mr_b)/2
-meas tran mr_t when v(summ) = $&mr_l cross=1 from=3e-10 to=9e-10
-if (mr_t < 3e-10) | (mr_t > 9e-10) | (abs(mr_b - mr_a) < 1e-3)
-  echo "error: meas mr failed"
-  quit 1
-end
-meas tran mf_a find v(summ) at=1.88e-09
-meas tran mf_b find v(summ) at=2.5e-09
-let mf_l = (mf_a + mf_b)/2
-meas tran mf_t when v(summ) = $&mf_l cross=1 from=1.9e-09 to=2.5e-09
-if (mf_t < 1.9e-09) | (mf_t > 2.5e-09) | (abs(mf_b - mf_a) < 1e-3)
-  echo "error: meas mf failed"
-  quit 1
-end
-meas tran rr_a find v(sumr) at=2.8e-10
-meas tran rr_b find v(sumr) at=9e-10
-let rr_l = (rr_a + rr_b)/2
-meas tran rr_t when v(sumr) = $&rr_l cross=1 from=3e-10 to=9e-10
-if (rr_t < 3e-10) | (rr_t > 9e-10) | (abs(rr_b - rr_a) < 1e-3)
-  echo "error: meas rr failed"
-  quit 1
-end
-meas tran rf_a find v(sumr) at=1.88e-09
-meas tran rf_b find v(sumr) at=2.5e-09
-let rf_l = (rf_a + rf_b)/2
-meas tran rf_t when v(sumr) = $&rf_l cross=1 from=1.9e-09 to=2.5e-09
-if (rf_t < 1.9e-09) | (rf_t > 2.5e-09) | (abs(rf_b - rf_a) < 1e-3)
-  echo "error: meas rf failed"
-  quit 1
-end
-let skr = (mr_t - rr_t)*1e12
-echo "skew_rise_ps = $&skr"
-let skf = (mf_t - rf_t)*1e12
-echo "skew_fall_ps = $&skf"
-let sw = abs(mr_b - mr_a)*1000
-echo "pad_swing_at_sum_mv = $&sw"
-let sw = abs(rr_b - rr_a)*1000
-echo "rep_swing_at_sum_mv = $&sw"
+*------------------------------------------------------------------------------
+* driver edges, 20-80: pad (copy M), rep (copy R)
+*------------------------------------------------------------------------------
 meas tran pad_rise_a find v(corem) at=2.8e-10
 meas tran pad_rise_b find v(corem) at=9e-10
 let pad_rise_lo = pad_rise_a + 0.2*(pad_rise_b - pad_rise_a)
@@ -280,7 +252,8 @@ let pad_rise_hi = pad_rise_a + 0.8*(pad_rise_b - pad_rise_a)
 meas tran pad_rise_t1 when v(corem) = $&pad_rise_lo rise=1 from=3e-10
 meas tran pad_rise_t2 when v(corem) = $&pad_rise_hi rise=1 from=3e-10
 let pad_rise_e = (pad_rise_t2 - pad_rise_t1)*1e12
-if (pad_rise_e <= 0) | (pad_rise_e > 300)
+if (pad_rise_e > 0) & (pad_rise_e <= 300)
+else
   echo "error: meas pad_rise failed"
   quit 1
 end
@@ -292,7 +265,8 @@ let pad_fall_hi = pad_fall_a + 0.8*(pad_fall_b - pad_fall_a)
 meas tran pad_fall_t1 when v(corem) = $&pad_fall_lo fall=1 from=1.9e-09
 meas tran pad_fall_t2 when v(corem) = $&pad_fall_hi fall=1 from=1.9e-09
 let pad_fall_e = (pad_fall_t2 - pad_fall_t1)*1e12
-if (pad_fall_e <= 0) | (pad_fall_e > 300)
+if (pad_fall_e > 0) & (pad_fall_e <= 300)
+else
   echo "error: meas pad_fall failed"
   quit 1
 end
@@ -304,7 +278,8 @@ let rep_fall_hi = rep_fall_a + 0.8*(rep_fall_b - rep_fall_a)
 meas tran rep_fall_t1 when v(repr) = $&rep_fall_lo fall=1 from=3e-10
 meas tran rep_fall_t2 when v(repr) = $&rep_fall_hi fall=1 from=3e-10
 let rep_fall_e = (rep_fall_t2 - rep_fall_t1)*1e12
-if (rep_fall_e <= 0) | (rep_fall_e > 300)
+if (rep_fall_e > 0) & (rep_fall_e <= 300)
+else
   echo "error: meas rep_fall failed"
   quit 1
 end
@@ -316,16 +291,21 @@ let rep_rise_hi = rep_rise_a + 0.8*(rep_rise_b - rep_rise_a)
 meas tran rep_rise_t1 when v(repr) = $&rep_rise_lo rise=1 from=1.9e-09
 meas tran rep_rise_t2 when v(repr) = $&rep_rise_hi rise=1 from=1.9e-09
 let rep_rise_e = (rep_rise_t2 - rep_rise_t1)*1e12
-if (rep_rise_e <= 0) | (rep_rise_e > 300)
+if (rep_rise_e > 0) & (rep_rise_e <= 300)
+else
   echo "error: meas rep_rise failed"
   quit 1
 end
 echo "rep_rise_20_80_ps = $&rep_rise_e"
+*------------------------------------------------------------------------------
+* gate edges, 10-90: the base leg of both predrivers, both edges
+*------------------------------------------------------------------------------
 let gmax = 0
 meas tran ggp6m0_1 when v(gp6m) = 0.9*vdv fall=1 from=3e-10
 meas tran ggp6m0_2 when v(gp6m) = 0.1*vdv fall=1 from=3e-10
 let ggp6m0 = (ggp6m0_2 - ggp6m0_1)*1e12
-if (ggp6m0 <= 0) | (ggp6m0 > 500)
+if (ggp6m0 > 0) & (ggp6m0 <= 500)
+else
   echo "error: meas ggp6m0 failed"
   quit 1
 end
@@ -335,7 +315,8 @@ end
 meas tran ggp6m1_1 when v(gp6m) = 0.1*vdv rise=1 from=1.9e-09
 meas tran ggp6m1_2 when v(gp6m) = 0.9*vdv rise=1 from=1.9e-09
 let ggp6m1 = (ggp6m1_2 - ggp6m1_1)*1e12
-if (ggp6m1 <= 0) | (ggp6m1 > 500)
+if (ggp6m1 > 0) & (ggp6m1 <= 500)
+else
   echo "error: meas ggp6m1 failed"
   quit 1
 end
@@ -345,7 +326,8 @@ end
 meas tran ggn6m0_1 when v(gn6m) = 0.9*vdv fall=1 from=3e-10
 meas tran ggn6m0_2 when v(gn6m) = 0.1*vdv fall=1 from=3e-10
 let ggn6m0 = (ggn6m0_2 - ggn6m0_1)*1e12
-if (ggn6m0 <= 0) | (ggn6m0 > 500)
+if (ggn6m0 > 0) & (ggn6m0 <= 500)
+else
   echo "error: meas ggn6m0 failed"
   quit 1
 end
@@ -355,7 +337,8 @@ end
 meas tran ggn6m1_1 when v(gn6m) = 0.1*vdv rise=1 from=1.9e-09
 meas tran ggn6m1_2 when v(gn6m) = 0.9*vdv rise=1 from=1.9e-09
 let ggn6m1 = (ggn6m1_2 - ggn6m1_1)*1e12
-if (ggn6m1 <= 0) | (ggn6m1 > 500)
+if (ggn6m1 > 0) & (ggn6m1 <= 500)
+else
   echo "error: meas ggn6m1 failed"
   quit 1
 end
@@ -365,7 +348,8 @@ end
 meas tran grgp6r0_1 when v(rgp6r) = 0.1*vdv rise=1 from=3e-10
 meas tran grgp6r0_2 when v(rgp6r) = 0.9*vdv rise=1 from=3e-10
 let grgp6r0 = (grgp6r0_2 - grgp6r0_1)*1e12
-if (grgp6r0 <= 0) | (grgp6r0 > 500)
+if (grgp6r0 > 0) & (grgp6r0 <= 500)
+else
   echo "error: meas grgp6r0 failed"
   quit 1
 end
@@ -375,7 +359,8 @@ end
 meas tran grgp6r1_1 when v(rgp6r) = 0.9*vdv fall=1 from=1.9e-09
 meas tran grgp6r1_2 when v(rgp6r) = 0.1*vdv fall=1 from=1.9e-09
 let grgp6r1 = (grgp6r1_2 - grgp6r1_1)*1e12
-if (grgp6r1 <= 0) | (grgp6r1 > 500)
+if (grgp6r1 > 0) & (grgp6r1 <= 500)
+else
   echo "error: meas grgp6r1 failed"
   quit 1
 end
@@ -385,7 +370,8 @@ end
 meas tran grgn6r0_1 when v(rgn6r) = 0.1*vdv rise=1 from=3e-10
 meas tran grgn6r0_2 when v(rgn6r) = 0.9*vdv rise=1 from=3e-10
 let grgn6r0 = (grgn6r0_2 - grgn6r0_1)*1e12
-if (grgn6r0 <= 0) | (grgn6r0 > 500)
+if (grgn6r0 > 0) & (grgn6r0 <= 500)
+else
   echo "error: meas grgn6r0 failed"
   quit 1
 end
@@ -395,7 +381,8 @@ end
 meas tran grgn6r1_1 when v(rgn6r) = 0.9*vdv fall=1 from=1.9e-09
 meas tran grgn6r1_2 when v(rgn6r) = 0.1*vdv fall=1 from=1.9e-09
 let grgn6r1 = (grgn6r1_2 - grgn6r1_1)*1e12
-if (grgn6r1 <= 0) | (grgn6r1 > 500)
+if (grgn6r1 > 0) & (grgn6r1 <= 500)
+else
   echo "error: meas grgn6r1 failed"
   quit 1
 end
@@ -403,28 +390,39 @@ if grgn6r1 > gmax
   let gmax = grgn6r1
 end
 echo "gate_edge_10_90_max_ps = $&gmax"
+*------------------------------------------------------------------------------
+* own echo at sum (copy B)
+*------------------------------------------------------------------------------
 meas tran b_lo find v(sumb) at=0.28n
 meas tran b_hi find v(sumb) at=1.88n
-let edc = (b_hi - b_lo)*1000
-echo "echo_dc_mv = $&edc"
 meas tran b_max1 max v(sumb) from=0.3n to=1.88n
 meas tran b_min1 min v(sumb) from=0.3n to=1.88n
-let g1 = max(abs(b_max1 - b_lo), abs(b_min1 - b_lo))*1000
-echo "echo_glitch_rise_mv = $&g1"
 meas tran b_max2 max v(sumb) from=1.9n to=2.95n
 meas tran b_min2 min v(sumb) from=1.9n to=2.95n
-meas tran b_end find v(sumb) at=2.95n
+let edc = (b_hi - b_lo)*1000
+let g1 = max(abs(b_max1 - b_lo), abs(b_min1 - b_lo))*1000
 let g2 = max(abs(b_max2 - b_hi), abs(b_min2 - b_hi))*1000
-echo "echo_glitch_fall_mv = $&g2"
 let sb = b_lo*1000
+if (sb > 0) & (sb < 1000*vdv) & (abs(edc) < 1000*vdv) & (g1 >= 0) & (g1 < 1000*vdv) & (g2 >= 0) & (g2 < 1000*vdv)
+else
+  echo "error: meas of the own echo at sum failed"
+  quit 1
+end
+echo "echo_dc_mv = $&edc"
+echo "echo_glitch_rise_mv = $&g1"
+echo "echo_glitch_fall_mv = $&g2"
 echo "sum_parked_low_mv = $&sb"
+*------------------------------------------------------------------------------
+* supply power (copy B), 24 PRBS7 bits
+*------------------------------------------------------------------------------
 meas tran ipre avg i(vddpreb) from=3e-09 to=1.3e-08
 meas tran idrv avg i(vdddrvb) from=3e-09 to=1.3e-08
 meas tran irep avg i(vddrepb) from=3e-09 to=1.3e-08
 let ppre = -ipre*vdv*1000
 let pdrv = -idrv*vdv*1000
 let prep = -irep*vdv*1000
-if (ppre <= 0) | (pdrv <= 0) | (prep <= 0)
+if (ppre > 0) & (pdrv > 0) & (prep > 0)
+else
   echo "error: supply power not positive"
   quit 1
 end
@@ -437,5 +435,135 @@ echo "prbs_bits = 24"
 echo "pu_code_used = $pu_used"
 echo "pd_code_used = $pd_used"
 echo "trim_code_used = $trim_used"
+*------------------------------------------------------------------------------
+* each far state: sum's contributions (M, R) and the pad (M), 50% crossings
+*------------------------------------------------------------------------------
+* Far high: the far-low windows 10.55 ns later. Measure names carry the state, as a
+* failed measure keeps an older value of its name.
+set off = 0
+set settle_from = 0
+set far_min = -0.1
+set far_max = 0.15
+set again = 0
+foreach far lo hi
+  if $again > 0
+    set off = 10.55e-9
+    set settle_from = 9.83e-9
+    set far_min = 0.35
+    set far_max = 0.85
+  end
+  set again = 1
+  let t_a = 2.8e-10 + $off
+  meas tran far_v_$far find v(farm) at=$&t_a
+  meas tran pad_p_$far find v(padm) at=$settle_from
+  meas tran pad_q_$far find v(padm) at=$&t_a
+  if (far_v_$far > $far_min*vdv) & (far_v_$far < $far_max*vdv) & (abs(pad_q_$far - pad_p_$far) < 2e-3)
+  else
+    echo "error: far end not parked $far, or the pad not settled 1 ns before the edge"
+    quit 1
+  end
+  let t_a = 2.8e-10 + $off
+  let t_b = 9e-10 + $off
+  let t_c = 3e-10 + $off
+  let t_d = 9e-10 + $off
+  meas tran mr_a_$far find v(summ) at=$&t_a
+  meas tran mr_b_$far find v(summ) at=$&t_b
+  let lvl = (mr_a_$far + mr_b_$far)/2
+  meas tran mr_t_$far when v(summ) = $&lvl cross=1 from=$&t_c to=$&t_d
+  if (mr_t_$far > t_c) & (mr_t_$far < t_d) & (abs(mr_b_$far - mr_a_$far) > 1e-3)
+  else
+    echo "error: meas mr failed, far end $far"
+    quit 1
+  end
+  let t_a = 1.88e-09 + $off
+  let t_b = 2.5e-09 + $off
+  let t_c = 1.9e-09 + $off
+  let t_d = 2.5e-09 + $off
+  meas tran mf_a_$far find v(summ) at=$&t_a
+  meas tran mf_b_$far find v(summ) at=$&t_b
+  let lvl = (mf_a_$far + mf_b_$far)/2
+  meas tran mf_t_$far when v(summ) = $&lvl cross=1 from=$&t_c to=$&t_d
+  if (mf_t_$far > t_c) & (mf_t_$far < t_d) & (abs(mf_b_$far - mf_a_$far) > 1e-3)
+  else
+    echo "error: meas mf failed, far end $far"
+    quit 1
+  end
+  let t_a = 2.8e-10 + $off
+  let t_b = 9e-10 + $off
+  let t_c = 3e-10 + $off
+  let t_d = 9e-10 + $off
+  meas tran rr_a_$far find v(sumr) at=$&t_a
+  meas tran rr_b_$far find v(sumr) at=$&t_b
+  let lvl = (rr_a_$far + rr_b_$far)/2
+  meas tran rr_t_$far when v(sumr) = $&lvl cross=1 from=$&t_c to=$&t_d
+  if (rr_t_$far > t_c) & (rr_t_$far < t_d) & (abs(rr_b_$far - rr_a_$far) > 1e-3)
+  else
+    echo "error: meas rr failed, far end $far"
+    quit 1
+  end
+  let t_a = 1.88e-09 + $off
+  let t_b = 2.5e-09 + $off
+  let t_c = 1.9e-09 + $off
+  let t_d = 2.5e-09 + $off
+  meas tran rf_a_$far find v(sumr) at=$&t_a
+  meas tran rf_b_$far find v(sumr) at=$&t_b
+  let lvl = (rf_a_$far + rf_b_$far)/2
+  meas tran rf_t_$far when v(sumr) = $&lvl cross=1 from=$&t_c to=$&t_d
+  if (rf_t_$far > t_c) & (rf_t_$far < t_d) & (abs(rf_b_$far - rf_a_$far) > 1e-3)
+  else
+    echo "error: meas rf failed, far end $far"
+    quit 1
+  end
+  let t_a = 2.8e-10 + $off
+  let t_b = 9e-10 + $off
+  let t_c = 3e-10 + $off
+  let t_d = 9e-10 + $off
+  meas tran pr_a_$far find v(padm) at=$&t_a
+  meas tran pr_b_$far find v(padm) at=$&t_b
+  let lvl = (pr_a_$far + pr_b_$far)/2
+  meas tran pr_t_$far when v(padm) = $&lvl cross=1 from=$&t_c to=$&t_d
+  if (pr_t_$far > t_c) & (pr_t_$far < t_d) & (abs(pr_b_$far - pr_a_$far) > 1e-3)
+  else
+    echo "error: meas pr failed, far end $far"
+    quit 1
+  end
+  let t_a = 1.88e-09 + $off
+  let t_b = 2.5e-09 + $off
+  let t_c = 1.9e-09 + $off
+  let t_d = 2.5e-09 + $off
+  meas tran pf_a_$far find v(padm) at=$&t_a
+  meas tran pf_b_$far find v(padm) at=$&t_b
+  let lvl = (pf_a_$far + pf_b_$far)/2
+  meas tran pf_t_$far when v(padm) = $&lvl cross=1 from=$&t_c to=$&t_d
+  if (pf_t_$far > t_c) & (pf_t_$far < t_d) & (abs(pf_b_$far - pf_a_$far) > 1e-3)
+  else
+    echo "error: meas pf failed, far end $far"
+    quit 1
+  end
+  let skr = (mr_t_$far - rr_t_$far)*1e12
+  let skf = (mf_t_$far - rf_t_$far)*1e12
+  let prt = (pr_t_$far - $off)*1e12
+  let pft = (pf_t_$far - $off)*1e12
+  let swm = abs(mr_b_$far - mr_a_$far)*1000
+  let swr = abs(rr_b_$far - rr_a_$far)*1000
+  set skr_$far = "$&skr"
+  set skf_$far = "$&skf"
+  set prt_$far = "$&prt"
+  set pft_$far = "$&pft"
+  set swm_$far = "$&swm"
+  set swr_$far = "$&swr"
+end
+echo "skew_rise_lo_ps = $skr_lo"
+echo "skew_rise_hi_ps = $skr_hi"
+echo "skew_fall_lo_ps = $skf_lo"
+echo "skew_fall_hi_ps = $skf_hi"
+let shr = $prt_hi - $prt_lo
+let shf = $pft_hi - $pft_lo
+echo "pad_shift_rise_ps = $&shr"
+echo "pad_shift_fall_ps = $&shf"
+echo "skew_rise_ps = $skr_lo"
+echo "skew_fall_ps = $skf_lo"
+echo "pad_swing_at_sum_mv = $swm_lo"
+echo "rep_swing_at_sum_mv = $swr_lo"
 .endc
 .end

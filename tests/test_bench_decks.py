@@ -410,12 +410,124 @@ def test_drv_skew_trim_falling_stops(tmp_path):
           "error: code search: rep_line resistance out of sense")
 
 
+# ------------------------------------------------------------------------------
+# drv_skew: the far states' measures, cut out, on synthetic edges
+# ------------------------------------------------------------------------------
+DRV_FAR_FIRST = "* each far state: sum's contributions (M, R) and the pad (M), 50% crossings"
+DRV_FAR_LAST = 'echo "rep_swing_at_sum_mv = $swr_lo"'
+FAR_OFFSET_PS = 10550                                   # the far-high edges' delay after the far-low ones
+# 50% points, ps, far low and far high (the far-high ones less FAR_OFFSET_PS): each edge
+# moves by its own amount with the far level, so a swapped edge, copy or state, or a
+# sign, shows.
+EDGE_PS = {"m_rise": (600, 620), "m_fall": (2200, 2209), "r_fall": (585, 580),
+           "r_rise": (2190, 2193), "p_rise": (560, 584), "p_fall": (2160, 2147)}
+
+
+def drv_far_measure(patch=None):
+    lines = deck_lines("drv_skew.sp")
+    if patch:
+        lines = patch(lines)
+    return "\n".join(cut(lines, DRV_FAR_FIRST, DRV_FAR_LAST))
+
+
+def pulse(rise, fall, hi=True):
+    """A 20 ps logistic pulse: up at the rise edge's 50% point, down at the fall edge's,
+    in the far-low window and, if hi, again in the far-high window."""
+    out = []
+    for i, off in enumerate((0, FAR_OFFSET_PS) if hi else (0,)):
+        for name, sign in ((rise, "+"), (fall, "-")):
+            t = EDGE_PS[name][i] + off
+            out.append(f"{sign} 1/(1 + exp(-(time - {t}e-12)/20e-12))")
+    return "(" + " ".join(out) + ")"
+
+
+# The far rail steps at 2.5 ns, as the deck's, and reaches the near end ~300 ps later.
+FAR_STEP = "1/(1 + exp(-(time - 2.8e-9)/20e-12))"
+
+
+def drv_far_run(tmp_path, pad_hi=True, pad_net="padm", m_amp="0.32", far_rail=True, drift="0",
+                patch=None):
+    """The cut measures on synthetic sum and pad waveforms, 13.1 ns as the deck's run.
+    Far node: 50 ohm to the far rail, 50 ohm to ground."""
+    rail = "PWL(0 0 2500p 0 2535p 1.2)" if far_rail else "0"
+    deck = ["drv_skew far states on synthetic edges",
+            f"vd vdd 0 {VDD}",
+            f"vfar farsrc 0 {rail}",
+            "Rfs farsrc farm 50",
+            "Rfg farm 0 50",
+            f"Bm summ 0 V = 0.6 + 0.25*{FAR_STEP} + {m_amp}*{pulse('m_rise', 'm_fall')}",
+            f"Br sumr 0 V = 0.6 + 0.25*{FAR_STEP} - 0.29*{pulse('r_fall', 'r_rise')}",
+            f"Bp {pad_net} 0 V = 0.55*{FAR_STEP} + {drift}*(time - 3e-9)*u(time - 3e-9)"
+            f" + 0.7*{pulse('p_rise', 'p_fall', hi=pad_hi)}",
+            ".tran 10p 13.1n 0 10p",
+            ".control", "run", "let vdv = v(vdd)[0]", drv_far_measure(patch), "quit 0", ".endc", ".end"]
+    return ngspice(tmp_path, "\n".join(deck) + "\n", "drv_skew_far")
+
+
+def test_drv_skew_far_states(tmp_path):
+    figs = passes(drv_far_run(tmp_path))
+    for i, far in enumerate(("lo", "hi")):
+        e = {k: v[i] for k, v in EDGE_PS.items()}
+        assert figs[f"skew_rise_{far}_ps"] == pytest.approx(e["m_rise"] - e["r_fall"], abs=0.3)
+        assert figs[f"skew_fall_{far}_ps"] == pytest.approx(e["m_fall"] - e["r_rise"], abs=0.3)
+    assert figs["skew_rise_lo_ps"] == pytest.approx(15, abs=0.3)
+    assert figs["skew_rise_hi_ps"] == pytest.approx(40, abs=0.3)
+    assert figs["skew_fall_lo_ps"] == pytest.approx(10, abs=0.3)
+    assert figs["skew_fall_hi_ps"] == pytest.approx(16, abs=0.3)
+    assert figs["pad_shift_rise_ps"] == pytest.approx(24, abs=0.3)
+    assert figs["pad_shift_fall_ps"] == pytest.approx(-13, abs=0.3)
+    assert figs["skew_rise_ps"] == figs["skew_rise_lo_ps"]
+    assert figs["skew_fall_ps"] == figs["skew_fall_lo_ps"]
+    assert figs["pad_swing_at_sum_mv"] == pytest.approx(320, abs=0.5)
+    assert figs["rep_swing_at_sum_mv"] == pytest.approx(290, abs=0.5)
+
+
+def test_drv_skew_far_rail_low_stops(tmp_path):
+    stops(drv_far_run(tmp_path, far_rail=False), "error: far end not parked hi")
+
+
+def test_drv_skew_pad_drifting_stops(tmp_path):
+    # 3 mV over the ns before the far-high edge: the far step not yet settled
+    stops(drv_far_run(tmp_path, drift="3e6"), "error: far end not parked hi, or the pad")
+
+
+def test_drv_skew_pad_edges_missing_far_high_stops(tmp_path):
+    # the pad's edges are there far low only: the far-low measures must not stand in
+    stops(drv_far_run(tmp_path, pad_hi=False), "error: meas pr failed, far end hi")
+
+
+def test_drv_skew_sum_flat_stops(tmp_path):
+    stops(drv_far_run(tmp_path, m_amp="0"), "error: meas mr failed, far end lo")
+
+
+def test_drv_skew_missing_pad_stops(tmp_path):
+    stops(drv_far_run(tmp_path, pad_net="padx"), "error: far end not parked lo, or the pad")
+
+
+def test_drv_skew_far_rail_wired():
+    # the rail that steps high is the one behind copies M and R, after their far-low
+    # edges and 20 UI before their far-high ones
+    lines = {l.split()[0]: l.split("$")[0].split() for l in deck_lines("drv_skew.sp")
+             if l.strip() and not l.startswith(("*", "."))}
+    assert lines["vfar"] == ["vfar", "farsrc", "0", "PWL(0.0p", "0", "2500.0p", "0", "2535.0p", "{vdd})"]
+    assert lines["Rfarm"] == ["Rfarm", "farm", "farsrc", "50"]
+    assert lines["Rfarr"] == ["Rfarr", "farr", "farsrc", "50"]
+    for src in ("vam", "vbr"):
+        times = [float(w.lstrip("PWL(").rstrip("p")) for w in lines[src][3::2]]
+        assert times[-4:] == [10850.0, 10885.0, 12450.0, 12485.0], src
+        assert times[-4] - 300 == FAR_OFFSET_PS
+        assert (times[-4] - 2535) / 416.667 >= 19.9
+
+
 @pytest.mark.parametrize("cutter, marker", [
     (slicer_measure, 'echo "resolution_mv = $&res"'),
     (rep_line_deck, "* trim sweep at that code"),
     (drv_skew_search_deck, DRV_SEARCH_FIRST),
     (drv_skew_search_deck, DRV_CHECK_LAST),
-], ids=["slicer_sa", "rep_line", "drv_skew_search", "drv_skew_check"])
+    (drv_far_measure, DRV_FAR_FIRST),
+    (drv_far_measure, DRV_FAR_LAST),
+], ids=["slicer_sa", "rep_line", "drv_skew_search", "drv_skew_check", "drv_skew_far_first",
+        "drv_skew_far_last"])
 def test_missing_marker_fails(cutter, marker):
     with pytest.raises(AssertionError, match="marker"):
         cutter(lambda lines: drop_once(lines, marker))

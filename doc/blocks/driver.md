@@ -1,8 +1,8 @@
 # Transmit driver family: predrv, drv_sst, predrv_rep, drv_rep, rep_line
 
-All figures are from the schematic (hand-written SPICE, kit devices, estimated wire
-loads), run with `python3 benches/run_block.py BENCH --corner CORNER`. Nothing here
-is extracted.
+Figures are from the schematic (hand-written SPICE, kit devices, estimated wire loads), run
+with `python3 benches/run_block.py BENCH --corner CORNER`, unless their section says they are
+extracted (predrv's layout, and the far end parked high and low).
 
 ## Function
 
@@ -103,7 +103,9 @@ predrv, drv_sst, pad_io, channel (far pad 200 fF, far end parked low through 50 
 predrv_rep, drv_rep, rep_line with its rep_line_fit, hybrid, and a stand-in for the slicer
 inputs. The inputs come from stand-in MUX inverters (4u/2u) with 35 ps bench edges. The skew
 is the 50% crossing time of each contribution at sum, each normalised between its value
-just before the edge and 600 ps after the bench input edge. The gate edges are 10-90% on
+just before the edge and 600 ps after the bench input edge. The table below is the far-low
+state, the only one the bench had then; the far-high state came later (section "Far end
+parked high and low"). The gate edges are 10-90% on
 the base leg's gates (both predrivers, both edges). Codes: pu/pd/trim tt 21/23/16,
 ss 42/44/7, ff 8/10/22.
 
@@ -314,6 +316,100 @@ rep_line, which is not a part of the replica driver; and the pad's own edge move
 end by about as much as the replica's lags and edges can trade. The attempts on predrv_rep's
 lags and on a charge boost in drv_rep are recorded in Design failures, "Layout of mux4_ea and
 predrv", item 9.
+
+## Far end parked high and low (benches/drv_skew.sp, design review E1)
+
+Copies M and R switch twice in the deck's one transient. The first pair of edges (0.3 and 1.9 ns)
+has the far end parked low. At 2.5 ns the far rail behind their far die's 50 ohm source steps
+to vdd with a 35 ps edge. The same pair of edges then comes again at 10.85 and 12.45 ns, 20 UI
+after that step, as the echo bench's parked windows start (design review E3). Both states use
+the far die's 50 ohm source and its 200 fF pad; only the rail behind the 50 ohm changes. Copy B's far end
+stays low, and its echo and power figures are unchanged. Each state's windows run from 20 ps
+before to 600 ps after each bench edge, as before, and end before the far reflection returns.
+Before the far-high edges the deck checks the far node's level and the pad's drift over the
+preceding ns (< 2 mV). The drift is 0.6 mV at tt.
+
+| figure | meaning |
+|---|---|
+| skew_rise_lo_ps, skew_rise_hi_ps | pad rising minus rep falling at sum, far end low / high |
+| skew_fall_lo_ps, skew_fall_hi_ps | pad falling minus rep rising at sum, far end low / high |
+| pad_shift_rise_ps, pad_shift_fall_ps | the pad's own 50% crossing (at padm, normalised the same way), far high minus far low |
+| skew_rise_ps, skew_fall_ps | the far-low skews (same meaning as before, so the older tables compare) |
+
+Each state's skew pairs M and R from the same window. R's crossing at sum also moves with the
+far level, although R's pad side does not switch. On the extracted netlist it moves 1.8 / 0.4 /
+2.7 ps on the rep-fall edge and 9.6 / 4.5 / 9.3 ps on the rep-rise edge (tt / ss / ff). The
+cause was not isolated. One candidate is the slicer stand-in's gate capacitance: sum's DC
+level is ~250 mV higher with the far end high.
+
+At 20 UI the far step has not fully settled. The pad is still ~7 mV under its DC level, the
+line's slow tail. The far-high figures are therefore the state the echo bench's windows see,
+not a DC start. A first version of the deck ran a second transient from its own operating
+point (far rail set by `alter`). Against it, the far-high figures here are lower by up to
+0.3 ps on the skews and 0.55 ps on pad_shift_rise_ps at ss.
+
+Each figure's guard takes its error branch when the measure behind it failed (ngspice takes
+the else branch of an `if` on a missing vector). The deck then prints `error:` and exits 1,
+and prints no value for that figure. The far states' measures carry the state in their names,
+because a failed measure keeps an older value of its name (known traps). tests/test_bench_decks.py
+runs the far-state measures on synthetic edges with known answers. It also runs them with a far
+rail that never steps, a pad still drifting, pad edges in the far-low state only, a flat sum,
+and a missing pad net.
+
+CPU at tt_1v20_25c: ngspice, one thread, old and new deck started together so both saw the
+same load from the machine's other runs. Extracted: the signoff echo bench's netlist described
+below, 11:58 to 12:02 UTC. Schematic: benches/run_block.py, 12:09 to 12:11 UTC.
+
+| deck | schematic (run_block) | extracted (echo bench's netlist) |
+|---|---|---|
+| before (far low only) | 66.8 s | 203.8 s |
+| after (far low and high, one transient) | 67.0 s (+0.3%) | 217.5 s (+6.7%) |
+| first version (second transient after `alter`) | | 294.4 s against 210.7 s (+40%) |
+
+The first version lost to its far-high operating point: ~1,300 Newton iterations and ~28 s on
+the extracted netlist (the first operating point takes ~1,600 and 35 s). Its 2.6 ns transient
+cost about as much again. The deck's code search, two DC sweeps before the transient, takes
+~50 s of the extracted run's time, the kit's libraries read twice included.
+
+Schematic: `python3 benches/run_block.py benches/drv_skew.sp --corner C`, 2026-12-21, tt 11:52,
+ss and ff 12:06 UTC. The run folders hold predrv as schematic and predrv_rep with the loads of
+predrv's extraction (the pending list's row schematic-replica-runs), which gives ~60 ps of
+replica lag. The skews below therefore do not describe the lane. The pad shift involves only the
+pad side, so it is still meaningful.
+
+| figure, schematic | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c |
+|---|---|---|---|
+| pad_shift_rise_ps | 10.94 | 25.59 | 6.10 |
+| pad_shift_fall_ps | 7.62 | 9.21 | 4.32 |
+| skew_rise_lo_ps / skew_rise_hi_ps | -57.03 / -51.13 | -39.45 / -25.88 | -39.33 / -36.88 |
+| skew_fall_lo_ps / skew_fall_hi_ps | -58.24 / -59.76 | -48.00 / -43.70 | -48.22 / -52.40 |
+
+Extracted, the starting point (attempt 0) of the hybrid's redesign: mux4_ea and predrv as
+drawn, predrv_rep with its loads from that extraction. The header.spice and cells.spice are
+the ones signoff wrote for the echo bench of the committed design at each corner,
+2026-12-21 11:13 UTC (f177be0; circuits, layout and signoff unchanged at 82dbe7d). This deck
+ran on them with `ngspice -b`: tt 11:53, ss and ff 12:02 UTC. The far-low figures agree with the
+"after" column of the time-step table within 0.06 ps (rep_rise_20_80_ps at ss; the skews within
+0.005 ps) and 0.04 % of power. The far rail's breakpoint at 2.5 ns moves the time steps near
+the fall windows' end.
+
+| figure, extracted | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c |
+|---|---|---|---|
+| pad_shift_rise_ps | 21.94 | 36.32 | 9.75 |
+| pad_shift_fall_ps | 22.86 | 18.92 | 15.26 |
+| skew_rise_lo_ps | -4.43 | 1.67 | -7.70 |
+| skew_rise_hi_ps | 7.42 | 14.82 | -1.59 |
+| skew_fall_lo_ps | -2.39 | 3.25 | -10.86 |
+| skew_fall_hi_ps | 13.57 | 12.71 | -3.42 |
+| gate_edge_10_90_max_ps | 52.16 | 72.83 | 38.50 |
+| echo_glitch_rise_mv / echo_glitch_fall_mv (B, far low) | 14.04 / 37.44 | 14.95 / 44.92 | 25.89 / 52.72 |
+| p_total_mw (B, far low) | 11.72 | 11.26 | 12.32 |
+| pu / pd / trim codes | 21 / 23 / 16 | 42 / 44 / 7 | 8 / 10 / 22 |
+
+The two states' skews at sum are 11.9 / 13.2 / 6.1 ps apart on the rise and 16.0 / 9.5 / 7.4 ps
+on the fall (skew_hi - skew_lo; tt / ss / ff). A fixed replica delay can hold both within R7's
++-2 ps only if they are at most 4 ps apart. That does not happen at any corner: this is design
+review E1's far-level dependence.
 
 ## Time step (benches/drv_skew.sp)
 
