@@ -167,6 +167,10 @@ def lane_codes(corner, work, header, netlist, vdd, temp):
     for k, v in training.train_figures(t["training"]).items():
         print(f"{k} = {v:.6g}")
     print(f"model_worst_tx_phase_ps = {t['tx_phase_s'] * 1e12:.6g}")
+    # the model's own-echo residue there, from its four own steps (rise, fall; far low, high)
+    lo, hi = t["model"].echo_at_phase(t["codes"], t["tx_phase_s"])
+    print(f"model_echo_low_mv = {lo * 1e3:.6g}")
+    print(f"model_echo_high_mv = {hi * 1e3:.6g}")
     print(f"cpu_extract_s = {t['cpu_extract_s']:.4g}")
     print(f"cpu_training_s = {t['cpu_training_s']:.4g}")
     src = f"the logic's training on the {corner} model (benches/train.py), model's worst TX phase"

@@ -213,10 +213,11 @@ def terms_at(model, inp, codes, times):
     v00, a, b, c = model.dc(codes)
     fb, nb = inp["far_bits"], inp["near_bits"]
     times = np.asarray(times, float)
+    t_own = inp["near_launch_s"][0]
     f = LM.superpose(st, ("far",), times, inp["far_t0_s"], fb, fb[0])["far"]
-    o = LM.superpose(st, ("own_dc", "glitch"), times, inp["near_launch_s"][0], nb, nb[0])
-    return dict(level=np.full(times.shape, v00), far=b * f,
-                echo_dc=a * o["own_dc"] + c * o["own_dc"] * f, echo_edge=o["glitch"])
+    o = LM.superpose(st, ("own_dc",), times, t_own, nb, nb[0])["own_dc"]
+    g = LM.own_glitch(st, times, t_own, nb, nb[0], model.far_at_own(fb, t_own, inp["far_t0_s"]))
+    return dict(level=np.full(times.shape, v00), far=b * f, echo_dc=a * o + c * o * f, echo_edge=g)
 
 
 def eye_at(v, lab):

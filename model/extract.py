@@ -2,6 +2,7 @@
 # extract.py  the model's parameters from block simulations at a corner
 # ==============================================================================
 import argparse
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -62,7 +63,8 @@ def table(path, names):
 
 
 CPU = {}                             # CPU seconds of ngspice by deck name, this process
-JOBS = 4                             # block runs at a time: the longest chain (drv_r, dc, steps) sets the wall time
+# block runs at a time: the longest chain (drv_r, dc, steps) sets the wall time
+JOBS = int(os.environ.get("EXTRACT_JOBS", "4"))
 
 
 def run(text, sub, name):
@@ -309,8 +311,12 @@ def phase_sources(vdd, tf):
     return out
 
 
-def pwl_step(v0, v1, t, edge):
-    return f"PWL(0 {v0:.4g} {t:.6e} {v0:.4g} {t + edge:.6e} {v1:.4g})"
+def pwl_steps(levels, times, edge):
+    """PWL from levels[0], moving to levels[i] at times[i - 1] with linear edges."""
+    pts = [f"0 {levels[0]:.4g}"]
+    for v0, v1, t in zip(levels, levels[1:], times):
+        pts += [f"{t:.6e} {v0:.4g}", f"{t + edge:.6e} {v1:.4g}"]
+    return "PWL(" + " ".join(pts) + ")"
 
 
 def step_response(t, v, t0, dt, n):
@@ -326,30 +332,98 @@ def step_response(t, v, t0, dt, n):
     return y - y[0]
 
 
-def step_deck(vdd, codes, own):
-    tf = 4.5 * UI
-    subs = dict(PU=codes["pu"], PD=codes["pd"], TRIM=codes["trim"], **phase_sources(vdd, tf))
+# One run, far end parked low at the start, near low; every event on a rising ck0.
+# (name, UI recorded after it): the first own rise is recorded long and gives the
+# own tail, the others are recorded OWN_SHORT and take that tail after it.
+OWN_SHORT = 4 * UI
+STEP_EVENTS = (("own_rise_lo_v", STEP_LEN), ("own_fall_lo_v", OWN_SHORT), ("far_step_v", STEP_LEN),
+               ("own_rise_hi_v", OWN_SHORT), ("own_fall_hi_v", OWN_SHORT))
+STEP_TF = 4.5 * UI                   # the first event: every phase clock has risen once
+
+
+def step_times(tf=STEP_TF):
+    """Each event's time, and the run's end."""
+    t, out = tf, {}
+    for name, rec in STEP_EVENTS:
+        out[name] = t
+        t += rec
+    return out, t
+
+
+def step_deck(vdd, codes):
+    times, tend = step_times()
+    subs = dict(PU=codes["pu"], PD=codes["pd"], TRIM=codes["trim"], TEND=f"{tend + 10e-12:.6e}",
+                **phase_sources(vdd, STEP_TF))
+    own = [times[k] for k in ("own_rise_lo_v", "own_fall_lo_v", "own_rise_hi_v", "own_fall_hi_v")]
     for k in range(4):
-        subs[f"D{k}"] = pwl_step(0, vdd, tf + (k - 1.5) * UI, 50e-12) if own else "0"
-    subs["FAR"] = "0" if own else pwl_step(0, vdd, tf, 30e-12)
+        subs[f"D{k}"] = pwl_steps([0, vdd, 0, vdd, 0], [t + (k - 1.5) * UI for t in own], 50e-12)
+    subs["FAR"] = pwl_steps([0, vdd], [times["far_step_v"]], 30e-12)
     return deck_text("step", **subs)
 
 
-def one_step(work, header, netlist, vdd, codes, name, own):
-    sub = spice.prepare(work / name, header, netlist)
-    figs = run(step_deck(vdd, codes, own), sub, "step")
-    tf = figure(figs, "tf_s", "step")
-    tab = table(sub / "step.dat", ["time", "v(sum)"])
-    n = int(round(STEP_LEN / STEP_DT))
-    return [float(x) for x in step_response(tab["time"], tab["v(sum)"], tf, STEP_DT, n)]
+def continued(y, n, per):
+    """y (held after its end in the model) continued to n samples for the record split.
+
+    Past its end the line's tail moves by a power of time: each period's move is the last
+    period's times (t / t_last)^-q, q from the last two periods' moves (t from the step).
+    """
+    y = np.asarray(y, float)
+    if n <= y.size:
+        return y[:n]
+    d1, d0 = y[-1] - y[-1 - per], y[-1 - per] - y[-1 - 2 * per]
+    k = (y.size - 1) / per                                  # periods from the step to the end
+    if d0 * d1 <= 0 or abs(d1) >= abs(d0):
+        return np.pad(y, (0, n - y.size), "edge")
+    q = np.log(d0 / d1) / np.log((k - 0.5) / (k - 1.5))
+    j = np.arange(1, n - y.size + 1) / per                 # periods past the end
+    # the integral of d1 ((k - 0.5 + x) / (k - 0.5))^-q dx from 0 to j
+    a = k - 0.5
+    move = d1 * a / (1 - q) * (((a + j) / a) ** (1 - q) - 1) if abs(q - 1) > 1e-6 else d1 * a * np.log((a + j) / a)
+    return np.concatenate([y, y[-1] + move])
+
+
+def split_steps(t, v, tf, dt=STEP_DT):
+    """The far step and four own steps from the run's v(sum), each on the grid dt for STEP_LEN.
+
+    Each event's record is v less its value at the event, less what the events before it
+    still add: their steps, continued past STEP_LEN by `continued`.  A record shorter than
+    STEP_LEN is continued by the long own rise's tail: the line's settling after the own
+    edges is linear, so every own step's tail past OWN_SHORT is the rise's, mirrored for a
+    fall (at tt the four agree to 0.4 mV from 4 UI on in 12 UI runs: The lane model, 2.3).
+    """
+    times, tend = step_times(tf)
+    n = int(round(STEP_LEN / dt))
+    per = int(round(UI / dt))
+    if tend > t[-1] + dt:
+        raise ExtractError(f"step: the run ends at {t[-1] * 1e9:.3f} ns, before its last event's record")
+    done = {}
+    for name, rec in STEP_EVENTS:
+        te = times[name]
+        k = int(round(rec / dt))
+        seg = step_response(t, v, te, dt, k)
+        for prev, y in done.items():                 # the earlier steps' moves over this record
+            i0 = int(round((te - times[prev]) / dt))
+            y = continued(y, i0 + k, per)
+            seg = seg - (y[i0:] - y[i0])
+        if k < n:
+            if not name.startswith("own_"):
+                raise ExtractError(f"step: {name} recorded shorter than {STEP_LEN / UI:.0f} UI")
+            sign = 1.0 if "_rise_" in name else -1.0
+            tail = np.asarray(done["own_rise_lo_v"])
+            seg = np.concatenate([seg, seg[-1] + sign * (tail[k:] - tail[k - 1])])
+        done[name] = seg
+    return {name: [float(x) for x in y] for name, y in done.items()}
 
 
 def steps(work, header, netlist, vdd, codes):
-    """The far and own step responses at sum, the two runs side by side."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(one_step, work, header, netlist, vdd, codes, name, own)
-                for name, own in (("far_step_v", False), ("own_step_v", True))}
-        return {name: job.result() for name, job in jobs.items()}
+    """The far step and the four own steps at sum, from one run of step.sp."""
+    sub = spice.prepare(work / "step", header, netlist)
+    figs = run(step_deck(vdd, codes), sub, "step")
+    tf = figure(figs, "tf_s", "step")
+    if abs(tf - STEP_TF) > 1e-13:
+        raise ExtractError(f"step: the deck's tf {tf:.6e} is not extract.py's {STEP_TF:.6e}")
+    tab = table(sub / "step.dat", ["time", "v(sum)"])
+    return split_steps(tab["time"], tab["v(sum)"], tf)
 
 
 # ------------------------------------------------------------------------------
@@ -500,6 +574,12 @@ def zq(work, header, netlist, vdd):
 # ------------------------------------------------------------------------------
 # by hand
 # ------------------------------------------------------------------------------
+def peak(y):
+    """The value of largest magnitude, with its sign."""
+    y = np.asarray(y)
+    return float(y[np.argmax(np.abs(y))])
+
+
 def summary(p):
     ts = np.array(p["t_sample_s"])
     return "\n".join([
@@ -518,33 +598,58 @@ def summary(p):
         "t_sample_ps[code 0] = " + " ".join(f"{x * 1e12:.1f}" for x in ts[0]),
         "t_sample_ps[code 15] = " + " ".join(f"{x * 1e12:.1f}" for x in ts[-1]),
         f"far_step_final_mv = {p['far_step_v'][-1] * 1e3:.1f}   far_step_peak_mv = {max(p['far_step_v']) * 1e3:.1f}",
-        f"own_step_final_mv = {p['own_step_v'][-1] * 1e3:.1f}   "
-        f"own_step_peak_abs_mv = {max(abs(x) for x in p['own_step_v']) * 1e3:.1f}",
-    ])
+    ] + [f"{k[:-2]}_final_mv = {p[k][-1] * 1e3:.2f}   {k[:-2]}_peak_mv = {peak(p[k]) * 1e3:.2f}"
+         for k in params.OWN_STEPS])
+
+
+def model_figures(p):
+    """The model's optimum codes on this set, its worst TX phase there and the own-echo residue at it."""
+    from model.lane_model import LaneModel
+    m = LaneModel(p, noise_v=0.0)
+    o = m.optimum()
+    codes = {k: o[k] for k in ("pu", "pd", "trim", "ref", "delay")}
+    phase = m.worst_tx_phase(codes)
+    lo, hi = m.echo_at_phase(codes, phase)
+    return dict(model_pu_code=codes["pu"], model_pd_code=codes["pd"], model_trim_code=codes["trim"],
+                model_delay_code=codes["delay"], model_worst_tx_phase_ps=round(phase * 1e12, 2),
+                model_echo_low_mv=round(lo * 1e3, 3), model_echo_high_mv=round(hi * 1e3, 3))
 
 
 def main():
+    global JOBS
     ap = argparse.ArgumentParser(description="the model's parameters from block simulations at a corner")
     ap.add_argument("--corner", default="tt_1v20_25c", choices=sorted(spice.CORNERS))
     ap.add_argument("--out", default=None, help="write the parameter set to this JSON file")
     ap.add_argument("--workdir", default=None, help="run folder (default build/extract/CORNER)")
+    ap.add_argument("--nets", default=None,
+                    help="a folder with the corner's header.spice and cells.spice (a signoff run's; default: "
+                         "the kit's corner and circuits/, all schematic)")
+    ap.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at a time")
     a = ap.parse_args()
     c = spice.CORNERS[a.corner]
     work = Path(a.workdir) if a.workdir else ROOT / "build" / "extract" / a.corner
+    JOBS = a.jobs
+    if a.nets:
+        header, netlist = (Path(a.nets) / "header.spice").read_text(), (Path(a.nets) / "cells.spice").read_text()
+        if f"* {a.corner}" not in header.splitlines()[0]:
+            raise SystemExit(f"extract: {a.nets}/header.spice is not at {a.corner}")
+    else:
+        header, netlist = spice.corner_header(a.corner), spice.cells_netlist()
     figs = {}
     try:
-        p = extract(work, spice.corner_header(a.corner), spice.cells_netlist(), a.corner, c["vdd"], c["temp"], figs)
+        p = extract(work, header, netlist, a.corner, c["vdd"], c["temp"], figs)
     except (spice.SimError, ExtractError, params.ParamsError) as err:
         print(f"extract: {err}", file=sys.stderr)
         sys.exit(1)
-    print(summary(p))
-    for k, v in figs.items():
-        print(f"{k} = {v}")
-    for k, v in CPU.items():
-        print(f"cpu_s_{k} = {v:.1f}")
     if a.out:
         params.save(p, a.out)
         print(f"written {a.out}")
+    print(summary(p))
+    for k, v in CPU.items():
+        print(f"cpu_s_{k} = {v:.1f}")
+    figs.update(model_figures(p))
+    for k, v in figs.items():
+        print(f"{k} = {v}")
 
 
 if __name__ == "__main__":

@@ -117,32 +117,50 @@ def dc_terms(p, pu, pd, trim, r_scale=1.0):
 
 
 # ------------------------------------------------------------------------------
-# steps: far normalised to 1, own DC part normalised to 1, own glitch settling to 0
+# steps: far normalised to 1, own DC part normalised to 1, four own glitches settling to 0
 # ------------------------------------------------------------------------------
 def own_arrival(t, own):
     """When the own edge reaches sum: the residue's first crossing of a fifth of its peak."""
     peak = np.abs(own).max()
     if peak == 0:
-        raise ModelError("own_step_v: no own edge at sum (all zero)")
+        raise ModelError("own_rise_lo_v: no own edge at sum (all zero)")
     return float(t[np.argmax(np.abs(own) >= 0.2 * peak)])
 
 
+RISE, FALL = 0, 1                       # glitch[direction][far level]
+
+
 class Steps:
+    """far: the far step's shape; own_dc: the own DC part's shape (60 ps RC after t_own);
+    glitch[d][f]: own step of direction d (RISE, FALL) with the far end at f (0 low, 1 high),
+    less its final value times own_dc, so that it settles to 0 V."""
+
     def __init__(self, p):
         self.dt = p["step_dt_s"]
         far = np.asarray(p["far_step_v"], float)
-        own = np.asarray(p["own_step_v"], float)
         self.t = np.arange(far.size) * self.dt
         self.far = far / far[-1]
-        self.t_own = own_arrival(self.t, own)
+        self.t_far = float(self.t[np.argmax(self.far >= 0.5)])      # far edge's 50 % at sum
+        own = {(d, f): np.asarray(p[f"own_{dn}_{fn}_v"], float)
+               for d, dn in ((RISE, "rise"), (FALL, "fall")) for f, fn in ((0, "lo"), (1, "hi"))}
+        self.t_own = own_arrival(self.t, own[RISE, 0])
         self.own_dc = np.where(self.t > self.t_own, 1 - np.exp(-(self.t - self.t_own) / TAU_SUM), 0.0)
-        self.glitch = own - own[-1] * self.own_dc
+        self.glitch = np.array([[own[d, f] - own[d, f][-1] * self.own_dc for f in (0, 1)] for d in (RISE, FALL)])
         self.n_cur = int(math.ceil(self.t[-1] / UI)) + 1
 
     def at(self, name, tau):
         """A step at tau (s): 0 before 0, its last value after its end."""
         s = getattr(self, name)
         return np.interp(tau, self.t, s, left=0.0, right=s[-1])
+
+    def glitch_at(self, d, f, tau):
+        """glitch[d][f] at tau: 0 before 0 and after its end."""
+        return np.interp(tau, self.t, self.glitch[d][f], left=0.0, right=0.0)
+
+    def far_lag(self, t0_own, t0_far):
+        """Own bit m meets far bit m + far_lag at the pad: the far bit whose edge has passed
+        (its 50 % at sum) when the own edge of bit m reaches sum (t_own)."""
+        return int(math.floor((t0_own - t0_far + self.t_own - self.t_far) / UI + 1e-9))
 
 
 def superpose(steps, names, times, t0, bits, pre):
@@ -168,6 +186,31 @@ def superpose(steps, names, times, t0, bits, pre):
         fin = getattr(steps, name)[-1]
         out[name] = base * fin + np.sum(delta * steps.at(name, tau), axis=1)
     return out
+
+
+def glitch_sum(steps, tau, delta, far):
+    """sum_i of glitch[rise or fall][far_i](tau_i) over the transitions delta_i = +1 or -1 (0: none)."""
+    g = 0.0
+    for d, sel in ((RISE, delta > 0), (FALL, delta < 0)):
+        for f in (0, 1):
+            g = g + np.where(sel & (far == f), steps.glitch_at(d, f, tau), 0.0)
+    return g.sum(axis=-1)
+
+
+def own_glitch(steps, times, t0, bits, pre, far_of):
+    """G(T): each own transition's glitch, by its direction and far_of(n), the far level at its edge
+    (bits and launches as in superpose)."""
+    times = np.asarray(times, float)
+    bits = np.asarray(bits, float)
+    L = steps.n_cur
+    n0 = np.floor((times - t0) / UI).astype(int)
+    n = n0[:, None] - np.arange(L)[None, :]
+    tau = times[:, None] - t0 - n * UI
+
+    def b(idx):
+        return np.where(idx < 0, pre, bits[np.clip(idx, 0, bits.size - 1)])
+
+    return glitch_sum(steps, tau, b(n) - b(n - 1), far_of(n))
 
 
 # ------------------------------------------------------------------------------
@@ -261,11 +304,12 @@ class LaneModel:
         nf16 = nf[_K16] + 4 * _GRP16
         no16 = no[_K16] + 4 * _GRP16 - OWN_LAG
         win = np.arange(L + 1)
-        prep = dict(far_idx=nf16[:, None] - win, own_idx=no16[:, None] - win,
-                    nf_last=int(nf16.max()), no_last=int(no16.max()),
+        lag = OWN_LAG + st.far_lag(self.tx_phase_s, 0.0)   # own stream index -> far index at its edge
+        prep = dict(far_idx=nf16[:, None] - win, own_idx=no16[:, None] - win, lag=lag,
+                    nf_last=int(max(nf16.max(), no16.max() + lag)), no_last=int(no16.max()),
                     w_far=_weights(st.at("far", tau_f), 1.0)[_K16],
                     w_own=_weights(st.at("own_dc", tau_o), 1.0)[_K16],
-                    w_glitch=_weights(st.at("glitch", tau_o), 0.0)[_K16],
+                    w_glitch=np.array([[st.glitch_at(d, f, tau_o)[_K16] for f in (0, 1)] for d in (RISE, FALL)]),
                     dc=(v00, a, b, c), thr=self.thresholds(codes)[_K16], L=L)
         self._cache[key] = prep
         return prep
@@ -315,7 +359,12 @@ class LaneModel:
         ow = self._own[np.maximum(pr["own_idx"] + shift, 0)]
         f_hat = (fw * pr["w_far"]).sum(axis=1)
         o_hat = (ow * pr["w_own"]).sum(axis=1)
-        g_hat = (ow * pr["w_glitch"]).sum(axis=1)
+        # each own transition's glitch by its direction and the far level at its edge
+        delta = ow[:, :-1] - ow[:, 1:]
+        fl = self._far[np.maximum(pr["own_idx"][:, :-1] + pr["lag"] + shift, 0)]
+        w = pr["w_glitch"]
+        g_hat = (np.where(delta > 0, np.where(fl > 0, w[RISE][1], w[RISE][0]), 0.0)
+                 + np.where(delta < 0, np.where(fl > 0, w[FALL][1], w[FALL][0]), 0.0)).sum(axis=1)
         v00, a, b, c = pr["dc"]
         v = v00 + a * o_hat + b * f_hat + c * o_hat * f_hat + g_hat
         if self.noise_v:
@@ -337,28 +386,54 @@ class LaneModel:
         check_codes(codes, ("pu", "pd", "trim"))
         v00, a, b, c = dc_terms(self.p, codes["pu"], codes["pd"], codes["trim"], self.r_scale)
         f = superpose(self.steps, ("far",), times, t_far0_s, far_bits, far_bits[0])["far"]
-        o = superpose(self.steps, ("own_dc", "glitch"), times, tx_phase_s, near_bits, near_bits[0])
-        return v00 + a * o["own_dc"] + b * f + c * o["own_dc"] * f + o["glitch"]
+        o = superpose(self.steps, ("own_dc",), times, tx_phase_s, near_bits, near_bits[0])["own_dc"]
+        g = own_glitch(self.steps, times, tx_phase_s, near_bits, near_bits[0],
+                       self.far_at_own(far_bits, tx_phase_s, t_far0_s))
+        return v00 + a * o + b * f + c * o * f + g
+
+    def far_at_own(self, far_bits, tx_phase_s, t_far0_s):
+        """Own bit index -> the far level at its edge (far_bits held before and after)."""
+        far_bits = np.asarray(far_bits)
+        lag = self.steps.far_lag(tx_phase_s, t_far0_s)
+        return lambda n: far_bits[np.clip(n + lag, 0, far_bits.size - 1)]
 
     # ---- own-echo residue and the worst TX phase --------------------------------------------
-    def _own_cursors(self, codes, frac):
-        """Own contribution's pulse cursors (V) at instants frac + i*UI after a launch, far parked low
-        and high: arrays (2, len(frac), L)."""
+    def own_levels(self, codes, frac, far, bits):
+        """The own contribution (V) at instants frac + i*UI after the launches of the newest bits of
+        each window, far end parked at `far`: windows (S, L + 1) of own bits, newest first; (F, S)."""
         st = self.steps
         v00, a, b, c = self.dc(codes)
-        tau = np.asarray(frac)[:, None] + np.arange(st.n_cur)[None, :] * UI
-        s = [(a + c * far) * st.at("own_dc", tau) + st.at("glitch", tau) for far in (0, 1)]
-        return np.array([x - np.concatenate([np.zeros((x.shape[0], 1)), x[:, :-1]], axis=1) for x in s])
+        L = st.n_cur
+        tau = np.asarray(frac)[:, None] + np.arange(L)[None, :] * UI          # (F, L)
+        delta = bits[:, :-1] - bits[:, 1:]                                     # (S, L)
+        o = st.at("own_dc", tau) @ delta.T + bits[:, L][None, :] * st.own_dc[-1]    # (F, S)
+        g = np.zeros_like(o)
+        for d, sel in ((RISE, delta > 0), (FALL, delta < 0)):
+            g += st.glitch_at(d, far, tau) @ sel.T.astype(float)
+        return (a + c * far) * o + g
+
+    def echo_residues(self, codes, frac):
+        """Half the spread of the own contribution over periodic PRBS7 own data, by launch-to-instant
+        fraction of a UI, far end parked low and high: (2, len(frac))."""
+        L = self.steps.n_cur
+        bits = Prbs7().bits(127).astype(float)
+        win = np.array([np.roll(bits, -s)[:L + 1][::-1] for s in range(127)])   # (127, L + 1): bit n - i
+        out = []
+        for far in (0, 1):
+            v = self.own_levels(codes, frac, far, win)
+            out.append(0.5 * (v.max(axis=1) - v.min(axis=1)))
+        return np.array(out)
 
     def echo_residue(self, codes, frac):
-        """Half the spread of the own contribution over periodic PRBS7 own data, by launch-to-instant
-        fraction of a UI; worst of far parked low and high."""
-        cur = self._own_cursors(codes, frac)                       # (2, F, L)
-        bits = Prbs7().bits(127).astype(float)
-        L = cur.shape[2]
-        win = np.array([np.roll(bits, -s)[:L][::-1] for s in range(127)])   # (127, L): bit n - i
-        v = np.einsum("pfl,sl->pfs", cur, win)
-        return (0.5 * (v.max(axis=2) - v.min(axis=2))).max(axis=0)
+        """The worse of far parked low and high (echo_residues)."""
+        return self.echo_residues(codes, frac).max(axis=0)
+
+    def echo_at_phase(self, codes, tx_phase_s, n_frac=417):
+        """The own-echo residue at the sampling instants at this TX phase, worst slicer: (far low, far high)."""
+        frac = np.arange(n_frac) * UI / n_frac
+        res = self.echo_residues(codes, frac)
+        tk = self.instants(codes["delay"])
+        return tuple(max(np.interp((t - tx_phase_s) % UI, frac, r, period=UI) for t in tk) for r in res)
 
     def worst_tx_phase(self, codes, n_phase=417):
         """The near TX phase in [0, UI) with the largest own-echo residue at the sampling instants."""

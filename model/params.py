@@ -52,11 +52,17 @@ SCHEMA = {
     "slicer_delay_s":  ("num",    None,      None),
     "t_sample_s":      ("table",  (N_DELAY, N_SLICER), None),
     # steps at sum on one grid from t = 0: far source 0 -> vdd at t = 0 (near parked low);
-    # own bit 0 -> 1 launched by the rising MUX phase clock at t = 0 (far parked low)
+    # own bit 0 -> 1 (rise) or 1 -> 0 (fall) launched by the rising MUX phase clock at
+    # t = 0, far end parked low (lo) or high (hi)
     "step_dt_s":       ("pos",    None,      None),
     "far_step_v":      ("vec",    "steps",   None),
-    "own_step_v":      ("vec",    "steps",   None),
+    "own_rise_lo_v":   ("vec",    "steps",   None),
+    "own_fall_lo_v":   ("vec",    "steps",   None),
+    "own_rise_hi_v":   ("vec",    "steps",   None),
+    "own_fall_hi_v":   ("vec",    "steps",   None),
 }
+OWN_STEPS = ("own_rise_lo_v", "own_fall_lo_v", "own_rise_hi_v", "own_fall_hi_v")
+OWN_FINAL_TOL = 2e-3       # V: a rise and a fall at one far level settle to opposite values
 MIN_STEP_LEN = 64          # samples; the steps must also reach 4 UI (see validate)
 
 
@@ -122,10 +128,17 @@ def validate(p):
         raise ParamsError(f"ui_s: {p['ui_s']} is not the lane's UI {UI}")
     if n_step < MIN_STEP_LEN or n_step * p["step_dt_s"] < 4 * p["ui_s"]:
         raise ParamsError(f"steps: {n_step} samples of {p['step_dt_s']} s do not reach 4 UI")
-    if abs(p["far_step_v"][0]) > 1e-3 or abs(p["own_step_v"][0]) > 1e-3:
+    if any(abs(p[k][0]) > 1e-3 for k in ("far_step_v",) + OWN_STEPS):
         raise ParamsError("steps: a step response must start at 0 V")
     if abs(p["far_step_v"][-1]) < 1e-3:
         raise ParamsError("far_step_v: settles at 0 V; the far bit would not reach sum")
+    # The own DC is the same swing either way: a fall stored with a rise's sign leaves the
+    # pair apart.
+    for lv in ("lo", "hi"):
+        r, f = p[f"own_rise_{lv}_v"][-1], p[f"own_fall_{lv}_v"][-1]
+        if abs(r + f) > OWN_FINAL_TOL + 0.2 * max(abs(r), abs(f)):
+            raise ParamsError(f"own steps, far {lv}: rise settles at {r * 1e3:.2f} mV, fall at {f * 1e3:.2f} mV; "
+                              "not opposite")
     period = N_SLICER * p["ui_s"]
     for i, row in enumerate(p["t_sample_s"]):
         if any(not 0 <= t < period for t in row):

@@ -31,8 +31,9 @@ BLOCK = {
     "r_rep_line_t31": (340.6,        337.8,        331.3),
     "r_rep_line_nom": (278.4,        278.6,        279.0),       # at the nominal trim
     "r_legs_nom":     (184.6,        189.3,        194.3),       # b to vdd at the nominal trim
-    # driver pair (doc/blocks/driver.md, benches/drv_skew.sp), own bit rising
+    # driver pair (doc/blocks/driver.md, benches/drv_skew.sp, its second pass), own bit rising
     "skew_rise_s":    (13.3e-12,     0.3e-12,      -4.2e-12),    # pad rise less rep fall at sum
+    "skew_fall_s":    (0.9e-12,      -1.5e-12,     -5.7e-12),    # pad fall less rep rise at sum
     "pad_rise_2080":  (44.0e-12,     49.4e-12,     53.8e-12),
     "rep_fall_2080":  (85.4e-12,     91.6e-12,     97.7e-12),
     # mux4_ea (doc/blocks/mux4_ea.md, benches/mux4_ea.sp): phase clock to out
@@ -75,6 +76,8 @@ C_PAD = 200e-15            # near and far pad (specification)
 C_REP = 50e-15             # rep_line's quarter copy of the near pad
 C_SUM_WIRE = 15e-15        # hybrid's estimated wire at sum
 PREDRV_TT = 110e-12        # MUX out to pad 50%, predriver and driver: 4 stages, scaled with the MUX
+# The pass of the skews gives no fall edges: the pad's fall and rep's rise take the rise's
+# 20-80 % (pad rise, rep fall).  The line is linear, so the far end high and low give one step.
 RAMP_PER_2080 = 1 / 0.6    # a linear ramp's 0-100% time from its 20-80%
 FAR_EDGE = 30e-12          # far bench edges (specification)
 STEP_DT = 2e-12            # s, grid of the stored steps
@@ -235,15 +238,16 @@ def _stated(kind):
     r_p, r_r = R_P * RPPD_SCALE[i], R_R * RPPD_SCALE[i]
     c_sum = 4 * _pick("slicer_cin", i) + C_SUM_WIRE
 
-    # own step: launch at the MUX's phase clock, pad 50% after MUX and predriver; rep leads by the skew
+    # own steps: launch at the MUX's phase clock, pad 50% after MUX and predriver; rep leads by the
+    # skew; a fall is the same network driven down
     mux = _pick("mux_ck_to_out", i)
     t_pad = mux + PREDRV_TT * mux / BLOCK["mux_ck_to_out"][1]
-    t_rep = t_pad - _pick("skew_rise_s", i)
     r_drv = 0.5 * (r_pu[pu] + r_pd[pd])
     far = far_step(vdd, r_pd[pd], r_p, r_r, c_sum)
-    own = own_step(vdd, r_drv, 1 / (g_leg[pu] + g_trim[trim]),
-                   t_pad, RAMP_PER_2080 * _pick("pad_rise_2080", i),
-                   t_rep, RAMP_PER_2080 * _pick("rep_fall_2080", i), r_p, r_r, c_sum)
+    own = {sign: sign * own_step(vdd, r_drv, 1 / (g_leg[pu] + g_trim[trim]),
+                                 t_pad, RAMP_PER_2080 * _pick("pad_rise_2080", i),
+                                 t_pad - _pick(skew, i), RAMP_PER_2080 * _pick("rep_fall_2080", i), r_p, r_r, c_sum)
+           for sign, skew in ((1, "skew_rise_s"), (-1, "skew_fall_s"))}
 
     # sampling instants: clock arrival, ckrx, ckdly, div2q, ckbuf, phase spacing, slicer
     t_ck = clock_arrival() + _pick("ckrx", i) + _pick("div2q", i) + _pick("ckbuf", i) + _pick("slicer_delay", i)
@@ -263,7 +267,9 @@ def _stated(kind):
         r_p_ohm=r_p, r_r_ohm=r_r, r_line_dc_ohm=float(ch.RDC * ch.LENGTH),
         vref_v=list(vref), slicer_offset_v=offsets, slicer_delay_s=_pick("slicer_delay", i),
         t_sample_s=t_sample,
-        step_dt_s=STEP_DT, far_step_v=_to_grid(far), own_step_v=_to_grid(own),
+        step_dt_s=STEP_DT, far_step_v=_to_grid(far),
+        own_rise_lo_v=_to_grid(own[1]), own_fall_lo_v=_to_grid(own[-1]),
+        own_rise_hi_v=_to_grid(own[1]), own_fall_hi_v=_to_grid(own[-1]),
     )
     p = {k: ([float(x) for x in v] if isinstance(v, list) and v and not isinstance(v[0], list) else v)
          for k, v in p.items()}
@@ -279,7 +285,8 @@ def stated_params(kind):
 if __name__ == "__main__":
     for kind in KINDS:
         p = stated_params(kind)
-        fs, os_ = np.array(p["far_step_v"]), np.array(p["own_step_v"])
+        fs, r, f = (np.array(p[k]) for k in ("far_step_v", "own_rise_lo_v", "own_fall_lo_v"))
         print(f"{kind}: far step final {fs[-1]*1e3:.1f} mV, 50% at {np.argmax(fs > fs[-1]/2)*STEP_DT*1e12:.0f} ps; "
-              f"own residue peak {np.abs(os_).max()*1e3:.1f} mV, final {os_[-1]*1e3:.2f} mV; "
+              f"own residue peak rise {np.abs(r).max()*1e3:.1f} fall {np.abs(f).max()*1e3:.1f} mV, "
+              f"final {r[-1]*1e3:.2f} mV; "
               f"t_sample[0] {[round(x/UI, 3) for x in p['t_sample_s'][0]]} UI")

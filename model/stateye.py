@@ -18,8 +18,11 @@ DT = 1e-12                  # s, grid of sampling times
 DV = 0.5e-3                 # V, grid of the voltage densities
 SMOOTH_BINS = 3             # least Gaussian width of a density, in bins
 N_SIGMA = 9                 # Gaussian kernels reach this many sigma
+H_EPS = 0.05e-3             # V: where the own glitches' direction and far-level part ends
+H_SPAN_MAX = 5 * UI         # that part's span at most (extracted sets: 4 UI, model/extract.py OWN_SHORT)
 ASSUMES = ("independent equiprobable far and own bits (not PRBS7's pattern set), own bits uncorrelated "
-           "with far bits, Gaussian random jitter and noise only, no cross term of own and far bits")
+           "with far bits, Gaussian random jitter and noise only, no DC cross term of own and far bits; "
+           "each own edge's glitch by its direction and the far bit at its edge")
 
 
 class EyeError(ValueError):
@@ -35,7 +38,7 @@ def _gauss(sigma, step):
     return g / g.sum()
 
 
-def densities(cursors, main, v0, noise_v=NOISE_V, dv=DV):
+def densities(cursors, main, v0, noise_v=NOISE_V, dv=DV, group=None, grid=None):
     """Voltage densities given the decided bit: p0, p1 (rows: times) and the voltage grid.
 
     v = v0 + sum_i b_i c_i + noise, bits independent and equiprobable, column `main` the
@@ -43,28 +46,68 @@ def densities(cursors, main, v0, noise_v=NOISE_V, dv=DV):
         Phi(w) = exp(-j w (v0 + sum_i c_i/2)) prod_i cos(w c_i/2) exp(-(sigma w)^2/2)
     sigma is at least SMOOTH_BINS bins, which keeps the band-limited densities free of
     ringing; frequencies where the Gaussian is below 1e-20 are left at zero.
+
+    group: (vals, lab), bits whose sum is not linear: vals[t, j] their sum in their j-th
+    equiprobable pattern, lab[j] the decided bit in it (main is then None and every column
+    of cursors is a bit outside the group).  grid: (lo, n), the voltage grid to use.
     """
     c = np.asarray(cursors, float)
-    if c.ndim != 2 or c.shape[0] < 3 or not 0 <= main < c.shape[1] or not np.all(np.isfinite(c)):
-        raise EyeError("densities: cursors must be a finite (times, bits) array with the main bit among them")
+    if c.ndim != 2 or c.shape[0] < (1 if group else 3) or not np.all(np.isfinite(c)):
+        raise EyeError("densities: cursors must be a finite (times, bits) array")
+    if group is None:
+        if main is None or not 0 <= main < c.shape[1]:
+            raise EyeError("densities: the main bit must be among the cursors")
+        isi, gv = np.delete(c, main, axis=1), np.stack([np.zeros(c.shape[0]), c[:, main]], axis=1)
+        lab = np.array([0, 1])
+    else:
+        gv, lab = np.asarray(group[0], float), np.asarray(group[1])
+        if main is not None or gv.ndim != 2 or gv.shape[0] != c.shape[0] or lab.shape != gv.shape[1:] \
+                or not np.all(np.isfinite(gv)) or not (np.any(lab == 0) and np.any(lab == 1)):
+            raise EyeError("densities: a group needs finite values for each time and a 0 and 1 decided bit")
+        isi = c
     sigma = max(noise_v, SMOOTH_BINS * dv)
-    pad = N_SIGMA * sigma + 4 * dv
-    lo = v0 + np.minimum(c, 0).sum(axis=1).min() - pad
-    hi = v0 + np.maximum(c, 0).sum(axis=1).max() + pad
-    n = 1 << int(np.ceil(np.log2((hi - lo) / dv + 1)))
+    if grid is None:
+        lo, hi = density_span(isi, gv, v0, sigma, dv)
+        n = 1 << int(np.ceil(np.log2((hi - lo) / dv + 1)))
+    else:
+        lo, n = grid
     v = lo + dv * np.arange(n)
     w = 2 * np.pi * np.fft.rfftfreq(n, dv)
     w = w[:int(np.searchsorted(w, 9.6 / sigma)) + 1]
-    isi = np.delete(c, main, axis=1)
     mag = np.ones((c.shape[0], w.size))
     for ci in isi.T:
         if np.any(ci):
             mag *= np.cos(np.outer(0.5 * ci, w))
     mean = v0 + 0.5 * isi.sum(axis=1)
     phi = mag * np.exp(-1j * np.outer(mean - lo, w) - 0.5 * (sigma * w) ** 2)
-    p0 = np.clip(np.fft.irfft(phi, n, axis=1), 0, None)
-    p1 = np.clip(np.fft.irfft(phi * np.exp(-1j * np.outer(c[:, main], w)), n, axis=1), 0, None)
+    if group is None:
+        shift = [np.ones_like(phi), np.exp(-1j * np.outer(c[:, main], w))]
+    else:
+        shift = [group_spectrum(gv[:, lab == bit], w, dv, n) for bit in (0, 1)]
+    p0, p1 = (np.clip(np.fft.irfft(phi * x, n, axis=1), 0, None) for x in shift)
     return p0, p1, v
+
+
+def density_span(isi, gv, v0, sigma, dv):
+    """The voltages a density can reach, with the Gaussian's reach and four bins beyond."""
+    pad = N_SIGMA * sigma + 4 * dv
+    return (v0 + np.minimum(isi, 0).sum(axis=1).min() + gv.min() - pad,
+            v0 + np.maximum(isi, 0).sum(axis=1).max() + gv.max() + pad)
+
+
+def group_spectrum(vals, w, dv, n):
+    """The characteristic function at w of equiprobable values (rows: times), each split
+    linearly between its two nearest bins."""
+    g0 = vals.min()
+    x = (vals - g0) / dv
+    i = np.floor(x).astype(int)
+    f = x - i
+    if i.max() + 1 >= n:
+        raise EyeError("densities: the group's values span more than the voltage grid")
+    rows = np.arange(vals.shape[0])[:, None] * n
+    hist = (np.bincount((rows + i).ravel(), (1 - f).ravel(), vals.shape[0] * n)
+            + np.bincount((rows + i + 1).ravel(), f.ravel(), vals.shape[0] * n)).reshape(vals.shape[0], n)
+    return np.fft.rfft(hist / vals.shape[1], n, axis=1)[:, :w.size] * np.exp(-1j * w * g0)
 
 
 def jittered(p, rj_s=RJ_S, dt=DT):
@@ -99,8 +142,14 @@ def stat_eye(times, cursors, main, v0, level, t_instant, ber=BER, rj_s=RJ_S, noi
     t = np.asarray(times, float)
     if t.ndim != 1 or t.size < 3 or np.any(np.abs(np.diff(t) - (t[1] - t[0])) > 1e-15):
         raise EyeError("stat_eye: times must be a uniform grid")
-    dt = t[1] - t[0]
     p0, p1, v = densities(cursors, main, v0, noise_v, dv)
+    return eye_of(t, p0, p1, v, level, t_instant, ber, rj_s)
+
+
+def eye_of(t, p0, p1, v, level, t_instant, ber=BER, rj_s=RJ_S):
+    """stat_eye's figures from the densities given 0 and 1 (rows: the uniform times t)."""
+    dt = t[1] - t[0]
+    dv = v[1] - v[0]
     p0, cut = jittered(p0, rj_s, dt)
     p1, _ = jittered(p1, rj_s, dt)
     t = t[cut:t.size - cut]
@@ -141,8 +190,29 @@ def stat_eye(times, cursors, main, v0, level, t_instant, ber=BER, rj_s=RJ_S, noi
 # ------------------------------------------------------------------------------
 # the eye of the model at its sampling instants
 # ------------------------------------------------------------------------------
-def model_cursors(model, codes, k, tx_phase_s, span_s):
-    """Cursors of far and own bits at times t_k + [-span, span] around slicer k's instant."""
+def own_split(steps):
+    """The own glitches as d * g_mean (the part common to rise and fall at both far levels) and
+    h[d][f], the rest, which ends within H_SPAN_MAX: (g_mean, h, the span of h)."""
+    g = steps.glitch
+    g_mean = 0.25 * (g[LM.RISE][0] + g[LM.RISE][1] - g[LM.FALL][0] - g[LM.FALL][1])
+    h = np.array([[g[d][f] - sgn * g_mean for f in (0, 1)] for d, sgn in ((LM.RISE, 1), (LM.FALL, -1))])
+    big = np.nonzero(np.abs(h).max(axis=(0, 1)) > H_EPS)[0]
+    span = float(steps.t[big[-1]] + steps.dt) if big.size else 0.0
+    if span > H_SPAN_MAX:
+        raise EyeError(f"the own glitches differ by direction or far level up to {span / UI:.1f} UI after "
+                       f"the edge, more than {H_SPAN_MAX / UI:.0f} UI")
+    return g_mean, h, span
+
+
+def model_densities(model, codes, k, tx_phase_s, span_s, noise_v=NOISE_V, dv=DV):
+    """Densities given 0 and 1 at times t_k + [-span, span] around slicer k's instant.
+
+    Far bits and the own bits' DC part and g_mean are independent cursors.  Each own edge's
+    h (own_split) depends on its direction and the far bit at its edge (lane_model's
+    far_lag): in each UI of times, the own bits of the edges whose h reaches there, those
+    far bits and the decided far bit are enumerated, and their sums convolved with the rest.
+    Returns t, p0, p1, the voltage grid and t_k.
+    """
     st = model.steps
     v00, a, b, _ = model.dc(codes)
     t_k = model.instants(codes["delay"])[k]
@@ -153,14 +223,58 @@ def model_cursors(model, codes, k, tx_phase_s, span_s):
     m_own = np.arange(int(np.floor((t[0] - tx_phase_s - rec) / UI)) - 1,
                       int(np.floor((t[-1] - tx_phase_s) / UI)) + 1)
     tau = t[:, None] - tx_phase_s - m_own * UI
+    g_mean, h, span_h = own_split(st)
 
     def own_step(x):
-        return a * st.at("own_dc", x) + st.at("glitch", x)
+        return a * st.at("own_dc", x) + np.interp(x, st.t, g_mean, left=0.0, right=0.0)
 
     own = own_step(tau) - own_step(tau - UI)
+    cur = np.concatenate([far, own], axis=1)
     i0 = int(np.argmin(np.abs(t - t_k)))
-    main = int(np.argmax(far[i0]))
-    return t, np.concatenate([far, own], axis=1), main, v00, t_k
+    main = int(n_far[np.argmax(far[i0])])
+    lag = st.far_lag(tx_phase_s, 0.0)
+    n_edges = int(np.ceil(span_h / UI))               # own edges whose h reaches a time, at most
+
+    col_far = {int(f): j for j, f in enumerate(n_far)}
+    col_own = {int(m): far.shape[1] + j for j, m in enumerate(m_own)}
+    # one enumerated group for each UI of times, by the newest own launch before them
+    launch = np.floor((t - tx_phase_s) / UI).astype(int)
+    chunks = []
+    for n in np.unique(launch):
+        sel = launch == n
+        edges = np.arange(n - n_edges + 1, n + 1) if n_edges else np.arange(0)
+        own_bits = list(range(n - n_edges, n + 1)) if n_edges else []
+        far_bits = sorted(set((edges + lag).tolist()) | {main})
+        nb = len(own_bits) + len(far_bits)
+        pat = (np.arange(1 << nb)[:, None] >> np.arange(nb)[None, :]) & 1          # (C, nb)
+        ob, fb = pat[:, :len(own_bits)], pat[:, len(own_bits):]
+        cols = [col_own.get(m) for m in own_bits] + [col_far.get(f) for f in far_bits]
+        lin = np.zeros((sel.sum(), nb))
+        for j, c in enumerate(cols):
+            if c is not None:
+                lin[:, j] = cur[sel, c]
+        vals = lin @ pat.T.astype(float)                                           # (T, C)
+        for e in edges:
+            d = ob[:, own_bits.index(e)] - ob[:, own_bits.index(e - 1)]
+            f = fb[:, far_bits.index(e + lag)]
+            x = t[sel] - tx_phase_s - e * UI
+            for dd, di in ((1, LM.RISE), (-1, LM.FALL)):
+                for ff in (0, 1):
+                    hit = (d == dd) & (f == ff)
+                    if hit.any():
+                        vals[:, hit] += np.interp(x, st.t, h[di][ff], left=0.0, right=0.0)[:, None]
+        rest = cur[sel].copy()
+        rest[:, [c for c in cols if c is not None]] = 0.0
+        chunks.append((sel, rest, vals, fb[:, far_bits.index(main)]))
+
+    sigma = max(noise_v, SMOOTH_BINS * dv)
+    spans = [density_span(r, g, v00, sigma, dv) for _, r, g, _ in chunks]
+    lo, hi = min(x[0] for x in spans), max(x[1] for x in spans)
+    n = 1 << int(np.ceil(np.log2((hi - lo) / dv + 1)))
+    p0, p1 = np.zeros((t.size, n)), np.zeros((t.size, n))
+    for sel, rest, vals, lab in chunks:
+        p0[sel], p1[sel], v = densities(rest, None, v00, noise_v, dv, group=(vals, lab), grid=(lo, n))
+    return t, p0, p1, v, t_k
 
 
 def model_eye(model, codes, tx_phase_s=None, ber=BER, rj_s=RJ_S, noise_v=NOISE_V, slicers=range(P.N_SLICER)):
@@ -175,8 +289,8 @@ def model_eye(model, codes, tx_phase_s=None, ber=BER, rj_s=RJ_S, noise_v=NOISE_V
     span = UI + N_SIGMA * max(rj_s, DT) + 2 * DT
     eyes = {}
     for k in slicers:
-        t, cur, main, v0, t_k = model_cursors(model, codes, k, tx_phase_s, span)
-        eyes[k] = stat_eye(t, cur, main, v0, levels[k], t_k, ber, rj_s, noise_v)
+        t, p0, p1, v, t_k = model_densities(model, codes, k, tx_phase_s, span, noise_v)
+        eyes[k] = eye_of(t, p0, p1, v, levels[k], t_k, ber, rj_s)
     if not eyes:
         raise EyeError("model_eye: no slicer asked for")
     worst = min(eyes, key=lambda i: (eyes[i]["width_ui"], eyes[i]["height_v"]))

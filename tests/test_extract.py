@@ -52,7 +52,7 @@ def test_every_deck_fills_its_tokens():
                        ("slicer_ofs", dict(X0=0, X1=0, X2=0, X3=0))):
         text = E.deck_text(name, **subs)
         assert ".include header.spice" in text and ".include cells.spice" in text
-    text = E.step_deck(1.2, dict(pu=21, pd=23, trim=16), own=True)
+    text = E.step_deck(1.2, dict(pu=21, pd=23, trim=16))
     assert "@" not in text
     with pytest.raises(E.ExtractError):
         E.deck_text("dc")                 # @PU@ left over
@@ -274,3 +274,88 @@ def test_phase_sources_rise_at_their_phase():
             assert pulse_level(src[f"CK{k}"], rise + 0.5 * UI) == 1.2
             assert pulse_level(src[f"CK{k}"], rise + 2.5 * UI) == 0.0
             assert pulse_level(src[f"CK{k}"], rise - 0.5 * UI) == 0.0
+
+
+# ------------------------------------------------------------------------------
+# the one step run split into the far step and four own steps
+# ------------------------------------------------------------------------------
+def known_steps(tail_mv=0.0):
+    """Five distinct steps on the 1 ps grid (V); the own ones share a tail of tail_mv that
+    falls as 1/t from 1 UI on (a rise's, mirrored for a fall)."""
+    tau = np.arange(int(round(E.STEP_LEN / E.STEP_DT))) * E.STEP_DT
+
+    def bump(mv, at):
+        return mv * 1e-3 * np.exp(-((tau - at) / 30e-12) ** 2)
+
+    def dc(mv):
+        return mv * 1e-3 * np.where(tau > 200e-12, 1 - np.exp(-(tau - 200e-12) / 80e-12), 0.0)
+
+    tail = tail_mv * 1e-3 * np.where(tau > UI, UI / np.maximum(tau, UI), 1.0) - tail_mv * 1e-3
+    out = dict(own_rise_lo_v=bump(20, 300e-12) + dc(5) + tail, own_fall_lo_v=bump(-15, 320e-12) + dc(-5) - tail,
+               far_step_v=0.24 * np.clip((tau - 200e-12) / 300e-12, 0, 1),
+               own_rise_hi_v=bump(8, 350e-12) + dc(7) + tail, own_fall_hi_v=bump(50, 280e-12) + dc(-7) - tail)
+    return {k: v - v[0] for k, v in out.items()}
+
+
+def run_of(steps, t, tf):
+    """sum in the step run: the five steps at their events, each held after its end, plus 0.7 V."""
+    times, _ = E.step_times(tf)
+    v = np.full(t.size, 0.7)
+    for name, y in steps.items():
+        x = (t - times[name]) / E.STEP_DT
+        v += np.interp(x, np.arange(y.size), y, left=0.0, right=y[-1])
+    return v
+
+
+def test_split_steps_gives_back_five_known_steps():
+    steps = known_steps()
+    tf = E.STEP_TF
+    _, tend = E.step_times(tf)
+    t = np.arange(0, tend + 20e-12, 0.25e-12)                          # the run's points off the steps' grid
+    got = E.split_steps(t, run_of(steps, t, tf), tf)
+    assert set(got) == set(steps)
+    for k, y in steps.items():
+        assert np.max(np.abs(np.array(got[k]) - y)) < 0.05e-3, k         # interpolation at the far ramp's corners
+
+
+def test_split_steps_gives_the_short_records_the_rises_tail():
+    steps = known_steps(tail_mv=4.0)
+    tf = E.STEP_TF
+    _, tend = E.step_times(tf)
+    t = np.arange(0, tend + 20e-12, 1e-12)
+    got = E.split_steps(t, run_of(steps, t, tf), tf)
+    # the run holds each step after 12 UI, as split_steps' continuation does not: each step
+    # comes back within a tenth of the tail's last move (the continuation's error)
+    for k, y in steps.items():
+        assert np.max(np.abs(np.array(got[k]) - y)) < 0.5e-3, k
+    assert np.array(got["own_fall_hi_v"])[-1] == pytest.approx(steps["own_fall_hi_v"][-1], abs=0.5e-3)
+
+
+def test_split_steps_refuses_a_short_run():
+    tf = E.STEP_TF
+    _, tend = E.step_times(tf)
+    t = np.arange(0, tend - UI, 1e-12)
+    with pytest.raises(E.ExtractError):
+        E.split_steps(t, run_of(known_steps(), t, tf), tf)
+
+
+def test_continued_follows_a_power_law_tail():
+    per = 417
+    k = np.arange(12 * per) / per + 1.0                               # t in UI from 1 UI
+    y = -1e-3 / k
+    more = -1e-3 / (np.arange(20 * per) / per + 1.0)
+    c = E.continued(y, more.size, per)
+    assert np.max(np.abs(c - more)) < 0.1 * abs(more[-1] - y[-1])
+    flat = E.continued(np.ones(3 * per), 5 * per, per)                # nothing moves: held
+    assert np.all(flat == 1.0)
+
+
+def test_step_deck_events_on_rising_ck0_and_data_before_them():
+    times, tend = E.step_times()
+    assert [round((x - E.STEP_TF) / UI, 6) % 4 for x in times.values()] == [0.0] * 5
+    text = E.step_deck(1.2, dict(pu=21, pd=23, trim=16))
+    d0 = re.search(r"^Vd0\s+\S+\s+0\s+PWL\((.*)\)", text, re.M).group(1).split()
+    pts = np.array(d0, float).reshape(-1, 2)
+    assert list(pts[:, 1]) == [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2, 0]     # rise, fall, rise, fall
+    own = [times[k] for k in ("own_rise_lo_v", "own_fall_lo_v", "own_rise_hi_v", "own_fall_hi_v")]
+    assert list(pts[1::2, 0]) == pytest.approx([x - 1.5 * UI for x in own], abs=1e-13)   # 7 digits

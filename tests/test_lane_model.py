@@ -22,13 +22,20 @@ VDD = 1.2
 # ------------------------------------------------------------------------------
 # a synthetic set with hand-checkable numbers
 # ------------------------------------------------------------------------------
-def ideal(r_rep_scale=1.0):
-    """50 ohm driver, no line loss, 200 ohm replica and rep_line, arms R_p = R_r + 75."""
+def bump(mv, at=500e-12, n=2400, dt=2e-12):
+    """A bump of mv at `at`, 20 ps wide, 0 at t = 0."""
+    t = np.arange(n) * dt
+    own = mv * 1e-3 * np.exp(-((t - at) / 20e-12) ** 2)
+    own[0] = 0.0
+    return list(own)
+
+
+def ideal(r_rep_scale=1.0, rise_lo=20.0, fall_lo=-20.0, rise_hi=20.0, fall_hi=-20.0):
+    """50 ohm driver, no line loss, 200 ohm replica and rep_line, arms R_p = R_r + 75; each own
+    step a bump at 500 ps (mV: rise and fall, far end low and high)."""
     dt, n = 2e-12, 2400
     t = np.arange(n) * dt
     far = np.clip((t - 200e-12) / 100e-12, 0, 1) * VDD / 4           # ramp 200..300 ps to VDD/4
-    own = 0.02 * np.exp(-((t - 500e-12) / 20e-12) ** 2)               # a 20 mV bump at 500 ps
-    own[0] = 0.0
     r = 50.0 * (1 + 0.01 * (31.5 - np.arange(64)))                    # falls with code; 50 ohm at 31.5
     mid = 0.5 * (r[31] + r[32])
     r = r * 50.0 / mid
@@ -43,8 +50,18 @@ def ideal(r_rep_scale=1.0):
         r_p_ohm=2075.0, r_r_ohm=2000.0, r_line_dc_ohm=1e-9,
         vref_v=list(0.5 + 0.01 * np.arange(64)), slicer_offset_v=[0.0] * 4, slicer_delay_s=40e-12,
         t_sample_s=[[(600e-12 + k * UI) % (4 * UI) for k in range(4)] for _ in range(16)],
-        step_dt_s=dt, far_step_v=list(far), own_step_v=list(own),
+        step_dt_s=dt, far_step_v=list(far), own_rise_lo_v=bump(rise_lo), own_fall_lo_v=bump(fall_lo),
+        own_rise_hi_v=bump(rise_hi), own_fall_hi_v=bump(fall_hi),
     )
+
+
+def exact(p):
+    """Driver and replica exactly 50 and 200 ohm at code 31, rep_line 200 ohm: no own DC, no cross term."""
+    p = rep_line_200(p, 31, 16)
+    r = p["r_pu_ohm"][31]
+    p["r_pu_ohm"] = p["r_pd_ohm"] = [x * 50.0 / r for x in p["r_pu_ohm"]]
+    p["r_rep_pu_ohm"] = p["r_rep_pd_ohm"] = [4 * x for x in p["r_pu_ohm"]]
+    return p
 
 
 def rep_line_200(p, pu, trim):
@@ -63,10 +80,7 @@ def codes(**kw):
 # DC network
 # ------------------------------------------------------------------------------
 def test_equal_totals_cancel_the_own_bit_and_far_swings_a_quarter():
-    p = rep_line_200(ideal(), 31, 16)
-    r = p["r_pu_ohm"][31]
-    p["r_pu_ohm"] = p["r_pd_ohm"] = [x * 50.0 / r for x in p["r_pu_ohm"]]       # exactly 50 ohm at 31
-    p["r_rep_pu_ohm"] = p["r_rep_pd_ohm"] = [4 * x for x in p["r_pu_ohm"]]
+    p = exact(ideal())
     v00, a, b, c = LM.dc_terms(p, 31, 31, 16)
     assert v00 == pytest.approx(VDD / 2, abs=2e-5)
     assert a == pytest.approx(0.0, abs=2e-5)
@@ -316,13 +330,89 @@ def test_echo_residue_of_a_bump_is_its_height_on_it_and_nothing_off_it():
     assert r[1] < 1e-3
 
 
+# Rise and fall, far end low and high, each its own bump at 500 ps (mV), with no own DC:
+# at the bump a rise adds its bump, a fall its own, a held bit nothing.
+FOUR = dict(rise_lo=20.0, fall_lo=-10.0, rise_hi=5.0, fall_hi=40.0)
+
+
+def test_echo_residue_of_four_steps_known_by_hand():
+    m = LM.LaneModel(exact(ideal(**FOUR)), noise_v=0.0)
+    on, off = 500e-12 % UI, (500e-12 + UI / 2) % UI
+    r = m.echo_residues(codes(), np.array([on, off]))
+    # far low: +20, -10 or 0, half the spread 15 mV; far high: +5, +40 or 0, 20 mV
+    assert r[0, 0] == pytest.approx(0.015, abs=0.3e-3) and r[1, 0] == pytest.approx(0.020, abs=0.3e-3)
+    assert r[0, 1] < 1e-3 and r[1, 1] < 1e-3
+    assert m.echo_residue(codes(), np.array([on]))[0] == pytest.approx(0.020, abs=0.3e-3)
+    # the mirror of one rise (the model before four steps) gives 20 mV at both levels
+    mirror = LM.LaneModel(exact(ideal()), noise_v=0.0).echo_residues(codes(), np.array([on]))
+    assert mirror[:, 0] == pytest.approx([0.020, 0.020], abs=0.3e-3)
+
+
+@pytest.mark.parametrize("far_level, rise_mv, fall_mv", [(0, 20.0, -10.0), (1, 5.0, 40.0)])
+def test_sum_at_takes_the_step_of_each_edge_and_far_level(far_level, rise_mv, fall_mv):
+    p = exact(ideal(**FOUR))
+    m = LM.LaneModel(p, noise_v=0.0)
+    v00 = LM.dc_terms(p, 31, 31, 16)[0] + far_level * LM.dc_terms(p, 31, 31, 16)[2]
+    near = np.array([0] * 5 + [1] * 5 + [0] * 10)
+    far = np.full(30, far_level)
+    tx = 37e-12
+    v = m.sum_at([tx + 5 * UI + 500e-12, tx + 10 * UI + 500e-12, tx + 12 * UI + 500e-12], far, near, codes(), tx, 0.0)
+    assert (v - v00) * 1e3 == pytest.approx([rise_mv, fall_mv, 0.0], abs=0.3)
+
+
+@pytest.mark.parametrize("early, expect_mv", [(True, -10.0), (False, 40.0)])
+def test_the_far_level_is_the_far_bit_at_the_own_edge(early, expect_mv):
+    """The fall's edge reaches sum (t_own) 10 ps before or after the far bit's 50 % at sum."""
+    p = exact(ideal(**FOUR))
+    m = LM.LaneModel(p, noise_v=0.0)
+    st = m.steps
+    assert st.t_far == pytest.approx(250e-12, abs=2e-12)               # the ramp's middle
+    t_far_up = 20 * UI + st.t_far                                      # far bit 20 (0 -> 1) at sum
+    tx = (t_far_up + (-10e-12 if early else 10e-12) - st.t_own) % UI   # fall of near bit 10 + k
+    m_fall = int(np.floor((t_far_up - st.t_own) / UI))
+    near = np.array([1] * m_fall + [0] * 20)
+    far = np.array([0] * 20 + [1] * 20)
+    t_fall = tx + m_fall * UI
+    v00, a, b, c = LM.dc_terms(p, 31, 31, 16)
+    v = m.sum_at([t_fall + 500e-12], far, near, codes(), tx, 0.0)[0]
+    far_now = LM.superpose(st, ("far",), [t_fall + 500e-12], 0.0, far, 0)["far"][0]
+    assert (v - v00 - b * far_now) * 1e3 == pytest.approx(expect_mv, abs=0.3)
+
+
+def test_rx_word_decides_as_sum_at_with_four_steps():
+    """Noise-free decisions of rx_word against sum_at at the same instants and streams; the bumps
+    (a rise with the far end low lifts a 0 over the threshold, a fall with it high pulls a 1
+    under) sit on the instants, so a swapped edge or far level changes decisions."""
+    p = exact(ideal(rise_lo=200.0, fall_lo=-100.0, rise_hi=50.0, fall_hi=-200.0))
+    m = LM.LaneModel(p, noise_v=0.0)
+    m.tx_phase_s = 100e-12                                             # instants 500 ps after launches
+    c = codes(ref=[24] * 4)                                           # 0.74 V, between the levels
+    words = [int(x) for x in np.random.default_rng(5).integers(0, 1 << 16, 24)]
+    got = [m.rx_word(c, "prbs", w) for w in words]
+    bits = np.array([(w >> i) & 1 for w in got for i in range(16)])
+    n = bits.size
+    pre = 40
+    far = np.concatenate([np.zeros(pre, int), LM.Prbs7().bits(n + 64)])
+    own = np.concatenate([np.zeros(pre, int), np.array([(w >> i) & 1 for w in words for i in range(16)])])
+    tk = m.instants(c["delay"])
+    T = np.array([tk[j % 4] + 4 * UI * (j // 4) for j in range(n)])
+    v = m.sum_at(T, far, own, c, m.tx_phase_s + (LM.OWN_LAG - pre) * UI, -pre * UI)
+    thr = m.thresholds(c)[np.arange(n) % 4]
+    assert np.min(np.abs(v - thr)) > 1e-4                              # no decision on the threshold
+    assert list(bits) == list((v > thr).astype(int))
+    for swap in (dict(rise_lo=-100.0, fall_lo=200.0, rise_hi=-200.0, fall_hi=50.0),     # edges swapped
+                 dict(rise_lo=50.0, fall_lo=-200.0, rise_hi=200.0, fall_hi=-100.0)):    # far levels swapped
+        m2 = LM.LaneModel(exact(ideal(**swap)), noise_v=0.0)
+        m2.tx_phase_s = m.tx_phase_s
+        other = np.array([(w >> i) & 1 for w in [m2.rx_word(c, "prbs", x) for x in words] for i in range(16)])
+        assert np.count_nonzero(other != bits) > 10
+
+
 @pytest.mark.parametrize("bump_s", [500e-12, 550e-12])
 def test_worst_phase_puts_the_own_bump_on_an_instant(bump_s):
     p = rep_line_200(ideal(), 31, 16)
-    t = np.arange(len(p["own_step_v"])) * p["step_dt_s"]
-    own = 0.02 * np.exp(-((t - bump_s) / 20e-12) ** 2)
-    own[0] = 0.0
-    p["own_step_v"] = list(own)
+    for k, mv in (("own_rise_lo_v", 20), ("own_fall_lo_v", -20), ("own_rise_hi_v", 20), ("own_fall_hi_v", -20)):
+        p[k] = bump(mv, bump_s)
     m = LM.LaneModel(p, noise_v=0.0)
     ph = m.worst_tx_phase(codes())
     expect = (600e-12 - bump_s) % UI

@@ -40,8 +40,14 @@ def test_save_and_load_round_trip(good, tmp_path):
     lambda p: p["vref_v"].reverse(),                                 # references falling
     lambda p: p["t_sample_s"][3].__setitem__(2, -1e-12),             # instant outside 4 UI
     lambda p: p["t_sample_s"].pop(),                                 # 15 delay codes
-    lambda p: p.update(far_step_v=p["far_step_v"][:40], own_step_v=p["own_step_v"][:40]),   # too short
-    lambda p: p.update(own_step_v=p["own_step_v"][:-1]),             # grids differ
+    lambda p: p.update({k: p[k][:40] for k in ("far_step_v",) + P.OWN_STEPS}),   # too short
+    lambda p: p.update(own_fall_hi_v=p["own_fall_hi_v"][:-1]),       # grids differ
+    lambda p: p.pop("own_rise_hi_v"),                                # a step missing
+    lambda p: p.pop("own_fall_lo_v"),
+    lambda p: p.update(own_step_v=p.pop("own_rise_lo_v")),           # the one step of old
+    lambda p: p["own_fall_lo_v"].__setitem__(0, 0.01),               # not from 0 V
+    lambda p: p.update(own_fall_lo_v=[-x for x in p["own_fall_lo_v"]]),  # a fall with a rise's sign
+    lambda p: p.update(own_rise_hi_v=[-x for x in p["own_rise_hi_v"]]),
     lambda p: p.update(far_step_v=[0.0] * len(p["far_step_v"])),     # no far bit at sum
     lambda p: p.update(vdd="1.2"),                                   # text for a number
     lambda p: p.update(vdd=True),                                    # a flag for a number

@@ -100,3 +100,37 @@ def test_the_bathtub_plot_is_written(tmp_path):
     eye = dict(slicers={0: e}, ber=1e-12, rj_s=4e-12, noise_v=3e-3, width_ui=e["width_ui"])
     plots.bathtub(eye, tmp_path / "b.png", "triangle pulse (tests)")
     assert (tmp_path / "b.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# ------------------------------------------------------------------------------
+# four own steps: patterns enumerated with the far bit at each own edge
+# ------------------------------------------------------------------------------
+def test_a_group_of_linear_bits_gives_the_cursors_density():
+    t, cur = triangle()
+    p0, p1, v = SE.densities(cur, 0, 0.0, noise_v=3e-3)
+    pat = np.array([[b0, b1, b2] for b0 in (0, 1) for b1 in (0, 1) for b2 in (0, 1)])
+    vals = cur @ pat.T                                                # all three bits enumerated
+    q0, q1, w = SE.densities(np.zeros((t.size, 1)), None, 0.0, noise_v=3e-3, group=(vals, pat[:, 0]),
+                             grid=(v[0], v.size))
+    assert np.max(np.abs(q0 - p0)) < 0.01 * p0.max() and np.max(np.abs(q1 - p1)) < 0.01 * p1.max()
+    with pytest.raises(SE.EyeError):                                  # a group with one decided bit only
+        SE.densities(np.zeros((t.size, 1)), None, 0.0, group=(vals[:, :4], pat[:4, 0]))
+
+
+@pytest.mark.parametrize("bumps, loss_mv", [(dict(rise_lo=-20.0, fall_lo=-20.0, rise_hi=20.0, fall_hi=20.0), 0.0),
+                                            (dict(rise_lo=20.0, fall_lo=20.0, rise_hi=-20.0, fall_hi=-20.0), 40.0),
+                                            (dict(rise_lo=20.0, fall_lo=-20.0, rise_hi=20.0, fall_hi=-20.0), 40.0)])
+def test_own_glitches_close_the_eye_by_the_far_level_at_their_edge(bumps, loss_mv):
+    """Own bumps on the instant, the far bit at the own edge the decided bit: a bump that moves a
+    1 up or a 0 down costs nothing, one that moves them towards the level costs its size (the
+    mirrored rise of the one-step model costs it too)."""
+    sys.path.insert(0, str(ROOT / "tests"))
+    from test_lane_model import exact, ideal, codes
+    m = LM.LaneModel(exact(ideal(**bumps)), noise_v=0.0)
+    c = codes(ref=[25] * 4)                                           # 0.75 V, mid-eye
+    assert m.steps.far_lag(100e-12, 0.0) == 0
+    e = SE.model_eye(m, c, tx_phase_s=100e-12, rj_s=0.0, noise_v=0.0, slicers=[0])
+    tiny = dict(rise_lo=0.01, fall_lo=-0.01, rise_hi=0.01, fall_hi=-0.01)
+    clean = SE.model_eye(LM.LaneModel(exact(ideal(**tiny)), noise_v=0.0), c,
+                         tx_phase_s=100e-12, rj_s=0.0, noise_v=0.0, slicers=[0])
+    assert (clean["height_v"] - e["height_v"]) * 1e3 == pytest.approx(loss_mv, abs=1.0)

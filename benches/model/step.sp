@@ -1,5 +1,5 @@
 *==============================================================================
-* step.sp  far and own steps at sum through the lane's TX and hybrid
+* step.sp  far step and four own steps at sum, one run
 *==============================================================================
 .include header.spice
 .include cells.spice
@@ -7,11 +7,16 @@
 *------------------------------------------------------------------------------
 * timeline and codes
 *------------------------------------------------------------------------------
-* Frame zero at tf: the far source's step starts there (far deck), or the rising
-* ck0 that launches the near bit 0 -> 1 (own deck).
+* Frame zero at tf, the rising ck0 that launches the first own edge.  Events
+* (model/extract.py, STEP_EVENTS), each on a rising ck0, far end first parked low:
+*   tf         own rise, far low     recorded 12 UI: the own tail of every step
+*   tf+12 UI   own fall, far low     4 UI
+*   tf+16 UI   far source 0 -> vdd   12 UI, near parked low
+*   tf+28 UI   own rise, far high    4 UI
+*   tf+32 UI   own fall, far high    4 UI
 .param ui     = 416.667p
 .param tf     = {4.5*ui}
-.param tend   = {tf+12*ui+10p}
+.param tend   = @TEND@
 .param pucode = @PU@
 .param pdcode = @PD@
 .param tcode  = @TRIM@
@@ -42,7 +47,7 @@ vt4   t4   0  {vdd*(floor(tcode/16+1e-3)-2*floor(tcode/32+1e-3))}
 * near TX bench inputs: four phases through 50 ohm, data through 200 ohm
 *------------------------------------------------------------------------------
 * Each phase starts at its running level; ck_k rises at tf + k*UI (mod 4 UI).
-* d_k changes mid-way between its windows, (k - 1.5) UI from a window start.
+* d_k changes mid-way between its windows, (k - 1.5) UI from an own event.
 Vck0   ck0s  0  @CK0@
 Vck1   ck1s  0  @CK1@
 Vck2   ck2s  0  @CK2@

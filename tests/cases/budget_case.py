@@ -12,7 +12,8 @@ Numbers chosen so that every term of model/budget.py has a hand answer:
     supply: own high, far low 8 mA (driver) + 1.875 mA (replica); own high,
     far high the replica's 1.875 mA only
   far step: a 100 ps ramp from 100 ps, flat after 200 ps (no ISI at 300 ps)
-  own step: 5 mV from 300 ps, and 8 mV more from 1027 to 1227 ps
+  own step: 5 mV from 300 ps, and 8 mV more from 1027 to 1227 ps; a fall its mirror, the
+  far end high or low alike (the four own steps of the parameter set)
   instants 300 ps into each far bit; own launches 6.667 ps into it, so the own
   cursors sit at 293 ps (nothing yet), 710 ps (DC part settled to 1e-3) and
   1127 ps (inside the 8 mV bump): G = 8 mV (x[m-1] - x[m-2]), own DC x[m] a.
@@ -61,7 +62,8 @@ def params(offsets=OFFSETS):
         g_leg_s=list(1e-3 + 5e-5 * c), g_trim_s=list(0.5e-3 * (31 - np.arange(32)) / 15),
         r_fit_dc_ohm=40.0, r_p_ohm=1e9, r_r_ohm=1e9, r_line_dc_ohm=50.0,
         vref_v=list(0.5 + 0.005 * c), slicer_offset_v=list(offsets), slicer_delay_s=40e-12,
-        t_sample_s=ts, step_dt_s=DT, far_step_v=list(far), own_step_v=list(own))
+        t_sample_s=ts, step_dt_s=DT, far_step_v=list(far),
+        own_rise_lo_v=list(own), own_fall_lo_v=list(-own), own_rise_hi_v=list(own), own_fall_hi_v=list(-own))
 
 
 def lane_inputs(skew=(0.0, 0.0, 0.0, 0.0), jitter=0.0):

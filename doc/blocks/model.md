@@ -30,15 +30,15 @@ It has three users:
   architecture's Model section says how: the model is evaluated at exactly the lane
   run's TX phase, bits and sampling instants. `LaneModel.sum_at` does that evaluation,
   and benches/lane.py writes what it needs (lane_model_inputs.json: TX phase, far and
-  near bits, launch and sampling instants, labels, the transistor eye height and level).
-  No bench prints `lane.model_agreement_pct` yet, and the row stays in the pending list
-  (section 8).
+  near bits, launch and sampling instants, labels, the transistor eye height and level)
+  and prints `model_eye_height_mv` and `model_agreement_pct` from them.
 
 The model also names the **worst TX phase**, the near TX clock phase that puts the
 largest own-echo residue on the sampling instants (section 3.5). In the architecture
-(Model), the lane and echo benches run at that phase. The lane bench in the tree still
-takes its TX phase from codes/nominal.toml (benches/lane.py's lane_codes) and does not
-yet use the model's phase.
+(Model), the lane and echo benches run at that phase (benches/lane.py's lane_codes, from
+benches/training.py), and print the model's own-echo residue there, far end low and high
+(`model_echo_low_mv`, `model_echo_high_mv`). The phase and the residue come from the four
+own steps (2.1): rise and fall, far end parked low and high.
 
 ## 2. The parameter set
 
@@ -46,7 +46,9 @@ One parameter set describes one corner. It is a JSON-able dict that model/params
 checks (`validate`): every field must be present, no unknown field is allowed, every
 number must be finite, resistances must be positive, the code tables must be monotonic,
 `ui_s` must be the lane's UI, the steps must start at 0 V and reach 4 UI, the far step
-must settle away from 0 V, and every sampling instant must lie in [0, 4 UI). `load`
+must settle away from 0 V, a rise and a fall at one far level must settle to opposite
+values (within 2 mV and a fifth of the larger), and every sampling instant must lie in
+[0, 4 UI). `load`
 fails on a missing file or one that is not JSON.
 
 ### 2.1 Time and sign conventions
@@ -64,10 +66,13 @@ fails on a missing file or one that is not JSON.
   `tx_phase_s + m·UI` (benches/lane.py's tx bench). As for the far source, a phase
   clock's time is the start of its bench source's 30 ps edge.
 - **far_step_v** is sum's response to the far source stepping 0 -> VDD at t = 0, with
-  the near driver parked low. **own_step_v** is sum's response to the near bit stepping
-  0 -> 1, launched by the rising MUX phase clock at t = 0, with the far end parked low.
-  It is the own-echo residue after the replica, including the pad-vs-rep skew glitch, at
-  the codes named in `run`.
+  the near driver parked low. The four **own steps** are sum's response to the near bit
+  stepping 0 -> 1 (`own_rise_*`) or 1 -> 0 (`own_fall_*`), launched by the rising MUX
+  phase clock at t = 0, with the far end parked low (`*_lo_v`) or high (`*_hi_v`). Each
+  is the own-echo residue after the replica, including the pad-vs-rep glitch of that
+  edge at that far level (the pad's own edge moves with the far end's level: Design
+  review, Review of the drawn lane, E1), at the codes named in `run`. A fall is stored as simulated: it settles
+  to minus the rise's DC.
 - **Slicer offset**: slicer k decides 1 when `v_sum + slicer_offset_v[k] > vref_v[ref_k]`.
   Its threshold on sum is therefore `vref - offset`. The slicer_ofs deck's own comment
   calls the same quantity with the opposite sign ("offset is -x_k"). The value stored is
@@ -108,7 +113,8 @@ one at the corner (model/extract.py runs the decks and reads their tables) are t
 | slicer_offset_v[4] | each slicer's systematic offset at sum's common mode 0.625 VDD (sign in 2.1) | V | slicer_ofs.sp |
 | slicer_delay_s | sampling instant after the slicer clock's 50 % rise | s | slicer_ap.sp |
 | t_sample_s[16][4] | sampling instant of slicer k at delay code c, frame of 2.1, modulo 4 UI | s | clk.sp (+ slicer_delay_s) |
-| step_dt_s, far_step_v[N], own_step_v[N] | the two steps at sum on a uniform grid from t = 0 (2.1) | s, V | step.sp |
+| step_dt_s, far_step_v[N] | the far step at sum on a uniform grid from t = 0 (2.1) | s, V | step.sp |
+| own_rise_lo_v[N], own_fall_lo_v[N], own_rise_hi_v[N], own_fall_hi_v[N] | the four own steps on the same grid (2.1) | V | step.sp, one run with the far step |
 
 ### 2.3 The decks
 
@@ -124,19 +130,32 @@ its blocks as transistors. The table says what stands around them and what is re
 | slicer_ap.sp | 12 ckbuf + slicer_sa copies with a reference of 0.625 VDD; copy i sees an 80 mV step (from 50 ohm, 10 ps) at ts0 + i·dts; a coarse round (40 ps) and then a fine one (4 ps) | the step time where the decision turns from 1 to 0, less the clock's mean 50 % crossing |
 | slicer_ofs.sp | the four slicers on one sum (1 kohm from 0.625 VDD, 15 fF of wire), each clocked through ckbuf 1 UI apart, reference k at cm + x_k through refgen's 2.5 kohm and 0.57 pF; six bisection rounds over +-32 mV | x_k at the turn, a 1 mV bracket; a bracket still at an end of the span is an error |
 | clk.sp | the far clock (50 ohm, 200 fF, 30 ps edges) through channel_ck, pads, ckrx, ckdly, div2q, four ckbuf, the slicers, div2 and a latch of rx_lat4to8 as loads; the thermometer steps one unit every 6.5 UI on the running clock | each slicer's last settled edge per code; lost or extra divider edges are counted and must be 0 |
-| step.sp | the near end as transistors (mux4_ea, predrv, drv_sst, predrv_rep, drv_rep, rep_line, pad_io, hybrid), a 16u/0.2u NMOS for the four slicers' input gates, the channel and the far bench (50 ohm, 200 fF); phase clocks from 50 ohm, data from 200 ohm; codes from codes/nominal.toml | v(sum) on a 1 ps grid for 12 UI after t = 0, less its value at t = 0 |
+| step.sp | the near end as transistors (mux4_ea, predrv, drv_sst, predrv_rep, drv_rep, rep_line, pad_io, hybrid), a 16u/0.2u NMOS for the four slicers' input gates, the channel and the far bench (50 ohm, 200 fF); phase clocks from 50 ohm, data from 200 ohm; codes of the driver chain. One run of 40.5 UI, far end low at the start, each event on a rising ck0 (extract.py, STEP_EVENTS): own rise (12 UI), own fall (4 UI), far source 0 -> VDD with the near end low (12 UI), own rise (4 UI), own fall (4 UI) | v(sum) on a 1 ps grid after each event, less its value there and less what the earlier events still add (split_steps, below) |
 | zq_r.sp | zq_rep with zq and zqm held at VDD/2, pu = pd swept 0..63 | R_pu from zq's current, R_pd from the difference of zq's and zqm's |
 | zq_ofs.sp | eight zq_cmp copies (sel 0, swap 0), each pin at VDD/2 + v_i from 100 ohm through pad_io, clock from 200 ohm with 10 fF; rounds of 8 mV and then 1 mV | the pin level where q turns from 0 to 1; offset = -turn |
 
 extract.py runs the decks in six independent chains, four ngspice runs at a time
 (model/extract.py, JOBS): the driver chain (drv_r, then dc at the code nearest 50 ohm,
-then the far and own steps side by side at that code and the trim that nulls the DC
-echo), the clock path (clk), the slicer offsets (six slicer_ofs rounds), the slicer
+then the step run at that code and the trim that nulls the DC echo), the clock path (clk), the slicer offsets (six slicer_ofs rounds), the slicer
 aperture (two slicer_ap rounds), ZQ (zq_r, two zq_ofs rounds) and the references (ref).
 A chain that fails fails the set, after every chain has ended. The CPU figure of the
 set (cpu_extract_s in the benches) is the sum of its ngspice runs' own CPU seconds,
 each read from the run's process alone, so runs side by side don't mix. Nothing is
 shared between benches or cached: each bench runs the whole set again.
+
+The step run gives five steps in the CPU of about two and a half of the former 16.5 UI
+runs. `split_steps` takes each event's record less its value at the event, less the
+moves that the earlier events' steps still make over it. A step is held after its 12 UI
+in the model, but in the run it goes on settling: past its end it is continued by a
+power of time fitted to its last two UI (`continued`). The first own rise is recorded
+12 UI; the other own steps are recorded 4 UI, and past that each takes the rise's tail
+(mirrored for a fall). That tail is the line's linear settling after the edge; in four
+separate 12 UI runs at tt (schematic, mux4_ea and predrv extracted, pu 21 pd 23 trim 16,
+scratch runs of 2026-12-21 11:18 UTC) the four tails from 4 UI on agree within 0.4 mV
+(7.3 to 7.8 mV from 4 to 12 UI), while in the first 3 UI the steps differ by up to
+40 mV. Against those four runs the split gives each own step within 1.07 mV (rms 0.10 to
+0.21 mV), the largest at the edge's peak, and the far step within 0.77 mV (rms 0.54)
+of the clean-clone run's far step at the same codes. Its CPU is in 2.4.
 
 ### 2.4 Time steps
 
@@ -196,6 +215,16 @@ noise of the load, not of the decks.
 | zq_ofs.sp, 2 rounds | 10 / 7 | 11 / 6 | 10 / 6 |
 | dc.sp, ref.sp, zq_r.sp | 10 / 9 | 9 / 9 | 12 / 8 |
 
+The step run of four own steps (2.3) replaced the far and own runs on 2026-12-21. Its CPU
+at tt, measured beside the runs it replaced on the same loaded machine (signoff
+netlists of the clean-clone CI run of d0234eb, mux4_ea and predrv extracted, pu 21 pd 23
+trim 16): the former own run 26.8 to 32.9 CPU s (four 16.5 UI runs, one for each own
+step), so the former far and own pair about 60 s; the step run 75.5 to 79.0 s (40.5 UI).
+Four own steps and the far step cost 1.3 times the former pair, the own steps alone
+(less one 16.5 UI far run) 1.5 to 1.6 times the former own run. In the extraction at each
+corner (6.3): tt 75.5, ss 76.7, ff 78.5 CPU s for step.sp, 297 / 300 / 306 CPU s for the
+set.
+
 ## 3. Equations
 
 ### 3.1 DC network
@@ -225,10 +254,12 @@ trim minimises is `max(|a|, |a + c|)`, the worse of the far end parked low and h
 The steps are reduced to shapes:
 
 ```
-f(t)     = far_step_v(t) / far_step_v(end)                          far shape, 0 -> 1
-t_own    = first t with |own_step_v(t)| >= 0.2 max |own_step_v|       own edge reaches sum
-o_dc(t)  = 1 - exp(-(t - t_own) / 60 ps)   for t > t_own, else 0      own DC part, 0 -> 1
-g(t)     = own_step_v(t) - own_step_v(end) · o_dc(t)                 glitch, settles to 0 V
+f(t)       = far_step_v(t) / far_step_v(end)                        far shape, 0 -> 1
+t_far      = first t with f(t) >= 0.5                                  far edge reaches sum
+t_own      = first t with |own_rise_lo_v(t)| >= 0.2 max |own_rise_lo_v|  own edge reaches sum
+o_dc(t)    = 1 - exp(-(t - t_own) / 60 ps)   for t > t_own, else 0    own DC part, 0 -> 1
+g_d,F(t)   = own_d_F(t) - own_d_F(end) · o_dc(t)                     glitch, settles to 0 V
+             d = rise or fall, F = far end low or high: four glitches
 ```
 
 The 60 ps is sum's RC (1 kohm x 60 fF), a stated constant. A step is 0 before t = 0 and
@@ -240,16 +271,30 @@ X(T) = x_(n0-L) · x(end) + sum_(i=0..L-1) (x_(n0-i) - x_(n0-i-1)) · x(T - t0 -
 n0   = floor((T - t0) / UI),      L = ceil(t_end / UI) + 1
 ```
 
-Far bits use t0 = t_far0 (0 in the frame); near bits use t0 = tx_phase_s. The sum is
+Far bits use t0 = t_far0 (0 in the frame); near bits use t0 = tx_phase_s. The glitch is
+not linear in the bits: each own transition takes the glitch of its direction and of the
+far level at its edge,
+
+```
+G(T)  = sum_(i=0..L-1) g_(d_i, F_i)(T - t0 - (n0-i)·UI)      over the transitions of bit n0-i
+d_i   = rise when x_(n0-i) - x_(n0-i-1) = 1, fall when it is -1 (no term when 0)
+F_i   = the far bit n0 - i + k,   k = floor((tx_phase_s - t_far0 + t_own - t_far) / UI)
+```
+
+F_i is the far bit whose edge has reached sum (its 50 %) when the own edge does (t_own):
+the far level the pad sees at the own edge. The step is chosen at the edge and kept: a far
+transition during an own step's tail does not change its glitch; the own DC part still
+follows the far level through the cross term c·O·F. The sum is
 
 ```
 v_sum(T) = v00 + a·O(T) + b·F(T) + c·O(T)·F(T) + G(T)
 ```
 
-where F comes from the far bits through f, O from the near bits through o_dc, and G
-from the near bits through g (in volts, not scaled). The DC terms come from 3.1 at the
-codes in use, so a code change moves the levels. The shapes are the ones simulated at
-the codes named in `run`.
+where F comes from the far bits through f and O from the near bits through o_dc (in
+volts, not scaled). The DC terms come from 3.1 at the codes in use, so a code change
+moves the levels. The shapes are the ones simulated at the codes named in `run`.
+`rx_word`, `sum_at` and the echo residue use the same G; a test holds rx_word's decisions
+to sum_at's on a set whose four glitches flip decisions.
 
 ### 3.3 Slicer decisions and RX words
 
@@ -287,22 +332,25 @@ or 1 raises an error.
 ### 3.5 Worst TX phase
 
 The own contribution at launch-to-instant fraction φ (0 <= φ < UI), with the far end
-parked at F (0 or 1), has pulse cursors
+parked at F (0 or 1), for the own bits b_(m-i) (i = 0 .. L, newest first) is
 
 ```
-s_F(τ) = (a + c·F) · o_dc(τ) + g(τ)
-p_i(φ) = s_F(φ + i·UI) - s_F(φ + (i-1)·UI),          i = 0 .. L-1
+u_F,m(φ) = (a + c·F) · [ b_(m-L) + sum_(i<L) Δ_i · o_dc(φ + i·UI) ] + sum_(i<L) g_(d_i, F)(φ + i·UI)
+Δ_i      = b_(m-i) - b_(m-i-1),     d_i its direction (no glitch when Δ_i = 0)
 ```
 
-The residue is half the spread of `sum_i p_i b_(m-i)` over the 127 shifts m of periodic
-PRBS7 own data, worst of F = 0 and 1:
+A rise and a fall differ, so this is not a sum of pulse cursors. The residue is half its
+spread over the 127 shifts m of periodic PRBS7 own data, at each far level
+(`echo_residues`), and the worse of the two:
 
 ```
-r(φ) = max_F  ½ [ max_m sum_i p_i b_(m-i)  -  min_m sum_i p_i b_(m-i) ]
+r_F(φ) = ½ [ max_m u_F,m(φ) - min_m u_F,m(φ) ],      r(φ) = max_F r_F(φ)
 ```
 
 The worst TX phase is the phase on 417 points across the UI (1.0 ps apart) with the
 largest `max_k r((t_k - φ) mod UI)`; the first of equals wins (`pick_worst`).
+`echo_at_phase` gives `max_k r_F((t_k - φ) mod UI)` for F low and high at one phase: the
+lane and echo benches print it as `model_echo_low_mv` and `model_echo_high_mv`.
 
 ### 3.6 The optimum
 
@@ -322,18 +370,28 @@ Its cursors there are
 
 ```
 far bit n:  c_n(t) = b · [f(t - n·UI) - f(t - (n+1)·UI)]
-own bit m:  d_m(t) = s(t - φ - m·UI) - s(t - φ - (m+1)·UI),      s = a·o_dc + g
+own bit m:  d_m(t) = s(t - φ - m·UI) - s(t - φ - (m+1)·UI),      s = a·o_dc + ḡ
+ḡ          = ¼ (g_rise,lo + g_rise,hi - g_fall,lo - g_fall,hi)       the glitches' common part
+h_d,F      = g_d,F - (±1) ḡ                                         the rest (+ rise, - fall)
 ```
 
 Here φ is the TX phase (by default the worst phase of 3.5 at these codes). The main
 bit is the far bit with the largest cursor at t_k. The bits are taken as independent
-and equiprobable, with v = v00 + sum of b_i·cursor_i + noise. The voltage density
-given the main bit is built on a 0.5 mV grid from its characteristic function
+and equiprobable, with v = v00 + sum of b_i·cursor_i + sum of each own edge's h + noise.
+h ends within a few UI of its edge (`own_split` finds where it falls under 0.05 mV, and
+refuses more than 5 UI; the extracted sets' h ends at 4 UI, where their own steps take
+the one tail). In each UI of times t, the own bits of the edges whose h reaches t, the far
+bits at those edges (3.2's k) and the main bit are enumerated (up to 2^12 patterns); every
+other bit is a cursor. The voltage density given the main bit is built on a 0.5 mV grid
+from its characteristic function
 
 ```
-Φ(ω) = exp(-jω(v00 + ½ sum_(i≠main) c_i)) · prod_(i≠main) cos(ω c_i / 2) · exp(-(σω)² / 2)
-σ = max(3 mV, 3 bins)        the main bit's cursor shifts the density given 1
+Φ(ω) = exp(-jω(v00 + ½ sum_i c_i)) · prod_i cos(ω c_i / 2) · exp(-(σω)² / 2) · E[exp(-jω u)]
+σ = max(3 mV, 3 bins)        i over the cursors outside the patterns
+u = the enumerated bits' sum (their cursors and h) in each pattern with the main bit 0 (or 1)
 ```
+
+E[·] is taken over the patterns, each value split linearly between its two nearest bins.
 
 The two densities are then averaged over a Gaussian sampling jitter of 4 ps rms (a
 convolution along t). At the slicer's trained level `vref_v[ref_k] - slicer_offset_v[k]`:
@@ -410,11 +468,15 @@ The assumptions that no block run gives, and where each comes from, are these.
   source (50 ohm // 200 fF, 30 ps ramp) and the near end (driver at r_pd[pd] // 200 fF
   // the hybrid). It passes to sum through R_p, with the rep side at the replica //
   rep_line's DC resistance, into 4 slicer inputs + 15 fF. It is linear, by FFT.
-- **Own step**: the pad ramp (through r_drv = ½(r_pu[pu] + r_pd[pd]) into Zin // 200 fF)
+- **Own steps**: the pad ramp (through r_drv = ½(r_pu[pu] + r_pd[pd]) into Zin // 200 fF)
   less the rep ramp (through 4·r_drv into the fitted rep_line // 50 fF, its legs
   trimmed so that the DC cancels exactly). The rep ramp is centred the skew earlier
-  than the pad ramp. The pad's 50 % falls at the MUX's clock-to-out plus the scaled
-  110 ps.
+  than the pad ramp: the rise's skew for the rise, the fall's (drv_skew's second pass:
+  0.9 / -1.5 / -5.7 ps at ss / tt / ff) for the fall, which is the same network driven
+  down. That pass gives no fall edges, so the pad's fall and rep's rise take the rise's
+  20-80 %. The pad's 50 % falls at the MUX's clock-to-out plus the scaled 110 ps. The
+  network is linear, so the far end high and low give one step: `own_*_hi_v` equals
+  `own_*_lo_v` in the stated sets (no far-level split; the extracted sets have it).
 - **Sampling instants**: the far clock's arrival at the near pads (channel.py's line
   and ckrx's 50 ohm termination a side, mean crossing) + ckrx + ckdly(code) + div2q +
   ckbuf + the slicer's delay + the cumulative phase spacing, modulo 4 UI.
@@ -422,8 +484,9 @@ The assumptions that no block run gives, and where each comes from, are these.
 ### 4.4 Figures of the stated sets
 
 These figures are all **model**. They come from `python3 model/stated.py` (9 s) and
-`python3 model/stateye.py` (21 s for the three sets), run for this page on 2026-12-20
-at 03:28 UTC. The eye is a model estimate at 1e-12 with 4 ps rms jitter and 3 mV rms
+`python3 model/stateye.py` (28 s for the three sets), run for this page on 2026-12-21
+at 11:31 UTC with the four own steps (the one-step figures of 2026-12-20 03:28 UTC
+before the slash where they differ). The eye is a model estimate at 1e-12 with 4 ps rms jitter and 3 mV rms
 noise. It is taken at the model's optimum codes (3.6, found with the TX phase at 0)
 and at the model's worst TX phase for those codes.
 
@@ -431,13 +494,13 @@ and at the model's worst TX phase for those codes.
 |---|---|---|---|
 | far step final at sum, mV | 235.2 | 247.2 | 262.2 |
 | far step 50 % after t = 0, ps | 362 | 358 | 354 |
-| own residue peak / final, mV | 41.4 / 1.54 | 26.5 / 3.19 | 32.8 / 5.22 |
+| own residue peak rise / fall, final, mV | 41.4 / 25.0, 1.54 | 26.5 / 24.0, 3.19 | 32.8 / 36.0, 5.22 |
 | t_sample at delay code 0, slicers 0..3, UI | 1.249, 2.253, 3.249, 0.253 | 3.823, 0.827, 1.823, 2.826 | 2.889, 3.891, 0.889, 1.891 |
 | optimum codes pu, pd, trim, delay | 42, 44, 7, 9 | 21, 22, 18, 8 | 8, 10, 24, 11 |
 | optimum references 0..3 | 29, 27, 27, 31 | 28, 27, 27, 30 | 27, 26, 26, 29 |
-| worst TX phase, ps | 194.8 | 360.7 | 48.0 |
-| model eye width at 1e-12, UI (worst slicer) | 0.768 (2) | 0.802 (1) | 0.782 (0) |
-| model eye height at 1e-12, mV (least of four) | 68.3 | 107.9 | 90.2 |
+| worst TX phase, ps | 194.8 / 196.8 | 360.7 / 359.7 | 48.0 / 49.0 |
+| model eye width at 1e-12, UI (worst slicer) | 0.768 (2) / 0.782 (3) | 0.802 (1) / 0.790 (2) | 0.782 (0) / 0.782 (3) |
+| model eye height at 1e-12, mV (least of four) | 68.3 / 84.7 | 107.9 / 111.2 | 90.2 / 91.1 |
 
 The logic bench's results on these sets are in The logic, section 5. The eye of
 the specification's row is judged on each corner's extracted set by the blocks bench
@@ -448,14 +511,13 @@ the specification's row is judged on each corner's extracted set by the blocks b
 The model is linear superposition around a DC solution, and several parts of it are
 assumed rather than simulated. Its limits, stated plainly:
 
-- **Rising own step only.** own_step_v is the near bit's 0 -> 1 step with the far end
-  parked low, and a falling bit is taken as its mirror image. The driver pair is not
-  symmetric. In Transmit driver family, Figures (benches/drv_skew.sp, schematic), the
-  skew at sum (rise / fall) is 0.3 / -1.5 ps at tt, 13.3 / 0.9 at ss and -4.2 / -5.7
-  at ff. The own-echo glitch is 27.9 / 34.7 mV at tt, 51.5 / 29.9 at ss and
-  23.9 / 41.8 at ff. A falling edge's glitch is therefore not what the model gives, and
-  at tt and ff it is larger. With the far end high, the glitch is taken to be the same
-  as with the far end low; only the DC term c changes.
+- **Four own steps, each at a parked far level.** Each own edge takes the step of its
+  direction and of the far bit at its edge (3.2), simulated with the far end parked
+  there. A far transition during an own step's first UI (the pad's edge meeting the far
+  edge) is not simulated: the glitch stays the one chosen at the own edge, and only the
+  DC cross term c follows the far level. Past 4 UI the extracted own steps share the
+  first rise's tail, mirrored for a fall (2.3); at tt the four separate runs' tails
+  agree within 0.4 mV there.
 - **Far step normalised.** Only the far step's shape is used; its size is the DC swing
   b of 3.1 at the codes in use. The shape was simulated with the near driver parked low
   at one pd code, and it serves for the near driver high and at every code. A falling far
@@ -470,9 +532,9 @@ assumed rather than simulated. Its limits, stated plainly:
   page's). Only the DC terms follow the trained codes. The glitch, in volts, does not
   scale with pu, pd, trim or r_scale. The trim legs' conductance g_trim_s is likewise
   measured at that one pu code and is added unchanged at every pu.
-- **Cross term at DC only.** c multiplies the step-shaped O and F. Any dynamic
-  interaction of own and far edges other than that is not in the model, and the
-  statistical eye leaves c out entirely.
+- **Cross term at DC only.** c multiplies the step-shaped O and F. Beyond it, own and
+  far interact only through the choice of glitch by far level (3.2). The statistical
+  eye leaves c out entirely; it has the glitch's far-level choice (3.7).
 - **Resistances at VDD/2.** Driver, replica and ZQ legs are measured with the node held
   at VDD/2. Their change with the pad voltage (the SST driver is not a linear resistor)
   is not in the DC network.
@@ -500,7 +562,8 @@ assumed rather than simulated. Its limits, stated plainly:
 - **Statistical eye.** The bits are treated as independent and equiprobable (every
   pattern over the steps' span, not PRBS7's pattern set). The own bits are uncorrelated
   with the far bits. Random jitter and noise are Gaussian and are the only random
-  terms. There is no cross term. The eye's 1e-12 is a model estimate with the stated
+  terms. There is no DC cross term. Each own edge's glitch takes the far bit at its
+  edge, which the eye enumerates with the decided bit (3.7). The eye's 1e-12 is a model estimate with the stated
   4 ps rms jitter and 3 mV rms noise: no bit error rate is simulated anywhere.
 - **Assumed rather than simulated**, in the extracted sets: the far source's 50 ohm
   at DC, the 60 ps own RC, the ZQ bench resistor and the swap-1 offset. The step deck's
@@ -588,15 +651,122 @@ The mission count is a short run at the model's assumed noise and proves no erro
 rate. The model eye at 1e-12 on this set, at the trained codes, is the blocks bench's
 figure and is not run for this page.
 
+### 6.3 Four own steps at each corner (extracted MUX and predriver)
+
+`python3 model/extract.py --corner C --nets build/h5/nets/C --jobs 2 --out
+build/h5/extract/C.json` ran the decks of 2.3 at each corner on 2026-12-21 between
+11:20 and 11:32 UTC (tt, ss, ff in turn). The netlists are the signoff lane bench's of
+the clean-clone CI run of d0234eb (mux4_ea and predrv extracted, the rest schematic;
+circuits/ and layout/ have not changed since). The steps are simulated at each corner's
+codes nearest 50 ohm and the trim that nulls the DC echo. The figures are
+**extracted + schematic** block runs for the steps and **model** for the rest.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| step codes pu, pd, trim | 21, 23, 16 | 42, 44, 8 | 8, 10, 23 |
+| own rise, far low: peak / final, mV | 26.83 / 2.99 | 12.83 / 3.74 | 29.73 / 4.42 |
+| own fall, far low: peak / final, mV | -23.49 / -2.55 | -30.52 / -3.42 | -46.55 / -4.16 |
+| own rise, far high: peak / final, mV | 14.63 / 6.09 | -48.38 / 4.46 | 18.58 / 4.37 |
+| own fall, far high: peak / final, mV | 53.38 / -6.07 | 45.37 / -3.28 | 19.86 / -4.41 |
+| far step final, mV (one-step set of the same run) | 243.5 (244.2) | 231.5 (232.2) | 257.9 (258.5) |
+| step.sp CPU s; the set's CPU s | 75.5; 297 | 76.7; 300 | 78.5; 306 |
+
+The peak is the value of largest magnitude, with its sign. The one-step model took the
+first row for all four, mirrored for a fall. The far end's level changes the glitch
+by more than the edge's direction does: at ss the rise with the far end high swings
+-48 mV where the far-low rise peaks at +13.
+
+The model against the transistor lane, at the instants, bits and codes of that
+clean-clone run's lane benches (its lane_model_inputs.json, lane.dat and trained codes;
+the lane runs are at the one-step model's worst phase), with the one-step set of the
+same run (the run's own params.json, its own step mirrored) and with the four-step set
+above. All figures **model** except the lane columns (**extracted + schematic**
+transistor lane):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lane eye height at sum, mV | 174.03 | 136.90 | 156.16 |
+| model eye height there, one step / four, mV | 167.67 / 181.42 | 163.97 / 146.01 | 159.03 / 172.86 |
+| model_agreement, one step / four, % | 3.66 / 4.25 | 19.78 / 6.65 | 1.84 / 10.69 |
+| model less lane at each instant, rms about its mean by label 0 / 1, one step, mV | 9.5 / 34.8 | 21.6 / 14.0 | 6.8 / 8.8 |
+| the same, four steps, mV | 3.3 / 6.7 | 5.8 / 10.2 | 2.1 / 2.7 |
+| model less lane, mean by label 0 / 1, four steps, mV | -21.8 / -8.8 | -12.7 / -1.8 | -23.8 / -9.2 |
+| worst TX phase at the run's codes, one step / four, ps | 313.7 / 296.8 | 367.7 / 393.7 | 332.7 / 343.7 |
+| model echo there, far low / high, one step, mV | 27.8 / 27.8 | 22.1 / 22.0 | 25.9 / 25.6 |
+| model echo there, far low / high, four steps, mV | 20.2 / 37.7 | 17.0 / 43.3 | 34.1 / 9.2 |
+| lane bench's parked windows at its phase, far low / high, mV | 15.9 / 33.1 | 19.9 / 35.8 | 30.1 / 10.5 |
+| model at the same phase, far low / high, four steps, mV | 17.9 / 36.2 | 17.2 / 41.2 | 33.5 / 11.1 |
+
+The four steps put the echo on the right far level at every corner and take the ss
+agreement from 19.8 to 6.7 %. At ff it grows from 1.8 to 10.7 %, within the 20 % and
+above the 10 % aimed at. The instant-by-instant comparison says why: the own-echo part
+now follows the lane (rms 2 to 10 mV about the mean, from 7 to 35), and what is left is a
+level the model puts 9 to 24 mV below the lane at the PRBS instants, 11 to 15 mV more for
+the zeros than for the ones. With the far end parked the model's levels match the
+lane's within 0.6 mV (far high) and 6 mV (far low) at tt and ff. That offset is in the
+one-step model too (tt: -25.6 / -22.6 mV); the mirrored rising glitch, applied to both
+labels, had closed the model's eye by about as much. It is not from the own steps; its
+cause is not found (section 8).
+
+The worst TX phase and the echo at the codes the logic finds on these sets
+(`python3 benches/train.py build/h5/extract/C.json`, Icarus, 2026-12-21 11:36 UTC; no
+check failed, no mission error at any corner), with the model eye of 3.7:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| trained pu, pd, trim; delay | 21, 22, 16; 0 | 42, 44, 8; 10 | 8, 10, 23; 12 |
+| trained refs 0..3 | 27 28 28 28 | 27 27 28 27 | 29 28 29 28 |
+| model's worst TX phase, ps | 296.8 | 285.8 | 47.0 |
+| model echo there, far low / high, mV | 20.16 / 37.70 | 16.59 / 43.66 | 34.05 / 9.93 |
+| model eye width at 1e-12, UI (worst slicer) | 0.756 (0) | 0.782 (0) | 0.778 (0) |
+| model eye height at 1e-12, mV | 137.5 | 76.4 | 155.4 |
+| the one-step blocks bench of the clean-clone run: width, height, phase | 0.758, 127.1, 313.7 | 0.782, 120.5, 367.7 | 0.790, 114.0, 332.7 |
+
+At ss the logic now takes delay 10 (5 with one step), trim 8 (7); at ff delay 12 (8).
+
+The echo bench at ss at that phase (`signoff sim signoff/lane.toml echo --corner
+ss_1v14_125c --out build/h5/echo_ss`, 2026-12-21 11:57 UTC, extraction one run at a time,
+1,254 CPU s; transistor lane **extracted + schematic**) trained the same codes and read
+residue_high_mv = 40.5 and residue_low_mv = 24.9 over 64 instants each (16 a slicer),
+with the TX phase at -380.9 ps in the bench's frame. The model at that run's own
+instants and bits (model/budget.py's echo terms): 42.2 mV far high, 16.9 mV far low. The
+one-step model gave 18.6 mV against the lane's 35.5 far high (Design review, Review of
+the drawn lane, E4). The phase the four steps pick is worse for the lane than the
+one-step model's: 40.5 mV against the 35.5 that the lane bench's parked windows read at
+367.7 ps. The echo row (30 mV) is not met at ss.
+
+The lane bench at ss at the same phase and codes (`signoff sim signoff/lane.toml lane
+--corner ss_1v14_125c --out build/h5/lane_ss`, 2026-12-21 12:19 UTC, 1,107 CPU s,
+**extracted + schematic**): eye_height_mv = 114.1 (136.9 at the one-step model's phase),
+model_eye_height_mv = 120.6, model_agreement_pct = 5.68 (19.78 there), errors 0 over
+140 near and 184 far bits, its parked windows echo_high_mv = 38.1 and echo_low_mv =
+21.3. Instant by instant the model is 14.6 mV below the lane for the zeros and 3.5 mV
+for the ones (rms about that 6.9 and 13.3 mV).
+
+The lane bench at ff likewise (`--out build/h5/lane_ff`, 2026-12-21 12:43 UTC, 1,313 CPU
+s, at the model's phase of 47.0 ps, -203.0 ps in the bench's frame): eye_height_mv =
+181.8 (156.2 at the one-step model's phase), model_eye_height_mv = 196.6,
+model_agreement_pct = 8.10 (1.84 there), errors 0, parked windows echo_high_mv = 9.4
+and echo_low_mv = 30.9 (the model's 9.9 and 34.0). Instant by instant the model is
+24.4 mV below the lane for the zeros and 10.8 mV for the ones (rms about that 1.9 and
+2.2 mV): the level offset of above, and little else.
+
+And at tt (`--out build/h5/lane_tt`, 2026-12-21 13:09 UTC, 1,442 CPU s, at 296.8 ps,
+-369.9 ps in the bench's frame): eye_height_mv = 172.1 (174.0 at the one-step model's
+phase), model_eye_height_mv = 180.0, model_agreement_pct = 4.56 (3.66 there), errors 0,
+parked windows echo_high_mv = 30.5 and echo_low_mv = 18.8 (the model's 37.7 and 20.2
+over every instant of the UI's PRBS7 shifts).
+
 ## 7. Tests
 
 Quick pytest tests under tests/ cover the model. `python3 -m pytest -q
 tests/test_params.py tests/test_lane_model.py tests/test_stateye.py
-tests/test_extract.py` passed all 86 on 2026-12-20 at 03:33 UTC (32 s). The tests are
-these:
+tests/test_extract.py` passed all 107 on 2026-12-21 at 12:00 UTC (47 s); `python3 -m pytest -q tests/`
+passed all 371 (82 s). The tests are these:
 
 - test_params.py: the stated sets validate, a save and load round trip works, garbled
-  sets and a missing or garbled file raise.
+  sets and a missing or garbled file raise; among them a missing own step, the one own
+  step of old, an own step not from 0 V, and a fall or rise stored with the other's sign.
 - test_lane_model.py: equal totals cancel the own bit and the far bit swings a quarter;
   a weak replica lifts sum when own is high (both signs); r_scale moves the driver, not
   the hybrid; a far step gives the DC levels with its edge where it should be; the own
@@ -606,21 +776,39 @@ these:
   where the resistance crosses, and swap inverts it; the offset shifts the flip and the
   swap takes it out; `pick_worst` in either order; echo residue and worst phase on a
   known bump; eye height on known samples; the stated sets carry the block figures.
+  Four own steps with fall != -rise and far high != far low (bumps of +20 / -10 mV far
+  low, +5 / +40 mV far high): the residue by hand (15 and 20 mV, against 20 and 20 for
+  the mirrored rise); sum_at takes each edge's step at each far level; the far level is
+  the far bit at the own edge (the fall's edge 10 ps before or after the far edge);
+  rx_word decides as sum_at does, and a set with the edges or the far levels swapped
+  decides otherwise.
 - test_stateye.py: a clean pulse opens where the level says; jitter and noise close the
   eye by their Gaussian tails; a pulse of the wrong sign is a closed eye; the bathtub is
   lowest at the centre; garbled input raises; the stated typical model has an open eye
-  and says what it assumes; the bathtub plot is written.
+  and says what it assumes; the bathtub plot is written; an enumerated group of linear
+  bits gives the cursors' density; own bumps on the instant cost nothing when they move
+  a 1 up or a 0 down and their size when they move them to the level (the mirrored
+  rise too).
 - test_extract.py: table reading, known conductances, code decode, flip instant and ZQ
   turn (known answer and wrong sense), crossings, code phases (known staircase, missing
-  step, falling delay), a lost divider edge, step response sign, and phase sources.
+  step, falling delay), a lost divider edge, step response sign, and phase sources; the
+  step run split back into five known steps (to 0.05 mV), with a common tail on the
+  short records, a run too short refused, the power-law continuation of a tail, and the
+  step deck's events and data edges.
 
 ## 8. Not run, not done
 
-- `lane.model_agreement_pct` is printed by no bench. The lane bench writes the model's
-  inputs, but the comparison is not written, so the model_agreement row is unmet and
-  listed as pending.
+- The lane bench ran at the four-step model's phase at every corner (6.3: 4.56, 5.68,
+  8.10 % at tt, ss, ff), and the echo bench at ss only; tt and ff's echo benches at the
+  new phase are not run.
+- The model's levels at the PRBS instants sit 3 to 24 mV below the lane's, 11 to 15 mV
+  more for the zeros (6.3), in the one-step model too. The cause is not found. With the
+  far end parked the levels agree within 0.6 mV high and 6 mV low; the slicers' kick,
+  which the model leaves out (section 5), depends on the decisions and is one candidate
+  not yet measured. It sets most of what is left of the agreement (5.7 % at ss, 8.1 % at
+  ff).
 - The per-corner figures of section 6 wait for the blocks bench's runs. Section 6
   quotes tt only: one extraction (6.1) and one training on its parameter set (6.2).
   The model eye on an extracted set is not quoted here.
-- The model has no falling own step, no kick, no aperture, and no step shapes at the
-  trained codes (section 5). None of these has been measured against a transistor lane.
+- The model has no kick, no aperture, and no step shapes at the trained codes (section
+  5). None of these has been measured against a transistor lane.
