@@ -372,8 +372,8 @@ def predrv(ly):
     for inp, legs in slices:
         cols, tracks, ports = [], [], {}
         if inp:
-            cols += [("XI0P", "XI0N"), (None, "XRIP"), (None, "XRIN"), ("XI1P", "XI1N")]
-            tracks += ["in", "i0p", "i0n", "in0b"]
+            cols += [("XI0P", "XI0N"), ("XI1P", "XI1N")]
+            tracks += ["in", "in0b"]
             ports["in"] = "left"
         for k in legs:
             cols += leg(k)
