@@ -5,7 +5,11 @@
 # four, so each leg net carries a quarter of the capacitance that the drawn predrv's
 # net carries (its wiring, as extracted, coupling included); its input stage and
 # in0b are full size and carry the whole.  This keeps the pad path and the replica
-# path equal in delay (design review R7) now that predrv is drawn.
+# path equal in delay (design review R7) now that predrv is drawn.  A coupling
+# capacitor between two of those nets stays a coupling capacitor in the replica (at
+# the smaller of the two nets' shares, the rest to ground): between nets that switch
+# the opposite way (x-z, z-gp, y-w, w-gn) it counts twice, and grounded it would
+# leave the replica ~10 ps ahead of the drawn predrv (tt).
 #
 #   python3 layout/rep_loads.py            extract predrv (signoff extract), rewrite the block
 #   python3 layout/rep_loads.py --check    the same, but fail if the committed block differs
@@ -26,6 +30,7 @@ END = "* --- end of generated wire loads"
 LEG_NETS = ("b", "x", "xf", "yh", "y", "z", "w", "gp", "gn")
 FULL = {"in": 1.0, "in0b": 1.0}
 UNIT = 0.25
+COUPLE_MIN = 0.5e-15        # predrv's coupling between two replica nets kept as coupling from this up, F
 SCALE = {"c": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18, "m": 1e-3}
 
 
@@ -58,26 +63,74 @@ def net_caps(netlist):
     return caps
 
 
-def block(caps):
-    """The generated lines for predrv_rep.sp."""
+def shares():
+    """The replica's nets and the share of predrv's capacitance each carries, in the block's order."""
+    want = [("in", FULL["in"]), ("in0b", FULL["in0b"]), ("b", UNIT)]
+    for k in (6, 0, 1, 2, 3, 4, 5):
+        want += [(n + str(k), UNIT) for n in LEG_NETS[1:]]
+    return want
+
+
+def pair_caps(netlist, nets, c_min=COUPLE_MIN):
+    """Coupling capacitance between two of `nets` from an extracted netlist, F, by sorted pair;
+    pairs below c_min are left out (they stay in each net's total, to ground)."""
+    pairs = defaultdict(float)
+    for line in netlist.splitlines():
+        f = line.split()
+        if not f or f[0][0] not in "Cc":
+            continue
+        if len(f) < 4:
+            raise ValueError(f"unreadable capacitor line: {line}")
+        a, b = f[1], f[2]
+        if a != b and a in nets and b in nets:
+            pairs[tuple(sorted((a, b)))] += value(f[3])
+    return {k: c for k, c in pairs.items() if c >= c_min}
+
+
+def block(caps, pairs=None):
+    """The generated lines for predrv_rep.sp: each net's share to ground, and the kept couplings."""
+    pairs = pairs or {}
+    want = shares()
+    share = dict(want)
     lines = [BEGIN,
              "* Each leg net: a quarter of predrv's extracted capacitance on that net; in and in0b: all of it;",
              "* dmy (three units of b): three quarters of b's.  Devices' own capacitance is in the models.",
+             f"* Couplings of {COUPLE_MIN * 1e15:.1f} fF and more between two of these nets stay couplings, at the smaller",
+             "* share (the rest of each net's share to ground).",
              "* Built from predrv's extraction, which is not committed (signoff extract signoff/mux4.toml predrv)."]
-    want = [("in", FULL["in"]), ("in0b", FULL["in0b"])]
-    want += [("b", UNIT), ("dmy", None)]
-    for k in (6, 0, 1, 2, 3, 4, 5):
-        want += [(n + str(k), UNIT) for n in LEG_NETS[1:]]
-    for net, share in want:
+    coupled = defaultdict(float)                 # F of each net's share that its couplings carry
+    for (a, b), c in pairs.items():
+        if a not in share or b not in share:
+            raise KeyError(f"coupling {a}-{b}: not a net of the replica")
+        m = min(share[a], share[b]) * c
+        coupled[a] += m
+        coupled[b] += m
+    for net, sh in want[:3]:
+        if net not in caps:
+            raise KeyError(f"predrv's extraction has no net {net}")
+    for net, sh in want[:3] + [("dmy", None)] + want[3:]:
         if net == "dmy":
             c, note = 0.75 * caps["b"], "three units of b's"
         else:
             if net not in caps:
                 raise KeyError(f"predrv's extraction has no net {net}")
-            c, note = share * caps[net], "a quarter of predrv's" if share == UNIT else "as predrv's"
+            c = sh * caps[net] - coupled[net]
+            note = "a quarter of predrv's" if sh == UNIT else "as predrv's"
+            if coupled[net]:
+                note += ", less its couplings"
+            if c < 0:
+                raise ValueError(f"net {net}: its couplings exceed its share")
         lines.append(f"Cl_{net:<6} {net:<6} vss  {c * 1e15:7.3f}f   $ {note}")
+    for (a, b), c in sorted(pairs.items(), key=lambda kv: (-kv[1], kv[0])):
+        m = min(share[a], share[b]) * c
+        lines.append(f"Ck_{a}_{b:<6} {a:<6} {b:<6} {m * 1e15:7.3f}f")
     lines.append(END)
     return "\n".join(lines) + "\n"
+
+
+def loads(netlist):
+    """The block for an extracted netlist: its nets' totals and the kept couplings."""
+    return block(net_caps(netlist), pair_caps(netlist, {n for n, _ in shares()}))
 
 
 def extract():
@@ -97,9 +150,9 @@ def splice(text, new):
 
 def main(argv):
     if argv and argv[0] not in ("--check",):
-        print(block(net_caps(Path(argv[0]).read_text())), end="")
+        print(loads(Path(argv[0]).read_text()), end="")
         return 0
-    new = splice(REP.read_text(), block(net_caps(extract())))
+    new = splice(REP.read_text(), loads(extract()))
     if argv and argv[0] == "--check":
         if new != REP.read_text():
             print("rep_loads: circuits/predrv_rep.sp's wire loads differ from predrv's layout; "

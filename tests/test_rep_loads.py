@@ -56,3 +56,40 @@ def test_splice_needs_one_block():
         R.splice("no markers here\n", "x\n")
     text = f"a\n{R.BEGIN}\nold\n{R.END}\nb\n"
     assert R.splice(text, "new\n") == "a\nnew\nb\n"
+
+
+def test_couplings_between_replica_nets_stay_couplings_at_the_smaller_share():
+    text = CASE.read_text()
+    nets = {n for n, _ in R.shares()}
+    pairs = R.pair_caps(text, nets)
+    assert pairs == {("b", "x0"): pytest.approx(2e-15)}                 # in0b-vss and in-vss are not pairs
+    assert R.pair_caps(text, nets, c_min=3e-15) == {}                   # below the floor: to ground
+    caps = {n: 4e-15 for n in nets}
+    caps.update(R.net_caps(text))
+    out = {ln.split()[0]: ln.split() for ln in R.block(caps, pairs).splitlines() if ln.startswith(("Cl_", "Ck_"))}
+    fF = lambda name: float(out[name][3].rstrip("f"))
+    assert fF("Ck_b_x0") == pytest.approx(0.5)                          # a quarter of 2 fF, between b and x0
+    assert out["Ck_b_x0"][1:3] == ["b", "x0"]
+    assert fF("Cl_b") == pytest.approx(42 / 4 - 0.5)                    # b's quarter less the coupling it carries
+    assert fF("Cl_x0") == pytest.approx(8 / 4 - 0.5)
+    assert fF("Cl_b") + fF("Ck_b_x0") == pytest.approx(42 / 4)          # each net keeps its share in all
+
+
+def test_coupling_to_a_full_net_keeps_the_full_share_of_the_rest():
+    caps = {n: 4e-15 for n, _ in R.shares()}
+    caps.update({"in0b": 10e-15, "b": 80e-15})
+    out = {ln.split()[0]: ln.split() for ln in R.block(caps, {("b", "in0b"): 4e-15}).splitlines()
+           if ln.startswith(("Cl_", "Ck_"))}
+    fF = lambda name: float(out[name][3].rstrip("f"))
+    assert fF("Ck_b_in0b") == pytest.approx(1.0)                        # a quarter: b is one unit
+    assert fF("Cl_in0b") == pytest.approx(10 - 1.0)                     # in0b is full size: the rest to ground
+    assert fF("Cl_b") == pytest.approx(20 - 1.0)
+
+
+def test_a_coupling_that_is_not_the_replicas_or_exceeds_a_share_fails():
+    caps = {n: 4e-15 for n, _ in R.shares()}
+    caps.update({"in": 3e-15, "in0b": 10e-15, "b": 80e-15})
+    with pytest.raises(KeyError):
+        R.block(caps, {("b", "pu0"): 1e-15})
+    with pytest.raises(ValueError):
+        R.block(caps, {("x0", "z0"): 20e-15})                           # 5 fF of a 1 fF share
