@@ -1,4 +1,7 @@
-rep_line bench: DC resistance to VDD at the nominal pull-up code, over the 32 echo-trim codes
+rep_line bench: DC resistance over the echo trim; rep's capacitance against a quarter of the pad side's
+*==============================================================================
+* rep_line.sp  replica line's resistance, trim and rep's capacitance
+*==============================================================================
 * rep held at VDD/2 by an ideal bench source (rep sits between VDD/2 and VDD in use);
 * R = (VDD - V(rep))/I. The pull-up code is found at the corner first, as calibration
 * sets it: drv_sst through its predriver, pad at VDD/2 (as drv_sst's bench), code nearest
@@ -7,6 +10,9 @@ rep_line bench: DC resistance to VDD at the nominal pull-up code, over the 32 ec
 * = 4 x (19.7 + 50) = 278.6 ohm (rep_line_fit's header: 4*Zin(0)); the legs alone R_legs
 * = (VDD - V(b))/I, 190 ohm in rep_line_fit's fit.
 * The trim code T (t0 = LSB) is one swept bench source decoded by bench B-sources.
+* Then, by .ac at the codes found (design review E2): rep's capacitance, Im(Y_rep -
+* Y_line/4)/w, what rep carries beyond a quarter of the line's admittance, against a
+* quarter of the pad side's, Im(Y_pad)/(4 w), at 1.2 and 2.4 GHz.
 .include header.spice
 .include cells.spice
 .param rtarget = 278.6
@@ -27,6 +33,37 @@ Bt3 t3 0 V = {vdd}*(floor(V(tcode)/8+1e-3) - 2*floor(V(tcode)/16+1e-3))
 Bt4 t4 0 V = {vdd}*(floor(V(tcode)/16+1e-3) - 2*floor(V(tcode)/32+1e-3))
 XRL rep t0 t1 t2 t3 t4 pu0 pu1 pu2 pu3 pu4 pu5 vdd vss rep_line
 vrep rep 0 {vdd/2}
+
+*------------------------------------------------------------------------------
+* capacitance: the pad side and rep, each held at VDD/2 by an ac bench source
+*------------------------------------------------------------------------------
+* Both drivers' pull-ups on at the code found (pull-up leg k on when pu_k = 1, base on,
+* pull-downs off), rep_line at the trim found. Each hybrid arm's other end held at VDD/2.
+Bgp0 gp0 0 V = {vdd} - V(pu0)
+Bgp1 gp1 0 V = {vdd} - V(pu1)
+Bgp2 gp2 0 V = {vdd} - V(pu2)
+Bgp3 gp3 0 V = {vdd} - V(pu3)
+Bgp4 gp4 0 V = {vdd} - V(pu4)
+Bgp5 gp5 0 V = {vdd} - V(pu5)
+vgp6 gp6 0 0
+vgn  gn  0 0
+* pad side: pad_io, drv_sst, its hybrid arm
+vpad  pad  0 dc {vdd/2} ac 1
+XPIO  pad  core vdd vss pad_io
+XDS   gp0 gp1 gp2 gp3 gp4 gp5 gp6 gn gn gn gn gn gn gn core vdd vss drv_sst
+XHP   core hr sump vdd vss hybrid
+vhr   hr   0 {vdd/2}
+* rep: drv_rep, rep_line, its hybrid arm
+vrac  repac 0 dc {vdd/2} ac 1
+XDR   gp0 gp1 gp2 gp3 gp4 gp5 gp6 gn gn gn gn gn gn gn repac vdd vss drv_rep
+XRLA  repac t0 t1 t2 t3 t4 pu0 pu1 pu2 pu3 pu4 pu5 vdd vss rep_line
+XHR   hp repac sumr vdd vss hybrid
+vhp   hp   0 {vdd/2}
+* the line as rep_line copies it: the channel, far die 50 ohm // 200 fF
+vch   chin 0 dc 0 ac 1
+XCH   chin chout 0 channel
+RF    chout 0 50
+CF    chout 0 200f
 .control
 *------------------------------------------------------------------------------
 * pull-up code search: a second, DC-only circuit (drv_sst's bench, pull-up side)
@@ -148,5 +185,52 @@ let x = 100*smax
 echo "trim_step_max_pct = $&x"
 echo "trim_nonmonotonic_steps = $&nmono"
 print r rl
+*------------------------------------------------------------------------------
+* capacitances at the codes found
+*------------------------------------------------------------------------------
+set trim_found = "$&best"
+alter vtc dc = $&best
+op
+let vo = v(vdd)
+let tc = v(t0)/vo + 2*v(t1)/vo + 4*v(t2)/vo + 8*v(t3)/vo + 16*v(t4)/vo
+let pc = v(pu0)/vo + 2*v(pu1)/vo + 4*v(pu2)/vo + 8*v(pu3)/vo + 16*v(pu4)/vo + 32*v(pu5)/vo
+if (abs(tc - $trim_found) > 0.01) | (abs(pc - $pu_found) > 0.01)
+  echo "error: the code nets do not hold the codes found at the ac run"
+  quit 1
+end
+ac lin 3 1.2e9 2.4e9
+let fr = real(frequency)
+if (abs(fr[0] - 1.2e9) > 1) | (abs(fr[2] - 2.4e9) > 1)
+  echo "error: ac frequencies"
+  quit 1
+end
+let w = 2*pi*fr
+let zl = abs(1/(-i(vch)))
+let cpq = 1e15*imag(-i(vpad))/w/4
+let crep = 1e15*imag(-i(vrac) + i(vch)/4)/w
+if (zl[0] < 40) | (zl[0] > 100) | (zl[2] < 40) | (zl[2] > 100)
+  echo "error: the line's input impedance out of range"
+  quit 1
+end
+if (cpq[0] < 20) | (cpq[0] > 2000) | (cpq[2] < 20) | (cpq[2] > 2000)
+  echo "error: the pad side's capacitance out of range"
+  quit 1
+end
+if (crep[0] < 20) | (crep[0] > 2000) | (crep[2] < 20) | (crep[2] > 2000)
+  echo "error: rep's capacitance out of range"
+  quit 1
+end
+let x = crep[0]
+echo "rep_c_ff = $&x"
+let x = cpq[0]
+echo "pad_side_quarter_c_ff = $&x"
+let x = crep[0]/cpq[0]
+echo "rep_c_ratio = $&x"
+let x = crep[2]
+echo "rep_c_2g4_ff = $&x"
+let x = cpq[2]
+echo "pad_side_quarter_c_2g4_ff = $&x"
+let x = crep[2]/cpq[2]
+echo "rep_c_2g4_ratio = $&x"
 .endc
 .end

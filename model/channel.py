@@ -1,3 +1,6 @@
+# ==============================================================================
+# channel.py  the lane's line, its SPICE ladder and the replica's fit
+# ==============================================================================
 """The lane's channel: 40 mm of 50 ohm fine-line package stripline.
 
 The line, per metre (the telegrapher's RLGC):
@@ -22,8 +25,9 @@ loss lumped in its middle:
     shunt:   sum_k (R_dk + C_dk) in series       dielectric branches (fit of eps(f) - eps_hf)
 
 The replica of the line (circuits/rep_line_fit.sp) is an rppd/cap_cmim Foster
-network Z_fit with Z_fit + R_legs = 4*Zin, Zin the line's input impedance with
-the far pad (50 ohm // 200 fF) at its far end.
+network Z_fit with Z_fit + Z_legs = 4*Zin, Zin the line's input impedance with
+the far pad (50 ohm // 200 fF) at its far end, and Z_legs = R_legs // C_legs:
+rep_line's pull-up legs as they load node b (their capacitance is inside the fit).
 
     python3 model/channel.py           write both netlists and the plots
     python3 model/channel.py --check   also run the ngspice comparisons (non-zero exit on a miss)
@@ -78,10 +82,13 @@ T_REL = 10                                         # T line breakpoint control (
 
 # --- the replica (rep_line's fitted part) -------------------------------
 R_LEGS = 190.0                                     # ohm, quarter-scale pull-up legs at nominal (see fit_rep_line)
+C_LEGS = 122e-15                                   # F, the legs' capacitance at b (below; check_fit() repeats it)
+C_LEGS_TOL = 0.05                                  # relative, C_LEGS against the legs measured at tt
+REP_C_MAX = 4e-12                                  # F, largest cap_cmim of the fit (a 52 um square)
 REP_BAND = (1e7, 2.4e9)                            # Hz, the fit's band (architecture)
-REP_TOL = 0.03                                     # relative, |Z_fit + R_legs - 4 Zin| / |4 Zin|
+REP_TOL = 0.03                                     # relative, |Z_fit + Z_legs - 4 Zin| / |4 Zin|
 REP_POLES_HZ = tuple(np.logspace(6.5, 10.5, 30))  # candidate Foster poles, 7 a decade; NNLS keeps few
-REP_DC_WEIGHT = 100.0                              # DC exactness against the band (see fit_rep_line)
+REP_DC_WEIGHT = 1e4                                # DC exactness against the band (see fit_rep_line)
 REP_ITER = 150                                     # Lawson re-weighting steps (a count, not a time)
 # Kit passives measured at tt_1v20_25c by DC and ac runs (kit_check() repeats it):
 #   rppd:     R = (RPPD_HEAD + RPPD_SQ*l) / (w + 0.006)   (w, l in um)
@@ -90,6 +97,12 @@ RPPD_HEAD, RPPD_SQ = 70.0, 257.0
 RPPD_MIN = 0.5                                     # um, the kit's minimum w and l
 CMIM_AREA, CMIM_PERIM = 1.50e-15, 0.04e-15
 CMIM_MIN = 5.0                                     # um, the smallest side used
+# The legs (rep_line from b to vdd: code legs at the calibrated pull-up code 21, echo
+# trim at mid code 16) measured at tt_1v20_25c by ngspice .ac, b at 0.79 V as in use:
+# 192.5 ohm at 10 MHz and Im(Y)/w = 130 fF at 10 MHz, 122 fF at 1.2 GHz, 116 fF at 2 GHz
+# (rsil's end capacitances on the code legs 0..3, lumped at each end by the kit's model;
+# the rppd trim adds ~4 fF). As R_LEGS // C_LEGS their impedance is within 3.7 % of the
+# measured one from 10 MHz to 2.4 GHz.
 
 
 class ChannelError(RuntimeError):
@@ -378,48 +391,74 @@ def channel_netlist(lad=None):
 
 
 # =========================================================================
-# The replica's fitted part: Z_fit + R_legs = 4*Zin
+# The replica's fitted part: Z_fit + Z_legs = 4*Zin
 # =========================================================================
 
+def legs_impedance(f, r_legs=None):
+    """Z_legs: rep_line's pull-up legs from b to vdd, R_legs // C_legs."""
+    r_legs = R_LEGS if r_legs is None else r_legs
+    return r_legs / (1 + 2j * np.pi * np.asarray(f, float) * r_legs * C_LEGS)
+
+
 def rep_target(f, rs=None):
-    """4*Zin - R_legs: what the rppd/cap_cmim network must be between a and b."""
-    return 4 * zin(f, rs) - R_LEGS
+    """4*Zin - Z_legs: what the rppd/cap_cmim network must be between a and b."""
+    return 4 * zin(f, rs) - legs_impedance(f)
+
+
+def inductive_from(rs=None):
+    """Frequency from which 4*Zin - Z_legs stays inductive up to the band's top (Hz); inf if not at the top."""
+    f = np.linspace(REP_BAND[0], REP_BAND[1], 2400)
+    x = rep_target(f, rs).imag
+    if x[-1] <= 0:
+        return float("inf")
+    down = np.nonzero(x <= 0)[0]
+    return float(f[down[-1] + 1]) if down.size else float(f[0])
 
 
 def fit_rep_line(rs=None):
-    """Foster network R_inf + sum_k R_k/(1 + j*w*R_k*C_k) fitted to 4*Zin - R_legs.
+    """Foster network R_inf + sum_k R_k/(1 + j*w*R_k*C_k) fitted to 4*Zin - Z_legs.
 
-    Minimax of |Z_fit + R_legs - 4*Zin| / |4*Zin| over the band: non-negative
+    Minimax of |Z_fit + Z_legs - 4*Zin| / |4*Zin| over the band: non-negative
     least squares (every R and C positive: a passive rppd/cap_cmim network)
     re-weighted REP_ITER times by Lawson's rule towards the smallest worst error.
+    Candidate poles below 1/(2 pi (4 Zin(0) - R_legs) REP_C_MAX) are left out (their
+    capacitor would exceed REP_C_MAX); one whose capacitor still does is dropped and
+    the fit repeated (at most once a candidate).
     Returns (R_inf, [(R_k, C_k), ...]).
     """
     f = np.logspace(np.log10(REP_BAND[0]), np.log10(REP_BAND[1]), 300)
-    fk = np.array(REP_POLES_HZ)
-    cols = np.hstack([np.ones((f.size, 1)), 1 / (1 + 1j * f[:, None] / fk)])
     z4 = 4 * zin(f, rs)
-    target, weight = z4 - R_LEGS, 1 / np.abs(z4)
+    target, weight = z4 - legs_impedance(f), 1 / np.abs(z4)
     # DC row, weighted hard: the echo trim nulls the echo at DC, so the fit must be
     # exact there or the trim would move R_legs and spoil every other frequency.
     z4dc = 4 * zin(np.array([1.0]), rs)[0].real
-    cols = np.vstack([np.hstack([[1.0], np.ones(fk.size)]), cols])
     target = np.concatenate([[z4dc - R_LEGS], target])
     weight = np.concatenate([[REP_DC_WEIGHT / z4dc], weight])
-    lawson = np.ones(f.size + 1)
-    for _ in range(REP_ITER):
-        x = _fit_nonneg(cols, target, weight * np.sqrt(lawson))
-        err = np.abs(cols @ x - target) * weight
-        lawson[1:] = lawson[1:] * err[1:] / np.sum(lawson[1:] * err[1:])   # the DC row keeps weight 1
+    fk = np.array(REP_POLES_HZ)
+    fk = fk[fk >= 1 / (2 * np.pi * (z4dc - R_LEGS) * REP_C_MAX)]   # R_k <= the DC budget: C_k > REP_C_MAX below
+    for _ in range(len(REP_POLES_HZ) + 1):
+        cols = np.hstack([np.ones((f.size, 1)), 1 / (1 + 1j * f[:, None] / fk)])
+        cols = np.vstack([np.hstack([[1.0], np.ones(fk.size)]), cols])
+        lawson = np.ones(f.size + 1)
+        for _ in range(REP_ITER):
+            x = _fit_nonneg(cols, target, weight * np.sqrt(lawson))
+            err = np.abs(cols @ x - target) * weight
+            lawson[1:] = lawson[1:] * err[1:] / np.sum(lawson[1:] * err[1:])   # the DC row keeps weight 1
+        c = np.array([1 / (2 * np.pi * q * r) if r > 0.5 else 0.0 for r, q in zip(x[1:], fk)])
+        if c.max(initial=0.0) <= REP_C_MAX:
+            break
+        fk = np.delete(fk, np.argmax(c))
+    else:
+        raise ChannelError("fit_rep_line: no fit within REP_C_MAX")
     branches = [(r, 1 / (2 * np.pi * fkk * r)) for r, fkk in zip(x[1:], fk) if r > 0.5]
     return x[0], branches
 
 
 def fit_impedance(f, fit, r_legs=None):
-    """Z_fit + R_legs of a fit (R_inf, [(R_k, C_k)]) with ideal R and C."""
-    r_legs = R_LEGS if r_legs is None else r_legs
+    """Z_fit + Z_legs of a fit (R_inf, [(R_k, C_k)]) with ideal R and C."""
     w = 2 * np.pi * np.asarray(f, float)
     r_inf, br = fit
-    return r_inf + sum(r / (1 + 1j * w * r * c) for r, c in br) + r_legs
+    return r_inf + sum(r / (1 + 1j * w * r * c) for r, c in br) + legs_impedance(f, r_legs)
 
 
 def prbs7(n=127, seed=0x7F):
@@ -499,23 +538,24 @@ def cmim_c(w, l):
 def rep_line_netlist(fit=None):
     r_inf, br = fit_rep_line() if fit is None else fit
     lines = [
+        "*==============================================================================",
+        "* rep_line_fit.sp  fitted part of the replica line, legs inside",
+        "*==============================================================================",
         "* GENERATED by model/channel.py -- do not edit; change the generator and rerun",
         "*   python3 model/channel.py",
-        "* rep_line_fit: the fitted part of the replica line (architecture, the hybrid).",
-        f"* Z_fit(a to b, b at ac ground) + R_legs ~ 4*Zin(f), {REP_BAND[0]/1e6:g} MHz to {REP_BAND[1]/1e9:g} GHz, with",
-        f"* R_legs = {R_LEGS:g} ohm: the quarter-scale pull-up legs that rep_line puts between b and",
-        "* vdd (echo trim 5 % below the calibrated 200 ohm), chosen so that R_inf stays positive.",
+        f"* Z_fit(a to b) + Z_legs ~ 4*Zin(f), {REP_BAND[0]/1e6:g} MHz to {REP_BAND[1]/1e9:g} GHz; Z_legs = R_legs // C_legs,",
+        f"* rep_line's pull-up legs from b to vdd: {R_LEGS:g} ohm (echo trim 5 % below the calibrated",
+        f"* 200 ohm) and {C_LEGS*1e15:.0f} fF, measured at tt (model/channel.py, the legs).",
         f"* Exact at DC (4*Zin(0) = {4*zin(np.array([1.0]))[0].real:.1f} ohm) because the echo trim nulls DC;",
-        f"* worst error in band {100*_fit_model_error((r_inf, br)):.1f} % with ideal R and C. The architecture's 3 % is NOT met:",
-        "* 4*Zin rises with f (skin effect) and turns faster than any RC one-port can follow;",
-        "* no rppd/cap_cmim network does better than 6.2 % (9.4 % exact at DC). See the channel's datasheet.",
-        "* Zin is the 40 mm line's input impedance with the far pad (50 ohm // 200 fF) at its",
-        "* far end; the far pad is inside this fit. The near pad's 200 fF is NOT: rep_line adds",
-        "* its quarter, 50 fF, from its rep node (node a) to ground.",
-        "* Foster form: R_inf in series with parallel R-C branches; kit rppd and cap_cmim only",
-        "* (rppd sized with R = (70 + 257*l)/(w + 0.006) ohm, cap_cmim with 1.50 fF/um^2 +",
-        "* 0.04 fF/um of perimeter, both measured at tt_1v20_25c; rppd substrate nodes on vss).",
-        "* Checked by `python3 model/channel.py --check` (ngspice .ac against 4*Zin).",
+        f"* worst error in band {100*_fit_model_error((r_inf, br)):.1f} % with ideal R and C (3 % aimed at, NOT met).",
+        f"* The legs roll off faster than 4*Zin: above ~{inductive_from()/1e9:.1f} GHz 4*Zin - Z_legs is inductive, which",
+        "* no RC network reaches. The minimax's branches sat below the band with tens of pF (they",
+        f"* only move DC, as the trim does); with cap_cmim held to {REP_C_MAX*1e12:g} pF none is left.",
+        "* Zin: the 40 mm line with the far pad (50 ohm // 200 fF) at its far end. The near",
+        "* pad is not in it: rep_line's pad copy sits at rep (node a).",
+        "* Kit rppd and cap_cmim only (rppd R = (70 + 257*l)/(w + 0.006) ohm, cap_cmim",
+        "* 1.50 fF/um^2 + 0.04 fF/um of perimeter, measured at tt_1v20_25c; substrate on vss).",
+        "* Checked by `python3 model/channel.py --check` (ngspice .ac of fit + legs against 4*Zin).",
         ".subckt rep_line_fit a b vss",
     ]
     node = "a"
@@ -524,7 +564,7 @@ def rep_line_netlist(fit=None):
         nxt = "b" if i == len(parts) - 1 else f"f{i+1}"
         w, l = rppd_size(r)
         if c is None:
-            lines.append(f"XR{name} {node} {nxt} vss rppd w={w}u l={l}u b=0   $ R_inf {r:.1f} ohm: 4*Zin - R_legs at high frequency")
+            lines.append(f"XR{name} {node} {nxt} vss rppd w={w}u l={l}u b=0   $ R_inf {r:.1f} ohm" + (": 4*Zin(0) - R_legs" if not br else ""))
         else:
             cw, cl = cmim_size(c)
             fk = 1 / (2 * np.pi * r * c)
@@ -649,37 +689,110 @@ let zim = imag(v(z_in))
     return out
 
 
-def check_fit(workdir, corner="tt_1v20_25c", netlist=ROOT / "circuits" / "rep_line_fit.sp", n=60):
-    """ngspice .ac of rep_line_fit (b at ac ground) plus R_legs against 4*Zin.
+def rep_legs_netlist(text):
+    """rep_legs b t0..t4 pu0..pu5 vdd vss: rep_line's subcircuit without its fit, pad copy and rep's wire.
 
-    Returns (f, Z_spice + R_legs, 4*Zin); raises ChannelError/SimError on a missing
-    or garbled netlist.
+    The legs are measured as drawn, from their own file; a rep_line whose fit is not
+    one XFIT from rep to b, or that uses rep anywhere else, is garbled here.
+    """
+    lines = text.splitlines()
+    head = [i for i, l in enumerate(lines) if l.split()[:2] == [".subckt", "rep_line"]]
+    ends = [i for i, l in enumerate(lines) if l.split()[:2] == [".ends", "rep_line"]]
+    if len(head) != 1 or len(ends) != 1 or ends[0] < head[0]:
+        raise ChannelError("rep_line: no complete subcircuit rep_line")
+    body = lines[head[0] + 1:ends[0]]
+    fit = [l for l in body if l.split()[:1] == ["XFIT"]]
+    if len(fit) != 1 or fit[0].split()[1:3] != ["rep", "b"] or fit[0].split()[4:5] != ["rep_line_fit"]:
+        raise ChannelError("rep_line: its fit is not one XFIT rep b vss rep_line_fit")
+    keep = [l for l in body if l.split()[:1] not in (["XFIT"], ["XCP"], ["Cw_rep"])]
+    if any("rep" in l.split("$")[0].split()[1:] for l in keep if l and not l.startswith("*")):
+        raise ChannelError("rep_line: node rep is used outside the fit, the pad copy and rep's wire")
+    port = lines[head[0]].split()
+    if port[2] != "rep":
+        raise ChannelError("rep_line: its first port is not rep")
+    return "\n".join([" ".join([".subckt", "rep_legs", "b"] + port[3:])] + keep + [".ends rep_legs", ""])
+
+
+def check_fit(workdir, corner="tt_1v20_25c", netlist=ROOT / "circuits" / "rep_line_fit.sp",
+              legs=ROOT / "circuits" / "rep_line.sp", n=60):
+    """ngspice .ac of rep_line_fit with rep_line's legs behind it, against 4*Zin.
+
+    The legs at mid trim (16) and the pull-up code that puts them nearest R_LEGS (the
+    calibrated code at tt), b at its DC in use. Returns (f, Z_spice, 4*Zin, info) with
+    info = pull-up code, the legs' DC resistance and C_legs (Im(Y)/w at 1.2 GHz);
+    raises ChannelError/SimError on a missing or garbled netlist.
     """
     text = _netlist_text(netlist, ["rep_line_fit"])
-    deck = f"""rep_line_fit against 4*Zin
+    legs_text = rep_legs_netlist(_netlist_text(legs, ["rep_line"]))
+    z4dc = 4 * zin(np.array([1.0]))[0].real
+    pu = " ".join(f"pu{k}" for k in range(6))
+    t = " ".join(f"t{k}" for k in range(5))
+    dec = "\n".join(f"Bp{k} pu{k} 0 V = {{vdd}}*(floor(V(code)/{2**k}+1e-3) - 2*floor(V(code)/{2**(k+1)}+1e-3))"
+                    for k in range(6))
+    deck = f"""rep_line_fit and rep_line's legs against 4*Zin
 .include header.spice
 .include cells.spice
-IZ 0 a dc 0 ac 1          $ 1 A into the fit: V = Z
-XF a 0 0 rep_line_fit
+vd vdd 0 {{vdd}}
+vs vss 0 0
+vcode code 0 0
+{dec}
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 {{vdd}}
+vb bl 0 dc {{vdd - vdd/2*{R_LEGS:g}/{z4dc:.2f}}} ac 1
+XLG bl {t} {pu} vdd vss rep_legs
+va a 0 dc {{vdd/2}} ac 1
+XF a b2 vss rep_line_fit
+XLG2 b2 {t} {pu} vdd vss rep_legs
 .control
+set wr_singlescale
+set wr_vecnames
+dc vcode 0 63 1
+let rl = (v(vdd) - v(bl))/i(vb)
+if (rl[0] < 100) | (rl[63] >= rl[0])
+  echo "error: the legs' resistance out of sense (or not falling with the code)"
+  quit 1
+end
+let best = 0
+let c = 0
+while c < 64
+  if abs(rl[c] - {R_LEGS:g}) < abs(rl[best] - {R_LEGS:g})
+    let best = c
+  end
+  let c = c + 1
+end
+let x = rl[best]
+echo "legs_code = $&best"
+echo "legs_r_ohm = $&x"
+alter vcode dc = $&best
 ac dec {n // 2} {REP_BAND[0]:g} {REP_BAND[1]:g}
-let zre = real(v(a))
-let zim = imag(v(a))
-wrdata fit.txt zre zim
+let zre = real(1/(-i(va)))
+let zim = imag(1/(-i(va)))
+let ylre = real(-i(vb))
+let ylim = imag(-i(vb))
+wrdata fit.txt zre zim ylre ylim
 .endc
 .end
 """
-    wd = spice.prepare(workdir, spice.corner_header(corner), text)
+    wd = spice.prepare(workdir, spice.corner_header(corner), text + "\n" + legs_text)
     (wd / "fit.txt").unlink(missing_ok=True)
-    spice.run(deck, wd, "fit")
+    figs = spice.run(deck, wd, "fit")
     p = wd / "fit.txt"
     if not p.exists():
         raise ChannelError(f"no ac data from {netlist}")
-    d = np.loadtxt(p, ndmin=2)
-    if d.shape[0] < 10 or d.shape[1] < 4:
-        raise ChannelError(f"{p}: garbled ac data {d.shape}")
-    f = d[:, 0]
-    return f, d[:, 1] + 1j * d[:, 3] + R_LEGS, 4 * zin(f)
+    try:
+        d = spice.read_wrdata(p)
+    except spice.SimError as e:
+        raise ChannelError(str(e)) from e
+    if any(k not in d for k in ("frequency", "zre", "zim", "ylre", "ylim")) or d["frequency"].size < 10:
+        raise ChannelError(f"{p}: garbled ac data")
+    f = d["frequency"]
+    yl = d["ylre"] + 1j * d["ylim"]
+    c_legs = float(np.interp(1.2e9, f, yl.imag / (2 * np.pi * f)))
+    info = dict(code=_figure(figs, "legs_code"), r_legs=_figure(figs, "legs_r_ohm"), c_legs=c_legs)
+    return f, d["zre"] + 1j * d["zim"], 4 * zin(f), info
 
 
 def fit_error(z_fit, z_ref):
@@ -757,8 +870,9 @@ def main(argv=None):
                       F_REF, IL_TARGET_DB)
     summary(lad)
     rel = _fit_model_error(fit)
-    print(f"rep_fit_model_err_pct = {rel*100:.3f}   (ideal R and C, target 3 %)")
+    print(f"rep_fit_model_err_pct = {rel*100:.3f}   (ideal R and C, legs R_LEGS // C_LEGS, target 3 %)")
     print(f"rep_fit_r_legs_ohm = {R_LEGS:g}")
+    print(f"rep_fit_c_legs_ff = {C_LEGS*1e15:g}")
     print(f"rep_fit_branches = {len(fit[1])}")
     print(f"echo_fit_estimate_mv = {1e3*echo_residue(lambda f: fit_impedance(f, fit)):.2f}   (model, PRBS7, worst phase, after DC trim)")
     print(f"echo_flat_estimate_mv = {1e3*echo_residue(lambda f: 0 * f + R_LEGS):.2f}   (same, flat replica trimmed at DC)")
@@ -781,11 +895,15 @@ def main(argv=None):
         print(f"zin_spice_{fi/1e9:g}ghz_ohm = {abs(d['zin_spice']):.2f}   (model {abs(d['zin_model']):.2f}, {zrel*100:.2f} %)")
         ok &= abs(d["il_spice"] - d["il_model"]) < 0.1 and zrel < 0.02
     for corner in a.corners.split(","):
-        f, zs, zr = check_fit(build / f"fit_{corner}", corner)
+        f, zs, zr, info = check_fit(build / f"fit_{corner}", corner)
         rel, mag, ph = fit_error(zs, zr)
         tag = corner.split("_")[0]
-        print(f"rep_fit_{tag}_err_pct = {rel*100:.3f}   (magnitude {mag*100:.2f} %, phase {ph:.2f} deg, {corner})")
+        print(f"rep_fit_{tag}_err_pct = {rel*100:.3f}   (magnitude {mag*100:.2f} %, phase {ph:.2f} deg, {corner}, fit + legs)")
+        print(f"rep_legs_{tag}_c_ff = {info['c_legs']*1e15:.1f}   (Im(Y)/w at 1.2 GHz; R {info['r_legs']:.1f} ohm at pull-up code {info['code']:.0f}, trim 16)")
         if corner == "tt_1v20_25c":
+            dc = info["c_legs"] / C_LEGS - 1
+            print(f"rep_legs_c_vs_model_pct = {100*dc:.2f}   (C_LEGS {C_LEGS*1e15:.0f} fF, limit {100*C_LEGS_TOL:g} %)")
+            ok &= abs(dc) < C_LEGS_TOL
             if rel >= REP_TOL:
                 print(f"unmet: rep_line fit {rel*100:.1f} % > {REP_TOL*100:g} % at tt (no RC network reaches it; see the channel's datasheet)")
             ok &= rel < REP_TOL

@@ -87,7 +87,7 @@ def rep_line_fit(path, f, z_fit, z_ref, run):
     plt = _plt()
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(4.5, 4), dpi=90, sharex=True)
     a1.semilogx(f, np.abs(z_ref), label="4*Zin (model)")
-    a1.semilogx(f, np.abs(z_fit), "--", label=f"fit + R_legs ({run})")
+    a1.semilogx(f, np.abs(z_fit), "--", label=f"fit + legs as drawn ({run})")
     a1.set_ylabel("|Z| (ohm)")
     a1.legend()
     a1.grid(alpha=0.3)

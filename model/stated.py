@@ -73,7 +73,7 @@ R_BENCH = 200.0            # ohm, ZQ bench resistor: 50 ohm at quarter scale
 R_P, R_R = 2075.0, 2000.0  # ohm at tt, hybrid arms (circuits/hybrid.sp)
 RPPD_SCALE = (1.12, 1.00, 0.89)   # rppd at ss/125 C and ff/-40 C against tt (design review, R2)
 C_PAD = 200e-15            # near and far pad (specification)
-C_REP = 50e-15             # rep_line's quarter copy of the near pad
+C_REP = 50e-15             # the near pad's quarter at rep, carried by drv_rep's rsil ends (no pad copy)
 C_SUM_WIRE = 15e-15        # hybrid's estimated wire at sum
 PREDRV_TT = 110e-12        # MUX out to pad 50%, predriver and driver: 4 stages, scaled with the MUX
 # The pass of the skews gives no fall edges: the pad's fall and rep's rise take the rise's

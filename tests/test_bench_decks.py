@@ -231,7 +231,7 @@ def bits(prefix, n, scale="V(vdd)"):
 
 
 def standin_cells(pu_base=PU_BASE, pd_base=PD_BASE, r_legs0=R_LEGS0, trim_step=3.0, pu_falling=True,
-                  with_driver=True):
+                  with_driver=True, c_pad=200e-15, c_rep=50e-15, line=True):
     """Behavioural stand-ins with the real blocks' ports; sg13_lv_* are switches."""
     gp = " ".join(f"gp{k}" for k in range(7))
     gn = " ".join(f"gn{k}" for k in range(7))
@@ -263,6 +263,12 @@ def standin_cells(pu_base=PU_BASE, pd_base=PD_BASE, r_legs0=R_LEGS0, trim_step=3
           " - 4*u(V(t3) - V(vdd)/2)*u(V(vdd)/2 - V(t4))*u(V(vdd)/2 - V(t2))"
           "*u(V(vdd)/2 - V(t1))*u(V(vdd)/2 - V(t0)))",
           ".ends"]
+    # the rep_line deck's AC loads: pure conductances and capacitors of known value
+    c += [".subckt pad_io pad core vdd vss", "R1 pad core 0.3", f"C1 pad vss {c_pad:g}", ".ends",
+          ".subckt hybrid pad rep sum vdd vss", "R1 pad sum 2k", "R2 rep sum 2k", ".ends",
+          f".subckt drv_rep {gp} {gn} rep vdd vss", "R1 rep vdd 200", f"C1 rep vss {c_rep:g}", ".ends"]
+    if line:
+        c += [".subckt channel in out vss", "R1 in vss 69.65", "R2 out vss 1e9", ".ends"]
     return "\n".join(c) + "\n"
 
 

@@ -103,3 +103,126 @@ def test_echo_estimate_zero_for_perfect_replica():
 def test_prbs7_period_and_balance():
     b = channel.prbs7(254)
     assert np.array_equal(b[:127], b[127:]) and b[:127].sum() == 64
+
+
+# ------------------------------------------------------------------------------
+# the replica's fit with rep_line's legs inside
+# ------------------------------------------------------------------------------
+def test_legs_impedance_known_answer():
+    r, c = channel.R_LEGS, channel.C_LEGS
+    fc = 1 / (2 * np.pi * r * c)
+    z = channel.legs_impedance(np.array([1.0, fc]))
+    assert z[0] == pytest.approx(r, rel=1e-6)
+    assert abs(z[1]) == pytest.approx(r / np.sqrt(2), rel=1e-9)
+    assert np.degrees(np.angle(z[1])) == pytest.approx(-45.0, abs=1e-9)
+
+
+def test_fit_impedance_holds_the_legs():
+    f = np.array([1e7, 1.2e9, 2.4e9])
+    fit = (88.6, [(50.0, 1e-12)])
+    bare = 88.6 + 50.0 / (1 + 2j * np.pi * f * 50.0 * 1e-12)
+    assert np.allclose(channel.fit_impedance(f, fit) - bare, channel.legs_impedance(f))
+    assert np.allclose(channel.fit_impedance(f, fit, 150.0) - bare, channel.legs_impedance(f, 150.0))
+
+
+def test_rep_fit_netlist_matches_generator():
+    assert (ROOT / "circuits" / "rep_line_fit.sp").read_text() == channel.rep_line_netlist()
+
+
+def test_rep_fit_is_exact_at_dc_and_caps_bounded():
+    r_inf, br = fit = channel.fit_rep_line()
+    z = channel.fit_impedance(np.array([1.0]), fit)[0]
+    assert z.real == pytest.approx(4 * channel.zin(np.array([1.0]))[0].real, abs=0.05)
+    assert all(c <= channel.REP_C_MAX for _, c in br)
+
+
+def test_rep_fit_without_the_legs_capacitance_is_another_network(monkeypatch):
+    # with ideal legs the fit keeps a branch (the committed fit before the legs went in)
+    monkeypatch.setattr(channel, "C_LEGS", 0.0)
+    r_inf, br = channel.fit_rep_line()
+    assert len(br) >= 1 and channel._fit_model_error((r_inf, br)) < 0.12
+
+
+def test_inductive_from_follows_the_legs_capacitance(monkeypatch):
+    # no capacitance on b: 4*Zin - R_legs is capacitive at the band's top, never inductive
+    monkeypatch.setattr(channel, "C_LEGS", 0.0)
+    assert channel.inductive_from() == float("inf")
+    # more capacitance turns the target inductive lower; the crossing is a sign change
+    found = []
+    for c in (122e-15, 194e-15):
+        monkeypatch.setattr(channel, "C_LEGS", c)
+        fx = channel.inductive_from()
+        assert channel.REP_BAND[0] < fx < channel.REP_BAND[1]
+        assert channel.rep_target(np.array([fx * 1.01]))[0].imag > 0
+        assert channel.rep_target(np.array([fx * 0.99]))[0].imag <= 0
+        found.append(fx)
+    assert found[1] < found[0]
+
+
+REP_LINE_TEXT = """* a rep_line
+.subckt rep_line rep t0 pu0 vdd vss
+XFIT rep b vss rep_line_fit   $ fit
+XCP rep vss cap_cmim w=3u l=3u   $ pad copy
+Cw_rep rep vss 2f   $ rep's wire
+XCP0 pub0 pu0 vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
+XRP6 up6 b vss rsil w=0.80u l=44.98u b=0   $ rsil
+.ends rep_line
+"""
+
+
+def test_rep_legs_netlist_drops_fit_pad_copy_and_rep_wire_only():
+    t = channel.rep_legs_netlist(REP_LINE_TEXT)
+    lines = t.splitlines()
+    assert lines[0] == ".subckt rep_legs b t0 pu0 vdd vss" and lines[-1] == ".ends rep_legs"
+    assert not any(l.startswith(("XFIT", "XCP ", "Cw_rep")) for l in lines)
+    assert any(l.startswith("XCP0 ") for l in lines) and any(l.startswith("XRP6 ") for l in lines)
+
+
+@pytest.mark.parametrize("bad", [
+    REP_LINE_TEXT.replace("XFIT rep b", "XFIT rep c"),                         # fit to another node
+    REP_LINE_TEXT.replace("XFIT rep b vss rep_line_fit   $ fit\n", ""),        # no fit
+    REP_LINE_TEXT.replace("XRP6 up6 b", "XRP6 up6 rep"),                       # rep used by a leg
+    REP_LINE_TEXT.replace("Cw_rep rep vss", "Cw_x rep vss"),                   # rep used by another wire
+    REP_LINE_TEXT.replace(".ends rep_line\n", ""),                             # no .ends
+])
+def test_rep_legs_netlist_rejects_garbled(bad):
+    with pytest.raises(channel.ChannelError):
+        channel.rep_legs_netlist(bad)
+
+
+def test_fit_check_fails_on_missing_legs(tmp_path):
+    with pytest.raises(channel.ChannelError, match="missing netlist"):
+        channel.check_fit(tmp_path / "run", legs=tmp_path / "nothing.sp")
+
+
+# ------------------------------------------------------------------------------
+# the rep_line bench's capacitances on stand-ins with known capacitance
+# ------------------------------------------------------------------------------
+# Pad side: pad_io's C_pad alone (drv_sst's stand-in and the hybrid arms are pure
+# conductance, the line a resistor), so a quarter of it is C_pad/4; rep: drv_rep's C.
+def capacitance_cells(c_pad, c_rep, line=True):
+    from test_bench_decks import standin_cells
+    return standin_cells(c_pad=c_pad, c_rep=c_rep, line=line)
+
+
+def run_rep_line_deck(tmp_path, c_pad, c_rep, line=True):
+    from test_bench_decks import ngspice
+    (tmp_path / "header.spice").write_text("* stand-in corner\n.param vdd=1.2\n")
+    (tmp_path / "cells.spice").write_text(capacitance_cells(c_pad, c_rep, line))
+    return ngspice(tmp_path, (ROOT / "benches" / "rep_line.sp").read_text(), "rep_line")
+
+
+@pytest.mark.parametrize("c_pad, c_rep", [(200e-15, 60e-15), (320e-15, 40e-15)],
+                         ids=["rep_over", "rep_under"])
+def test_rep_line_capacitances_known(tmp_path, c_pad, c_rep):
+    figs, err, log = run_rep_line_deck(tmp_path, c_pad, c_rep)
+    assert err is None, f"{err}\n{log[-2000:]}"
+    for tag in ("", "_2g4"):
+        assert figs[f"pad_side_quarter_c{tag}_ff"] == pytest.approx(c_pad / 4 * 1e15, rel=0.01)
+        assert figs[f"rep_c{tag}_ff"] == pytest.approx(c_rep * 1e15, rel=0.01)
+        assert figs[f"rep_c{tag}_ratio"] == pytest.approx(c_rep / (c_pad / 4), rel=0.02)
+
+
+def test_rep_line_capacitance_missing_line_fails(tmp_path):
+    figs, err, log = run_rep_line_deck(tmp_path, 200e-15, 60e-15, line=False)
+    assert err is not None and "unknown subckt" in log.lower() + str(err).lower()

@@ -1170,3 +1170,30 @@ of 9be5f16, 7,023 s and 43,145 CPU s, with the offset row drawn at tt only.
   edge reaches the residue (coupling into the near end is the likely path) was not
   run down.  The echo row was already open; its pending reason now gives these
   figures.  Not mended here.
+
+## The hybrid at every corner (design review of the drawn lane, E1..E5)
+
+### Attempt 0: the echo bench measured honestly (E3)
+
+- **The echo row was over 30 mV at every corner once its windows held enough
+  instants.**  The echo bench parked the far end high for 12 sampling instants
+  (3 a slicer) and low for 24, the low window from 6 UI after the far step.  It now
+  parks each for 86 bits and reads 64 instants in each window (16 a slicer), from 20
+  UI after the far step (benches/lane.py, `echo_bench_windows`; the bench prints
+  the counts).  On the committed design (f177be0, extracted MUX and predriver),
+  `signoff sim signoff/lane.toml echo` at each corner, 2026-12-21 11:14..11:36 UTC:
+  33.17 / 37.37 / 33.13 mV at tt / ss / ff (far high 33.17 / 37.37 / 13.51, far low
+  17.96 / 22.47 / 33.13), where the short windows had read 30.27 / 28.16 / 32.72.
+  The bench's transient grew from 70 to 178 UI: 1,197..1,333 CPU s a corner against
+  ~985.
+- **drv_skew saw the far end parked low only.**  It now steps the far die's source
+  to vdd at 2.5 ns and repeats the pad-only and replica-only edges 20 UI later, in
+  the same transient (a second transient after `alter` cost +40 %: the far-high
+  operating point alone took ~1,275 Newton iterations).  On the same committed
+  netlists (extracted predrv): the pad's 50 % point moves 21.9 / 36.3 / 9.8 ps on
+  the rise and 22.9 / 18.9 / 15.3 ps on the fall between far high and far low, and
+  the pad-vs-rep skew at sum spreads 11.9 / 13.2 / 6.1 ps (rise) and 16.0 / 9.5 /
+  7.4 ps (fall) between the two states: no fixed replica delay can hold both within
+  R7's 2 ps.  Twenty UI after the step the pad is still ~7 mV under its DC level
+  (the line's tail), which moves the far-high figures by up to 0.55 ps; it is the
+  state the echo windows see.

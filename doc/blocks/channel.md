@@ -18,11 +18,11 @@ branches in series - 4 series R-C dielectric shunts - T(td/2). R, L, C and T onl
 ## Ports
 - `channel in out vss` (data line)
 - `channel_ck inp inn outp outn vss` (forwarded clock pair: two uncoupled copies of `channel`)
-- `rep_line_fit a b vss` (fitted replica network; rep_line puts its legs, R_legs, from b to vdd)
+- `rep_line_fit a b vss` (fitted replica network; rep_line puts its legs from b to vdd, and the fit holds them)
 
 ## Element count
 25 elements a section, 150 a line (12 T, 72 R, 42 L, 24 C), 450 for `channel` plus
-`channel_ck`. `rep_line_fit`: 2 rppd + 1 cap_cmim. A 100 ns transient of the line alone with
+`channel_ck`. `rep_line_fit`: 1 rppd. A 100 ns transient of the line alone with
 a pulse source: 0.7 s, 10,023 time points (ngspice, one thread).
 
 ## Figures
@@ -44,51 +44,59 @@ The kit's rppd measured here is R = (70 + 257*l)/(w + 0.006) ohm (w, l in um): t
 note "28 + 271*l at w = 1u" is right at l = 3u only (327 ohm at l = 1u, not 299).
 cap_cmim: 1.50 fF/um^2 + 0.04 fF/um of perimeter (38.3 fF at 5u x 5u).
 
-### rep_line_fit (R1 of the design review)
+### rep_line_fit (R1 and E2 of the design review)
+The fit's target is 4 Zin as seen from rep through the fit and rep_line's legs: the
+legs are part of the fitted network, as R_legs // C_legs (190 ohm, 122 fF; design review
+E2). The table gives the ngspice .ac of rep_line_fit with the legs cut from
+circuits/rep_line.sp behind it (`python3 model/channel.py --check`, schematic, on the work
+tree of the E2 change: trim in rppd, legs resized); the legs at trim 16 and the pull-up code
+that brings them nearest 190 ohm (21 / 44 / 6, the calibrated code at tt only). In brackets,
+the same with the legs before (trim in rsil, 194 fF).
+
 | figure | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | run |
 |---|---|---|---|---|
-| worst \|Z_fit + R_legs - 4 Zin\| / \|4 Zin\|, 10 MHz .. 2.4 GHz | 9.34 % | 8.88 % | 10.51 % | ngspice .ac of circuits/rep_line_fit.sp, `--check` |
-| worst magnitude error | 8.69 % | 8.01 % | 9.69 % | same |
-| worst phase error | 5.30 deg | 4.91 deg | 5.70 deg | same |
-| same, ideal R and C | 9.37 % | | | model |
-| own-echo estimate after DC trim, PRBS7, worst phase | 11.7 mV (flat replica: 33.3 mV) | | | model estimate, linear, ideal edges |
+| worst \|Z_fit + Z_legs - 4 Zin\| / \|4 Zin\|, 10 MHz .. 2.4 GHz | 29.9 % (32.0) | 31.5 % (30.7) | 28.2 % (34.1) | ngspice, `--check` |
+| worst magnitude error | 29.0 % (24.5) | 31.2 % (25.8) | 26.2 % (23.6) | same |
+| worst phase error | 9.7 deg (15.0) | 10.1 deg (13.3) | 9.8 deg (16.9) | same |
+| the legs' Im(Y)/w at 1.2 GHz (model's C_legs 122 fF) | 121.9 fF (193.4) | 107.0 fF (185.2) | 128.1 fF (201.2) | same |
+| same error, ideal R and C, legs as R_legs // C_legs | 31.9 % (34.9) | | | model |
+| own-echo estimate after DC trim, PRBS7, worst phase | 26.3 mV (22.7; flat replica: 33.3 mV) | | | model estimate, linear, ideal edges |
 
-R_legs = 190 ohm (the legs' nominal 200 ohm less 5 %, within the echo trim's +-20 %), so
-that the series R_inf stays positive. The network: R_inf 5.3 ohm (rppd w=37.5u l=0.508u),
-then R_1 83.3 ohm (rppd w=2.5u l=0.54u) across C_1 1.99 pF (cap_cmim 36.4u x 36.4u),
-corner 961 MHz. It is exact at DC (278.6 ohm with R_legs) because the echo trim nulls DC.
-At ss and ff the kit's rppd and cap_cmim move (+10 % / -10 %); the corner figures above keep
-R_legs at 190 ohm and are not re-trimmed at DC.
+The network is still one rppd of 88.6 ohm (w=2.5u l=0.592u): 4 Zin(0) less R_legs, exact
+at DC, where the echo trim nulls the echo. The legs (130 fF at 10 MHz, 116 fF at 2 GHz,
+within 3.7 % of R_legs // 122 fF over the band) roll off faster than 4 Zin falls: from
+~1.4 GHz up (1.1 GHz with 194 fF), 4 Zin - Z_legs is inductive, which no RC network
+reaches. The minimax put its branches below the band with tens of pF, which only move the
+DC point as the trim does; with cap_cmim held to 4 pF (REP_C_MAX) none is left. With no
+capacitance on b the same minimax keeps one branch and reaches 9.4 %.
 
-**Not met: the architecture's 3 % from 10 MHz to 2.4 GHz.** An rppd/cap_cmim network is an
-RC one-port, whose real part can only fall with frequency and whose phase is tied to it.
-4*Zin rises from 278.6 ohm at DC to 300.6 ohm at 190 MHz (the skin term), then falls to
-207 ohm with up to -14 deg of phase by 1 GHz (the line turning from its RC regime into a
-50 ohm line, plus the far pad's reflection). The best RC network found by a minimax
-(Lawson) fit over 30 candidate poles is 6.2 % when DC is left free and 9.4 % when DC is
-held exact; the free-DC fit is worse in the time domain after the DC trim (17.6 mV
-against 11.7 mV estimated echo), so the DC-exact fit is the one generated. Cross-sections
-from 5 to 30 ohm of Rdc (Rs re-tuned to 3 dB) and a quadrature skin form
-sqrt(Rdc^2 + Rs^2 f) were also tried in the model: none brings an RC fit under 5.3 %.
-The specification's row that matters is the own-echo residue (<= 30 mV, transistors):
-the model estimate above leaves 11.7 mV to the fit, against the architecture's +-12 mV
-budget for it; the echo bench with the channel in place has not been run.
+**Not met: the architecture's 3 %.** What stands in the way is the code legs' ~110 fF on
+b (rsil at its 0.5 um minimum width; driver datasheet, rep_line), and then the line
+itself: 4 Zin's real part rises from 207 to 212 ohm between 1.8 and 2.4 GHz, which no RC
+impedance does, and Y_line/4's Im(Y)/w falls 8.6x over the octave 1.2..2.4 GHz, where an
+RC one-port's falls at most 4x. The model's echo estimate rose from 22.7 to 26.3 mV with
+the legs' capacitance cut (the fit is an rppd alone in both cases); the echo bench, not
+the estimate, judges.
 
-What rep_line must add: the fit includes the far pad (50 ohm // 200 fF at the far end of
-the line). It does NOT include the near pad: Zr must copy the pad node, which is the line
-in parallel with the near pad's 200 fF (pad_io), so rep_line adds its quarter, 50 fF, from
-its rep node (node a) to ground, less whatever capacitance at rep is not already a quarter
-copy of the pad side's (drv_rep is a quarter copy of drv_sst; the hybrid arms are not).
+Zin includes the far pad (50 ohm // 200 fF at the far end of the line) and not the near
+pad. rep_line has no pad copy: drv_rep's rsil ends carry the near pad's quarter at rep
+(driver datasheet, rep_line).
 
 ## Checks
 `python3 model/channel.py --check` runs every ngspice comparison above and exits 1 while the
 rep_line fit misses 3 % (it does now: `channel_checks = 0`). The pulse (3 %), ac loss
-(0.1 dB), Zin (2 %) and kit-formula (1 %) checks pass at tt_1v20_25c.
+(0.1 dB), Zin (2 %), kit-formula (1 %) and the legs' capacitance against C_legs (5 %)
+checks pass at tt_1v20_25c.
 tests/test_channel.py: loss at 1.2 GHz, the dielectric share, the generated netlist
 (both subcircuits, R/L/C/T only, equal to the generator's output), the pulse comparison
 (identical, factor of 2 both ways, time-reversed, garbled input), the fit error, the fit
 check on a missing or garbled netlist, the echo estimate (zero for a perfect replica,
-linear in swing) and the PRBS7.
+linear in swing) and the PRBS7; the legs' impedance (DC, -45 deg at its corner), the fit
+holding the legs, the generated rep_line_fit equal to the generator's output, DC
+exactness and the cap bound, the fit without the legs' capacitance keeping a branch, the
+legs cut from rep_line (fit and pad copy only; garbled, missing), and where 4 Zin - Z_legs
+turns inductive (never with no capacitance on b, lower with more). The rep_line bench's
+capacitances on stand-ins of known capacitance, both orders, and a missing line.
 
 ## Not run
 The pulse and ac comparisons were run at tt_1v20_25c only (the channel has no kit devices;

@@ -39,16 +39,25 @@ extracted (predrv's layout, and the far end parked high and low).
   lag XRRN on in0b's fall since predrv was drawn (Layout below). Its input
   inverter is full size (m = 4) so that the MUX's outb sees the same load as out; a dummy of
   3 units of I1 and, on the dummy's output, the gates of 3 units of b's gating-gate load
-  (XDLP/XDLN) and three quarters of b's extracted wire give that inverter predrv's load. drv_rep keeps its
-  first-pass form: switches at 1/4 of the fingers of the same finger width, rsil 1/4 wide at
-  the same length (1.5% longer, for exactly 4x R).
+  (XDLP/XDLN) and three quarters of b's extracted wire give that inverter predrv's load. drv_rep's
+  switches are at 1/4 of the fingers of the same finger width. Its rsil has 4x drv_sst's
+  resistance and, where the kit allows, 1/4 of its capacitance, so each leg's own RC is
+  drv_sst's: the base leg and legs 4, 5 are 0.205 / 0.192 / 0.218 of drv_sst's width at
+  0.82 / 0.77 / 0.87 of its length. Legs 0..3 would need 0.35 um, below rsil's 0.5 um
+  minimum; they stay 1/4 wide (0.5 um) at the same length (1.5% longer, for exactly 4x R)
+  and carry ~1.7x a quarter of drv_sst's capacitance (rsil's 25 aF/um of length at each
+  end does not scale with width).
 - **rep_line** (`rep t0..t4 pu0..pu5 vdd vss`): rep_line_fit (the generated fitted part;
-  rep to b), then pull-up legs from b to VDD. These are the copy legs at 0.8 of drv_rep's
-  conductance, on at code pu, plus a 5-bit echo trim of five binary rsil legs adding
-  (31 - T)/31 x 0.5 of the legs' nominal conductance. T = 0 gives 1.3x, T = 31 gives 0.8x and
-  mid code gives 1.05x (190 ohm, the R_legs that rep_line_fit assumes). Resistance rises
-  monotonically with T. t_k drives its trim switch directly (t_k = 1 turns that leg off).
-  rep_line also carries the 50 fF cap_cmim quarter copy of the near pad at rep.
+  rep to b), then pull-up legs from b to VDD. These are the copy legs at 0.2 of drv_sst's
+  conductance (rsil 5x drv_sst's resistance; base and leg 5 also at 1/5 of its capacitance,
+  legs 0..4 at rsil's 0.5 um minimum width), on at code pu, plus a 5-bit echo trim of five
+  binary rppd legs adding (31 - T)/31 x 0.5 of the legs' nominal conductance. T = 0 gives
+  1.3x, T = 31 gives 0.8x and mid code gives 1.05x (190 ohm, the R_legs that rep_line_fit
+  assumes). Resistance rises monotonically with T. t_k drives its trim switch directly
+  (t_k = 1 turns that leg off). The trim is set once and need not track, so it is rppd
+  (1/37 of rsil's length for the same resistance). rep_line_fit holds the legs' own ~122 fF
+  on b (design review E2). rep_line has no pad copy: drv_rep's legs 0..3 already carry the
+  near pad's quarter at rep (see rep's capacitance below). An estimated 2 fF wire sits at rep.
 
 ## Device count
 
@@ -58,8 +67,13 @@ extracted (predrv's layout, and the far end parked high and low).
 | predrv_rep | 132 | 0 | 1 rppd, 60 wire C generated from predrv's extraction, 14 estimated wire C |
 | drv_sst | 14 | 14 | 14 estimated wire C (predrv's edge to the switches) |
 | drv_rep | 14 | 14 | |
-| rep_line | 24 | 12 | 1 cap_cmim, 1 estimated wire C; plus rep_line_fit (generated: 2 rppd, 1 cap_cmim) |
-| total | 312 | 40 | |
+| rep_line | 24 | 7 | 5 rppd, 2 estimated wire C; plus rep_line_fit (generated: 1 rppd) |
+| total | 312 | 35 | |
+
+rep_line's resistors: 7 rsil, 681 um^2 and 1,320 um of body, and 5 rppd, 19.9 um^2 and
+38 um (before the E2 change: 12 rsil, 1,415 um^2 and 2,738 um, and a 12.7 um^2 cap_cmim).
+drv_rep's rsil: 1,162 um^2 and 2,152 um (before: 1,250 um^2 and 2,202 um). No layout of
+either block is drawn.
 
 ## Figures
 
@@ -84,20 +98,73 @@ The range brackets 50 ohm at every corner, with steps <= 4% (R3). The nominal pd
 one from the first pass (tt 22 -> 23, ss 43 -> 44) with the new predriver. The drv_skew bench
 uses the new codes.
 
-rep_line: schematic, benches/rep_line.sp (circuit unchanged in this pass; rerun). rep is held
-at VDD/2 and pu is at the corner's nominal code. The target is 4*Zin(0) = 278.6 ohm (from
-rep_line_fit's header).
+rep_line: schematic, benches/rep_line.sp, rerun on the work tree of the E2 change (trim in
+rppd, legs resized, no pad copy; the second pass's figures in brackets). rep is held at
+VDD/2 and pu is the code the deck finds nearest 50 ohm. The target is 4*Zin(0) = 278.6 ohm
+(from rep_line_fit's header).
 
 | figure | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c |
 |---|---|---|---|
-| nominal trim code T | 16 | 7 | 22 |
-| r_rep_line at nominal T, ohm | 278.6 | 278.4 | 279.0 |
-| R_legs (b to VDD) at nominal T, ohm | 189.3 | 184.6 | 194.3 |
-| r_rep_line at T = 0 / 31, ohm | 240.4 / 337.8 | 265.7 / 340.6 | 212.8 / 331.3 |
-| legs' conductance at T = 0 / 31 vs T = 15, % | +23.5 / -24.9 | +17.3 / -18.3 | +30.5 / -32.2 |
-| worst trim step, % | 1.54 | 1.02 | 2.24 |
+| pull-up code found | 21 | 42 | 8 |
+| nominal trim code T | 16 (16) | 12 (7) | 19 (22) |
+| r_rep_line at nominal T, ohm | 279.5 (278.6) | 279.2 (278.4) | 276.9 (279.0) |
+| R_legs (b to VDD) at nominal T, ohm | 190.2 (189.3) | 185.0 (184.6) | 192.5 (194.3) |
+| r_rep_line at T = 0 / 31, ohm | 241.8 / 337.8 (240.4 / 337.8) | 253.9 / 340.3 (265.7 / 340.6) | 227.7 / 330.7 (212.8 / 331.3) |
+| legs' conductance at T = 0 / 31 vs T = 15, % | +23.2 / -24.4 (+23.5 / -24.9) | +20.6 / -21.7 (+17.3 / -18.3) | +25.6 / -26.9 (+30.5 / -32.2) |
+| worst trim step, % | 1.51 (1.54) | 1.26 (1.02) | 1.76 (2.24) |
 | non-monotonic steps | 0 | 0 | 0 |
 
+The trim's range now spreads less over corners (+-21..27 % against +-17..32 %): its rppd
+moves ~10 % where rsil moved -31..+49 %, so after calibration the trim is nearly the same
+fraction of the ~5 mS legs at every corner. The code legs against 5x drv_sst's pull-up at
+every code 0..63, trim off (scratch deck, b at its DC in use): 0.983..0.988 over the three
+corners (before: 0.984..0.989); drv_rep's pull-up against 4x drv_sst's: 0.990..0.995, as before.
+
+rep's capacitance (design review E2): the same bench, by .ac at the codes found, both
+drivers' pull-ups on, pad and rep held at VDD/2. rep's is Im(Y_rep - Y_line/4)/w, what rep
+carries beyond a quarter of the line's admittance (drv_rep, rep_line, its hybrid arm); the
+pad side's is Im(Y_pad)/(4 w) (pad_io, drv_sst, its hybrid arm). Schematic, pad_io at 200 fF.
+Before: the committed tree with rep_line_fit refitted for the legs' 194 fF and a 19.7 fF pad copy.
+
+| figure | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c |
+|---|---|---|---|
+| rep / a quarter of the pad side at 1.2 GHz, fF (before) | 151.2 / 208.3 = 0.726 (1.007) | 117.3 / 192.2 = 0.611 (0.927) | 195.1 / 230.8 = 0.845 (1.144) |
+| rep / a quarter of the pad side at 2.4 GHz, fF (before) | 241.2 / 201.1 = 1.199 (1.480) | 208.8 / 182.2 = 1.146 (1.448) | 273.9 / 220.1 = 1.245 (1.526) |
+| the legs on b, Im(Y)/w at 1.2 GHz, fF (before) | 121.9 (193.4) | 107.0 (185.2) | 128.1 (201.2) |
+| drv_rep alone, 1.2 / 2.4 GHz, fF (before) | 212.3 / 199.8 (221.1 / 208.6) | 188.9 / 176.3 (197.7 / 185.1) | 242.3 / 222.5 (252.0 / 232.1) |
+| a quarter of drv_sst, 1.2 / 2.4 GHz, fF | 159.0 / 151.9 | 142.1 / 132.0 | 182.5 / 171.8 |
+
+The last three rows are a scratch deck (each piece alone at VDD/2, same codes; legs at
+trim 16). The legs at 1.2 GHz are rep_line_fit's --check at code 21 / 44 / 6.
+
+**Not met: within 5 % at 1.2 and 2.4 GHz.** Where the capacitance went:
+- The trim in rppd took ~70 fF off b (tt). The code legs 0..3 are at rsil's 0.5 um minimum
+  width, where an rsil carries ~3.5 fF per kohm at each end whatever its shape: ~58 fF on b
+  from their near ends, as much again from an off leg's far end behind its resistance. That
+  is the ~110 fF left, and it moves with the code (which legs are off).
+- drv_rep with its hybrid arm is now 57 / 51 fF over a quarter of drv_sst with its arm (tt,
+  1.2 / 2.4 GHz), about the pad's quarter (50 fF): with an exact copy of Y_line/4 in
+  rep_line, rep (drv_rep, hybrid arm, rep's 2 fF wire) would be 218.9 / 206.2 fF, +5.1 % /
+  +2.5 % at tt with no pad copy.
+- What is left is rep_line_fit against Y_line/4, and no RC network closes it. Y_line/4 has
+  Im(Y)/w = 122 fF at 1.2 GHz and 14 fF at 2.4 GHz; an RC one-port's Im(Y)/w falls at most 4x
+  over an octave (each Foster term k s/(s + a) gives k a/(a^2 + w^2)). So rep_line, needing
+  111.5 and 9.1 fF at tt, misses one of the two by at least 15.0 fF (7.2 / 7.5 % of the pad
+  side's quarter) even with no capacitance on b. With the legs' 122 fF on b the fit is one
+  88.6 ohm rppd (channel datasheet) and misses by -57 / +40 fF at tt.
+
+The echo bench with this rep_line (`signoff sim signoff/lane.toml echo --corner tt_1v20_25c`,
+schematic, MUX and predriver extracted, the predriver's lags as committed, pad_io at 200 fF):
+residue 52.7 mV (far end parked high 52.7, low 24.7) against 30, at the model's worst TX
+phase 205.8 ps, trim 16, 64 instants in each window. The run before this change gave 36.5 /
+36.5 / 15.6 mV at 326.7 ps, trim 17: the model's worst phase moved with its fit (C_legs).
+That run's deck (its phase, codes and nodesets) with this tree's cells, scored by lane.py's
+measure_echo (scratch, ngspice): 39.7 mV (high 39.7, low 17.4), so +3.2 mV at the same phase.
+drv_skew beside it: rep's rise / fall 82.0 / 67.3 ps against the pad's fall / rise 63.4 / 82.1
+ps (20-80 %; before 87.4 / 75.3), skew +12.2 / +9.5 ps (before +6.8 / +5.7), echo glitches
+33.6 / 13.7 mV (rise / fall; before 19.5 / 13.6). rep is faster, and the predriver's lags,
+tuned for the slower rep, now hold the pad ~10 ps too late; the merge with the predriver
+without those lags is not run here.
 Skew, edges, echo and power: schematic, benches/drv_skew.sp. The bench uses the real
 predrv, drv_sst, pad_io, channel (far pad 200 fF, far end parked low through 50 ohm),
 predrv_rep, drv_rep, rep_line with its rep_line_fit, hybrid, and a stand-in for the slicer
@@ -457,8 +524,9 @@ Runs (UTC): before tt 2026-12-20 23:48, ss 23:52, ff 2026-12-21 00:05; after tt 
   from tt to ff: no size measured moved the ff fall skew against tt without moving the rise
   skew's ss value the other way by about as much. Not tried: drv_sst / drv_rep as m-units
   (the switches still scale by fingers; 0..2.4 ps at the gates), a wider rep_line_fit or
-  rsil exactly scaled (rep's rsil is 112 fF against 70 fF; drv_sst's legs 0..3 would have to
-  be 2.67 um wide, +~150 fF at the pad), and the design review's switched-load trim on predrv_rep
+  rsil exactly scaled on legs 0..3 (drv_rep's base leg and legs 4, 5 now are: 4x R and 1/4 C;
+  legs 0..3 would need 0.35 um, below rsil's 0.5 um minimum, or drv_sst's legs 0..3 2.67 um
+  wide, +~150 fF at the pad), and the design review's switched-load trim on predrv_rep
   (a load trim is MOS delay and would drift as the second pass did).
 - **Gate edges are not met at tt and ss, and are worse than the second pass.** 54.3 ps at tt,
   75.1 at ss, 39.99 at ff (10-90% on the base leg's gates, limit 40; second pass 39.5 / 54.6 /
