@@ -8,10 +8,10 @@
 *   rsil R = 7 ohm/sq * l/(w+0.01) + 9 ohm*um/w (the kit's typical model);
 *   switch on-resistance (triode, ~0.1 V): PMOS ~2.3 kohm*um, NMOS ~0.69 kohm*um (tt).
 * rsil widths: >= 2 um in drv_sst (~1.2 mA/um at VDD/2 on the wide legs), so that drv_rep's
-* copy of every leg is exactly 1/4 wide (>= 0.5 um, rsil's minimum) at the same length:
-* 4x the resistance and 1/4 the capacitance (the rsil's own RC, and so its delay, is the same),
-* so rep's edges are a scaled copy of the pad's (design review R7). The length is trimmed by
-* drv_rep's length is set so that R is exactly 4x by the formula above (1.5% longer on 2 um legs).
+* copy of every leg can be 1/4 wide (>= 0.5 um, rsil's minimum): 4x the resistance.  rsil's
+* capacitance does not scale with width alone (~25 aF/um of length at each end), so drv_rep's
+* base leg and legs 4, 5 are 4x R and 1/4 C by width and length both; legs 0..3 are held at
+* 0.5 um and carry more than a quarter (doc/blocks/driver.md, rep's capacitance).
 * Switches: drv_sst uses multiples of 4 fingers, drv_rep 1/4 as many of the same finger width;
 * junction areas and perimeters are given as the kit's shared-drain (even-finger) values per
 * width, so drv_rep's are exactly 1/4 of drv_sst's.

@@ -190,3 +190,69 @@ that covers it, and says which have not run yet.
      - LaneModel.worst_tx_phase at each corner (blocks.model_worst_tx_phase_ps);
        the ``lane`` and ``echo`` benches run at that phase; lane.model_agreement_pct
        at every corner.  Run in CI.
+
+Review of the drawn lane
+------------------------
+
+After the MUX and predriver were drawn, one review read the driver family, the
+hybrid, the echo bench and the model and ran short transients of the pad-side
+driver; a second computed the channel and a statistical eye with code of its own.
+Five findings on the hybrid (E1..E5); E6, E7 and X1 concern the model and the
+crossed corners and are not mended yet.  The echo figures below are from
+`signoff sim signoff/lane.toml echo` at each corner on 900320e's design
+(2026-12-21 13:31..14:08 UTC, extracted MUX and predriver, the rest schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (status)
+   * - E1
+     - The pad's own edge moves with the far end's level (21.9 / 36.3 / 9.8 ps on
+       the rise, extracted): the driver's conductance is not constant through an
+       edge, and no replica can see the far end.
+     - Breaks echo_residue at every corner
+     - Constant-conductance switching in predrv and predrv_rep: each leg's turn-on
+       gate leads its turn-off gate by 0.56..0.67 of a gate edge, set by MOS delays;
+       the rppd lags gone (doc/blocks/predrv.md).
+     - drv_skew (in every corner's ``echo`` bench) parks the far end high and low and
+       prints the pad's shift per edge: 1.10 / 1.65 / 0.24 ps (rise), 0.74 / -1.70 /
+       2.09 (fall).  Run in CI.
+   * - E2
+     - rep carries 459 fF against 213 fF for a quarter of the pad side: a slower
+       replica edge and a 17..19 mV floor.
+     - Breaks echo_residue
+     - rep_line's trim legs in rppd, the legs' and drv_rep's capacitance scaled with
+       their conductance, the pad copy gone; rep_line_fit refitted with the legs'
+       capacitance inside.
+     - The ``rep_line`` deck prints rep's capacitance against a quarter of the pad
+       side at 1.2 and 2.4 GHz (run by hand at each corner: 0.73 / 0.61 / 0.85 and
+       1.20 / 1.15 / 1.25; not within a few percent, listed in signoff/pending with
+       the RC bound that keeps it so); the echo row, met.
+   * - E3
+     - The echo bench's windows held 12 and 24 instants; read on 64, the row was over
+       30 mV at every corner (33.2 / 37.4 / 33.1 mV).
+     - The echo row read as met where it was not
+     - Each window 64 sampling instants (16 a slicer) from 20 UI after the far step.
+     - The ``echo`` bench prints its counts; tests/test_lane.py (counts, the line's
+       tail outside the window, a short window refused).  Run in CI: 19.00 / 19.92 /
+       17.65 mV.
+   * - E4
+     - The model takes one own step, rising with the far end low, mirrored: it
+       misses the fall's glitch and the far-level split; agreement 19.3 % at ss and
+       a worst TX phase that is not the worst.
+     - Breaks model_agreement at ss; echo and lane at a mild phase
+     - Four own steps from one block run (rise and fall, far high and low); the worst
+       phase, echo and statistical eye from them.
+     - tests/test_lane_model.py, test_stateye.py (known answers with unequal steps);
+       lane.model_agreement_pct at every corner.  Run in CI.
+   * - E5
+     - The near pad is 177 fF, not 200.
+     - Every lane figure taken with 10 % less pad load
+     - Pad metal 148.2 fF from the AC measurement of the kit's diodes.
+     - The ``pad_io`` deck in every corner's ``blocks`` bench prints
+       pad_io_pad_c_ff: 199.99 / 202.84 / 197.30 fF (run_block).  Run in CI.

@@ -52,78 +52,96 @@ from that mix, marked *extracted MUX and predriver*.
 
 ### Lane at every corner, on the codes the logic found
 
-From `signoff run signoff/lane.toml --only spec` on the work tree of 2026-12-20
-(15:45..16:42 UTC, the circuits, benches, logic and layout of commit 9be5f16: the
-same benches that `signoff run` and CI run; called "the spec run" below).  Bench
-`lane` (benches/lane.py): block runs and the model at the corner, the logic's
-training in Icarus on that model, then the whole lane on transistors
+From `signoff sim signoff/lane.toml lane --corner C` at each corner on the design of
+commit 900320e (2026-12-21 13:56..14:30 UTC; the same bench that `signoff run` and
+CI run).  Bench `lane` (benches/lane.py): block runs and the model at the corner,
+the logic's training in Icarus on that model, then the whole lane on transistors
 (*extracted MUX and predriver*, every other block schematic), PRBS7 both ways at
-once, 202 UI simulated, at the model's worst TX phase.  The operating point
-converged directly (plain Newton) at every corner.
+once, 202 UI simulated, at the model's worst TX phase (from its four own steps).
 
 | figure | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | row (limit) |
 |---|---|---|---|---|
 | bit errors, near / far checker | **0** / 0 | **0** / 0 | **0** / 0 | prbs_typical, prbs_corners (0): met |
-| bits compared, near / far | **140** / 184 | **140** / 183 | **140** / 184 | prbs_typical_bits, prbs_corners_bits (>= 127): met |
-| eye height at sum at the sampling instants, mV | **174** | **138** | **157** | eye_height (>= 100): met |
-| eye width at sum, UI | **0.81** | **0.88** | **0.85** | eye_width (>= 0.45): met |
-| largest eye height at sum (any phase), mV | 186 | 144 | 208 | - |
-| model's eye height at the lane's phase, bits and instants, mV | 168 | 164 | 159 | - |
-| model against transistors on eye height, % | **2.9** | **19.3** | **1.5** | model_agreement (<= 20): met |
-| energy, IP supply over 4.8 Gb/s, pJ/bit | **2.06** | 2.05 | 2.23 | energy (<= 8.0 at tt), energy_stretch (<= 5.0): met |
+| bits compared, near / far | **140** / 184 | **140** / 184 | **140** / 184 | prbs_typical_bits, prbs_corners_bits (>= 127): met |
+| eye height at sum at the sampling instants, mV | **175** | **160** | **183** | eye_height (>= 100): met |
+| eye width at sum, UI | **0.83** | **0.83** | **0.86** | eye_width (>= 0.45): met |
+| largest eye height at sum (any phase), mV | 176 | 160 | 187 | - |
+| model's eye height at the lane's phase, bits and instants, mV | 181 | 161 | 192 | - |
+| model against transistors on eye height, % | **3.2** | **0.6** | **4.8** | model_agreement (<= 20): met |
+| energy, IP supply over 4.8 Gb/s, pJ/bit | **2.48** | 2.45 | 2.58 | energy (<= 8.0 at tt), energy_stretch (<= 5.0): met |
 | bench TX clocks / data sources, apart, pJ/bit | 0.047 / 0.002 | 0.042 / 0.002 | 0.053 / 0.002 | not counted (from the bench) |
-| power, mW | 9.90 | 9.82 | 10.7 | - |
-| own echo in the lane's parked windows, high / low, mV | 32.9 / 15.9 | 35.5 / 19.4 | 11.3 / 29.9 | (the echo bench's row below) |
-| near TX clock to pad, ps | 803 | 1087 | 579 | - |
-| CPU of the bench, s | 883 | 804 | 983 | - |
+| power, mW | 11.9 | 11.8 | 12.4 | - |
+| own echo in the lane's short parked windows, high / low, mV | 17.6 / 16.8 | 19.3 / 17.0 | 15.7 / 13.8 | (the echo bench's row below) |
+| near TX clock to pad, ps | 726 | 1008 | 527 | - |
+| CPU of the bench, s | 1,709 | 1,614 | 1,813 | - |
 
-The model's agreement at ss, 19.3 %, is within 0.7 % of its limit; the
-datasheet (section 3.1) sets out what no run splits in it.  The codes the logic
+The energy per bit rose from 2.06 to 2.48 pJ/bit at tt with the constant-conductance
+predrivers (4.67 mW against 2.50); their overlap current is 0.006 pJ/bit with the
+far end low and 0.027 with it high (doc/blocks/predrv.md).  The model's agreement was 19.3 % at ss while it mirrored one own step; with four
+(design review E4) it is within 5 % at every corner.  The codes the logic
 found on each corner's model (the same in the `blocks`, `lane` and `echo`
 benches at that corner, each of which re-simulates its block runs):
 
 | code | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c |
 |---|---|---|---|
 | pull-up / pull-down (0..63) | 21 / 22 | 42 / 44 | 8 / 10 |
-| echo trim (0..31) | 16 | 7 | 23 |
-| references, slicers 0..3 (0..63) | 27, 27, 28, 28 | 27, 28, 28, 28 | 28, 28, 29, 29 |
-| clock delay (0..15) | 0 | 5 | 8 |
-| smallest margin at those codes (model), mV | 100.8 | 83.8 | 88.7 |
+| echo trim (0..31) | 16 | 12 | 21 |
+| references, slicers 0..3 (0..63) | 28, 27, 28, 28 | 27, 27, 27, 28 | 29, 28, 28, 28 |
+| clock delay (0..15) | 9 | 5 | 11 |
+| smallest margin at those codes (model), mV | 93.0 | 76.8 | 91.4 |
 
-At tt the delay code is 0 where the run of ca979ca trained 9: with 1.58 UI over
-15 steps, code 0 lies about one UI before code 9, the same phase in the UI, and
-the margin scan found them within 1.8 mV of each other (the logic's ZQ search
-changed since, and with it the model's noise draws).
-
-Blocks, echo and model, from the same spec run's `blocks` and `echo` benches
-(*extracted MUX and predriver*, the rest schematic, unless marked model):
+Blocks, echo and model on the same design: the `blocks` bench (`signoff sim
+signoff/lane.toml blocks --corner C`, 2026-12-21 14:09..14:21 UTC) and the `echo`
+bench (13:31..14:08 UTC), *extracted MUX and predriver*, the rest schematic, unless
+marked model:
 
 | figure | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | row (limit) |
 |---|---|---|---|---|
 | driver pull-up at the code found, ohm | **50.5** | **49.9** | **49.9** | driver_pull_up (45..55): met |
 | driver pull-down at the code found, ohm | **50.8** | **49.8** | **50.3** | driver_pull_down (45..55): met |
-| own-echo residue at the sampling instants, far parked high / low, mV | **29.7** / 18.4 | **28.2** / 23.8 | 11.3 / **32.9** | echo_residue (<= 30): **unmet at ff** (pending) |
-| statistical eye width at 1e-12, UI (model estimate) | **0.76** | **0.78** | **0.79** | model_eye_width (>= 0.25): met |
-| statistical eye height at 1e-12, mV (model estimate) | 126 | 120 | 114 | - |
+| own-echo residue at the sampling instants, far parked high / low, mV | **19.0** / 18.7 | **19.9** / 19.8 | **17.7** / 16.7 | echo_residue (<= 30): **met** |
+| statistical eye width at 1e-12, UI (model estimate) | **0.77** | **0.73** | **0.76** | model_eye_width (>= 0.25): met |
+| statistical eye height at 1e-12, mV (model estimate) | 139 | 118 | 149 | - |
 | delay span, UI | **1.58** | **2.25** | **1.07** | delay_span (>= 1.0): met |
-| UI spread at the MUX output, ps | 4.1 | 6.5 | 3.0 | ui_spread (stretch, <= 20); mux4's own row (<= 20) |
-| pad-vs-rep skew at sum, rise / fall, ps | -4.3 / -2.4 | 1.7 / 2.9 | -7.8 / -10.7 | (R7: 2 ps; pending) |
-| MUX out-vs-outb skew, rise / fall, ps | -7.5 / 3.5 | -4.3 / 3.1 | -4.0 / 1.1 | - |
+| UI spread at the MUX output, ps | 4.1 | 6.5 | 2.8 | ui_spread (stretch, <= 20); mux4's own row (<= 20) |
+| near pad's capacitance at mid-rail (pad_io deck, AC), fF | 200.0 | 202.8 | 197.3 | (design review E5) |
+| pad-vs-rep skew at sum, rise / fall, far parked low, ps | 0.6 / 11.9 | 3.8 / 5.1 | -0.5 / 10.9 | (R7: 2 ps; pending) |
+| pad's 50 % shift between far high and low, rise / fall, ps | 1.10 / 0.74 | 1.65 / -1.70 | 0.24 / 2.09 | (design review E1) |
+| MUX out-vs-outb skew, rise / fall, ps | -7.1 / 4.2 | -3.3 / 5.5 | -3.5 / 1.5 | - |
 | lost or extra divider edges, delay stepped one unit at a time on the running clock | 0 | 0 | 0 | (R5) |
 
-The own-echo residue was 17.8 / 19.2 / 20.6 mV on the schematic.  With the
-MUX and predriver extracted it is met at tt and ss and missed at ff, by 2.9 mV
-with the far end parked low (the table's run).  In the clean-clone CI run of
-d0234eb it is 30.27 / 28.16 / 32.72 mV, missed at tt too, by 0.27 mV with the far
-end parked high: that commit moved the bench's TX bit 0 four UI earlier (with
-tx_ser, doc/flow.md 2.3), a change of the stimulus's timing only.  Eleven recorded attempts at the replica path
-(doc/failures.md, layout item 9) each traded far end parked high against low
-or one corner against another: on the extracted cells the pad's own edge at the
-model's worst TX phase moves ~22 ps with the far end's level, and the replica
-cannot see the far end.  The row stands open in `signoff/pending`.  The
-MUX's drawn cells pass DRC and LVS (`signoff run signoff/mux4.toml`), and
-their row, the UI spread at out with the extracted MUX and predriver, is
-4.1 / 6.5 / 3.0 ps against 20 (bench `mux4`, the same deck as above).
+**The own-echo residue is met at every corner: 19.00 / 19.92 / 17.65 mV** at tt /
+ss / ff, far end parked high (18.72 / 19.78 / 16.68 parked low), against the row's
+30 mV and the design's 20 mV aim.  Run: `signoff sim signoff/lane.toml echo
+--corner C` on the design of commit 900320e (2026-12-21 13:31..14:08 UTC,
+*extracted MUX and predriver*), at the model's worst TX phase (172.9 / 369.7 /
+339.7 ps after far bit 0, from its four own steps).  The echo bench now parks the
+far end high for 86 bits and low for 86 and reads 64 sampling instants in each
+window (16 a slicer) from 20 UI after the far step (design review E3); read that
+way, the design before read 33.17 / 37.37 / 33.13 mV.  What mended it
+(doc/failures.md, The hybrid at every corner; doc/design_review.rst, E1..E5):
+constant-conductance switching in predrv and predrv_rep, so that the pad's edge no
+longer moves with the far end's level (1.10 / 1.65 / 0.24 ps on the rise, from
+21.9 / 36.3 / 9.8; doc/blocks/predrv.md); predrv_rep's wire loads with predrv's
+couplings kept as couplings; a replica node that carries about a quarter of the pad
+side's capacitance (rep_line's trim legs in rppd, the legs' capacitance inside
+rep_line_fit); the pad at 200 fF; and a model with four own steps (rise and fall,
+far end high and low) that finds the truly worst phase.  The predrivers' power went
+from 2.50 to 4.67 mW at tt (faster gates; the overlap current is 0.03..0.13 mW).
+The pad-vs-rep skew at sum is still over R7's 2 ps on the fall (pending).  The
+MUX's drawn cells pass DRC and LVS (`signoff run signoff/mux4.toml`, predrv
+redrawn), and their row, the UI spread at out with the extracted MUX and
+predriver, is 4.1 / 6.5 / 2.8 ps against 20 (bench `blocks`, below).
+
+The blocks bench on the same design (`signoff sim signoff/lane.toml blocks --corner
+C`, 2026-12-21 14:09..14:21 UTC, *extracted MUX and predriver*): driver pull-up
+50.47 / 49.90 / 49.95 ohm and pull-down 50.76 / 49.80 / 50.30 ohm (45..55: met),
+statistical eye width at 1e-12 0.768 / 0.734 / 0.763 UI (model estimate, >= 0.25:
+met), height 139.4 / 117.8 / 149.4 mV, delay span 1.583 / 2.246 / 1.070 UI (>= 1.0:
+met), UI spread 4.11 / 6.51 / 2.84 ps, the near pad 199.99 / 202.84 / 197.30 fF
+(pad_io deck, by AC), 896..953 CPU s a corner.  The offset bench at ff, samples 1
+and 2 (`--samples 2`, the same design): 6.54 and 8.20 mV (met; the whole 60 samples
+run in CI).
 
 The statistical eye assumes 4 ps rms random jitter and 3 mV rms noise and treats
 the bits as random; a rate from the model is an estimate.  Offset with mismatch
@@ -180,6 +198,15 @@ PRBS7 seed pairs (far/near; `make lane-seeds` runs the two extra pairs), runs of
 0x63/0x2B 0 errors, 138.1 mV / 0.95 UI; each 706..756 CPU s of lane.
 
 ### CPU budget of CI
+
+The hybrid's changes of 2026-12-21 (commits 82dbe7d..900320e) add CPU: the echo bench's
+parked windows grew from 70 to 178 UI of transient (design review E3) and the model's
+block runs now take four own steps in one 40.5-UI run.  Per bench in the `signoff sim`
+runs of that design (13:24..14:30 UTC, up to ten runs side by side on the 8 cores):
+lane 1,709 / 1,614 / 1,813 CPU s (tt / ss / ff), echo 1,794 / 1,722 / 1,886 (the
+transient 949 / 876 / 1,056, the model's block runs 392 / 406 / 416), blocks 953 /
+924 / 896.  That is ~3,900 CPU s more than the run below; the clean-clone CI run of
+this design is recorded in the closing note of its session, not yet here.
 
 Benchmarks, not tests: each bench prints cpu_s (its own and its children's CPU,
 ngspice one thread a run), read from the clean-clone CI run of d75c5bf (2026-12-21

@@ -218,19 +218,30 @@ schematic and a model figure: 66.5 mV less the 9.95 mV mismatch residual less
 
 ### 3.4 The own echo: model against the echo bench
 
-The model's own-echo residue at run E's parked instants is set against the
-transistors'; both are half the spread of sum in each parked window (mV).
+This section is from later runs than the rest of sections 3 and 4: the echo
+bench at each corner on the design of commit 900320e (constant-conductance
+predrivers, the matched replica node, the pad at 200 fF, the model's four own
+steps; `signoff sim signoff/lane.toml echo --corner C`, 2026-12-21
+13:31..14:08 UTC; **extracted** MUX and predriver, the rest schematic).  The
+bench parks the far end high for 86 bits, then low for 86, and reads 64 sampling
+instants in each window (16 a slicer) from 20 UI after the far step; the residue
+is half the spread of sum in each window (mV).  The model's figure is its own
+residue at its worst TX phase and its own instants (lane_model.echo_at_phase,
+four own steps), printed by the same run.
 
 | term | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | from |
 |---|---|---|---|---|
-| far end parked high, model / transistors | 25.1 / **30.5** | 18.6 / **28.9** | 24.0 / 9.7 | B / E |
-| far end parked low, model / transistors | 25.7 / 17.4 | 20.6 / 22.9 | 23.2 / **33.2** | B / E |
-| driver pair, glitch at sum, rising / falling own edge | 14.0 / 37.5 | 15.3 / 45.0 | 25.8 / 52.3 | K: benches/drv_skew.sp, **extracted** predrv, the bench's codes |
-| driver pair, pad-vs-rep skew at sum, rising / falling, ps | -4.3 / -2.4 | 1.7 / 2.9 | -7.8 / -10.7 | K, the same |
+| far end parked high, model / transistors | 22.0 / **19.0** | 24.3 / **19.9** | 20.7 / **17.7** | model / echo bench |
+| far end parked low, model / transistors | 20.2 / 18.7 | 24.0 / 19.8 | 19.4 / 16.7 | model / echo bench |
+| driver pair, glitch at sum, rising / falling own edge (far low) | 13.2 / 13.3 | 22.0 / 15.6 | 16.7 / 19.6 | benches/drv_skew.sp in the same run, **extracted** predrv |
+| pad's 50 % shift between far high and low, rise / fall, ps | 1.10 / 0.74 | 1.65 / -1.70 | 0.24 / 2.09 | the same |
+| pad-vs-rep skew at sum, rise, far low / high, ps | 0.56 / 0.05 | 3.80 / 5.27 | -0.46 / -1.53 | the same |
+| pad-vs-rep skew at sum, fall, far low / high, ps | 11.9 / 3.7 | 5.1 / -2.6 | 10.9 / 4.5 | the same |
 
-The model's residue moves by under 2.1 mV between the far end high and low,
-the transistors' by 13.1 / 6.0 / 23.5 mV.  The echo_residue row (30 mV) is
-unmet at tt and ff (README, Results).
+The echo_residue row (30 mV) is met at every corner, inside the design's 20 mV
+aim; the model reads 1.6..4.4 mV above the transistors.  On the committed
+design before these changes the same bench read 33.2 / 37.4 / 33.1 mV
+(doc/failures.md, The hybrid at every corner).
 
 ### 3.5 Not separated, not run
 

@@ -1197,3 +1197,97 @@ of 9be5f16, 7,023 s and 43,145 CPU s, with the offset row drawn at tt only.
   R7's 2 ps.  Twenty UI after the step the pad is still ~7 mV under its DC level
   (the line's tail), which moves the far-high figures by up to 0.55 ps; it is the
   state the echo windows see.
+
+### The design: constant conductance, matched replica node, the pad, the model
+
+Figures extracted (predrv, mux4_ea) unless marked schematic; tt / ss / ff.
+
+- **The pad's own edge moved with the far end's level (E1).**  Cause: the rise's
+  turn-on gate led its turn-off gate by 79 / 119 / 52 ps and the fall's lagged by
+  26 / 40 / 16 ps (base leg), so through each edge the driver's conductance was not
+  constant and the pad met the line's far-level-dependent source.  Fix: in predrv
+  and predrv_rep each gate chain has strong devices on its turn-on path and weaker
+  ones on its turn-off path, so the lead is a difference of two MOS delays and
+  tracks corners: 17.2 / 25.5 / 11.1 ps on the rise, 15.8 / 22.8 / 11.6 on the fall,
+  0.56..0.67 of a gate edge; the rppd lags XRIN, XRIP and XRRN are gone.  The pad's
+  far-level shift went from 21.5 / 37.9 / 9.6 ps (rise) and 22.8 / 19.3 / 15.2
+  (fall) to 1.3 / 1.6 / 0.9 and 0.9 / -1.6 / 1.7 (scratch bench of doc/blocks/predrv.md,
+  2 ps step cap).  Trials on the way (each at three corners):
+  1. lags removed, final stages x1.6..2.3, middle x1.8..2.5, NOR pull-down x3: the
+     rise nulled (-2.7 / -3.9 / -2.7 ps), the fall still 21 ps with its lead at
+     -28 ps at tt: the fall's turn-on path (the NOR's series PMOS, w's NMOS) too slow;
+  2. NOR pull-up x8, w NMOS x4.5, gating x3.5..6: leads 35 / 29 ps at tt, too long;
+     shifts +6.9 ps (rise) and -12.0 ps (fall) at ss;
+  3. NOR pull-down x9, w PMOS x5: the base leg nulled (<= 2.1 ps), but leg 0
+     switched 90 ps after it with its fall lead at -21 ps: its nets are mostly wire;
+     fix (4): each small leg's stages grown for its own net's extracted wire;
+  5. final stages +6..8 %: edges unchanged at 39.9 ps at ss (their own drain load);
+  6..8. power against edge: 6 met 39.9 ps at ss with 5.6 mW of predrivers (scratch
+     bench); 7 (final x0.8, middle x0.9) the same edges for 11 % less, kept; 8 (final
+     x0.65, middle x0.8) 40.4 ps at ss, rejected.
+- **The replica ran 21..31 ps ahead of the extracted predrv after resizing.**
+  Cause: devices written with ng fingers are not the same model device as the
+  single-finger devices the extraction returns.  Fix: every device of predrv and
+  predrv_rep as single fingers (m = count).
+- **The replica still ran ~10 ps ahead (tt).**  Cause: layout/rep_loads.py put all of
+  predrv's extracted capacitance to ground, but 233 fF of it couples two nets that
+  switch the opposite way (x-z, z-gp, y-w, w-gn, b-in0b), which counts twice in the
+  drawn predrv; grounding every coupling capacitor in predrv's extraction brought the
+  two within 1 ps.  Fix: couplings of 0.5 fF and more between two of the replica's
+  nets stay couplings at the smaller share (86 of them); the gate instants now
+  within 1.1..3.2 / 1.4..4.2 / 1.1..2.3 ps.
+- **Predriver power rose** from 2.50 to 4.67 mW at tt (drv_skew, extracted): the
+  faster gates (<= 40 ps at ss) cost it; the overlap current itself went down, from
+  0.17 to 0.03 mW with the far end low and from 0.56 to 0.13 with it high (the old
+  rise lead was far too long): 0.006 and 0.027 pJ/bit.
+- **The replica node carried twice a quarter of the pad side (E2).**  Refit first,
+  with the legs' capacitance (~194 fF on b) inside: 4 x Zin less the legs turns
+  inductive above ~1.2 GHz, which no rppd / cap_cmim network follows; with its
+  capacitors limited to 4 pF the fit became one 88.6 ohm rppd (32 % against 4 x Zin
+  at tt; the old fit measured with the real legs: 51 %).  A branch chosen for the
+  least echo (57.8 ohm plus 24.6 ohm across 4 pF) gave 15.3 against 17.4 mV in one
+  estimate and 24.7 against 22.7 in channel.py's: not kept.  The pad copy at 0 / 20 /
+  50 fF gave 17.4 / 16.4 / 21.3 mV in the estimate.  On the echo bench at tt with the
+  predriver's old lags: 36.5 mV, worse.  Then the capacitance was cut at its source:
+  the trim legs need not track the driver and went from 1,393 um of 0.5 um rsil to
+  rppd (~67 -> ~4 fF on b); the code legs' and drv_rep's larger pieces were sized so
+  their capacitance scales with their conductance (rsil's 0.5 um minimum width binds
+  the smaller ones); the pad copy went (a 2 fF wire estimate at rep stays).  rep /
+  quarter of the pad side: 0.726 / 0.611 / 0.845 at 1.2 GHz and 1.199 / 1.146 / 1.245
+  at 2.4 GHz (from 1.007 / 0.927 / 1.144 and 1.48 / 1.45 / 1.53), schematic AC.  Not
+  adopted on the way: long code legs split into 4 or 8 series pieces (122 -> 112 fF on
+  b); the switch at b's end (its drain junction put 190 fF on b); dropping the low
+  code legs (a code step would be coarser than a trim step).
+- **Removing the pad copy stopped the echo bench's lane deck** with "doAnalyses: out
+  of memory" after a KLU warning on a `.nodeset`: the deck sets a nodeset on rep, then
+  touched only by kit resistors.  Fix: the 2 fF wire estimate at rep.
+- **The near pad was 177 fF (E5)**: 176.8 / 179.6 / 174.1 fF (benches/pad_io.sp, by
+  AC): the metal estimate assumed ~38 fF a diode, the kit's give 25.9.  Fix: 148.2 fF
+  of metal; 199.99 / 202.84 / 197.30 fF at mid-rail.
+- **The model mirrored one own step (E4).**  At ss the rise with the far end high is
+  -48 mV where the rise with it low is +13: the glitch depends on the far level more
+  than on the edge.  Fix: four own steps from one block run (benches/model/step.sp);
+  agreement at the new worst phase 4.56 / 5.68 / 8.10 % (from 3.66 / 19.78 / 1.84 at
+  the old one; lane benches of the committed design with the four-step model).  The
+  split of that run held the earlier steps at their 12 UI value first (~1 mV errors:
+  the line's tail keeps settling), then a geometric continuation (far rms 0.74 mV);
+  a power-law continuation is kept (own rms 0.10..0.21 mV, far 0.54).  At ff the
+  agreement at the old instants went from 1.8 to 10.7 %: the mirrored glitch had been
+  hiding a level offset of the model (3..24 mV below the lane at the PRBS instants,
+  more for zeros), whose cause was not found (the slicers' kick is a candidate, not
+  measured).  The statistical eye could no longer take the own part as linear
+  cursors; it enumerates the own and far bits of the last 4 UI (<= 4096 patterns).
+- **Each fix alone was not enough; together they meet the row.**  Echo bench
+  (`signoff sim signoff/lane.toml echo`, 64 instants a window), at the model's worst
+  TX phase of each run:
+
+  | design | tt | ss | ff |
+  |---|---|---|---|
+  | committed f177be0 (attempt 0), old model | 33.17 | 37.37 | 33.13 |
+  | constant conductance alone, old model's phase | 23.66 | 17.34 | 34.68 |
+  | + replica couplings + four-step model (82764c2), its new phase | 37.31 | 31.64 | 43.87 |
+  | + matched replica node (900320e), 13:31..14:08 UTC | **19.00** | **19.92** | **17.65** |
+
+  Without the matched node the replica's fall edge was 88.8 ps against the pad's
+  50.7 ps rise (tt) and the skew at sum -17.3 ps; with it 59.6 against 50.7 ps and
+  0.6 ps.  Far high and low now agree within 1 mV at every corner.

@@ -15,28 +15,28 @@ extracted (predrv's layout, and the far end parked high and low).
 - **predrv** (`in pu0..pu5 pd0..pd5 gp0..gp6 gn0..gn6 vdd vss`): in -> I0 -> I1 -> b (= in), then
   per leg: x_i = NAND(b, pu_i) -> z_i -> gp_i (= NAND(in, pu_i), low turns the pull-up on), and
   y_i = NOR(b, not pd_i) -> w_i -> gn_i (= NOR(in, not pd_i), high turns the pull-down on). In
-  high gives pad high. The code drives a static footer/header 3x the switching device and a
-  minimum keeper that holds a disabled leg off (gp high, gn low). The gating is at the smallest
-  per-leg stage, so a disabled leg toggles only its gating gate's input. The base leg (6) uses
-  the same cells with its code tied on. Every MOS is written as m = 4 units of the device that
-  predrv_rep uses once (same w, ng and junctions per unit), so the quarter copy is exact in
-  the device model (see "Skew: causes found", item 1). Two rppd sit between I0 and in0b: XRIN (~610 ohm at tt,
-  w = 4 um, l = 9.2 um) on the NMOS side delays in0b's fall, so the pad's rise; XRIP (~80 ohm,
-  l = 0.98 um) on the PMOS side delays the pad's fall. They stand for a lag of the replica at
-  the summing node that does not scale with MOS speed (see "Skew: causes found"), so they are
-  an RC, not MOS delay.
+  high gives pad high. The code drives a static footer/header and a minimum keeper that holds a
+  disabled leg off (gp high, gn low). The base leg (6) uses the same cells with its code tied
+  on. Since constant-conductance switching (design review E1), each chain is strong on its
+  turn-on path and weaker on its turn-off path, so each leg's turn-on gate leads its turn-off
+  gate by about 0.6 of a gate edge at every corner; there are no rppd lags, and every device is
+  written as single fingers (m = finger count), as the extraction returns it. Its sizes,
+  figures and trials are in doc/blocks/predrv.md, which supersedes the predriver's passes
+  described below (the second and third passes, their lags XRIN, XRIP, XRRN and their skew
+  tables are the history of that design).
 - **Matched paths (R7).** The pad's rise pairs with the replica's fall. The pad's rise runs
   MUX out rising, I0 N, I1 P, then gp falling (x N, z P, gp N: switch on) and gn falling
   (y N, w P, gn N: switch off). The replica's fall runs the dual transitions of the same cells.
   So the balance needs, at every corner, t(in rising to gp falling) = t(in falling to gn
-  rising) and t(in rising to gn falling) = t(in falling to gp rising). The sizes that set it,
-  relative to the second pass: the NAND's NMOS and footer 1.64x, z's PMOS 0.76x, the NOR's PMOS
+  rising) and t(in rising to gn falling) = t(in falling to gp rising). In the third pass (now
+  superseded, doc/blocks/predrv.md) the sizes that set it, relative to the second pass, were: the NAND's NMOS and footer 1.64x, z's PMOS 0.76x, the NOR's PMOS
   0.76x, w's NMOS 0.92x; final inverters gp NMOS 0.99x (~0.33 of the switch width), gp PMOS
   1.3x, gn NMOS 1.3x, gn PMOS 1.71x (~1.3 of the switch width). Devices below 0.15 um a finger
   are held at 0.15 um. predrv's second pass weakened its gating gate to balance the copies at tt;
   that is gone.
-- **predrv_rep / drv_rep**: predrv_rep is predrv's units at m = 1, without XRIN and XRIP, with its own
-  lag XRRN on in0b's fall since predrv was drawn (Layout below). Its input
+- **predrv_rep / drv_rep**: predrv_rep is predrv's legs at a quarter of the fingers
+  (doc/blocks/predrv.md); its wire loads, couplings included, come from predrv's extraction
+  (layout/rep_loads.py). Its input
   inverter is full size (m = 4) so that the MUX's outb sees the same load as out; a dummy of
   3 units of I1 and, on the dummy's output, the gates of 3 units of b's gating-gate load
   (XDLP/XDLN) and three quarters of b's extracted wire give that inverter predrv's load. drv_rep's
