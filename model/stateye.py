@@ -19,7 +19,8 @@ DV = 0.5e-3                 # V, grid of the voltage densities
 SMOOTH_BINS = 3             # least Gaussian width of a density, in bins
 N_SIGMA = 9                 # Gaussian kernels reach this many sigma
 H_EPS = 0.05e-3             # V: where the own glitches' direction and far-level part ends
-H_SPAN_MAX = 5 * UI         # that part's span at most (extracted sets: 4 UI, model/extract.py OWN_SHORT)
+H_SPAN_MAX = 7 * UI         # that part's span at most (extracted sets: 4 UI, model/extract.py OWN_SHORT;
+                            # a slow summing node lengthens it: 5.2 UI at ss with 15 pF there)
 ASSUMES = ("independent equiprobable far and own bits (not PRBS7's pattern set), own bits uncorrelated "
            "with far bits, Gaussian random jitter and noise only, no DC cross term of own and far bits; "
            "each own edge's glitch by its direction and the far bit at its edge")

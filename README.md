@@ -180,8 +180,9 @@ transistors at each corner, and ngspice's devices are silent in transient.
 Plots: the layout of each drawn cell `doc/plots/layout_{mux4_ea,predrv}.png`
 (`make layout-plots`); the eye at sum at each corner `doc/plots/eye_sum_{tt,ss,ff}.png`,
 the model's bathtub `doc/plots/bathtub_CORNER.png` and the training trace
-`doc/plots/training_trace_CORNER.png`, copied from the spec run's lane and blocks
-run folders (*extracted MUX and predriver*; their titles say so); the routed logic
+`doc/plots/training_trace_CORNER.png`, copied from the lane and blocks run folders of
+the clean-clone CI run of a628e67 (2026-12-21 14:31..15:36 UTC; *extracted MUX and
+predriver*; their titles say so); the routed logic
 `doc/plots/flow_lane_logic.png` (`make flow`);
 the training on the logic bench's stated models
 `doc/plots/training_trace_{slow,typical,fast}.png` (`make train`); the channel's
@@ -206,7 +207,11 @@ runs of that design (13:24..14:30 UTC, up to ten runs side by side on the 8 core
 lane 1,709 / 1,614 / 1,813 CPU s (tt / ss / ff), echo 1,794 / 1,722 / 1,886 (the
 transient 949 / 876 / 1,056, the model's block runs 392 / 406 / 416), blocks 953 /
 924 / 896.  That is ~3,900 CPU s more than the run below; the clean-clone CI run of
-this design is recorded in the closing note of its session, not yet here.
+this design, of a628e67 (2026-12-21 14:31..15:36 UTC), took 3,892 s (65 min): the spec
+check 3,245 s with every row met (lane, echo, blocks and offset figures repeated the
+integration runs to the digit; offset residual 1.32..10.76 mV), the faults 546 s; it
+ended red because the planted circuit_sum_wire_cap gave no value at ss (the next
+paragraph's fix; doc/failures.md).
 
 Benchmarks, not tests: each bench prints cpu_s (its own and its children's CPU,
 ngspice one thread a run), read from the clean-clone CI run of d75c5bf (2026-12-21

@@ -1291,3 +1291,17 @@ Figures extracted (predrv, mux4_ea) unless marked schematic; tt / ss / ff.
   Without the matched node the replica's fall edge was 88.8 ps against the pad's
   50.7 ps rise (tt) and the skew at sum -17.3 ps; with it 59.6 against 50.7 ps and
   0.6 ps.  Far high and low now agree within 1 mV at every corner.
+- **The clean-clone CI run of a628e67 (2026-12-21 14:31..15:36 UTC, 3,892 s) was red on
+  a planted fault.**  Every row of the spec check was met (echo 19.00 / 19.92 / 17.65
+  mV, agreement 3.2 / 0.6 / 4.8 %, offset 1.32..10.76 mV, as the integration runs), but
+  circuit_sum_wire_cap (15 pF on sum) gave no model_eye_width at ss: the blocks bench
+  stopped in the statistical eye with "the own glitches differ by direction or far
+  level up to 5.2 UI after the edge, more than 5 UI".  Cause: the four-step eye
+  enumerates the own edges whose direction-and-far-level part still reaches a time,
+  and refused a part longer than 5 UI, a bound set for the extracted sets' 4 UI; a
+  slow summing node lengthens that part.  Fix: the bound at 7 UI (model/stateye.py,
+  H_SPAN_MAX); the normal runs' parts end within 4 UI, so their figures do not move.
+  Checked: `signoff sim signoff/lane.toml blocks --corner ss_1v14_125c` on a copy with
+  the fault's patch applied (15:40..15:44 UTC) prints model_eye_width_ui = 0 (missed:
+  the fault is caught there; tt and ff gave 0 in the CI run); the whole CI was not run
+  again on the fix.
