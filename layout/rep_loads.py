@@ -44,19 +44,24 @@ def value(text):
     return float(m.group(1)) * (SCALE[unit[0]] if unit else 1.0)
 
 
-def net_caps(netlist):
-    """Each net's total capacitance (to ground and to other nets) from an extracted netlist, F."""
-    caps = defaultdict(float)
-    n = 0
+def capacitors(netlist):
+    """Each capacitor line of an extracted netlist as (node, node, F)."""
     for line in netlist.splitlines():
         f = line.split()
         if not f or f[0][0] not in "Cc":
             continue
         if len(f) < 4:
             raise ValueError(f"unreadable capacitor line: {line}")
-        c = value(f[3])
-        for node in f[1:3]:
-            caps[node] += c
+        yield f[1], f[2], value(f[3])
+
+
+def net_caps(netlist):
+    """Each net's total capacitance (to ground and to other nets) from an extracted netlist, F."""
+    caps = defaultdict(float)
+    n = 0
+    for a, b, c in capacitors(netlist):
+        caps[a] += c
+        caps[b] += c
         n += 1
     if n == 0:
         raise ValueError("the netlist holds no capacitor: not an extracted netlist")
@@ -75,15 +80,9 @@ def pair_caps(netlist, nets, c_min=COUPLE_MIN):
     """Coupling capacitance between two of `nets` from an extracted netlist, F, by sorted pair;
     pairs below c_min are left out (they stay in each net's total, to ground)."""
     pairs = defaultdict(float)
-    for line in netlist.splitlines():
-        f = line.split()
-        if not f or f[0][0] not in "Cc":
-            continue
-        if len(f) < 4:
-            raise ValueError(f"unreadable capacitor line: {line}")
-        a, b = f[1], f[2]
+    for a, b, c in capacitors(netlist):
         if a != b and a in nets and b in nets:
-            pairs[tuple(sorted((a, b)))] += value(f[3])
+            pairs[tuple(sorted((a, b)))] += c
     return {k: c for k, c in pairs.items() if c >= c_min}
 
 

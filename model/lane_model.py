@@ -163,24 +163,30 @@ class Steps:
         return int(math.floor((t0_own - t0_far + self.t_own - self.t_far) / UI + 1e-9))
 
 
+def launches(steps, times, t0, bits, pre):
+    """The bits whose launches reach each time: the slot n0 of each time, the last n_cur
+    launches n before it, the time since each (tau) and the bit of a launch, b(n)."""
+    times = np.asarray(times, float)
+    bits = np.asarray(bits, float)
+    n0 = np.floor((times - t0) / UI).astype(int)
+    n = n0[:, None] - np.arange(steps.n_cur)[None, :]
+    tau = times[:, None] - t0 - n * UI
+
+    def b(idx):
+        return np.where(idx < 0, pre, bits[np.clip(idx, 0, bits.size - 1)])
+
+    return n0, n, tau, b
+
+
 def superpose(steps, names, times, t0, bits, pre):
     """For each step: pre*final + sum_n (b_n - b_(n-1)) step(T - t0 - n*UI), bit n launched at t0 + n*UI.
 
     bits: 0/1 array for n >= 0; bits before 0 are `pre`, after the last the last bit holds.
     Returns {name: array over times}.
     """
-    times = np.asarray(times, float)
-    bits = np.asarray(bits, float)
-    L = steps.n_cur
-    n0 = np.floor((times - t0) / UI).astype(int)
-    n = n0[:, None] - np.arange(L)[None, :]
-    tau = times[:, None] - t0 - n * UI
-
-    def b(idx):
-        return np.where(idx < 0, pre, bits[np.clip(idx, 0, bits.size - 1)])
-
+    n0, n, tau, b = launches(steps, times, t0, bits, pre)
     delta = b(n) - b(n - 1)
-    base = b(n0 - L)
+    base = b(n0 - steps.n_cur)
     out = {}
     for name in names:
         fin = getattr(steps, name)[-1]
@@ -200,16 +206,7 @@ def glitch_sum(steps, tau, delta, far):
 def own_glitch(steps, times, t0, bits, pre, far_of):
     """G(T): each own transition's glitch, by its direction and far_of(n), the far level at its edge
     (bits and launches as in superpose)."""
-    times = np.asarray(times, float)
-    bits = np.asarray(bits, float)
-    L = steps.n_cur
-    n0 = np.floor((times - t0) / UI).astype(int)
-    n = n0[:, None] - np.arange(L)[None, :]
-    tau = times[:, None] - t0 - n * UI
-
-    def b(idx):
-        return np.where(idx < 0, pre, bits[np.clip(idx, 0, bits.size - 1)])
-
+    _, n, tau, b = launches(steps, times, t0, bits, pre)
     return glitch_sum(steps, tau, b(n) - b(n - 1), far_of(n))
 
 
