@@ -107,10 +107,12 @@ pytest: $(STAMP)
 # The configurations run side by side (each log printed whole when all have ended);
 # any one that fails fails the target.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# signoff's slots: no more than the cores (CI's machine may have 2)
+NPROC   := $(shell nproc)
 signoff: $(STAMP) layout
 	@mkdir -p build/logs && rm -f build/logs/signoff_*.log build/logs/signoff_*.rc
 	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  ( signoff run $$c > build/logs/signoff_$$n.log 2>&1; echo $$? > build/logs/signoff_$$n.rc ) & \
+	  ( signoff run $$c -j $(NPROC) > build/logs/signoff_$$n.log 2>&1; echo $$? > build/logs/signoff_$$n.rc ) & \
 	done; wait
 	@rc=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
 	  cat build/logs/signoff_$$n.log; r=$$(cat build/logs/signoff_$$n.rc 2>/dev/null || echo 1); \

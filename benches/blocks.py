@@ -17,17 +17,17 @@ import training   # noqa: E402
 # zq_cmp's own deck (~340 CPU s) runs by hand (make bench-zq_cmp); the model's
 # extraction measures the comparator at every corner in each bench.
 # ------------------------------------------------------------------------------
-# Longest first.  drv_skew (R7's pad-vs-rep skew, gate edges, transmit power) runs in the
-# echo bench (benches/lane.py --echo), where the skew matters.
+# Longest first.  The transmit path's decks that carry no row of this bench (drv_skew: R7's
+# pad-vs-rep skew, gate edges, power; drv_sst: R3's codes 0 and 63; zq_rep: the ZQ copies)
+# run in the echo bench (benches/lane.py --echo), so the circuit fault's reruns of this
+# bench at three corners don't repeat them.
 DECKS = {
     "mux4_ea":     {"ui_spread_ps": "ui_spread_ps"},
     "ckdly":       {"delay_span_ui": "delay_span_ui"},
-    "drv_sst":     {},
-    "zq_rep":      {},
     "slicer_kick": {},
     "pad_io":      {},
 }
-DECK_JOBS = 2
+DECK_JOBS = min(2, os.cpu_count() or 1)
 
 # A deck's raw measures (times, levels) stay in its log; figures carry a unit in their name.
 UNITS = ("_ps", "_mv", "_ohm", "_pct", "_ui", "_mw", "_uw", "_ff", "_code", "_steps", "_errors")

@@ -37,6 +37,7 @@ SUM_RC_DELAY = 40e-12       # hybrid's 50% delay (1 kohm x ~60 fF x 0.69), own e
 CK150_DELAY = 50e-12        # tx_ck150 after its rising ck300 (the divider, as in the logic's bench)
 CODE_DELAY = 100e-12        # driver codes after rising tx_ck150 (the logic's code flops and wire)
 FAR_SEED, NEAR_SEED = 0x2D, 0x7F
+TSTEP = 10e-12              # largest time step: the clock path's instants within ~3 ps of a 5 ps run (doc/failures.md)
 
 
 @dataclass
@@ -81,8 +82,8 @@ def seed(text):
 # ------------------------------------------------------------------------------
 # sources
 # ------------------------------------------------------------------------------
-def pwl(times, levels, edge, t_end, start=None):
-    """PWL text: levels[i] from times[i] on, linear edges; held until its first edge, nothing past t_end.
+def pwl_points(times, levels, edge, t_end, start=None):
+    """A source's corners: levels[i] from times[i] on, linear edges; held until its first edge, nothing past t_end.
 
     An event at or before t = 0 sets the start level; an event whose edge would
     end after t_end is left out.  Raises ValueError when two events fall within
@@ -109,17 +110,38 @@ def pwl(times, levels, edge, t_end, start=None):
         cur = lv
     if t_end > pts[-1][0]:
         pts.append((t_end, cur))
-    return "PWL(" + " ".join(f"{a:.5e} {b:.4g}" for a, b in pts) + ")"
+    return pts
 
 
-def clock_pwl(t_rise, period, high, vdd, t_end, edge=CK_EDGE):
-    """A clock that rises at t_rise + n*period and falls `high` later, at its own level from t = 0."""
+def pwl(times, levels, edge, t_end, start=None):
+    """PWL text of pwl_points."""
+    return "PWL(" + " ".join(f"{a:.5e} {b:.4g}" for a, b in pwl_points(times, levels, edge, t_end, start)) + ")"
+
+
+def ramps(pts):
+    """The same waveform as a PWL of these corners, as a B source's value: its start level plus one clamped
+    linear ramp an edge.  A PWL source sets a breakpoint at every corner (about 15 a ns in the lane's
+    clocks), after which the solver restarts with a small step; a B source sets none."""
+    if len(pts) < 1 or any(b[0] <= a[0] for a, b in zip(pts, pts[1:])):
+        raise ValueError("ramps: the corners' times must increase")
+    terms = [f"{v1 - v0:+.4g}*min(max((time-{t0:.5e})/{t1 - t0:.5e},0),1)"
+             for (t0, v0), (t1, v1) in zip(pts, pts[1:]) if v1 != v0]
+    return f"V = {pts[0][1]:.4g}" + " ".join([""] + terms)
+
+
+def clock_points(t_rise, period, high, vdd, t_end, edge=CK_EDGE):
+    """A clock that rises at t_rise + n*period and falls `high` later, at its own level from t = 0: its corners."""
     n0 = int(np.floor(-t_rise / period)) - 1
     n1 = int(np.ceil((t_end - t_rise) / period)) + 1
     rises = t_rise + period * np.arange(n0, n1)
     times = np.sort(np.concatenate([rises, rises + high]))
     levels = np.isin(times, rises).astype(float) * vdd
-    return pwl(times, levels, edge, t_end)
+    return pwl_points(times, levels, edge, t_end)
+
+
+def clock_pwl(t_rise, period, high, vdd, t_end, edge=CK_EDGE):
+    """PWL text of clock_points."""
+    return "PWL(" + " ".join(f"{a:.5e} {b:.4g}" for a, b in clock_points(t_rise, period, high, vdd, t_end, edge)) + ")"
 
 
 def wrap(line, width=200):
@@ -297,28 +319,28 @@ def zq_step_eyes(aux, edges):
 def far_bench(vdd, t_end, tl):
     """The far die: its bits and the 1.2 GHz clock, rail to rail through 50 ohm and 200 fF."""
     fb = tl.far_bits()
-    src = pwl(T0 + UI * np.arange(len(fb)), fb * vdd, EDGE, t_end)
+    src = ramps(pwl_points(T0 + UI * np.arange(len(fb)), fb * vdd, EDGE, t_end))
     ck_times = T0 + UI * np.arange(int((t_end - T0) / UI))
     ck_lv = (np.arange(ck_times.size) % 2 == 0).astype(int)
-    ckp = pwl(ck_times, ck_lv * vdd, EDGE, t_end)
-    ckn = pwl(ck_times, (1 - ck_lv) * vdd, EDGE, t_end)
+    ckp = ramps(pwl_points(ck_times, ck_lv * vdd, EDGE, t_end))
+    ckn = ramps(pwl_points(ck_times, (1 - ck_lv) * vdd, EDGE, t_end))
     return "\n".join([
         "*------------------------------------------------------------------------------",
         "* far die (bench) and channel",
         "*------------------------------------------------------------------------------",
-        wrap(f"Vfar   fsrc    0  {src}"),
+        wrap(f"Bfar   fsrc    0  {src}"),
         "Rfar   fsrc    farpad  50",
         "Cfar   farpad  0       200f",
         "Xch    farpad  pad  0  channel",
         "* far checker's copy of its own source, terminated in 50 ohm to mid-rail",
-        wrap(f"Vfcp   fcsrc   0  {src}"),
+        wrap(f"Bfcp   fcsrc   0  {src}"),
         "Rfcp   fcsrc   farcopy  50",
         "Cfcp   farcopy 0        200f",
         "Rfct   farcopy vmid     50",
         "Vmid   vmid    0  {vdd/2}",
         "* forwarded clock, edges aligned with the data, matched pair",
-        wrap(f"Vckp   fckps   0  {ckp}"),
-        wrap(f"Vckn   fckns   0  {ckn}"),
+        wrap(f"Bckp   fckps   0  {ckp}"),
+        wrap(f"Bckn   fckns   0  {ckn}"),
         "Rckp   fckps   fckp  50",
         "Rckn   fckns   fckn  50",
         "Cckp   fckp    0     200f",
@@ -343,11 +365,11 @@ def tx_bench(vdd, t_end, tx_phase, tl):
              "* near TX bench inputs (their energy is printed apart from the IP's)",
              "*------------------------------------------------------------------------------"]
     for k, name in enumerate(TX_CLOCKS[:4]):
-        lines.append(wrap(f"V{name} {name}s 0 {clock_pwl(tx_phase + k * UI, 4 * UI, 2 * UI, vdd, t_end)}"))
+        lines.append(wrap(f"B{name} {name}s 0 {ramps(clock_points(tx_phase + k * UI, 4 * UI, 2 * UI, vdd, t_end))}"))
         lines.append(f"R{name} {name}s {name} 50")
-    ck300 = clock_pwl(tx_phase, 8 * UI, 4 * UI, vdd, t_end)
-    ck300b = clock_pwl(tx_phase + 4 * UI, 8 * UI, 4 * UI, vdd, t_end)
-    lines += [wrap(f"Vck300 ck300s 0 {ck300}"), wrap(f"Vck300b ck300bs 0 {ck300b}"),
+    ck300 = ramps(clock_points(tx_phase, 8 * UI, 4 * UI, vdd, t_end))
+    ck300b = ramps(clock_points(tx_phase + 4 * UI, 8 * UI, 4 * UI, vdd, t_end))
+    lines += [wrap(f"Bck300 ck300s 0 {ck300}"), wrap(f"Bck300b ck300bs 0 {ck300b}"),
               "Rck300  ck300s  ck300  50", "Rck300b ck300bs ck300b 50"]
     td300 = tx_phase % (8 * UI)
     nw = int((t_end - td300) / (8 * UI)) + 2
@@ -355,12 +377,12 @@ def tx_bench(vdd, t_end, tx_phase, tl):
     starts = td300 + D_DELAY + 8 * UI * np.arange(nw)      # word w presented after the w-th rising ck300
     for k in range(8):
         lead = 4 * UI if k in D_FALLING else 0.0
-        lines.append(wrap(f"Vd{k} d{k}s 0 {pwl(starts - 8 * UI - lead, nb[k::8][:nw] * vdd, D_EDGE, t_end)}"))
+        lines.append(wrap(f"Bd{k} d{k}s 0 {ramps(pwl_points(starts - 8 * UI - lead, nb[k::8][:nw] * vdd, D_EDGE, t_end))}"))
         lines.append(f"Rd{k} d{k}s d{k} 200")
     return "\n".join(lines), nb, starts
 
 
-T0_LEVEL = re.compile(r"^V\S+\s+(\S+)s\s+0\s+PWL\(\s*0(?:\.0*)?(?:e[-+]?0+)?\s+([-+0-9.eE]+)", re.M)
+T0_LEVEL = re.compile(r"^B\S+\s+(\S+)s\s+0\s+V\s*=\s*([-+0-9.eE]+)", re.M)
 
 
 def bench_levels(bench, vdd):
@@ -514,7 +536,7 @@ def transistor_deck(codes, tx_phase, vdd, tl, tstep, zq_step=False):
           + " ".join(code_nets) + " q0 q1 q2 q3 q4 q5 q6 q7 rck300 rck150 vdd_ip 0 lane_end")
     probes = ["v(pad)", "v(xip.padc)", "v(xip.rep)", "v(xip.sum)", "v(farpad)", "v(farcopy)",
               "v(xip.sck0)", "v(xip.sck1)", "v(xip.sck2)", "v(xip.sck3)", "v(rck300)"] + \
-             [f"v(q{k})" for k in range(8)] + ["i(vip)"] + [f"i(v{s})" for s in TX_CLOCKS + TX_DATA]
+             [f"v(q{k})" for k in range(8)] + ["i(vip)"] + [f"i(b{s})" for s in TX_CLOCKS + TX_DATA]
     if zq_step:
         probes += [f"v({p})" for p in CODE_PINS]
     deck = "\n".join([
@@ -910,8 +932,8 @@ def measure_lane(w, vdd, nb, behavioural, tau_a=0.0, tl=None, tx_phase=None):
     figs["energy_pj_per_bit"] = epb * 1e12
     figs["power_mw"] = epb * M.BITRATE_ONE_END * 1e3
     if not behavioural:
-        e_ck = sum(source_energy(t, wave(w, f"i(v{s})"), vdd, t_a, t_b) for s in TX_CLOCKS)
-        e_d = sum(source_energy(t, wave(w, f"i(v{s})"), vdd, t_a, t_b) for s in TX_DATA)
+        e_ck = sum(source_energy(t, wave(w, f"i(b{s})"), vdd, t_a, t_b) for s in TX_CLOCKS)
+        e_d = sum(source_energy(t, wave(w, f"i(b{s})"), vdd, t_a, t_b) for s in TX_DATA)
         figs["tx_clocks_energy_pj_per_bit"] = e_ck * 1e12
         figs["tx_data_energy_pj_per_bit"] = e_d * 1e12
         figs["energy_with_tx_inputs_pj_per_bit"] = (epb + e_ck + e_d) * 1e12
@@ -1005,9 +1027,10 @@ def cpu_total_s():
     return r.ru_utime + r.ru_stime + s.ru_utime + s.ru_stime
 
 
-# The echo bench's block deck, beside the model's block runs: drv_skew's pad-vs-rep skew
-# at sum (R7), driver gate edges and the transmit path's power, where the skew matters.
-ECHO_DECKS = ("drv_skew",)
+# The echo bench's block decks, one after another beside the model's block runs: drv_skew's
+# pad-vs-rep skew at sum (R7), driver gate edges and the transmit path's power, where the
+# skew matters; drv_sst's impedance at codes 0 and 63 (R3) and zq_rep's copies.
+ECHO_DECKS = ("drv_skew", "drv_sst", "zq_rep")
 
 
 def main():
@@ -1021,7 +1044,7 @@ def main():
                     help="pu and pd one LSB away on a tx_ck150 edge a third into the PRBS, back at two thirds (R4)")
     ap.add_argument("--seeds", nargs=2, type=seed, default=(FAR_SEED, NEAR_SEED), metavar=("FAR", "NEAR"),
                     help="PRBS7 seeds, hex or decimal")
-    ap.add_argument("--tstep", type=float, default=20e-12, help="largest time step, s")
+    ap.add_argument("--tstep", type=float, default=TSTEP, help="largest time step, s")
     ap.add_argument("--workdir", default=None, help="run folder (default build/lane/CORNER)")
     ap.add_argument("--plot", default=None, help="write the eye at the summing node to this PNG")
     ap.add_argument("--bits", type=int, default=None, help="PRBS bits at the far end (default 140)")

@@ -46,6 +46,7 @@ ANCHOR_GAP = 6e-3           # a staircase's anchor beyond its window and both ed
 HOLD_GAP = 10e-3            # a held slicer's level beyond both its edges, at first, V at sum
 MAX_RESETS = 2              # an edge's wide conflicts settled by its last scan alone
 MAX_SCANS = 24              # scans for one set of thresholds and group (both edges; room to widen over the range)
+PAUSE_POINTS = 25           # time points between looks at a run that may end once its last scan is settled
 
 
 class OffsetError(RuntimeError):
@@ -345,15 +346,21 @@ class Bench:
         self.command(["alter itest 0"])
         return out
 
-    def refs(self, codes):
-        """Each slicer's reference at an operating point with its code."""
+    def refs(self, codes, pad=None):
+        """Each slicer's reference at an operating point with its code, and v(sum) there
+        (the pad source at pad, or as the last run left it)."""
         if len(codes) != N_SLICERS or any(not 0 <= c < N_CODES for c in codes):
             raise OffsetError(f"reference codes {codes} out of range")
-        w = self.op({f"vr{k}": c for k, c in enumerate(codes)}, [f"v(ref{k})" for k in range(N_SLICERS)])
-        return [w[f"v(ref{k})"] for k in range(N_SLICERS)]
+        alters = {f"vr{k}": c for k, c in enumerate(codes)} | ({} if pad is None else {"vpl0": pad})
+        w = self.op(alters, ["v(sum)"] + [f"v(ref{k})" for k in range(N_SLICERS)])
+        return [w[f"v(ref{k})"] for k in range(N_SLICERS)], w["v(sum)"]
 
-    def run(self, codes, pad_levels):
-        """One transient: slicer k at codes[k] decides pad_levels[k][n]; its decisions and v(sum) at t = 0."""
+    def run(self, codes, pad_levels, settled=None):
+        """One transient: slicer k at codes[k] decides pad_levels[k][n]; its decisions and v(sum) at t = 0.
+
+        Given settled, the run pauses every PAUSE_POINTS time points and ends once
+        settled(decisions so far) holds, read after every slicer's decision of a slot:
+        the decisions are then that many a slicer.  A pause changes no time step."""
         for code in codes:
             if not 0 <= code < N_CODES:
                 raise OffsetError(f"reference code {code} out of range")
@@ -363,12 +370,40 @@ class Bench:
         data = f"run{self.n + 1}.dat"
         probes = ["v(sum)"] + [f"v(sck{k})" for k in range(N_SLICERS)] + [f"v(q{k})" for k in range(N_SLICERS)]
         end = t_end(n_dec, t_buf)
-        lines = ([f"alter vr{k} {c}" for k, c in enumerate(codes)]
-                 + [f"alter vpl0 {first:.7f}", f"alter vptd {t_buf * 1e12:.3f}"]
-                 + [f"alter vpd{i} {d:.7f}" for i, d in enumerate(steps, start=1)]
-                 + [                    f"tran 5p {end:.5e} 0 50p", f"wrdata {data} " + " ".join(probes), "destroy all"])
+        alters = ([f"alter vr{k} {c}" for k, c in enumerate(codes)]
+                  + [f"alter vpl0 {first:.7f}", f"alter vptd {t_buf * 1e12:.3f}"]
+                  + [f"alter vpd{i} {d:.7f}" for i, d in enumerate(steps, start=1)])
+        tran = f"tran 5p {end:.5e} 0 50p"
+        write = [f"wrdata {data} " + " ".join(probes)]
+
+        def attempt():
+            # the decisions read (all, or a settled run's first slots) and the time simulated
+            if settled is None:
+                self.command(alters + [tran] + write + ["destroy all"])
+                return n_dec, end
+            looked, count = 0, PAUSE_POINTS
+            self.command(alters + [f"stop after {count}", tran])
+            while True:
+                now, points = self.now()
+                if now >= end * (1 - 1e-9):
+                    break
+                if points != count:
+                    raise OffsetError(f"run: the transient stopped at {now * 1e9:.3f} ns, not at its pause")
+                slots = sum(clock_time(N_SLICERS - 1, n, t_buf) + READ_AFTER + UI / 4 <= now for n in range(n_dec))
+                if slots > looked:
+                    looked = slots
+                    self.command(write)
+                    dec, _ = read_decisions(spice.read_wrdata(self.work / data), self.vdd, slots, t_buf)
+                    if settled(dec):
+                        self.command(["delete all", "destroy all"])     # the paused transient is dropped
+                        return slots, now
+                count += PAUSE_POINTS
+                self.command(["delete all", f"stop after {count}", "resume"])
+            self.command(write + ["delete all", "destroy all"])
+            return n_dec, end
+
         try:
-            self.command(lines)
+            n_read, t_run = attempt()
         except spice.SimError as err:
             # A transient that stops on "timestep too small" is run once more with Gear
             # integration (counted, printed as gear_retries); any other failure, or a
@@ -376,22 +411,39 @@ class Bench:
             if not step_failure(err):
                 raise
             self.gear_retries += 1
-            self.command(["destroy all", "option method=gear"])
+            self.command(["delete all", "destroy all", "option method=gear"])
             try:
-                self.command(lines)
+                n_read, t_run = attempt()
             finally:
                 self.command(["option method=trap"])
         w = spice.read_wrdata(self.work / data)
         self.runs += 1
-        self.sim_ns += end * 1e9
-        dec, delay = read_decisions(w, self.vdd, n_dec, t_buf)    # a run that fails its reading keeps its waveforms
+        self.sim_ns += t_run * 1e9
+        dec, delay = read_decisions(w, self.vdd, n_read, t_buf)   # a run that fails its reading keeps its waveforms
         (self.work / data).unlink()
         self.t_buf = float(np.mean(delay))                         # the next run's levels centre on the measured clocks
         with open(self.work / f"{self.name}_trace.txt", "a") as f:
             for k in range(N_SLICERS):
-                f.write(f"slicer {k} code {codes[k]:2d}  pad " + " ".join(f"{v:.6f}" for v in pad_levels[k])
+                f.write(f"slicer {k} code {codes[k]:2d}  pad " + " ".join(f"{v:.6f}" for v in pad_levels[k][:n_read])
                         + "  decisions " + "".join(map(str, dec[k])) + "\n")
         return dec, float(w["v(sum)"][0])
+
+    def now(self):
+        """A paused or finished transient's last time point and its count of points."""
+        out = self.command(["let offset_now = time[length(time) - 1]", "let offset_points = length(time)",
+                            "print offset_now", "print offset_points"])
+        got = {}
+        for line in out:
+            m = spice.FIGURE.match(line)
+            if m and m.group(1) in ("offset_now", "offset_points"):
+                got[m.group(1)] = float(m.group(2))
+        if len(got) != 2:
+            raise OffsetError("run: the transient's time and count of points were not printed")
+        return got["offset_now"], int(got["offset_points"])
+
+    def stats(self):
+        """The session's Newton iterations (every analysis) and transient time points, from ngspice."""
+        return read_stats(self.command(["rusage totiter", "rusage tranpoints"]))
 
     def close(self):
         if self.p.poll() is None:
@@ -414,6 +466,22 @@ def fresh_errors(out, err_text, seen):
 def step_failure(err):
     """A transient that stopped because its time step collapsed."""
     return "Timestep too small" in str(err)
+
+
+def read_stats(lines):
+    """Newton iterations and transient time points as ngspice's rusage prints them."""
+    names = {"Total iterations": "newton_iterations", "Transient timepoints": "time_points"}
+    got = {}
+    for line in lines:
+        name, eq, value = line.partition("=")
+        if eq and name.strip() in names:
+            try:
+                got[names[name.strip()]] = int(value)
+            except ValueError as e:
+                raise OffsetError(f"rusage: {line.strip()!r}: {e}") from e
+    if set(got) != set(names.values()):
+        raise OffsetError(f"rusage: {', '.join(sorted(set(names) - {k for k in names if names[k] in got}))} not printed")
+    return got
 
 
 def read_op(path):
@@ -609,15 +677,35 @@ def scan_thresholds(probe, guess, span, n, resolution, limits, groups=None, max_
             levels.append([float(min(max(v, lo_lim), hi_lim)) for v in row])
         return levels, ns
 
+    def settle_slot(up, group, dec):
+        """The slot after which the scan's open edges are all known, or None: each slicer
+        has left its run at the anchor or turned past it (decisions after are not read)."""
+        run, last = int(not up), 0
+        for k in group:
+            if edge[up][k] is not None:
+                continue
+            j = next((i for i, d in enumerate(dec[k]) if d != run), None)
+            if j is None:
+                return None
+            last = max(last, j, 1)                           # both anchor decisions, at least
+        return last
+
     def read_scan(up, group, levels, ns, dec):
-        """False when a held slicer left its run (the scan is not read)."""
-        if len(dec) != m or any(len(d) != ns + 2 for d in dec):
-            raise OffsetError(f"scan: decisions for {len(dec)} slicers, not {m} of {ns + 2}")
+        """False when a held slicer left its run (the scan is not read).  A scan that
+        ended once settled has fewer than ns + 2 decisions."""
+        if len(dec) != m or len({len(d) for d in dec}) != 1 or not 0 < len(dec[0]) <= ns + 2:
+            raise OffsetError(f"scan: decisions for {len(dec)} slicers, not {m} of {ns + 2} or fewer")
         for k in range(m):
             if any(d not in (0, 1) for d in dec[k]):
                 raise OffsetError(f"scan: slicer {k}'s decisions {dec[k]!r} are not all 0 or 1")
         run = int(not up)
-        broke = [k for k in range(m) if k not in group and any(d != run for d in dec[k])]
+        last = settle_slot(up, group, dec)
+        if last is None:
+            if len(dec[0]) < ns + 2:
+                raise OffsetError(f"scan: {len(dec[0])} decisions of {ns + 2} and the scan is not settled")
+            last = ns + 1
+        # a held slicer's decision reaches the scanned ones up to 2 UI later: the slots to the last read count
+        broke = [k for k in range(m) if k not in group and any(d != run for d in dec[k][:last + 1])]
         for k in broke:                                      # a held slicer left its run: hold it further out
             hold[up][k] *= 2
         if broke:
@@ -634,7 +722,7 @@ def scan_thresholds(probe, guess, span, n, resolution, limits, groups=None, max_
                                       f"{anchor:.4f} V, the end of its input range, does not decide {run}")
                 reach[up][k] = 2 * max(reach[up][k], int(np.ceil(anchor_gap * (ns - 1) / max(b - a, 1e-12))))
                 continue
-            lo, hi = approach(levels[k][1:], dec[k][1:], up)
+            lo, hi = approach(levels[k][1:len(dec[k])], dec[k][1:], up)
             y_held, y_turn = (lo, hi) if up else (-hi, -lo)
             L, H = max(held_y[up][k], y_held), min(turn_y[up][k], y_turn)
             if L - H > resolution and resets[up][k] < MAX_RESETS:   # a wide conflict: this scan's alone
@@ -671,8 +759,9 @@ def scan_thresholds(probe, guess, span, n, resolution, limits, groups=None, max_
                     break
             todo = [(up, group)]
         planned = [(up, g) + plan_scan(up, g) for up, g in todo]
-        if batch:
-            decs = probe([lv for _, _, lv, _ in planned])
+        if batch:                                            # the round's last scan may end once settled
+            end_up, end_g = planned[-1][:2]
+            decs = probe([lv for _, _, lv, _ in planned], lambda dec: settle_slot(end_up, end_g, dec) is not None)
             if len(decs) != len(planned):
                 raise OffsetError(f"scan: decisions for {len(decs)} scans, not {len(planned)}")
         else:
@@ -689,10 +778,16 @@ def scan_thresholds(probe, guess, span, n, resolution, limits, groups=None, max_
     raise OffsetError(f"scan: slicers {stuck} not bracketed to {resolution * 1e3:.2f} mV in {max_scans} scans")
 
 
-def run_batch(probe, scans):
+def run_batch(probe, scans, settled=None):
     """Scans one after another in one call of probe: each slicer's levels joined, its
-    decisions split back by scan."""
-    rows = probe([sum((sc[k] for sc in scans), []) for k in range(len(scans[0]))])
+    decisions split back by scan.  Given settled (of the last scan's decisions so far),
+    probe may end the run once it holds, and the last scan has fewer decisions."""
+    i0 = sum(len(sc[0]) for sc in scans[:-1])
+    joined = [sum((sc[k] for sc in scans), []) for k in range(len(scans[0]))]
+    if settled is None:
+        rows = probe(joined)
+    else:
+        rows = probe(joined, lambda rows: len(rows[0]) > i0 and settled([r[i0:] for r in rows]))
     out, i = [], 0
     for sc in scans:
         n = len(sc[0])
@@ -728,21 +823,23 @@ def sample(bench, net, vdd):
     (voc_hi, r_hi), (voc_lo, r_lo) = net["hi"], net["lo"]
     rth = 0.5 * (r_hi + r_lo)
     bench.command([f"alter rth {rth:.6g}"])
-    s_hi = bench.op({"vpl0": voc_hi}, ["v(sum)"])["v(sum)"]
-    s_lo = bench.op({"vpl0": voc_lo}, ["v(sum)"])["v(sum)"]
+    # two operating points: the sum at each parked level, the references at codes 63 and 0 (refgen
+    # drives only slicer gates, so neither moves the other)
+    r63, s_hi = bench.refs([N_CODES - 1] * N_SLICERS, pad=voc_hi)
+    r0, s_lo = bench.refs([0] * N_SLICERS, pad=voc_lo)
     gain = (s_hi - s_lo) / (voc_hi - voc_lo)
     if not 0.1 < gain < 1 or s_hi - s_lo < 4 * SPAN_PARKED:
         raise OffsetError(f"parked sum levels {s_lo:.4f} and {s_hi:.4f} V: too close, or swapped")
     mid = 0.5 * (s_hi + s_lo)
-    r0, r63 = bench.refs([0] * N_SLICERS), bench.refs([N_CODES - 1] * N_SLICERS)
     lsb = [(b - a) / (N_CODES - 1) for a, b in zip(r0, r63)]
 
     def probe_at(codes):
         # sum levels to pad levels through the DC gain, checked at each run's first level
-        def probe(levels):
+        def probe(levels, settled=None):
             pad = [[voc_lo + (s - s_lo) / gain for s in row] for row in levels]
             warm = [[row[0]] * WARM + row for row in pad]
-            dec, s0 = bench.run(codes, warm)
+            dec, s0 = bench.run(codes, warm, None if settled is None else
+                                lambda d: len(d[0]) > WARM and settled([row[WARM:] for row in d]))
             err = s0 - levels[0][0]
             if abs(err) > 0.2e-3:
                 raise OffsetError(f"sum at t = 0 is {s0:.6f} V, {err * 1e3:.2f} mV off the DC gain's level")
@@ -751,7 +848,7 @@ def sample(bench, net, vdd):
 
     def batch_at(codes):
         # scans one after another in one run, WARM at its start only
-        return lambda scans: run_batch(probe_at(codes), scans)
+        return lambda scans, settled=None: run_batch(probe_at(codes), scans, settled)
 
     def held(level):
         # each slicer's ones in N_HOLD decisions at its code, the sum held at a parked level
@@ -771,7 +868,7 @@ def sample(bench, net, vdd):
     hi, steps_hi = sign_sign(decide_bands(bands["hi"]))
     lo, steps_lo = sign_sign(decide_bands(bands["lo"]))
     centre = [centre_code(h, l) for h, l in zip(hi, lo)]
-    ref_c = bench.refs(centre)
+    ref_c, _ = bench.refs(centre)
     os_mid = [0.5 * (a + b) for a, b in zip(offs["hi"], offs["lo"])]
     predicted = [ref_c[k] + os_mid[k] for k in range(N_SLICERS)]
     guess = [p + CHECK_SHIFT for p in predicted]
@@ -815,6 +912,7 @@ def sample(bench, net, vdd):
     figs["transients"] = bench.runs
     figs["gear_retries"] = bench.gear_retries
     figs["simulated_ns"] = bench.sim_ns
+    figs.update(bench.stats())                              # the cost, free of the machine's load
     return figs
 
 

@@ -47,7 +47,7 @@ that covers it, and says which have not run yet.
      - Base 12 mS + 31 x 0.48 mS can't reach 50 ohm at ss/125 C (55..61 ohm).
      - Breaks driver_pull_up/down at ss
      - Base ~10 mS + 6-bit binary legs of ~0.45 mS (~100..26 ohm typical).
-     - benches/drv_sst.sp in the ``blocks`` bench at all three corners (codes 0/63
+     - benches/drv_sst.sp in the ``echo`` bench at all three corners (codes 0/63
        bracket 50 ohm at every corner, step <= 4%), then blocks.r_pu_ohm and
        blocks.r_pd_ohm at the codes the logic found on each corner's model
        (driver_pull_up/down rows).  Run in CI.

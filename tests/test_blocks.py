@@ -25,8 +25,9 @@ def test_figures_print_in_deck_order_whatever_ends_first(capsys):
 
 
 def test_a_deck_of_the_echo_bench_prints_its_figures_under_its_name(capsys):
-    # drv_skew runs in the echo bench (benches/lane.py --echo): not a row of DECKS, figures prefixed.
-    assert "drv_skew" not in blocks.DECKS
+    # drv_skew, drv_sst and zq_rep run in the echo bench (benches/lane.py --echo): not rows of DECKS.
+    for deck in ("drv_skew", "drv_sst", "zq_rep"):
+        assert deck not in blocks.DECKS
     assert blocks.print_decks({"drv_skew": done({"skew_rise_ps": -4.3, "t_pad": 2e-10})}) == []
     assert capsys.readouterr().out.splitlines() == ["drv_skew_skew_rise_ps = -4.3"]
 

@@ -22,10 +22,29 @@ def pwl_points(text):
     return list(zip(nums[0::2], nums[1::2]))
 
 
+RAMP = re.compile(r"([-+][0-9.eE+-]+)\*min\(max\(\(time-([0-9.eE+-]+)\)/([0-9.eE+-]+),0\),1\)")
+
+
+def ramp_points(text):
+    """The corners of a B source of lane.ramps: its start level at t = 0, then each ramp's two ends."""
+    cur = float(re.search(r"V = ([-+0-9.eE]+)", text).group(1))
+    pts = [(0.0, cur)]
+    for dv, t0, e in RAMP.findall(text):
+        pts += [(float(t0), cur), (float(t0) + float(e), cur + float(dv))]
+        cur += float(dv)
+    return [(a, round(b, 6)) for a, b in pts]
+
+
 def deck_pwls(deck):
-    """Every PWL source of a deck, its continuation lines joined."""
+    """Every PWL or ramp source of a deck by the name of the net it drives (Vfar, Bck0 -> far, ck0)."""
     joined = re.sub(r"\n\+ ", " ", deck)
-    return {l.split()[0]: pwl_points(l) for l in joined.splitlines() if "PWL(" in l}
+    out = {}
+    for ln in joined.splitlines():
+        if "PWL(" in ln:
+            out[ln.split()[0][1:]] = pwl_points(ln)
+        elif re.match(r"^B\S+\s+\S+\s+0\s+V = ", ln):
+            out[ln.split()[0][1:]] = ramp_points(ln)
+    return out
 
 
 # ------------------------------------------------------------------------------
@@ -54,6 +73,29 @@ def test_pwl_refuses_events_closer_than_an_edge():
         lane.pwl([1e-9, 1.01e-9], [1.2, 0.0], 30e-12, 5e-9, start=0.0)
 
 
+def ramp_value(expr, tk):
+    """A B source value of lane.ramps at time tk, evaluated in Python."""
+    return eval(expr.split("=", 1)[1], {"min": min, "max": max, "time": tk})
+
+
+def test_ramps_give_the_pwl_waveform_at_every_instant():
+    pts = lane.pwl_points([1e-9, 2e-9, 2.5e-9], [1.2, 0.0, 1.2], 30e-12, 5e-9, start=0.0)
+    expr = lane.ramps(pts)
+    ts, vs = zip(*pts)
+    for tk in np.linspace(0.0, 5e-9, 2001):
+        assert ramp_value(expr, tk) == pytest.approx(np.interp(tk, ts, vs), abs=1e-6)
+    assert ramp_value(expr, 1.015e-9) == pytest.approx(0.6)          # half way up its 30 ps edge
+    assert ramp_value(expr, 2.0075e-9) == pytest.approx(0.9)         # a quarter of the way down
+    assert ramp_points(expr) == pts[:-1]                             # the corners, the end's hold left out
+
+
+def test_ramps_refuse_corners_out_of_order():
+    with pytest.raises(ValueError):
+        lane.ramps([(0.0, 0.0), (1e-9, 0.0), (0.9e-9, 1.2)])
+    with pytest.raises(ValueError):
+        lane.ramps([])
+
+
 def test_clock_holds_its_level_until_the_first_edge():
     pts = pwl_points(lane.clock_pwl(-225e-12, 4 * UI, 2 * UI, 1.2, 5e-9))
     assert pts[0] == (0.0, 1.2)                            # high since its rise at -225 ps
@@ -66,12 +108,12 @@ def test_no_source_of_the_deck_runs_past_the_end_or_back_in_time():
     tl = lane.Timeline(n_hi=6, n_lo=4, n_prbs=20, n_tail=3)
     deck, _, _ = lane.transistor_deck(CODES, -225e-12, 1.2, tl, 20e-12)
     srcs = deck_pwls(deck)
-    assert {"Vfar", "Vfcp", "Vckp", "Vck0", "Vck300b", "Vd7"} <= set(srcs)
+    assert {"far", "fcp", "ckp", "ck0", "ck300b", "d7"} <= set(srcs)
     for name, pts in srcs.items():
         ts = [p[0] for p in pts]
         assert ts[0] == 0.0, name
         assert all(b > a for a, b in zip(ts, ts[1:])), name
-        assert ts[-1] == pytest.approx(tl.t_end(), rel=1e-5), name
+        assert ts[-1] <= tl.t_end() * (1 + 1e-5), name
 
 
 # ------------------------------------------------------------------------------
@@ -96,7 +138,7 @@ def test_tx_phase_sets_the_phase_clocks():
     for phase in (100e-12, 250e-12):
         srcs = deck_pwls(lane.transistor_deck(CODES, phase, 1.2, tl, 20e-12)[0])
         for k in range(4):
-            rise = [a for (a, va), (b, vb) in zip(srcs[f"Vck{(0, 90, 180, 270)[k]}"], srcs[f"Vck{(0, 90, 180, 270)[k]}"][1:])
+            rise = [a for (a, va), (b, vb) in zip(srcs[f"ck{(0, 90, 180, 270)[k]}"], srcs[f"ck{(0, 90, 180, 270)[k]}"][1:])
                     if va == 0 and vb > 0]
             assert rise[0] == pytest.approx(phase + k * UI, abs=1e-14)
 
@@ -111,9 +153,9 @@ def test_tx_words_hold_each_bit_where_tx_lat8to4_takes_it():
         srcs = deck_pwls(txt)
         r = starts - lane.D_DELAY - 8 * UI                 # the rising ck300 that launches each word
         for k in range(8):
-            t = np.array([a for a, _ in srcs[f"Vd{k}"]])
-            v = np.array([b for _, b in srcs[f"Vd{k}"]])
-            moves = [a for (a, va), (b, vb) in zip(srcs[f"Vd{k}"], srcs[f"Vd{k}"][1:]) if va != vb]
+            t = np.array([a for a, _ in srcs[f"d{k}"]])
+            v = np.array([b for _, b in srcs[f"d{k}"]])
+            moves = [a for (a, va), (b, vb) in zip(srcs[f"d{k}"], srcs[f"d{k}"][1:]) if va != vb]
             lead = 4 * UI if k == 0 else 0.0
             for m in moves:                                # every change D_DELAY after its edge
                 assert min(abs(m - (r - lead + lane.D_DELAY))) < 0.1e-12   # printed to 5 digits
@@ -151,7 +193,7 @@ def test_seeds_change_the_bits_and_the_deck():
     assert np.array_equal(b.near_bits(64), M.prbs7(64, 0x5A))
     da = lane.transistor_deck(CODES, 0.0, 1.2, lane.Timeline(n_prbs=30), 20e-12)[0]
     db = lane.transistor_deck(CODES, 0.0, 1.2, lane.Timeline(n_prbs=30, far_seed=0x11, near_seed=0x5A), 20e-12)[0]
-    assert deck_pwls(da)["Vfar"] != deck_pwls(db)["Vfar"] and deck_pwls(da)["Vd0"] != deck_pwls(db)["Vd0"]
+    assert deck_pwls(da)["far"] != deck_pwls(db)["far"] and deck_pwls(da)["d0"] != deck_pwls(db)["d0"]
     assert '.nodeset' in da and '.nodeset' in db
 
 
@@ -228,7 +270,7 @@ def test_start_fails_on_a_fall_back_and_names_dynamic_gmin():
 
 def bench_at_t0(levels, vdd=1.2):
     """Bench source lines holding each named net at its level (0 or 1) from t = 0."""
-    return "\n".join(f"V{n} {n}s 0 PWL(0.00000e+00 {b * vdd:.4g} 1.00000e-09 {b * vdd:.4g})" for n, b in levels.items())
+    return "\n".join(f"B{n} {n}s 0 {lane.ramps([(0.0, b * vdd), (1e-9, b * vdd)])}" for n, b in levels.items())
 
 
 QUIET = {**{c: 0 for c in lane.TX_CLOCKS}, **{d: 0 for d in lane.TX_DATA}, "ck0": 1, "ck270": 1}
@@ -239,7 +281,7 @@ def nodesets(text):
 
 
 def test_bench_levels_reads_the_level_at_t0():
-    lv = lane.bench_levels(bench_at_t0({"ck0": 1, "d3": 0}) + "\nVck90 ck90s 0 PWL(0 1.2 1e-9 0)", 1.2)
+    lv = lane.bench_levels(bench_at_t0({"ck0": 1, "d3": 0}) + "\nBck90 ck90s 0 " + lane.ramps([(0, 1.2), (1e-9, 1.2), (1.03e-9, 0)]), 1.2)
     assert lv == {"ck0": 1, "d3": 0, "ck90": 1}
 
 
@@ -468,8 +510,8 @@ def test_drawn_loads_swaps_only_the_replica_instance():
 # code step in mission (R4)
 # ------------------------------------------------------------------------------
 def code_at(srcs, name, tk):
-    """The code that a deck's V<name>0..5 sources hold at tk."""
-    return sum(int(np.interp(tk, *zip(*srcs[f"V{name}{i}"])) > 0.6) << i for i in range(6))
+    """The code that a deck's <name>0..5 sources hold at tk."""
+    return sum(int(np.interp(tk, *zip(*srcs[f"{name}{i}"])) > 0.6) << i for i in range(6))
 
 
 def step_deck(codes, phase=-225e-12, tl=None):
@@ -484,7 +526,7 @@ def test_zq_step_falls_on_tx_ck150_edges_a_third_and_two_thirds_into_the_prbs():
         t_prbs = lane.T0 + (tl.n_hi + tl.n_lo) * UI
         for edge, frac in ((up, 1 / 3), (back, 2 / 3)):
             # a rising ck300 of the deck's own source, CK150_DELAY before, on every other one (16 UI)
-            ck = deck_pwls(deck)["Vck300"]
+            ck = deck_pwls(deck)["ck300"]
             rises = [a for (a, va), (b, vb) in zip(ck, ck[1:]) if va == 0 and vb > 0]
             assert any(abs(r - (edge - lane.CK150_DELAY)) < 1e-15 for r in rises)
             assert ((edge - lane.CK150_DELAY - phase) / (16 * UI)) == pytest.approx(
@@ -493,7 +535,7 @@ def test_zq_step_falls_on_tx_ck150_edges_a_third_and_two_thirds_into_the_prbs():
             assert target <= edge < target + 16 * UI
         for name in ("pu", "pd"):
             for i in range(6):
-                pts = deck_pwls(deck)[f"V{name}{i}"]
+                pts = deck_pwls(deck)[f"{name}{i}"]
                 starts = [a for (a, va), (b, vb) in zip(pts, pts[1:]) if va != vb]
                 assert all(s in (up + lane.CODE_DELAY, back + lane.CODE_DELAY) for s in starts)
 
@@ -519,7 +561,7 @@ def test_zq_step_switches_every_bit_of_a_carry_on_the_same_edge():
     up, back = lane.zq_step_edges(-225e-12, tl)
     srcs = deck_pwls(deck)
     for i in range(6):                                     # 31 -> 32 -> 31: all six bits, both edges
-        pts = srcs[f"Vpu{i}"]
+        pts = srcs[f"pu{i}"]
         starts = [a for (a, va), (b, vb) in zip(pts, pts[1:]) if va != vb]
         assert starts == [up + lane.CODE_DELAY, back + lane.CODE_DELAY]
     d = lane.CODE_DELAY + lane.D_EDGE + 1e-12
@@ -538,7 +580,7 @@ def code_waves(codes, tl, skew=0.0, stuck=None, phase=-225e-12):
     t = np.linspace(0, tl.t_end(), 200001)
     w = {"time": t}
     for p in lane.CODE_PINS:
-        ts, vs = zip(*srcs[f"V{p}"])
+        ts, vs = zip(*srcs[p])
         w[f"v({p})"] = np.interp(t - (skew if p == "pu2" else 0.0), ts, vs)
         if p == stuck:
             w[f"v({p})"] = np.full_like(t, vs[0])

@@ -381,13 +381,24 @@ def test_scan_in_groups_one_scan_at_a_time_then_narrow_windows():
 
 def batched(true, **kw):
     """The slicers above, each call a batch of scans run one after another in one
-    run (the warm-up decision at its start only).  Counts the scans of each call."""
+    run (the warm-up decision at its start only), which ends after the first slot
+    at which settled holds, as the bench's.  Counts the scans of each call, and
+    keeps the slots each run left out (probe_batch.ends)."""
     probe, _ = slicers(true, **kw)
     runs = []
 
-    def probe_batch(scans):
+    def ending(levels, settled=None):
+        # as the bench's run: ends after the first slot at which settled holds
+        dec = probe(levels)
+        n = next((j for j in range(1, len(dec[0]) + 1) if settled and settled([d[:j] for d in dec])), len(dec[0]))
+        ends.append(len(dec[0]) - n)
+        return [d[:n] for d in dec]
+
+    def probe_batch(scans, settled=None):
         runs.append([len(sc[0]) for sc in scans])
-        return O.run_batch(probe, scans)
+        return O.run_batch(ending, scans, settled)
+    ends = []
+    probe_batch.ends = ends
     return probe_batch, runs
 
 
@@ -423,8 +434,73 @@ def test_scan_in_batches_finds_what_one_at_a_time_finds():
 def test_scan_in_batches_rejects_a_batch_of_the_wrong_size():
     probe, _ = batched(TRUE)
     with pytest.raises(O.OffsetError):
-        O.scan_thresholds(lambda scans: probe(scans)[:-1], [0.705] * 4, 12e-3, 7, 2e-3, RANGE,
+        O.scan_thresholds(lambda scans, settled: probe(scans, settled)[:-1], [0.705] * 4, 12e-3, 7, 2e-3, RANGE,
                           groups=[[0, 1], [2, 3]], batch=True)
+
+
+def test_scan_in_batches_ends_a_run_once_its_last_scan_is_settled():
+    # as the bench plans the check: the run ends after the last scan's turns, the thresholds as from whole runs
+    bands = [2e-3, -2e-3, 3e-3, 1e-3]
+    guess = [x + d for x, d in zip(TRUE, (-4.5e-3, 3e-3, 4.5e-3, -2e-3))]
+    kw = dict(groups=O.CHECK_GROUPS, near_span=O.NEAR_CHECK[0], near_n=O.NEAR_CHECK[1], batch=True)
+    early, _ = batched(TRUE, band=bands, partner=3e-3)
+    whole, _ = batched(TRUE, band=bands, partner=3e-3)
+    a = O.scan_thresholds(early, guess, O.SPAN_CHECK, O.N_CHECK, O.RESOLUTION, RANGE, **kw)
+    b = O.scan_thresholds(lambda scans, settled: whole(scans), guess, O.SPAN_CHECK, O.N_CHECK, O.RESOLUTION,
+                          RANGE, **kw)
+    assert a == b
+    assert early.ends[0] > 0 and whole.ends == [0] * len(whole.ends)
+    assert all(0 <= e <= O.N_CHECK for e in early.ends)
+
+
+def test_scan_reads_a_held_slicer_up_to_the_last_slot_that_settles_the_scan():
+    # slicer 1 held in slicer 0's first scan leaves its run once, before or after slicer 0's turn (slot 7)
+    true, guess = [0.7004, 0.7100], [0.697, 0.707]
+
+    def scans_with(at):
+        probe, calls = slicers(true)
+
+        def probe_once(levels):
+            dec = probe(levels)
+            if at is not None and len(calls) == 1:
+                dec[1][at] = 1 - dec[1][at]
+            return dec
+        got = O.scan_thresholds(probe_once, guess, 12e-3, 7, 2e-3, RANGE, groups=[[0], [1]])
+        return got, calls
+    clean, calls = scans_with(None)
+    assert slicers(true)[0](calls[0])[0].index(1) == 7
+    after, _ = scans_with(8)
+    before, _ = scans_with(3)
+    assert after == clean
+    assert before[3] == clean[3] + 1 and before[0] == pytest.approx(clean[0], abs=1e-3)
+
+
+def test_scan_that_ended_before_it_settled_fails():
+    many, _ = batched(TRUE)
+
+    def short(scans, settled):
+        out = many(scans)
+        return out[:-1] + [[d[:2] for d in out[-1]]]           # the last scan's anchors only
+    with pytest.raises(O.OffsetError, match="not settled"):
+        O.scan_thresholds(short, [0.705] * 4, 12e-3, 7, 2e-3, RANGE, groups=[[0, 1], [2, 3]], batch=True)
+
+
+def test_run_batch_gives_settled_the_last_scans_decisions_alone():
+    seen = []
+
+    def probe(levels, settled=None):
+        dec = [[int(x > 0.5) for x in row] for row in levels]
+        n = next(j for j in range(1, len(dec[0]) + 1) if settled([d[:j] for d in dec]) or j == len(dec[0]))
+        return [d[:n] for d in dec]
+
+    def settled(dec):
+        seen.append([len(d) for d in dec])
+        return any(d[-1] for d in dec)
+    scans = [[[0.4] * 3, [0.4] * 3], [[0.4, 0.4, 0.6, 0.6], [0.4] * 4]]
+    out = O.run_batch(probe, scans, settled)
+    assert out == [[[0, 0, 0], [0, 0, 0]], [[0, 0, 1], [0, 0, 0]]]
+    assert seen == [[1, 1], [2, 2], [3, 3]]
+    assert O.run_batch(lambda levels: [[0] * len(r) for r in levels], scans) == [[[0] * 3] * 2, [[0] * 4] * 2]
 
 
 def test_scan_moves_on_from_a_narrow_window_that_misses_the_other_edge():
@@ -713,6 +789,30 @@ def test_read_decisions_rejects_missing_undecided_short_and_late_clocks():
         O.read_decisions(fake_run(qs), VDD, 4)                # a run cut short
     with pytest.raises(O.OffsetError):
         O.read_decisions(fake_run(qs, t_ck=O.T_CK + O.T_BUF + O.UI / 2), VDD, 3)
+
+
+def test_now_reads_the_paused_transients_time_and_points():
+    class Paused:
+        def __init__(self, out):
+            self.out = out
+
+        def command(self, lines):
+            assert "print offset_now" in lines and "print offset_points" in lines
+            return self.out
+    good = ["ngspice 12 -> print offset_now", "offset_now = 1.42458472e-08", "offset_points = 4.00000000e+02"]
+    assert O.Bench.now(Paused(good)) == (1.42458472e-08, 400)
+    for bad in (good[:2], ["offset_now = 1e-9", "offset_points = x"], []):
+        with pytest.raises(O.OffsetError):
+            O.Bench.now(Paused(bad))
+
+
+def test_read_stats_as_ngspice_prints_them():
+    out = ["ngspice 20 -> rusage totiter", "Total iterations = 24703", "ngspice 21 -> rusage tranpoints",
+           "Transient timepoints = 4063"]
+    assert O.read_stats(out) == {"newton_iterations": 24703, "time_points": 4063}
+    for bad in (out[:2], ["Total iterations = 2.5e3", out[3]], []):
+        with pytest.raises(O.OffsetError):
+            O.read_stats(bad)
 
 
 def test_read_op(tmp_path):

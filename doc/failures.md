@@ -1135,6 +1135,92 @@ of 9be5f16, 7,023 s and 43,145 CPU s, with the offset row drawn at tt only.
   throughout and only less CPU shortens it.  Not met: the specification's 30 minutes.
   Met, by 2 minutes: the 60 aimed at if 30 could not be reached.
 
+### CI within 30 minutes: round three (2026-12-21 20:05..)
+
+Runs on this machine's 8 cores shared by up to three agents' runs (load 2 to 9): CPU
+seconds move with the load, so each figure names its run.  Netlists are signoff's
+(mux4_ea and predrv extracted, the rest schematic).  The starting point: the clean-clone
+CI run of c3f0c83, 3,811 s, green; at light load (`signoff sim` of c3f0c83's design,
+2026-12-21 20:06..20:28 UTC, three benches at once) the lane bench took 1,045 CPU s at tt
+(its transient 781), the echo bench 1,117 (transient 617), the blocks bench 545.
+
+- **The lane's transient was paced by its sources' corners, not by the circuit.**  The
+  far die's data and clock and the near TX bench's phase clocks, ck300 and data were
+  PWL sources: ngspice sets a breakpoint at each corner (about 15 a ns) and restarts
+  with a small step after each, so a 40 ps cap gained nothing (see the lane's
+  tolerance trials in the known traps) and a 5 ps cap cost no more than 20 ps (635
+  against 617 CPU s on the echo deck).  Variants of the tt echo deck of that run, one
+  ngspice each, side by side (20:20..20:56 UTC), against a reference run of the
+  committed deck with a 5 ps cap:
+
+  | echo deck at tt | CPU s | residue, mV | instants against the reference, mean, ps | edge-to-edge timing noise, rms, ps |
+  |---|---|---|---|---|
+  | PWL, 5 ps cap (reference) | 635 | 18.81 | 0 | 0.08 |
+  | PWL, 20 ps cap (committed) | 617 | 19.00 | +5.7 | 0.70 |
+  | tanh edges, 20 ps | 406 | 19.25 | +11.4 | 1.35 |
+  | tanh edges, 20 ps, reltol 2e-3 | 297 | 19.35 | | 1.46 |
+  | the same ramps in a B source, 20 ps | 366 | 19.91 | +11.2 | 1.85 |
+  | B ramps, 20 ps, reltol 2e-3 | 235 | 18.81 | +14.2 | 1.83 |
+  | B ramps, 10 ps (kept) | 365 | 18.83 | +2.8 | 0.29 |
+
+  Kept: every lane source as a B source of the same corners (`ramps` of
+  `pwl_points`, benches/lane.py: its start level plus one clamped linear ramp an edge,
+  the same waveform; tests/test_lane.py evaluates it against the PWL at 2,001 instants),
+  and the step cap 10 ps (TSTEP).  The cheaper cap or a looser reltol moved the clock
+  path's instants 11..14 ps from the reference; the committed deck itself was 5.7 ps
+  off and is now 2.8.  The lane deck at tt: 430 against 781 CPU s, eye 174.75 against
+  175.16 mV and 0.826 against 0.828 UI.
+- **The whole lane and echo benches with the kept deck** (`signoff sim signoff/lane.toml
+  lane|echo --corner C --out /tmp/v1/...`, six at once, 2026-12-21 21:01..21:14 UTC):
+  every row met at every corner; against the runs of 900320e's design (README; tt from
+  the light-load run above):
+
+  | figure | tt | ss | ff |
+  |---|---|---|---|
+  | errors near / far; bits compared | 0 / 0; 140 / 184 | 0 / 0; 140 / 184 | 0 / 0; 140 / 184 |
+  | eye height at sum, mV (was) | 174.76 (175.16) | 159.77 (160) | 182.27 (183) |
+  | eye width, UI (was) | 0.826 (0.828) | 0.823 (0.83) | 0.866 (0.86) |
+  | model agreement, % (was) | 3.29 (3.16) | 0.61 (0.58) | 4.65 (4.78) |
+  | energy, pJ/bit (was) | 2.483 (2.484) | 2.454 (2.45) | 2.573 (2.58) |
+  | echo residue, mV (was) | 18.83 (19.00) | 19.70 (19.92) | 17.65 (17.65) |
+  | trained pu / pd / trim / delay | 21 / 22 / 16 / 9 | 42 / 44 / 12 / 5 | 8 / 10 / 21 / 11 |
+  | lane transient, CPU s | 444 | 412 | 460 |
+  | echo transient, CPU s | 365 | 339 | 388 |
+  | lane / echo bench, CPU s | 596 / 761 | 571 / 717 | 621 / 741 |
+
+  The trained codes are those of the runs before at every corner.  The RX phases'
+  spacing spread (printed, no row) reads 6.7 / 8.3 / 5.7 ps against 9.3 at tt before:
+  less of the 20 ps cap's timing noise.
+- **The circuit fault reran the blocks bench's transmit decks at three corners.**
+  drv_sst (R3's codes 0 and 63, 69 CPU s at tt) and zq_rep (the ZQ copies, 97 CPU s)
+  carry no row of the blocks bench.  Fix: they run in the echo bench beside drv_skew
+  (166 CPU s), one after another while the model's block runs and the transient go
+  on; the blocks bench keeps the model, the training, the calibrated impedance, the
+  delay span, the MUX's UI spread, the slicer's kick and the pad's capacitance.
+- **signoff's eight slots on a machine of two cores.**  `signoff run` defaults to 8
+  slots and each bench's `minutes` is wall time.  Fix: the Makefile passes `-j` the
+  machine's core count; the model's block runs (four at a time) and the blocks
+  bench's decks (two) take no more than the cores.
+- **The offset bench: only what keeps every decision** (its own page, section 2, has the
+  profile and runs).  At tt sample 1 a sample was 24,703 Newton iterations, 90 % of it
+  device evaluation: the check run 42..45 CPU s (64 ns), seven or eight parked runs
+  39..40 s, five operating points 2.9..4.3 s.  Kept: the sum levels and the references
+  at codes 0 and 63 from two operating points, not four; the check's transient ends
+  once its last scan is settled, read at `stop after` pauses every 25 time points (no
+  time step changes).  Every figure the same to six digits at tt samples 1..4 and ss
+  and ff samples 1..2; 3..9 % fewer iterations.
+  - Met: `stop when time = T` sets a breakpoint, and 7 of 148 decisions moved with it.
+  - Tried, not kept: the parked search stepping 1, 1, 2, 4 codes: tt the same, but ss 1
+    5.11 -> 5.56 mV and ff 1 6.54 -> 8.84, ff 2 8.20 -> 10.97 mV (bands built from other
+    codes; ff's memory 2..14 mV), and no fewer runs at ss or ff.
+  - Found: the figure follows the time steps (the check run alone on levels rounded to
+    1 uV: 7 of 148 decisions differed), so only step-preserving cuts keep it.
+  - Found, not mended (pending: offset-ref-settling): after each operating point the
+    references sit 1.6..5.8 mV low over 0.4..6.6 ns, where the parked runs read.
+  - Found: the page's tt figures (4.44, 8.60, 7.22, 8.90 mV) predate the hybrid's
+    circuits; the committed bench gives 6.84, 5.04, 5.03, 2.95 mV at tt samples 1..4.
+  Not met: ~45..67 CPU s a sample at light load, ~75..90 at load 8, against 60.
+
 ### The logic's flow: setup at tx_q met (2026-12-21 06:40..08:05 UTC)
 
 - **Setup at tx_q missed by 0.240 ns at slow, and by more with every bit launched on
