@@ -63,8 +63,8 @@ def table(path, names):
 
 
 CPU = {}                             # CPU seconds of ngspice by deck name, this process
-# block runs at a time: the longest chain (drv_r, dc, steps) sets the wall time
-JOBS = int(os.environ.get("EXTRACT_JOBS", "4"))
+# block runs at a time: the longest chain (drv_r, dc, steps) sets the wall time; no more than the cores
+JOBS = int(os.environ.get("EXTRACT_JOBS", str(min(4, os.cpu_count() or 1))))
 
 
 def run(text, sub, name):

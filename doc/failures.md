@@ -1220,6 +1220,26 @@ CI run of c3f0c83, 3,811 s, green; at light load (`signoff sim` of c3f0c83's des
   - Found: the page's tt figures (4.44, 8.60, 7.22, 8.90 mV) predate the hybrid's
     circuits; the committed bench gives 6.84, 5.04, 5.03, 2.95 mV at tt samples 1..4.
   Not met: ~45..67 CPU s a sample at light load, ~75..90 at load 8, against 60.
+- **The model's block decks without breakpoints: no cut at equal accuracy, not kept**
+  (doc/blocks/model.md 2.4, the subsection on sources without breakpoints; runs on
+  signoff's tt netlist with each corner's header, 2026-12-21 21:01..21:35 UTC, load 4 to
+  12).  clk.sp and step.sp are bound by their caps, not by their sources' corners: with
+  B sources 97..100 % of the steps sit at the cap, and the corners add 6..23 % of the time
+  points.  At the committed caps B sources saved 15..19 % of the points (clk 6,382 ->
+  5,442, step 2,097 -> 1,706 at tt) but landed further from a 2.5 ps reference (clk
+  4.40 / 3.08 / 6.78 ps against 4.29 / 2.72 / 6.22 at tt / ss / ff) and moved ff's delay
+  code 11 -> 9; at 8..9 ps, as close as the committed deck, they cost the points again;
+  step.sp with the far step left PWL moved tt's delay code 9 -> 0 (tt's delay sits on a
+  flat optimum: eye 0.7656 UI / 141.8 mV against 0.7680 / 139.4 between the two);
+  slicer_ofs.sp moved slicer 1's offset at tt (-0.5 against -1.5 mV); slicer_ap.sp saved
+  under 1 CPU s.  Met on the way: a brace expression inside a B source's value loses its
+  grouping (`time-{ts0+11*dts}` reads as `time - (ts0) + 11*(dts)`): bracket it or write
+  numbers from Python.
+- **Found, not mended (pending: model-step-convergence): the model's 10 ps decks are not
+  converged for the codes they train.**  Against 2.5 ps references the sampling
+  instants are 2.7..6.2 ps off and the steps 1.3..1.5 mV; on the reference records the
+  logic trains delay 4 at ss (5 committed) and 9 at ff (11), with the model's eye at
+  107.3 / 138.1 mV against 117.8 / 149.4 and the ss training margin 71.2 against 76.8 mV.
 
 ### The logic's flow: setup at tx_q met (2026-12-21 06:40..08:05 UTC)
 

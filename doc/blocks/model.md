@@ -225,6 +225,102 @@ Four own steps and the far step cost 1.3 times the former pair, the own steps al
 corner (6.3): tt 75.5, ss 76.7, ff 78.5 CPU s for step.sp, 297 / 300 / 306 CPU s for the
 set.
 
+#### Sources without breakpoints (tried 2026-12-21, not kept)
+
+A PULSE or PWL source sets a breakpoint at each corner, and ngspice restarts with a
+small step after each. The lane's and echo benches' decks lost 41 to 45 % of their
+transient CPU by writing their sources as B sources of the same corners (clamped ramps).
+clk.sp, step.sp, slicer_ofs.sp and slicer_ap.sp were tried the same way (a periodic
+clock as a B source with floor() for its phase in the period; the same levels, times and
+30 / 50 / 10 ps edges) and stay as they were. At these caps the runs are bound by the
+cap, not by the breakpoints: in the B decks of clk.sp, step.sp and slicer_ofs.sp 97 to
+100 % of the steps are at the cap, and the PULSE and PWL corners add only 6 to 23 % of
+the points. At the same cap a B source is mostly further from a quarter-cap run than the
+PULSE or PWL deck (clk.sp at every corner): the steps no longer land on its corners,
+which the breakpoints hit. So the points saved must be spent again on a finer cap. Not
+one version was both cheaper and at least as close to the reference, and several moved a
+trained code.
+
+Runs: schematic, mux4_ea and predrv extracted (signoff's netlists: the cells.spice of
+the blocks run of 2026-12-21 20:06 UTC, the same at every corner, with each corner's
+header). Baseline (committed decks): benches/blocks.py's model and training alone, no
+block decks, three block runs at a time. ss ran at 21:01 UTC, tt at 21:04 and ff at
+21:05. Its tt figures equal that signoff run's. The single decks ran by hand in copies
+of those run folders, three at a time, from 21:07 to 21:34 UTC. The load average was 4
+to 12, from other benches on the machine. The reference is the committed deck with its
+cap at a quarter: 2.5 ps for clk.sp and step.sp, 1.25 ps for slicer_ofs.sp, 1 ps for
+slicer_ap.sp.
+
+Points are the run's time points, which the load doesn't move. CPU s is ngspice's own
+CPU. "off" is the distance from the reference: the sampling instants' largest (rms)
+in ps, and the far and own steps' largest (rms) in mV. Each column gives tt / ss / ff.
+
+| deck and version | points | CPU s | off the reference |
+|---|---|---|---|
+| clk.sp committed, PULSE + PWL, 10 ps | 6382 / 6388 / 6377 | 34.6 / 38.4 / 39.8 | 4.29 (3.53) / 2.72 (2.23) / 6.22 (5.03) |
+| clk.sp B, 10 ps | 5442 / 5442 / 5445 | 31.9 / 37.7 / 35.4 | 4.40 (3.79) / 3.08 (2.58) / 6.78 (5.61) |
+| clk.sp B, 9 ps | 6045 | 34.9 / 37.4 / 37.5 | 3.70 (3.05) / 2.86 (2.10) / 5.54 (4.66) |
+| clk.sp B, 8 ps | 6800 | 39.1 / 38.1 / 39.3 | 2.75 (2.31) / 1.89 (1.59) / 4.10 (3.48) |
+| clk.sp B, 5 ps | 10875 | 59.2 / 51.0 / 58.6 | 0.89 (0.76) / 0.62 (0.53) / 1.28 (1.10) |
+| clk.sp reference, 2.5 ps | 22646 | 98.1 / 108.4 / 103.0 | |
+| step.sp committed, 10 ps | 2097 / 2092 / 2095 | 40.3 / 46.2 / 59.7 | far 1.36 (0.10) / 1.30 (0.10) / 1.46 (0.11); own 1.09 (0.10) / 1.30 (0.09) / 1.48 (0.16) |
+| step.sp B, 10 ps | 1706 / 1703 / 1705 | 35.4 / 38.7 / 49.2 | far 1.38 (0.11) / 1.18 (0.10) / 1.66 (0.13); own 0.98 (0.09) / 1.61 (0.10) / 1.57 (0.15) |
+| step.sp B, far step PWL, 10 ps | 1713 / 1712 / 1712 | 33.3 / 35.4 / 44.5 | far 1.24 (0.10) / 1.32 (0.10) / 1.34 (0.11); own 0.98 (0.08) / 1.61 (0.10) / 1.57 (0.14) |
+| step.sp B, far step PWL, 9 ps | 1898 / 1897 / 1901 | 45.0 / 39.7 / 47.6 | far 1.26 (0.10) / 1.22 (0.10) / 1.34 (0.11); own 0.76 (0.07) / 1.34 (0.08) / 1.29 (0.13) |
+| step.sp B, far step PWL, 8 ps | 2131 / 2131 / 2133 | 46.1 / 45.3 / 51.0 | far 0.94 (0.07) / 0.93 (0.07) / 0.99 (0.07); own 0.59 (0.05) / 1.03 (0.06) / 1.00 (0.09) |
+| step.sp data B only, 10 ps | 1998 / 1996 / 1998 | 46.6 / 46.9 / 55.9 | far as committed; own 0.89 (0.08) / 1.35 (0.10) / 1.52 (0.16) |
+| step.sp B, 5 ps | 3386 / 3386 / 3387 | 72.5 / 64.8 / 65.8 | far 0.33 (0.02) / 0.26 (0.02) / 0.40 (0.03); own 0.22 (0.02) / 0.39 (0.02) / 0.42 (0.02) |
+| step.sp reference, 2.5 ps | 7131 | 114.3 / 139.5 / 137.2 | |
+| slicer_ofs.sp committed, 5 ps, 6 rounds | 1705 a round (tt) | 23.0 / 21.6 / 19.4 | offsets, mV: -0.5 -1.5 -0.5 -0.5 / 1.5 1.5 2.5 1.5 / 3.5 5.5 5.5 5.5 |
+| slicer_ofs.sp B, 5 ps | 1608 a round (tt) | 23.4 / 20.8 / 17.2 | -0.5 -0.5 -0.5 -0.5 / as committed / as committed |
+| slicer_ofs.sp reference, 1.25 ps | 6505 a round (tt) | 62.5 / 64.3 / 61.4 | -0.5 -0.5 0.5 -0.5 / 1.5 1.5 1.5 2.5 / 5.5 5.5 3.5 4.5 |
+| slicer_ap.sp committed, 4 ps, 2 rounds | | 4.36 / 4.74 / 4.64 | delay, ps: 38.011 / 57.100 / 27.132; 0.009 / 0.040 / 0.044 off |
+| slicer_ap.sp B, 4 ps | | 3.93 / 4.03 / 3.75 | 37.893 / 56.986 / 27.055; 0.109 / 0.074 / 0.121 off |
+| slicer_ap.sp reference, 1 ps | | 9.9 / 9.7 / 9.7 | 38.002 / 57.060 / 27.176 |
+
+The trained codes on these records come from each corner's baseline parameter set with
+t_sample_s (clk.sp), the five step records (step.sp) or the slicer delay with every
+sampling instant moved by its change (slicer_ap.sp) replaced by the trial run's. The set
+is then trained by the logic in Icarus (benches/train.py), and its eye comes from
+model/stateye.py at the model's worst TX phase. Every other parameter is the baseline's,
+since the other decks did not change. Swapping in the committed decks' own trial runs
+gives back the baseline's figures exactly. pu, pd and trim did not move in any set.
+
+| parameter set | tt: delay; refs; eye UI / mV; margin mV | ss | ff |
+|---|---|---|---|
+| committed (baseline) | 9; 28 27 28 28; 0.7680 / 139.44; 93.02 | 5; 27 27 27 28; 0.7344 / 117.78; 76.79 | 11; 29 28 28 28; 0.7632 / 149.44; 91.36 |
+| reference, both decks | 9; 28 27 **27** 28; 0.7704 / 138.75; 92.99 | **4**; 0.7536 / 107.26; 71.21 | **9**; 0.7800 / 138.14; 94.91 |
+| clk.sp B 10 ps | 9; 0.7680 / 139.43; 93.01 | 5; 0.7368 / 117.78; 76.78 | **9**; 0.7800 / 139.55; 95.50 |
+| step.sp B 10 ps | 9; 0.7704 / 139.45; 93.02 | 5; 0.7344 / 117.84; 76.86 | 11; 0.7656 / 149.30; 91.38 |
+| step.sp B, far step PWL, 10 ps | **0**; 0.7656 / 141.84; 94.14 | 5; 0.7344 / 117.84; 76.85 | 11; 0.7656 / 149.22; 91.32 |
+| clk.sp B 9 ps | **0**; 0.7632 / 141.79; 93.97 | 5; 0.7344 / 117.67; 76.84 | 11; 0.7632 / 149.29; 91.40 |
+| step.sp data B only, 10 ps | 9; 0.7680 / 139.64; 93.06 | 5; 0.7320 / 117.88; 76.78 | 11; 0.7632 / 149.40; 91.36 |
+| both decks B 5 ps | **0**; 0.7656 / 141.62; 93.35 | **4**; 0.7536 / 107.39; 71.40 | **9**; 0.7800 / 138.40; 95.04 |
+| slicer_ap.sp B 4 ps (delay and instants moved) | 9; 0.7680 / 139.43; 93.01 | 5; 0.7344 / 117.77; 76.80 | 11; 0.7632 / 149.43; 91.37 |
+
+Refs are as committed where not given; a moved code is in bold. At tt the model's eye is
+flat in the delay code: the reference's clk records alone, or its step records alone,
+train delay 0, while both together train 9, 0.005 UI and 3 mV apart. What decides:
+clk.sp B at 10 ps is further from the reference than the committed deck at every corner
+and moves ff's delay code. step.sp B at 10 ps keeps every code, but at ss (own) and ff
+(far and own) it is further from the reference than the committed deck. The cheaper
+step.sp versions that are closer at tt move tt's delay code. slicer_ofs.sp saves 6 % of
+the points (CPU +2 to -11 %, within the load's noise), and it moves slicer 1's offset at
+tt by one bracket. slicer_ap.sp B at 4 ps keeps every code and saves 0.4 to 0.9 CPU s
+(its three runs side by side), but its delay is 0.07 to 0.12 ps from the reference where
+the committed deck's is 0.01 to 0.04.
+
+The reference also shows the committed decks' own error at 10 ps. It is 2.7 to 6.2 ps in
+the sampling instants and 1.3 to 1.5 mV in the steps. On the reference records the logic
+trains delay 4 at ss (5 committed) and 9 at ff (11), with a model eye height of 107.26
+and 138.14 mV against 117.78 and 149.44, and a training margin of 71.21 mV at ss against
+76.79. The committed slicer_ofs.sp is one or two 1 mV brackets off its reference in two
+or three slicers at each corner. B sources at 5 ps come within 1.3 ps and 0.5 mV of the
+reference, and train the reference's codes at ss and ff (delay 0 at tt, where the eye is
+flat). They cost 1.1 to 1.8 times the committed CPU for clk.sp and step.sp (1.6 to 1.7
+times the points). This is recorded here and not changed: it moves trained codes, and it
+raises CPU.
+
 ## 3. Equations
 
 ### 3.1 DC network
