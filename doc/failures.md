@@ -1235,6 +1235,18 @@ CI run of c3f0c83, 3,811 s, green; at light load (`signoff sim` of c3f0c83's des
   under 1 CPU s.  Met on the way: a brace expression inside a B source's value loses its
   grouping (`time-{ts0+11*dts}` reads as `time - (ts0) + 11*(dts)`): bracket it or write
   numbers from Python.
+- **mux4_ea.sp and ckdly.sp without breakpoints: not kept** (doc/blocks/mux4_ea.md and
+  clock_rx.md, their time-step sections; signoff's netlists, by hand, 2026-12-21
+  21:19..21:35 UTC, load 1 to 5, against each deck at a 2.5 ps cap).  mux4_ea at 10 ps:
+  17..22 % less CPU (65 -> 53 CPU s at tt) but further from the reference on 24 / 16 /
+  14 of its 28 figures (UI widths 0.16..0.27 ps off against 0.006..0.097, ui_spread
+  0.36 ps off at ss against 0.019); at 8 ps no saving, at 5 ps +37..53 %.  Cause: the
+  breakpoints put steps on the clocks' corners; a B source at 2.5 ps matches the
+  reference within 0.024 ps, so the error is the step's.  ckdly at 10 ps: 4..5 % (two
+  clock sources, ~46 breakpoints a run), further from the reference on 6 / 11 / 15 of
+  26; at 5 ps +52..62 %.  Met on the way: a `.func` taking the period as a brace
+  argument gave a clock a period early; a one-argument `.func` with the period from a
+  `.param` did not (cause not isolated).
 - **Found, not mended (pending: model-step-convergence): the model's 10 ps decks are not
   converged for the codes they train.**  Against 2.5 ps references the sampling
   instants are 2.7..6.2 ps off and the steps 1.3..1.5 mV; on the reference records the

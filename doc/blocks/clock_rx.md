@@ -161,7 +161,10 @@ Delay per code (ps; schematic, benches/ckdly.sp; rising edge of ck to rising edg
 | 14 | 1347.8 | 1915.3 | 937.6 |
 | 15 | 1392.1 | 1983.0 | 967.0 |
 
-Bench CPU: about 150..160 s per corner (ckdly, 16 runs of 9.6 ns) and about 30 s (ckrx, tt_1v20_25c) on this machine under load.
+Bench CPU: about 150..160 s per corner (ckdly, 16 runs of 9.6 ns) and about 30 s (ckrx,
+tt_1v20_25c) on this machine under load. These were under Sparse with a 4 ps cap; under
+KLU at 10 ps ckdly takes 37..43 s (section "ckdly: time step", runs of 21 December,
+schematic, mux4_ea and predrv extracted).
 
 Start-up: at high codes the first clock pulses after a static start are
 swallowed (at ss_1v14_125c, code 15, ck_d first toggles ~5.6 ns after the clock
@@ -198,6 +201,50 @@ longer step adds up along the 18 inversions. The span moves 1.0 ps at most (ff).
 | CPU s | | 171 / 108 | 161 / 110 | 176 / 131 |
 
 Runs (UTC): before tt 2026-12-21 00:19, ss 00:22, ff 00:22; after tt 2026-12-20 23:52, ss 00:32, ff 00:34.
+
+### B sources in place of PULSE (21 December): not taken
+
+The two PULSE clocks set four breakpoints a period, and the solver restarts with a small step
+after each. A copy of the deck had them as B sources of the same waveforms (clamped 40 ps ramps,
+the time into the period by floor() on time); those sources alone, at a 1 ps step, gave the PULSE
+waveforms to 1e-14 V. The reference is the deck as committed with its cap at 2.5 ps (tstep 10 ps
+unchanged). A version was to be kept only if every printed figure (26) stood at least as close to
+the reference as the committed deck's, at all three corners.
+
+Runs: schematic, mux4_ea and predrv extracted (ckdly itself schematic): the deck folders
+(header.spice, cells.spice, .spiceinit) that `signoff sim signoff/lane.toml blocks --corner C`
+writes, from its run of 2026-12-21 20:06 UTC at tt and its runs started 21:17 (ss) and 21:18 UTC
+(ff), stopped once the folders were written. Each version ran as `ngspice -b` in a copy of its
+folder, one thread, three at a time, 2026-12-21 21:19..21:30 UTC; each corner's versions ran
+within 5 minutes of each other, beside other runs on the machine (load average 1..5 on 8 cores).
+CPU is ngspice's own, user + system, for the 16 codes.
+
+Each cell: reference / committed (10 ps) / B sources at 10 ps / at 5 ps.
+
+| figure (bench name) | tolerance | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c |
+|---|---|---|---|---|
+| delay_code00_ps | 1 % | 731.5 / 734.2 / 733.9 / 731.9 | 1046.2 / 1048.1 / 1048.0 / 1046.6 | 519.8 / 523.5 / 523.6 / 520.5 |
+| delay_code15_ps | 1 % | 1391.9 / 1393.8 / 1393.4 / 1392.3 | 1982.9 / 1984.1 / 1985.9 / 1982.7 | 966.7 / 969.3 / 969.1 / 967.3 |
+| delay_code00..15_ps, largest move from the reference | 1 % | 0 / 2.77 / 2.49 / 0.48 | 0 / 1.87 / 3.05 / 0.38 | 0 / 3.69 / 3.97 / 0.69 |
+| delay_span_ps | 2 | 660.47 / 659.59 / 659.47 / 660.36 | 936.69 / 936.00 / 937.94 / 936.10 | 446.93 / 445.79 / 445.43 / 446.79 |
+| delay_span_ui | 0.005 | 1.5851 / 1.5830 / 1.5827 / 1.5849 | 2.2481 / 2.2464 / 2.2511 / 2.2466 | 1.0726 / 1.0699 / 1.0690 / 1.0723 |
+| delay_step_max_ps | 1 | 56.20 / 56.29 / 56.12 / 56.18 | 83.06 / 82.84 / 83.00 / 83.06 | 37.48 / 37.15 / 37.45 / 37.41 |
+| delay_step_min_ps | 1 | 34.15 / 34.12 / 34.07 / 34.14 | 45.96 / 45.92 / 45.80 / 45.98 | 23.39 / 23.32 / 23.15 / 23.42 |
+| monotonic | equal | 1 / 1 / 1 / 1 | 1 / 1 / 1 / 1 | 1 / 1 / 1 / 1 |
+| duty_err_worst_pct | 0.2 | 2.290 / 2.314 / 2.284 / 2.291 | 4.651 / 4.666 / 4.736 / 4.680 | 1.343 / 1.379 / 1.338 / 1.341 |
+| power_code0_mw | 1 % | 0.5100 / 0.5100 / 0.5107 / 0.5101 | 0.4536 / 0.4541 / 0.4540 / 0.4537 | 0.5743 / 0.5758 / 0.5761 / 0.5747 |
+| power_code15_mw | 1 % | 0.9705 / 0.9710 / 0.9709 / 0.9706 | 0.8454 / 0.8452 / 0.8457 / 0.8454 | 1.0781 / 1.0793 / 1.0792 / 1.0784 |
+| figures farther from the reference than the committed deck's (of 26) | | - / - / 6 / 2 | - / - / 11 / 2 | - / - / 15 / 0 |
+| CPU s | | 113 / 43 / 41 / 70 | 108 / 37 / 35 / 56 | 116 / 42 / 40 / 64 |
+
+The deck stays as committed. With only two sources there are few breakpoints: at 10 ps the B
+sources save 4..5 % of the CPU, within the spread of the load, and stand farther from the
+reference on 6..15 figures (span 1.00 / 1.25 / 1.50 ps off against 0.88 / 0.69 / 1.14 ps). At
+5 ps they are nearer on all but 0..2 figures (span within 0.6 ps; farther on duty and power at
+code 0 at tt, 0.008 against 0.006 points and 0.11 against 0.03 uW, and on duty at code 15 at ss,
+0.029 against 0.015 points), but cost 52..62 % more. The committed deck's span stands 1.14 ps
+(0.0027 UI) off the reference at ff, within the 2 ps and 0.005 UI above; its absolute delays
+stand 1.9..3.7 ps late.
 
 ## Not run / not met
 - ckrx's three-unit first stage (20 December) changed its delay (tt 231 -> 155 ps,

@@ -223,6 +223,59 @@ A 20 ps cap at tt moved tr_out by +2.7 ps and tf_outb by +3.0 ps against the 2 p
 
 Runs (UTC): before tt 2026-12-21 00:06, ss 00:13, ff 00:15; after tt 00:32, ss 00:30, ff 00:30.
 
+### B sources in place of PULSE and PWL (21 December): not taken
+
+A PULSE or PWL source sets a breakpoint at each of its corners, and the solver restarts with a
+small step after each: the bench's four clock and four data sources set about 280 in 24.75 ns. A
+copy of the deck had them as B sources of the same waveforms (clamped 40 ps ramps; each clock's
+time into its period by floor() on time). Those sources alone, at a 1 ps step, gave the PULSE and
+PWL waveforms to 1e-13 V. The reference is the deck as committed with its cap at 2.5 ps (tstep
+10 ps unchanged). A version was to be kept only if every printed figure (28) stood at least as close
+to the reference as the committed deck's, at all three corners.
+
+Runs: schematic, mux4_ea and predrv extracted: the deck folders (header.spice, cells.spice,
+.spiceinit) that `signoff sim signoff/lane.toml blocks --corner C` writes, from its run of
+2026-12-21 20:06 UTC at tt and its runs started 21:17 (ss) and 21:18 UTC (ff), stopped once the
+folders were written. Each version ran as `ngspice -b` in a copy of its folder, one thread, three
+at a time, 2026-12-21 21:19..21:35 UTC: at each corner the reference, the committed deck and the
+B sources at 10 and 5 ps within 4 minutes, the B-source references at 21:30 and the 8 ps runs at
+21:34 (load average 1..5 on 8 cores, 1.3 at 21:34), beside other runs on the machine. CPU is
+ngspice's own, user + system.
+
+Each cell: reference / committed (10 ps) / B sources at 10 ps / at 8 ps / at 5 ps.
+
+| figure (bench name) | tolerance | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c |
+|---|---|---|---|---|
+| bit_errors | equal | 0 / 0 / 0 / 0 / 0 | 0 / 0 / 0 / 0 / 0 | 0 / 0 / 0 / 0 / 0 |
+| tr_out_ps | 2 | 56.04 / 56.79 / 56.90 / 56.60 / 56.22 | 78.97 / 79.59 / 79.56 / 79.33 / 79.05 | 40.28 / 41.52 / 41.51 / 41.05 / 40.52 |
+| tf_out_ps | 2 | 53.41 / 54.03 / 54.09 / 53.89 / 53.56 | 78.23 / 78.69 / 78.72 / 78.50 / 78.32 | 39.92 / 40.96 / 40.97 / 40.57 / 40.13 |
+| tr_outb_ps | 2 | 61.35 / 62.18 / 62.37 / 62.01 / 61.56 | 88.71 / 89.10 / 89.39 / 89.11 / 88.85 | 44.95 / 46.28 / 46.27 / 45.83 / 45.24 |
+| tf_outb_ps | 2 | 62.27 / 63.09 / 63.12 / 62.84 / 62.42 | 93.21 / 93.80 / 93.78 / 93.60 / 93.33 | 46.45 / 47.73 / 47.71 / 47.26 / 46.70 |
+| tr_x_ps | 3 | 111.5 / 111.7 / 111.7 / 111.6 / 111.5 | 155.4 / 155.5 / 155.6 / 155.5 / 155.5 | 78.68 / 78.80 / 79.02 / 78.91 / 78.72 |
+| tf_x_ps | 3 | 111.1 / 111.2 / 111.4 / 111.3 / 111.2 | 157.3 / 157.4 / 157.5 / 157.4 / 157.4 | 84.31 / 84.51 / 84.53 / 84.50 / 84.32 |
+| ui0_ps..ui3_ps, largest move from the reference | | 0 / 0.006 / 0.160 / 0.086 / 0.068 | 0 / 0.010 / 0.271 / 0.105 / 0.092 | 0 / 0.097 / 0.206 / 0.207 / 0.064 |
+| ui_spread_ps | 0.5 | 4.115 / 4.110 / 4.122 / 4.141 / 4.236 | 6.494 / 6.513 / 6.852 / 6.513 / 6.647 | 2.985 / 2.838 / 2.877 / 2.640 / 3.091 |
+| ui_width_pp_ps | 1 | 9.430 / 9.409 / 9.488 / 9.466 / 9.509 | 28.73 / 28.88 / 28.59 / 28.74 / 28.81 | 7.188 / 6.799 / 7.160 / 7.262 / 7.271 |
+| skew_out_rise_ps | 0.5 | -7.229 / -7.114 / -7.050 / -7.109 / -7.191 | -3.415 / -3.297 / -3.292 / -3.341 / -3.389 | -3.754 / -3.534 / -3.513 / -3.621 / -3.712 |
+| skew_out_fall_ps | 0.5 | 4.103 / 4.158 / 4.163 / 4.138 / 4.113 | 5.486 / 5.525 / 5.527 / 5.511 / 5.494 | 1.417 / 1.547 / 1.549 / 1.498 / 1.443 |
+| glitch_out_mv | 1 | 3.651 / 3.249 / 3.560 / 3.526 / 3.559 | 6.242 / 6.229 / 6.204 / 6.235 / 6.241 | 0.853 / 0.931 / 0.856 / 0.809 / 0.873 |
+| glitch_x_mv | 2 | 23.31 / 23.35 / 23.39 / 23.36 / 23.29 | 33.73 / 32.45 / 32.46 / 33.93 / 33.82 | 27.98 / 27.78 / 27.73 / 28.01 / 27.83 |
+| ck_to_out_ps | 2 | 408.5 / 408.6 / 408.6 / 408.6 / 408.6 | 581.4 / 581.5 / 581.5 / 581.5 / 581.4 | 289.0 / 289.3 / 289.1 / 289.1 / 289.0 |
+| ck_to_out_pp_ps | 1 | 11.42 / 11.40 / 11.21 / 11.32 / 11.40 | 17.69 / 17.71 / 17.63 / 17.76 / 17.68 | 8.293 / 8.206 / 8.499 / 8.291 / 8.254 |
+| supply_prbs_uw | 1 % | 435.4 / 435.8 / 435.9 / 435.7 / 435.5 | 395.0 / 395.4 / 395.4 / 395.3 / 395.2 | 477.1 / 477.8 / 478.1 / 478.0 / 477.5 |
+| figures farther from the reference than the committed deck's (of 28) | | - / - / 24 / 10 / 7 | - / - / 16 / 6 / 5 | - / - / 14 / 7 / 2 |
+| CPU s | | 185 / 65 / 53 / 66 / 99 | 179 / 61 / 48 / 67 / 87 | 180 / 66 / 55 / 62 / 90 |
+
+The deck stays as committed. At 10 ps the B sources save 17..22 % of the CPU, but stand farther
+from the reference on 14..24 figures: the UI widths move 0.16..0.27 ps (committed 0.006..0.097)
+and ui_spread 0.36 ps at ss (committed 0.019). At 8 ps they cost the same as the committed deck
+(-7..+9 %), and at 5 ps 37..53 % more. At 5 ps every edge is nearer (at 8 ps every edge of out
+and outb but tr_outb at ss), but the UI widths stay farther at both (0.06..0.21 ps). A B-source
+copy at 2.5 ps (tt, ss; CPU 150 and 151 s) agreed with the reference within 0.012 ps on the edges
+and 0.024 ps on the UI widths: the B versions' UI-width moves come from their step, not from the
+sources. The committed deck itself stands within every tolerance of the reference: its edges
+0.39..1.33 ps off (tr_outb, ff), ui_spread 0.005 / 0.019 / 0.147 ps off at tt / ss / ff.
+
 ## Not met, not run
 - Predrivers: the three corner runs above used one predriver version, the one committed before the
   03:51 change (input stage 4.8u/2.8u as ng=4). predrv and predrv_rep changed from 03:51 on (the input
