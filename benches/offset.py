@@ -225,6 +225,13 @@ def t_end(n_dec, t_buf=T_BUF):
     return clock_time(N_SLICERS - 1, n_dec - 1, t_buf) + READ_AFTER + 0.1e-9
 
 
+def tran_command(n_dec, t_buf=T_BUF):
+    """A run's stop time as ngspice reads it from the command, and the command: a run that ended
+    is told from a paused one by its last time point reaching exactly this stop time."""
+    end = float(f"{t_end(n_dec, t_buf):.5e}")
+    return end, f"tran 5p {end:.5e} 0 50p"
+
+
 def read_decisions(w, vdd, n_dec, t_buf=T_BUF):
     """Each slicer's n_dec decisions, read READ_AFTER past its clock's rising 50 % crossings,
     and the clock path's delay each slicer's first clock shows.  Every clock must lie
@@ -369,11 +376,10 @@ class Bench:
         first, steps = pad_steps(pad_levels)
         data = f"run{self.n + 1}.dat"
         probes = ["v(sum)"] + [f"v(sck{k})" for k in range(N_SLICERS)] + [f"v(q{k})" for k in range(N_SLICERS)]
-        end = t_end(n_dec, t_buf)
+        end, tran = tran_command(n_dec, t_buf)
         alters = ([f"alter vr{k} {c}" for k, c in enumerate(codes)]
                   + [f"alter vpl0 {first:.7f}", f"alter vptd {t_buf * 1e12:.3f}"]
                   + [f"alter vpd{i} {d:.7f}" for i, d in enumerate(steps, start=1)])
-        tran = f"tran 5p {end:.5e} 0 50p"
         write = [f"wrdata {data} " + " ".join(probes)]
 
         def attempt():

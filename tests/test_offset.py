@@ -758,6 +758,17 @@ def fake_run(qs, n_dec=3, dt=1e-12, t_ck=O.T_CK + O.T_BUF):
     return w
 
 
+def test_tran_command_stops_where_the_bench_looks_for_the_end():
+    # the stop time printed in the command is the one the run's end is compared with (a
+    # stop rounded below an unrounded end read as a transient stopped short of its pause)
+    for n_dec in (3, 17, 37):
+        for t_buf in np.linspace(120e-12, 240e-12, 997):
+            end, cmd = O.tran_command(n_dec, t_buf)
+            assert float(cmd.split()[2]) == end
+            assert end == pytest.approx(O.t_end(n_dec, t_buf), rel=1e-5)
+    assert O.tran_command(37, 165e-12)[0] > O.tran_command(3, 165e-12)[0]
+
+
 def test_read_decisions_in_order():
     qs = [[1, 0, 0], [0, 1, 1], [0, 0, 1], [1, 1, 0]]
     dec, delay = O.read_decisions(fake_run(qs), VDD, 3)

@@ -1220,6 +1220,14 @@ CI run of c3f0c83, 3,811 s, green; at light load (`signoff sim` of c3f0c83's des
   - Found: the page's tt figures (4.44, 8.60, 7.22, 8.90 mV) predate the hybrid's
     circuits; the committed bench gives 6.84, 5.04, 5.03, 2.95 mV at tt samples 1..4.
   Not met: ~45..67 CPU s a sample at light load, ~75..90 at load 8, against 60.
+- **The clean-clone CI run of 1b4ca7d (2026-12-21 21:37..21:59 UTC) failed on four offset
+  samples, ff 4, 9, 13 and 19: "the transient stopped at 16.473 ns, not at its pause".**
+  Cause: the check run's end was compared with its unrounded stop time, while the
+  `tran` command carried it to six digits; where the rounding fell more than 1e-9
+  below, the ended run read as one paused short.  Fix: `tran_command` gives the stop
+  time as ngspice reads it and the command together (a test over 3,000 clock delays).
+  ff samples 1..4 then (`signoff sim ... offset --corner ff_1v26_m40c --samples 4`,
+  22:03 UTC): 6.54, 8.20, 4.55 and 10.22 mV, samples 1..3 as in that CI run.
 - **The model's block decks without breakpoints: no cut at equal accuracy, not kept**
   (doc/blocks/model.md 2.4, the subsection on sources without breakpoints; runs on
   signoff's tt netlist with each corner's header, 2026-12-21 21:01..21:35 UTC, load 4 to
