@@ -52,35 +52,39 @@ from that mix, marked *extracted MUX and predriver*.
 
 ### Lane at every corner, on the codes the logic found
 
-From `signoff sim signoff/lane.toml lane --corner C` at each corner on the design of
-commit 900320e (2026-12-21 13:56..14:30 UTC; the same bench that `signoff run` and
-CI run).  Bench `lane` (benches/lane.py): block runs and the model at the corner,
-the logic's training in Icarus on that model, then the whole lane on transistors
-(*extracted MUX and predriver*, every other block schematic), PRBS7 both ways at
-once, 202 UI simulated, at the model's worst TX phase (from its four own steps).
+From the clean-clone CI run of 735e1f1 (`bash .ci/run`, 2026-12-21 22:12 UTC onwards,
+section CPU budget of CI; the first CI run of this round, of 1b4ca7d, gave the same
+figures to the digit).  Bench `lane` (benches/lane.py): block runs and the model at the
+corner, the logic's training in Icarus on that model, then the whole lane on transistors
+(*extracted MUX and predriver*, every other block schematic), PRBS7 both ways at once,
+202 UI simulated, at the model's worst TX phase (from its four own steps).  Its
+sources are B-source ramps of the same corners as PWL sources, at a 10 ps step cap
+(doc/failures.md, CI within 30 minutes: round three).
 
 | figure | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | row (limit) |
 |---|---|---|---|---|
 | bit errors, near / far checker | **0** / 0 | **0** / 0 | **0** / 0 | prbs_typical, prbs_corners (0): met |
 | bits compared, near / far | **140** / 184 | **140** / 184 | **140** / 184 | prbs_typical_bits, prbs_corners_bits (>= 127): met |
-| eye height at sum at the sampling instants, mV | **175** | **160** | **183** | eye_height (>= 100): met |
-| eye width at sum, UI | **0.83** | **0.83** | **0.86** | eye_width (>= 0.45): met |
-| largest eye height at sum (any phase), mV | 176 | 160 | 187 | - |
-| model's eye height at the lane's phase, bits and instants, mV | 181 | 161 | 192 | - |
-| model against transistors on eye height, % | **3.2** | **0.6** | **4.8** | model_agreement (<= 20): met |
-| energy, IP supply over 4.8 Gb/s, pJ/bit | **2.48** | 2.45 | 2.58 | energy (<= 8.0 at tt), energy_stretch (<= 5.0): met |
-| bench TX clocks / data sources, apart, pJ/bit | 0.047 / 0.002 | 0.042 / 0.002 | 0.053 / 0.002 | not counted (from the bench) |
+| eye height at sum at the sampling instants, mV | **174.8** | **159.8** | **182.3** | eye_height (>= 100): met |
+| eye width at sum, UI | **0.826** | **0.823** | **0.866** | eye_width (>= 0.45): met |
+| largest eye height at sum (any phase), mV | 176.2 | 160.2 | 189.6 | - |
+| model's eye height at the lane's phase, bits and instants, mV | 180.5 | 160.7 | 190.8 | - |
+| model against transistors on eye height, % | **3.3** | **0.6** | **4.7** | model_agreement (<= 20): met |
+| energy, IP supply over 4.8 Gb/s, pJ/bit | **2.48** | 2.45 | 2.57 | energy (<= 8.0 at tt), energy_stretch (<= 5.0): met |
+| bench TX clocks / data sources, apart, pJ/bit | 0.049 / 0.002 | 0.044 / 0.002 | 0.055 / 0.002 | not counted (from the bench) |
 | power, mW | 11.9 | 11.8 | 12.4 | - |
-| own echo in the lane's short parked windows, high / low, mV | 17.6 / 16.8 | 19.3 / 17.0 | 15.7 / 13.8 | (the echo bench's row below) |
-| near TX clock to pad, ps | 726 | 1008 | 527 | - |
-| CPU of the bench, s | 1,709 | 1,614 | 1,813 | - |
+| own echo in the lane's short parked windows, high / low, mV | 17.7 / 16.7 | 18.7 / 16.4 | 15.8 / 14.2 | (the echo bench's row below) |
+| near TX clock to pad, ps | 727 | 1009 | 528 | - |
+| RX phases' spacing spread, ps | 6.7 | 8.3 | 5.7 | - |
+| CPU of the bench, s | 575 | 551 | 604 | - |
 
 The energy per bit rose from 2.06 to 2.48 pJ/bit at tt with the constant-conductance
 predrivers (4.67 mW against 2.50); their overlap current is 0.006 pJ/bit with the
 far end low and 0.027 with it high (doc/blocks/predrv.md).  The model's agreement was 19.3 % at ss while it mirrored one own step; with four
 (design review E4) it is within 5 % at every corner.  The codes the logic
 found on each corner's model (the same in the `blocks`, `lane` and `echo`
-benches at that corner, each of which re-simulates its block runs):
+benches at that corner, each of which re-simulates its block runs; the same in the
+CI run above and in the runs of 900320e's design):
 
 | code | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c |
 |---|---|---|---|
@@ -90,16 +94,14 @@ benches at that corner, each of which re-simulates its block runs):
 | clock delay (0..15) | 9 | 5 | 11 |
 | smallest margin at those codes (model), mV | 93.0 | 76.8 | 91.4 |
 
-Blocks, echo and model on the same design: the `blocks` bench (`signoff sim
-signoff/lane.toml blocks --corner C`, 2026-12-21 14:09..14:21 UTC) and the `echo`
-bench (13:31..14:08 UTC), *extracted MUX and predriver*, the rest schematic, unless
-marked model:
+Blocks, echo and model in the same CI run (benches `blocks` and `echo`), *extracted
+MUX and predriver*, the rest schematic, unless marked model:
 
 | figure | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | row (limit) |
 |---|---|---|---|---|
 | driver pull-up at the code found, ohm | **50.5** | **49.9** | **49.9** | driver_pull_up (45..55): met |
 | driver pull-down at the code found, ohm | **50.8** | **49.8** | **50.3** | driver_pull_down (45..55): met |
-| own-echo residue at the sampling instants, far parked high / low, mV | **19.0** / 18.7 | **19.9** / 19.8 | **17.7** / 16.7 | echo_residue (<= 30): **met** |
+| own-echo residue at the sampling instants, far parked high / low, mV | **18.8** / 18.6 | **19.7** / 19.7 | **17.6** / 16.2 | echo_residue (<= 30): **met** |
 | statistical eye width at 1e-12, UI (model estimate) | **0.77** | **0.73** | **0.76** | model_eye_width (>= 0.25): met |
 | statistical eye height at 1e-12, mV (model estimate) | 139 | 118 | 149 | - |
 | delay span, UI | **1.58** | **2.25** | **1.07** | delay_span (>= 1.0): met |
@@ -110,12 +112,13 @@ marked model:
 | MUX out-vs-outb skew, rise / fall, ps | -7.1 / 4.2 | -3.3 / 5.5 | -3.5 / 1.5 | - |
 | lost or extra divider edges, delay stepped one unit at a time on the running clock | 0 | 0 | 0 | (R5) |
 
-**The own-echo residue is met at every corner: 19.00 / 19.92 / 17.65 mV** at tt /
-ss / ff, far end parked high (18.72 / 19.78 / 16.68 parked low), against the row's
-30 mV and the design's 20 mV aim.  Run: `signoff sim signoff/lane.toml echo
---corner C` on the design of commit 900320e (2026-12-21 13:31..14:08 UTC,
-*extracted MUX and predriver*), at the model's worst TX phase (172.9 / 369.7 /
-339.7 ps after far bit 0, from its four own steps).  The echo bench now parks the
+**The own-echo residue is met at every corner: 18.83 / 19.70 / 17.65 mV** at tt /
+ss / ff, far end parked high (18.62 / 19.68 / 16.21 parked low), against the row's
+30 mV and the design's 20 mV aim, in the CI run above (*extracted MUX and
+predriver*), at the model's worst TX phase (172.9 / 369.7 / 339.7 ps after far bit
+0, from its four own steps).  The runs of 900320e's design with the lane's sources as
+PWL at a 20 ps cap read 19.00 / 19.92 / 17.65 mV (2026-12-21 13:31..14:08 UTC); a
+5 ps reference run of the tt deck reads 18.81 (doc/failures.md, round three).  The echo bench now parks the
 far end high for 86 bits and low for 86 and reads 64 sampling instants in each
 window (16 a slicer) from 20 UI after the far step (design review E3); read that
 way, the design before read 33.17 / 37.37 / 33.13 mV.  What mended it
@@ -139,21 +142,17 @@ C`, 2026-12-21 14:09..14:21 UTC, *extracted MUX and predriver*): driver pull-up
 statistical eye width at 1e-12 0.768 / 0.734 / 0.763 UI (model estimate, >= 0.25:
 met), height 139.4 / 117.8 / 149.4 mV, delay span 1.583 / 2.246 / 1.070 UI (>= 1.0:
 met), UI spread 4.11 / 6.51 / 2.84 ps, the near pad 199.99 / 202.84 / 197.30 fF
-(pad_io deck, by AC), 896..953 CPU s a corner.  The offset bench at ff, samples 1
-and 2 (`--samples 2`, the same design): 6.54 and 8.20 mV (met; the whole 60 samples
-run in CI).
+(pad_io deck, by AC), the same in the CI run above (249..273 CPU s a corner there).
 
 The statistical eye assumes 4 ps rms random jitter and 3 mV rms noise and treats
 the bits as random; a rate from the model is an estimate.  Offset with mismatch
 (bench `offset`, 20 fixed-seed samples at each of the three corners, the logic's
-reference search run on each, schematic; `signoff sim signoff/lane.toml offset
---samples 20`, 2026-12-21 06:03..06:25 UTC, build/offset5, ff sample 15 run again
-by hand after a mended band rule): residual 2.63..8.90 mV at tt (worst sample 4),
-0.85..7.18 mV at ss (sample 2), 3.37..11.04 mV at ff (sample 16) against the row's
-15 mV (offset_residual: met; the clean-clone CI run of d75c5bf gave the same 60
-figures).  The bench finds each slicer's trip codes from its decisions at a held
-parked level and code, and each edge at the centre codes to 2 mV
-(doc/blocks/offset.md), 126..266 CPU s a sample in that CI run.
+reference search run on each, schematic), in the CI run above: residual 1.32..8.29 mV
+at tt (worst sample 15), 2.79..8.64 mV at ss (sample 5), 2.93..10.76 mV at ff (sample
+15) against the row's 15 mV (offset_residual: met); one Gear retry (ff sample 3).  The
+bench finds each slicer's trip codes from its decisions at a held parked level and
+code, and each edge at the centre codes to 2 mV (doc/blocks/offset.md), 38..81 CPU s a
+sample in that run.
 
 The logic bench (`python3 benches/logic.py`, model, no circuit; the spec run's
 `logic` bench): 0 failures in 19 cases, 3 out-of-range cases reported, 0
@@ -181,8 +180,9 @@ Plots: the layout of each drawn cell `doc/plots/layout_{mux4_ea,predrv}.png`
 (`make layout-plots`); the eye at sum at each corner `doc/plots/eye_sum_{tt,ss,ff}.png`,
 the model's bathtub `doc/plots/bathtub_CORNER.png` and the training trace
 `doc/plots/training_trace_CORNER.png`, copied from the lane and blocks run folders of
-the clean-clone CI run of a628e67 (2026-12-21 14:31..15:36 UTC; *extracted MUX and
-predriver*; their titles say so); the routed logic
+the clean-clone CI run of 735e1f1 (2026-12-21 22:12..22:35 UTC; *extracted MUX and
+predriver*; their titles say so, and the eye's title is cut at its right edge, where it
+names the bench); the routed logic
 `doc/plots/flow_lane_logic.png` (`make flow`);
 the training on the logic bench's stated models
 `doc/plots/training_trace_{slow,typical,fast}.png` (`make train`); the channel's
@@ -200,64 +200,51 @@ PRBS7 seed pairs (far/near; `make lane-seeds` runs the two extra pairs), runs of
 
 ### CPU budget of CI
 
-The hybrid's changes of 2026-12-21 (commits 82dbe7d..900320e) add CPU: the echo bench's
-parked windows grew from 70 to 178 UI of transient (design review E3) and the model's
-block runs now take four own steps in one 40.5-UI run.  Per bench in the `signoff sim`
-runs of that design (13:24..14:30 UTC, up to ten runs side by side on the 8 cores):
-lane 1,709 / 1,614 / 1,813 CPU s (tt / ss / ff), echo 1,794 / 1,722 / 1,886 (the
-transient 949 / 876 / 1,056, the model's block runs 392 / 406 / 416), blocks 953 /
-924 / 896.  That is ~3,900 CPU s more than the run below; the clean-clone CI run of
-this design, of a628e67 (2026-12-21 14:31..15:36 UTC), took 3,892 s (65 min): the spec
-check 3,245 s with every row met (lane, echo, blocks and offset figures repeated the
-integration runs to the digit; offset residual 1.32..10.76 mV), the faults 546 s; it
-ended red because the planted circuit_sum_wire_cap gave no value at ss (the next
-paragraph's fix; doc/failures.md).
-
 Benchmarks, not tests: each bench prints cpu_s (its own and its children's CPU,
-ngspice one thread a run), read from the clean-clone CI run of d75c5bf (2026-12-21
-06:37..07:36 UTC, this machine's 8 cores, `signoff run` with its default 8 slots,
-mux4.toml beside lane.toml, empty HOME).  CPU seconds move by up to ~25 % with the
-machine's load.
+ngspice one thread a run); wall time is recorded here, never tested.  From the
+clean-clone CI run of 735e1f1 (`git clone`, empty HOME, CI=true, `bash .ci/run`,
+2026-12-21 22:12..22:35 UTC, this machine's 8 cores, `signoff run -j 8`, mux4.toml
+beside lane.toml, no other work on the machine): **1,349 s (22.5 min) in all**,
+green; the spec check 1,136 s, the faults 176 s (circuit_sum_wire_cap reruns the blocks bench at
+three corners, circuit_drv_base_leg runs the zq_rep bench at tt on a clean and a
+patched copy, logic_zq_sense reruns the logic bench), mux4.toml beside it.
 
 | bench | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | of which |
 |---|---|---|---|---|
-| lane | 1,408 | 1,307 | 1,506 | the model's block runs 328 / 324 / 334, the 202-UI transient 1,015 / 916 / 1,104 |
-| blocks | 716 | 688 | 736 | the model's block runs 330 / 322 / 331 |
-| echo | 982 | 946 | 1,025 | the model's block runs 329 / 337 / 340, the transient 341 / 296 / 371, drv_skew beside them |
-| offset, 20 samples each | 3,147 | 2,985 | 4,078 | 126..266 a sample |
-| flow (no corners) | 2,130 | | | two threads, 33 min of wall time |
-| logic (no corners) | 106 | | | |
-| mux4.toml's MUX bench | 190..197 a corner | | | beside lane.toml, with its DRC (114 s) and LVS |
+| lane | 587 | 573 | 613 | the model's block runs 144 / 149 / 153, the 202-UI transient 421 / 400 / 436 |
+| echo | 779 | 724 | 733 | the model's block runs 143 / 148 / 153, the 178-UI transient 359 / 327 / 361; drv_skew, drv_sst and zq_rep beside them |
+| blocks | 260 | 265 | 273 | the model's block runs 144 / 151 / 153; mux4_ea, ckdly, slicer_kick and pad_io beside them |
+| offset, 20 samples each | 892 | 846 | 1,264 | 40..51 / 38..49 / 52..81 a sample |
+| flow (no corners) | 607 | | | two threads |
+| logic (no corners) | 37 | | | |
+| fault circuit_sum_wire_cap (the blocks bench, patched) | 238 | 279 | 268 | after the spec check |
+| mux4.toml's MUX bench | 114 | 108 | 111 | beside lane.toml, with its DRC (29 s) and LVS |
 
-The spec check took 3,011 s (the last offset sample ended 50 minutes after the first
-run began; lane.toml's runs and the flow add up to ~21,800 CPU s, mux4.toml's ~600
-more, so the 8 cores were busy throughout), the faults after it 421 s
-(circuit_sum_wire_cap reruns the blocks bench at three corners, circuit_drv_base_leg
-runs the zq_rep bench at tt on a clean and a patched copy, logic_zq_sense reruns the
-logic bench), and the whole `.ci/run` 3,498 s (58 min), green.  The runs before:
-4,969 s (83 min) for a146d54, with the offset bench at ~23,900 CPU s (309..657 a
-sample), and 4,561 s (76 min) for the landing CI of 571d862.  That is still over
-the specification's 30-minute aim (listed: ci-30-minutes) and inside the 60 minutes
-aimed at if 30 could not be reached, by 2 minutes: the offset bench is ~10,200 CPU s
-(~21 minutes of the 8 cores) against the 3,600 that 60 CPU s a sample would take
-(doc/failures.md, CI within 30 minutes).  `signoff run -j N` is signoff's own
-option; the benches already run their ngspice processes side by side (the model's
-block runs four at a time), so more slots than cores only stretch each run's wall
-time against its bench's time-out.  Wall time is recorded here, never tested.
+lane.toml's spec check adds up to 8,450 CPU s with the flow, the faults ~1,000 (806
+printed, and the zq_rep command's two runs, which print none), mux4.toml's MUX bench
+333: about 9,800 CPU s in all.  On a machine of two cores
+(CI's smallest) that is about 82 minutes of CPU-bound work, inside the 120 minutes
+after which a submission does not land, but not inside the specification's 30-minute
+aim (listed: ci-30-minutes).
 
-The next clean-clone CI run, of d0234eb (the flow's change; 2026-12-21 08:26..09:19
-UTC), was green in 3,171 s (53 min): the spec check 2,645 s, the faults 456 s; offset
-9,538 CPU s, lane 1,310 / 1,200 / 1,393, blocks 696 / 674 / 711, echo 912 / 813 /
-869, flow 1,628.
+What this round cut (doc/failures.md, CI within 30 minutes: round three): the lane's
+and echo bench's sources as B-source ramps of the same corners, with no breakpoints, at
+a 10 ps step cap (the tt echo deck 365 CPU s against 617, the lane deck 430 against
+781, both nearer a 5 ps reference run than before); drv_sst and zq_rep moved from the
+blocks bench to the echo bench, so the circuit fault's three blocks reruns no longer
+repeat them; the offset bench's check ends once settled and takes two operating points
+fewer (every figure the same); signoff's slots and the benches' own parallel runs follow
+the machine's cores.  Part of the fall against the runs below is the machine: the
+committed lane deck of c3f0c83 took 781 CPU s on this session's machine at a load of
+~6 (2026-12-21 20:06..20:28 UTC), where the earlier runs recorded 1,015..1,127, and
+the flow 607 CPU s in the run above against 1,628..2,130.  Tried and not
+kept: the same sources in the model's block decks, mux4_ea.sp and ckdly.sp (their caps,
+not their breakpoints, set their steps: no cut at equal accuracy).
 
-The same run's rows, for comparison with the spec run above (extracted MUX and
-predriver, the rest schematic), as in the run of a146d54: 0 errors at every corner
-(140 bits compared or more), eye at sum 174.0 / 136.9 / 155.7 mV and 0.81 / 0.88 /
-0.85 UI, model agreement 19.8 % at ss (2.1 % the least), energy 2.06 pJ/bit at tt,
-echo residue 28.1..32.9 mV (ff unmet, pending), r_pu 49.9..50.5 and r_pd 49.8..50.8
-ohm, model eye width 0.76..0.79 UI, delay span 1.07..2.25 UI, offset residual
-0.85..11.04 mV (ff sample 16), flow setup -0.240 ns (then pending; met since by the
-change above) and hold 0.063 ns.
+The runs before, on earlier sessions' machines (several shared with other runs): the
+landing CI of c3f0c83 3,811 s (64 min); of a628e67 3,892 s (65 min; offset ~9,500 CPU
+s, lane ~1,700 a corner, echo ~1,800, blocks ~920); of d75c5bf 3,498 s (58 min); of
+a146d54 4,969 s (83 min); of 9be5f16 7,023 s.
 
 ## Set-up and use
 
@@ -272,8 +259,8 @@ are checked):
 `make test` runs pytest, then `signoff run` on each configuration in
 `signoff/`, the configurations side by side (each one's log is printed whole
 when both have ended); CI (`.ci/run`) calls it and prints `signoff/pending`.
-The last clean-clone CI run with its time in this file, of commit d0234eb on this
-machine's 8 cores (empty HOME), took 53 min (3,171 s; section CPU budget of CI).
+The last clean-clone CI run with its time in this file, of commit 735e1f1 on this
+machine's 8 cores (empty HOME), took 22.5 min (1,349 s; section CPU budget of CI).
 `make layout` draws mux4_ea and predrv into build/gds (the signoff target runs
 it first), `make layout-plots` redraws doc/plots/layout_*.png from them, and
 `python3 layout/rep_loads.py` rewrites predrv_rep's wire loads from predrv's

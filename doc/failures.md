@@ -1228,6 +1228,13 @@ CI run of c3f0c83, 3,811 s, green; at light load (`signoff sim` of c3f0c83's des
   time as ngspice reads it and the command together (a test over 3,000 clock delays).
   ff samples 1..4 then (`signoff sim ... offset --corner ff_1v26_m40c --samples 4`,
   22:03 UTC): 6.54, 8.20, 4.55 and 10.22 mV, samples 1..3 as in that CI run.
+- **The clean-clone CI run of 735e1f1 (2026-12-21 22:12..22:35 UTC, empty HOME) took
+  1,349 s (22.5 min), green**: lane.toml SIGNOFF PASS (spec 1,136 s, faults 176 s, 3 of
+  3 caught), mux4.toml SIGNOFF PASS beside it; every figure of the lane, echo and blocks
+  benches the same as in the runs of 21:01..21:14 UTC above; offset 1.32..10.76 mV over
+  the 60 samples.  ~9,800 CPU s in all (README, CPU budget of CI): inside the 30 minutes
+  on 8 cores, ~82 minutes of CPU on two.  Part of the fall is this session's machine
+  (the committed lane deck 781 CPU s here, 1,015..1,127 in earlier sessions' runs).
 - **The model's block decks without breakpoints: no cut at equal accuracy, not kept**
   (doc/blocks/model.md 2.4, the subsection on sources without breakpoints; runs on
   signoff's tt netlist with each corner's header, 2026-12-21 21:01..21:35 UTC, load 4 to

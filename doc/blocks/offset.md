@@ -218,6 +218,29 @@ the measured threshold by 0.35 +- 1.94 mV at tt, 0.55 +- 2.16 at ss, 1.68 +- 2.0
 
 ## 4. Figures
 
+The 60 samples in the clean-clone CI run of 735e1f1 (`signoff run signoff/lane.toml`,
+2026-12-21 22:12..22:35 UTC, the circuits of now, the bench of this page), schematic:
+
+| figure | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c |
+|---|---|---|---|
+| residual_mv, 20 samples | 1.32..8.29 | 2.79..8.64 | 2.93..10.76 |
+| worst sample (slicer) | 15 (3) | 5 (2) | 15 (0) |
+| mean of the 20 | 5.46 | 5.70 | 7.32 |
+| row's limit | 15 | 15 | 15 |
+| clock path delay, ps | 170..178 | 223..232 | 123..137 |
+| memory_mv (worst slicer a sample) | 2..8 | -2..8 | -6..12 |
+| parked runs a sample | 6..9 | 7..10 | 6..9 |
+| check scans a sample | 4 | 4..5 | 4..9 |
+| gear_retries (samples with one) | 0 | 0 | 1 (3) |
+| CPU s a sample (CI, 8 slots) | 40..51 | 37..49 | 52..81 |
+| CPU s, 20 samples | 892 | 846 | 1,264 |
+
+The first CI run of this round (of 1b4ca7d, 21:37..21:59 UTC) gave the same figures for
+the 56 samples it finished; ff samples 4, 9, 13 and 19 stopped in a run's end read as
+a pause (doc/failures.md, CI within 30 minutes: round three), mended in 735e1f1.
+
+The figures before, of build/offset5:
+
 `signoff sim signoff/lane.toml offset --corner tt_1v20_25c,ss_1v14_125c,ff_1v26_m40c
 --samples 20 -j 8 --out build/offset5` (2026-12-21 06:03..06:25 UTC, 59 samples; ff
 sample 15 stopped in `trip_bands` and ran again by hand after the band rule above,
