@@ -6,7 +6,7 @@ CORNER  ?= tt_1v20_25c
 STAMP   := build/.setup
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 
-.PHONY: all setup layout layout-plots channel lane lane-behavioural lane-corners lane-ref lane-seeds lane-zq-step logic flow train blocks echo crossed test pytest signoff $(addprefix bench-,$(BLOCK_BENCHES)) clean
+.PHONY: all setup layout layout-plots channel lane lane-behavioural lane-corners lane-ref lane-seeds lane-zq-step logic flow train blocks echo crossed crossed-blocks test pytest signoff $(addprefix bench-,$(BLOCK_BENCHES)) clean
 
 all: lane
 
@@ -95,6 +95,21 @@ train: $(STAMP)
 CROSSED ?= x_ss_1v14_m40c x_ff_1v14_125c x_ss_rbcs_1v20_25c x_ff_rwcs_1v20_25c
 crossed: $(STAMP)
 	for c in $(CROSSED); do for b in $(BLOCK_BENCHES); do $(PY) benches/run_block.py benches/$$b.sp --corner $$c || exit 1; done; done
+
+# The blocks bench (the model's block runs, training, calibrated impedance, delay span) at the
+# crossed corners, outside CI (doc/crossed_corners.md): signoff's netlist of a tt blocks run
+# (mux4_ea and predrv extracted; the cells do not change with the corner) under each crossing's
+# header, the four side by side; each log in build/blocks/CORNER/blocks.log, a failure named.
+BLOCKS_REF := build/blocks/ref/spec/blocks/tt_1v20_25c
+crossed-blocks: $(STAMP) layout
+	signoff sim signoff/lane.toml blocks --corner tt_1v20_25c --out build/blocks/ref
+	@for c in $(CROSSED); do mkdir -p build/blocks/$$c && $(PY) benches/spice.py header $$c > build/blocks/$$c/header.spice || exit 1; done
+	@for c in $(CROSSED); do ( SIGNOFF_HEADER=build/blocks/$$c/header.spice SIGNOFF_NETLIST=$(BLOCKS_REF)/cells.spice \
+	  SIGNOFF_DIR=build/blocks/$$c $(PY) benches/blocks.py --corner $$c > build/blocks/$$c/blocks.log 2>&1; \
+	  echo $$? > build/blocks/$$c/rc ) & done; wait
+	@rc=0; for c in $(CROSSED); do r=$$(cat build/blocks/$$c/rc); echo "== $$c: blocks bench exit $$r"; \
+	  grep -E '^(pu_code|pd_code|trim_code|delay_code|r_pu_ohm|r_pd_ohm|delay_span_ui|model_eye_width_ui|dc_sparse_retries|train_margin_mv) =' build/blocks/$$c/blocks.log; \
+	  [ "$$r" = 0 ] || { tail -3 build/blocks/$$c/blocks.log; rc=1; }; done; exit $$rc
 
 # One block bench at one corner: make bench-drv_sst CORNER=ss_1v14_125c
 $(addprefix bench-,$(BLOCK_BENCHES)): bench-%: $(STAMP)

@@ -109,6 +109,7 @@ def run_model(base, header, netlist, corner, vdd, temp):
     # R5: the clock path's delay code stepped one unit at a time on the running clock
     print(f"div_edge_errors = {t['extract_checks']['div_edge_errors']}")
     print(f"clk_start_drift_ps = {t['extract_checks']['clk_start_drift_ps']:.4g}")
+    print(f"dc_sparse_retries = {t['extract_checks']['dc_sparse_retries']}")
     print(f"cpu_extract_s = {t['cpu_extract_s']:.4g}")
     print(f"cpu_training_s = {t['cpu_training_s']:.4g}")
     return t, e

@@ -15,6 +15,7 @@ SimError: a check that can't run never gives a figure.
 import os
 import re
 import subprocess
+import sys
 import threading
 from pathlib import Path
 
@@ -179,3 +180,13 @@ def read_wrdata(path):
     if data.shape[0] < 2 or data.shape[1] != len(head):
         raise SimError(f"{path}: {data.shape} values under {len(head)} names")
     return {h.lower(): data[:, i] for i, h in enumerate(head)}
+
+
+if __name__ == "__main__":
+    # by hand and for make: python3 benches/spice.py header CORNER prints that corner's header
+    if len(sys.argv) != 3 or sys.argv[1] != "header":
+        raise SystemExit("usage: python3 benches/spice.py header CORNER")
+    try:
+        print(corner_header(sys.argv[2]), end="")
+    except SimError as err:
+        raise SystemExit(f"spice: {err}")

@@ -67,9 +67,28 @@ CPU = {}                             # CPU seconds of ngspice by deck name, this
 JOBS = int(os.environ.get("EXTRACT_JOBS", str(min(4, os.cpu_count() or 1))))
 
 
+SPARSE_RETRIES = {}                  # DC decks run again without KLU, by deck name, this process
+KLU_LINE = ".option klu"
+
+
 def run(text, sub, name):
-    """spice.run, with this ngspice's own CPU seconds added to CPU[name]."""
-    return spice.run(text, sub, name, cpu=CPU)
+    """spice.run, with this ngspice's own CPU seconds added to CPU[name].
+
+    A DC sweep that stops under KLU ("dc simulation(s) aborted") runs once more on
+    ngspice's own sparse solver, counted in SPARSE_RETRIES: at x_ss_1v14_m40c drv_r.sp's
+    sweep stops at the carry 15 -> 16 under KLU and completes under Sparse, whose values
+    equal KLU's to the digit wherever both converge (doc/failures.md).  Any other failure,
+    or a second one, is raised."""
+    try:
+        return spice.run(text, sub, name, cpu=CPU)
+    except spice.SimError:
+        said = "".join(f.read_text(errors="replace") for f in (Path(sub) / f"{name}.log", Path(sub) / f"{name}.err")
+                       if f.exists())
+        if KLU_LINE not in text or "dc simulation(s) aborted" not in said:
+            raise
+    with spice.CPU_LOCK:
+        SPARSE_RETRIES[name] = SPARSE_RETRIES.get(name, 0) + 1
+    return spice.run(text.replace(KLU_LINE, "* .option klu: off, the sweep stopped under KLU"), sub, name, cpu=CPU)
 
 
 def figure(figs, name, deck):
@@ -494,7 +513,7 @@ def extract(workdir, header_text, netlist_text, corner, vdd, temp, figures=None)
     if not zq_present(netlist_text):
         raise ExtractError("the netlist has no zq_rep or zq_cmp: the ZQ parameters can't be simulated")
     p = dict(corner=corner, vdd=float(vdd), temp=float(temp), ui_s=UI)
-    cpu0 = dict(CPU)
+    cpu0, retries0 = dict(CPU), sum(SPARSE_RETRIES.values())
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         jobs = dict(
             driver=pool.submit(driver_chain, work, header_text, netlist_text, dict(p)),
@@ -513,6 +532,7 @@ def extract(workdir, header_text, netlist_text, corner, vdd, temp, figures=None)
             except Exception as err:          # re-raised below, after the pool has drained
                 errors.append(err)
     figures["cpu_s"] = sum(CPU.get(k, 0.0) - cpu0.get(k, 0.0) for k in CPU)
+    figures["dc_sparse_retries"] = sum(SPARSE_RETRIES.values()) - retries0
     if errors:
         raise errors[0]
     drv, codes = done["driver"]
@@ -549,6 +569,26 @@ def zq_turn(levels, bits):
     return 0.5 * (levels[turn[0]] + levels[turn[0] + 1])
 
 
+ZQ_DECIDE = 4e-9                     # q read this long after the comparator's clock (zq_ofs.sp runs to it)
+ZQ_SETTLED = 1e-9                    # and unchanged over this last part of the run
+
+
+def zq_decisions(tab, vdd):
+    """Each copy's decision at the run's end; a q not at a rail there, or not settled over the
+    last ZQ_SETTLED, fails (at x_ss_1v14_m40c the SR latch flips up to ~1 ns after the clock)."""
+    t = np.asarray(tab["time"], float)
+    out = []
+    for k in range(8):
+        q = np.asarray(tab[f"v(q{k})"], float)
+        late = q[t >= t[-1] - ZQ_SETTLED]
+        high = late > vdd / 2
+        if late.size < 2 or np.any(np.abs(late - vdd / 2) < 0.4 * vdd) or high.any() != high.all():
+            raise ExtractError(f"zq_ofs: q{k} is not decided and settled over the run's last "
+                               f"{ZQ_SETTLED * 1e9:.0f} ns ({q[-1]:.3f} V at the end)")
+        out.append(int(q[-1] > vdd / 2))
+    return out
+
+
 def zq(work, header, netlist, vdd):
     """zq_rep's legs by code; zq_cmp's offset by two rounds of eight pin levels (8 mV, then 1 mV)."""
     sub = spice.prepare(work / "zq_r", header, netlist)
@@ -562,9 +602,9 @@ def zq(work, header, netlist, vdd):
         figs = run(deck_text("zq_ofs", **{f"V{k}": f"{levels[k]:.6e}" for k in range(8)}), sub, "zq_ofs")
         tab = table(sub / "zq_ofs.dat", ["time", "v(clk)"] + [f"v(q{k})" for k in range(8)])
         x = rising(tab["time"], tab["v(clk)"], vdd / 2)
-        if x.size != 1 or tab["time"][-1] < x[0] + 1e-9:
-            raise ExtractError("zq_ofs: the comparator's clock did not rise once with 1 ns to decide")
-        turn = zq_turn(levels, [int(tab[f"v(q{k})"][-1] > vdd / 2) for k in range(8)])
+        if x.size != 1 or tab["time"][-1] < x[0] + ZQ_DECIDE:
+            raise ExtractError(f"zq_ofs: the comparator's clock did not rise once with {ZQ_DECIDE * 1e9:.0f} ns to decide")
+        turn = zq_turn(levels, zq_decisions(tab, vdd))
         levels = turn - 0.0035 + 0.001 * np.arange(8)
     # q = 1 above VDD/2 - offset: the offset adds to the pin.
     out["zq_offset_v"] = float(0.0 - turn)

@@ -359,3 +359,67 @@ def test_step_deck_events_on_rising_ck0_and_data_before_them():
     assert list(pts[:, 1]) == [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2, 0]     # rise, fall, rise, fall
     own = [times[k] for k in ("own_rise_lo_v", "own_fall_lo_v", "own_rise_hi_v", "own_fall_hi_v")]
     assert list(pts[1::2, 0]) == pytest.approx([x - 1.5 * UI for x in own], abs=1e-13)   # 7 digits
+
+
+# ------------------------------------------------------------------------------
+# ZQ comparator decisions and the DC decks' solver retry
+# ------------------------------------------------------------------------------
+def zq_tab(finals, t_flip=1.5e-9, t_end=4.6e-9, vdd=1.14):
+    """Eight q waves from 0 V, each moving to its final level at t_flip (a 50 ps edge)."""
+    t = np.linspace(0.0, t_end, 901)
+    tab = {"time": t, "v(clk)": np.where(t > 0.5e-9, vdd, 0.0)}
+    for k, f in enumerate(finals):
+        tab[f"v(q{k})"] = np.interp(t, [0.0, t_flip, t_flip + 50e-12, t_end], [0.0, 0.0, f, f])
+    return tab
+
+
+def test_zq_decisions_read_each_copy_at_the_end():
+    assert E.zq_decisions(zq_tab([0, 0, 0, 1.14, 1.14, 1.14, 1.14, 1.14]), 1.14) == [0, 0, 0, 1, 1, 1, 1, 1]
+    assert E.zq_decisions(zq_tab([1.14, 0, 0, 0, 0, 0, 0, 0]), 1.14) == [1, 0, 0, 0, 0, 0, 0, 0]
+
+
+def test_zq_decisions_refuse_an_undecided_or_late_q():
+    with pytest.raises(E.ExtractError, match="q3"):
+        E.zq_decisions(zq_tab([0, 0, 0, 0.57, 1.14, 1.14, 1.14, 1.14]), 1.14)     # mid-rail at the read
+    with pytest.raises(E.ExtractError, match="q0"):
+        E.zq_decisions(zq_tab([1.14] * 8, t_flip=4.1e-9), 1.14)                   # still flipping 0.5 ns before
+    tab = zq_tab([1.14] * 8)
+    del tab["v(q5)"]
+    with pytest.raises(KeyError):
+        E.zq_decisions(tab, 1.14)
+
+
+def test_a_dc_sweep_that_klu_aborts_runs_once_more_without_klu(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(text, sub, name, cpu=None):
+        calls.append(text)
+        if ".option klu\n" in text:
+            (Path(sub) / f"{name}.err").write_text("doAnalyses: DC: Timestep too small\ndc simulation(s) aborted\n")
+            raise spice.SimError(f"{name}: ngspice exited 1")
+        return {"ok": 1.0}
+
+    monkeypatch.setattr(spice, "run", fake)
+    monkeypatch.setattr(E, "SPARSE_RETRIES", {})
+    assert E.run("* deck\n.option klu\n.dc v 0 1 1\n", tmp_path, "drv_r") == {"ok": 1.0}
+    assert len(calls) == 2 and ".option klu\n" not in calls[1] and E.SPARSE_RETRIES == {"drv_r": 1}
+
+
+def test_other_failures_and_a_second_one_are_raised(tmp_path, monkeypatch):
+    def timestep(text, sub, name, cpu=None):
+        (Path(sub) / f"{name}.log").write_text("doAnalyses: TRAN: Timestep too small\ntran simulation(s) aborted\n")
+        raise spice.SimError(f"{name}: ngspice exited 1")
+
+    monkeypatch.setattr(spice, "run", timestep)
+    with pytest.raises(spice.SimError):
+        E.run("* deck\n.option klu\n.tran 1p 1n\n", tmp_path, "step")          # not a DC sweep
+    with pytest.raises(spice.SimError):
+        E.run("* deck\n.dc v 0 1 1\n", tmp_path, "dc")                         # no KLU to turn off
+
+    def always(text, sub, name, cpu=None):
+        (Path(sub) / f"{name}.log").write_text("dc simulation(s) aborted\n")
+        raise spice.SimError(f"{name}: ngspice exited 1")
+
+    monkeypatch.setattr(spice, "run", always)
+    with pytest.raises(spice.SimError):
+        E.run("* deck\n.option klu\n.dc v 0 1 1\n", tmp_path, "drv_r")       # fails on Sparse too

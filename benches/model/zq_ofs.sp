@@ -56,13 +56,14 @@ XC7    zc7   vss  vss vss  clk  q7  vdd vss  zq_cmp
 Cq7    q7    vss  5f                 $ the logic's input and wire
 
 .ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0
-* time step: 10 ps cap (doc/blocks/model.md, 2.4)
+* time step: 10 ps cap (doc/blocks/model.md, 2.4); q read 4 ns after the clock: at x_ss_1v14_m40c
+* the SR latch flips up to ~1 ns after it, and a read at 1.1 ns took its power-up state
 .option klu
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 10p 1.6n 0 10p
+tran 10p 4.6n 0 10p
 wrdata zq_ofs.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 echo "tclk_s = $&tclk"
 .endc
