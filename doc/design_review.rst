@@ -198,7 +198,8 @@ After the MUX and predriver were drawn, one review read the driver family, the
 hybrid, the echo bench and the model and ran short transients of the pad-side
 driver; a second computed the channel and a statistical eye with code of its own.
 Five findings on the hybrid (E1..E5); E6, E7 and X1 concern the model and the
-crossed corners and are not mended yet.  The echo figures below are from
+crossed corners: X1 is mended (the row below), E6 and E7 are not yet (signoff/pending:
+model-far-step-cut, stateye-timing-terms).  The echo figures below are from
 `signoff sim signoff/lane.toml echo` at each corner on 900320e's design
 (2026-12-21 13:31..14:08 UTC, extracted MUX and predriver, the rest schematic).
 
@@ -256,3 +257,20 @@ crossed corners and are not mended yet.  The echo figures below are from
      - Pad metal 148.2 fF from the AC measurement of the kit's diodes.
      - The ``pad_io`` deck in every corner's ``blocks`` bench prints
        pad_io_pad_c_ff: 199.99 / 202.84 / 197.30 fF (run_block).  Run in CI.
+   * - X1
+     - The lane cannot calibrate at the cold slow crossing (x_ss_1v14_m40c): the blocks
+       bench stopped in zq_cmp's extraction (decisions 11011010), and since KLU on the DC
+       decks first in drv_r.sp's sweep.
+     - No codes, so no lane, inside the specified range
+     - Not the comparator: its SR latch flips up to ~1 ns after the clock there, and
+       zq_ofs.sp read q 1.1 ns after it, so it read the power-up state.  q is read 4 ns
+       after the clock (the logic takes q through its two-flop synchroniser five of its
+       clocks after the comparator's clock rises: rtl/lane_seq.sv, S_ZC), each q decided
+       and settled over the last 1 ns or the extraction fails; a DC sweep that KLU
+       aborts runs once more on the sparse solver, counted (the same values to the digit
+       where both converge).
+     - ``make crossed-blocks`` at the four crossings (doc/crossed_corners.md, section 7,
+       2026-12-21 23:02..23:10 UTC): codes found and every blocks row met at each.  The
+       lane at x_ss_1v14_m40c trains there but its operating point does not start from
+       the defined state (same section; signoff/pending: cold-slow-lane).
+       tests/test_extract.py covers the decisions' read and the retry.  Outside CI.

@@ -267,7 +267,8 @@ it first), `make layout-plots` redraws doc/plots/layout_*.png from them, and
 extraction after a layout change (CI checks them with `--check`).
 Other targets: `make blocks`, `make echo`, `make logic`, `make train`,
 `make flow` (the logic through the stock OpenROAD flow, ~20 min on two threads,
-and its plot), `make crossed`, `make channel`, `make lane-behavioural`,
+and its plot), `make crossed`, `make crossed-blocks` (the blocks bench at the four
+crossed corners, doc/crossed_corners.md section 7), `make channel`, `make lane-behavioural`,
 `make lane-corners`, and one per block bench, `make bench-NAME CORNER=ss_1v14_125c`.
 `make lane-ref` runs the lane at tt as signoff does and keeps its netlist (mux4_ea
 and predrv extracted) in build/lane/ref; `make lane-seeds` (two more PRBS seed

@@ -505,10 +505,48 @@ need. No circuit was changed for this document.
    this size is not in the model's statistical eye; it is not known whether it matters
    at the lane's error-rate target.
 
+## 7. The blocks bench at the crossings (make crossed-blocks)
+
+`make crossed-blocks` (commit 1b05ed5, 2026-12-21 23:02..23:10 UTC) runs the blocks
+bench (benches/blocks.py: the model's block runs, the logic's training in Icarus on that
+model, the calibrated impedance, the delay span, the MUX's UI spread) at each crossing,
+on signoff's netlist of a tt blocks run (mux4_ea and predrv extracted, the rest
+schematic; the cells do not change with the corner) under the crossing's header.  Before
+X1 was mended the bench stopped at x_ss_1v14_m40c, first in drv_r.sp's DC sweep, then in
+zq_cmp's extraction (doc/failures.md, The cold slow crossing).  Every crossing now gives
+its codes, and every row the blocks bench carries is met there:
+
+| figure | x_ss_1v14_m40c | x_ff_1v14_125c | x_ss_rbcs_1v20_25c | x_ff_rwcs_1v20_25c | row (limit) |
+|---|---|---|---|---|---|
+| pull-up / pull-down codes | 20 / 21 | 25 / 29 | 18 / 19 | 24 / 26 | - |
+| echo trim; clock delay | 12; 6 | 19; 1 | 20; 11 | 14; 6 | - |
+| references, slicers 0..3 | 30, 28, 29, 30 | 28, 28, 30, 28 | 29, 28, 28, 28 | 28, 28, 28, 28 | - |
+| driver pull-up / pull-down at the codes, ohm | 49.88 / 50.30 | 50.33 / 50.71 | 50.54 / 50.50 | 50.39 / 50.88 | 45..55 |
+| statistical eye width at 1e-12, UI (model estimate) | 0.749 | 0.758 | 0.758 | 0.761 | >= 0.25 |
+| statistical eye height at 1e-12, mV (model estimate) | 136.8 | 115.8 | 146.4 | 135.7 | - |
+| training margin at the codes (model), mV | 83.6 | 79.1 | 84.3 | 91.9 | - |
+| delay span, UI | 2.00 | 1.42 | 1.73 | 1.42 | >= 1.0 |
+| UI spread at the MUX output, ps | 6.85 | 3.36 | 5.49 | 3.13 | <= 20 (stretch) |
+| near pad's capacitance at mid-rail, fF | 198.0 | 202.8 | 200.0 | 200.0 | - |
+| lost or extra divider edges | 0 | 0 | 0 | 0 | - |
+| DC sweeps run again on the sparse solver | 1 (drv_r) | 0 | 0 | 0 | - |
+| CPU of the bench, s | 520 | 246 | 257 | 241 | - |
+
+The lane at x_ss_1v14_m40c: `SIGNOFF_HEADER=build/lane/x_ss_1v14_m40c/header.spice
+SIGNOFF_NETLIST=<the CI run's lane cells.spice> python3 benches/lane.py --corner
+x_ss_1v14_m40c` (23:02..23:18 UTC) trained pu 20, pd 21, trim 12, references 30 28 29 30
+and delay 6 on that corner's model (margin 83.6 mV), then stopped before its transient:
+"the operating point fell back to true gmin stepping (start not defined)".  Newton from
+the bench's start state and dynamic gmin stepping both failed there (also with itl1 = 2000
+and gminfactor = 1.5, by hand, 23:19 UTC); the operating point that true gmin stepping
+reached differs from the start state's nodesets by at most 0.28 V (the RX latch xs0's
+node x), 0.12 V on the delay line.  Not run further: the lane at the cold slow crossing
+has no figure yet (signoff/pending: cold-slow-lane).
+
 ## 6. Not run
 
 - zq_rep and zq_cmp: being written while these runs were made, so not run.
-- The lane, echo and offset benches: not run at crossed corners.
+- The echo and offset benches: not run at crossed corners; the lane at x_ss_1v14_m40c only (section 7).
 - No mismatch run at a crossed corner. The only extracted layout run here is drv_skew's
   first table (4.5), with the extracted predriver and MUX.
 - drv_skew with the mended deck on the schematic at ss_1v14_125c and ff_1v26_m40c: not

@@ -1268,6 +1268,43 @@ CI run of c3f0c83, 3,811 s, green; at light load (`signoff sim` of c3f0c83's des
   logic trains delay 4 at ss (5 committed) and 9 at ff (11), with the model's eye at
   107.3 / 138.1 mV against 117.8 / 149.4 and the ss training margin 71.2 against 76.8 mV.
 
+### The cold slow crossing (design review X1; 2026-12-21 22:45..23:10 UTC)
+
+Runs by hand on signoff's netlist (the cells.spice of the CI run of 735e1f1, mux4_ea and
+predrv extracted, the rest schematic) under x_ss_1v14_m40c's header, `python3
+model/extract.py --corner x_ss_1v14_m40c --nets ...`.
+
+- **drv_r.sp's DC sweep stopped under KLU** ("Timestep too small; vcode = 15.5: trouble
+  with node hi", "dc simulation(s) aborted"), at the carry 15 -> 16 where four code bits
+  cross mid-rail together.  Tried: `itl2=200` and `gminsteps`/`srcsteps` with KLU, still
+  aborted (33 and 31 of 128 points); ngspice's own sparse solver completed the sweep,
+  and its values equal KLU's to the digit on every point both reached.  Fix: a DC deck
+  that KLU aborts runs once more without it, counted and printed (dc_sparse_retries;
+  model/extract.py `run`); any other failure, or a second one, still stops the set.  At
+  the locked corners no sweep aborts, so nothing there changed.
+- **zq_cmp's decisions 11011010 did not turn once** in the second round (pins 1 mV apart).
+  Cause: the extraction deck's timing, not the comparator.  At x_ss_1v14_m40c the
+  StrongARM's outputs split ~0.5..1 ns after its clock with 12 mV in (inputs at VDD/2 =
+  0.57 V, near the input pair's threshold when cold and slow) and the SR latch flips
+  after that; zq_ofs.sp read q at its end, 1.1 ns after the clock, so some copies still
+  held their power-up state (the pattern read equals q before the clock).  On an 8.5 ns
+  run every copy had decided by 2.5 ns.  Fix: the run goes on 4 ns after the clock and
+  each q must be at a rail and unchanged over the last 1 ns, or the extraction fails
+  (`zq_decisions`); the logic takes q five of its clocks after the comparator's clock.
+  The offsets at the locked corners are unchanged (-1.0 / 0.0 / 0.0 mV at tt / ss / ff,
+  zq() alone on the CI run's netlists, 22:50 UTC), so the trained codes and every lane
+  figure there are too; zq_ofs costs 4.9 CPU s for both rounds.
+- With both, the extraction completes at x_ss_1v14_m40c (377 CPU s, 274 of them drv_r's
+  two sweeps) and the blocks bench runs at the four crossings (doc/crossed_corners.md,
+  section 7; `make crossed-blocks`, 23:02..23:10 UTC).
+- **The lane at x_ss_1v14_m40c does not start** (benches/lane.py on signoff's netlist
+  under that header, 23:02..23:18 UTC): it trains (pu 20, pd 21, trim 12, delay 6), then
+  Newton from the start state and dynamic gmin stepping fail and the bench refuses the
+  operating point of true gmin stepping.  Tried by hand on its deck's operating point:
+  itl1 = 2000, gminfactor = 1.5 (the same); the true-gmin point lies within 0.28 V of
+  every nodeset (RX latch xs0's node x), so the state is the one aimed at and the
+  failure is Newton's path to it.  Not mended (pending: cold-slow-lane).
+
 ### The logic's flow: setup at tx_q met (2026-12-21 06:40..08:05 UTC)
 
 - **Setup at tx_q missed by 0.240 ns at slow, and by more with every bit launched on
