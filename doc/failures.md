@@ -1304,6 +1304,8 @@ model/extract.py --corner x_ss_1v14_m40c --nets ...`.
   itl1 = 2000, gminfactor = 1.5 (the same); the true-gmin point lies within 0.28 V of
   every nodeset (RX latch xs0's node x), so the state is the one aimed at and the
   failure is Newton's path to it.  Not mended (pending: cold-slow-lane).
+- **The clean-clone CI run of 8fbcb2e (23:23..23:44 UTC) was green in 1,268 s**, every
+  figure of the locked corners as in the run of 735e1f1 (no DC sweep retried there).
 
 ### The logic's flow: setup at tx_q met (2026-12-21 06:40..08:05 UTC)
 
