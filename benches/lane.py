@@ -113,9 +113,14 @@ def pwl_points(times, levels, edge, t_end, start=None):
     return pts
 
 
+def pwl_text(pts):
+    """A PWL source's value of these corners."""
+    return "PWL(" + " ".join(f"{a:.5e} {b:.4g}" for a, b in pts) + ")"
+
+
 def pwl(times, levels, edge, t_end, start=None):
     """PWL text of pwl_points."""
-    return "PWL(" + " ".join(f"{a:.5e} {b:.4g}" for a, b in pwl_points(times, levels, edge, t_end, start)) + ")"
+    return pwl_text(pwl_points(times, levels, edge, t_end, start))
 
 
 def ramps(pts):
@@ -141,7 +146,7 @@ def clock_points(t_rise, period, high, vdd, t_end, edge=CK_EDGE):
 
 def clock_pwl(t_rise, period, high, vdd, t_end, edge=CK_EDGE):
     """PWL text of clock_points."""
-    return "PWL(" + " ".join(f"{a:.5e} {b:.4g}" for a, b in clock_points(t_rise, period, high, vdd, t_end, edge)) + ")"
+    return pwl_text(clock_points(t_rise, period, high, vdd, t_end, edge))
 
 
 def wrap(line, width=200):

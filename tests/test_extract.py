@@ -405,21 +405,20 @@ def test_a_dc_sweep_that_klu_aborts_runs_once_more_without_klu(tmp_path, monkeyp
     assert len(calls) == 2 and ".option klu\n" not in calls[1] and E.SPARSE_RETRIES == {"drv_r": 1}
 
 
-def test_other_failures_and_a_second_one_are_raised(tmp_path, monkeypatch):
-    def timestep(text, sub, name, cpu=None):
-        (Path(sub) / f"{name}.log").write_text("doAnalyses: TRAN: Timestep too small\ntran simulation(s) aborted\n")
+def failing(said):
+    """A stand-in for spice.run whose ngspice always exits 1 with `said` in its log."""
+    def run(text, sub, name, cpu=None):
+        (Path(sub) / f"{name}.log").write_text(said)
         raise spice.SimError(f"{name}: ngspice exited 1")
+    return run
 
-    monkeypatch.setattr(spice, "run", timestep)
+
+def test_other_failures_and_a_second_one_are_raised(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", failing("doAnalyses: TRAN: Timestep too small\ntran simulation(s) aborted\n"))
     with pytest.raises(spice.SimError):
         E.run("* deck\n.option klu\n.tran 1p 1n\n", tmp_path, "step")          # not a DC sweep
+    monkeypatch.setattr(spice, "run", failing("dc simulation(s) aborted\n"))
     with pytest.raises(spice.SimError):
         E.run("* deck\n.dc v 0 1 1\n", tmp_path, "dc")                         # no KLU to turn off
-
-    def always(text, sub, name, cpu=None):
-        (Path(sub) / f"{name}.log").write_text("dc simulation(s) aborted\n")
-        raise spice.SimError(f"{name}: ngspice exited 1")
-
-    monkeypatch.setattr(spice, "run", always)
     with pytest.raises(spice.SimError):
         E.run("* deck\n.option klu\n.dc v 0 1 1\n", tmp_path, "drv_r")       # fails on Sparse too

@@ -192,7 +192,7 @@ the eye at sum.
 |---|---|---|---|---|
 | one refgen step (LSB) at the trained reference codes, mV | 6.58 | 6.55 | 7.33 | B's parameters: ref.sp, run L's block runs |
 | slicers' systematic offset, worst of four (no mismatch), mV | -1.5 | +2.5 | +5.5 | B's parameters: slicer_ofs.sp, run L's block runs |
-| slicer offset after the reference trim, with mismatch: worst of 20 samples, mV | 8.90 | 7.18 | 11.04 | `signoff sim signoff/lane.toml offset --samples 20`, 2026-12-21 06:03 UTC (build/offset5; ff sample 15 by hand): schematic, the bench of doc/blocks/offset.md |
+| slicer offset after the reference trim, with mismatch: worst of 20 samples, mV | 8.29 | 8.64 | 10.76 | the clean-clone CI run of 735e1f1 (2026-12-21 22:12..22:35 UTC; samples 15 / 5 / 15): schematic, the bench of doc/blocks/offset.md; 8.90 / 7.18 / 11.04 in build/offset5 of 06:03 UTC on the circuits before the hybrid's repair |
 | slicer kick difference at the neighbour's instant, window worst, mV | 1.15 | 0.74 | 1.57 | K: benches/slicer_kick.sp |
 | eye middle less the threshold, model's eye, worst slicer, mV | -5.5 | -5.2 | +4.5 | B |
 | eye middle less the threshold, lane's eye, worst slicer, mV | +18.8 | -18.9 | +26.2 | L's level (748.5 / 673.2 / 778.8 mV), B's threshold |
@@ -219,10 +219,11 @@ schematic and a model figure: 66.5 mV less the 9.95 mV mismatch residual less
 ### 3.4 The own echo: model against the echo bench
 
 This section is from later runs than the rest of sections 3 and 4: the echo
-bench at each corner on the design of commit 900320e (constant-conductance
-predrivers, the matched replica node, the pad at 200 fF, the model's four own
-steps; `signoff sim signoff/lane.toml echo --corner C`, 2026-12-21
-13:31..14:08 UTC; **extracted** MUX and predriver, the rest schematic).  The
+bench at each corner in the clean-clone CI run of 735e1f1 (2026-12-21
+22:12..22:35 UTC; constant-conductance predrivers, the matched replica node, the
+pad at 200 fF, the model's four own steps, the lane's sources as ramps at a 10 ps
+step cap; **extracted** MUX and predriver, the rest schematic; the CI run of
+8fbcb2e repeated every figure).  The
 bench parks the far end high for 86 bits, then low for 86, and reads 64 sampling
 instants in each window (16 a slicer) from 20 UI after the far step; the residue
 is half the spread of sum in each window (mV).  The model's figure is its own
@@ -231,17 +232,19 @@ four own steps), printed by the same run.
 
 | term | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | from |
 |---|---|---|---|---|
-| far end parked high, model / transistors | 22.0 / **19.0** | 24.3 / **19.9** | 20.7 / **17.7** | model / echo bench |
-| far end parked low, model / transistors | 20.2 / 18.7 | 24.0 / 19.8 | 19.4 / 16.7 | model / echo bench |
+| far end parked high, model / transistors | 22.0 / **18.8** | 24.3 / **19.7** | 20.7 / **17.6** | model / echo bench |
+| far end parked low, model / transistors | 20.2 / 18.6 | 24.0 / 19.7 | 19.4 / 16.2 | model / echo bench |
 | driver pair, glitch at sum, rising / falling own edge (far low) | 13.2 / 13.3 | 22.0 / 15.6 | 16.7 / 19.6 | benches/drv_skew.sp in the same run, **extracted** predrv |
 | pad's 50 % shift between far high and low, rise / fall, ps | 1.10 / 0.74 | 1.65 / -1.70 | 0.24 / 2.09 | the same |
 | pad-vs-rep skew at sum, rise, far low / high, ps | 0.56 / 0.05 | 3.80 / 5.27 | -0.46 / -1.53 | the same |
 | pad-vs-rep skew at sum, fall, far low / high, ps | 11.9 / 3.7 | 5.1 / -2.6 | 10.9 / 4.5 | the same |
 
 The echo_residue row (30 mV) is met at every corner, inside the design's 20 mV
-aim; the model reads 1.6..4.4 mV above the transistors.  On the committed
-design before these changes the same bench read 33.2 / 37.4 / 33.1 mV
-(doc/failures.md, The hybrid at every corner).
+aim; the model reads 1.6..4.6 mV above the transistors.  With the lane's sources
+as PWL at a 20 ps cap (the runs of 900320e, 13:31..14:08 UTC) the transistors read
+19.0 / 19.9 / 17.7 mV parked high and 18.7 / 19.8 / 16.7 parked low (doc/failures.md,
+CI within 30 minutes: round three).  On the design before the hybrid's changes the
+same bench read 33.2 / 37.4 / 33.1 mV (doc/failures.md, The hybrid at every corner).
 
 ### 3.5 Not separated, not run
 
