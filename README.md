@@ -246,6 +246,8 @@ the comparator's read in zq_ofs.sp and the DC decks' solver retry, neither activ
 the locked corners; 2026-12-21 23:23..23:44 UTC), was green in 1,268 s (21 min): the spec
 check 1,070 s, the faults 162 s, both configurations SIGNOFF PASS, every figure of the
 lane, echo, blocks and offset benches as in the run of 735e1f1.
+The run of d5e208f (datasheet, tests and one writer of lane.py tidied; 2026-12-21
+23:48..00:10 UTC) was green in 1,283 s with the same figures.
 
 The runs before, on earlier sessions' machines (several shared with other runs): the
 landing CI of c3f0c83 3,811 s (64 min); of a628e67 3,892 s (65 min; offset ~9,500 CPU
@@ -265,8 +267,8 @@ are checked):
 `make test` runs pytest, then `signoff run` on each configuration in
 `signoff/`, the configurations side by side (each one's log is printed whole
 when both have ended); CI (`.ci/run`) calls it and prints `signoff/pending`.
-The last clean-clone CI run with its time in this file, of commit 8fbcb2e on this
-machine's 8 cores (empty HOME), took 21 min (1,268 s; section CPU budget of CI).
+The last clean-clone CI run with its time in this file, of commit d5e208f on this
+machine's 8 cores (empty HOME), took 21.4 min (1,283 s; section CPU budget of CI).
 `make layout` draws mux4_ea and predrv into build/gds (the signoff target runs
 it first), `make layout-plots` redraws doc/plots/layout_*.png from them, and
 `python3 layout/rep_loads.py` rewrites predrv_rep's wire loads from predrv's
