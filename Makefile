@@ -6,7 +6,7 @@ CORNER  ?= tt_1v20_25c
 STAMP   := build/.setup
 BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 
-.PHONY: all setup layout layout-plots channel lane lane-behavioural lane-corners lane-ref lane-seeds lane-zq-step logic flow train blocks echo crossed crossed-blocks test pytest signoff $(addprefix bench-,$(BLOCK_BENCHES)) clean
+.PHONY: all setup layout layout-plots channel lane lane-behavioural lane-corners lane-ref lane-seeds lane-zq-step drift logic flow train blocks echo crossed crossed-blocks test pytest signoff $(addprefix bench-,$(BLOCK_BENCHES)) clean
 
 all: lane
 
@@ -110,6 +110,15 @@ crossed-blocks: $(STAMP) layout
 	@rc=0; for c in $(CROSSED); do r=$$(cat build/blocks/$$c/rc); echo "== $$c: blocks bench exit $$r"; \
 	  grep -E '^(pu_code|pd_code|trim_code|delay_code|r_pu_ohm|r_pd_ohm|delay_span_ui|model_eye_width_ui|dc_sparse_retries|train_margin_mv) =' build/blocks/$$c/blocks.log; \
 	  [ "$$r" = 0 ] || { tail -3 build/blocks/$$c/blocks.log; rc=1; }; done; exit $$rc
+
+# The lane on held codes while the supply or the junction moves after training, and the
+# clock path's instants against supply and temperature (benches/drift.py), outside CI, on
+# the netlist of a tt blocks run (mux4_ea and predrv extracted); log in build/drift/drift.log.
+drift: $(STAMP) layout
+	signoff sim signoff/lane.toml blocks --corner tt_1v20_25c --out build/blocks/ref
+	mkdir -p build/drift
+	$(PY) benches/drift.py --netlist $(BLOCKS_REF)/cells.spice --workdir build/drift > build/drift/drift.log 2>&1; \
+	  rc=$$?; cat build/drift/drift.log; exit $$rc
 
 # One block bench at one corner: make bench-drv_sst CORNER=ss_1v14_125c
 $(addprefix bench-,$(BLOCK_BENCHES)): bench-%: $(STAMP)

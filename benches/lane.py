@@ -244,22 +244,40 @@ def stepped(code):
     return int(code) + 1 if int(code) < 63 else int(code) - 1
 
 
+def code_step_bench(times, pu_seq, pd_seq, vdd, t_end, title, delay_seq=None, supply=None):
+    """pu0..pu5 and pd0..pd5 from the logic's registers: code pu_seq[i] (pd_seq[i]) from times[i];
+    with delay_seq, the delay's thermometer dk0..dk14 too (delay_seq[i] units on from times[i]).
+    A bit's high level is vdd, or with `supply` that net's voltage (the logic's registers on a
+    supply that moves with the IP's), as a B source."""
+    lines = ["*------------------------------------------------------------------------------",
+             f"* codes from the logic's registers: {title}",
+             "*------------------------------------------------------------------------------"]
+
+    def source(name, bits, r):
+        if supply is None:
+            lines.append(wrap(f"V{name} {name}s 0 {pwl(times, [b * vdd for b in bits], D_EDGE, t_end)}"))
+        else:
+            level = ramps(pwl_points(np.asarray(times, float), np.asarray(bits, float), D_EDGE, t_end))
+            lines.append(wrap(f"B{name} {name}s 0 V = v({supply})*({level[4:]})"))
+        lines.append(f"R{name} {name}s {name} {r}")
+
+    for name, seq in (("pu", pu_seq), ("pd", pd_seq)):
+        for i in range(6):
+            source(f"{name}{i}", [(int(c) >> i) & 1 for c in seq], 200)
+    if delay_seq is not None:
+        for i in range(15):
+            source(f"dk{i}", [int(int(c) > i) for c in delay_seq], "1k")
+    return "\n".join(lines)
+
+
 def zq_step_bench(codes, tx_phase, vdd, t_end, tl):
     """pu0..pu5 and pd0..pd5 from the logic's registers: the trained codes, one LSB away from the first
     edge of zq_step_edges and back from the second, every bit CODE_DELAY after the edge.
     Returns (text, edges)."""
     up, back = zq_step_edges(tx_phase, tl)
-    lines = ["*------------------------------------------------------------------------------",
-             "* driver codes from the logic's registers (tx_ck150): one LSB away and back in the PRBS",
-             "*------------------------------------------------------------------------------"]
     times = [0.0, up + CODE_DELAY, back + CODE_DELAY]
-    for name in ("pu", "pd"):
-        seq = [int(codes[name]), stepped(codes[name]), int(codes[name])]
-        for i in range(6):
-            lv = [((c >> i) & 1) * vdd for c in seq]
-            lines.append(wrap(f"V{name}{i} {name}{i}s 0 {pwl(times, lv, D_EDGE, t_end)}"))
-            lines.append(f"R{name}{i} {name}{i}s {name}{i} 200")
-    return "\n".join(lines), (up, back)
+    seqs = [[int(codes[n]), stepped(codes[n]), int(codes[n])] for n in ("pu", "pd")]
+    return code_step_bench(times, *seqs, vdd, t_end, "one LSB away and back in the PRBS"), (up, back)
 
 
 CODE_PINS = tuple(f"{n}{i}" for n in ("pu", "pd") for i in range(6))
@@ -525,24 +543,33 @@ def run_and_write(tstep, t_end, probes, data):
         wrap(f"wrdata {data} " + " ".join(probes)), ".endc", ".end"])
 
 
-def transistor_deck(codes, tx_phase, vdd, tl, tstep, zq_step=False):
-    """The whole lane on transistors; returns (deck, near bits, probes).  zq_step: pu and pd from zq_step_bench."""
+def transistor_deck(codes, tx_phase, vdd, tl, tstep, zq_step=False, code_steps=None):
+    """The whole lane on transistors; returns (deck, near bits, probes).  zq_step: pu and pd from zq_step_bench;
+    code_steps dict(times, pu, pd[, delay]): those codes from code_step_bench, each from its time."""
     t_end = tl.t_end()
+    if code_steps is not None:
+        if zq_step:
+            raise ValueError("lane deck: zq_step and code_steps both given")
+        step = code_step_bench(code_steps["times"], code_steps["pu"], code_steps["pd"], vdd, t_end,
+                               "the codes in mission", code_steps.get("delay"), supply="vdd_ip")
     tx, nb, _ = tx_bench(vdd, t_end, tx_phase, tl)
     pu, pd, trim = bits_of(codes["pu"], 6), bits_of(codes["pd"], 6), bits_of(codes["trim"], 5)
     refs = [bits_of(c, 6) for c in codes["ref"]]
     dly = int(codes["delay"])
     therm = [1 if i < dly else 0 for i in range(15)]
     tie = lambda b: "vdd_ip" if b else "0"  # noqa: E731
-    step = zq_step_bench(codes, tx_phase, vdd, t_end, tl)[0] if zq_step else None
-    pupd = list(CODE_PINS) if zq_step else [tie(b) for b in pu + pd]
-    code_nets = pupd + [tie(b) for b in trim] + [tie(b) for r in refs for b in r] + [tie(b) for b in therm]
+    if code_steps is None:
+        step = zq_step_bench(codes, tx_phase, vdd, t_end, tl)[0] if zq_step else None
+    pupd = list(CODE_PINS) if step else [tie(b) for b in pu + pd]
+    stepped_delay = code_steps is not None and code_steps.get("delay") is not None
+    dk = [f"dk{i}" for i in range(15)] if stepped_delay else [tie(b) for b in therm]
+    code_nets = pupd + [tie(b) for b in trim] + [tie(b) for r in refs for b in r] + dk
     ip = ("Xip pad ckpad_p ckpad_n d0 d1 d2 d3 d4 d5 d6 d7 ck300 ck300b ck0 ck90 ck180 ck270 "
-          + " ".join(code_nets) + " q0 q1 q2 q3 q4 q5 q6 q7 rck300 rck150 vdd_ip 0 lane_end")
+          + " ".join(code_nets) + " q0 q1 q2 q3 q4 q5 q6 q7 rck300 rck150 phq vdd_ip 0 lane_end")
     probes = ["v(pad)", "v(xip.padc)", "v(xip.rep)", "v(xip.sum)", "v(farpad)", "v(farcopy)",
               "v(xip.sck0)", "v(xip.sck1)", "v(xip.sck2)", "v(xip.sck3)", "v(rck300)"] + \
              [f"v(q{k})" for k in range(8)] + ["i(vip)"] + [f"i(b{s})" for s in TX_CLOCKS + TX_DATA]
-    if zq_step:
+    if step:
         probes += [f"v({p})" for p in CODE_PINS]
     deck = "\n".join([
         "* lean-duplex lane: one end on transistors, far die bench, 40 mm channel",
@@ -558,6 +585,7 @@ def transistor_deck(codes, tx_phase, vdd, tl, tstep, zq_step=False):
         "*------------------------------------------------------------------------------",
         wrap(ip),
         *[f"Cq{k}    q{k}  0  5f   $ RTL flop input and wire" for k in range(8)],
+        "Cphq   phq  0  3f   $ the logic's synchroniser flop input",
         start_state(vdd, codes, tx, tl.far_bits()[0]),
         ".option klu   $ sparse solver: about 1.6x faster on the whole lane (no .noise, no HBT here)",
         ".option gminfactor=3   $ gentler dynamic gmin steps: with KLU the default factor 10 failed at ss",

@@ -26,7 +26,8 @@ RTL = ["prbs_gen", "prbs_chk", "tx_ser", "rx_des", "tx_fifo", "rx_meas", "lane_r
 CASES = ["reset_no_unknown", "close_slow", "close_typical", "close_fast", "oor_bench_resistor_high",
          "oor_bench_resistor_low", "oor_comparator_stuck", "timeout_far_silent", "timeout_step_limit",
          "ref_hold_band", "ref_between_codes", "r4_temperature_ramp", "s1_word_rotation", "t1_far_phase",
-         "t1_no_error_region", "r5_thermometer", "tx_fifo_order", "zq_enable", "zq_band_centre"]
+         "t1_no_error_region", "trk_lock", "trk_drift_up", "trk_drift_down", "trk_inverted", "trk_no_crossing",
+         "trk_end", "trk_off", "trk_restart", "r5_thermometer", "tx_fifo_order", "zq_enable", "zq_band_centre"]
 OOR_CASES = ["oor_bench_resistor_high", "oor_bench_resistor_low", "oor_comparator_stuck"]
 
 
@@ -114,6 +115,14 @@ def figures(res, cases):
     r4 = res.get("r4_temperature_ramp")
     if r4:
         fig["r4_code_jumps"] = r4["code_jumps"]
+    for c in ("trk_drift_up", "trk_drift_down"):
+        r = res.get(c)
+        if r and r.get("worst_code_off") is not None:
+            fig[f"{c}_worst_code_off"] = r["worst_code_off"]
+    for c in ("trk_lock", "trk_drift_up", "trk_drift_down", "trk_inverted", "trk_off", "trk_end"):
+        r = res.get(c)
+        if r and "mission_errors" in r:
+            fig[f"{c}_mission_errors"] = r["mission_errors"]
     r5 = res.get("r5_thermometer")
     if r5:
         fig["r5_thermometer_bad_steps"] = r5["therm_bad"]

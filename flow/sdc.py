@@ -234,9 +234,10 @@ set_output_delay -clock rx_ck150 -min 0.0000 [get_ports {{rx_data[*]}}]
 #------------------------------------------------------------------------------
 # asynchronous inputs and crossings: bounded, no hold
 #------------------------------------------------------------------------------
-set async_in [get_ports {{rst_n zq_q}}]
+set async_in [get_ports {{rst_n zq_q ph_q}}]
 set_input_delay -clock clk_cfg 0.0000 $async_in
-# rst_n asserts at once and is released through two flops in each clock; zq_q passes two flops.
+# rst_n asserts at once and is released through two flops in each clock; zq_q (clk_cfg) and
+# ph_q (rx_ck150) pass two flops.
 set_max_delay {f(ASYNC_NS)} -ignore_clock_latency -from $async_in
 set_false_path -hold -from $async_in
 # clk_cfg runs apart from the TX and RX clocks: toggles, Gray pointers and held words cross,

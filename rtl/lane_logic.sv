@@ -40,6 +40,8 @@ module lane_logic #(
   output logic        zq_en,      // zq_rep's legs powered
   output logic        zq_clk,
   input  logic        zq_q,
+  // phase detector: slicer 0's instant against the forwarded clock (asynchronous)
+  input  logic        ph_q,
   // the far end's mode, obeyed by the bench
   output logic [1:0]  far_mode
 );
@@ -66,14 +68,14 @@ module lane_logic #(
   // registers and sequencer (clk_cfg)
   //----------------------------------------------------------------------------
   logic        start, tx_fifo_en, st_busy, st_done, st_fail, st_timeout, st_oor;
-  logic [5:0]  step_en, init_pu, init_pd, init_ref, meas_words, hold_words, dly_score;
+  logic [5:0]  step_en, init_pu, init_pd, init_ref, meas_words, hold_words, dly_score, trk_words;
   logic [1:0]  far_mission;
   logic [15:0] to_steps, to_cycles, zq_period;
   logic [7:0]  zq_settle;
   logic [4:0]  init_trim;
   logic [3:0]  init_delay, init_rot, st_step, delay, rot;
   logic [7:0]  step_done, step_fail;
-  logic [9:0]  flag_set;
+  logic [11:0] flag_set;
   logic        err_add_v, fifo_we, fifo_full;
   logic [11:0] err_add;
   logic [15:0] fifo_wdata;
@@ -89,6 +91,10 @@ module lane_logic #(
   logic [11:0] m_errs;
   logic [3:0]  m_rot;
   logic        tx_train;
+  logic        trk_en, trk_pol;
+  logic [2:0]  trk_state;
+  logic [3:0]  trk_code;
+  logic [5:0]  m_ph_ones;
 
   lane_regs u_regs (
     .clk        (clk_cfg),     .rst_n      (rst_cfg_n),
@@ -101,12 +107,14 @@ module lane_logic #(
     .init_pu    (init_pu),     .init_pd    (init_pd),     .init_trim  (init_trim),
     .init_ref   (init_ref),    .init_delay (init_delay),  .init_rot   (init_rot),
     .meas_words (meas_words),  .hold_words (hold_words),
+    .trk_en     (trk_en),      .trk_words  (trk_words),
     .st_step    (st_step),     .st_busy    (st_busy),     .st_done    (st_done),
     .st_fail    (st_fail),     .st_timeout (st_timeout),  .st_oor     (st_oor),
     .step_done  (step_done),   .step_fail  (step_fail),   .flag_set   (flag_set),
     .pu         (cal_pu),      .pd         (cal_pd),      .trim       (trim),
     .ref_c      (ref_c),       .delay      (delay),       .rot        (rot),
-    .dly_score  (dly_score),   .err_add_v  (err_add_v),   .err_add    (err_add),
+    .dly_score  (dly_score),   .trk_state  (trk_state),   .trk_code   (trk_code),
+    .trk_pol    (trk_pol),     .err_add_v  (err_add_v),   .err_add    (err_add),
     .fifo_we    (fifo_we),     .fifo_wdata (fifo_wdata),  .fifo_full  (fifo_full)
   );
 
@@ -119,9 +127,11 @@ module lane_logic #(
     .init_pu    (init_pu),     .init_pd    (init_pd),     .init_trim  (init_trim),
     .init_ref   (init_ref),    .init_delay (init_delay),  .init_rot   (init_rot),
     .meas_words (meas_words),  .hold_words (hold_words),
+    .trk_en     (trk_en),      .trk_words  (trk_words),
     .st_step    (st_step),     .st_busy    (st_busy),     .st_done    (st_done),
     .st_fail    (st_fail),     .st_timeout (st_timeout),  .st_oor     (st_oor),
     .step_done  (step_done),   .step_fail  (step_fail),   .flag_set   (flag_set),
+    .trk_state  (trk_state),   .trk_code   (trk_code),    .trk_pol    (trk_pol),
     .dly_score  (dly_score),   .err_add_v  (err_add_v),   .err_add    (err_add),
     .zq_en      (zq_en),
     .zq_clk     (zq_clk),      .zq_sel     (zq_sel),      .zq_swap    (zq_swap),
@@ -133,7 +143,7 @@ module lane_logic #(
     .meas_req   (meas_req),    .meas_mode  (meas_mode),   .meas_n     (meas_n),
     .meas_settle(meas_settle), .meas_ack   (meas_ack),
     .m_ones     (m_ones),      .m_errs     (m_errs),      .m_rot      (m_rot),
-    .m_found    (m_found)
+    .m_found    (m_found),     .m_ph_ones  (m_ph_ones)
   );
 
   assign cal_done = st_done;
@@ -218,10 +228,10 @@ module lane_logic #(
 
   rx_meas #(.TRAIN_WORD(TRAIN_WORD)) u_rx_meas (
     .clk      (rx_ck150), .rst_n   (rst_r150_n),
-    .raw      (raw),      .raw_prev(raw_prev),   .errs    (errs),
+    .raw      (raw),      .raw_prev(raw_prev),   .errs    (errs),   .ph_q     (ph_q),
     .req      (meas_req), .mode    (meas_mode),  .n_words (meas_n), .n_settle (meas_settle),
     .ack      (meas_ack), .ones    (m_ones),     .err_sum (m_errs),
-    .rot      (m_rot),    .found   (m_found)
+    .rot      (m_rot),    .found   (m_found),    .ph_ones (m_ph_ones)
   );
 
 endmodule

@@ -27,6 +27,8 @@ module lane_regs (
   output logic [3:0]  init_rot,
   output logic [5:0]  meas_words,
   output logic [5:0]  hold_words,
+  output logic        trk_en,
+  output logic [5:0]  trk_words,
   // from lane_seq
   input  logic [3:0]  st_step,
   input  logic        st_busy,
@@ -36,7 +38,7 @@ module lane_regs (
   input  logic        st_oor,
   input  logic [7:0]  step_done,
   input  logic [7:0]  step_fail,
-  input  logic [9:0]  flag_set,   // pu, pd, trim, ref0..3, delay, word, time-out
+  input  logic [11:0] flag_set,   // pu, pd, trim, ref0..3, delay, word, time-out, no crossing, tracked end
   input  logic [5:0]  pu,
   input  logic [5:0]  pd,
   input  logic [4:0]  trim,
@@ -44,6 +46,9 @@ module lane_regs (
   input  logic [3:0]  delay,
   input  logic [3:0]  rot,
   input  logic [5:0]  dly_score,
+  input  logic [2:0]  trk_state,
+  input  logic [3:0]  trk_code,
+  input  logic        trk_pol,
   input  logic        err_add_v,
   input  logic [11:0] err_add,
   // TX words
@@ -64,13 +69,14 @@ module lane_regs (
                          A_TRIM      = 6'h12, A_REF0      = 6'h13, A_REF1      = 6'h14,
                          A_REF2      = 6'h15, A_REF3      = 6'h16, A_DELAY     = 6'h17,
                          A_ROT       = 6'h18, A_DLY_SCORE = 6'h19, A_ERR_COUNT = 6'h1A,
-                         A_TX_DATA   = 6'h1B, A_FIFO      = 6'h1C, A_ZQ_SETTLE = 6'h1D;
+                         A_TX_DATA   = 6'h1B, A_FIFO      = 6'h1C, A_ZQ_SETTLE = 6'h1D,
+                         A_TRK_WORDS = 6'h1E, A_TRK_STAT  = 6'h1F;
 
   //----------------------------------------------------------------------------
   // writable registers
   //----------------------------------------------------------------------------
   logic [15:0] ctrl_q;
-  logic [9:0]  flags_q;
+  logic [11:0] flags_q;
   logic [15:0] err_count_q;
   logic [16:0] err_next;
 
@@ -78,13 +84,14 @@ module lane_regs (
   assign far_mission = ctrl_q[9:8];
   assign tx_fifo     = ctrl_q[10];
   assign tx_train    = ctrl_q[11];
+  assign trk_en      = ctrl_q[7];
   assign err_next    = {1'b0, err_count_q} + 17'(err_add);
   assign fifo_we     = wr && (addr == A_TX_DATA);
   assign fifo_wdata  = wdata;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      ctrl_q      <= 16'h027E;    // every step, periodic ZQ, far PRBS in mission
+      ctrl_q      <= 16'h02FE;    // every step, periodic ZQ, delay tracking, far PRBS in mission
       start       <= 1'b0;
       flags_q     <= '0;
       to_steps    <= 16'd4000;
@@ -99,10 +106,11 @@ module lane_regs (
       init_rot    <= 4'd0;
       meas_words  <= 6'd4;
       hold_words  <= 6'd2;
+      trk_words   <= 6'd32;
       err_count_q <= '0;
     end else begin
       start   <= wr && (addr == A_CTRL) && wdata[0];
-      flags_q <= (flags_q & ~((wr && addr == A_FLAGS) ? wdata[9:0] : 10'd0)) | flag_set;
+      flags_q <= (flags_q & ~((wr && addr == A_FLAGS) ? wdata[11:0] : 12'd0)) | flag_set;
       if (err_add_v)
         err_count_q <= err_next[16] ? 16'hFFFF : err_next[15:0];
       if (wr)
@@ -120,6 +128,7 @@ module lane_regs (
           A_INIT_ROT:  init_rot    <= wdata[3:0];
           A_MEAS_WRDS: meas_words  <= (wdata[5:0] == 6'd0) ? 6'd1 : wdata[5:0];
           A_HOLD_WRDS: hold_words  <= (wdata[5:0] == 6'd0) ? 6'd1 : wdata[5:0];
+          A_TRK_WORDS: trk_words   <= (wdata[5:0] == 6'd0) ? 6'd1 : wdata[5:0];
           A_ERR_COUNT: err_count_q <= '0;
           default: ;
         endcase
@@ -132,7 +141,7 @@ module lane_regs (
     case (addr)
       A_CTRL:      rdata = ctrl_q;
       A_STATUS:    rdata = {7'd0, st_oor, st_timeout, st_fail, st_done, st_busy, st_step};
-      A_FLAGS:     rdata = {6'd0, flags_q};
+      A_FLAGS:     rdata = {4'd0, flags_q};
       A_STEP_DONE: rdata = {8'd0, step_done};
       A_STEP_FAIL: rdata = {8'd0, step_fail};
       A_TO_STEPS:  rdata = to_steps;
@@ -159,6 +168,8 @@ module lane_regs (
       A_ERR_COUNT: rdata = err_count_q;
       A_FIFO:      rdata = {15'd0, fifo_full};
       A_ZQ_SETTLE: rdata = {8'd0, zq_settle};
+      A_TRK_WORDS: rdata = {10'd0, trk_words};
+      A_TRK_STAT:  rdata = {8'd0, trk_state, trk_pol, trk_code};
       default:     rdata = 16'd0;
     endcase
 

@@ -22,6 +22,8 @@ module lane_seq (
   input  logic [3:0]  init_rot,
   input  logic [5:0]  meas_words,
   input  logic [5:0]  hold_words,
+  input  logic        trk_en,     // delay tracking in mission
+  input  logic [5:0]  trk_words,  // words a tracking decision
   // status (lane_regs)
   output logic [3:0]  st_step,
   output logic        st_busy,
@@ -31,8 +33,11 @@ module lane_seq (
   output logic        st_oor,
   output logic [7:0]  step_done,
   output logic [7:0]  step_fail,
-  output logic [9:0]  flag_set,   // pu, pd, trim, ref0..3, delay, word, time-out
+  output logic [11:0] flag_set,   // pu, pd, trim, ref0..3, delay, word, time-out, no crossing, tracked end
   output logic [5:0]  dly_score,
+  output logic [2:0]  trk_state,
+  output logic [3:0]  trk_code,   // c0 while learning, else the delay code
+  output logic        trk_pol,    // ph_q's value for an early instant: code up
   output logic        err_add_v,
   output logic [11:0] err_add,
   // calibration comparator (zq_rep, zq_cmp)
@@ -64,7 +69,8 @@ module lane_seq (
   input  logic [7:0]  m_ones [4],
   input  logic [11:0] m_errs,
   input  logic [3:0]  m_rot,
-  input  logic        m_found
+  input  logic        m_found,
+  input  logic [5:0]  m_ph_ones
 );
 
   //----------------------------------------------------------------------------
@@ -89,7 +95,12 @@ module lane_seq (
                          P_REF2 = 3'd4, P_DLY  = 3'd5, P_WORD = 3'd6, P_MIS  = 3'd7;
 
   // flags
-  localparam int F_PU = 0, F_PD = 1, F_TRIM = 2, F_REF = 3, F_DLY = 7, F_WORD = 8, F_TO = 9;
+  localparam int F_PU = 0, F_PD = 1, F_TRIM = 2, F_REF = 3, F_DLY = 7, F_WORD = 8, F_TO = 9,
+                 F_TNONE = 10, F_TEND = 11;
+
+  // delay tracking (status)
+  localparam logic [2:0] TK_IDLE = 3'd0, TK_LRN1 = 3'd1, TK_LRN2 = 3'd2, TK_RUN = 3'd3,
+                         TK_NONE = 3'd4;
 
   typedef enum logic [5:0] {
     S_IDLE, S_START,
@@ -141,6 +152,13 @@ module lane_seq (
   logic [5:0]  prev_score_q;
   logic [5:0]  d_q, score_q, best_q;
   logic [15:0] pzq_t_q;
+  logic [2:0]  trk_q;
+  localparam logic [3:0] TRK_REACH = 4'd4;   // learning looks at most this many codes either side of c0
+  logic [3:0]  trk_c0_q;                // code at the start of learning
+  logic        trk_hi_q;                // learning: at c0 + w (else c0 - w)
+  logic [3:0]  trk_w_q;                 // learning: w, 1 .. TRK_REACH
+  logic        trk_maj_q;               // learning: ph_q's majority at c0 - w
+  logic        trk_pol_q;
 
   //----------------------------------------------------------------------------
   // comparator pair and sums
@@ -194,6 +212,9 @@ module lane_seq (
   assign zq_pu     = pu_q;
   assign zq_pd     = pd_q;
   assign dly_score = best_q;
+  assign trk_state = trk_q;
+  assign trk_code  = (trk_q == TK_LRN1 || trk_q == TK_LRN2) ? trk_c0_q : delay;
+  assign trk_pol   = trk_pol_q;
 
   //----------------------------------------------------------------------------
   // decisions of this cycle
@@ -293,6 +314,21 @@ module lane_seq (
           ss_move[k] = (ss_dirn[k] != D_NONE);
       end
     end
+
+  // delay tracking: ph_q's words of the last measurement (meas_n words)
+  logic       trk_meas, trk_maj, trk_early, trk_late;
+  logic [5:0] trk_e;                   // words that read early
+  logic [3:0] trk_w, trk_up;           // learning: step w, c0 + w clipped
+
+  always_comb begin
+    trk_meas  = trk_en && (trk_q == TK_LRN1 || trk_q == TK_LRN2 || trk_q == TK_RUN);
+    trk_e     = trk_pol_q ? m_ph_ones : meas_n - m_ph_ones;
+    trk_maj   = {m_ph_ones, 1'b0} > {1'b0, meas_n};
+    trk_early = {trk_e, 2'b00} > 8'(meas_n) * 8'd3;
+    trk_late  = {trk_e, 2'b00} < {2'b00, meas_n};
+    trk_w     = trk_w_q;
+    trk_up    = (trk_c0_q > 4'd15 - trk_w) ? 4'd15 : trk_c0_q + trk_w;
+  end
 
   //----------------------------------------------------------------------------
   // synchronisers and the thermometer bank
@@ -394,6 +430,12 @@ module lane_seq (
       score_q     <= '0;
       best_q      <= '0;
       pzq_t_q     <= '0;
+      trk_q       <= TK_IDLE;
+      trk_c0_q    <= '0;
+      trk_hi_q    <= 1'b0;
+      trk_w_q     <= 4'd1;
+      trk_maj_q   <= 1'b0;
+      trk_pol_q   <= 1'b0;
       ss_done     <= '0;
       ss_oor      <= '0;
       for (int k = 0; k < 4; k++) begin
@@ -441,6 +483,7 @@ module lane_seq (
           step_fail  <= '0;
           pass2_q    <= 1'b0;
           best_q     <= '0;
+          trk_q      <= TK_IDLE;
           // the delay walks to its initial code one unit at a time
           tgt_q      <= init_delay;
           walk_ret_q <= step_entry(P_ZQPU, step_en[4:0]);
@@ -772,7 +815,7 @@ module lane_seq (
         end
 
         //----------------------------------------------------------------------
-        // mission: error count, periodic ZQ one LSB at a time
+        // mission: error count, periodic ZQ one LSB at a time, delay tracking
         //----------------------------------------------------------------------
         S_MIS_GO: begin
           step_q     <= P_MIS;
@@ -792,12 +835,62 @@ module lane_seq (
             n_cyc_q <= '0;
             ret_q   <= S_PZQ_PU_D;
             state_q <= S_ZEN;
+          end else if (trk_en && trk_q == TK_IDLE) begin
+            // learn the polarity about the code held now: c0 - 1 first
+            trk_q      <= TK_LRN1;
+            trk_hi_q   <= 1'b0;
+            trk_w_q    <= 4'd1;
+            trk_c0_q   <= delay;
+            tgt_q      <= (delay == 4'd0) ? 4'd0 : delay - 4'd1;
+            walk_ret_q <= S_MIS;
+            state_q    <= S_DLY_WALK;
+          end else if (!trk_en && (trk_q == TK_LRN1 || trk_q == TK_LRN2)) begin
+            // cleared while learning: back to c0, learning again when set
+            trk_q      <= TK_IDLE;
+            tgt_q      <= trk_c0_q;
+            walk_ret_q <= S_MIS;
+            state_q    <= S_DLY_WALK;
           end else
-            `SEQ_MEAS(M_ERRS, MIS_N, 2'd0, S_MIS_E)
+            `SEQ_MEAS(M_ERRS, trk_meas ? trk_words : MIS_N, 2'd0, S_MIS_E)
         S_MIS_E: begin
           err_add_v <= 1'b1;
           err_add   <= m_errs;
           state_q   <= S_MIS;
+          if (trk_meas) begin
+            walk_ret_q <= S_MIS;
+            if (trk_q == TK_RUN) begin
+              // more than 3/4 of the words one way: one code that way
+              if ((trk_early && delay == 4'd15) || (trk_late && delay == 4'd0))
+                flag_set[F_TEND] <= 1'b1;
+              else if (trk_early || trk_late) begin
+                tgt_q   <= trk_early ? delay + 4'd1 : delay - 4'd1;
+                state_q <= S_DLY_WALK;
+              end
+            end else if (!trk_hi_q) begin
+              trk_maj_q <= trk_maj;
+              trk_hi_q  <= 1'b1;
+              tgt_q     <= trk_up;
+              state_q   <= S_DLY_WALK;
+            end else if (trk_maj != trk_maj_q) begin
+              trk_pol_q <= trk_maj_q;
+              trk_q     <= TK_RUN;
+              tgt_q     <= trk_c0_q;
+              state_q   <= S_DLY_WALK;
+            end else if (trk_w_q < TRK_REACH) begin
+              // the same majority at c0 - w and c0 + w: one code wider
+              trk_q     <= TK_LRN2;
+              trk_hi_q  <= 1'b0;
+              trk_w_q   <= trk_w_q + 4'd1;
+              tgt_q     <= (trk_c0_q < trk_w_q + 4'd1) ? 4'd0 : trk_c0_q - trk_w_q - 4'd1;
+              state_q   <= S_DLY_WALK;
+            end else begin
+              // no crossing within TRK_REACH codes: held at c0
+              trk_q             <= TK_NONE;
+              flag_set[F_TNONE] <= 1'b1;
+              tgt_q             <= trk_c0_q;
+              state_q           <= S_DLY_WALK;
+            end
+          end
         end
         S_PZQ_PU_D: begin
           if (ppu_dir != D_NONE && ppu_dir == pzq_prev_q) begin

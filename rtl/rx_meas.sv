@@ -9,6 +9,7 @@ module rx_meas #(
   input  logic [15:0] raw,        // rx_des, unrotated
   input  logic [15:0] raw_prev,
   input  logic [4:0]  errs,       // prbs_chk, errors in the last word
+  input  logic        ph_q,       // phase detector, asynchronous
   input  logic        req,        // toggle from clk_cfg; fields below held meanwhile
   input  logic [1:0]  mode,       // 0 wait, 1 ones, 2 errors, 3 training word
   input  logic [5:0]  n_words,
@@ -17,19 +18,21 @@ module rx_meas #(
   output logic [7:0]  ones [4],   // ones decided by slicer k (bits k, k+4, k+8, k+12)
   output logic [11:0] err_sum,    // saturating
   output logic [3:0]  rot,        // rotation that reproduces the training word
-  output logic        found       // the same rotation in every word
+  output logic        found,      // the same rotation in every word
+  output logic [5:0]  ph_ones     // words with ph_q high, every mode
 );
 
   localparam logic [1:0] M_ONES = 2'd1, M_ERRS = 2'd2, M_WORD = 2'd3;
 
   //----------------------------------------------------------------------------
-  // request synchroniser
+  // request and phase detector synchronisers
   //----------------------------------------------------------------------------
   logic req_s1, req_s2, req_seen_q;
+  logic ph_s1, ph_s2;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) {req_s1, req_s2} <= '0;
-    else        {req_s1, req_s2} <= {req, req_s1};
+    if (!rst_n) {req_s1, req_s2, ph_s1, ph_s2} <= '0;
+    else        {req_s1, req_s2, ph_s1, ph_s2} <= {req, req_s1, ph_q, ph_s1};
 
   //----------------------------------------------------------------------------
   // this word
@@ -75,6 +78,7 @@ module rx_meas #(
       err_sum    <= '0;
       rot        <= '0;
       found      <= 1'b0;
+      ph_ones    <= '0;
     end else begin
       case (st_q)
         IDLE:
@@ -84,6 +88,7 @@ module rx_meas #(
             err_sum    <= '0;
             rot        <= '0;
             found      <= 1'b0;
+            ph_ones    <= '0;
             first_q    <= 1'b1;
             if (n_settle != 2'd0) begin
               st_q  <= SETTLE;
@@ -110,7 +115,8 @@ module rx_meas #(
             rot     <= w_rot;
             found   <= w_hit & (first_q | (found & (w_rot == rot)));
           end
-          cnt_q <= cnt_q - 6'd1;
+          ph_ones <= ph_ones + 6'(ph_s2);
+          cnt_q   <= cnt_q - 6'd1;
           if (cnt_q <= 6'd1) begin
             st_q <= IDLE;
             ack  <= ~ack;

@@ -20,12 +20,15 @@ A = dict(CTRL=0x00, STATUS=0x01, FLAGS=0x02, STEP_DONE=0x03, STEP_FAIL=0x04, TO_
          TO_CYCLES=0x06, ZQ_PERIOD=0x07, INIT_PU=0x08, INIT_PD=0x09, INIT_TRIM=0x0A,
          INIT_REF=0x0B, INIT_DLY=0x0C, INIT_ROT=0x0D, MEAS_WORDS=0x0E, HOLD_WORDS=0x0F,
          PU=0x10, PD=0x11, TRIM=0x12, REF0=0x13, DELAY=0x17, ROT=0x18, DLY_SCORE=0x19,
-         ERR_COUNT=0x1A, TX_DATA=0x1B, FIFO=0x1C, ZQ_SETTLE=0x1D)
-CTRL_DEFAULT = 0x027E
+         ERR_COUNT=0x1A, TX_DATA=0x1B, FIFO=0x1C, ZQ_SETTLE=0x1D, TRK_WORDS=0x1E, TRK_STAT=0x1F)
+CTRL_DEFAULT = 0x02FE
+EN_TRK = 1 << 7
+TRK_WORDS_DEFAULT = 32
+TRK_STATES = ("idle", "learn1", "learn2", "track", "none")
 ZQ_SETTLE_DEFAULT = 16
 EN_ZQ, EN_REF, EN_TRIM, EN_DLY, EN_WORD, EN_PZQ = (1 << b for b in range(1, 7))
 ST_DONE, ST_FAIL, ST_TIMEOUT, ST_OOR = 1 << 5, 1 << 6, 1 << 7, 1 << 8
-FLAG_NAMES = ("pu", "pd", "trim", "ref0", "ref1", "ref2", "ref3", "delay", "word", "timeout")
+FLAG_NAMES = ("pu", "pd", "trim", "ref0", "ref1", "ref2", "ref3", "delay", "word", "timeout", "trk_none", "trk_end")
 STEP_NAMES = ("zq_pu", "zq_pd", "ref", "trim", "ref2", "delay", "word", "mission")
 
 
@@ -45,6 +48,47 @@ def decode_codes(bus):
 
 
 # ------------------------------------------------------------------------------
+# the phase detector: ph_q from the delay code
+# ------------------------------------------------------------------------------
+class PhaseDetector:
+    """The crossing at code x (float) and `early`, the value ph_q reads while the instant is
+    early (delay < x); no noise.
+
+    x = x0 + drift * clip((word - start) / span, 0, 1), words counted from the anchor.  x0 is
+    `x` when given, else the code on dly_therm at the first word with cal_done high plus
+    `offset` (a detector crossing near the trained instant), taken again at each mission entry.
+    `const` (0 or 1): no crossing, ph_q stays there.  Before the anchor ph_q reads 0."""
+
+    def __init__(self, x=None, offset=0.4, early=1, drift=0.0, start=0, span=1, const=None):
+        if early not in (0, 1) or const not in (None, 0, 1) or span < 1:
+            raise ModelError("PhaseDetector: early, const or span out of range")
+        self.x_abs, self.offset, self.early, self.const = x, offset, early, const
+        self.drift, self.start, self.span = drift, start, span
+        self.x0 = None
+        self.w0 = 0
+        self.log = None               # list of (word, delay, x) when set
+
+    def x_at(self, word):
+        f = min(1.0, max(0.0, (word - self.w0 - self.start) / self.span))
+        return self.x0 + self.drift * f
+
+    def value(self, delay, word, done):
+        if not done:
+            if self.x_abs is None:
+                self.x0 = None
+            return 0 if self.const is None else self.const
+        if self.x0 is None:
+            self.x0 = self.x_abs if self.x_abs is not None else delay + self.offset
+            self.w0 = word
+        x = self.x_at(word)
+        if self.log is not None:
+            self.log.append((word, delay, x))
+        if self.const is not None:
+            return self.const
+        return self.early if delay < x else 1 - self.early
+
+
+# ------------------------------------------------------------------------------
 # the bench
 # ------------------------------------------------------------------------------
 class Bench:
@@ -52,6 +96,7 @@ class Bench:
         self.dut = dut
         self.model = model
         self.zq_stuck = None          # 0/1: a comparator that never trips
+        self.ph = PhaseDetector()     # crossing 0.4 code above the trained code
         self.n_words = 0
         self.n_zq = 0
         self.trace = []               # (word, pu, pd, trim, ref0..3, delay)
@@ -74,6 +119,7 @@ class Bench:
                 self.trace.append((self.n_words, c["pu"], c["pd"], c["trim"], *c["ref"], c["delay"]))
             txw = int(dut.tx_word.value)
             dut.rx_word.value = self.model.rx_word(self._codes, self._far, txw)
+            dut.ph_q.value = self.ph.value(self._codes["delay"], self.n_words, int(dut.cal_done.value) == 1)
             if self.rx_log is not None:
                 self.rx_log.append(int(dut.rx_data.value))
             if self.tx_log is not None:
@@ -101,6 +147,7 @@ class Bench:
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
         dut.zq_q.value = 0
+        dut.ph_q.value = 0
         dut.rx_word.value = 0
         dut.rx_run.value = 1
         await Timer(40, unit="ns")
@@ -149,10 +196,16 @@ class Bench:
         out["dly_score"] = await self.read("DLY_SCORE")
         return out
 
+    async def trk_status(self):
+        v = await self.read("TRK_STAT")
+        return dict(code=v & 0xF, pol=v >> 4 & 1, state=TRK_STATES[v >> 5 & 7] if v >> 5 & 7 < 5 else v >> 5 & 7)
+
     async def codes(self):
+        """The codes; the delay the tracking loop holds around (TRK_STAT: the trained code while
+        it learns the polarity at c0 -+ 1, 2; DELAY, the live code, is c0 -+ 1, 2 then)."""
         ref = [await self.read("REF0", k) for k in range(4)]
         return dict(pu=await self.read("PU"), pd=await self.read("PD"), trim=await self.read("TRIM"),
-                    ref=ref, delay=await self.read("DELAY"))
+                    ref=ref, delay=await self.read("TRK_STAT") & 0xF)
 
 
 # ------------------------------------------------------------------------------
@@ -418,6 +471,6 @@ def zq_runs(log):
     return runs
 
 
-__all__ = ["Bench", "BandComparator", "LaneModel", "StillSlicers", "TRAIN_WORD", "A", "CTRL_DEFAULT", "checks", "record", "margin_mv",
+__all__ = ["Bench", "BandComparator", "PhaseDetector", "EN_TRK", "TRK_WORDS_DEFAULT", "LaneModel", "StillSlicers", "TRAIN_WORD", "A", "CTRL_DEFAULT", "checks", "record", "margin_mv",
            "EN_ZQ", "EN_REF", "EN_TRIM", "EN_DLY", "EN_WORD", "EN_PZQ", "STEP_NAMES", "bench_for", "train", "error_regions",
            "thermometer", "zq_strobes", "zq_watch", "zq_runs", "ZQ_SETTLE_DEFAULT"]

@@ -31,12 +31,13 @@ module tb_lane;
   always @(posedge rx_ck300) rx_ck150 <= #T_DIV ~rx_ck150;
 
   //----------------------------------------------------------------------------
-  // bench side of the register bus, the comparator and the RX word
+  // bench side of the register bus, the comparators and the RX word
   //----------------------------------------------------------------------------
   logic [5:0]  reg_addr  = '0;
   logic        reg_wr    = 1'b0;
   logic [15:0] reg_wdata = '0;
   logic        zq_q      = 1'b0;
+  logic        ph_q      = 1'b0;    // phase detector, written by the bench at rising rx_ck150
   logic [15:0] rx_word   = '0;      // written by the bench at rising rx_ck150
 
   // rx_lat4to8: q0..q7 launched on falling ck300, low byte first
@@ -73,7 +74,8 @@ module tb_lane;
     .ref0     (ref0),      .ref1     (ref1),     .ref2      (ref2),      .ref3      (ref3),
     .dly_therm(dly_therm),
     .zq_pu    (zq_pu),     .zq_pd    (zq_pd),    .zq_sel    (zq_sel),    .zq_swap   (zq_swap),
-    .zq_en    (zq_en),     .zq_clk   (zq_clk),   .zq_q      (zq_q),      .far_mode  (far_mode)
+    .zq_en    (zq_en),     .zq_clk   (zq_clk),   .zq_q      (zq_q),      .ph_q      (ph_q),
+    .far_mode (far_mode)
   );
 
   // codes as one vector for the bench: one read a word

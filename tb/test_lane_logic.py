@@ -4,11 +4,11 @@
 import copy
 
 import cocotb
-from cocotb.triggers import ClockCycles, Timer
+from cocotb.triggers import ClockCycles, RisingEdge, Timer
 
-from lane_bench import (BandComparator, LaneModel, StillSlicers, TRAIN_WORD, EN_ZQ, EN_REF, EN_DLY, EN_WORD, EN_PZQ,
-                        ZQ_SETTLE_DEFAULT, bench_for, checks, error_regions, record, thermometer, train,
-                        zq_runs, zq_strobes, zq_watch)
+from lane_bench import (BandComparator, LaneModel, PhaseDetector, StillSlicers, TRAIN_WORD, EN_ZQ, EN_REF, EN_DLY,
+                        EN_WORD, EN_PZQ, EN_TRK, TRK_WORDS_DEFAULT, ZQ_SETTLE_DEFAULT, bench_for, checks,
+                        error_regions, record, thermometer, train, zq_runs, zq_strobes, zq_watch)
 from model.stated import stated_params
 from model.params import UI
 
@@ -45,6 +45,18 @@ def unknown_bits(dut):
     return n, names
 
 
+
+def learning_walk(c0, reach):
+    """The codes the polarity learning visits with no crossing in reach: c0 - w, c0 + w for w = 1 .. reach,
+    one unit at a time (clipped to 0..15), then back to c0."""
+    codes, cur = [c0], c0
+    for tgt in [x for w in range(1, reach + 1) for x in (c0 - w, c0 + w)] + [c0]:
+        tgt = min(max(tgt, 0), 15)
+        while cur != tgt:
+            cur += 1 if tgt > cur else -1
+            codes.append(cur)
+    return codes
+
 @cocotb.test()
 async def reset_no_unknown(dut):
     dut.rst_n.value = 0
@@ -52,6 +64,7 @@ async def reset_no_unknown(dut):
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
     dut.zq_q.value = 0
+    dut.ph_q.value = 0
     dut.rx_word.value = 0
     await Timer(100, unit="ns")
     n_in, names_in = unknown_bits(dut)
@@ -314,6 +327,214 @@ async def t1_no_error_region(dut):
     ok = row["ok"] and row["error_regions"] == 0
     record("t1_no_error_region", ok, rows=[row])
     assert ok, row
+
+
+# ------------------------------------------------------------------------------
+# mission delay tracking on a placed phase detector crossing
+# ------------------------------------------------------------------------------
+# The fast model at its optimum's references, pu, pd and trim: delay codes 5..11 all keep
+# 80 mV or more of margin (model, noise-free), so a moving code there must cost no PRBS error.
+TRK_KIND = "fast"
+WORD_NS = 6.668
+TRK_DECISION_WORDS = TRK_WORDS_DEFAULT + 10   # a decision: its words, the hold and the handshakes
+
+
+async def trk_watch(dut, b, log):
+    """(word, tracking state) at each rising rx_ck150, until cancelled."""
+    while True:
+        await RisingEdge(dut.rx_ck150)
+        log.append((b.n_words, int(dut.dut.u_seq.trk_q.value)))
+
+
+def mission_codes(ph_log):
+    """The delay codes of the mission in order, repeats dropped."""
+    out = []
+    for _, d, _ in ph_log:
+        if not out or out[-1] != d:
+            out.append(d)
+    return out
+
+
+async def trk_case(dut, c0, ph, words, ctrl=EN_TRK | FAR_PRBS_MISSION):
+    """Mission straight from the model's optimum codes with the delay at c0 (no step enabled),
+    `words` RX words watched; returns the bench and a summary."""
+    b = await bench_for(dut, stated_params(TRK_KIND))
+    b.ph = ph
+    ph.log = []
+    opt = b.model.optimum()
+    states = []
+    w = cocotb.start_soon(trk_watch(dut, b, states))
+    out = await b.run(regs=preload(dict(opt, delay=c0)), ctrl=ctrl, max_words=4000)
+    await b.write("ERR_COUNT", 0)
+    await Timer(int(words * WORD_NS), unit="ns")
+    w.cancel()
+    st = await b.trk_status()
+    flags = (await b.outcome(await b.read("STATUS"), False, 0))["flags"]
+    errs = await b.read("ERR_COUNT")
+    return b, dict(outcome=out, status=st, flags=flags, mission_errors=errs, codes=mission_codes(ph.log),
+                   states=states)
+
+
+def tracking_words(ph_log, states):
+    """(word, delay, x) of the words from the first decision after learning on."""
+    first = next((n for n, s in states if s == 3), None)
+    if first is None:
+        return []
+    return [row for row in ph_log if row[0] >= first + TRK_DECISION_WORDS]
+
+
+def learned(summary, pol):
+    st = summary["status"]
+    return st["state"] == "track" and st["pol"] == pol and not {"trk_none", "trk_end"} & set(summary["flags"])
+
+
+@cocotb.test()
+async def trk_lock(dut):
+    """The crossing 0.4 code above c0 = 7: learns at 6 and 8, then dithers between 7 and 8."""
+    c0 = 7
+    b, r = await trk_case(dut, c0, PhaseDetector(offset=0.4), 1500)
+    after = mission_codes(tracking_words(b.ph.log, r["states"]))
+    ok = (r["outcome"]["done"] and learned(r, 1) and r["codes"][:5] == [c0, c0 - 1, c0, c0 + 1, c0]
+          and set(after) == {c0, c0 + 1} and r["mission_errors"] == 0)
+    record("trk_lock", ok, codes=r["codes"][:12], codes_tracking=sorted(set(after)), moves=len(after) - 1,
+           status=r["status"], flags=r["flags"], mission_errors=r["mission_errors"])
+    assert ok, r["codes"][:12]
+
+
+async def trk_drift(dut, name, c0, drift):
+    words, start, span = 4200, 400, 3000
+    b, r = await trk_case(dut, c0, PhaseDetector(offset=0.4, drift=drift, start=start, span=span), words)
+    rows = tracking_words(b.ph.log, r["states"])
+    # a deterministic detector moves the code at every decision: the longest run of one code
+    # is the loop's longest decision interval, and the crossing may drift that long unanswered
+    moves = [n for (n, d, _), (_, d1, _) in zip(rows[1:], rows) if d != d1]
+    interval = max((b1 - a1 for a1, b1 in zip(moves, moves[1:])), default=None)
+    lag = abs(drift) / span * (interval or 0)
+    off = max((abs(d - x) for _, d, x in rows), default=None)
+    x_end = rows[-1][2] if rows else None
+    d_end = rows[-1][1] if rows else None
+    ok = (r["outcome"]["done"] and learned(r, 1) and off is not None and off <= 1.0 + lag
+          and abs(d_end - x_end) < 1.0 and r["mission_errors"] == 0)
+    ok = ok and interval is not None
+    record(name, ok, c0=c0, drift_codes=drift, worst_code_off=off, limit=1.0 + lag, decision_words_max=interval,
+           x_end=x_end, code_end=d_end,
+           moves=len(mission_codes(rows)) - 1, status=r["status"], flags=r["flags"],
+           mission_errors=r["mission_errors"])
+    assert ok, (off, x_end, d_end, r["status"], r["flags"], r["mission_errors"])
+
+
+@cocotb.test()
+async def trk_drift_up(dut):
+    """The crossing from c0 + 0.4 = 5.4 to 10.4 over 3,000 words: the code follows within one unit."""
+    await trk_drift(dut, "trk_drift_up", 5, 5.0)
+
+
+@cocotb.test()
+async def trk_drift_down(dut):
+    """The crossing from 10.4 to 5.4 over 3,000 words."""
+    await trk_drift(dut, "trk_drift_down", 10, -5.0)
+
+
+@cocotb.test()
+async def trk_inverted(dut):
+    """ph_q reads 0 while early: the learned polarity 0, the same lock between 7 and 8."""
+    c0 = 7
+    b, r = await trk_case(dut, c0, PhaseDetector(offset=0.4, early=0), 1500)
+    after = mission_codes(tracking_words(b.ph.log, r["states"]))
+    ok = r["outcome"]["done"] and learned(r, 0) and set(after) == {c0, c0 + 1} and r["mission_errors"] == 0
+    record("trk_inverted", ok, codes=r["codes"][:12], codes_tracking=sorted(set(after)), status=r["status"],
+           flags=r["flags"], mission_errors=r["mission_errors"])
+    assert ok, (r["codes"][:12], r["status"])
+
+
+@cocotb.test()
+async def trk_no_crossing(dut):
+    """ph_q constant 0, then 1: learning at c0 -+ 1 .. c0 -+ 4, the flag, the code back at c0 and held."""
+    c0, rows, ok_all = 7, [], True
+    for v in (0, 1):
+        b, r = await trk_case(dut, c0, PhaseDetector(const=v), 1200)
+        ok = (r["outcome"]["done"] and r["status"]["state"] == "none" and "trk_none" in r["flags"]
+              and "trk_end" not in r["flags"] and r["status"]["code"] == c0
+              and r["codes"] == learning_walk(c0, 4)
+              and r["mission_errors"] == 0)
+        rows.append(dict(ph_q=v, codes=r["codes"], status=r["status"], flags=r["flags"],
+                         mission_errors=r["mission_errors"], ok=ok))
+        ok_all &= ok
+    record("trk_no_crossing", ok_all, rows=rows)
+    assert ok_all, rows
+
+
+@cocotb.test()
+async def trk_end(dut):
+    """The crossing from 12.4 past the last code (18.4): the code stops at 15, the flag set."""
+    c0 = 12
+    b, r = await trk_case(dut, c0, PhaseDetector(offset=0.4, drift=6.0, start=300, span=1200), 2500)
+    ok = (r["outcome"]["done"] and r["status"]["state"] == "track" and "trk_end" in r["flags"]
+          and r["status"]["code"] == 15 and max(r["codes"]) == 15 and r["codes"][-1] == 15)
+    record("trk_end", ok, codes=r["codes"], status=r["status"], flags=r["flags"], mission_errors=r["mission_errors"])
+    assert ok, (r["codes"], r["status"], r["flags"])
+
+
+@cocotb.test()
+async def trk_off(dut):
+    """CTRL[7] clear: a crossing 3.4 codes above c0, and the code never moves in mission."""
+    c0 = 7
+    b, r = await trk_case(dut, c0, PhaseDetector(offset=3.4), 1500, ctrl=FAR_PRBS_MISSION)
+    ok = (r["outcome"]["done"] and r["codes"] == [c0] and r["status"]["state"] == "idle" and not
+          {"trk_none", "trk_end"} & set(r["flags"]) and r["mission_errors"] == 0)
+    record("trk_off", ok, codes=r["codes"], status=r["status"], flags=r["flags"], mission_errors=r["mission_errors"])
+    assert ok, (r["codes"], r["status"])
+
+
+@cocotb.test()
+async def trk_restart(dut):
+    """Tracking a crossing that drifts from 5.4 to 10.4 and stays; once both are at 10, a
+    start (CTRL[0]) with INIT_DLY 9: the loop stops at once, the code walks to 9 one unit at a
+    time, and the new mission learns again (the crossing 1.4 codes away: at 9 -+ 2) and tracks."""
+    c0, c1 = 5, 9
+    ph = PhaseDetector(x=c0 + 0.4, drift=5.0, start=300, span=1000)
+    b = await bench_for(dut, stated_params(TRK_KIND))
+    b.ph = ph
+    ph.log = []
+    opt = b.model.optimum()
+    states = []
+    w = cocotb.start_soon(trk_watch(dut, b, states))
+    out1 = await b.run(regs=preload(dict(opt, delay=c0)), ctrl=EN_TRK | FAR_PRBS_MISSION, max_words=4000)
+    n0 = b.n_words
+    while (int(dut.dut.u_seq.delay.value) < 10 or ph.x_at(b.n_words) < 10.4) and b.n_words - n0 < 3000:
+        await RisingEdge(dut.rx_ck150)
+    moved = int(dut.dut.u_seq.delay.value)
+    await b.write("INIT_DLY", c1)
+    i0 = len(states)
+    codes_walk = []
+    await b.write("CTRL", EN_TRK | FAR_PRBS_MISSION | 1)
+    seen_low = False
+    while not (seen_low and int(dut.cal_done.value)) and len(codes_walk) < 4000:
+        await RisingEdge(dut.rx_ck150)
+        seen_low |= not int(dut.cal_done.value)
+        codes_walk.append(int(dut.dut.u_seq.delay.value))
+    i1 = len(states)
+    await b.write("ERR_COUNT", 0)
+    ph.log = []
+    await Timer(int(1500 * WORD_NS), unit="ns")
+    w.cancel()
+    st = await b.trk_status()
+    flags = (await b.outcome(await b.read("STATUS"), False, 0))["flags"]
+    errs = await b.read("ERR_COUNT")
+    walk = []
+    for d in codes_walk:
+        if not walk or walk[-1] != d:
+            walk.append(d)
+    after = mission_codes(ph.log)
+    x_end = ph.log[-1][2]
+    ok = (out1["done"] and moved >= 10 and seen_low and all(s == 0 for _, s in states[i0 + 4:i1])
+          and walk == list(range(moved, c1 - 1, -1))
+          and after[:9] == [c1, c1 - 1, c1, c1 + 1, c1, c1 - 1, c1 - 2, c1 - 1, c1]
+          and any(s == 2 for _, s in states[i1:]) and st["state"] == "track" and abs(st["code"] - x_end) <= 1.0
+          and not {"trk_none", "trk_end"} & set(flags) and errs == 0)
+    record("trk_restart", ok, moved_to=moved, walk_back=walk, codes_after=after[:16], status=st, x_end=x_end,
+           flags=flags, restart_words=len(codes_walk), mission_errors=errs)
+    assert ok, (moved, walk, after[:16], st, x_end, flags, errs)
 
 
 # ------------------------------------------------------------------------------

@@ -77,6 +77,8 @@ Xb0    p0    sck0  vdd vss  ckbuf
 Xb1    p90   sck1  vdd vss  ckbuf
 Xb2    p180  sck2  vdd vss  ckbuf
 Xb3    p270  sck3  vdd vss  ckbuf
+Xph    ckp ckn  sck0 sck1 sck2 sck3  pdq pdqb  vdd vss  ckpd   $ the tracking loop's phase detector
+Cpdq   pdq    vss  8f            $ wire and the logic's synchroniser
 Xd300  p0 p180  rck300 rck300b  vdd vss  div2
 Cw_rck300  rck300  vss  20f      $ estimated wire and the 150 MHz div2's clock input
 * rx_lat4to8 takes p90/p270 (sck1/sck3) on one latch only; its other clock is rck300.
@@ -122,7 +124,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 tran 10p $&tend 0 10p
-wrdata clk.dat v(ck) v(ckd) v(p0) v(p90) v(p180) v(p270) v(sck0) v(sck1) v(sck2) v(sck3)
+wrdata clk.dat v(ck) v(ckd) v(p0) v(p90) v(p180) v(p270) v(sck0) v(sck1) v(sck2) v(sck3) v(pdq)
 echo "tf_s = $&tf"
 echo "ts0_s = $&ts0"
 echo "tc_s = $&tc"

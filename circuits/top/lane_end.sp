@@ -9,7 +9,7 @@
 + c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 c1_0 c1_1 c1_2 c1_3 c1_4 c1_5
 + c2_0 c2_1 c2_2 c2_3 c2_4 c2_5 c3_0 c3_1 c3_2 c3_3 c3_4 c3_5
 + k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14
-+ q0 q1 q2 q3 q4 q5 q6 q7 rck300 rck150 vdd vss
++ q0 q1 q2 q3 q4 q5 q6 q7 rck300 rck150 phq vdd vss
 
 *------------------------------------------------------------------------------
 * transmit
@@ -58,6 +58,8 @@ Xb2    p180 sck2 vdd vss                                                        
 Xb3    p270 sck3 vdd vss                                                            ckbuf
 Xd300  p0 p180 rck300 rck300b vdd vss                                               div2
 Xd150  rck300 rck300b rck150 rck150b vdd vss                                        div2
+Xph    ckp ckn sck0 sck1 sck2 sck3 phq phqb vdd vss                                ckpd
+Cw_phq     phq     vss  5f    $ estimated wire to the logic's synchroniser
 Cw_rck300  rck300  vss  20f   $ estimated wire and the RTL's 300 MHz clock tree input
 Cw_rck150  rck150  vss  30f   $ estimated wire and the RTL's 150 MHz clock tree input
 

@@ -1,0 +1,521 @@
+# ==============================================================================
+# drift.py  the lane on held codes while the supply or the junction moves
+# ==============================================================================
+import argparse
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import lane  # noqa: E402
+import measure as M  # noqa: E402
+import spice  # noqa: E402
+import training  # noqa: E402
+from model import extract  # noqa: E402
+
+USAGE = """python3 benches/drift.py --netlist CELLS [--case NAME ...] [--no-cases] [--no-clock] [--workdir DIR]
+CELLS: a cells.spice that signoff wrote (mux4_ea and predrv extracted), e.g. a blocks run's.
+Figures print as `CASE.name = number`; the run fails on a check that can't run, never on a
+figure: the rows it feeds stand in signoff/pending."""
+
+UI = M.UI
+PERIOD = 4 * UI             # slicer clock period
+
+# ------------------------------------------------------------------------------
+# cases: trained at one condition, run at another inside the specification's ranges
+# ------------------------------------------------------------------------------
+PRE_BITS = 40               # PRBS bits before the supply moves: the training's word alignment
+RAMP_S = 35e-9              # a slow drift, as far as the clock path is concerned (it follows within a few cycles)
+POST_BITS = 64              # PRBS bits after the ramp (the periodic ZQ update loads pu/pd early in them)
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    process: str            # the corner whose model sections (MOS, R, C) stand for the die
+    vdd_train: float
+    temp_train: float
+    vdd_run: float          # the supply at the end of the ramp
+    temp_run: float         # a junction move is a second run at this temperature
+
+    def ramp(self):
+        return self.vdd_run != self.vdd_train
+
+
+CASES = (
+    Case("tt_supply_fall", "tt_1v20_25c", 1.20, 25, 1.14, 25),
+    Case("ss_supply_rise", "ss_1v14_125c", 1.14, 125, 1.26, 125),
+    Case("ff_junction_hot", "ff_1v26_m40c", 1.26, -40, 1.26, 125),
+)
+
+
+def condition_header(process, vdd, temp):
+    """The process corner's model sections at another supply and temperature."""
+    h = spice.corner_header(process)
+    h, n1 = re.subn(r"^\.temp .*$", f".temp {temp:g}", h, flags=re.M)
+    h, n2 = re.subn(r"^\.param vdd=.*$", f".param vdd={vdd:g}", h, flags=re.M)
+    if (n1, n2) != (1, 1):
+        raise spice.SimError(f"drift: the header of {process} has no single .temp and .param vdd line")
+    return h.replace(f"* {process}", f"* {process} models at {vdd:g} V, {temp:g} C", 1)
+
+
+# ------------------------------------------------------------------------------
+# measurements
+# ------------------------------------------------------------------------------
+def word_grid(edges, origin):
+    """Word index of each rck300 edge on the grid of 8 UI from origin (an edge of the training run).
+
+    A word keeps its index however far (under 4 UI) the RX clock moves; an edge
+    that lands within 1 UI of the middle between two grid points can't be given one.
+    """
+    x = (np.asarray(edges, float) - origin) / (8 * UI)
+    n = np.round(x).astype(int)
+    if np.any(np.abs(x - n) > 0.5 - 1 / 8):
+        raise M.MeasureError("drift: an RX word clock edge lies between two word slots of the training run")
+    if np.any(np.diff(n) != 1):
+        raise M.MeasureError("drift: the RX word clock lost or gained an edge")
+    return n
+
+
+def rx_stream(t, q, rck, vdd_min, origin):
+    """RX bits by position on the training's word grid: (positions, bits, their word's latch time)."""
+    ck = M.crossings(t, rck, vdd_min / 2, True)
+    ck = ck[(ck > 4e-9) & (ck < t[-1] - 0.1e-9)]
+    if ck.size < 10:
+        raise M.MeasureError("drift: the RX 300 MHz clock does not run")
+    n = word_grid(ck, origin)
+    bits = np.stack([(M.sample(t, qk, ck) > vdd_min / 2).astype(int) for qk in q], axis=1)
+    pos = (8 * n[:, None] + np.arange(8)[None, :]).reshape(-1)
+    return pos, bits.reshape(-1), np.repeat(ck, 8)
+
+
+def count_at(pos, rx, tx, compare, lat):
+    """Errors of rx (at stream positions pos) against tx[pos + lat] where compare: (errors, bits)."""
+    pos, rx, tx = np.asarray(pos, int), np.asarray(rx, int), np.asarray(tx, int)
+    compare = np.asarray(compare, bool)
+    if not (np.isin(rx, (0, 1)).all() and np.isin(tx, (0, 1)).all()):
+        raise M.MeasureError("drift: bits must be 0 or 1")
+    if pos.shape != rx.shape or compare.shape != tx.shape:
+        raise M.MeasureError("drift: positions, bits and mask must match")
+    k = pos + lat
+    ok = (k >= 0) & (k < tx.size)
+    ok[ok] &= compare[k[ok]]
+    if not ok.any():
+        raise M.MeasureError("drift: no sent bit to compare at the training's alignment")
+    return int(np.count_nonzero(rx[ok] != tx[k[ok]])), int(ok.sum())
+
+
+LAT_SPAN = 40               # bits: the latencies searched, back from the one the word times give
+
+
+def best_latency(pos, rx, tx, compare, t_pos):
+    """The latency (rx position to sent bit) with the fewest errors where compare: (errors, bits, lat).
+
+    PRBS7 repeats every 127 bits, so the search is bounded by time: rx bit m, in a word latched at
+    t_pos[m], can only be a far bit sent before then, and no more than LAT_SPAN bits before.
+    Latencies that compare fewer than half the bits of the best overlap are not candidates."""
+    pos, t_pos = np.asarray(pos, int), np.asarray(t_pos, float)
+    if pos.size == 0 or not np.asarray(compare, bool).any() or t_pos.shape != pos.shape:
+        raise M.MeasureError("drift: nothing to align")
+    top = int(np.median(np.floor((t_pos - lane.T0) / UI) - pos))
+    trials = []
+    for lat in range(top - LAT_SPAN, top + 1):
+        k = pos + lat
+        ok = (k >= 0) & (k < len(tx))
+        ok[ok] &= np.asarray(compare, bool)[k[ok]]
+        if ok.any():
+            trials.append((*count_at(pos, rx, tx, compare, lat), lat))
+    if not trials:
+        raise M.MeasureError("drift: no sent bit to compare at any latency")
+    n_max = max(n for _, n, _ in trials)
+    return min((x for x in trials if 2 * x[1] >= n_max), key=lambda x: (x[0] / x[1], -x[1]))
+
+
+def instant_track(ts, t_from, t_to):
+    """The sampling instants' phase against the far bit grid, unwrapped in time order: (times, phase s)."""
+    ts = np.sort(np.asarray(ts, float))
+    ts = ts[(ts >= t_from) & (ts <= t_to)]
+    if ts.size < 8:
+        raise M.MeasureError("drift: fewer than 8 sampling instants in the window")
+    ph = np.unwrap(2 * np.pi * ((ts - lane.T0) % UI) / UI) * UI / (2 * np.pi)
+    return ts, ph
+
+
+def instant_move(ts, before, after):
+    """Mean instant phase in window `after` less that in window `before`, unwrapped through time (s)."""
+    t, ph = instant_track(ts, before[0], after[1])
+    a = ph[(t >= before[0]) & (t <= before[1])]
+    b = ph[(t >= after[0]) & (t <= after[1])]
+    if a.size < 4 or b.size < 4:
+        raise M.MeasureError("drift: fewer than 4 instants before or after the move")
+    return float(b.mean() - a.mean())
+
+
+def matched_move(a, b, window):
+    """Mean move of each slicer's instants from run a to run b (each (instants, slicer)), within window (s).
+
+    Each instant of b is matched to the same slicer's nearest instant of a; a move of 2 UI
+    or more (half a slicer period) can't be matched and raises."""
+    moves = []
+    for k in range(4):
+        ta = np.sort(a[0][a[1] == k])
+        tb = b[0][(b[1] == k) & (b[0] >= window[0]) & (b[0] <= window[1])]
+        if ta.size < 2 or tb.size < 2:
+            raise M.MeasureError(f"drift: slicer {k} has fewer than 2 instants in a run")
+        j = np.clip(np.searchsorted(ta, tb), 1, ta.size - 1)
+        near = np.where(np.abs(tb - ta[j - 1]) < np.abs(tb - ta[j]), ta[j - 1], ta[j])
+        d = tb - near
+        if np.any(np.abs(d) >= 0.45 * PERIOD):
+            raise M.MeasureError(f"drift: slicer {k} moved by about half its period; the move can't be told")
+        moves.append(d)
+    return float(np.mean(np.concatenate(moves)))
+
+
+# ------------------------------------------------------------------------------
+# clock path: the slicers' instants against supply and temperature, every code
+# ------------------------------------------------------------------------------
+SENS_DV = 0.03              # V either side of the corner's supply
+SENS_TEMPS = (-40, 125)     # C, the specification's junction range
+
+
+def clock_phases(work, process, vdd, temp, far_vdd, netlist, with_pd=False):
+    """Each slicer's instant at each delay code (model's clk.sp), the far clock at far_vdd: [code][slicer] s;
+    with_pd: (those, the phase detector's output at each code)."""
+    text = extract.deck_text("clk")
+    text, n = re.subn(r"PULSE\(0 \{vdd\}", f"PULSE(0 {far_vdd:g}", text)
+    text, m = re.subn(r"PULSE\(\{vdd\} 0", f"PULSE({far_vdd:g} 0", text)
+    if (n, m) != (1, 1):
+        raise spice.SimError("drift: clk.sp's far clock sources are not the two PULSEs expected")
+    sub = spice.prepare(work, condition_header(process, vdd, temp), netlist)
+    figs = spice.run(text, sub, "clk", cpu=CPU)
+    tab = extract.table(sub / "clk.dat", ["time", "v(ckd)"] + [f"v(sck{k})" for k in range(4)]
+                        + (["v(pdq)"] if with_pd else []))
+    ph, bad, _ = extract.sampling_instants(tab, vdd, figs["tf_s"], figs["ts0_s"], figs["tc_s"], 0.0)
+    if bad:
+        raise M.MeasureError(f"drift: clock at {process} {vdd:g} V {temp:g} C lost or gained {bad} edges")
+    if with_pd:
+        return ph, pd_per_code(tab, vdd, figs["tf_s"], figs["ts0_s"], figs["tc_s"])
+    return ph
+
+
+def pd_per_code(tab, vdd, tf, ts0, tc):
+    """The phase detector's output at each delay code of clk.sp (0/1), read 1 ns after slicer 0's last
+    clock edge of the code (its SR latch holds the decision until the next edge, 4 UI later)."""
+    t = tab["time"]
+    edges = [extract.rising(t, tab[f"v(sck{k})"], vdd / 2) for k in range(4)]
+    edges = [x[x > ts0 - 2 * extract.PERIOD] for x in edges]
+    _, starts = extract.code_phases(edges, ts0 + tc * np.arange(15), tf)
+    bounds = list(starts) + [t[-1] - 1e-9]
+    out = []
+    for c in range(16):
+        x = edges[0][edges[0] < bounds[c]]
+        if x.size == 0:
+            raise M.MeasureError(f"drift: no slicer-0 clock edge at code {c}")
+        out.append(int(M.sample(t, tab["v(pdq)"], [x[-1] + 1e-9])[0] > vdd / 2))
+    return np.array(out)
+
+
+TRK_REACH = 4              # codes either side of c0 the logic's polarity learning looks at (rtl/lane_seq.sv)
+
+
+def loop_polarity(pd, c0, reach=TRK_REACH):
+    """pd's value when the instant is early (the code must rise), as the logic learns it at mission entry:
+    pd at c0 - w against c0 + w (codes clipped to 0..15) for w = 1 .. reach, the first pair that differs;
+    None if none does."""
+    for k in range(1, reach + 1):
+        lo, hi = pd[max(c0 - k, 0)], pd[min(c0 + k, 15)]
+        if lo != hi:
+            return int(lo)
+    return None
+
+
+def lock_code(pd, early, near):
+    """The code the loop settles at: c with pd[c] early and pd[c + 1] late (it dithers between the two),
+    the nearest such c to `near`; None when pd has no such edge."""
+    cs = [c for c in range(15) if pd[c] == early and pd[c + 1] != early]
+    return min(cs, key=lambda c: (abs(c + 0.5 - near), c)) if cs else None
+
+
+def wrapped(d):
+    return (np.asarray(d) + PERIOD / 2) % PERIOD - PERIOD / 2
+
+
+def clock_sensitivity(work, process, netlist, pool):
+    """ps/mV and ps per 100 K of the slicers' instants at each code (mean over the four slicers)."""
+    c = spice.CORNERS[process]
+    v0, t0 = c["vdd"], c["temp"]
+    runs = {"v_lo": (v0 - SENS_DV, t0), "v_hi": (v0 + SENS_DV, t0),
+            "t_lo": (v0, SENS_TEMPS[0]), "t_hi": (v0, SENS_TEMPS[1])}
+    jobs = {k: pool.submit(clock_phases, work / f"clk_{k}", process, v, t, v0, netlist) for k, (v, t) in runs.items()}
+    ph = {k: j.result() for k, j in jobs.items()}
+    per_mv = wrapped(ph["v_hi"] - ph["v_lo"]).mean(axis=1) / (2 * SENS_DV * 1e3)
+    per_100k = wrapped(ph["t_hi"] - ph["t_lo"]).mean(axis=1) / ((SENS_TEMPS[1] - SENS_TEMPS[0]) / 100)
+    return per_mv, per_100k
+
+
+# ------------------------------------------------------------------------------
+# the lane on held codes
+# ------------------------------------------------------------------------------
+CPU = {}
+
+
+def timeline():
+    return lane.Timeline(n_prbs=PRE_BITS + int(np.ceil(RAMP_S / UI)) + POST_BITS)
+
+
+def ramp_times(tl):
+    t_a = lane.T0 + (tl.n_hi + tl.n_lo + PRE_BITS) * UI
+    return t_a, t_a + RAMP_S
+
+
+def lane_deck(case, codes, pupd_run, tx_phase, tl, run_temp_deck, delay_steps=None):
+    """The lane deck on the trained codes; the IP's supply ramps (case.ramp()) and pu/pd move to
+    pupd_run on the first tx_ck150 edge after the ramp (or hold pupd_run from the start, run_temp_deck).
+    delay_steps [(time, code), ...] from t = 0: the delay code the loop holds (else the trained one)."""
+    t_end = tl.t_end()
+    if case.ramp():
+        t_a, t_b = ramp_times(tl)
+        edge = float(lane.tx_ck150_rise(tx_phase, t_b)) + lane.CODE_DELAY
+        times, pu, pd = [0.0, edge], [codes["pu"], pupd_run["pu"]], [codes["pd"], pupd_run["pd"]]
+    else:
+        times = [0.0]
+        pu, pd = ([pupd_run["pu"]], [pupd_run["pd"]]) if run_temp_deck else ([codes["pu"]], [codes["pd"]])
+    steps = dict(times=times, pu=pu, pd=pd)
+    if delay_steps:
+        # one sequence: every time at which pu/pd or the delay changes, each code as it stands then
+        at = sorted(set(times) | {t for t, _ in delay_steps})
+        def pick(seq, tt, t):
+            return seq[max(i for i, x in enumerate(tt) if x <= t)]
+        dt, dc = [t for t, _ in delay_steps], [c for _, c in delay_steps]
+        steps = dict(times=at, pu=[pick(pu, times, t) for t in at], pd=[pick(pd, times, t) for t in at],
+                     delay=[pick(dc, dt, t) for t in at])
+    start = dict(codes, pu=steps["pu"][0], pd=steps["pd"][0], delay=steps.get("delay", [codes["delay"]])[0])
+    deck, nb, _ = lane.transistor_deck(start, tx_phase, case.vdd_train, tl, lane.TSTEP, code_steps=steps)
+    if case.ramp():
+        old = "Vip    vdd_ip  0  {vdd}"
+        if deck.count(old) != 1:
+            raise spice.SimError("drift: the lane deck's IP supply line is not the one expected")
+        deck = deck.replace(old, f"Vip    vdd_ip  0  PWL(0 {case.vdd_train:g} {t_a:.6e} {case.vdd_train:g} "
+                                 f"{t_b:.6e} {case.vdd_run:g})   $ the IP's supply moves; the far die's does not")
+    return deck, nb
+
+
+LOOP_POINTS = 4            # supplies along a ramp (ends included) at which the loop's code is found
+
+
+def loop_steps(locks, t_a, t_b):
+    """The loop's delay code through a ramp: locks[i] holds at the i-th of len(locks) evenly spaced
+    instants from t_a to t_b; between two, one unit at a time at even spacing.  [(time, code), ...] from 0."""
+    steps = [(0.0, int(locks[0]))]
+    tau = np.linspace(t_a, t_b, len(locks))
+    for i in range(1, len(locks)):
+        d = int(locks[i]) - int(locks[i - 1])
+        for j in range(1, abs(d) + 1):
+            steps.append((float(tau[i - 1] + j / (abs(d) + 1) * (tau[i] - tau[i - 1])),
+                          int(locks[i - 1]) + int(np.sign(d)) * j))
+    return steps
+
+
+def loop_codes(work, case, c0, netlist, pool):
+    """Where the loop holds the delay: the phase detector's decisions at every code on transistors (clk.sp)
+    at the training condition and along the move; polarity learnt at c0 as the logic does.
+    Returns (figures, locks at each condition)."""
+    if case.ramp():
+        conds = [(float(v), case.temp_train) for v in np.linspace(case.vdd_train, case.vdd_run, LOOP_POINTS)]
+    else:
+        conds = [(case.vdd_train, case.temp_train), (case.vdd_run, case.temp_run)]
+    jobs = [pool.submit(clock_phases, work / f"loop_{i}", case.process, v, T, case.vdd_train, netlist, True)
+            for i, (v, T) in enumerate(conds)]
+    pds = [j.result()[1] for j in jobs]
+    early = loop_polarity(pds[0], c0)
+    if early is None:
+        raise M.MeasureError(f"drift: the phase detector does not change within {TRK_REACH} codes of {c0} "
+                             f"({''.join(map(str, pds[0]))}): the loop learns no polarity")
+    locks, near = [], c0
+    for (v, T), pd in zip(conds, pds):
+        lk = lock_code(pd, early, near)
+        if lk is None:
+            raise M.MeasureError(f"drift: no lock code at {v:g} V {T:g} C ({''.join(map(str, pd))})")
+        locks.append(lk)
+        near = lk + 0.5
+    figs = {"loop_early_pd": early, "loop_lock_start": locks[0], "loop_lock_end": locks[-1]}
+    for i, pd in enumerate(pds):
+        figs[f"loop_pd_bits_{i}"] = int("".join(map(str, pd[::-1])), 2)
+    return figs, locks
+
+
+def read_run(work, name, vdd_min, tau_a, origin=None):
+    """RX stream, instants and the sum from one lane run; origin defaults to its own first word edge."""
+    w = spice.read_wrdata(work / f"{name}.dat")
+    t = lane.wave(w, "time")
+    rck = lane.wave(w, "v(rck300)")
+    if origin is None:
+        ck = M.crossings(t, rck, vdd_min / 2, True)
+        ck = ck[ck > 4e-9]
+        if ck.size == 0:
+            raise M.MeasureError("drift: the RX 300 MHz clock does not run")
+        origin = float(ck[0])
+    pos, rx, t_pos = rx_stream(t, [lane.wave(w, f"v(q{k})") for k in range(8)], rck, vdd_min, origin)
+    ts, k = lane.slicer_instants(w, vdd_min, tau_a, 4e-9, t[-1] - UI - tau_a)
+    return dict(w=w, t=t, pos=pos, rx=rx, t_pos=t_pos, ts=ts, k=k, origin=origin)
+
+
+def run_lane(work, name, deck):
+    spice.run(deck, work, name=name, timeout=3 * 3600, cpu=CPU)
+    lane.check_start(lane.run_log(work, name))
+    lane.check_nodesets(deck, lane.run_log(work, name))
+
+
+def far_errors(r, nb):
+    """The far checker: far pad less the bench's own contribution, best alignment: (errors, bits)."""
+    w, t = r["w"], r["t"]
+    d = M.subtract_own(lane.wave(w, "v(farpad)"), lane.wave(w, "v(farcopy)"))
+    ph = M.eye_centre_phase(t, d, 0.0, UI, 8e-9, t[-1])
+    first = 8e-9 + ((ph - 8e-9) % UI)
+    rx = M.slice_uniform(t, d, 0.0, first, int((t[-1] - 0.2e-9 - first) / UI))
+    e, n, _ = M.align_and_count(rx, nb, np.ones(len(nb), bool), rx_skip=0, max_shift=len(nb))
+    return e, n
+
+
+def run_case(case, netlist, work, pool, tau_pool, loop=True):
+    """Train at the training condition (all codes) and at the run condition (pu/pd), run, count.
+    loop: the delay code where the tracking loop holds it; else the trained code held."""
+    work.mkdir(parents=True, exist_ok=True)
+    h_train = condition_header(case.process, case.vdd_train, case.temp_train)
+    h_run = condition_header(case.process, case.vdd_run, case.temp_run)
+    jt = pool.submit(training.train_at_corner, work / "train_start", h_train, netlist, case.process,
+                     case.vdd_train, case.temp_train)
+    jr = pool.submit(training.train_at_corner, work / "train_end", h_run, netlist, case.process,
+                     case.vdd_run, case.temp_run)
+    tr, te = jt.result(), jr.result()
+    codes = dict(tr["codes"])
+    pupd_run = dict(pu=te["codes"]["pu"], pd=te["codes"]["pd"])
+    tx_phase = lane.bench_tx_phase(tr["tx_phase_s"])
+    tl = timeline()
+    fb = tl.far_bits()
+    n_park = tl.n_hi + tl.n_lo
+    vdd_min = min(case.vdd_train, case.vdd_run)
+    figs = {f"train_{k}": v for k, v in training.code_figures(codes).items()}
+    figs.update(pu_run=pupd_run["pu"], pd_run=pupd_run["pd"])
+
+    base_dir = work / "base"
+    spice.prepare(base_dir, h_train, netlist)
+    tau_job = tau_pool.submit(lane.aperture, base_dir, h_train, netlist, case.vdd_train)
+    locks = None
+    if loop:
+        lf, locks = loop_codes(work, case, int(codes["delay"]), netlist, pool)
+        figs.update(lf)
+    tau_a = tau_job.result()
+    if case.ramp():
+        steps = loop_steps(locks, *ramp_times(tl)) if loop else None
+        deck, nb = lane_deck(case, codes, pupd_run, tx_phase, tl, False, delay_steps=steps)
+        run_lane(base_dir, "lane", deck)
+        base = run = read_run(base_dir, "lane", vdd_min, tau_a)
+        t_a, t_b = ramp_times(tl)
+        pre = np.zeros(len(fb), bool)
+        pre[n_park + 2:n_park + PRE_BITS] = True
+        moved = np.zeros(len(fb), bool)
+        moved[n_park + PRE_BITS:] = True
+        after = np.zeros(len(fb), bool)
+        after[n_park + PRE_BITS + int(np.ceil(RAMP_S / UI)):] = True
+        w_before, w_after = (lane.T0 + (n_park + 4) * UI, t_a), (t_b + 4 * UI, run["t"][-1] - 2 * UI)
+    else:
+        run_dir = work / "run"
+        spice.prepare(run_dir, h_run, netlist)
+        d_base = [(0.0, locks[0])] if loop else None
+        d_run = [(0.0, locks[-1])] if loop else None
+        jb = pool.submit(lambda: run_lane(base_dir, "lane", lane_deck(case, codes, pupd_run, tx_phase, tl, False,
+                                                                       delay_steps=d_base)[0]))
+        deck, nb = lane_deck(case, codes, pupd_run, tx_phase, tl, True, delay_steps=d_run)
+        tau_run = tau_pool.submit(lane.aperture, run_dir, h_run, netlist, case.vdd_run).result()
+        run_lane(run_dir, "lane", deck)
+        jb.result()
+        base = read_run(base_dir, "lane", vdd_min, tau_a)
+        # its own word grid: a second run starts its dividers anew (the 300 MHz one may take the other
+        # phase, a power-up's choice that the word step absorbs); the slip is read from the instants
+        run = read_run(run_dir, "lane", vdd_min, tau_run)
+        pre = np.zeros(len(fb), bool)
+        pre[n_park + 2:] = True
+        moved = after = pre
+        w_before = w_after = (lane.T0 + (n_park + 4) * UI, run["t"][-1] - 2 * UI)
+    # the training's word alignment: the fewest errors over the bits before the move (its own run)
+    e0, n0, lat0 = best_latency(base["pos"], base["rx"], fb, pre, base["t_pos"])
+    figs.update(errors_before=e0, bits_before=n0)
+    e2, n2, lat2 = best_latency(run["pos"], run["rx"], fb, after, run["t_pos"])
+    if case.ramp():
+        move = instant_move(run["ts"], w_before, w_after)
+        held, slip = lat0, lat2 - lat0
+    else:
+        move = matched_move((base["ts"], base["k"]), (run["ts"], run["k"]), w_after)
+        slip = int(np.round(move / UI))
+        held = lat2 - slip                    # instants one UI later see the next bit: lat2 = held + 1
+    e1, n1 = count_at(run["pos"], run["rx"], fb, moved, held)
+    figs.update(errors_held_alignment=e1, bits_held_alignment=n1)
+    figs.update(errors_after_best_alignment=e2, bits_after=n2, slip_bits=slip, instant_move_ps=move * 1e12)
+    fe, fn = far_errors(run, nb)
+    figs.update(far_errors=fe, far_bits=fn)
+    return figs
+
+
+def main():
+    ap = argparse.ArgumentParser(usage=USAGE)
+    ap.add_argument("--netlist", required=True, help="cells.spice as signoff writes it")
+    ap.add_argument("--case", action="append", choices=[c.name for c in CASES])
+    ap.add_argument("--no-cases", action="store_true", help="the clock path's sensitivity only")
+    ap.add_argument("--no-clock", action="store_true", help="the lane cases only")
+    ap.add_argument("--held", action="store_true", help="the delay code held from training (no tracking loop)")
+    ap.add_argument("--workdir", default=str(spice.ROOT / "build" / "drift"))
+    a = ap.parse_args()
+    netlist_path = Path(a.netlist)
+    if not netlist_path.exists():
+        ap.error(f"no netlist {netlist_path}")
+    netlist = lane.unique_subckts(netlist_path.read_text())
+    work = Path(a.workdir)
+    cases = [c for c in CASES if not a.case or c.name in a.case]
+    jobs = int(os.environ.get("DRIFT_JOBS", str(min(4, os.cpu_count() or 1))))
+    extract.JOBS = 1                          # the cases' trainings run side by side, one deck each
+    failed = []
+    print(f"* drift: {spice.netlist_kind(netlist)}; codes trained on the model at the training condition, "
+          f"pu/pd trained at the run condition; far die at the training supply")
+    with ThreadPoolExecutor(jobs) as pool, ThreadPoolExecutor(jobs) as inner:
+        if not a.no_clock:
+            for process in ("tt_1v20_25c", "ss_1v14_125c", "ff_1v26_m40c"):
+                try:
+                    per_mv, per_100k = clock_sensitivity(work / "clock" / process, process, netlist, inner)
+                except (spice.SimError, M.MeasureError, extract.ExtractError) as err:
+                    print(f"drift: clock at {process}: {type(err).__name__}: {err}", file=sys.stderr)
+                    failed.append(f"clock {process}")
+                    continue
+                for c in (0, 5, 10, 15):
+                    print(f"clock_{process}.ps_per_mv_code{c} = {per_mv[c] * 1e12:.4g}")
+                    print(f"clock_{process}.ps_per_100k_code{c} = {per_100k[c] * 1e12:.4g}")
+        if not a.no_cases:
+            jobs_c = {c.name: pool.submit(run_case, c, netlist, work / c.name, inner, inner, not a.held)
+                      for c in cases}
+            for c in cases:
+                try:
+                    figs = jobs_c[c.name].result()
+                except (spice.SimError, M.MeasureError, extract.ExtractError, training.TrainingError, ValueError) as err:
+                    print(f"drift: {c.name}: {type(err).__name__}: {err}", file=sys.stderr)
+                    failed.append(c.name)
+                    continue
+                print(f"* {c.name}: {c.process} models, trained at {c.vdd_train:g} V {c.temp_train:g} C, delay "
+                      + ("held from training" if a.held else "where the tracking loop holds it") + ", run "
+                      + (f"while the supply moves to {c.vdd_run:g} V in {RAMP_S * 1e9:g} ns" if c.ramp()
+                         else f"at {c.vdd_run:g} V {c.temp_run:g} C"))
+                for k, v in figs.items():
+                    print(f"{c.name}.{k} = {v:.6g}")
+    print(f"cpu_s = {sum(CPU.values()) + sum(extract.CPU.values()):.4g}")
+    if failed:
+        print(f"drift: failed: {', '.join(failed)}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

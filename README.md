@@ -29,6 +29,7 @@ block (`doc/datasheet.md`); `signoff/pending` lists everything that is not met.
                            sum --> slicer_sa x4 (ref_k from refgen) --> rx_lat4to8 --> q0..q7 @ rck300
  CK  far 1.2 GHz diff == clock pair == pad_io x2 -> ckrx -> ckdly (15-unit thermometer) -> div2q
          -> ckbuf x4 -> slicers, latches;  div2q p0/p180 -> div2 (rck300) -> div2 (rck150)
+     ckpd: a slicer_sa on the pad clock at slicer 0's clock -> ph_q -> the logic moves the delay in mission
  CAL zq_rep (quarter-scale legs, pin + bench resistor) -> zq_cmp (vs VDD/2, inputs swapped) -> logic
  RTL lane_logic: lane_regs, lane_seq, prbs_gen/chk, tx_ser, rx_des, tx_fifo (rtl/, doc/logic.md)
      trains on model/ (block runs at the corner -> lane model -> codes, worst TX phase, statistical eye)
@@ -77,6 +78,11 @@ sources are B-source ramps of the same corners as PWL sources, at a 10 ps step c
 | near TX clock to pad, ps | 727 | 1009 | 528 | - |
 | RX phases' spacing spread, ps | 6.7 | 8.3 | 5.7 | - |
 | CPU of the bench, s | 575 | 551 | 604 | - |
+
+These hold on codes trained at the same corner. With the trim, references and clock
+delay held from training (only pu and pd follow in mission), a supply move of 5 % or a
+junction move across -40 to 125 C after training slips the received bits by one or
+errs (`make drift`, below; `supply-temp-drift` in signoff/pending).
 
 The energy per bit rose from 2.06 to 2.48 pJ/bit at tt with the constant-conductance
 predrivers (4.67 mW against 2.50); their overlap current is 0.006 pJ/bit with the

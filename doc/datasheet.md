@@ -53,6 +53,12 @@ the slicer's own sampling delay, found at the corner by a step scan).  Energy:
 the IP's own supply over 4.8 Gb/s; the TX phases, the 300 MHz TX clock and the
 TX data come from the bench and are printed apart.
 
+These figures hold on codes trained at the same corner. In mission only pu and pd
+follow. With the trim, references and clock delay held from training, a supply move
+of 5 % or a junction move across -40 to 125 C after training slips the received bits
+by one or errs (`make drift`, README, Results; listed in signoff/pending as
+`supply-temp-drift`).
+
 ## 2. Model and training
 
 From the same hour's `blocks` runs (benches/blocks.py): model/extract.py's block

@@ -1477,3 +1477,86 @@ Figures extracted (predrv, mux4_ea) unless marked schematic; tt / ss / ff.
   the fault's patch applied (15:40..15:44 UTC) prints model_eye_width_ui = 0 (missed:
   the fault is caught there; tt and ff gave 0 in the CI run); the whole CI was not run
   again on the fix.
+
+## Bits lost when the supply or the junction moves after training (2026-12-22)
+
+### Attempt 0: the bench shows the fault (benches/drift.py, `make drift`)
+
+Trained on the model at one condition, then the lane on transistors (signoff's netlist of
+a tt blocks run: mux4_ea and predrv extracted, the rest schematic) with the trim,
+references and delay held, pu/pd where the ZQ update takes them at the run condition
+(loaded on a tx_ck150 edge after a supply ramp), PRBS7 both ways, 188 PRBS bits.  Errors
+against the word alignment of the bits before the move (`--held`, 18:37..19:10 UTC):
+
+| case | codes (pu/pd, trim, delay) | instants moved | errors, held alignment | after the move, best alignment |
+|---|---|---|---|---|
+| tt, 1.20 -> 1.14 V in 35 ns, 25 C | 21/22 -> 22/24, 16, 9 | +170 ps | 40 of 148 (slip +1 bit) | 0 of 64 |
+| ss, 1.14 -> 1.26 V in 35 ns, 125 C | 42/44 -> 40/41, 12, 5 | -337 ps | 21 of 148 (slip -1 bit) | 14 of 64 |
+| ff, 1.26 V, trained -40 C, run 125 C | 8/10 -> 24/28, 21, 11 | +120 ps | 17 of 186 | 17 of 186 |
+
+Before each move: 0 errors (38, 38 and 186 bits).  The far checker: 0 errors in 232
+bits in every case (the near TX's timing comes from the bench's clocks).
+
+Clock path, far clock source to the slicers' instants (model's clk.sp on the same
+netlist, 30 mV either side of the corner's supply and -40 / 125 C at its supply; the
+far clock at the corner's supply), codes 0 / 5 / 10 / 15:
+
+| process | ps per mV | ps per 100 K |
+|---|---|---|
+| tt_1v20_25c | -2.03 / -2.29 / -2.57 / -2.83 | 31 / 50 / 71 / 92 |
+| ss_1v14_125c | -3.15 / -3.43 / -3.67 / -3.88 | 11 / 30 / 51 / 70 |
+| ff_1v26_m40c | -1.29 / -1.45 / -1.61 / -1.79 | 40 / 55 / 72 / 88 |
+
+Cause: ~1.1..1.8 ns of CMOS delay from the clock pads to the slicers (at tt code 0:
+ckrx 155 ps, ckdly 725, div2q 78, ckbuf 186, by hand at 18:20 UTC) against almost none
+on the data's path, and nothing in mission that moves the delay code.
+- **The first count was wrong.**  The bench's first pass found the training's alignment
+  on the 38 bits before the ramp among all latencies, and PRBS7 repeats every 127 bits:
+  at tt it took the slipped stream's match 129 bits away and counted 4 errors in 29 bits.
+  Fix: a latency is searched only back from the one the words' latch times allow
+  (`best_latency`, LAT_SPAN; tested on a stream that matches at two latencies 127 apart).
+
+### Attempt 1: less and steadier delay inside ckdly (schematic, by hand, 18:30..19:35 UTC)
+
+Aim: the whole path under ~1 ps/mV and ~60 ps over -40..125 C by a delay line with far
+less CMOS in it, the code's delay made by R x C (rppd, tc1 170 ppm/K, and cap_cmim).
+Nothing was kept; circuits/ckdly.sp is unchanged.
+- **Eight RC stages of two switched loads (2u/3.4u inverter, 3 kohm rppd, 14 fF loads):**
+  ckdly alone at tt moved 86 / 138 ps over 1.14..1.26 V at codes 0 / 15 against 151 /
+  246 for the present line, and the path at tt 1.48 / 1.97 ps/mV against 2.01 / 2.80;
+  but at ss_1v14_125c, code 15, its nodes swing only 0.17..0.80 of the supply, the duty
+  error reaches 18.5 % and a step 113 ps.  Cause: a node time constant of ~185 ps
+  against a 417 ps half period.
+- **Bigger or smaller drivers, half R, 24 fF loads, 5..8 fF loads behind 6..10 kohm, a
+  restoring inverter a stage, fifteen RC stages of one load, eight CMOS stages of two
+  28 fF loads:** none better; the slower an inverter's input ramp, the more its delay
+  moves with the supply, and each extra inversion costs 8..10 ps per 120 mV.
+- Why it can't reach the aim inside ckdly: the rest of the path (ckrx, div2q, ckbuf)
+  alone moves 0.75 ps/mV at tt and 0.90 at ss; full swing at ss with 1.05 UI of span at
+  ff needs at least eight restored nodes (ten inversions).  And a drift of a fifth of the
+  path over the ranges still exceeds half the eye at ss: a passive path can't hold it.
+
+### Attempt 2: the delay follows the forwarded clock in mission (19:05..)
+
+A loop in the logic moves the delay code in mission to hold slicer 0's instant on a
+fixed phase of the forwarded clock at the pads; the sensor is one more slicer_sa on
+slicer 0's clock (ckpd, doc/blocks/ckpd.md); the logic learns the sensor's polarity at
+mission entry at c0 -+ 1 (then -+ 2) and steps one thermometer unit a decision
+(doc/logic.md, section 4, step 8; 27 of 27 logic-bench cases pass, the flow meets
+timing with setup 0.0668 ns and hold 0.063 ns, 8,190 cells).
+- **A lead network before the comparator failed.**  Aim: the comparator to flip ~58 ps
+  before the pad crossing (where slicer 0's trained instant sat at tt).  A CR lead led
+  by 14.8 ps, not 58: the pad clock is nearly square (3rd harmonic 27 %, 5th 13 % of the
+  fundamental, ~60 ps edges) and a first-order lead passes the edge.  A crossed
+  three-section RC ladder led by 57.4 ps at tt and 32.5 at ss, but left ~0.2 mV/ps at
+  the comparator (slicer_sa's offset sigma then ~60 ps on the lock point), its kick
+  pulled a 10 fF input node's common mode from 0.71 to 0.50 V until 50 fF were added,
+  and its aperture read 50..57 ps against slicer 0's 38; the block bench crashed
+  ngspice ("free(): invalid next size") after 3..7 transients and gave no figure.  Not
+  kept.
+- **Two inverters before the comparator** (so it samples a little after slicer 0): on
+  the pad clock itself the flip fell at codes 7 | 8 at tt (trained 9) and 3 | 4 at ss
+  (trained 5), so the loop would have held the instant 1.5..2 codes early.  Taken out.
+- **The comparator on the pad clock at slicer 0's own clock** flips at 9 | 10 at tt
+  (trained 9), 5 | 6 at ss (5), 12 | 13 at ff (11), and 6 | 7 at tt models and 1.14 V:
+  the crossing follows the data (model's clk.sp with ckpd, 2026-12-22 19:59 UTC).  Kept.

@@ -114,8 +114,8 @@ bench, which samples tx_q on falling tx_ck300, reads the value before that edge.
 ### 2.4 The other ports
 
 The register bus, status, codes and rx_data are the user's and the analog side's
-static inputs: 30% of their clock's period outside (-max), 0 (-min). rst_n and zq_q
-are asynchronous: bounded by one ck300 period (set_max_delay -ignore_clock_latency)
+static inputs: 30% of their clock's period outside (-max), 0 (-min). rst_n, zq_q and
+ph_q (the phase detector, two flops in rx_ck150) are asynchronous: bounded by one ck300 period (set_max_delay -ignore_clock_latency)
 with no hold check. clk_cfg crosses to and from tx_ck150 and rx_ck150 by toggles,
 Gray pointers and held words, each bounded by the shorter period (6.6666 ns) with no
 hold check; there is no path between the TX and RX clocks. Every input is driven by

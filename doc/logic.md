@@ -2,13 +2,16 @@
 
 Synthesisable SystemVerilog under `rtl/`, one module a file, compiled by Icarus 13
 (`iverilog -g2012`), clean under `verilator --lint-only -Wall` (5.046) and read by
-yosys through read_slang (`synth -top lane_logic` gives 6,190 generic cells, 954
-flip-flops, no warning; run of 2026-12-20 14:22 UTC). The stock OpenROAD flow on it
+yosys through read_slang (`synth -top lane_logic` gave 6,190 generic cells, 954
+flip-flops, no warning, in the run of 2026-12-20 14:22 UTC, before delay tracking; not
+repeated; the flow's figures in section 7 are of this version). The stock OpenROAD flow on it
 is in doc/flow.md. Every figure below comes from the **model** (model/lane_model.py on the
 parameter sets of model/stated.py) or the bench's still-slicer stand-in (section 5);
 the logic bench simulates no circuit. Figures are from the run `python3
-benches/logic.py` of 2026-12-20 14:37 UTC (Icarus 13, cocotb 2.1, 74 CPU s; 19 of 19
-cases pass) unless a section names another. The signoff rows logic_bench,
+benches/logic.py` of 2026-12-22 20:33 UTC (Icarus 13, cocotb 2.1, 140 CPU s; 27 of 27
+cases pass) unless a section names another; the optimum's margins moved with the model
+since the run of 2026-12-20, and the figures of section 5's older rows are that run's
+where the table says so. The signoff rows logic_bench,
 logic_out_of_range and logic_reset were not run on this version.
 
 ## 1. Modules and clocks
@@ -19,8 +22,8 @@ The logic is nine modules; the table gives each one's clock and job.
 |---|---|---|
 | lane_logic | all | top: reset release per clock, TX word source, driver codes on tx_ck150 |
 | lane_regs | clk_cfg | register block (section 3) |
-| lane_seq | clk_cfg | calibration and training sequence, mission with periodic ZQ (section 4) |
-| rx_meas | rx_ck150 | RX measurements for lane_seq, by request and acknowledge |
+| lane_seq | clk_cfg | calibration and training sequence, mission with periodic ZQ and delay tracking (section 4) |
+| rx_meas | rx_ck150 | RX measurements for lane_seq, by request and acknowledge; ph_q's words in each |
 | prbs_gen | tx_ck150 | PRBS7 (x^7 + x^6 + 1), 16 bits a word, bit 0 first; the training word |
 | prbs_chk | rx_ck150 | self-synchronising PRBS7 check of the RX stream |
 | tx_ser | tx_ck150 -> tx_ck300 | 16 bits to 8, low byte first; bit 0 of each byte leaves on the falling tx_ck300 before the rest (tx_lat8to4 takes it first; doc/flow.md 2.3) |
@@ -55,7 +58,8 @@ The ports of lane_logic, toward the analog side and the user, are these.
 | dly_therm[14:0] | out | clk_cfg | ckdly, 15-unit thermometer, one register bank (R5) |
 | zq_pu[5:0], zq_pd[5:0], zq_sel, zq_swap, zq_clk | out | clk_cfg | zq_rep codes; zq_cmp input select (0: pin, 1: pd node), swap, strobe |
 | zq_en | out | clk_cfg | zq_rep's en: its legs powered in each ZQ step and periodic update only, ZQ_SETTLE cycles ahead of the first pair (section 4); low after reset |
-| zq_q | in | async | zq_cmp decision, two flops |
+| zq_q | in | async | zq_cmp decision, two flops (clk_cfg) |
+| ph_q | in | async | phase detector: the SR latch after the StrongARM clocked with slicer 0's clock on a phase-lead copy of the forwarded clock; two flops (rx_ck150), one sample a word. Named ph_q, not pd: pd[5:0] is the driver's pull-down code |
 | far_mode[1:0] | out | clk_cfg | the far end's mode, which the bench obeys: 0 parked high, 1 parked low, 2 PRBS, 3 training word |
 
 ## 3. Registers
@@ -64,9 +68,9 @@ Addresses are 6 bits, data 16; reset values are the defaults every case runs wit
 
 | addr | name | access | reset | content |
 |---|---|---|---|---|
-| 0x00 | CTRL | rw | 0x027E | [0] start (write 1; reads 0); [1] ZQ, [2] references, [3] echo trim, [4] delay, [5] word, [6] periodic ZQ step enables; [9:8] far mode in mission; [10] TX from the FIFO; [11] TX sends the training word in mission |
+| 0x00 | CTRL | rw | 0x02FE | [0] start (write 1; reads 0); [1] ZQ, [2] references, [3] echo trim, [4] delay, [5] word, [6] periodic ZQ step enables; [7] delay tracking in mission; [9:8] far mode in mission; [10] TX from the FIFO; [11] TX sends the training word in mission (0x027E before [7]) |
 | 0x01 | STATUS | r | - | [3:0] step (0xF idle), [4] busy, [5] done, [6] fail, [7] time-out, [8] out of range |
-| 0x02 | FLAGS | r, w1c | 0 | sticky: [0] pu, [1] pd, [2] trim, [6:3] ref0..3 out of range, [7] no open delay code, [8] word, [9] time-out |
+| 0x02 | FLAGS | r, w1c | 0 | sticky: [0] pu, [1] pd, [2] trim, [6:3] ref0..3 out of range, [7] no open delay code, [8] word, [9] time-out, [10] no ph_q crossing within 4 codes (no tracking), [11] tracked delay code held at 0 or 15 |
 | 0x03 | STEP_DONE | r | 0 | one bit a step (numbers below) |
 | 0x04 | STEP_FAIL | r | 0 | one bit a step |
 | 0x05 | TO_STEPS | rw | 4000 | iterations allowed in one step |
@@ -81,6 +85,8 @@ Addresses are 6 bits, data 16; reset values are the defaults every case runs wit
 | 0x1B | TX_DATA | w | - | pushes a word into the TX FIFO |
 | 0x1C | FIFO | r | - | [0] full |
 | 0x1D | ZQ_SETTLE | rw | 16 | [7:0] clk_cfg cycles from zq_en's rise to the first comparator pair of a ZQ step or update |
+| 0x1E | TRK_WORDS | rw | 32 | [5:0] RX words a tracking decision (and a polarity majority) reads; 0 writes 1 |
+| 0x1F | TRK_STAT | r | - | [3:0] tracked code (c0 while the polarity is learnt, else the delay code), [4] learnt polarity (ph_q's value for an early instant), [7:5] state: 0 idle, 1 learning at c0 -+ 1, 2 at c0 -+ 2..4, 3 tracking, 4 no crossing (held at c0) |
 
 There is no codes-per-UI register (S2): the delay is chosen by a margin scan.
 
@@ -160,6 +166,22 @@ unit at a time first.
    default 16): a code moves one LSB only on two equal decisions in a row, both codes go
    out together on one tx_ck150 edge (R4). A code at its end sets its sticky flag and
    stays. Between updates, and in every state outside the ZQ steps, zq_en is low.
+   **Delay tracking** (CTRL[7]): the supply and junction move the forwarded clock's
+   1.1..1.8 ns of CMOS delay and not the data, and ph_q flips where slicer 0's instant
+   crosses a fixed phase of the forwarded clock. rx_meas counts the words with ph_q high
+   (two flops in rx_ck150, one sample a word) in every measurement; with tracking on, each
+   mission error count runs TRK_WORDS words instead of 16 and serves the loop too. From
+   the code c0 held at mission entry the loop first learns the polarity: c0 - 1 and
+   c0 + 1 each for one count (clipped to 0..15), ph_q's majority at each; if the two
+   differ, the value at c0 - 1 means early (code up), else the same at c0 -+ 2, -+ 3, -+ 4, and if
+   still equal flag 10 is set and the code stays at c0. Then each count with more than
+   3/4 of its words early moves the code up one, more than 3/4 late down one, else it
+   holds; at 0 or 15 flag 11 is set and the code stays. Every move walks one
+   thermometer unit, HOLD_WORDS held after it, as in the delay step (the error count
+   leaves those words out), so the code dithers between two adjacent codes at lock. The
+   periodic ZQ update runs between counts. Clearing CTRL[7] holds the code (while
+   learning it returns to c0 and learns again when set); a start (CTRL[0]) stops the
+   loop at once and the next mission learns again from its own c0.
 
 Every step has a time-out (TO_STEPS iterations; TO_CYCLES for each RX measurement),
 which ends in the fail state with STATUS[7] and flag 9. A code pinned at its end
@@ -187,9 +209,9 @@ The cases and their results, from the run named at the top, are these.
 | case | what | result |
 |---|---|---|
 | reset_no_unknown | every output bit, zq_en included, x/z during reset and 1 us after it | 0 unknown bits: pass |
-| close_slow | both loops, slow model, register defaults; then 600 mission words | pu 42, pd 44 (optimum 42, 44), trim 8 (7), delay 2 (9); echo 0.59 mV; margin 77.9 mV against 92.6 (2.32 counts); 18,635 RX words to mission; 0 errors: pass |
-| close_typical | the same, typical model | pu 21, pd 22 (21, 22), trim 17 (18), delay 8 (8); echo 1.12 mV; margin 90.3 against 101.5 mV (1.67 counts); 14,522 words; 0 errors: pass (a listed miss before the ZQ edge scan: pd 24) |
-| close_fast | the same, fast model | pu 8, pd 10 (8, 10), trim 24 (24), delay 7 (11); echo 1.05 mV; margin 98.8 against 102.4 mV (0.52 counts); 16,255 words; 0 errors: pass |
+| close_slow | both loops, slow model, register defaults (delay tracking on; the bench's ph_q crosses at the trained code + 0.4); then 600 mission words | pu 42, pd 44 (optimum 42, 44), trim 6 (7), delay 2 (9); echo 1.49 mV; margin 78.2 mV against 80.1 (0.30 counts); 19,560 RX words to mission; 0 errors with the loop learning and dithering 2/3: pass (HEAD's RTL in the same bench: the same codes and figures) |
+| close_typical | the same, typical model | pu 21, pd 22 (21, 22), trim 18 (18), delay 7 (8); echo 0.94 mV; margin 86.8 against 96.9 mV (1.51 counts); 14,593 words; 0 errors: pass (a listed miss before the ZQ edge scan: pd 24). Off the suite, see section 7: run alone the same case trains delay 8, and the loop's visits to code 9 cost 9 errors |
+| close_fast | the same, fast model | pu 8, pd 10 (8, 10), trim 24 (24), delay 7 (11); echo 1.05 mV; margin 87.6 against 102.6 mV (2.14 counts); 16,889 words; 0 errors: pass |
 | oor_bench_resistor_high | bench resistor 1 kohm: pu pins at 0 | reported (fail, out of range, flag pu), no hang: pass |
 | oor_bench_resistor_low | bench resistor 60 ohm: pu pins at 63 | reported: pass |
 | oor_comparator_stuck | zq_q stuck at 0, a comparator that never trips | reported as pu out of range: pass |
@@ -202,14 +224,32 @@ The cases and their results, from the run named at the top, are these.
 | s1_word_rotation | LaneModel rotation 0..15; word step alone, then the training word in mission | 16 different rotations found; 32 mission words each equal to 0x0F35: pass |
 | t1_far_phase | far phase 0, 0.25, 0.5, 0.75 UI at each model; references and delay | worst margin loss 1.51 counts (slow, 0.75 UI); 12 of 12 within 3; 7 sweeps with one error region, 5 with two: pass |
 | t1_no_error_region | typical model, the 16 delay codes squeezed into 0.3 UI (0.25 UI before the optimum's instants to 0.05 after): no code shuts the eye | delay 10 (optimum 12), margin 98.0 against 101.7 mV (0.56 counts): pass |
-| r5_thermometer | every dly_therm change in all the runs above | 517 changes, each one unit of a thermometer: pass |
+| r5_thermometer | every dly_therm change in all the runs above, the tracking cases included | 979 changes, each one unit of a thermometer: pass (517 in the run of 2026-12-20, before the tracking cases) |
 | tx_fifo_order | 4 words written before start (FIFO full), then TX from the FIFO | the 64 bits leave in order, once: pass |
+| trk_lock | fast model at its optimum's codes, delay c0 = 7, no step enabled; ph_q's crossing at x = c0 + 0.4, early-value 1; 1,500 words | codes 7, 6, 7, 8, 7 (learning), then 7 and 8 only (28 moves); polarity 1, state tracking, no flag; 0 PRBS errors: pass |
+| trk_drift_up | the same from c0 = 5, x from 5.4 to 10.4 over 3,000 words (from word 400); 4,200 words | worst distance code to x 1.075 after learning (limit 1 + the drift in the loop's longest decision interval, 88 words: 1.147); code 11 at x 10.4; 82 moves; 0 errors: pass |
+| trk_drift_down | c0 = 10, x from 10.4 to 5.4 | worst 1.092 (limit 1.147); code 6 at x 5.4; 82 moves; 0 errors: pass |
+| trk_inverted | as trk_lock, ph_q reads 0 while early | polarity 0 learnt; codes 7 and 8 only; 0 errors: pass |
+| trk_no_crossing | c0 = 7, ph_q constant 0, then constant 1 | the codes c0 -+ 1, -+ 2, -+ 3, -+ 4 one unit at a time (3 .. 11), back to 7 and held; flag 10, state 4, TRK_STAT code 7; 0 errors: pass (both; run of 2026-12-22 20:33 UTC, 27 of 27 cases, 140 CPU s) |
+| trk_end | c0 = 12, x from 12.4 to 18.4 over 1,200 words | code up to 15 (dithering 14/15 on the way), then held at 15 with flag 11: pass; 489 PRBS errors, not judged (the model's eye does not move with x and is shut at 13) |
+| trk_off | CTRL[7] clear, x = c0 + 3.4 | the code stays 7 through 1,500 mission words; state idle, no flag; 0 errors: pass |
+| trk_restart | x from 5.4 to 10.4 over 1,000 words, then still; once code and x are at 10, INIT_DLY 9 and a start | loop idle from the start on; code walks 10, 9; the new mission learns at 9 -+ 1 (both early) and 9 -+ 2 (7 early, 11 late), then tracks: code 11 at x 10.4; 0 errors after the restart: pass |
 | zq_enable | ZQ, then mission with periodic ZQ at ZQ_SETTLE 40 and ZQ_PERIOD 400; then periodic ZQ off (CTRL[6] cleared, no start); and every strobe of the runs above | one zq_en pulse over both ZQ steps (10,139 cycles, 594 strobes); 4 updates in 1,800 mission cycles, each 108 cycles high with 4 strobes, at least 310 cycles low between; first strobe 49 or 50 cycles after zq_en's rise (40..52 allowed); no zq_en in 1,200 cycles with periodic ZQ off; 5,366 strobes in all, none with zq_en low, the earliest 25 cycles after its rise at the default 16: pass |
 
 The still slicers (tb/lane_bench.py, `StillSlicers`) stand in for the model in the two
 reference cases: a still, noise-free sum at each parked level, and a slicer whose
 threshold stands kick_k higher after a 1, kick 1.0, 2.5, 3.5 and 4.5 mV for slicers 0..3
 (the offset bench's alternation band, 1..4.5 mV at sum); the own bits play no part.
+
+The phase detector (tb/lane_bench.py, `PhaseDetector`) stands in for the analog block
+in every case: ph_q is written once a word at rising rx_ck150 from the code on
+dly_therm, the early value while the code is below the crossing x (a float, noise-free),
+the other above it. x is placed when given, else at the code held at cal_done's rise
+plus 0.4 (the default, in the cases that predate the loop), and may drift linearly over
+a span of words; `const` ties ph_q to 0 or 1. The tracking cases run the fast model at
+its optimum's pu, pd, trim and references with the delay preloaded and no step enabled,
+so the mission starts at once; codes 5..11 there keep 80 mV or more of the model's
+margin, so their PRBS count is judged (0), except in trk_end.
 
 The ZQ steps were checked over noise draws outside the bench's seed: the close
 cases' calibration (register defaults, no mission words) at LaneModel seeds 1..20 at
@@ -280,6 +320,11 @@ mission error in 600 words.
 
 ## 7. Not done, and limits
 
+- The flow with delay tracking (`make flow`, 2026-12-22 19:20..19:47 UTC, 1,539 CPU s;
+  ph_q added to the SDC's asynchronous inputs by flow/sdc.py): routed with 0
+  violations, setup met by 0.0668 ns (slow) and hold by 0.063 ns (fast), 8,190 cells
+  (7,899 before), 0 check_setup warnings; doc/plots/flow_lane_logic.png is this run's.
+  doc/flow.md's figures are the run below's and were not rewritten.
 - The stock OpenROAD flow (doc/flow.md, run of 2026-12-21 07:42..08:03 UTC): routed
   with 0 violations, setup met by 0.053 ns at the slow corner and hold by 0.057 ns at
   the fast one, with tx_q[0] launched on falling tx_ck300 and each tx_q bit timed
@@ -305,3 +350,20 @@ mission error in 600 words.
 - benches/offset.py mirrors the reference search without the count of holds.
 - The mission error count leaves out the few words of each request/acknowledge round.
 - The training word is fixed by a parameter (0x0F35, model.lane_model.TRAIN_WORD).
+- Delay tracking moves the live code in mission by design: the polarity is learnt at
+  c0 -+ 1 (and -+ 2..4 while those agree) and a deterministic crossing dithers the code
+  between two adjacent codes. Where the trained code lies one code from the eye's edge
+  this costs errors: close_slow, close_typical and close_fast run alone (`--case` the
+  three; 2026-12-22 19:05 UTC) train typical's delay to 8, whose neighbour 9 keeps 4.1 mV
+  of the model's noise-free margin; 9 PRBS errors in the 600 mission words (the same run
+  on HEAD's RTL: 0). The suite's order trains 7 there and passes. The bench's detector
+  crossing (trained code + 0.4) is a bench choice; where the real detector crosses
+  against the eye's centre is the analog block's to settle, and a detector with noise
+  near its crossing would hold at c0 more often (the 3/4 rule) than the bench's.
+- The bench's LaneModel eye does not move with the detector's crossing: in the drift
+  cases the codes the loop reaches keep their margin only because the fast model's
+  codes 5..11 are all open; trk_end's errors are that, not the loop.
+- TRK_STAT's code reads c0 during learning; DELAY reads the live code. The bench's
+  checks of the trained codes read TRK_STAT.
+- The fault patch tests/faults/logic_zq_sense.patch still applies (`git apply --check`);
+  the fault run with it was not repeated on this version.
