@@ -274,3 +274,8 @@ model-far-step-cut, stateye-timing-terms).  The echo figures below are from
        lane at x_ss_1v14_m40c trains there but its operating point does not start from
        the defined state (same section; signoff/pending: cold-slow-lane).
        tests/test_extract.py covers the decisions' read and the retry.  Outside CI.
+   * - D1
+     - Codes held after training: a 5 % supply or -40..125 C junction move slips bits.
+     - Breaks the lane in mission
+     - ckpd and a logic loop hold slicer 0 on a pad-clock crossing.
+     - ``make drift``: 0 errors, three cases.  Outside CI.

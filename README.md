@@ -79,10 +79,35 @@ sources are B-source ramps of the same corners as PWL sources, at a 10 ps step c
 | RX phases' spacing spread, ps | 6.7 | 8.3 | 5.7 | - |
 | CPU of the bench, s | 575 | 551 | 604 | - |
 
-These hold on codes trained at the same corner. With the trim, references and clock
-delay held from training (only pu and pd follow in mission), a supply move of 5 % or a
-junction move across -40 to 125 C after training slips the received bits by one or
-errs (`make drift`, below; `supply-temp-drift` in signoff/pending).
+These are on codes trained at the same corner.  In mission the trim and references stay
+as training left them, pu and pd follow the periodic ZQ update, and the delay follows the
+forwarded clock (CTRL[7], on by default: ckpd and the logic's tracking loop).  With it the
+lane kept 0 errors while the supply moved 1.20 -> 1.14 V at tt and 1.14 -> 1.26 V at ss
+and while the junction moved -40 -> 125 C at ff; with the delay held (CTRL[7] clear)
+the same moves slip the received bits by one or err (`make drift`, below).
+
+### The lane while the supply or the junction moves after training
+
+`make drift` (benches/drift.py, outside CI; run of 0cac715's design, 2026-12-22
+21:10..22:24 UTC, schematic with mux4_ea and predrv extracted, on signoff's tt netlist
+with ckpd): the logic trains on the model at the first condition; then the transistor
+lane runs PRBS7 both ways with trim and references held, pu/pd loaded on a tx_ck150 edge
+where ZQ takes them at the second condition, and the delay where the tracking loop holds
+it (the detector's transistor decisions at each code, at four supplies along the 35 ns
+ramp or at the run temperature, stepped one unit at a time: signoff/pending,
+drift-loop-bench).  Errors are counted against the word alignment of the bits before
+the move; the far checker: 0 errors in 232 bits in every run.
+
+| case | delay: trained, the loop's | instants moved, loop (held) | errors, loop | errors, delay held |
+|---|---|---|---|---|
+| tt, 1.20 -> 1.14 V in 35 ns, 25 C | 9; 9 -> 6 | +17 ps (+170) | **0** of 148 | 40 of 148, one-bit slip |
+| ss, 1.14 -> 1.26 V in 35 ns, 125 C | 3; 5 -> 11 | -10 ps (-337) | **0** of 148 | 21 of 148, one-bit slip |
+| ff, 1.26 V, -40 -> 125 C | 9; 12 -> 8 | -15 ps (+120) | **0** of 186 | 17 of 186 |
+
+The held column is the run of b443587's design with `--held` (18:37..19:10 UTC; trained
+codes 9, 5 and 11 there).  The clock path's instants move -2.0..-2.8 ps per mV at tt,
+-3.2..-3.9 at ss, -1.3..-1.8 at ff, and 31..92, 11..70 and 40..88 ps per 100 K (codes
+0..15; same run, --no-cases).  A short run proves no low error rate.
 
 The energy per bit rose from 2.06 to 2.48 pJ/bit at tt with the constant-conductance
 predrivers (4.67 mW against 2.50); their overlap current is 0.006 pJ/bit with the
@@ -160,9 +185,9 @@ bench finds each slicer's trip codes from its decisions at a held parked level a
 code, and each edge at the centre codes to 2 mV (doc/blocks/offset.md), 38..81 CPU s a
 sample in that run.
 
-The logic bench (`python3 benches/logic.py`, model, no circuit; the spec run's
-`logic` bench): 0 failures in 19 cases, 3 out-of-range cases reported, 0
-unknown outputs after reset (doc/logic.md).  The logic's stock OpenROAD flow
+The logic bench (`python3 benches/logic.py`, model, no circuit; run of 2026-12-22
+20:33 UTC): 0 failures in 27 cases (the eight delay-tracking cases among them), 3
+out-of-range cases reported, 0 unknown outputs after reset (doc/logic.md).  The logic's stock OpenROAD flow
 (`python3 flow/run.py` on a copy of the work tree, 2026-12-21 07:42..08:03 UTC, the
 routed layout at the kit's slow and fast Liberty corners with a 5% derate;
 doc/flow.md): setup slack 0.053 ns at the slow corner (flow_setup: met, with tx_q[0]

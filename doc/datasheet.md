@@ -53,11 +53,12 @@ the slicer's own sampling delay, found at the corner by a step scan).  Energy:
 the IP's own supply over 4.8 Gb/s; the TX phases, the 300 MHz TX clock and the
 TX data come from the bench and are printed apart.
 
-These figures hold on codes trained at the same corner. In mission only pu and pd
-follow. With the trim, references and clock delay held from training, a supply move
-of 5 % or a junction move across -40 to 125 C after training slips the received bits
-by one or errs (`make drift`, README, Results; listed in signoff/pending as
-`supply-temp-drift`).
+These figures are on codes trained at the same corner.  In mission the delay follows
+the forwarded clock (CTRL[7], the default) and pu/pd follow ZQ; trim and references stay.
+So the lane kept 0 errors while the supply moved 1.20 -> 1.14 V (tt) and 1.14 -> 1.26 V
+(ss), and while the junction moved -40 -> 125 C (ff), after training (`make drift`,
+README, Results).  With the delay held too (CTRL[7] clear), each of these moves slips
+the received bits by one or errs.
 
 ## 2. Model and training
 

@@ -1560,3 +1560,19 @@ timing with setup 0.0668 ns and hold 0.063 ns, 8,190 cells).
 - **The comparator on the pad clock at slicer 0's own clock** flips at 9 | 10 at tt
   (trained 9), 5 | 6 at ss (5), 12 | 13 at ff (11), and 6 | 7 at tt models and 1.14 V:
   the crossing follows the data (model's clk.sp with ckpd, 2026-12-22 19:59 UTC).  Kept.
+- **The drift bench's first loop runs were wrong twice.**  The bench drove the stepped
+  codes at the training supply, so at ss after a rise to 1.26 V the delay's load switches
+  saw 1.14 V gates and code 11 acted like ~8.5 (instants -144 ps, 2 errors); the logic's
+  registers sit on the moving supply, so stepped codes now follow it (B sources on
+  v(vdd_ip)).  And the junction case's second run took the 300 MHz divider's other
+  start phase (a power-up's choice), half a word off the first run's grid; its slip is
+  now read from the instants' matched move and its words on its own grid.
+- **The trained code moved at ss and ff** once ckpd loads sck0 (and its dummies the
+  other phases): 3 and 9 against 5 and 11, the margin scan's choice on a flat stretch;
+  the detector's crossing stayed at 5 | 6 and 12 | 13, three codes from the trained one,
+  outside the first learning reach of two.  The learning now looks up to four codes
+  either side (rtl/lane_seq.sv, TRK_REACH; logic bench 27 of 27).
+- **Result** (`make drift`'s cases on 0cac715's design, 21:10..22:24 UTC): 0 errors in
+  148 / 148 / 186 bits with the loop, instants moved +17 / -10 / -15 ps (README,
+  Results).  Learning visits and the loop's own decisions are not run on transistors
+  (signoff/pending: drift-loop-bench, tracking-learning-errors).

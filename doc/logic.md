@@ -182,6 +182,9 @@ unit at a time first.
    periodic ZQ update runs between counts. Clearing CTRL[7] holds the code (while
    learning it returns to c0 and learns again when set); a start (CTRL[0]) stops the
    loop at once and the next mission learns again from its own c0.
+   With it the transistor lane kept 0 errors through a 5 % supply fall (tt), the supply
+   across its range (ss) and the junction across -40..125 C (ff) after training; with
+   CTRL[7] clear each of these slips the received bits or errs (README, Results).
 
 Every step has a time-out (TO_STEPS iterations; TO_CYCLES for each RX measurement),
 which ends in the fail state with STATUS[7] and flag 9. A code pinned at its end
