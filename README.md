@@ -194,7 +194,8 @@ doc/flow.md): setup slack 0.053 ns at the slow corner (flow_setup: met, with tx_
 launched on falling tx_ck300 and each tx_q bit timed against tx_lat8to4's own taking
 instant; -0.240 ns before, in the CI run of d75c5bf), hold slack 0.057 ns
 (flow_hold: met), 0 detailed-route violations (flow_routed: met), 7,899 cells,
-125,195 um2 of cells on a 533.3 x 533.3 um die, 1,782 CPU s on two threads.
+125,195 um2 of cells on a 533.3 x 533.3 um die, 1,782 CPU s on two threads.  With the delay-tracking loop
+(clean-clone CI run of 0cac715): setup slack 0.0301 ns, hold 0.0646 ns, 0 route violations, 8,173 cells.
 
 The R4 code step in mission, run as `make lane-zq-step` runs it but on the spec run's tt
 lane netlist and header, `benches/lane.py --corner tt_1v20_25c --zq-step`
@@ -308,7 +309,8 @@ Other targets: `make blocks`, `make echo`, `make logic`, `make train`,
 `make flow` (the logic through the stock OpenROAD flow, ~20 min on two threads,
 and its plot), `make crossed`, `make crossed-blocks` (the blocks bench at the four
 crossed corners, doc/crossed_corners.md section 7), `make channel`, `make lane-behavioural`,
-`make lane-corners`, and one per block bench, `make bench-NAME CORNER=ss_1v14_125c`.
+`make lane-corners`, `make drift` (the lane while the supply or the junction moves after
+training, and the clock path's sensitivity; ~9,000 CPU s), and one per block bench, `make bench-NAME CORNER=ss_1v14_125c`.
 `make lane-ref` runs the lane at tt as signoff does and keeps its netlist (mux4_ea
 and predrv extracted) in build/lane/ref; `make lane-seeds` (two more PRBS seed
 pairs) and `make lane-zq-step` (pu and pd one LSB away and back during the PRBS,

@@ -328,6 +328,9 @@ mission error in 600 words.
   violations, setup met by 0.0668 ns (slow) and hold by 0.063 ns (fast), 8,190 cells
   (7,899 before), 0 check_setup warnings; doc/plots/flow_lane_logic.png is this run's.
   doc/flow.md's figures are the run below's and were not rewritten.
+- The flow in the clean-clone CI run of 0cac715 (the learning reach of four codes;
+  2026-12-22 21:11 UTC onwards): setup met by 0.0301 ns (slow), hold by 0.0646 ns (fast),
+  0 route violations, 0 check_setup warnings, 8,173 cells.
 - The stock OpenROAD flow (doc/flow.md, run of 2026-12-21 07:42..08:03 UTC): routed
   with 0 violations, setup met by 0.053 ns at the slow corner and hold by 0.057 ns at
   the fast one, with tx_q[0] launched on falling tx_ck300 and each tx_q bit timed
