@@ -79,6 +79,17 @@ sources are B-source ramps of the same corners as PWL sources, at a 10 ps step c
 | RX phases' spacing spread, ps | 6.7 | 8.3 | 5.7 | - |
 | CPU of the bench, s | 575 | 551 | 604 | - |
 
+The clean-clone CI run of 0cac715 (ckpd in lane_end and clk.sp, the tracking loop in the
+logic; 2026-12-22 21:11..22:31 UTC, the machine shared with `make drift`) gave, tt / ss /
+ff: codes pu/pd 21/22, 42/44, 8/10, trim 16 / 12 / 21, delay **9 / 3 / 9** (5 and 11 at ss
+and ff before: ckpd's load on the slicer clocks moved the margin scan's choice),
+references 27,28,27,28 / 28,27,28,28 / 29,28,28,28; 0 errors in 140 / 184 bits; eye at sum
+175.1 / **127.9** / 174.4 mV and 0.823 / 0.826 / 0.881 UI; agreement 3.3 / 3.9 / 4.3 %;
+energy 2.50 / 2.47 / 2.58 pJ/bit (12.0 / 11.9 / 12.4 mW); echo 19.85 mV at ss and 17.27 at
+ff; the model's eye 0.766 / 0.722 / 0.780 UI; delay span 1.583 / 2.246 / 1.070 UI.  Its
+echo bench at tt did not finish inside signoff's 40 minutes with the machine shared, so
+that run was red (doc/failures.md); the CI section below names the run that followed.
+
 These are on codes trained at the same corner.  In mission the trim and references stay
 as training left them, pu and pd follow the periodic ZQ update, and the delay follows the
 forwarded clock (CTRL[7], on by default: ckpd and the logic's tracking loop).  With it the

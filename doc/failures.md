@@ -1576,3 +1576,7 @@ timing with setup 0.0668 ns and hold 0.063 ns, 8,190 cells).
   148 / 148 / 186 bits with the loop, instants moved +17 / -10 / -15 ps (README,
   Results).  Learning visits and the loop's own decisions are not run on transistors
   (signoff/pending: drift-loop-bench, tracking-learning-errors).
+- **The first clean-clone CI run of the loop (0cac715, 21:11..22:31 UTC) was red**: 19 of
+  20 rows met, 3 of 3 faults caught, but the echo bench at tt had not finished after
+  signoff's 40 minutes: `make drift` ran beside it (~8,900 CPU s on the same 8 cores).
+  Not a design failure; CI was run again alone.
