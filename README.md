@@ -86,9 +86,10 @@ and ff before: ckpd's load on the slicer clocks moved the margin scan's choice),
 references 27,28,27,28 / 28,27,28,28 / 29,28,28,28; 0 errors in 140 / 184 bits; eye at sum
 175.1 / **127.9** / 174.4 mV and 0.823 / 0.826 / 0.881 UI; agreement 3.3 / 3.9 / 4.3 %;
 energy 2.50 / 2.47 / 2.58 pJ/bit (12.0 / 11.9 / 12.4 mW); echo 19.85 mV at ss and 17.27 at
-ff; the model's eye 0.766 / 0.722 / 0.780 UI; delay span 1.583 / 2.246 / 1.070 UI.  Its
+ff (19.28 at tt in the run of 62dfe81); the model's eye 0.766 / 0.722 / 0.780 UI; delay span 1.583 / 2.246 / 1.070 UI.  Its
 echo bench at tt did not finish inside signoff's 40 minutes with the machine shared, so
-that run was red (doc/failures.md); the CI section below names the run that followed.
+that run was red (doc/failures.md); the run of 62dfe81 that followed was green (section
+CPU budget of CI) with the same codes and 0 errors at every corner.
 
 These are on codes trained at the same corner.  In mission the trim and references stay
 as training left them, pu and pd follow the periodic ZQ update, and the delay follows the
@@ -244,7 +245,34 @@ PRBS7 seed pairs (far/near; `make lane-seeds` runs the two extra pairs), runs of
 ### CPU budget of CI
 
 Benchmarks, not tests: each bench prints cpu_s (its own and its children's CPU,
-ngspice one thread a run); wall time is recorded here, never tested.  From the
+ngspice one thread a run); wall time is recorded here, never tested.
+
+**The clean-clone CI run of 62dfe81** (ckpd and the delay-tracking loop; `git clone`,
+empty HOME, CI=true, `bash .ci/run`, 2026-12-22 22:32:47..23:30:49 UTC, 8 cores, nothing
+else on the machine): **green in 3,482 s (58.0 min)**; pytest 458 passed; lane.toml
+SIGNOFF PASS (spec 20 of 20 in 2,944 s, faults 3 of 3 in 443 s), mux4.toml SIGNOFF PASS.
+CPU s a bench, tt / ss / ff:
+
+| bench | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | of which |
+|---|---|---|---|---|
+| lane | 1,428 | 1,406 | 1,484 | the model's block runs 357 / 371 / 392, the transient 1,007 / 968 / 1,026 |
+| echo | 1,883 | 1,789 | 1,804 | block runs 363 / 393 / 396, the transient 853 / 796 / 885 |
+| blocks | 643 | 649 | 681 | block runs 358 / 370 / 387 |
+| offset, 20 samples each | 2,456 | 2,157 | 3,600 | 96..140 / 93..121 / 149..239 a sample |
+| flow (no corners) | 1,564 | | | |
+| logic (no corners) | 131 | | | |
+| fault circuit_sum_wire_cap | 664 | 675 | 657 | |
+
+About 23,000 CPU s in all with mux4.toml (~1,000) and the other faults: on two cores
+~190 minutes, over the 120 after which a submission does not land.  The machine, not
+the change: the same commit's model extraction before ckpd (b443587's design, blocks
+bench at tt, 2026-12-22 18:30 UTC) took 371 CPU s here against 145 in the run of
+735e1f1, and the offset bench, which holds no ckpd, 2,456 CPU s at tt against 892; the
+lane's transient 1,007 against 421 (x2.4) is in the same ratio (listed: ci-30-minutes).
+The first clean-clone CI run of this design (0cac715, 21:11..22:31 UTC) was red: the echo
+bench at tt ran past signoff's 40 minutes while `make drift` shared the machine.
+
+From the
 clean-clone CI run of 735e1f1 (`git clone`, empty HOME, CI=true, `bash .ci/run`,
 2026-12-21 22:12..22:35 UTC, this machine's 8 cores, `signoff run -j 8`, mux4.toml
 beside lane.toml, no other work on the machine): **1,349 s (22.5 min) in all**,
@@ -310,8 +338,8 @@ are checked):
 `make test` runs pytest, then `signoff run` on each configuration in
 `signoff/`, the configurations side by side (each one's log is printed whole
 when both have ended); CI (`.ci/run`) calls it and prints `signoff/pending`.
-The last clean-clone CI run with its time in this file, of commit d5e208f on this
-machine's 8 cores (empty HOME), took 21.4 min (1,283 s; section CPU budget of CI).
+The last clean-clone CI run with its time in this file, of commit 62dfe81 on this
+machine's 8 cores (empty HOME), took 58.0 min (3,482 s; section CPU budget of CI).
 `make layout` draws mux4_ea and predrv into build/gds (the signoff target runs
 it first), `make layout-plots` redraws doc/plots/layout_*.png from them, and
 `python3 layout/rep_loads.py` rewrites predrv_rep's wire loads from predrv's
