@@ -96,7 +96,12 @@ as training left them, pu and pd follow the periodic ZQ update, and the delay fo
 forwarded clock (CTRL[7], on by default: ckpd and the logic's tracking loop).  With it the
 lane kept 0 errors while the supply moved 1.20 -> 1.14 V at tt and 1.14 -> 1.26 V at ss
 and while the junction moved -40 -> 125 C at ff; with the delay held (CTRL[7] clear)
-the same moves slip the received bits by one or err (`make drift`, below).
+the same moves slip the received bits by one or err (`make drift`, below).  Tracking
+holds only while the crossing it follows stays within codes 0..15 and within four codes
+of the trained code.  After training at slow MOS and 1.26 V, a supply fall to 1.14 V
+takes it past code 0 and the lane errs.  After training at 1.26 V and -40 C no crossing
+lies within reach, so the delay is held.  At the slow corner, on the published codes,
+the polarity learning visits codes at which the lane errs.
 
 ### The lane while the supply or the junction moves after training
 
@@ -119,7 +124,9 @@ the move; the far checker: 0 errors in 232 bits in every run.
 The held column is the run of b443587's design with `--held` (18:37..19:10 UTC; trained
 codes 9, 5 and 11 there).  The clock path's instants move -2.0..-2.8 ps per mV at tt,
 -3.2..-3.9 at ss, -1.3..-1.8 at ff, and 31..92, 11..70 and 40..88 ps per 100 K (codes
-0..15; same run, --no-cases).  A short run proves no low error rate.
+0..15; same run, --no-cases).  A short run proves no low error rate.  These three moves
+stay inside the loop's reach; others do not, and the bench does not run them yet
+(signoff/pending, drift-loop-bench and tracking-learning-errors).
 
 The energy per bit rose from 2.06 to 2.48 pJ/bit at tt with the constant-conductance
 predrivers (4.67 mW against 2.50); their overlap current is 0.006 pJ/bit with the

@@ -185,6 +185,9 @@ unit at a time first.
    With it the transistor lane kept 0 errors through a 5 % supply fall (tt), the supply
    across its range (ss) and the junction across -40..125 C (ff) after training; with
    CTRL[7] clear each of these slips the received bits or errs (README, Results).
+   Tracking holds only while the crossing stays within codes 0..15 and within four codes
+   of c0; other moves (after training at slow MOS and 1.26 V, a fall to 1.14 V) err, and
+   at the slow corner on the published codes the learning's visits err on transistors.
 
 Every step has a time-out (TO_STEPS iterations; TO_CYCLES for each RX measurement),
 which ends in the fail state with STATUS[7] and flag 9. A code pinned at its end

@@ -21,8 +21,9 @@ aligned to its data over the matched pair, and the summing node's RC puts the da
 eye centre close to a pad-clock crossing, so q flips within a few delay codes of the
 trained code.  In mission the logic (doc/logic.md, section 4, step 8) moves the delay code to
 hold slicer 0's instant on that crossing: whatever the clock path's CMOS delay does
-with supply and temperature, the instant stays where the pad clock crosses, and the
-data's path from the far die has no CMOS in it.  Because the comparator is slicer 0's
+with supply and temperature, the instant stays where the pad clock crosses, while that
+crossing lies within the delay's range, and the data's path from the far die has no
+CMOS in it.  Because the comparator is slicer 0's
 cell on slicer 0's clock, its aperture moves with slicer 0's.
 
 Devices: one slicer_sa (21 MOS), six dummy MOS (on each of sck1..3 an NMOS w=4u ng=2
