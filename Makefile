@@ -111,9 +111,11 @@ crossed-blocks: $(STAMP) layout
 	  grep -E '^(pu_code|pd_code|trim_code|delay_code|r_pu_ohm|r_pd_ohm|delay_span_ui|model_eye_width_ui|dc_sparse_retries|train_margin_mv) =' build/blocks/$$c/blocks.log; \
 	  [ "$$r" = 0 ] || { tail -3 build/blocks/$$c/blocks.log; rc=1; }; done; exit $$rc
 
-# The lane on held codes while the supply or the junction moves after training, and the
-# clock path's instants against supply and temperature (benches/drift.py), outside CI, on
-# the netlist of a tt blocks run (mux4_ea and predrv extracted); log in build/drift/drift.log.
+# The lane while the supply or the junction moves after training, with the delay where the
+# tracking loop takes it; mission entry at the slow corner; the loop's reach between the
+# ends of the ranges; the clock path's instants against supply and temperature
+# (benches/drift.py), outside CI, on the netlist of a tt blocks run (mux4_ea and predrv
+# extracted); log in build/drift/drift.log.
 drift: $(STAMP) layout
 	signoff sim signoff/lane.toml blocks --corner tt_1v20_25c --out build/blocks/ref
 	mkdir -p build/drift

@@ -27,7 +27,8 @@ CASES = ["reset_no_unknown", "close_slow", "close_typical", "close_fast", "oor_b
          "oor_bench_resistor_low", "oor_comparator_stuck", "timeout_far_silent", "timeout_step_limit",
          "ref_hold_band", "ref_between_codes", "r4_temperature_ramp", "s1_word_rotation", "t1_far_phase",
          "t1_no_error_region", "trk_lock", "trk_drift_up", "trk_drift_down", "trk_inverted", "trk_no_crossing",
-         "trk_end", "trk_off", "trk_restart", "r5_thermometer", "tx_fifo_order", "zq_enable", "zq_band_centre"]
+         "trk_end", "trk_off", "trk_restart", "trk_from_scan", "trk_check_shut", "trk_map_far", "trk_map_tie",
+         "r5_thermometer", "tx_fifo_order", "zq_enable", "zq_band_centre"]
 OOR_CASES = ["oor_bench_resistor_high", "oor_bench_resistor_low", "oor_comparator_stuck"]
 
 
@@ -83,6 +84,13 @@ def read_results(path):
 # ------------------------------------------------------------------------------
 # figures
 # ------------------------------------------------------------------------------
+def trk_figures(fig, name, trk):
+    """The delay step's check: TRK_MAP written (1) or 0, and the smaller margin of its pair."""
+    fig[f"{name}_trk_map_set"] = int("1" in trk["trk_map"]["value"])
+    if "pair_margin_mv" in trk:
+        fig[f"{name}_trk_pair_margin_mv"] = min(trk["pair_margin_mv"]["value"])
+
+
 def figures(res, cases):
     """The bench's figures from the case records; cases that never reported count as failed."""
     missing = [c for c in cases if c not in res]
@@ -98,6 +106,9 @@ def figures(res, cases):
             fig[f"{kind}_margin_loss_counts"] = r["checks"]["margin_loss_counts"]["value"]
             fig[f"{kind}_echo_dc_mv"] = r["checks"]["echo_dc_mv"]["value"]
             fig[f"{kind}_mission_words"] = r["outcome"].get("mission_words", 0)
+        if r and r.get("tracking"):
+            trk_figures(fig, kind, r["tracking"])
+            fig[f"{kind}_mission_errors"] = r["outcome"].get("mission_errors")
     t1 = res.get("t1_far_phase")
     if t1:
         loss = [row["loss_counts"] for row in t1["rows"] if row["loss_counts"] is not None]
@@ -119,10 +130,21 @@ def figures(res, cases):
         r = res.get(c)
         if r and r.get("worst_code_off") is not None:
             fig[f"{c}_worst_code_off"] = r["worst_code_off"]
-    for c in ("trk_lock", "trk_drift_up", "trk_drift_down", "trk_inverted", "trk_off", "trk_end"):
+        if r and r.get("limit") is not None:
+            fig[f"{c}_code_off_limit"] = r["limit"]
+    for c in ("trk_lock", "trk_drift_up", "trk_drift_down", "trk_inverted", "trk_off", "trk_end", "trk_from_scan",
+              "trk_check_shut"):
         r = res.get(c)
         if r and "mission_errors" in r:
             fig[f"{c}_mission_errors"] = r["mission_errors"]
+    for c in ("trk_no_crossing", "trk_map_far", "trk_map_tie"):
+        r = res.get(c)
+        if r and r.get("rows"):
+            fig[f"{c}_mission_errors"] = sum(row["mission_errors"] for row in r["rows"])
+    for c in ("trk_from_scan", "trk_check_shut"):
+        r = res.get(c)
+        if r and r.get("tracking"):
+            trk_figures(fig, c, r["tracking"])
     r5 = res.get("r5_thermometer")
     if r5:
         fig["r5_thermometer_bad_steps"] = r5["therm_bad"]

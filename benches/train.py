@@ -64,6 +64,10 @@ def run_training(params, workdir):
         "corner": params.get("corner", ""),
         "mission_errors": out.get("mission_errors"),
         "mission_words": out.get("mission_words"),
+        "mission_delays": out.get("mission_delays"),
+        "trk_map": out.get("trk_map"),
+        "ph_map": out.get("ph_map"),
+        "trk_status": out.get("trk_status"),
         "words": out["words"],
     }
 

@@ -279,3 +279,13 @@ model-far-step-cut, stateye-timing-terms).  The echo figures below are from
      - Breaks the lane in mission
      - ckpd and a logic loop hold slicer 0 on a pad-clock crossing.
      - ``make drift``: 0 errors, three cases.  Outside CI.
+   * - D2
+     - Polarity learnt in mission by visiting codes near the trained one.
+     - ss: 10 of 20 bits wrong at code 0
+     - Crossing from the delay scan, tested at half its best margin.
+     - ``make drift`` ss_entry; logic bench.
+   * - D3
+     - A crossing moved past code 0 or 15 is not followed.
+     - ss: 6 of 12 range-end moves lose it
+     - Not mended (pending: tracking-reach).
+     - ``make drift``: reach table, lane cases.

@@ -309,6 +309,26 @@ def sampling_instants(tab, vdd, tf, ts0, tc, delay):
     return (ph + delay) % PERIOD, bad, drift
 
 
+def pd_per_code(tab, vdd, tf, ts0, tc):
+    """ckpd's decision (0/1) at each delay code of clk.sp, read 1 ns after slicer 0's last clock
+    edge at the code (its SR latch holds the decision until the next edge, 4 UI later)."""
+    t = tab["time"]
+    edges = [rising(t, tab[f"v(sck{k})"], vdd / 2) for k in range(params.N_SLICER)]
+    edges = [x[x > ts0 - 2 * PERIOD] for x in edges]
+    _, starts = code_phases(edges, ts0 + tc * np.arange(params.N_DELAY - 1), tf)
+    bounds = list(starts) + [t[-1] - 1e-9]
+    out = []
+    for c in range(params.N_DELAY):
+        x = edges[0][edges[0] < bounds[c]]
+        if x.size == 0:
+            raise ExtractError(f"clock: no slicer-0 clock edge at code {c}")
+        v = float(np.interp(x[-1] + 1e-9, t, tab["v(pdq)"]))
+        if 0.25 * vdd < v < 0.75 * vdd:
+            raise ExtractError(f"clock: ckpd's output at code {c} sits mid-rail ({v:.3f} V)")
+        out.append(int(v > vdd / 2))
+    return out
+
+
 # ------------------------------------------------------------------------------
 # step responses at sum
 # ------------------------------------------------------------------------------
@@ -496,7 +516,7 @@ def references(work, header_text, netlist_text):
 def clock_run(work, header_text, netlist_text):
     sub = spice.prepare(work / "clk", header_text, netlist_text)
     figs = run(deck_text("clk"), sub, "clk")
-    tab = table(sub / "clk.dat", ["time", "v(ckd)"] + [f"v(sck{k})" for k in range(4)])
+    tab = table(sub / "clk.dat", ["time", "v(ckd)"] + [f"v(sck{k})" for k in range(4)] + ["v(pdq)"])
     return tab, figs
 
 
@@ -549,6 +569,8 @@ def extract(workdir, header_text, netlist_text, corner, vdd, temp, figures=None)
     if bad:
         raise ExtractError(f"clock: {bad} lost or extra divider edges")
     p["t_sample_s"] = ts.tolist()
+    p["ph_map"] = pd_per_code(tab, vdd, figure(figs, "tf_s", "clk"), figure(figs, "ts0_s", "clk"),
+                              figure(figs, "tc_s", "clk"))
 
     p.update(done["zq"])
     p["r_bench_ohm"] = R_BENCH

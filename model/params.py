@@ -21,7 +21,7 @@ class ParamsError(ValueError):
 # schema: field -> (kind, length, order)
 # ------------------------------------------------------------------------------
 # kind:   "text", "num" (finite), "pos" (finite, > 0), "vec" (finite list),
-#         "posvec" (finite, > 0), "table" (list of lists)
+#         "posvec" (finite, > 0), "table" (list of lists), "bits" (list of 0 / 1)
 # order:  "dec" strictly falling with code, "inc" strictly rising, None
 SCHEMA = {
     "corner":          ("text",   None,      None),
@@ -51,6 +51,7 @@ SCHEMA = {
     "slicer_offset_v": ("vec",    N_SLICER,  None),    # decides 1 when sum + offset > vref
     "slicer_delay_s":  ("num",    None,      None),
     "t_sample_s":      ("table",  (N_DELAY, N_SLICER), None),
+    "ph_map":          ("bits",   N_DELAY,   None),    # ckpd's decision (ph_q) at each delay code
     # steps at sum on one grid from t = 0: far source 0 -> vdd at t = 0 (near parked low);
     # own bit 0 -> 1 (rise) or 1 -> 0 (fall) launched by the rising MUX phase clock at
     # t = 0, far end parked low (lo) or high (hi)
@@ -117,6 +118,11 @@ def validate(p):
             v = _vector(x, name, n_step if length == "steps" else length, kind == "posvec")
             if order:
                 _order(v, name, order)
+        elif kind == "bits":
+            if not isinstance(x, (list, tuple)) or len(x) != length:
+                raise ParamsError(f"{name}: {length} values expected")
+            if any(isinstance(b, bool) or b not in (0, 1) for b in x):
+                raise ParamsError(f"{name}: a value is not 0 or 1")
         elif kind == "table":
             rows, cols = length
             if not isinstance(x, (list, tuple)) or len(x) != rows:

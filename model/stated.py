@@ -253,6 +253,9 @@ def _stated(kind):
     t_ck = clock_arrival() + _pick("ckrx", i) + _pick("div2q", i) + _pick("ckbuf", i) + _pick("slicer_delay", i)
     spacing = np.concatenate([[0.0], np.cumsum(_pick("spacing", i))])
     t_sample = [[float((t_ck + d * 1e-12 + s) % (4 * UI)) for s in spacing] for d in CKDLY_PS[tag]]
+    # ckpd: slicer 0's cell on slicer 0's clock reads the pad clock, high for 1 UI after its rising
+    # crossing (clock_arrival, modulo 2 UI)
+    ph_map = [int((row[0] - clock_arrival()) % (2 * UI) < UI) for row in t_sample]
 
     p = dict(
         corner=corner, vdd=vdd, temp=_pick("temp", i), ui_s=UI,
@@ -266,13 +269,13 @@ def _stated(kind):
         g_leg_s=list(g_leg), g_trim_s=list(g_trim), r_fit_dc_ohm=float(r_fit_dc),
         r_p_ohm=r_p, r_r_ohm=r_r, r_line_dc_ohm=float(ch.RDC * ch.LENGTH),
         vref_v=list(vref), slicer_offset_v=offsets, slicer_delay_s=_pick("slicer_delay", i),
-        t_sample_s=t_sample,
+        t_sample_s=t_sample, ph_map=ph_map,
         step_dt_s=STEP_DT, far_step_v=_to_grid(far),
         own_rise_lo_v=_to_grid(own[1]), own_fall_lo_v=_to_grid(own[-1]),
         own_rise_hi_v=_to_grid(own[1]), own_fall_hi_v=_to_grid(own[-1]),
     )
-    p = {k: ([float(x) for x in v] if isinstance(v, list) and v and not isinstance(v[0], list) else v)
-         for k, v in p.items()}
+    p = {k: ([float(x) for x in v] if isinstance(v, list) and v and not isinstance(v[0], list) and k != "ph_map"
+             else v) for k, v in p.items()}
     return P.validate(p)
 
 

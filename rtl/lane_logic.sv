@@ -91,7 +91,8 @@ module lane_logic #(
   logic [11:0] m_errs;
   logic [3:0]  m_rot;
   logic        tx_train;
-  logic        trk_en, trk_pol;
+  logic        trk_en, trk_pol, map_set;
+  logic [15:0] trk_map, map_val;
   logic [2:0]  trk_state;
   logic [3:0]  trk_code;
   logic [5:0]  m_ph_ones;
@@ -115,6 +116,7 @@ module lane_logic #(
     .ref_c      (ref_c),       .delay      (delay),       .rot        (rot),
     .dly_score  (dly_score),   .trk_state  (trk_state),   .trk_code   (trk_code),
     .trk_pol    (trk_pol),     .err_add_v  (err_add_v),   .err_add    (err_add),
+    .trk_map    (trk_map),     .map_set    (map_set),     .map_val    (map_val),
     .fifo_we    (fifo_we),     .fifo_wdata (fifo_wdata),  .fifo_full  (fifo_full)
   );
 
@@ -132,6 +134,7 @@ module lane_logic #(
     .st_fail    (st_fail),     .st_timeout (st_timeout),  .st_oor     (st_oor),
     .step_done  (step_done),   .step_fail  (step_fail),   .flag_set   (flag_set),
     .trk_state  (trk_state),   .trk_code   (trk_code),    .trk_pol    (trk_pol),
+    .trk_map    (trk_map),     .map_set    (map_set),     .map_val    (map_val),
     .dly_score  (dly_score),   .err_add_v  (err_add_v),   .err_add    (err_add),
     .zq_en      (zq_en),
     .zq_clk     (zq_clk),      .zq_sel     (zq_sel),      .zq_swap    (zq_swap),

@@ -29,6 +29,7 @@ module lane_regs (
   output logic [5:0]  hold_words,
   output logic        trk_en,
   output logic [5:0]  trk_words,
+  output logic [15:0] trk_map,
   // from lane_seq
   input  logic [3:0]  st_step,
   input  logic        st_busy,
@@ -49,6 +50,8 @@ module lane_regs (
   input  logic [2:0]  trk_state,
   input  logic [3:0]  trk_code,
   input  logic        trk_pol,
+  input  logic        map_set,    // lane_seq's delay step writes TRK_MAP
+  input  logic [15:0] map_val,
   input  logic        err_add_v,
   input  logic [11:0] err_add,
   // TX words
@@ -70,7 +73,7 @@ module lane_regs (
                          A_REF2      = 6'h15, A_REF3      = 6'h16, A_DELAY     = 6'h17,
                          A_ROT       = 6'h18, A_DLY_SCORE = 6'h19, A_ERR_COUNT = 6'h1A,
                          A_TX_DATA   = 6'h1B, A_FIFO      = 6'h1C, A_ZQ_SETTLE = 6'h1D,
-                         A_TRK_WORDS = 6'h1E, A_TRK_STAT  = 6'h1F;
+                         A_TRK_WORDS = 6'h1E, A_TRK_STAT  = 6'h1F, A_TRK_MAP   = 6'h20;
 
   //----------------------------------------------------------------------------
   // writable registers
@@ -107,12 +110,17 @@ module lane_regs (
       meas_words  <= 6'd4;
       hold_words  <= 6'd2;
       trk_words   <= 6'd32;
+      trk_map     <= '0;
       err_count_q <= '0;
     end else begin
       start   <= wr && (addr == A_CTRL) && wdata[0];
       flags_q <= (flags_q & ~((wr && addr == A_FLAGS) ? wdata[11:0] : 12'd0)) | flag_set;
       if (err_add_v)
         err_count_q <= err_next[16] ? 16'hFFFF : err_next[15:0];
+      if (map_set)
+        trk_map <= map_val;
+      else if (wr && addr == A_TRK_MAP)
+        trk_map <= wdata;
       if (wr)
         case (addr)
           A_CTRL:      ctrl_q      <= {wdata[15:1], 1'b0};
@@ -170,6 +178,7 @@ module lane_regs (
       A_ZQ_SETTLE: rdata = {8'd0, zq_settle};
       A_TRK_WORDS: rdata = {10'd0, trk_words};
       A_TRK_STAT:  rdata = {8'd0, trk_state, trk_pol, trk_code};
+      A_TRK_MAP:   rdata = trk_map;
       default:     rdata = 16'd0;
     endcase
 

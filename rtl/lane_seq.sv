@@ -24,6 +24,7 @@ module lane_seq (
   input  logic [5:0]  hold_words,
   input  logic        trk_en,     // delay tracking in mission
   input  logic [5:0]  trk_words,  // words a tracking decision
+  input  logic [15:0] trk_map,    // ph_q's majority at each delay code (lane_regs TRK_MAP)
   // status (lane_regs)
   output logic [3:0]  st_step,
   output logic        st_busy,
@@ -36,8 +37,10 @@ module lane_seq (
   output logic [11:0] flag_set,   // pu, pd, trim, ref0..3, delay, word, time-out, no crossing, tracked end
   output logic [5:0]  dly_score,
   output logic [2:0]  trk_state,
-  output logic [3:0]  trk_code,   // c0 while learning, else the delay code
+  output logic [3:0]  trk_code,   // the delay code
   output logic        trk_pol,    // ph_q's value for an early instant: code up
+  output logic        map_set,    // the delay step's scan -> TRK_MAP
+  output logic [15:0] map_val,
   output logic        err_add_v,
   output logic [11:0] err_add,
   // calibration comparator (zq_rep, zq_cmp)
@@ -98,9 +101,8 @@ module lane_seq (
   localparam int F_PU = 0, F_PD = 1, F_TRIM = 2, F_REF = 3, F_DLY = 7, F_WORD = 8, F_TO = 9,
                  F_TNONE = 10, F_TEND = 11;
 
-  // delay tracking (status)
-  localparam logic [2:0] TK_IDLE = 3'd0, TK_LRN1 = 3'd1, TK_LRN2 = 3'd2, TK_RUN = 3'd3,
-                         TK_NONE = 3'd4;
+  // delay tracking (status; 1 and 2 are not used)
+  localparam logic [2:0] TK_IDLE = 3'd0, TK_RUN = 3'd3, TK_NONE = 3'd4;
 
   typedef enum logic [5:0] {
     S_IDLE, S_START,
@@ -108,7 +110,7 @@ module lane_seq (
     S_REF_GO, S_REF_LO, S_REF_C,
     S_TRIM_GO, S_TRIM_1, S_TRIM_0, S_TRIM_A, S_TRIM_D,
     S_DLY_GO, S_DLY_WALK, S_DLY_T0, S_DLY_T0_D, S_DLY_UP, S_DLY_UP_D, S_DLY_DN, S_DLY_DN_D,
-    S_DLY_NEXT, S_DLY_END,
+    S_DLY_NEXT, S_DLY_END, S_DLY_CK, S_DLY_CK_U, S_DLY_CK_D, S_DLY_FIN,
     S_WORD_GO, S_WORD, S_WORD_D, S_WORD_END,
     S_MIS_GO, S_MIS, S_MIS_E, S_PZQ_PU, S_PZQ_PU_D, S_PZQ_PD, S_PZQ_PD_D,
     S_FAIL,
@@ -153,12 +155,13 @@ module lane_seq (
   logic [5:0]  d_q, score_q, best_q;
   logic [15:0] pzq_t_q;
   logic [2:0]  trk_q;
-  localparam logic [3:0] TRK_REACH = 4'd4;   // learning looks at most this many codes either side of c0
-  logic [3:0]  trk_c0_q;                // code at the start of learning
-  logic        trk_hi_q;                // learning: at c0 + w (else c0 - w)
-  logic [3:0]  trk_w_q;                 // learning: w, 1 .. TRK_REACH
-  logic        trk_maj_q;               // learning: ph_q's majority at c0 - w
+  localparam int        TRK_REACH = 4;      // a crossing between c0 - 4 and c0 + 4 is followed
   logic        trk_pol_q;
+  logic [15:0] scan_ph_q;               // delay step: ph_q's majority at each code scanned
+  logic [3:0]  ck_c0_q;                 // delay step's check: the trained code
+  logic [3:0]  ck_b_q;                  //   the crossing's lower code
+  logic        ck_hi_q;                 //   at b + 1 (else at b)
+  logic        ck_ok_q;                 //   both codes clean at half the best margin
 
   //----------------------------------------------------------------------------
   // comparator pair and sums
@@ -213,7 +216,7 @@ module lane_seq (
   assign zq_pd     = pd_q;
   assign dly_score = best_q;
   assign trk_state = trk_q;
-  assign trk_code  = (trk_q == TK_LRN1 || trk_q == TK_LRN2) ? trk_c0_q : delay;
+  assign trk_code  = delay;
   assign trk_pol   = trk_pol_q;
 
   //----------------------------------------------------------------------------
@@ -318,16 +321,36 @@ module lane_seq (
   // delay tracking: ph_q's words of the last measurement (meas_n words)
   logic       trk_meas, trk_maj, trk_early, trk_late;
   logic [5:0] trk_e;                   // words that read early
-  logic [3:0] trk_w, trk_up;           // learning: step w, c0 + w clipped
 
   always_comb begin
-    trk_meas  = trk_en && (trk_q == TK_LRN1 || trk_q == TK_LRN2 || trk_q == TK_RUN);
+    trk_meas  = trk_en && trk_q == TK_RUN;
     trk_e     = trk_pol_q ? m_ph_ones : meas_n - m_ph_ones;
     trk_maj   = {m_ph_ones, 1'b0} > {1'b0, meas_n};
     trk_early = {trk_e, 2'b00} > 8'(meas_n) * 8'd3;
     trk_late  = {trk_e, 2'b00} < {2'b00, meas_n};
-    trk_w     = trk_w_q;
-    trk_up    = (trk_c0_q > 4'd15 - trk_w) ? 4'd15 : trk_c0_q + trk_w;
+  end
+
+  // The crossing to follow, from a map of ph_q's decisions and no mission visit: of the code pairs
+  // (b, b + 1) whose decisions differ, the nearest to code c within TRK_REACH codes (a pair above c
+  // at b - c, below at c - 1 - b; the lower one on a tie).  Returns {found, b}; trk_pol is m[b].
+  function automatic logic [4:0] nearest_flip(input logic [15:0] m, input logic [3:0] c);
+    logic [4:0] r;
+    r = '0;
+    for (int d = TRK_REACH - 1; d >= 0; d--) begin
+      if (int'(c) + d <= 14 && m[int'(c) + d] != m[int'(c) + d + 1])
+        r = {1'b1, 4'(int'(c) + d)};
+      if (int'(c) - 1 - d >= 0 && m[int'(c) - 1 - d] != m[int'(c) - d])
+        r = {1'b1, 4'(int'(c) - 1 - d)};
+    end
+    return r;
+  endfunction
+
+  logic       flip_found, scan_found;   // in TRK_MAP about the code held; in the scan about it
+  logic [3:0] flip_b, scan_b;
+
+  always_comb begin
+    {flip_found, flip_b} = nearest_flip(trk_map, delay);
+    {scan_found, scan_b} = nearest_flip(scan_ph_q, delay);
   end
 
   //----------------------------------------------------------------------------
@@ -431,11 +454,14 @@ module lane_seq (
       best_q      <= '0;
       pzq_t_q     <= '0;
       trk_q       <= TK_IDLE;
-      trk_c0_q    <= '0;
-      trk_hi_q    <= 1'b0;
-      trk_w_q     <= 4'd1;
-      trk_maj_q   <= 1'b0;
       trk_pol_q   <= 1'b0;
+      scan_ph_q   <= '0;
+      ck_c0_q     <= '0;
+      ck_b_q      <= '0;
+      ck_hi_q     <= 1'b0;
+      ck_ok_q     <= 1'b0;
+      map_set     <= 1'b0;
+      map_val     <= '0;
       ss_done     <= '0;
       ss_oor      <= '0;
       for (int k = 0; k < 4; k++) begin
@@ -451,6 +477,7 @@ module lane_seq (
     end else begin
       flag_set  <= '0;
       err_add_v <= 1'b0;
+      map_set   <= 1'b0;
       zq_en     <= zq_on;
 
       // a time-out on every step
@@ -721,7 +748,9 @@ module lane_seq (
           `SEQ_ITER
           `SEQ_MEAS(M_ERRS, meas_words, 2'd1, S_DLY_T0_D)
         end
-        S_DLY_T0_D:
+        S_DLY_T0_D: begin
+          // ph_q's majority at this code: the map mission's tracking starts from
+          scan_ph_q[c_q] <= trk_maj;
           // A threshold between two clean ones is clean, so the scan may start just under the
           // best score so far: a code that fails there can't win and is not scanned further.
           if (m_errs != 12'd0) begin
@@ -731,6 +760,7 @@ module lane_seq (
             d_q     <= (best_q > 6'd1) ? best_q - 6'd1 : 6'd1;
             state_q <= S_DLY_UP;
           end
+        end
         S_DLY_UP:
           if (up_over) begin
             score_q <= d_q;
@@ -782,12 +812,68 @@ module lane_seq (
           state_q <= S_DLY_WALK;
         end
         S_DLY_END:
+          // The delay is at the trained code.  The crossing that mission will follow, the nearest
+          // in the scan's ph_q map, is tested now, before mission: both its codes must stay clean
+          // with every reference half the best margin up and down, else TRK_MAP is written 0 (no
+          // tracking).  Mission then never walks to a code that this step did not find open.
           if (best_q == 6'd0)
             `SEQ_FAIL(F_DLY, 1'b0)
-          else begin
-            step_done[P_DLY] <= 1'b1;
-            state_q          <= step_entry(P_WORD, step_en[4:0]);
+          else if (scan_found) begin
+            ck_c0_q    <= delay;
+            ck_b_q     <= scan_b;
+            ck_hi_q    <= 1'b0;
+            ck_ok_q    <= 1'b0;
+            d_q        <= best_q >> 1;
+            tgt_q      <= scan_b;
+            walk_ret_q <= S_DLY_CK;
+            state_q    <= S_DLY_WALK;
+          end else begin
+            ck_ok_q <= 1'b0;
+            state_q <= S_DLY_FIN;
           end
+        S_DLY_CK:
+          if (up_over || dn_under) begin
+            tgt_q      <= ck_c0_q;
+            walk_ret_q <= S_DLY_FIN;
+            state_q    <= S_DLY_WALK;
+          end else begin
+            for (int k = 0; k < 4; k++) ref_o[k] <= ref_c[k] + d_q;
+            `SEQ_ITER
+            `SEQ_MEAS(M_ERRS, meas_words, 2'd1, S_DLY_CK_U)
+          end
+        S_DLY_CK_U:
+          if (m_errs != 12'd0) begin
+            for (int k = 0; k < 4; k++) ref_o[k] <= ref_c[k];
+            tgt_q      <= ck_c0_q;
+            walk_ret_q <= S_DLY_FIN;
+            state_q    <= S_DLY_WALK;
+          end else begin
+            for (int k = 0; k < 4; k++) ref_o[k] <= ref_c[k] - d_q;
+            `SEQ_ITER
+            `SEQ_MEAS(M_ERRS, meas_words, 2'd1, S_DLY_CK_D)
+          end
+        S_DLY_CK_D: begin
+          for (int k = 0; k < 4; k++) ref_o[k] <= ref_c[k];
+          if (m_errs != 12'd0) begin
+            tgt_q      <= ck_c0_q;
+            walk_ret_q <= S_DLY_FIN;
+          end else if (!ck_hi_q) begin
+            ck_hi_q    <= 1'b1;
+            tgt_q      <= ck_b_q + 4'd1;
+            walk_ret_q <= S_DLY_CK;
+          end else begin
+            ck_ok_q    <= 1'b1;
+            tgt_q      <= ck_c0_q;
+            walk_ret_q <= S_DLY_FIN;
+          end
+          state_q <= S_DLY_WALK;
+        end
+        S_DLY_FIN: begin
+          step_done[P_DLY] <= 1'b1;
+          map_set          <= 1'b1;
+          map_val          <= ck_ok_q ? scan_ph_q : 16'd0;
+          state_q          <= step_entry(P_WORD, step_en[4:0]);
+        end
 
         //----------------------------------------------------------------------
         // word rotation: the far end repeats the training word
@@ -836,20 +922,15 @@ module lane_seq (
             ret_q   <= S_PZQ_PU_D;
             state_q <= S_ZEN;
           end else if (trk_en && trk_q == TK_IDLE) begin
-            // learn the polarity about the code held now: c0 - 1 first
-            trk_q      <= TK_LRN1;
-            trk_hi_q   <= 1'b0;
-            trk_w_q    <= 4'd1;
-            trk_c0_q   <= delay;
-            tgt_q      <= (delay == 4'd0) ? 4'd0 : delay - 4'd1;
-            walk_ret_q <= S_MIS;
-            state_q    <= S_DLY_WALK;
-          end else if (!trk_en && (trk_q == TK_LRN1 || trk_q == TK_LRN2)) begin
-            // cleared while learning: back to c0, learning again when set
-            trk_q      <= TK_IDLE;
-            tgt_q      <= trk_c0_q;
-            walk_ret_q <= S_MIS;
-            state_q    <= S_DLY_WALK;
+            // the crossing nearest the code held now, from TRK_MAP: track it from here; none in
+            // reach: flag 10, the code held
+            if (flip_found) begin
+              trk_q     <= TK_RUN;
+              trk_pol_q <= trk_map[flip_b];
+            end else begin
+              trk_q             <= TK_NONE;
+              flag_set[F_TNONE] <= 1'b1;
+            end
           end else
             `SEQ_MEAS(M_ERRS, trk_meas ? trk_words : MIS_N, 2'd0, S_MIS_E)
         S_MIS_E: begin
@@ -857,38 +938,13 @@ module lane_seq (
           err_add   <= m_errs;
           state_q   <= S_MIS;
           if (trk_meas) begin
+            // more than 3/4 of the words one way: one code that way
             walk_ret_q <= S_MIS;
-            if (trk_q == TK_RUN) begin
-              // more than 3/4 of the words one way: one code that way
-              if ((trk_early && delay == 4'd15) || (trk_late && delay == 4'd0))
-                flag_set[F_TEND] <= 1'b1;
-              else if (trk_early || trk_late) begin
-                tgt_q   <= trk_early ? delay + 4'd1 : delay - 4'd1;
-                state_q <= S_DLY_WALK;
-              end
-            end else if (!trk_hi_q) begin
-              trk_maj_q <= trk_maj;
-              trk_hi_q  <= 1'b1;
-              tgt_q     <= trk_up;
-              state_q   <= S_DLY_WALK;
-            end else if (trk_maj != trk_maj_q) begin
-              trk_pol_q <= trk_maj_q;
-              trk_q     <= TK_RUN;
-              tgt_q     <= trk_c0_q;
-              state_q   <= S_DLY_WALK;
-            end else if (trk_w_q < TRK_REACH) begin
-              // the same majority at c0 - w and c0 + w: one code wider
-              trk_q     <= TK_LRN2;
-              trk_hi_q  <= 1'b0;
-              trk_w_q   <= trk_w_q + 4'd1;
-              tgt_q     <= (trk_c0_q < trk_w_q + 4'd1) ? 4'd0 : trk_c0_q - trk_w_q - 4'd1;
-              state_q   <= S_DLY_WALK;
-            end else begin
-              // no crossing within TRK_REACH codes: held at c0
-              trk_q             <= TK_NONE;
-              flag_set[F_TNONE] <= 1'b1;
-              tgt_q             <= trk_c0_q;
-              state_q           <= S_DLY_WALK;
+            if ((trk_early && delay == 4'd15) || (trk_late && delay == 4'd0))
+              flag_set[F_TEND] <= 1'b1;
+            else if (trk_early || trk_late) begin
+              tgt_q   <= trk_early ? delay + 4'd1 : delay - 4'd1;
+              state_q <= S_DLY_WALK;
             end
           end
         end

@@ -20,11 +20,13 @@ A = dict(CTRL=0x00, STATUS=0x01, FLAGS=0x02, STEP_DONE=0x03, STEP_FAIL=0x04, TO_
          TO_CYCLES=0x06, ZQ_PERIOD=0x07, INIT_PU=0x08, INIT_PD=0x09, INIT_TRIM=0x0A,
          INIT_REF=0x0B, INIT_DLY=0x0C, INIT_ROT=0x0D, MEAS_WORDS=0x0E, HOLD_WORDS=0x0F,
          PU=0x10, PD=0x11, TRIM=0x12, REF0=0x13, DELAY=0x17, ROT=0x18, DLY_SCORE=0x19,
-         ERR_COUNT=0x1A, TX_DATA=0x1B, FIFO=0x1C, ZQ_SETTLE=0x1D, TRK_WORDS=0x1E, TRK_STAT=0x1F)
+         ERR_COUNT=0x1A, TX_DATA=0x1B, FIFO=0x1C, ZQ_SETTLE=0x1D, TRK_WORDS=0x1E, TRK_STAT=0x1F,
+         TRK_MAP=0x20)
 CTRL_DEFAULT = 0x02FE
 EN_TRK = 1 << 7
 TRK_WORDS_DEFAULT = 32
-TRK_STATES = ("idle", "learn1", "learn2", "track", "none")
+TRK_STATES = {0: "idle", 3: "track", 4: "none"}
+RX_RUN, M_ERRS = 2, 2                 # rx_meas: its RUN state; the error count, a tracking decision's mode
 ZQ_SETTLE_DEFAULT = 16
 EN_ZQ, EN_REF, EN_TRIM, EN_DLY, EN_WORD, EN_PZQ = (1 << b for b in range(1, 7))
 ST_DONE, ST_FAIL, ST_TIMEOUT, ST_OOR = 1 << 5, 1 << 6, 1 << 7, 1 << 8
@@ -50,42 +52,77 @@ def decode_codes(bus):
 # ------------------------------------------------------------------------------
 # the phase detector: ph_q from the delay code
 # ------------------------------------------------------------------------------
+def _real(v):
+    return isinstance(v, (int, float, np.integer, np.floating)) and not isinstance(v, bool)
+
+
 class PhaseDetector:
-    """The crossing at code x (float) and `early`, the value ph_q reads while the instant is
-    early (delay < x); no noise.
+    """ph_q at each delay code, noise-free, in training and mission alike; one of three modes.
 
-    x = x0 + drift * clip((word - start) / span, 0, 1), words counted from the anchor.  x0 is
-    `x` when given, else the code on dly_therm at the first word with cal_done high plus
-    `offset` (a detector crossing near the trained instant), taken again at each mission entry.
-    `const` (0 or 1): no crossing, ph_q stays there.  Before the anchor ph_q reads 0."""
+    table: 16 values, ph_q = table[delay] at any time (a parameter set's ph_map).
+    x:     the crossing at code x (float), ph_q = `early` while delay < x, 1 - early above;
+           x moves by `drift` codes over `span` words from `start`, words counted from the
+           first word with cal_done high (kept through later starts).
+    const: 0 or 1, no crossing."""
 
-    def __init__(self, x=None, offset=0.4, early=1, drift=0.0, start=0, span=1, const=None):
-        if early not in (0, 1) or const not in (None, 0, 1) or span < 1:
-            raise ModelError("PhaseDetector: early, const or span out of range")
-        self.x_abs, self.offset, self.early, self.const = x, offset, early, const
+    def __init__(self, x=None, early=1, drift=0.0, start=0, span=1, table=None, const=None):
+        if sum(v is not None for v in (x, table, const)) != 1:
+            raise ModelError("PhaseDetector: give exactly one of x, table and const")
+        if table is not None:
+            if (not isinstance(table, (list, tuple)) or len(table) != 16
+                    or any(isinstance(v, bool) or v not in (0, 1) for v in table)):
+                raise ModelError("PhaseDetector: table needs 16 values of 0 or 1")
+            table = [int(v) for v in table]
+        if x is not None and not (_real(x) and np.isfinite(x)):
+            raise ModelError(f"PhaseDetector: crossing {x!r} is not a finite code")
+        if (early not in (0, 1) or const not in (None, 0, 1) or not _real(drift) or not np.isfinite(drift)
+                or not _real(start) or not _real(span) or span < 1):
+            raise ModelError("PhaseDetector: early, const, drift, start or span out of range")
+        if drift and x is None:
+            raise ModelError("PhaseDetector: drift needs a crossing x")
+        self.x, self.early, self.table, self.const = x, early, table, const
         self.drift, self.start, self.span = drift, start, span
-        self.x0 = None
-        self.w0 = 0
-        self.log = None               # list of (word, delay, x) when set
+        self.w0 = None                # first word with cal_done high
+        self.log = None               # list of (word, delay, x) in mission when set
 
     def x_at(self, word):
+        """The crossing at this word (None without one)."""
+        if self.x is None:
+            return None
+        if self.w0 is None:
+            return self.x
         f = min(1.0, max(0.0, (word - self.w0 - self.start) / self.span))
-        return self.x0 + self.drift * f
+        return self.x + self.drift * f
 
-    def value(self, delay, word, done):
-        if not done:
-            if self.x_abs is None:
-                self.x0 = None
-            return 0 if self.const is None else self.const
-        if self.x0 is None:
-            self.x0 = self.x_abs if self.x_abs is not None else delay + self.offset
-            self.w0 = word
-        x = self.x_at(word)
-        if self.log is not None:
-            self.log.append((word, delay, x))
+    def at(self, delay, word=None):
+        """ph_q at this code and word (None: the start, x not yet drifted)."""
+        if not 0 <= delay <= 15:
+            raise ModelError(f"PhaseDetector: delay code {delay!r} out of 0..15")
+        if self.table is not None:
+            return self.table[delay]
         if self.const is not None:
             return self.const
+        x = self.x if word is None else self.x_at(word)
         return self.early if delay < x else 1 - self.early
+
+    def map(self, word=None):
+        """TRK_MAP as the delay step's scan would write it: bit c = ph_q at code c."""
+        return sum(self.at(c, word) << c for c in range(16))
+
+    def value(self, delay, word, done):
+        if done and self.w0 is None:
+            self.w0 = word
+        if done and self.log is not None:
+            self.log.append((word, delay, self.x_at(word)))
+        return self.at(delay, word)
+
+
+def model_detector(model):
+    """The model's own ckpd (its parameter set's ph_map); a stand-in model without one: ph_q 0."""
+    p = getattr(model, "p", None)
+    if isinstance(p, dict) and "ph_map" in p:
+        return PhaseDetector(table=p["ph_map"])
+    return PhaseDetector(const=0)
 
 
 # ------------------------------------------------------------------------------
@@ -96,12 +133,13 @@ class Bench:
         self.dut = dut
         self.model = model
         self.zq_stuck = None          # 0/1: a comparator that never trips
-        self.ph = PhaseDetector()     # crossing 0.4 code above the trained code
+        self.ph = model_detector(model)   # the model's ph_map, training and mission
         self.n_words = 0
         self.n_zq = 0
         self.trace = []               # (word, pu, pd, trim, ref0..3, delay)
         self.rx_log = None            # list: mission RX words when set
         self.tx_log = None            # list: TX words when set
+        self.meas_log = None          # list: (word, ph_q written, rx_meas's ph_s2, RUN, mode) when set
         self._bus = None
         self._codes = None
         self._far = None
@@ -119,7 +157,12 @@ class Bench:
                 self.trace.append((self.n_words, c["pu"], c["pd"], c["trim"], *c["ref"], c["delay"]))
             txw = int(dut.tx_word.value)
             dut.rx_word.value = self.model.rx_word(self._codes, self._far, txw)
-            dut.ph_q.value = self.ph.value(self._codes["delay"], self.n_words, int(dut.cal_done.value) == 1)
+            ph = self.ph.value(self._codes["delay"], self.n_words, int(dut.cal_done.value) == 1)
+            dut.ph_q.value = ph
+            if self.meas_log is not None:
+                m = dut.dut.u_rx_meas
+                self.meas_log.append((self.n_words, ph, int(m.ph_s2.value), int(m.st_q.value) == RX_RUN,
+                                      int(m.mode.value)))
             if self.rx_log is not None:
                 self.rx_log.append(int(dut.rx_data.value))
             if self.tx_log is not None:
@@ -198,14 +241,18 @@ class Bench:
 
     async def trk_status(self):
         v = await self.read("TRK_STAT")
-        return dict(code=v & 0xF, pol=v >> 4 & 1, state=TRK_STATES[v >> 5 & 7] if v >> 5 & 7 < 5 else v >> 5 & 7)
+        return dict(code=v & 0xF, pol=v >> 4 & 1, state=TRK_STATES.get(v >> 5 & 7, v >> 5 & 7))
+
+    async def trk_map(self):
+        """TRK_MAP as a list of 16 bits, code 0 first."""
+        v = await self.read("TRK_MAP")
+        return [v >> c & 1 for c in range(16)]
 
     async def codes(self):
-        """The codes; the delay the tracking loop holds around (TRK_STAT: the trained code while
-        it learns the polarity at c0 -+ 1, 2; DELAY, the live code, is c0 -+ 1, 2 then)."""
+        """The codes; the delay is the live one (the tracking loop's in mission)."""
         ref = [await self.read("REF0", k) for k in range(4)]
         return dict(pu=await self.read("PU"), pd=await self.read("PD"), trim=await self.read("TRIM"),
-                    ref=ref, delay=await self.read("TRK_STAT") & 0xF)
+                    ref=ref, delay=await self.read("DELAY"))
 
 
 # ------------------------------------------------------------------------------
@@ -375,6 +422,143 @@ def checks(model, codes, opt):
     return res
 
 
+# ------------------------------------------------------------------------------
+# delay tracking: the crossing followed, the delay step's check against the model
+# ------------------------------------------------------------------------------
+TRK_REACH = 3                         # farthest pair taken: b - c0 above, c0 - 1 - b below (lane_seq)
+
+
+def _code(c):
+    if isinstance(c, bool) or not isinstance(c, (int, np.integer)) or not 0 <= c <= 15:
+        raise ModelError(f"delay code {c!r} is not 0..15")
+    return int(c)
+
+
+def _map16(m):
+    if isinstance(m, bool) or not isinstance(m, (int, np.integer)) or not 0 <= m <= 0xFFFF:
+        raise ModelError(f"map {m!r} is not 16 bits")
+    return int(m)
+
+
+def bits16(m):
+    """A 16-bit map as text, code 0 first."""
+    m = _map16(m)
+    return "".join(str(m >> c & 1) for c in range(16))
+
+
+def nearest_pair(m, c, reach=TRK_REACH):
+    """lane_seq's nearest_flip: of the pairs b, b + 1 whose bits differ in map m (bit c: code c),
+    the nearest to code c within reach (b - c above, c - 1 - b below; the lower on a tie); None
+    when there is none."""
+    m, c = _map16(m), _code(c)
+    best = None
+    for b in range(15):
+        if m >> b & 1 != m >> (b + 1) & 1:
+            dist = b - c if b >= c else c - 1 - b
+            if dist <= reach and (best is None or dist < best[0]):
+                best = (dist, b)
+    return None if best is None else best[1]
+
+
+def shift_mv(model, codes, shift):
+    """The largest move of any slicer's reference, in mV, when its code moves shift counts either way
+    (the model's own reference table)."""
+    v = model.p["vref_v"]
+    out = 0.0
+    for r in codes["ref"]:
+        for c in (r - shift, r + shift):
+            if not 0 <= c < len(v):
+                raise ModelError(f"shift_mv: reference code {c} outside the table")
+            out = max(out, abs(v[c] - v[r]))
+    return 1e3 * out
+
+
+def tracking_check(model, codes, opt, trk_map, scan_map, status, flags, mission, shift):
+    """The delay step's check against the model, from TRK_MAP after training: {name: dict(value, ok)}.
+
+    TRK_MAP must be the scan's map (scan_map: what the detector reads at each code) or 0.  Set:
+    at both codes of the pair b, b + 1 nearest the trained code mission[0] the model (noise-free,
+    the trained codes) keeps at least the references' move the RTL tested there (shift counts, half
+    the scan's best score), so its test told the truth; mission tracks it with polarity m[b], no
+    flag 10, every code between c0 and the pair.  0: state none, flag 10, the code held."""
+    m, sm = _map16(trk_map), _map16(scan_map)
+    if not mission:
+        raise ModelError("tracking_check: no mission codes")
+    c0 = _code(mission[0])
+    for c in mission:
+        _code(c)
+    need = shift_mv(model, codes, shift)
+    none = "trk_none" in flags
+    out = dict(trk_map=dict(value=bits16(m), ok=m in (0, sm)), c0=dict(value=c0, ok=True),
+               tested_shift_mv=dict(value=float(need), ok=True),
+               half_optimum_mv=dict(value=float(0.5 * opt["margin_mv"]), ok=True))
+    if m:
+        b = nearest_pair(m, c0)
+        out["pair"] = dict(value=b, ok=b is not None)
+        if b is not None:
+            mv = [float(margin_mv(model, dict(codes, delay=d))) for d in (b, b + 1)]
+            out["pair_margin_mv"] = dict(value=mv, ok=min(mv) >= need)
+            out["state"] = dict(value=[status["state"], status["pol"]],
+                                ok=status["state"] == "track" and status["pol"] == m >> b & 1)
+            out["codes_in_reach"] = dict(value=[min(mission), max(mission)],
+                                         ok=min(c0, b) <= min(mission) and max(mission) <= max(c0, b + 1))
+        out["flag_10"] = dict(value=none, ok=not none)
+    else:
+        out["state"] = dict(value=[status["state"], status["pol"]], ok=status["state"] == "none")
+        out["flag_10"] = dict(value=none, ok=none)
+        out["code_held"] = dict(value=list(mission), ok=list(mission) == [c0] and status["code"] == c0)
+    return out
+
+
+# ------------------------------------------------------------------------------
+# delay tracking: the loop's latency, measured on the bench's words
+# ------------------------------------------------------------------------------
+def sync_lag(written, seen, most=8):
+    """Words from ph_q as the bench drove it to rx_meas's synchronised copy: the one lag L with
+    seen[j] == written[j - L] at every word j; ModelError when none or several fit."""
+    if len(written) != len(seen) or len(written) <= most:
+        raise ModelError("sync_lag: two equal runs of words, longer than the lags tried, expected")
+    fit = [L for L in range(most + 1) if all(seen[j] == written[j - L] for j in range(L, len(seen)))]
+    if len(fit) != 1:
+        raise ModelError(f"sync_lag: lags {fit} fit (one expected)")
+    return fit[0]
+
+
+def decision_windows(rows, lag, mode=M_ERRS):
+    """The tracking decisions in a meas_log: (first word read, last RUN word) of each whole run of
+    RUN words in `mode` (one open at either end is left out), the first word read being the first
+    RUN word less the synchroniser's lag."""
+    out, start, prev = [], None, None
+    for n, _, _, run, md in rows:
+        if prev is not None and n != prev + 1:
+            raise ModelError(f"decision_windows: words {prev} and {n} are not consecutive")
+        on = bool(run) and md == mode
+        if on and start is None:
+            start = n if prev is not None else False       # False: open at the first row
+        if not on and start is not None:
+            if start is not False:
+                out.append((start - lag, prev))
+            start = None
+        prev = n
+    return out
+
+
+def loop_latency(codes, windows):
+    """From (word, delay code) at each mission word and the decisions' windows: the moves (the
+    first word at each new code), the longest interval between two moves, and the longest span
+    from the first word a decision reads to the move it makes.  ModelError: a move with no
+    decision before it."""
+    moves = [n for (n, d), (_, d0) in zip(codes[1:], codes) if d != d0]
+    spans = []
+    for m in moves:
+        before = [s for s, e in windows if e < m]
+        if not before:
+            raise ModelError(f"loop_latency: a move at word {m} with no decision before it")
+        spans.append(m - before[-1])
+    gaps = [b - a for a, b in zip(moves, moves[1:])]
+    return dict(moves=len(moves), interval_max=max(gaps, default=None), latency_max=max(spans, default=None))
+
+
 def record(case, ok, **info):
     """One line of the results file named by $LOGIC_RESULTS."""
     path = os.environ.get("LOGIC_RESULTS")
@@ -408,6 +592,14 @@ async def bench_for(dut, params, model=None, **kw):
     return b
 
 
+def _no_repeats(seq):
+    out = []
+    for v in seq:
+        if not out or out[-1] != v:
+            out.append(v)
+    return out
+
+
 def thermometer(dut):
     return dict(therm_steps=int(dut.therm_steps.value), therm_bad=int(dut.therm_bad.value))
 
@@ -417,22 +609,42 @@ MISSION_US = 4.0
 
 async def train(dut, params):
     """Calibration and training with the register defaults, checked against the model's optimum,
-    then PRBS in mission; returns (result, ok)."""
+    then PRBS in mission (delay tracking on, ph_q from the model's ph_map); returns (result, ok)."""
     b = await bench_for(dut, params)
     out = await b.run()
     opt = b.model.optimum()
     ok = out["done"] and not out["fail"] and not out["hung"]
     chk = checks(b.model, out["codes"], opt) if ok else {}
     ok = ok and all(c["ok"] for c in chk.values())
+    trk_map = await b.read("TRK_MAP")
+    out["trk_map"] = bits16(trk_map)
+    out["ph_map"] = bits16(b.ph.map())
+    trk = {}
     if ok:
         await b.write("ERR_COUNT", 0)
         w0 = b.n_words
         await Timer(MISSION_US, unit="us")
         out["mission_words"] = b.n_words - w0
         out["mission_errors"] = await b.read("ERR_COUNT")
+        d0 = [row[-1] for row in b.trace if row[0] < w0][-1:]
+        out["mission_delays"] = _no_repeats(d0 + [row[-1] for row in b.trace if row[0] >= w0])
+        out["trk_status"] = await b.trk_status()
+        out["mission_flags"] = (await b.outcome(await b.read("STATUS"), False, 0))["flags"]
+        out["mission_codes"] = trace_delays(b.trace, b.ph.w0)
         ok = out["mission_errors"] == 0
+        # the delay step's check, judged by the caller (benches/train.py reports the checks above)
+        trk = tracking_check(b.model, out["codes"], opt, trk_map, b.ph.map(), out["trk_status"],
+                             out["mission_flags"], out["mission_codes"], out["dly_score"] >> 1)
     out.update(thermometer(dut))
-    return dict(outcome=out, optimum=opt, checks=chk, trace=b.trace), ok
+    return dict(outcome=out, optimum=opt, checks=chk, tracking=trk, trace=b.trace), ok
+
+
+def trace_delays(trace, w0):
+    """The delay codes from the first word with cal_done high (w0) on, repeats dropped."""
+    if w0 is None:
+        return []
+    d0 = [row[-1] for row in trace if row[0] <= w0][-1:]
+    return _no_repeats(d0 + [row[-1] for row in trace if row[0] > w0])
 
 
 # ------------------------------------------------------------------------------
@@ -471,6 +683,9 @@ def zq_runs(log):
     return runs
 
 
-__all__ = ["Bench", "BandComparator", "PhaseDetector", "EN_TRK", "TRK_WORDS_DEFAULT", "LaneModel", "StillSlicers", "TRAIN_WORD", "A", "CTRL_DEFAULT", "checks", "record", "margin_mv",
-           "EN_ZQ", "EN_REF", "EN_TRIM", "EN_DLY", "EN_WORD", "EN_PZQ", "STEP_NAMES", "bench_for", "train", "error_regions",
-           "thermometer", "zq_strobes", "zq_watch", "zq_runs", "ZQ_SETTLE_DEFAULT"]
+__all__ = ["A", "BandComparator", "Bench", "CTRL_DEFAULT", "EN_DLY", "EN_PZQ", "EN_REF", "EN_TRIM", "EN_TRK",
+           "EN_WORD", "EN_ZQ", "LaneModel", "PhaseDetector", "STEP_NAMES", "StillSlicers", "TRAIN_WORD",
+           "TRK_REACH", "TRK_WORDS_DEFAULT", "ZQ_SETTLE_DEFAULT", "bench_for", "bits16", "checks",
+           "decision_windows", "error_regions", "loop_latency", "margin_mv", "model_detector", "nearest_pair",
+           "record", "sync_lag", "thermometer", "trace_delays", "tracking_check", "train", "zq_runs",
+           "zq_strobes", "zq_watch"]

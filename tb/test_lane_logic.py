@@ -5,10 +5,13 @@ import copy
 
 import cocotb
 from cocotb.triggers import ClockCycles, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
-from lane_bench import (BandComparator, LaneModel, PhaseDetector, StillSlicers, TRAIN_WORD, EN_ZQ, EN_REF, EN_DLY,
-                        EN_WORD, EN_PZQ, EN_TRK, TRK_WORDS_DEFAULT, ZQ_SETTLE_DEFAULT, bench_for, checks,
-                        error_regions, record, thermometer, train, zq_runs, zq_strobes, zq_watch)
+from lane_bench import (BandComparator, LaneModel, PhaseDetector, StillSlicers, TRAIN_WORD, CTRL_DEFAULT, EN_ZQ,
+                        EN_REF, EN_DLY, EN_WORD, EN_PZQ, EN_TRK, TRK_REACH, ZQ_SETTLE_DEFAULT, bench_for, bits16,
+                        checks, decision_windows, error_regions, loop_latency, margin_mv, nearest_pair, record,
+                        sync_lag, thermometer, tracking_check, train, zq_runs, zq_strobes, zq_watch)
+from model.lane_model import ModelError
 from model.stated import stated_params
 from model.params import UI
 
@@ -45,18 +48,6 @@ def unknown_bits(dut):
     return n, names
 
 
-
-def learning_walk(c0, reach):
-    """The codes the polarity learning visits with no crossing in reach: c0 - w, c0 + w for w = 1 .. reach,
-    one unit at a time (clipped to 0..15), then back to c0."""
-    codes, cur = [c0], c0
-    for tgt in [x for w in range(1, reach + 1) for x in (c0 - w, c0 + w)] + [c0]:
-        tgt = min(max(tgt, 0), 15)
-        while cur != tgt:
-            cur += 1 if tgt > cur else -1
-            codes.append(cur)
-    return codes
-
 @cocotb.test()
 async def reset_no_unknown(dut):
     dut.rst_n.value = 0
@@ -80,9 +71,16 @@ async def reset_no_unknown(dut):
 # both loops closed at each corner's model, the same register defaults
 # ------------------------------------------------------------------------------
 async def close(dut, kind):
+    """The register defaults; the codes against the optimum, 0 PRBS errors in mission, and the
+    delay step's check against the model (lane_bench.tracking_check): TRK_MAP the scan's map and
+    both codes of its pair nearest the trained code at half the optimum's margin or more, or
+    TRK_MAP 0, state none, flag 10 and the code held."""
     out, ok = await train(dut, stated_params(kind))
+    trk = out["tracking"]
+    ok = ok and bool(trk) and all(c["ok"] for c in trk.values())
+    o = out["outcome"]
     record(f"close_{kind}", ok, **out)
-    assert ok, out["outcome"]
+    assert ok, (o, trk)
 
 
 @cocotb.test()
@@ -330,13 +328,13 @@ async def t1_no_error_region(dut):
 
 
 # ------------------------------------------------------------------------------
-# mission delay tracking on a placed phase detector crossing
+# mission delay tracking from TRK_MAP on a placed phase detector
 # ------------------------------------------------------------------------------
 # The fast model at its optimum's references, pu, pd and trim: delay codes 5..11 all keep
 # 80 mV or more of margin (model, noise-free), so a moving code there must cost no PRBS error.
 TRK_KIND = "fast"
 WORD_NS = 6.668
-TRK_DECISION_WORDS = TRK_WORDS_DEFAULT + 10   # a decision: its words, the hold and the handshakes
+TRK_ENTRY_WORDS = 16                        # mission entry to the loop's state: the hold, no decision (32)
 
 
 async def trk_watch(dut, b, log):
@@ -355,16 +353,27 @@ def mission_codes(ph_log):
     return out
 
 
-async def trk_case(dut, c0, ph, words, ctrl=EN_TRK | FAR_PRBS_MISSION):
-    """Mission straight from the model's optimum codes with the delay at c0 (no step enabled),
-    `words` RX words watched; returns the bench and a summary."""
+def entry_words(ph_log, states):
+    """Words from the mission's first to the first with the loop out of idle (None: never)."""
+    if not ph_log:
+        return None
+    w0 = ph_log[0][0]
+    return next((n - w0 for n, s in states if n >= w0 and s != 0), None)
+
+
+async def trk_case(dut, c0, ph, words, ctrl=EN_TRK | FAR_PRBS_MISSION, meas=False):
+    """Mission straight from the model's optimum codes with the delay at c0 (no step enabled) and
+    TRK_MAP written from the detector before the start; `words` RX words watched (meas: rx_meas
+    logged at each, b.meas_log); returns the bench and a summary."""
     b = await bench_for(dut, stated_params(TRK_KIND))
     b.ph = ph
     ph.log = []
+    if meas:
+        b.meas_log = []
     opt = b.model.optimum()
     states = []
     w = cocotb.start_soon(trk_watch(dut, b, states))
-    out = await b.run(regs=preload(dict(opt, delay=c0)), ctrl=ctrl, max_words=4000)
+    out = await b.run(regs=preload(dict(opt, delay=c0)) + (("TRK_MAP", ph.map()),), ctrl=ctrl, max_words=4000)
     await b.write("ERR_COUNT", 0)
     await Timer(int(words * WORD_NS), unit="ns")
     w.cancel()
@@ -372,93 +381,119 @@ async def trk_case(dut, c0, ph, words, ctrl=EN_TRK | FAR_PRBS_MISSION):
     flags = (await b.outcome(await b.read("STATUS"), False, 0))["flags"]
     errs = await b.read("ERR_COUNT")
     return b, dict(outcome=out, status=st, flags=flags, mission_errors=errs, codes=mission_codes(ph.log),
-                   states=states)
+                   states=states, entry_words=entry_words(ph.log, states),
+                   trk_map=bits16(await b.read("TRK_MAP")), moves=len(mission_codes(ph.log)) - 1)
 
 
-def tracking_words(ph_log, states):
-    """(word, delay, x) of the words from the first decision after learning on."""
-    first = next((n for n, s in states if s == 3), None)
-    if first is None:
-        return []
-    return [row for row in ph_log if row[0] >= first + TRK_DECISION_WORDS]
+def tracking(summary, pol):
+    """Tracking with this polarity, entered at once, no flag."""
+    st, n = summary["status"], summary["entry_words"]
+    return (st["state"] == "track" and st["pol"] == pol and not {"trk_none", "trk_end"} & set(summary["flags"])
+            and n is not None and n <= TRK_ENTRY_WORDS)
 
 
-def learned(summary, pol):
-    st = summary["status"]
-    return st["state"] == "track" and st["pol"] == pol and not {"trk_none", "trk_end"} & set(summary["flags"])
+def shown(r, n=12):
+    """A case summary for its record: the first n codes, no logs."""
+    return dict(codes=r["codes"][:n], moves=r["moves"], status=r["status"], flags=r["flags"],
+                entry_words=r["entry_words"], trk_map=r["trk_map"], mission_errors=r["mission_errors"])
 
 
 @cocotb.test()
 async def trk_lock(dut):
-    """The crossing 0.4 code above c0 = 7: learns at 6 and 8, then dithers between 7 and 8."""
+    """The crossing 0.4 code above c0 = 7, early-value 1: TRK_MAP 1111111100000000 (code 0
+    first), pair 7/8, polarity 1; the code 7, 8, 7, 8 from the first decision and only 7 and 8."""
     c0 = 7
-    b, r = await trk_case(dut, c0, PhaseDetector(offset=0.4), 1500)
-    after = mission_codes(tracking_words(b.ph.log, r["states"]))
-    ok = (r["outcome"]["done"] and learned(r, 1) and r["codes"][:5] == [c0, c0 - 1, c0, c0 + 1, c0]
-          and set(after) == {c0, c0 + 1} and r["mission_errors"] == 0)
-    record("trk_lock", ok, codes=r["codes"][:12], codes_tracking=sorted(set(after)), moves=len(after) - 1,
-           status=r["status"], flags=r["flags"], mission_errors=r["mission_errors"])
-    assert ok, r["codes"][:12]
+    b, r = await trk_case(dut, c0, PhaseDetector(x=c0 + 0.4), 1500)
+    ok = (r["outcome"]["done"] and tracking(r, 1) and r["trk_map"] == "1111111100000000"
+          and r["codes"][:5] == [c0, c0 + 1, c0, c0 + 1, c0] and set(r["codes"]) == {c0, c0 + 1}
+          and r["mission_errors"] == 0)
+    record("trk_lock", ok, **shown(r))
+    assert ok, shown(r)
 
 
 async def trk_drift(dut, name, c0, drift):
+    """A crossing from c0 + 0.4 moving `drift` codes over 3,000 words from word 400; the bound
+    of trk_drift_down, with the loop's latency measured in this run."""
     words, start, span = 4200, 400, 3000
-    b, r = await trk_case(dut, c0, PhaseDetector(offset=0.4, drift=drift, start=start, span=span), words)
-    rows = tracking_words(b.ph.log, r["states"])
-    # a deterministic detector moves the code at every decision: the longest run of one code
-    # is the loop's longest decision interval, and the crossing may drift that long unanswered
-    moves = [n for (n, d, _), (_, d1, _) in zip(rows[1:], rows) if d != d1]
-    interval = max((b1 - a1 for a1, b1 in zip(moves, moves[1:])), default=None)
-    lag = abs(drift) / span * (interval or 0)
+    b, r = await trk_case(dut, c0, PhaseDetector(x=c0 + 0.4, drift=drift, start=start, span=span), words,
+                          meas=True)
+    rows = b.ph.log
+    w0 = rows[0][0] if rows else None
+    meas = [row for row in b.meas_log if w0 is not None and row[0] >= w0]
+    trk_words = await b.read("TRK_WORDS")
+    try:
+        lag = sync_lag([row[1] for row in meas], [row[2] for row in meas])
+        wins = decision_windows(meas, lag)
+        loop = loop_latency([(n, d) for n, d, _ in rows], wins)
+        read = sorted({e - s - lag + 1 for s, e in wins})
+    except ModelError as err:
+        lag, wins, loop, read = None, [], dict(moves=0, interval_max=None, latency_max=None), [str(err)]
+    rate = abs(drift) / span                        # codes a word
+    limit = (1.0 + rate * (loop["interval_max"] + loop["latency_max"])
+             if loop["interval_max"] is not None and loop["latency_max"] is not None else None)
     off = max((abs(d - x) for _, d, x in rows), default=None)
+    worst = max(rows, key=lambda row: abs(row[1] - row[2]), default=None)
     x_end = rows[-1][2] if rows else None
     d_end = rows[-1][1] if rows else None
-    ok = (r["outcome"]["done"] and learned(r, 1) and off is not None and off <= 1.0 + lag
-          and abs(d_end - x_end) < 1.0 and r["mission_errors"] == 0)
-    ok = ok and interval is not None
-    record(name, ok, c0=c0, drift_codes=drift, worst_code_off=off, limit=1.0 + lag, decision_words_max=interval,
-           x_end=x_end, code_end=d_end,
-           moves=len(mission_codes(rows)) - 1, status=r["status"], flags=r["flags"],
-           mission_errors=r["mission_errors"])
-    assert ok, (off, x_end, d_end, r["status"], r["flags"], r["mission_errors"])
+    ok = (r["outcome"]["done"] and tracking(r, 1) and limit is not None and off is not None and off <= limit
+          and rate * loop["interval_max"] < 1.0 and read == [trk_words] and abs(d_end - x_end) < 1.0
+          and r["mission_errors"] == 0)
+    record(name, ok, c0=c0, drift_codes=drift, worst_code_off=off, limit=limit, decision_words=read,
+           sync_lag_words=lag, decisions=len(wins), interval_words_max=loop["interval_max"],
+           latency_words_max=loop["latency_max"], worst_at=dict(word=worst[0] - w0, code=worst[1], x=worst[2])
+           if worst else None, x_end=x_end, code_end=d_end, **shown(r))
+    assert ok, (off, limit, read, loop, x_end, d_end, shown(r))
 
 
 @cocotb.test()
 async def trk_drift_up(dut):
-    """The crossing from c0 + 0.4 = 5.4 to 10.4 over 3,000 words: the code follows within one unit."""
+    """The crossing from c0 + 0.4 = 5.4 to 10.4 over 3,000 words (from word 400), TRK_MAP at
+    5.4: the code within the bound of trk_drift_down throughout, within one code at the end."""
     await trk_drift(dut, "trk_drift_up", 5, 5.0)
 
 
 @cocotb.test()
 async def trk_drift_down(dut):
-    """The crossing from 10.4 to 5.4 over 3,000 words."""
+    """The crossing from 10.4 to 5.4 over 3,000 words; the code within B = 1 + r * (I + D) of it.
+
+    r is the crossing's speed (5 / 3,000 codes a word), I the longest interval between two moves,
+    D the longest span from the first word a decision reads (ph_q as the bench drove it, through
+    the synchroniser's lag found in the run) to the move it makes; I and D measured in this run.
+    A move up to d at word m follows a decision that read early in some word w at or after its
+    first word s: x(w) > d - 1.  Till the next move m' the crossing falls at most r * (m' - s), so
+    while the code holds d, d - x < 1 + r * ((m' - m) + (m - s)) <= B.  A move down to d leaves
+    d - x a code less than just before it, and the hold after adds at most r * I < 1 (checked):
+    never past B.  The other side: x - d grows only at a move down to d, which follows a decision
+    that read late (x(w) <= d + 1), and the crossing only falls after, so x - d <= 1.  The entry's
+    0.4 lies inside both.  Up (trk_drift_up) is the same with the signs turned."""
     await trk_drift(dut, "trk_drift_down", 10, -5.0)
 
 
 @cocotb.test()
 async def trk_inverted(dut):
-    """ph_q reads 0 while early: the learned polarity 0, the same lock between 7 and 8."""
+    """ph_q reads 0 while early: TRK_MAP 0000000011111111, polarity 0, the same lock 7, 8, 7, 8."""
     c0 = 7
-    b, r = await trk_case(dut, c0, PhaseDetector(offset=0.4, early=0), 1500)
-    after = mission_codes(tracking_words(b.ph.log, r["states"]))
-    ok = r["outcome"]["done"] and learned(r, 0) and set(after) == {c0, c0 + 1} and r["mission_errors"] == 0
-    record("trk_inverted", ok, codes=r["codes"][:12], codes_tracking=sorted(set(after)), status=r["status"],
-           flags=r["flags"], mission_errors=r["mission_errors"])
-    assert ok, (r["codes"][:12], r["status"])
+    b, r = await trk_case(dut, c0, PhaseDetector(x=c0 + 0.4, early=0), 1500)
+    ok = (r["outcome"]["done"] and tracking(r, 0) and r["trk_map"] == "0000000011111111"
+          and r["codes"][:5] == [c0, c0 + 1, c0, c0 + 1, c0] and set(r["codes"]) == {c0, c0 + 1}
+          and r["mission_errors"] == 0)
+    record("trk_inverted", ok, **shown(r))
+    assert ok, shown(r)
 
 
 @cocotb.test()
 async def trk_no_crossing(dut):
-    """ph_q constant 0, then 1: learning at c0 -+ 1 .. c0 -+ 4, the flag, the code back at c0 and held."""
+    """ph_q constant 0, then 1 (TRK_MAP all 0, all 1): state none and flag 10 at mission entry,
+    never tracking, the code held at c0 = 7 throughout."""
     c0, rows, ok_all = 7, [], True
     for v in (0, 1):
         b, r = await trk_case(dut, c0, PhaseDetector(const=v), 1200)
+        seen = {s for n, s in r["states"] if r["codes"] and n >= b.ph.log[0][0]}
         ok = (r["outcome"]["done"] and r["status"]["state"] == "none" and "trk_none" in r["flags"]
-              and "trk_end" not in r["flags"] and r["status"]["code"] == c0
-              and r["codes"] == learning_walk(c0, 4)
-              and r["mission_errors"] == 0)
-        rows.append(dict(ph_q=v, codes=r["codes"], status=r["status"], flags=r["flags"],
-                         mission_errors=r["mission_errors"], ok=ok))
+              and "trk_end" not in r["flags"] and r["status"]["code"] == c0 and r["codes"] == [c0]
+              and r["trk_map"] == str(v) * 16 and 3 not in seen and r["entry_words"] is not None
+              and r["entry_words"] <= TRK_ENTRY_WORDS and r["mission_errors"] == 0)
+        rows.append(dict(ph_q=v, states_seen=sorted(seen), ok=ok, **shown(r)))
         ok_all &= ok
     record("trk_no_crossing", ok_all, rows=rows)
     assert ok_all, rows
@@ -466,31 +501,37 @@ async def trk_no_crossing(dut):
 
 @cocotb.test()
 async def trk_end(dut):
-    """The crossing from 12.4 past the last code (18.4): the code stops at 15, the flag set."""
+    """The crossing from 12.4 past the last code (18.4) over 1,200 words: the code stops at 15,
+    flag 11."""
     c0 = 12
-    b, r = await trk_case(dut, c0, PhaseDetector(offset=0.4, drift=6.0, start=300, span=1200), 2500)
-    ok = (r["outcome"]["done"] and r["status"]["state"] == "track" and "trk_end" in r["flags"]
-          and r["status"]["code"] == 15 and max(r["codes"]) == 15 and r["codes"][-1] == 15)
-    record("trk_end", ok, codes=r["codes"], status=r["status"], flags=r["flags"], mission_errors=r["mission_errors"])
-    assert ok, (r["codes"], r["status"], r["flags"])
+    b, r = await trk_case(dut, c0, PhaseDetector(x=c0 + 0.4, drift=6.0, start=300, span=1200), 2500)
+    st = r["status"]
+    ok = (r["outcome"]["done"] and st["state"] == "track" and st["pol"] == 1 and "trk_end" in r["flags"]
+          and "trk_none" not in r["flags"] and st["code"] == 15 and max(r["codes"]) == 15
+          and r["codes"][-1] == 15 and r["codes"][:3] == [c0, c0 + 1, c0])
+    record("trk_end", ok, **shown(r, 40))
+    assert ok, shown(r, 40)
 
 
 @cocotb.test()
 async def trk_off(dut):
-    """CTRL[7] clear: a crossing 3.4 codes above c0, and the code never moves in mission."""
+    """CTRL[7] clear, a crossing 3.4 codes above c0 = 7 (pair 10/11 in reach): the loop never
+    leaves idle, the code never moves."""
     c0 = 7
-    b, r = await trk_case(dut, c0, PhaseDetector(offset=3.4), 1500, ctrl=FAR_PRBS_MISSION)
+    b, r = await trk_case(dut, c0, PhaseDetector(x=c0 + 3.4), 1500, ctrl=FAR_PRBS_MISSION)
     ok = (r["outcome"]["done"] and r["codes"] == [c0] and r["status"]["state"] == "idle" and not
-          {"trk_none", "trk_end"} & set(r["flags"]) and r["mission_errors"] == 0)
-    record("trk_off", ok, codes=r["codes"], status=r["status"], flags=r["flags"], mission_errors=r["mission_errors"])
-    assert ok, (r["codes"], r["status"])
+          {"trk_none", "trk_end"} & set(r["flags"]) and r["trk_map"] == "1111111111100000"
+          and r["entry_words"] is None and r["mission_errors"] == 0)
+    record("trk_off", ok, **shown(r))
+    assert ok, shown(r)
 
 
 @cocotb.test()
 async def trk_restart(dut):
-    """Tracking a crossing that drifts from 5.4 to 10.4 and stays; once both are at 10, a
-    start (CTRL[0]) with INIT_DLY 9: the loop stops at once, the code walks to 9 one unit at a
-    time, and the new mission learns again (the crossing 1.4 codes away: at 9 -+ 2) and tracks."""
+    """Tracking a crossing that drifts from 5.4 to 10.4 and stays; once both are at 10, TRK_MAP
+    at 10.4 (pair 10/11), INIT_DLY 9 and a start (CTRL[0]): the loop idles at once, the code
+    walks to 9 one unit at a time, and the new mission tracks from TRK_MAP at once: 9, 10, 11,
+    10, 11 and only 9..11."""
     c0, c1 = 5, 9
     ph = PhaseDetector(x=c0 + 0.4, drift=5.0, start=300, span=1000)
     b = await bench_for(dut, stated_params(TRK_KIND))
@@ -499,12 +540,14 @@ async def trk_restart(dut):
     opt = b.model.optimum()
     states = []
     w = cocotb.start_soon(trk_watch(dut, b, states))
-    out1 = await b.run(regs=preload(dict(opt, delay=c0)), ctrl=EN_TRK | FAR_PRBS_MISSION, max_words=4000)
+    out1 = await b.run(regs=preload(dict(opt, delay=c0)) + (("TRK_MAP", ph.map()),),
+                       ctrl=EN_TRK | FAR_PRBS_MISSION, max_words=4000)
     n0 = b.n_words
     while (int(dut.dut.u_seq.delay.value) < 10 or ph.x_at(b.n_words) < 10.4) and b.n_words - n0 < 3000:
         await RisingEdge(dut.rx_ck150)
     moved = int(dut.dut.u_seq.delay.value)
     await b.write("INIT_DLY", c1)
+    await b.write("TRK_MAP", ph.map(b.n_words))
     i0 = len(states)
     codes_walk = []
     await b.write("CTRL", EN_TRK | FAR_PRBS_MISSION | 1)
@@ -521,20 +564,219 @@ async def trk_restart(dut):
     st = await b.trk_status()
     flags = (await b.outcome(await b.read("STATUS"), False, 0))["flags"]
     errs = await b.read("ERR_COUNT")
-    walk = []
-    for d in codes_walk:
-        if not walk or walk[-1] != d:
-            walk.append(d)
+    walk = mission_codes([(0, d, 0) for d in codes_walk])
     after = mission_codes(ph.log)
     x_end = ph.log[-1][2]
+    n_entry = entry_words(ph.log, states[i1:])
     ok = (out1["done"] and moved >= 10 and seen_low and all(s == 0 for _, s in states[i0 + 4:i1])
           and walk == list(range(moved, c1 - 1, -1))
-          and after[:9] == [c1, c1 - 1, c1, c1 + 1, c1, c1 - 1, c1 - 2, c1 - 1, c1]
-          and any(s == 2 for _, s in states[i1:]) and st["state"] == "track" and abs(st["code"] - x_end) <= 1.0
+          and after[:5] == [c1, c1 + 1, c1 + 2, c1 + 1, c1 + 2] and set(after) == {c1, c1 + 1, c1 + 2}
+          and n_entry is not None and n_entry <= TRK_ENTRY_WORDS
+          and st["state"] == "track" and st["pol"] == 1 and abs(st["code"] - x_end) <= 1.0
           and not {"trk_none", "trk_end"} & set(flags) and errs == 0)
     record("trk_restart", ok, moved_to=moved, walk_back=walk, codes_after=after[:16], status=st, x_end=x_end,
-           flags=flags, restart_words=len(codes_walk), mission_errors=errs)
-    assert ok, (moved, walk, after[:16], st, x_end, flags, errs)
+           entry_words=n_entry, flags=flags, restart_words=len(codes_walk), mission_errors=errs)
+    assert ok, (moved, walk, after[:16], st, x_end, n_entry, flags, errs)
+
+
+# ------------------------------------------------------------------------------
+# TRK_MAP from the delay step's scan; the reach and the tie
+# ------------------------------------------------------------------------------
+SCAN_ABOVE = 2                              # the table's pair b/b + 1 at c0 + 2 (c0 the trained code)
+SCAN_WORDS = 1000
+CLOCKS_REPEAT_PS = 11_669_000               # clk_cfg 7 ns and ck150 6.668 ns (tb_lane.sv) in step again
+
+
+async def clocks_in_step():
+    """Wait for the next whole number of CLOCKS_REPEAT_PS: a run started there meets the bench's
+    clocks as every other run started so, and trains the same codes."""
+    wait = -int(get_sim_time("ps")) % CLOCKS_REPEAT_PS
+    if wait:
+        await Timer(wait, unit="ps")
+
+
+@cocotb.test()
+async def trk_from_scan(dut):
+    """Calibration and training with the register defaults on the fast model, twice with the
+    same seed.  Run 1 (tracking off): the trained code c0, and TRK_MAP the model's own ph_map
+    (1111111111110000) with its pair at half the optimum's margin or more, or 0; 0 when the
+    pair 11/12 lies out of c0's reach.  Run 2: a table, ph_q 1 at codes 0..c0 + 2 and 0 above (pair
+    c0 + 2 / c0 + 3, polarity 1), both codes at half the optimum's margin or more in the model
+    (the delay step's check passes); the scan must write it to TRK_MAP bit for bit, run 2 must
+    train c0 again, and the mission tracks with polarity 1, walks c0, c0 + 1, c0 + 2, c0 + 3,
+    c0 + 2 and visits nothing below c0 or above c0 + 3; 0 PRBS errors over 1,000 words."""
+    p = stated_params(TRK_KIND)
+    await clocks_in_step()
+    b = await bench_for(dut, p)
+    out1 = await b.run(ctrl=CTRL_DEFAULT & ~EN_TRK)
+    c0 = out1["codes"]["delay"]
+    m1 = await b.read("TRK_MAP")
+    map1 = bits16(m1)
+    want1 = "".join(str(v) for v in p["ph_map"])
+    b1 = nearest_pair(b.ph.map(), c0)
+    half1 = 0.5 * b.model.optimum()["margin_mv"]
+    pair1_mv = [margin_mv(b.model, dict(out1["codes"], delay=d)) for d in (b1, b1 + 1)] if b1 is not None else []
+    run1_ok = (map1 == want1 and min(pair1_mv, default=-1.0) >= half1) or (m1 == 0)
+    hi = min(c0 + SCAN_ABOVE, 14)
+    table = [int(c <= hi) for c in range(16)]
+    await clocks_in_step()
+    b = await bench_for(dut, p)
+    b.ph = PhaseDetector(table=table)
+    b.ph.log = []
+    states = []
+    w = cocotb.start_soon(trk_watch(dut, b, states))
+    out2 = await b.run()
+    m2 = await b.read("TRK_MAP")
+    map2 = bits16(m2)
+    await b.write("ERR_COUNT", 0)
+    await Timer(int(SCAN_WORDS * WORD_NS), unit="ns")
+    w.cancel()
+    st = await b.trk_status()
+    flags = (await b.outcome(await b.read("STATUS"), False, 0))["flags"]
+    errs = await b.read("ERR_COUNT")
+    codes = mission_codes(b.ph.log)
+    n_entry = entry_words(b.ph.log, states)
+    c0_2 = codes[0] if codes else None
+    opt = b.model.optimum()
+    trk = (tracking_check(b.model, out2["codes"], opt, m2, b.ph.map(), st, flags, codes,
+                          out2["dly_score"] >> 1)
+           if codes else {})
+    ok = (out1["done"] and not out1["fail"] and run1_ok and out2["done"] and not out2["fail"]
+          and map2 == "".join(map(str, table)) and c0_2 == c0 and hi - c0 == SCAN_ABOVE
+          and bool(trk) and all(c["ok"] for c in trk.values()) and "pair_margin_mv" in trk
+          and st["state"] == "track" and st["pol"] == 1 and n_entry is not None and n_entry <= TRK_ENTRY_WORDS
+          and codes[:5] == [c0, c0 + 1, c0 + 2, c0 + 3, c0 + 2] and min(codes) == c0 and max(codes) == hi + 1
+          and not {"trk_none", "trk_end"} & set(flags) and errs == 0)
+    record("trk_from_scan", ok, c0=c0, c0_run2=c0_2, trk_map_run1=map1, ph_map=want1, pair_run1=b1,
+           pair_margin_mv_run1=pair1_mv, table="".join(map(str, table)),
+           trk_map_run2=map2, codes=codes[:12], code_min=min(codes, default=None), code_max=max(codes, default=None),
+           status=st, entry_words=n_entry, flags=flags, mission_errors=errs, codes_run1=out1["codes"],
+           codes_run2=out2["codes"], tracking=trk)
+    assert ok, (c0, c0_2, map1, map2, codes[:12], st, flags, errs, trk)
+
+
+CHECK_KIND = "typical"                      # the model's eye shut in reach of its trained code
+CHECK_WORDS = 600
+
+
+def shut_pair(model, codes):
+    """(lower code of the pair, s): s the code nearest the trained one (codes["delay"], c0) that the
+    model calls shut at these codes, paired with its neighbour toward c0, the pair in reach of c0
+    (the lower pair on a tie); None without one."""
+    c0 = codes["delay"]
+    best = None
+    for s in range(16):
+        if s == c0 or margin_mv(model, dict(codes, delay=s)) > 0.0:
+            continue
+        lo = s - 1 if s > c0 else s
+        dist = lo - c0 if s > c0 else c0 - 1 - lo
+        if dist <= TRK_REACH and (best is None or dist < best[0]):
+            best = (dist, lo, s)
+    return None if best is None else best[1:]
+
+
+@cocotb.test()
+async def trk_check_shut(dut):
+    """The delay step's check failing: the typical model with the register defaults, twice with
+    the same seed.  Run 1 (tracking off): the trained code c0 and codes; the code s nearest c0
+    that the model calls shut there (margin 0 or less), with its pair toward c0 (s - 1 / s
+    above, s / s + 1 below) in reach.  Run 2: a table with that one pair (ph_q 1 at codes up to
+    its lower code); run 2 trains c0 again, the model calls s shut at run 2's codes, and the
+    check must find the pair closed: TRK_MAP 0, state none, flag 10, the code held at c0,
+    0 PRBS errors over 600 words."""
+    p = stated_params(CHECK_KIND)
+    await clocks_in_step()
+    b = await bench_for(dut, p)
+    out1 = await b.run(ctrl=CTRL_DEFAULT & ~EN_TRK)
+    c0 = out1["codes"]["delay"]
+    pair = shut_pair(b.model, out1["codes"])
+    ok = out1["done"] and not out1["fail"] and pair is not None
+    row = dict(c0=c0, codes_run1=out1["codes"], pair=pair)
+    if ok:
+        lo, s = pair
+        table = [int(c <= lo) for c in range(16)]
+        await clocks_in_step()
+        b = await bench_for(dut, p)
+        b.ph = PhaseDetector(table=table)
+        b.ph.log = []
+        out2 = await b.run()
+        map2 = await b.read("TRK_MAP")
+        await b.write("ERR_COUNT", 0)
+        await Timer(int(CHECK_WORDS * WORD_NS), unit="ns")
+        st = await b.trk_status()
+        flags = (await b.outcome(await b.read("STATUS"), False, 0))["flags"]
+        errs = await b.read("ERR_COUNT")
+        codes = mission_codes(b.ph.log)
+        opt = b.model.optimum()
+        shut_mv = margin_mv(b.model, dict(out2["codes"], delay=s))
+        trk = tracking_check(b.model, out2["codes"], opt, map2, b.ph.map(), st, flags, codes,
+                                 out2["dly_score"] >> 1) if codes else {}
+        ok = (out2["done"] and not out2["fail"] and codes[:1] == [c0] and nearest_pair(b.ph.map(), c0) == lo
+              and shut_mv <= 0.0 and map2 == 0 and bool(trk) and all(c["ok"] for c in trk.values())
+              and errs == 0)
+        row.update(table="".join(map(str, table)), shut_code=s, shut_margin_mv=shut_mv,
+                   half_optimum_mv=0.5 * opt["margin_mv"], trk_map=bits16(map2), codes=codes[:12], status=st,
+                   flags=flags, mission_errors=errs, codes_run2=out2["codes"], tracking=trk)
+    record("trk_check_shut", ok, **row)
+    assert ok, row
+
+
+# (c0, b, early, tracks): one pair b/b + 1 at the reach's edge, one and two codes beyond it,
+# above c0 (b - c0) and below it (c0 - 1 - b); each walk stays inside the open codes 5..11
+FAR_ROWS = ((7, 7 + TRK_REACH, 1, True), (7, 7 + TRK_REACH + 1, 1, False),
+            (7, 7 + TRK_REACH + 2, 1, False), (9, 9 - 1 - TRK_REACH, 0, True),
+            (9, 9 - 1 - TRK_REACH - 1, 0, False), (9, 9 - 1 - TRK_REACH - 2, 0, False))
+FAR_WALKS = {(7, 10): [7, 8, 9, 10, 11, 10], (9, 5): [9, 8, 7, 6, 5, 6]}
+
+
+@cocotb.test()
+async def trk_map_far(dut):
+    """TRK_MAP with one pair b/b + 1 and a detector crossing there (x = b + 0.5): at 3 codes
+    (b - c0 = 3 from c0 = 7; c0 - 1 - b = 3 from c0 = 9) tracking, polarity = the map at b
+    (1 above, 0 below), the walk straight to it: 7..11 then 10, or 9..5 then 6; at 4 and 5 codes
+    state none, flag 10, the code held; 0 PRBS errors."""
+    rows, ok_all = [], True
+    for c0, b_pair, early, tracks in FAR_ROWS:
+        ph = PhaseDetector(x=b_pair + 0.5, early=early)
+        b, r = await trk_case(dut, c0, ph, 500 if tracks else 300)
+        if tracks:
+            walk = FAR_WALKS[(c0, b_pair)]
+            ok = tracking(r, early) and r["codes"][:6] == walk and set(r["codes"]) == set(walk)
+        else:
+            ok = (r["status"]["state"] == "none" and "trk_none" in r["flags"] and r["codes"] == [c0]
+                  and r["status"]["code"] == c0 and r["entry_words"] is not None
+                  and r["entry_words"] <= TRK_ENTRY_WORDS)
+        ok = ok and r["outcome"]["done"] and r["trk_map"] == bits16(ph.map()) and r["mission_errors"] == 0
+        rows.append(dict(c0=c0, b=b_pair, early=early, tracks=tracks, ok=ok, **shown(r)))
+        ok_all &= ok
+    record("trk_map_far", ok_all, rows=rows)
+    assert ok_all, rows
+
+
+# c0 = 8; (table, code 0 first; polarity; walk): pairs 6/7 and 9/10, one code from c0 each way,
+# in both senses (the lower taken); then pairs 5/6 and 9/10, and 6/7 and 10/11 (the nearer taken)
+TIE_C0 = 8
+TIE_ROWS = (("0000000111000000", 0, [8, 7, 6, 7, 6]),
+            ("1111111000111111", 1, [8, 7, 6, 7, 6]),
+            ("0000001111000000", 1, [8, 9, 10, 9, 10]),
+            ("0000000111100000", 0, [8, 7, 6, 7, 6]))
+
+
+@cocotb.test()
+async def trk_map_tie(dut):
+    """Two pairs in reach of c0 = 8 with opposite senses, a table detector reading the same map:
+    at equal distance (6/7 and 9/10) the lower pair and its polarity (0, then 1 with the senses
+    swapped), the code walking down to dither 6/7; one pair nearer, either way round: that one
+    (9/10, polarity 1, dither 9/10; 6/7, polarity 0)."""
+    rows, ok_all = [], True
+    for table, pol, walk in TIE_ROWS:
+        b, r = await trk_case(dut, TIE_C0, PhaseDetector(table=[int(c) for c in table]), 500)
+        ok = (r["outcome"]["done"] and tracking(r, pol) and r["trk_map"] == table and r["codes"][:5] == walk
+              and set(r["codes"]) == set(walk) and r["mission_errors"] == 0)
+        rows.append(dict(table=table, want_pol=pol, want_walk=walk, ok=ok, **shown(r)))
+        ok_all &= ok
+    record("trk_map_tie", ok_all, rows=rows)
+    assert ok_all, rows
 
 
 # ------------------------------------------------------------------------------

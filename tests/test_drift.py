@@ -189,7 +189,7 @@ def test_clock_deck_without_its_far_sources_fails(monkeypatch, tmp_path):
 
 
 def test_lane_deck_ramps_the_ip_supply_and_steps_the_codes():
-    case = drift.Case("t", "tt_1v20_25c", 1.20, 25, 1.14, 25)
+    case = drift.Case("t", "tt_1v20_25c", 1.20, 25, 1.14, 25, "ramp")
     codes = dict(pu=21, pd=22, trim=16, ref=[28, 27, 28, 28], delay=9)
     tl = drift.timeline()
     deck, _ = drift.lane_deck(case, codes, dict(pu=24, pd=25), -225e-12, tl, False)
@@ -215,7 +215,7 @@ def lane_pwl(deck, name):
 
 
 def test_lane_deck_steps_the_delay_with_the_codes():
-    case = drift.Case("t", "tt_1v20_25c", 1.20, 25, 1.14, 25)
+    case = drift.Case("t", "tt_1v20_25c", 1.20, 25, 1.14, 25, "ramp")
     codes = dict(pu=21, pd=22, trim=16, ref=[28, 27, 28, 28], delay=9)
     tl = drift.timeline()
     t_a, t_b = drift.ramp_times(tl)
@@ -256,30 +256,6 @@ def test_lock_code_nearest_of_two_edges():
     assert drift.lock_code(pd, 0, 3) == 1 and drift.lock_code(pd, 0, 11) == 12
 
 
-def test_pd_per_code_reads_each_code():
-    """A clk.sp-like record: four slicer clocks, a code step every tc moving them 20 ps, pdq set per code."""
-    ui, tf, ts0, tc, vdd = UI, 1e-9, 10e-9, 6.5 * UI, 1.2
-    t = np.arange(0, ts0 + 16 * tc + 2e-9, 2e-12)
-    want = np.array([0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0, 1])
-    tab = {"time": t, "v(pdq)": np.zeros_like(t)}
-    code = np.clip(np.floor((t - ts0 - 2 * ui) / tc) + 1, 0, 15).astype(int)
-    for k in range(4):
-        edges = []
-        x = tf + k * ui
-        while x < t[-1]:
-            c = int(np.clip(np.floor((x - ts0 - 2 * ui) / tc) + 1, 0, 15))
-            edges.append((x + 20e-12 * c, c))
-            x += 4 * ui
-        v = np.zeros_like(t)
-        for e, c in edges:
-            v[(t >= e) & (t < e + 2 * ui)] = vdd
-            if k == 0:                                # the detector decides on slicer 0's edge
-                tab["v(pdq)"][t >= e + 200e-12] = vdd * want[c]
-        tab[f"v(sck{k})"] = v
-    assert code.max() == 15
-    assert list(drift.pd_per_code(tab, vdd, tf, ts0, tc)) == list(want)
-
-
 def test_loop_steps_one_unit_at_a_time():
     st = drift.loop_steps([9, 9, 7, 8], 10e-9, 40e-9)
     assert st[0] == (0.0, 9)
@@ -288,3 +264,132 @@ def test_loop_steps_one_unit_at_a_time():
     times = [t for t, _ in st]
     assert all(b > a for a, b in zip(times, times[1:]))
     assert 20e-9 < times[1] < times[2] < 30e-9 < times[3] < 40e-9
+
+
+# ------------------------------------------------------------------------------
+# the loop's walk, its ends, the learning's visits and a mission entry's segments
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("pd, early", [(PD_RISE, 0), (PD_FALL, 1)])
+def test_settle_walks_to_the_crossing_from_either_side(pd, early):
+    assert drift.settle(pd, early, 2) == (6, False)
+    assert drift.settle(pd, early, 13) == (6, False)
+    assert drift.settle(pd, early, 6) == (6, False)
+
+
+def test_settle_holds_an_end_when_the_crossing_has_left():
+    late = np.ones(16, int)                          # early reads 0: every code late, the walk goes down
+    assert drift.settle(late, 0, 9) == (0, True)
+    assert drift.settle(1 - late, 0, 9) == (15, True)
+    # a crossing of the other sense repels: from 8 the walk runs up to 15, from 5 down to 0
+    assert drift.settle(PD_RISE, 1, 8) == (15, True) and drift.settle(PD_RISE, 1, 5) == (0, True)
+
+
+@pytest.mark.parametrize("bad", ["short", "value", "polarity", "start"])
+def test_settle_refuses_bad_input(bad):
+    pd, early, start = list(PD_RISE), 0, 7
+    if bad == "short":
+        pd = pd[:15]
+    elif bad == "value":
+        pd[3] = 2
+    elif bad == "polarity":
+        early = 2
+    else:
+        start = 16
+    with pytest.raises(M.MeasureError):
+        drift.settle(pd, early, start)
+
+
+def test_loop_walk_follows_a_moving_crossing_and_stops_at_an_end():
+    maps = [np.array([0] * x + [1] * (16 - x)) for x in (7, 5, 3, 0)]    # crossing 6|7, 4|5, 2|3, gone below 0
+    assert drift.loop_walk(maps, 0, 7) == ([6, 4, 2, 0], [False, False, False, True])
+
+
+def test_loop_polarity_takes_the_lower_pair_on_a_tie():
+    pd = np.array([0, 0, 0, 0, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0])   # 3|4 rises, 6|7 falls
+    assert drift.loop_polarity(pd, 6) == 1             # 6|7 at d 0 above, 3|4 at d 2 below
+    assert drift.loop_polarity(pd, 5) == 0             # both at d 1: the lower, 3|4, early reads 0
+    assert drift.loop_polarity(pd[::-1], 10) == 0      # mirrored (8|9 rises, 11|12 falls): the lower again
+    assert drift.loop_polarity(pd[::-1], 11) == 1      # 11|12 at d 0 above
+
+
+def test_path_conditions_move_supply_and_temperature_together():
+    c = drift.Case("t", "ss_1v14_125c", 1.26, -40, 1.14, 125, "second")
+    pts = drift.path_conditions(c)
+    assert pts[0] == (1.26, -40.0) and pts[-1] == (1.14, 125.0) and len(pts) == drift.LOOP_POINTS
+    assert all(a[0] > b[0] and a[1] < b[1] for a, b in zip(pts, pts[1:]))
+
+
+def test_entry_steps_hold_each_code_a_segment():
+    c = drift.Case("e", "ss_1v14_125c", 1.14, 125, 1.14, 125, "entry")
+    tl = drift.timeline(c, 3)
+    assert tl.n_prbs == drift.PRE_BITS + 3 * drift.ENTRY_BITS + 8
+    st = drift.entry_steps(tl, [3, 2, 4, 1])
+    t_a = lane.T0 + (tl.n_hi + tl.n_lo + drift.PRE_BITS) * UI
+    assert st[0] == (0.0, 3) and [c for _, c in st] == [3, 2, 4, 1]
+    assert st[1][0] == pytest.approx(t_a) and st[3][0] - st[2][0] == pytest.approx(drift.ENTRY_BITS * UI)
+
+
+def test_segment_errors_counts_only_its_segment():
+    pos = np.arange(0, 190)
+    rx = TX[pos + 5].copy()
+    rx[100:124] = 1 - rx[100:124]                    # far bits 105..128 wrong
+    run = dict(pos=pos, rx=rx)
+    assert drift.segment_errors(run, TX, 5, 105, 24, guard=0) == (24, 24)
+    assert drift.segment_errors(run, TX, 5, 129, 24, guard=0) == (0, 24)
+    assert drift.segment_errors(run, TX, 5, 105, 24) == (20, 20)
+
+
+def test_a_case_of_no_known_kind_fails(tmp_path):
+    c = drift.Case("x", "tt_1v20_25c", 1.2, 25, 1.2, 25, "sideways")
+    with pytest.raises(ValueError):
+        drift.run_case(c, "", tmp_path, None, None, None)
+
+
+@pytest.mark.parametrize("m, on", [("0000000011111111", True), ("0" * 16, False), ("1000000000000000", True)])
+def test_tracked_reads_the_trainings_map(m, on):
+    assert drift.tracked(m) is on
+
+
+@pytest.mark.parametrize("m", [None, "", "0" * 15, "000000001111111x", 255])
+def test_tracked_refuses_a_garbled_map(m):
+    with pytest.raises(M.MeasureError):
+        drift.tracked(m)
+
+
+def test_matched_move_with_a_hint_tells_moves_past_half_a_period():
+    ta = np.arange(40) * 4 * UI + 1e-9
+    a = (np.concatenate([ta + k * UI for k in range(4)]), np.repeat(np.arange(4), 40))
+    for move in (2.3 * UI, -2.6 * UI, 0.4 * UI, -0.3 * UI):
+        b = (a[0] + move, a[1])
+        assert drift.matched_move(a, b, (0, 1), hint=move + 0.3 * UI) == pytest.approx(move, abs=1e-15)
+        assert drift.matched_move(a, b, (0, 1), hint=move - 0.3 * UI) == pytest.approx(move, abs=1e-15)
+    with pytest.raises(M.MeasureError):
+        drift.matched_move(a, (a[0] + 2.3 * UI, a[1]), (0, 1))              # no hint: can't be told
+
+
+def test_matched_move_with_a_hint_takes_the_divider_starts_2_ui_out():
+    ta = np.arange(40) * 4 * UI + 1e-9
+    a = (np.concatenate([ta + k * UI for k in range(4)]), np.repeat(np.arange(4), 40))
+    b = (a[0] + 0.2 * UI + 2 * UI, a[1])                                  # +0.2 UI, one ck_d edge apart
+    assert drift.matched_move(a, b, (0, 1), hint=0.196 * UI) == pytest.approx(0.2 * UI, abs=1e-15)
+
+
+def test_matched_move_with_a_hint_refuses_slicers_that_disagree():
+    ta = np.arange(40) * 4 * UI + 1e-9
+    a = (np.concatenate([ta + k * UI for k in range(4)]), np.repeat(np.arange(4), 40))
+    b = (a[0] + np.where(a[1] < 2, 0.1, 0.8) * UI, a[1])                   # two slicers 0.7 UI from the others
+    with pytest.raises(M.MeasureError):
+        drift.matched_move(a, b, (0, 1), hint=0.4 * UI)
+
+
+def test_path_move_adds_steps_through_several_ui():
+    base = np.array([[k * UI + c * 40e-12 for k in range(4)] for c in range(16)])
+    phs = [(base + m) % PERIOD_4 for m in (0.0, 0.9 * UI, 1.8 * UI, 2.7 * UI)]
+    assert drift.path_move(phs, [5, 5, 5, 5]) == pytest.approx(2.7 * UI, rel=1e-9)
+    # the loop's code falls 3 codes on the way: 120 ps less
+    assert drift.path_move(phs, [5, 5, 4, 2]) == pytest.approx(2.7 * UI - 120e-12, rel=1e-9)
+    with pytest.raises(M.MeasureError):
+        drift.path_move(phs, [5, 5])
+
+
+PERIOD_4 = 4 * UI

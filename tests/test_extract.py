@@ -422,3 +422,55 @@ def test_other_failures_and_a_second_one_are_raised(tmp_path, monkeypatch):
         E.run("* deck\n.dc v 0 1 1\n", tmp_path, "dc")                         # no KLU to turn off
     with pytest.raises(spice.SimError):
         E.run("* deck\n.option klu\n.dc v 0 1 1\n", tmp_path, "drv_r")       # fails on Sparse too
+
+
+# ------------------------------------------------------------------------------
+# ckpd's decision at each delay code
+# ------------------------------------------------------------------------------
+def pd_record(want, level=1.0):
+    """A clk.sp-like record: four slicer clocks, a code step every tc moving them 20 ps, pdq set per code
+    (at level x its logic value times the supply)."""
+    ui, tf, ts0, tc, vdd = UI, 1e-9, 10e-9, 6.5 * UI, 1.2
+    t = np.arange(0, ts0 + 16 * tc + 2e-9, 2e-12)
+    tab = {"time": t, "v(pdq)": np.zeros_like(t)}
+    code = np.clip(np.floor((t - ts0 - 2 * ui) / tc) + 1, 0, 15).astype(int)
+    for k in range(4):
+        edges = []
+        x = tf + k * ui
+        while x < t[-1]:
+            c = int(np.clip(np.floor((x - ts0 - 2 * ui) / tc) + 1, 0, 15))
+            edges.append((x + 20e-12 * c, c))
+            x += 4 * ui
+        v = np.zeros_like(t)
+        for e, c in edges:
+            v[(t >= e) & (t < e + 2 * ui)] = vdd
+            if k == 0:                                # the detector decides on slicer 0's edge
+                tab["v(pdq)"][t >= e + 200e-12] = vdd * want[c] * level
+        tab[f"v(sck{k})"] = v
+    assert code.max() == 15
+    return tab, (vdd, tf, ts0, tc)
+
+
+PD_WANT = [0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0, 1]
+
+
+def test_pd_per_code_reads_each_code():
+    tab, args = pd_record(PD_WANT)
+    assert E.pd_per_code(tab, *args) == PD_WANT
+    tab, args = pd_record([1 - x for x in PD_WANT])          # the other sense, each code its own
+    assert E.pd_per_code(tab, *args) == [1 - x for x in PD_WANT]
+
+
+def test_pd_per_code_refuses_a_mid_rail_decision():
+    tab, args = pd_record(PD_WANT, level=0.5)                 # every 1 reads vdd / 2: no decision
+    with pytest.raises(E.ExtractError):
+        E.pd_per_code(tab, *args)
+
+
+def test_pd_per_code_refuses_a_record_without_ckpd():
+    tab, args = pd_record(PD_WANT)
+    del tab["v(pdq)"]
+    with pytest.raises(KeyError):
+        E.pd_per_code(tab, *args)
+
+

@@ -49,7 +49,7 @@ def ideal(r_rep_scale=1.0, rise_lo=20.0, fall_lo=-20.0, rise_hi=20.0, fall_hi=-2
         r_fit_dc_ohm=100.0,
         r_p_ohm=2075.0, r_r_ohm=2000.0, r_line_dc_ohm=1e-9,
         vref_v=list(0.5 + 0.01 * np.arange(64)), slicer_offset_v=[0.0] * 4, slicer_delay_s=40e-12,
-        t_sample_s=[[(600e-12 + k * UI) % (4 * UI) for k in range(4)] for _ in range(16)],
+        t_sample_s=[[(600e-12 + k * UI) % (4 * UI) for k in range(4)] for _ in range(16)], ph_map=[0] * 8 + [1] * 8,
         step_dt_s=dt, far_step_v=list(far), own_rise_lo_v=bump(rise_lo), own_fall_lo_v=bump(fall_lo),
         own_rise_hi_v=bump(rise_hi), own_fall_hi_v=bump(fall_hi),
     )

@@ -66,6 +66,45 @@ def test_figures_out_of_range_and_unknowns():
     assert "unknown_outputs" not in fig and fig["failures"] == 1
 
 
+def test_cases_are_every_case_of_the_bench():
+    src = (ROOT / "tb" / "test_lane_logic.py").read_text()
+    names = re.findall(r"@cocotb\.test\(\)\s*\nasync def (\w+)", src)
+    assert len(names) >= 30 and sorted(names) == sorted(logic.CASES)
+    for c in ("trk_from_scan", "trk_map_far", "trk_map_tie", "trk_check_shut"):
+        assert c in logic.CASES
+
+
+def trk(set_map, pair=None):
+    t = dict(trk_map=dict(value="1111111111110000" if set_map else "0" * 16, ok=True))
+    if pair:
+        t["pair_margin_mv"] = dict(value=list(pair), ok=True)
+    return t
+
+
+def test_figures_delay_step_check_both_orders():
+    for pair in ((97.4, 50.2), (50.2, 97.4)):
+        res = {**rec("close_fast", True, tracking=trk(True, pair), outcome=dict(mission_errors=3),
+                     checks=None)}
+        fig, _, _ = logic.figures(res, ["close_fast"])
+        assert fig["fast_trk_map_set"] == 1 and fig["fast_trk_pair_margin_mv"] == 50.2
+        assert fig["fast_mission_errors"] == 3
+    fig, _, _ = logic.figures({**rec("trk_check_shut", True, tracking=trk(False), mission_errors=0)},
+                              ["trk_check_shut"])
+    assert fig["trk_check_shut_trk_map_set"] == 0 and "trk_check_shut_trk_pair_margin_mv" not in fig
+    fig, _, _ = logic.figures({**rec("close_slow", False, outcome={}, checks=None)}, ["close_slow"])
+    assert "slow_trk_map_set" not in fig and fig["failures"] == 1
+
+
+def test_figures_tracking_rows_and_drift_limit():
+    rows = [dict(mission_errors=0), dict(mission_errors=4), dict(mission_errors=1)]
+    res = {**rec("trk_map_far", False, rows=rows),
+           **rec("trk_drift_down", False, worst_code_off=1.3, limit=1.215, mission_errors=0)}
+    fig, failed, _ = logic.figures(res, list(res))
+    assert fig["trk_map_far_mission_errors"] == 5
+    assert fig["trk_drift_down_worst_code_off"] == 1.3 and fig["trk_drift_down_code_off_limit"] == 1.215
+    assert failed == ["trk_map_far", "trk_drift_down"]
+
+
 def test_garbled_results_line_fails(tmp_path):
     p = tmp_path / "r.jsonl"
     p.write_text(json.dumps(dict(case="a", ok=True)) + "\n{not json\n")

@@ -54,6 +54,11 @@ def test_save_and_load_round_trip(good, tmp_path):
     lambda p: p.update(r_p_ohm=-2000.0),                             # negative resistor
     lambda p: p.update(ui_s=2 * P.UI),                               # another rate
     lambda p: p.update(run=""),                                      # no run named
+    lambda p: p.pop("ph_map"),                                       # no detector decisions
+    lambda p: p["ph_map"].pop(),                                     # 15 codes
+    lambda p: p["ph_map"].__setitem__(4, 2),                         # not a decision
+    lambda p: p["ph_map"].__setitem__(4, 0.5),
+    lambda p: p["ph_map"].__setitem__(4, True),                      # a flag for a decision
 ])
 def test_garbled_sets_raise(good, edit):
     p = copy.deepcopy(good)

@@ -62,7 +62,7 @@ def params(offsets=OFFSETS):
         g_leg_s=list(1e-3 + 5e-5 * c), g_trim_s=list(0.5e-3 * (31 - np.arange(32)) / 15),
         r_fit_dc_ohm=40.0, r_p_ohm=1e9, r_r_ohm=1e9, r_line_dc_ohm=50.0,
         vref_v=list(0.5 + 0.005 * c), slicer_offset_v=list(offsets), slicer_delay_s=40e-12,
-        t_sample_s=ts, step_dt_s=DT, far_step_v=list(far),
+        t_sample_s=ts, ph_map=[0] * 8 + [1] * 8, step_dt_s=DT, far_step_v=list(far),
         own_rise_lo_v=list(own), own_fall_lo_v=list(-own), own_rise_hi_v=list(own), own_fall_hi_v=list(-own))
 
 

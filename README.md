@@ -93,40 +93,53 @@ CPU budget of CI) with the same codes and 0 errors at every corner.
 
 These are on codes trained at the same corner.  In mission the trim and references stay
 as training left them, pu and pd follow the periodic ZQ update, and the delay follows the
-forwarded clock (CTRL[7], on by default: ckpd and the logic's tracking loop).  With it the
-lane kept 0 errors while the supply moved 1.20 -> 1.14 V at tt and 1.14 -> 1.26 V at ss
-and while the junction moved -40 -> 125 C at ff; with the delay held (CTRL[7] clear)
-the same moves slip the received bits by one or err (`make drift`, below).  Tracking
-holds only while the crossing it follows stays within codes 0..15 and within four codes
-of the trained code.  After training at slow MOS and 1.26 V, a supply fall to 1.14 V
-takes it past code 0 and the lane errs.  After training at 1.26 V and -40 C no crossing
-lies within reach, so the delay is held.  At the slow corner, on the published codes,
-the polarity learning visits codes at which the lane errs.
+forwarded clock (CTRL[7], on by default: ckpd and the logic's tracking loop).  The loop
+takes its crossing and polarity from the delay step's scan, tested there at half the
+scan's best margin, and visits no code in mission; from the trained code it walks to the
+crossing and holds it.  With it the lane kept 0 errors at mission entry at ss and while
+the supply moved 1.20 -> 1.14 V at tt and 1.14 -> 1.26 V at ss and while the junction
+moved -40 -> 125 C at ff.  It holds only while the crossing stays within codes 0..15: at
+ss, 6 of the 12 moves between the ends of the supply and junction ranges take it past
+code 0 or 15, and after training at 1.26 V, 125 C a supply fall to 1.14 V errs
+(`make drift`, below; signoff/pending, tracking-reach).
 
 ### The lane while the supply or the junction moves after training
 
-`make drift` (benches/drift.py, outside CI; run of 0cac715's design, 2026-12-22
-21:10..22:24 UTC, schematic with mux4_ea and predrv extracted, on signoff's tt netlist
-with ckpd): the logic trains on the model at the first condition; then the transistor
-lane runs PRBS7 both ways with trim and references held, pu/pd loaded on a tx_ck150 edge
-where ZQ takes them at the second condition, and the delay where the tracking loop holds
-it (the detector's transistor decisions at each code, at four supplies along the 35 ns
-ramp or at the run temperature, stepped one unit at a time: signoff/pending,
-drift-loop-bench).  Errors are counted against the word alignment of the bits before
-the move; the far checker: 0 errors in 232 bits in every run.
+`make drift` (benches/drift.py, outside CI; run of this design, 2026-12-23 04:13..04:51
+UTC, the case ss_cold_fast_to_hot_slow 04:52..05:11 after the bench's mend of its move;
+schematic with mux4_ea and predrv extracted, on signoff's tt netlist with ckpd): the logic trains on the model at the first
+condition (its delay step's check included); then the transistor lane runs PRBS7 both
+ways with trim and references held, pu/pd loaded on a tx_ck150 edge where ZQ takes them
+at the second condition, and the delay where the tracking loop takes it (ckpd's
+transistor decisions at each code at four conditions along the move, the loop's walk
+through them, stepped one unit at a time: signoff/pending, drift-loop-bench).  Errors
+are counted against the word alignment of the bits before the move.  The far checker:
+0 errors in every run.
 
-| case | delay: trained, the loop's | instants moved, loop (held) | errors, loop | errors, delay held |
-|---|---|---|---|---|
-| tt, 1.20 -> 1.14 V in 35 ns, 25 C | 9; 9 -> 6 | +17 ps (+170) | **0** of 148 | 40 of 148, one-bit slip |
-| ss, 1.14 -> 1.26 V in 35 ns, 125 C | 3; 5 -> 11 | -10 ps (-337) | **0** of 148 | 21 of 148, one-bit slip |
-| ff, 1.26 V, -40 -> 125 C | 9; 12 -> 8 | -15 ps (+120) | **0** of 186 | 17 of 186 |
+| case | delay: trained; the loop's codes | instants moved | errors (bits) |
+|---|---|---|---|
+| tt, 1.20 -> 1.14 V in 35 ns, 25 C | 9; 9 -> 6 | +17 ps | **0** (148) |
+| ss, 1.14 -> 1.26 V in 35 ns, 125 C | 3; 5 -> 11 | -10 ps | **0** (148) |
+| ff, 1.26 V, -40 -> 125 C (a second run) | 9; 12 -> 8 | -15 ps | **0** (186) |
+| ss, mission entry at 1.14 V, 125 C | 3; 3, 4, 5, 6 (24 bits each) | - | **0** (80) |
+| ss, 1.26 -> 1.14 V in 35 ns, 125 C | 4; 3 -> 0, held at 0 (flag 11) | +81 ps | **16** (148), one-bit slip |
+| ss, 1.26 V, -40 C -> 1.14 V, 125 C (a second run) | 7; 7 -> 0, held at 0 | +95 ps | **29** (186) |
+| ss, 1.14 V, 125 C -> 1.26 V, -40 C (a second run) | 3; 5 -> 15, held at 15 | -24 ps | 0 (186) |
+| tt, the delay at 0 (the other passing window), 1.20 -> 1.14 V | 0; 0, held at 0 | +138 ps | **39** (148), one-bit slip |
 
-The held column is the run of b443587's design with `--held` (18:37..19:10 UTC; trained
-codes 9, 5 and 11 there).  The clock path's instants move -2.0..-2.8 ps per mV at tt,
--3.2..-3.9 at ss, -1.3..-1.8 at ff, and 31..92, 11..70 and 40..88 ps per 100 K (codes
-0..15; same run, --no-cases).  A short run proves no low error rate.  These three moves
-stay inside the loop's reach; others do not, and the bench does not run them yet
-(signoff/pending, drift-loop-bench and tracking-learning-errors).
+In the last row the bench sets the delay to 0 (a training on another model of the
+corner picks that window) and takes the loop to follow 0 | 1, as after such a training;
+the delay step's check of 0 | 1 is not run there.  The reach table (same run): ckpd's transistor decisions along each of the 12 moves
+between the ends of 1.14..1.26 V and -40..125 C at ss, each from the delay trained at its
+start (the check passed at all four): the crossing stays inside codes 0..15 in 6; every
+supply move across the whole range but 1.14 -> 1.26 V at 125 C and 1.14 V, -40 C -> 1.26
+V, 125 C takes it past an end.  Before this design, the loop learnt its polarity in
+mission (fe9e102): at ss its visit to code 0 read 10 of 20 near bits wrong (run of
+03:50..04:16 UTC).  With the delay held (CTRL[7] clear; run of b443587's design with
+`--held`, 2026-12-22 18:37..19:10 UTC) the first three moves slip or err: 40, 21 and 17
+wrong.  The clock path's instants move -2.0..-2.8 ps per mV at tt, -3.2..-3.9 at ss,
+-1.3..-1.8 at ff, and 31..92, 11..70 and 40..88 ps per 100 K (codes 0..15; run of
+2026-12-22, --no-cases).  A short run proves no low error rate.
 
 The energy per bit rose from 2.06 to 2.48 pJ/bit at tt with the constant-conductance
 predrivers (4.67 mW against 2.50); their overlap current is 0.006 pJ/bit with the
@@ -204,8 +217,8 @@ bench finds each slicer's trip codes from its decisions at a held parked level a
 code, and each edge at the centre codes to 2 mV (doc/blocks/offset.md), 38..81 CPU s a
 sample in that run.
 
-The logic bench (`python3 benches/logic.py`, model, no circuit; run of 2026-12-22
-20:33 UTC): 0 failures in 27 cases (the eight delay-tracking cases among them), 3
+The logic bench (`python3 benches/logic.py`, model, no circuit; run of 2026-12-23
+04:26 UTC): 0 failures in 31 cases (the twelve delay-tracking cases among them), 3
 out-of-range cases reported, 0 unknown outputs after reset (doc/logic.md).  The logic's stock OpenROAD flow
 (`python3 flow/run.py` on a copy of the work tree, 2026-12-21 07:42..08:03 UTC, the
 routed layout at the kit's slow and fast Liberty corners with a 5% derate;

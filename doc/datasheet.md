@@ -55,14 +55,13 @@ TX data come from the bench and are printed apart.
 
 These figures are on codes trained at the same corner.  In mission the delay follows
 the forwarded clock (CTRL[7], the default) and pu/pd follow ZQ; trim and references stay.
-So the lane kept 0 errors while the supply moved 1.20 -> 1.14 V (tt) and 1.14 -> 1.26 V
-(ss), and while the junction moved -40 -> 125 C (ff), after training (`make drift`,
-README, Results).  With the delay held too (CTRL[7] clear), each of these moves slips
-the received bits by one or errs.  Tracking holds only while the crossing it follows stays
-within codes 0..15 and within four codes of the trained code: after training at slow MOS
-and 1.26 V a supply fall to 1.14 V errs, after training at 1.26 V and -40 C the delay is
-held, and at the slow corner on the published codes the polarity learning visits codes
-at which the lane errs.
+The loop starts from the delay step's scan and visits no code in mission.  So the lane
+kept 0 errors at mission entry at ss, while the supply moved 1.20 -> 1.14 V (tt) and
+1.14 -> 1.26 V (ss), and while the junction moved -40 -> 125 C (ff), after training
+(`make drift`, README, Results).  Tracking holds only while the crossing it follows
+stays within codes 0..15: at ss, 6 of the 12 moves between the ends of the supply and
+junction ranges take it past an end, and after training at 1.26 V, 125 C a supply fall
+to 1.14 V errs (16 of 148 bits; signoff/pending, tracking-reach).
 
 ## 2. Model and training
 

@@ -1580,3 +1580,88 @@ timing with setup 0.0668 ns and hold 0.063 ns, 8,190 cells).
   20 rows met, 3 of 3 faults caught, but the echo bench at tt had not finished after
   signoff's 40 minutes: `make drift` ran beside it (~8,900 CPU s on the same 8 cores).
   Not a design failure; CI was run again alone.
+
+## The tracking loop at mission entry, and its reach (2026-12-23)
+
+### Attempt 0: the bench shows both faults (`make drift`, new cases and the reach table)
+
+benches/drift.py gained a mission-entry case, four moves at the slow corner and the
+typical corner's other passing window, and a reach table (run of fe9e102's design with
+its polarity learning, 2026-12-23 03:50..04:16 UTC, schematic with mux4_ea and predrv
+extracted; ss_cold_fast_to_hot_slow on the mended design, below).
+- **ss_entry** (trained at ss_1v14_125c: delay 3; ckpd's decisions on transistors
+  1111110000000111): the learning holds codes 2, 4, 1, 5, 0 and 6, then the loop walks
+  3, 4, 5, 6; each code 24 bits of PRBS7 both ways (20 counted a code).  At code 0 the
+  near end read **10 of 20 bits wrong**; 0 at every other code; 11 of 240 through the
+  entry; far checker 0 of 332.
+- **ss_hot_fall** (trained at 1.26 V, 125 C: delay 4, the loop holds 3 | 4; the supply
+  falls to 1.14 V in 35 ns): the loop's code reaches 0 and stays (flag 11); **16 of 148**
+  bits wrong against the training's alignment, one-bit slip, instants +81 ps.
+- **ss_hot_slow_to_cold_fast** (trained at 1.14 V, 125 C; run at 1.26 V, -40 C): the
+  code reaches 15 and stays, the instants moved -24 ps, 0 of 186 wrong: held at the
+  end by luck of where the crossing sits.
+- **tt_window0_fall** (delay forced to 0, the passing window one UI before the trained
+  9; the supply falls to 1.14 V): the code stays at 0 (flag 11), **39 of 148** wrong,
+  one-bit slip, +138 ps.
+- **Reach table** (ckpd's transistor decisions at four conditions along each of the 12
+  moves between the ends of 1.14..1.26 V and -40..125 C at ss, each from the delay
+  trained at its start): **6 of 12** moves keep the crossing inside codes 0..15; every
+  move across the whole supply range but 1.14 -> 1.26 V at 125 C and 1.14 V, -40 C ->
+  1.26 V, 125 C takes it past 0 or 15.
+- **The bench's own fault:** in ss_cold_fast_to_hot_slow the second run's slicer
+  instants sat -1.79 UI (modulo 4 UI) from the first run's, which matched instants
+  alone can't tell, where the clock path along the move (clk.sp at the four conditions,
+  the loop's code at each: `path_move`) moved them +0.196 UI: the two runs' dividers
+  started one ck_d edge apart, 2 UI.  The move is now taken modulo 2 UI nearest the
+  path's move, and the four slicers must agree within half a UI.  Rerun (this design,
+  04:52..05:11 UTC): trained delay 7, the loop walks to 0 and stays, instants +95 ps,
+  **29 of 186** bits wrong.
+
+### The mend of the entry: the crossing from the delay step's scan, tested there
+
+The delay step records ph_q's majority at each code of its scan; before the step ends
+it walks to the two codes of the crossing nearest the trained code and tests each with
+the four references half the scan's best score up and down; clean: TRK_MAP = the map,
+else 0 (rtl/lane_seq.sv, S_DLY_END..S_DLY_FIN).  Mission takes crossing and polarity
+from TRK_MAP and visits nothing: at ss it walks 3, 4, 5, 6 and dithers 5 / 6.
+- **The test was needed.**  With the learning gone, the logic bench's detector became the
+  model's own ph_map (the stated sets: the pad clock's phase at slicer 0's instant).  On
+  it the loop walked from the trained code to crossings the model calls shut or narrow:
+  close_slow dithered 3 / 4 with code 4 shut (902 errors in 600 words), close_typical
+  8 / 9 with code 9 at ~4 mV (69 errors).  The old bench's detector, placed 0.4 code
+  above the trained code, had hidden this.  With the test both keep the trained code
+  (flag 10, 0 errors); close_fast's crossing passes it and is tracked.
+- **The bench's drift bound was wrong.**  trk_drift_down's limit took the drift over the
+  longest interval between moves only, and a decision reads the 32 words before it:
+  1.090 against 1.085.  The limit now adds the measured span from a decision's first
+  word to its move (41 words): 1.153.  It passed before only because the learning left
+  an 88-word interval.
+- **Result** (`make drift`, this design, 04:13..04:51 UTC): ss_entry 0 errors at codes 3,
+  4, 5 and 6 (80 bits counted, 96 run); the three moves of the README's first rows 0
+  errors, as before; logic bench 31 of 31 (04:26 UTC).
+
+### The reach: three attempts, none holds
+
+1. **The map from the delay step's scan (this design).**  The loop starts on the nearest
+   crossing and walks with it; at 0 or 15 it stops (flag 11).  Figure: 6 of the 12 moves
+   between the ends of the ranges at ss keep the crossing inside 0..15 (reach table);
+   the lane errs in ss_hot_fall (16 of 148), ss_cold_fast_to_hot_slow (29 of 186) and
+   tt_window0_fall (39 of 148).  Why short:
+   across 1.14..1.26 V at ss the clock path moves ~6 codes, and the crossings of the
+   pad clock, one UI apart, are ~7 codes apart: whichever the loop starts on, the far
+   end of a full supply move lies past an end from one of the two supply ends.
+2. **The crossing with the most room** (of the map's crossings, the one farthest from
+   both ends; bench model on the reach run's own transistor decisions, not built in
+   the logic).  Figure: it picks the same crossing at all four training ends, 6 of 12.
+   Why short: at each end the nearest crossing already has the most room, or ties.
+3. **A one-UI hop with the word rotation** (when the code reaches an end, jump by the
+   codes of one UI to the next crossing, and rotate the RX word by one bit).  Analysed,
+   not built.  Figures: the jump is ~7 codes at ss (the map's crossings 5 | 6 and 12 | 13
+   at 1.14 V, 125 C), which switch loads on seven stages of ckdly holding ~0.9 ns of
+   delay, so about two clock edges are inside them when the code changes and take part
+   of the move: one or two slicer instants land between two bits.  And any 1-UI move of
+   the four slicers' instants leaves one bit unsampled (the delay up) or samples one
+   twice (down), which no word rotation gives back.  Why short: no hop of this delay
+   line is hitless; that needs a second delay and a clean phase switch, outside the
+   structure the specification names.
+The miss stays in signoff/pending (tracking-reach) until the whole specification is built.

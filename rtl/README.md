@@ -9,7 +9,7 @@ the states and status bits and the logic bench's cases and results are in
 |---|---|---|
 | lane_logic | all | top: reset release per clock, TX word source, driver codes on tx_ck150 |
 | lane_regs | clk_cfg | codes, mode, status, error counts, time-out limits, ZQ settling count, sticky out-of-range flags |
-| lane_seq | clk_cfg | reset -> ZQ pull-up (bench resistor) -> ZQ pull-down (calibrated pull-up copy), each a walk past the comparator's offset band, then 16 comparator pairs at each code across it and the band's centre from the counts -> references (far parked high, then low; sign-sign from start code 32, 6 reversals or balanced holds) -> echo trim (far parked low and high; own bit high, then low) -> references again -> delay (far PRBS; margin scan at each of the 16 codes) -> word rotation (far training word) -> mission with periodic ZQ and delay tracking (polarity learnt at c0 -+ 1, 2 from ph_q's majorities, then one code a TRK_WORDS count on a 3/4 majority). zq_en powers zq_rep in the ZQ steps and each periodic update only, ZQ_SETTLE cycles ahead of the first pair. Every step has a time-out and a done/fail status; a code pinned at its end is reported out of range |
+| lane_seq | clk_cfg | reset -> ZQ pull-up (bench resistor) -> ZQ pull-down (calibrated pull-up copy), each a walk past the comparator's offset band, then 16 comparator pairs at each code across it and the band's centre from the counts -> references (far parked high, then low; sign-sign from start code 32, 6 reversals or balanced holds) -> echo trim (far parked low and high; own bit high, then low) -> references again -> delay (far PRBS; margin scan at each of the 16 codes) -> word rotation (far training word) -> mission with periodic ZQ and delay tracking (crossing and polarity from TRK_MAP, the delay step's map of ph_q's majorities, tested there at half the best margin; then one code a TRK_WORDS count on a 3/4 majority, no code visited to learn). zq_en powers zq_rep in the ZQ steps and each periodic update only, ZQ_SETTLE cycles ahead of the first pair. Every step has a time-out and a done/fail status; a code pinned at its end is reported out of range |
 | rx_meas | rx_ck150 | RX measurements for lane_seq by request/acknowledge: ones by slicer, PRBS errors, the training word's rotation; in each, the words with ph_q (phase detector, two flops) high |
 | prbs_gen | tx_ck150 | PRBS7, 16 bits a word; the fixed training word |
 | prbs_chk | rx_ck150 | self-synchronising PRBS7 check of the RX stream |
@@ -46,3 +46,7 @@ Rules the RTL keeps:
    measurement, so a decision reads exactly TRK_WORDS words; the code moves one unit a
    decision through the delay step's walk (rule 4), only in mission, and a start stops
    it. The new input is ph_q, not pd: pd[5:0] is the driver's pull-down code.
+9. **No code visited in mission but toward a tested crossing.** The delay step keeps
+   ph_q's majority at every code of its scan and tests the two codes of the crossing
+   nearest the trained code before mission (TRK_MAP, or 0 when the test fails); mission
+   starts tracking from it at once.
