@@ -267,30 +267,30 @@ PRBS7 seed pairs (far/near; `make lane-seeds` runs the two extra pairs), runs of
 Benchmarks, not tests: each bench prints cpu_s (its own and its children's CPU,
 ngspice one thread a run); wall time is recorded here, never tested.
 
-**The clean-clone CI run of 62dfe81** (ckpd and the delay-tracking loop; `git clone`,
-empty HOME, CI=true, `bash .ci/run`, 2026-12-22 22:32:47..23:30:49 UTC, 8 cores, nothing
-else on the machine): **green in 3,482 s (58.0 min)**; pytest 458 passed; lane.toml
-SIGNOFF PASS (spec 20 of 20 in 2,944 s, faults 3 of 3 in 443 s), mux4.toml SIGNOFF PASS.
-CPU s a bench, tt / ss / ff:
+**The clean-clone CI run of 785a02b** (delay tracking from the delay step's scan; `git
+clone`, empty HOME, CI=true, `bash .ci/run`, 2026-12-23 05:12:32..05:40:33 UTC, 8 cores,
+the hop study of doc/failures.md beside it at nice 19, one ngspice): **green in 28.0
+min**; pytest 538 passed; lane.toml SIGNOFF PASS (spec 20 of 20 in 1,440 s, faults 3 of
+3 in 200 s), mux4.toml SIGNOFF PASS (spec 357 s).  The same codes and figures as the run
+of 62dfe81: pu/pd 21/22, 42/44, 8/10, trim 16 / 12 / 21, delay 9 / 3 / 9, 0 errors, eye
+at sum 127.9 mV and 0.823 UI at ss, echo 19.85 mV at ss, energy 2.50 pJ/bit at tt; flow
+setup 0.066 ns, hold 0.0574 ns.  CPU s a bench, tt / ss / ff:
 
 | bench | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | of which |
 |---|---|---|---|---|
-| lane | 1,428 | 1,406 | 1,484 | the model's block runs 357 / 371 / 392, the transient 1,007 / 968 / 1,026 |
-| echo | 1,883 | 1,789 | 1,804 | block runs 363 / 393 / 396, the transient 853 / 796 / 885 |
-| blocks | 643 | 649 | 681 | block runs 358 / 370 / 387 |
-| offset, 20 samples each | 2,456 | 2,157 | 3,600 | 96..140 / 93..121 / 149..239 a sample |
-| flow (no corners) | 1,564 | | | |
-| logic (no corners) | 131 | | | |
-| fault circuit_sum_wire_cap | 664 | 675 | 657 | |
+| lane | 764 | 723 | 777 | the model's block runs 167 / 174 / 178, the transient 568 / 518 / 565 |
+| echo | 980 | 941 | 954 | block runs 167 / 191 / 198, the transients 469 / 441 / 483 |
+| blocks | 295 | 301 | 309 | block runs 168 / 175 / 177 |
+| offset, 20 samples each | 1,185 | 1,033 | 1,562 | |
+| flow (no corners) | 760 | | | |
+| logic (no corners) | 79 | | | |
+| fault circuit_sum_wire_cap | 279 | 300 | 295 | |
 
-About 23,000 CPU s in all with mux4.toml (~1,000) and the other faults: on two cores
-~190 minutes, over the 120 after which a submission does not land.  The machine, not
-the change: the same commit's model extraction before ckpd (b443587's design, blocks
-bench at tt, 2026-12-22 18:30 UTC) took 371 CPU s here against 145 in the run of
-735e1f1, and the offset bench, which holds no ckpd, 2,456 CPU s at tt against 892; the
-lane's transient 1,007 against 421 (x2.4) is in the same ratio (listed: ci-30-minutes).
-The first clean-clone CI run of this design (0cac715, 21:11..22:31 UTC) was red: the echo
-bench at tt ran past signoff's 40 minutes while `make drift` shared the machine.
+About 12,000 CPU s in all with mux4.toml and the other faults: on two cores ~100
+minutes, inside the 120 after which a submission does not land, and over the
+specification's 30-minute aim (signoff/pending, ci-30-minutes).  The same decks ran
+about 2.1x faster than in the run of 62dfe81 on 2026-12-22 (58.0 min, ~23,000 CPU s: the
+lane's transient 1,007 CPU s at tt there, 568 here); the machine, not the change.
 
 From the
 clean-clone CI run of 735e1f1 (`git clone`, empty HOME, CI=true, `bash .ci/run`,
@@ -358,8 +358,8 @@ are checked):
 `make test` runs pytest, then `signoff run` on each configuration in
 `signoff/`, the configurations side by side (each one's log is printed whole
 when both have ended); CI (`.ci/run`) calls it and prints `signoff/pending`.
-The last clean-clone CI run with its time in this file, of commit 62dfe81 on this
-machine's 8 cores (empty HOME), took 58.0 min (3,482 s; section CPU budget of CI).
+The last clean-clone CI run with its time in this file, of commit 785a02b on this
+machine's 8 cores (empty HOME, 2026-12-23), took 28.0 min (section CPU budget of CI).
 `make layout` draws mux4_ea and predrv into build/gds (the signoff target runs
 it first), `make layout-plots` redraws doc/plots/layout_*.png from them, and
 `python3 layout/rep_loads.py` rewrites predrv_rep's wire loads from predrv's

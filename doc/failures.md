@@ -1655,13 +1655,16 @@ from TRK_MAP and visits nothing: at ss it walks 3, 4, 5, 6 and dithers 5 / 6.
    the logic).  Figure: it picks the same crossing at all four training ends, 6 of 12.
    Why short: at each end the nearest crossing already has the most room, or ties.
 3. **A one-UI hop with the word rotation** (when the code reaches an end, jump by the
-   codes of one UI to the next crossing, and rotate the RX word by one bit).  Analysed,
-   not built.  Figures: the jump is ~7 codes at ss (the map's crossings 5 | 6 and 12 | 13
-   at 1.14 V, 125 C), which switch loads on seven stages of ckdly holding ~0.9 ns of
-   delay, so about two clock edges are inside them when the code changes and take part
-   of the move: one or two slicer instants land between two bits.  And any 1-UI move of
-   the four slicers' instants leaves one bit unsampled (the delay up) or samples one
-   twice (down), which no word rotation gives back.  Why short: no hop of this delay
-   line is hitless; that needs a second delay and a clean phase switch, outside the
-   structure the specification names.
+   codes of one UI to the next crossing, flip the polarity, and rotate the RX word by one
+   bit).  Not built in the logic; one lane run by hand on transistors (2026-12-23
+   05:14..05:55 UTC, a script outside the repository on make drift's functions and
+   records: tt_window0_fall's codes, mux4_ea and predrv extracted): the supply falls
+   1.20 -> 1.14 V in 35 ns, the code reaches 0 at 1.18 V and jumps 0 -> 8 at once (the
+   map's crossings 0 | 1 and 9 | 10, nine codes a UI at 1.20 V), then walks 7, 6.
+   Figure: with the alignment one bit later from RX word position 111 on, **0 wrong
+   bits** in 185, and one far bit, the one at the hop, **never sampled**.  Why short:
+   the delay steps up by one UI at the code-0 end, so the four slicers' instants skip
+   one bit of the far data, which no word rotation gives back: the lane drops a bit at
+   every such hop.  At the code-15 end the hop steps down and samples one bit twice,
+   which the logic could drop at the known word; the code-0 end has no such way.
 The miss stays in signoff/pending (tracking-reach) until the whole specification is built.
