@@ -486,18 +486,23 @@ def segment_errors(run, fb, lat, first, n, guard=ENTRY_GUARD):
     return count_at(run["pos"], run["rx"], fb, mask, lat)
 
 
+def entry_walk(pd, early, c0):
+    """The codes from c0 as the loop holds them, one a decision: to the crossing, then the other code
+    of its dither; to an end code and no further when the crossing lies past it."""
+    lock, at_end = settle(pd, early, c0)
+    walk = [c0]
+    while walk[-1] != lock:
+        walk.append(walk[-1] + (1 if lock > walk[-1] else -1))
+    return walk if at_end else walk + [lock + 1]
+
+
 def run_entry(case, codes, tx_phase, netlist, work, pool, figs, h_train, tau_a, loop):
     """Mission entry at the training condition: c0, then the codes the loop walks on its way to the
     crossing, one a segment, and the other code of its dither."""
     c0 = int(codes["delay"])
     lf, _, pds, early = loop_codes(work, case, c0, netlist, pool, on=loop)
     figs.update(lf)
-    walk = [c0]
-    if loop and early is not None:
-        lock, _ = settle(pds[0], early, c0)
-        while walk[-1] != lock:
-            walk.append(walk[-1] + (1 if lock > walk[-1] else -1))
-        walk.append(lock + 1 if walk[-1] == lock and pds[0][lock] == early else lock)
+    walk = entry_walk(pds[0], early, c0) if loop and early is not None else [c0]
     seq = [c0] + walk
     figs.update(entry_segments=len(seq) - 1, entry_bits_a_segment=ENTRY_BITS)
     tl = timeline(case, len(seq) - 1)
@@ -623,7 +628,6 @@ def reach_table(work, netlist, pool, trainings, process=REACH_PROCESS, ends=REAC
             if a < b:
                 for v, T in path_conditions(Case("", process, *a, *b, "second")):
                     pts.setdefault((round(v, 4), round(T, 2)), None)
-    far = {}
     jobs = {}
     for (v, T) in pts:
         jobs[(v, T)] = pool.submit(clock_phases, work / f"{v:g}v_{T:g}c".replace("-", "m"), process, v, T,

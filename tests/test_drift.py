@@ -393,3 +393,15 @@ def test_path_move_adds_steps_through_several_ui():
 
 
 PERIOD_4 = 4 * UI
+
+
+def test_entry_walk_to_the_crossing_then_its_dither_either_side():
+    ss = np.array([int(c) for c in "1111110000000111"])
+    assert drift.entry_walk(ss, 1, 3) == [3, 4, 5, 6]                 # the slow corner's entry
+    assert drift.entry_walk(PD_RISE, 0, 9) == [9, 8, 7, 6, 7]          # from above: down, then up once
+    assert drift.entry_walk(PD_RISE, 0, 6) == [6, 7]
+
+
+def test_entry_walk_stops_at_an_end_code():
+    assert drift.entry_walk(np.ones(16, int), 1, 13) == [13, 14, 15]    # early everywhere: up to 15, no 16
+    assert drift.entry_walk(np.ones(16, int), 0, 2) == [2, 1, 0]

@@ -1668,3 +1668,19 @@ from TRK_MAP and visits nothing: at ss it walks 3, 4, 5, 6 and dithers 5 / 6.
    every such hop.  At the code-15 end the hop steps down and samples one bit twice,
    which the logic could drop at the known word; the code-0 end has no such way.
 The miss stays in signoff/pending (tracking-reach) until the whole specification is built.
+
+### The crossing check at its resolution (review of the change, 06:25..06:50 UTC)
+
+- **Symptom:** merging the check's up and down tests into one state (a tidy-up, the same
+  tests) made trk_from_scan fail: its first run's crossing passed the check with 48.9
+  mV of noise-free margin at code 12 against the 49.1 mV tested.  32 words a test
+  instead of 4, so that each slicer meets all 127 PRBS7 positions: the same.
+- **Cause:** the merge moved the suite's timing, the training took ref3 30 for 29, and a
+  noisy test (3 mV rms) of a shift 0.2 mV past the worst pattern passes about half the
+  time.  The model check asks a deterministic answer of a statistical test.
+- **Tried:** testing one count above half the best score.  Every logic case passed
+  (31 of 31), but on the extracted sets (trainings by hand at the drift bench's
+  conditions, 06:38..06:44 UTC) the check then failed at ss_1v14_125c (crossing 5 | 6),
+  so tracking would be off at the slow corner.
+- **Kept:** 785a02b's check (half the best score, MEAS_WORDS a test, separate up and down
+  states); not mended (signoff/pending, tracking-check-resolution).

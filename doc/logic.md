@@ -384,6 +384,14 @@ mission error in 600 words.
   narrow, so the check turns tracking off there (flag 10); whether a model's crossing
   lies in its eye is the model's and ckpd's to settle (on the extracted sets of the
   slow corner the check passed at all four ends of the ranges: README, Results).
+- The check resolves its shift only statistically, and the bench's model check of it
+  (the crossing's codes keep the shift tested) passes in this suite by where the runs
+  fall: a copy with the check's up and down tests merged into one state (2026-12-23
+  06:30 UTC, not kept) moved the suite's timing, trk_from_scan's first run trained ref3
+  30 instead of 29, and the check passed code 12 at 48.9 mV noise-free against 49.1 mV
+  tested (the same with 32 words a test).  A test one count stricter held every case
+  but turned tracking off at ss_1v14_125c's extracted model (signoff/pending,
+  tracking-check-resolution).
 - The bench's LaneModel eye does not move with the detector's crossing: in the drift
   cases the codes the loop reaches keep their margin only because the fast model's
   codes 5..11 are all open; trk_end's errors are that, not the loop.
