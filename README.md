@@ -267,30 +267,32 @@ PRBS7 seed pairs (far/near; `make lane-seeds` runs the two extra pairs), runs of
 Benchmarks, not tests: each bench prints cpu_s (its own and its children's CPU,
 ngspice one thread a run); wall time is recorded here, never tested.
 
-**The clean-clone CI run of 785a02b** (delay tracking from the delay step's scan; `git
-clone`, empty HOME, CI=true, `bash .ci/run`, 2026-12-23 05:12:32..05:40:33 UTC, 8 cores,
-the hop study of doc/failures.md beside it at nice 19, one ngspice): **green in 28.0
-min**; pytest 538 passed; lane.toml SIGNOFF PASS (spec 20 of 20 in 1,440 s, faults 3 of
-3 in 200 s), mux4.toml SIGNOFF PASS (spec 357 s).  The same codes and figures as the run
-of 62dfe81: pu/pd 21/22, 42/44, 8/10, trim 16 / 12 / 21, delay 9 / 3 / 9, 0 errors, eye
-at sum 127.9 mV and 0.823 UI at ss, echo 19.85 mV at ss, energy 2.50 pJ/bit at tt; flow
-setup 0.066 ns, hold 0.0574 ns.  CPU s a bench, tt / ss / ff:
+**The clean-clone CI run of 5c2cba7** (delay tracking from the delay step's scan; `git
+clone`, empty HOME, CI=true, `bash .ci/run`, 2026-12-23 06:34:21..06:56:11 UTC, 8 cores,
+nothing else on the machine): **green in 21.8 min**; pytest 540 passed; lane.toml SIGNOFF
+PASS (spec 20 of 20 in 1,107 s, faults 3 of 3 in 167 s), mux4.toml SIGNOFF PASS (spec
+289 s).  The same codes and figures as the run of 62dfe81: pu/pd 21/22, 42/44, 8/10, trim
+16 / 12 / 21, delay 9 / 3 / 9, 0 errors, eye at sum 127.9 mV and 0.823 UI at ss, echo
+19.85 mV at ss, energy 2.50 pJ/bit at tt; flow setup 0.066 ns, hold 0.0574 ns.  CPU s a
+bench, tt / ss / ff:
 
 | bench | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | of which |
 |---|---|---|---|---|
-| lane | 764 | 723 | 777 | the model's block runs 167 / 174 / 178, the transient 568 / 518 / 565 |
-| echo | 980 | 941 | 954 | block runs 167 / 191 / 198, the transients 469 / 441 / 483 |
-| blocks | 295 | 301 | 309 | block runs 168 / 175 / 177 |
-| offset, 20 samples each | 1,185 | 1,033 | 1,562 | |
-| flow (no corners) | 760 | | | |
-| logic (no corners) | 79 | | | |
-| fault circuit_sum_wire_cap | 279 | 300 | 295 | |
+| lane | 589 | 562 | 610 | the model's block runs 146 / 152 / 155, the transient 422 / 389 / 434 |
+| echo | 756 | 703 | 719 | block runs 145 / 138 / 141, the transients 346 / 331 / 370 |
+| blocks | 263 | 267 | 274 | block runs 148 / 153 / 155 |
+| offset, 20 samples each | 904 | 751 | 1,177 | |
+| flow (no corners) | 579 | | | |
+| logic (no corners) | 62 | | | |
+| fault circuit_sum_wire_cap | 250 | 244 | 236 | |
 
-About 12,000 CPU s in all with mux4.toml and the other faults: on two cores ~100
+About 9,500 CPU s in all with mux4.toml and the other faults: on two cores ~80
 minutes, inside the 120 after which a submission does not land, and over the
-specification's 30-minute aim (signoff/pending, ci-30-minutes).  The same decks ran
-about 2.1x faster than in the run of 62dfe81 on 2026-12-22 (58.0 min, ~23,000 CPU s: the
-lane's transient 1,007 CPU s at tt there, 568 here); the machine, not the change.
+specification's 30-minute aim (signoff/pending, ci-30-minutes).  Two runs before it on
+the same day, with the same decks: 785a02b in 28.0 min (~12,000 CPU s, the hop study
+beside it) and 1aa53aa in 28.3 min; the run of 62dfe81 on 2026-12-22 took 58.0 min
+(~23,000 CPU s, the lane's transient 1,007 CPU s at tt against 422 here): the machine,
+not the change.
 
 From the
 clean-clone CI run of 735e1f1 (`git clone`, empty HOME, CI=true, `bash .ci/run`,
@@ -358,8 +360,8 @@ are checked):
 `make test` runs pytest, then `signoff run` on each configuration in
 `signoff/`, the configurations side by side (each one's log is printed whole
 when both have ended); CI (`.ci/run`) calls it and prints `signoff/pending`.
-The last clean-clone CI run with its time in this file, of commit 785a02b on this
-machine's 8 cores (empty HOME, 2026-12-23), took 28.0 min (section CPU budget of CI).
+The last clean-clone CI run with its time in this file, of commit 5c2cba7 on this
+machine's 8 cores (empty HOME, 2026-12-23), took 21.8 min (section CPU budget of CI).
 `make layout` draws mux4_ea and predrv into build/gds (the signoff target runs
 it first), `make layout-plots` redraws doc/plots/layout_*.png from them, and
 `python3 layout/rep_loads.py` rewrites predrv_rep's wire loads from predrv's
