@@ -96,12 +96,15 @@ as training left them, pu and pd follow the periodic ZQ update, and the delay fo
 forwarded clock (CTRL[7], on by default: ckpd and the logic's tracking loop).  The loop
 takes its crossing and polarity from the delay step's scan, tested there at half the
 scan's best margin, and visits no code in mission; from the trained code it walks to the
-crossing and holds it.  With it the lane kept 0 errors at mission entry at ss and while
-the supply moved 1.20 -> 1.14 V at tt and 1.14 -> 1.26 V at ss and while the junction
-moved -40 -> 125 C at ff.  It holds only while the crossing stays within codes 0..15: at
-ss, 6 of the 12 moves between the ends of the supply and junction ranges take it past
-code 0 or 15, and after training at 1.26 V, 125 C a supply fall to 1.14 V errs
-(`make drift`, below; signoff/pending, tracking-reach).
+crossing and holds it.  Tracking is off, with the delay held and FLAGS[10] set, where the
+delay step's check fails or no crossing lies within four codes of the trained code.  A
+supply or junction move then slips or errs, as with CTRL[7] clear.  With tracking on, the
+lane kept 0 errors at mission entry at ss and while the supply moved 1.20 -> 1.14 V at tt
+and 1.14 -> 1.26 V at ss and while the junction moved -40 -> 125 C at ff.  It holds only
+while the crossing stays within codes 0..15: at ss, 6 of the 12 moves between the ends of
+the supply and junction ranges take it past code 0 or 15, and after training at 1.26 V,
+125 C a supply fall to 1.14 V errs (`make drift`, below; signoff/pending,
+tracking-reach).
 
 ### The lane while the supply or the junction moves after training
 

@@ -53,15 +53,18 @@ the slicer's own sampling delay, found at the corner by a step scan).  Energy:
 the IP's own supply over 4.8 Gb/s; the TX phases, the 300 MHz TX clock and the
 TX data come from the bench and are printed apart.
 
-These figures are on codes trained at the same corner.  In mission the delay follows
-the forwarded clock (CTRL[7], the default) and pu/pd follow ZQ; trim and references stay.
-The loop starts from the delay step's scan and visits no code in mission.  So the lane
-kept 0 errors at mission entry at ss, while the supply moved 1.20 -> 1.14 V (tt) and
-1.14 -> 1.26 V (ss), and while the junction moved -40 -> 125 C (ff), after training
-(`make drift`, README, Results).  Tracking holds only while the crossing it follows
-stays within codes 0..15: at ss, 6 of the 12 moves between the ends of the supply and
-junction ranges take it past an end, and after training at 1.26 V, 125 C a supply fall
-to 1.14 V errs (16 of 148 bits; signoff/pending, tracking-reach).
+These figures are on codes trained at the same corner.  In mission the delay follows the
+forwarded clock (CTRL[7], the default) and pu/pd follow ZQ; trim and references stay.
+The loop starts from the delay step's scan and visits no code in mission.  Tracking is
+off, with the delay held and FLAGS[10] set, where the delay step's check fails or no
+crossing lies within four codes of the trained code.  A supply or junction move then
+slips or errs, as with CTRL[7] clear.  With tracking on, the lane kept 0 errors at
+mission entry at ss, while the supply moved 1.20 -> 1.14 V (tt) and 1.14 -> 1.26 V (ss),
+and while the junction moved -40 -> 125 C (ff), after training (`make drift`, README,
+Results).  Tracking holds only while the crossing it follows stays within codes 0..15:
+at ss, 6 of the 12 moves between the ends of the supply and junction ranges take it past
+an end, and after training at 1.26 V, 125 C a supply fall to 1.14 V errs (16 of 148
+bits; signoff/pending, tracking-reach).
 
 ## 2. Model and training
 

@@ -1684,3 +1684,17 @@ The miss stays in signoff/pending (tracking-reach) until the whole specification
   so tracking would be off at the slow corner.
 - **Kept:** 785a02b's check (half the best score, MEAS_WORDS a test, separate up and down
   states); not mended (signoff/pending, tracking-check-resolution).
+
+### The documents on tracking's off state (2026-12-23)
+
+- **Symptom:** the README (Results) and the datasheet (section 1) said the delay follows
+  the forwarded clock in mission and holds while the crossing stays within codes 0..15;
+  a reader took every move that keeps the crossing inside 0..15 as tracked.
+- **Cause:** the logic leaves tracking off after training, the delay held and FLAGS[10]
+  set, where the delay step's crossing check fails or no crossing lies within four codes
+  of the trained code (doc/logic.md, section 4, steps 6 and 8); the logic bench's stated
+  slow and typical models end so at their own corners (close_slow, close_typical).  A
+  move then slips or errs as with CTRL[7] clear.  The documents left that state out.
+- **Fix:** the README, the datasheet and doc/blocks/ckpd.md say when tracking is off and
+  what a move then does; signoff/pending's tracking-reach row names the off state with
+  the reach.  No circuit or logic changed.

@@ -16,16 +16,17 @@ extracted.
 ## Function
 
 One more `slicer_sa`, clocked with data slicer 0, compares ckp with ckn: q = 1 when the
-pad clock is high at slicer 0's instant.  The far die sends its clock with edges
-aligned to its data over the matched pair, and the summing node's RC puts the data's
-eye centre close to a pad-clock crossing, so q flips within a few delay codes of the
-trained code.  The delay step reads q at every code of its scan (TRK_MAP); in mission
-the logic (doc/logic.md, section 4, steps 6 and 8) takes the crossing nearest the trained
-code from that map, with no code visited, and moves the delay code to hold slicer 0's
-instant on it: whatever the clock path's CMOS delay does with supply and temperature,
-the instant stays where the pad clock crosses, while that crossing lies within the
-delay's range, and the data's path from the far die has no CMOS in it.  Because the
-comparator is slicer 0's cell on slicer 0's clock, its aperture moves with slicer 0's.
+pad clock is high at slicer 0's instant.  The far die sends its clock with edges aligned
+to its data over the matched pair, and the summing node's RC puts the data's eye centre
+close to a pad-clock crossing, so q flips within a few delay codes of the trained code.
+The delay step reads q at every code of its scan (TRK_MAP); in mission the logic
+(doc/logic.md, section 4, steps 6 and 8) takes the crossing nearest the trained code
+from that map, with no code visited, and moves the delay code to hold slicer 0's instant
+on it: whatever the clock path's CMOS delay does with supply and temperature, the
+instant stays where the pad clock crosses, while the delay step's check has passed
+(FLAGS[10] clear) and that crossing lies within the delay's range, and the data's path
+from the far die has no CMOS in it.  Because the comparator is slicer 0's cell on slicer
+0's clock, its aperture moves with slicer 0's.
 
 Devices: one slicer_sa (21 MOS), six dummy MOS (on each of sck1..3 an NMOS w=4u ng=2
 as the tail switch XM0 and a PMOS w=4u ng=4 as the four 1u reset PMOS), 6 wire C's.
