@@ -110,14 +110,14 @@ tracking-reach).
 
 `make drift` (benches/drift.py, outside CI; run of this design, 2026-12-23 04:13..04:51
 UTC, the case ss_cold_fast_to_hot_slow 04:52..05:11 after the bench's mend of its move;
-schematic with mux4_ea and predrv extracted, on signoff's tt netlist with ckpd): the logic trains on the model at the first
-condition (its delay step's check included); then the transistor lane runs PRBS7 both
-ways with trim and references held, pu/pd loaded on a tx_ck150 edge where ZQ takes them
-at the second condition, and the delay where the tracking loop takes it (ckpd's
-transistor decisions at each code at four conditions along the move, the loop's walk
-through them, stepped one unit at a time: signoff/pending, drift-loop-bench).  Errors
-are counted against the word alignment of the bits before the move.  The far checker:
-0 errors in every run.
+schematic with mux4_ea and predrv extracted, on signoff's tt netlist with ckpd): the
+logic trains on the model at the first condition (its delay step's check included); then
+the transistor lane runs PRBS7 both ways with trim and references held, pu/pd loaded on a
+tx_ck150 edge where ZQ takes them at the second condition, and the delay where the
+tracking loop takes it (ckpd's transistor decisions at each code at four conditions along
+the move, the loop's walk through them, stepped one unit at a time: signoff/pending,
+drift-loop-bench).  Errors are counted against the word alignment of the bits before the
+move.  The far checker: 0 errors in every run.
 
 | case | delay: trained; the loop's codes | instants moved | errors (bits) |
 |---|---|---|---|
@@ -130,19 +130,20 @@ are counted against the word alignment of the bits before the move.  The far che
 | ss, 1.14 V, 125 C -> 1.26 V, -40 C (a second run) | 3; 5 -> 15, held at 15 | -24 ps | 0 (186) |
 | tt, the delay at 0 (the other passing window), 1.20 -> 1.14 V | 0; 0, held at 0 | +138 ps | **39** (148), one-bit slip |
 
-In the last row the bench sets the delay to 0 (a training on another model of the
-corner picks that window) and takes the loop to follow 0 | 1, as after such a training;
-the delay step's check of 0 | 1 is not run there.  The reach table (same run): ckpd's transistor decisions along each of the 12 moves
-between the ends of 1.14..1.26 V and -40..125 C at ss, each from the delay trained at its
-start (the check passed at all four): the crossing stays inside codes 0..15 in 6; every
-supply move across the whole range but 1.14 -> 1.26 V at 125 C and 1.14 V, -40 C -> 1.26
-V, 125 C takes it past an end.  Before this design, the loop learnt its polarity in
-mission (fe9e102): at ss its visit to code 0 read 10 of 20 near bits wrong (run of
-03:50..04:16 UTC).  With the delay held (CTRL[7] clear; run of b443587's design with
-`--held`, 2026-12-22 18:37..19:10 UTC) the first three moves slip or err: 40, 21 and 17
-wrong.  The clock path's instants move -2.0..-2.8 ps per mV at tt, -3.2..-3.9 at ss,
--1.3..-1.8 at ff, and 31..92, 11..70 and 40..88 ps per 100 K (codes 0..15; run of
-2026-12-22, --no-cases).  A short run proves no low error rate.
+In the last row the bench sets the delay to 0 (a training on another model of the corner
+picks that window) and takes the loop to follow 0 | 1, as after such a training; the
+delay step's check of 0 | 1 is not run there.  The reach table (same run): ckpd's
+transistor decisions along each of the 12 moves between the ends of 1.14..1.26 V and
+-40..125 C at ss, each from the delay trained at its start (the check passed at all
+four): the crossing stays inside codes 0..15 in 6; every supply move across the whole
+range but 1.14 -> 1.26 V at 125 C and 1.14 V, -40 C -> 1.26 V, 125 C takes it past an
+end.  Before this design, the loop learnt its polarity in mission (fe9e102): at ss its
+visit to code 0 read 10 of 20 near bits wrong (run of 03:50..04:16 UTC).  With the delay
+held (CTRL[7] clear; run of b443587's design with `--held`, 2026-12-22 18:37..19:10 UTC)
+the first three moves slip or err: 40, 21 and 17 wrong.  The clock path's instants move
+-2.0..-2.8 ps per mV at tt, -3.2..-3.9 at ss, -1.3..-1.8 at ff, and 31..92, 11..70 and
+40..88 ps per 100 K (codes 0..15; run of 2026-12-22, --no-cases).  A short run proves no
+low error rate.
 
 The energy per bit rose from 2.06 to 2.48 pJ/bit at tt with the constant-conductance
 predrivers (4.67 mW against 2.50); their overlap current is 0.006 pJ/bit with the
@@ -270,32 +271,33 @@ PRBS7 seed pairs (far/near; `make lane-seeds` runs the two extra pairs), runs of
 Benchmarks, not tests: each bench prints cpu_s (its own and its children's CPU,
 ngspice one thread a run); wall time is recorded here, never tested.
 
-**The clean-clone CI run of 5c2cba7** (delay tracking from the delay step's scan; `git
-clone`, empty HOME, CI=true, `bash .ci/run`, 2026-12-23 06:34:21..06:56:11 UTC, 8 cores,
-nothing else on the machine): **green in 21.8 min**; pytest 540 passed; lane.toml SIGNOFF
-PASS (spec 20 of 20 in 1,107 s, faults 3 of 3 in 167 s), mux4.toml SIGNOFF PASS (spec
-289 s).  The same codes and figures as the run of 62dfe81: pu/pd 21/22, 42/44, 8/10, trim
-16 / 12 / 21, delay 9 / 3 / 9, 0 errors, eye at sum 127.9 mV and 0.823 UI at ss, echo
-19.85 mV at ss, energy 2.50 pJ/bit at tt; flow setup 0.066 ns, hold 0.0574 ns.  CPU s a
+**The clean-clone CI run of 0f29e86** (documents only since 5c2cba7; `git clone`, empty
+HOME, CI=true, `bash .ci/run`, 2026-12-23 09:18:13..09:42:22 UTC, 8 cores, nothing else on
+the machine): **green in 24.2 min**; pytest 540 passed; lane.toml SIGNOFF PASS (spec 20 of
+20 in 1,190 s, faults 3 of 3 in 208 s), mux4.toml SIGNOFF PASS (spec 324 s).  The same
+codes and figures as the run of 62dfe81: pu/pd 21/22, 42/44, 8/10, trim 16 / 12 / 21,
+delay 9 / 3 / 9, 0 errors, eye at sum 127.9 mV and 0.826 UI at ss, echo 19.85 mV at ss,
+energy 2.50 pJ/bit at tt; flow setup 0.066 ns, hold 0.0574 ns, 8,850 cells.  CPU s a
 bench, tt / ss / ff:
 
 | bench | tt_1v20_25c | ss_1v14_125c | ff_1v26_m40c | of which |
 |---|---|---|---|---|
-| lane | 589 | 562 | 610 | the model's block runs 146 / 152 / 155, the transient 422 / 389 / 434 |
-| echo | 756 | 703 | 719 | block runs 145 / 138 / 141, the transients 346 / 331 / 370 |
-| blocks | 263 | 267 | 274 | block runs 148 / 153 / 155 |
-| offset, 20 samples each | 904 | 751 | 1,177 | |
-| flow (no corners) | 579 | | | |
-| logic (no corners) | 62 | | | |
-| fault circuit_sum_wire_cap | 250 | 244 | 236 | |
+| lane | 641 | 615 | 669 | the model's block runs 159 / 165 / 170, the transient 457 / 424 / 474 |
+| echo | 831 | 787 | 780 | block runs 160 / 165 / 166, the transients 383 / 366 / 388 |
+| blocks | 286 | 290 | 301 | block runs 160 / 167 / 172 |
+| offset, 20 samples each | 921 | 783 | 1,226 | |
+| flow (no corners) | 636 | | | |
+| logic (no corners) | 66 | | | |
+| fault circuit_sum_wire_cap | 273 | 277 | 318 | |
+| mux4.toml's mux4 | 117 | 113 | 121 | |
 
-About 9,500 CPU s in all with mux4.toml and the other faults: on two cores ~80
+About 10,100 CPU s in all with mux4.toml and the other faults: on two cores ~85
 minutes, inside the 120 after which a submission does not land, and over the
-specification's 30-minute aim (signoff/pending, ci-30-minutes).  Two runs before it on
-the same day, with the same decks: 785a02b in 28.0 min (~12,000 CPU s, the hop study
-beside it) and 1aa53aa in 28.3 min; the run of 62dfe81 on 2026-12-22 took 58.0 min
-(~23,000 CPU s, the lane's transient 1,007 CPU s at tt against 422 here): the machine,
-not the change.
+specification's 30-minute aim (signoff/pending, ci-30-minutes).  The runs before it on
+the same day, with the same decks: 5c2cba7 in 21.8 min (~9,500 CPU s), 785a02b in 28.0
+min (~12,000 CPU s, the hop study beside it) and 1aa53aa in 28.3 min; the run of 62dfe81
+on 2026-12-22 took 58.0 min (~23,000 CPU s, the lane's transient 1,007 CPU s at tt
+against 457 here): the machine, not the change.
 
 From the
 clean-clone CI run of 735e1f1 (`git clone`, empty HOME, CI=true, `bash .ci/run`,
@@ -363,8 +365,8 @@ are checked):
 `make test` runs pytest, then `signoff run` on each configuration in
 `signoff/`, the configurations side by side (each one's log is printed whole
 when both have ended); CI (`.ci/run`) calls it and prints `signoff/pending`.
-The last clean-clone CI run with its time in this file, of commit 5c2cba7 on this
-machine's 8 cores (empty HOME, 2026-12-23), took 21.8 min (section CPU budget of CI).
+The last clean-clone CI run with its time in this file, of commit 0f29e86 on this
+machine's 8 cores (empty HOME, 2026-12-23), took 24.2 min (section CPU budget of CI).
 `make layout` draws mux4_ea and predrv into build/gds (the signoff target runs
 it first), `make layout-plots` redraws doc/plots/layout_*.png from them, and
 `python3 layout/rep_loads.py` rewrites predrv_rep's wire loads from predrv's
